@@ -1,0 +1,1 @@
+"""Measurements and simulation helpers of the liplcsynth PLL."""

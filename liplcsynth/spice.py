@@ -1,0 +1,125 @@
+"""Running ngspice decks on the kit, as the benches and design scripts do."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+
+# corner name: (fet, res and cap, rescap file stem, vdd, temp)
+CORNERS = {
+    "tt": ("tt", "nom", "res_typical__cap_typical", 1.8, 27),
+    "ss": ("ss", "high", "res_high__cap_high", 1.71, 125),
+    "ff": ("ff", "low", "res_low__cap_low", 1.89, -40),
+}
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_header(corner="tt", seed=None, vdd=None, temp=None):
+    """Model includes for a corner, in the form that signoff writes them."""
+    fet, rc, rescap, vdd0, temp0 = CORNERS[corner]
+    lines = [
+        f"* {corner}",
+        f".param MC_MM_SWITCH={1 if seed else 0}",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {KIT}/continuous/parameters_fet_{fet}.spice",
+        f".include {KIT}/continuous/parameters_res_{rc}.spice",
+        f".include {KIT}/continuous/parameters_cap_{rc}.spice",
+    ]
+    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {KIT}/continuous/models_{part}.spice")
+    lines += [
+        f".include {KIT}/corners/{fet}.spice",
+        f".include {KIT}/corners/{fet}/specialized_cells.spice",
+        f".include {KIT}/rescap/{rescap}.spice",
+        f".include {KIT}/rescap/{rescap}__lin.spice",
+        f".option seed={seed or 1}",
+        f".temp {temp0 if temp is None else temp}",
+        f".param vdd={vdd0 if vdd is None else vdd}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def signoff_context():
+    """The corner, header and cell netlist that signoff hands a command bench.
+
+    Outside signoff (design runs) the corner comes from SIGNOFF_CORNER or tt,
+    the header is written here, and the cells are read from blocks/.
+    """
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "design" / corner))
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header:
+        header = workdir / "header.spice"
+        header.write_text(corner_header(corner))
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        netlist = workdir / "cells.spice"
+        netlist.write_text("".join(f".include {p}\n" for p in sorted((ROOT / "blocks").glob("*.sp"))))
+    vdd = float(os.environ.get("SIGNOFF_VDD", CORNERS.get(corner, CORNERS["tt"])[3]))
+    temp = float(os.environ.get("SIGNOFF_TEMP", CORNERS.get(corner, CORNERS["tt"])[4]))
+    return {"corner": corner, "dir": Path(workdir), "header": str(header),
+            "netlist": str(netlist), "vdd": vdd, "temp": temp}
+
+
+_ERROR = re.compile(r"^\s*(error|.*fatal)", re.IGNORECASE | re.MULTILINE)
+
+
+def run(deck, workdir, name="run", timeout=3600):
+    """Write deck to workdir/name.sp, run ngspice in batch and return its log.
+
+    Raises SimulationError when ngspice exits non-zero, reports an error,
+    or runs out of time.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    path = workdir / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{path}: ngspice ran out of time ({timeout} s)") from exc
+    log = proc.stdout + proc.stderr
+    (workdir / f"{name}.log").write_text(log)
+    if proc.returncode != 0:
+        raise SimulationError(f"{path}: ngspice exited with {proc.returncode}; see {name}.log")
+    bad = [m.group(0).strip() for m in _ERROR.finditer(log)]
+    if bad:
+        raise SimulationError(f"{path}: {bad[0]}")
+    return log
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path}: no such output")
+    with path.open() as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if data.size == 0 or data.shape[1] != len(names):
+        raise SimulationError(f"{path}: {len(names)} names against {data.shape[1] if data.size else 0} columns")
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def measures(log):
+    """Values of the .meas lines in an ngspice log; a failed measure is left out."""
+    found = {}
+    for match in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE):
+        found[match.group(1).lower()] = float(match.group(2))
+    return found
