@@ -17,6 +17,9 @@ CORNERS = {
     "ff": ("ff", "low", "res_low__cap_low", 1.89, -40),
 }
 
+# levels above the leaf cells, included by decks rather than listed as cells
+LEVELS = ("pfdcp", "pll")
+
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
@@ -68,11 +71,17 @@ def signoff_context():
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not netlist:
         netlist = workdir / "cells.spice"
-        netlist.write_text("".join(f".include {p}\n" for p in sorted((ROOT / "blocks").glob("*.sp"))))
+        leaves = [p for p in sorted((ROOT / "blocks").glob("*.sp")) if p.stem not in LEVELS]
+        netlist.write_text("".join(f".include {p}\n" for p in leaves))
     vdd = float(os.environ.get("SIGNOFF_VDD", CORNERS.get(corner, CORNERS["tt"])[3]))
     temp = float(os.environ.get("SIGNOFF_TEMP", CORNERS.get(corner, CORNERS["tt"])[4]))
     return {"corner": corner, "dir": Path(workdir), "header": str(header),
             "netlist": str(netlist), "vdd": vdd, "temp": temp}
+
+
+def levels(*names):
+    """Include lines for the levels above the leaf cells (pfdcp, pll)."""
+    return "".join(f".include {ROOT / 'blocks' / (name + '.sp')}\n" for name in names)
 
 
 _ERROR = re.compile(r"^\s*(error|.*fatal)", re.IGNORECASE | re.MULTILINE)
