@@ -1,0 +1,251 @@
+"""Output buffer testbench: duty cycle and power at 3.2 GHz into 100 fF."""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from liplcsynth.measure import duty, worst
+from liplcsynth.spice import SimulationError, read_wrdata, run, signoff_context
+
+FREQUENCY = 3.2e9
+COMMON_MODE = 0.9
+AMPLITUDES = (0.6, 0.4, 0.8)
+NOMINAL_AMPLITUDE = 0.6
+RAMP_CYCLES = 4
+SETTLE_CYCLES = 16
+MEASURE_CYCLES = 24
+STEPS_PER_CYCLE = 100
+LOAD = 100e-15
+SOURCE_RESISTANCE = 50.0
+SETTLED = 0.2
+
+# real tank: band code, start-up time and length of the run
+BAND_CODE = 8
+TANK_SETTLE = 8e-9
+TANK_STOP = 20e-9
+TANK_STEP = 3e-12
+DIVIDER_LOAD = 30e-15
+
+
+def window_duty(t, v, level, start, stop, settled=None):
+    """Duty in percent from the level crossings of v between start and stop.
+
+    With settled given, the duty over the window's second half must agree with the
+    whole window's to that many percent, or the waveform is taken as still moving.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape:
+        raise ValueError(f"t has shape {t.shape}, v has shape {v.shape}")
+    if not stop > start:
+        raise ValueError("the window must end after it starts")
+    inside = (t >= start) & (t <= stop)
+    whole = duty(t[inside], v[inside], level)
+    if settled is not None:
+        late = t >= (start + stop) / 2
+        half = duty(t[inside & late], v[inside & late], level)
+        if abs(half - whole) > settled:
+            raise ValueError(f"duty still moving: {whole:.3f} % over the window, {half:.3f} % over its second half")
+    return whole
+
+
+def mean_power(t, current, vdd, start, stop):
+    """Mean supply power in W drawn between start and stop; current flows out of the supply."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.shape != current.shape or t.size < 2:
+        raise ValueError("time and current must be equal sequences of at least 2 points")
+    if not np.all(np.isfinite(current)) or np.any(np.diff(t) <= 0):
+        raise ValueError("current must be finite and time strictly increasing")
+    if not (t[0] <= start < stop <= t[-1]):
+        raise ValueError("the window must lie inside the waveform")
+    grid = np.linspace(start, stop, 4001)
+    return vdd * float(np.trapezoid(np.interp(grid, t, current), grid)) / (stop - start)
+
+
+def input_capacitance(t, source, pin, resistance, frequency, start, stop):
+    """Capacitance in F at the fundamental, from a pin driven by source through resistance."""
+    t, source, pin = (np.asarray(x, dtype=float) for x in (t, source, pin))
+    if not (t.shape == source.shape == pin.shape) or t.size < 2 or np.any(np.diff(t) <= 0):
+        raise ValueError("time and voltages must be equal sequences, time strictly increasing")
+    if not (np.all(np.isfinite(source)) and np.all(np.isfinite(pin))):
+        raise ValueError("voltages must be finite")
+    if not (t[0] <= start < stop <= t[-1]) or resistance <= 0 or frequency <= 0:
+        raise ValueError("the window must lie inside the waveform, resistance and frequency positive")
+
+    # whole cycles only, so the projection onto the fundamental is exact for a periodic signal
+    cycles = np.floor((stop - start) * frequency)
+    if cycles < 1:
+        raise ValueError("the window holds no whole cycle")
+    grid = np.linspace(start, start + cycles / frequency, int(cycles) * 200 + 1)
+    phasor = np.exp(-2j * np.pi * frequency * grid)
+    voltage = np.trapezoid(np.interp(grid, t, pin) * phasor, grid)
+    current = np.trapezoid((np.interp(grid, t, source) - np.interp(grid, t, pin)) / resistance * phasor, grid)
+    if abs(voltage) == 0:
+        raise ValueError("no signal at the pin")
+    return float((current / voltage).imag / (2 * np.pi * frequency))
+
+
+def defines_subckt(netlist, name):
+    """Whether the netlist file, or a file it includes, defines subcircuit name."""
+    pattern = re.compile(rf"^\s*\.subckt\s+{re.escape(name)}\s", re.IGNORECASE | re.MULTILINE)
+    include = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+    pending, seen = [Path(netlist)], set()
+    while pending:
+        path = pending.pop()
+        if path in seen:
+            continue
+        if not path.exists():
+            raise FileNotFoundError(f"{path}: no such netlist")
+        seen.add(path)
+        text = path.read_text()
+        if pattern.search(text):
+            return True
+        pending += [(path.parent / match.group(1).strip("\"'")).resolve() for match in include.finditer(text)]
+    return False
+
+
+def segments():
+    """Start and end of the measurement at each amplitude, in s."""
+    period = 1 / FREQUENCY
+    length = (RAMP_CYCLES + SETTLE_CYCLES + MEASURE_CYCLES) * period
+    return [(k * length + (RAMP_CYCLES + SETTLE_CYCLES) * period, (k + 1) * length)
+            for k in range(len(AMPLITUDES))]
+
+
+def deck(ctx):
+    period = 1 / FREQUENCY
+    length = (RAMP_CYCLES + SETTLE_CYCLES + MEASURE_CYCLES) * period
+    stop = len(AMPLITUDES) * length
+
+    # The amplitude moves over a few cycles, as a tank's would; a step upsets the self-bias.
+    points = [f"0 {AMPLITUDES[0]}"]
+    for k, amplitude in enumerate(AMPLITUDES):
+        points += [f"{k * length + RAMP_CYCLES * period:.4e} {amplitude}", f"{(k + 1) * length:.4e} {amplitude}"]
+    ramp = " ".join(points)
+    return f"""* outbuf testbench, {ctx['corner']}
+.include {ctx['header']}
+.include {ctx['netlist']}
+
+* supply
+vsup vdd 0 {ctx['vdd']}
+
+* bias stand-in: kit resistor from its own supply, about 20 uA into the block's diode
+vsib vib 0 {ctx['vdd']}
+xrib vib ib 0 sky130_fd_pr__res_high_po_0p35 l=55
+
+* tank stand-in: differential sine through 50 ohm a side, amplitude ramped between segments
+vamp amp 0 pwl({ramp})
+bsp sp 0 v = {COMMON_MODE} + v(amp) * sin(2 * 3.14159265358979 * {FREQUENCY} * time)
+bsn sn 0 v = {COMMON_MODE} - v(amp) * sin(2 * 3.14159265358979 * {FREQUENCY} * time)
+rsp sp inp {SOURCE_RESISTANCE}
+rsn sn inn {SOURCE_RESISTANCE}
+
+xdut inp inn out ib vdd 0 outbuf
+cload out 0 {LOAD}
+
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) v(sp) v(inp) v(sn) v(inn) i(vsup)
+tran {period / STEPS_PER_CYCLE:.4e} {stop:.4e} 0 {period / STEPS_PER_CYCLE:.4e}
+wrdata outbuf.dat v(out) v(sp) v(inp) v(sn) v(inn) i(vsup)
+.endc
+.end
+"""
+
+
+def tank_deck(ctx, bias):
+    vdd = ctx["vdd"]
+    bits = "\n".join(f"vb{bit} b{bit} 0 {vdd if BAND_CODE >> bit & 1 else 0}" for bit in range(4))
+    if bias:
+        currents = """* bias block, with the receiving diodes of the other blocks
+xbias vosc ib_cp ib_op ib_cml ib_div ib_vco ib_ob ib_mon vosc 0 bias
+xdcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdop ib_op ib_op 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdcml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xddiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdmon ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"""
+    else:
+        currents = """* bias stand-in: kit resistors from vdd, about 20 uA at tt into each diode
+xribv vosc ib_vco 0 sky130_fd_pr__res_high_po_0p35 l=50
+xribo vosc ib_ob 0 sky130_fd_pr__res_high_po_0p35 l=55"""
+    return f"""* outbuf driven by the oscillator, {ctx['corner']}
+.include {ctx['header']}
+.include {ctx['netlist']}
+
+* supplies, the buffer's own apart
+vsup vdd 0 {vdd}
+vsosc vosc 0 {vdd}
+
+* band and control voltage held, as during the search
+vctrl vctrl 0 {vdd / 2}
+{bits}
+
+{currents}
+
+xvco vctrl b0 b1 b2 b3 outp outn ib_vco vosc 0 vco
+xcoil outp outn 0 coil
+
+* stand-in for the first cmldiv2's input
+cdivp outp 0 {DIVIDER_LOAD}
+cdivn outn 0 {DIVIDER_LOAD}
+
+xdut outp outn out ib_ob vdd 0 outbuf
+cload out 0 {LOAD}
+
+* kick to start the tank
+.ic v(outp)=1.0 v(outn)=0.8
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) v(outp) v(outn)
+tran {TANK_STEP:.4e} {TANK_STOP:.4e} 0 {TANK_STEP:.4e}
+wrdata tank.dat v(out) v(outp) v(outn)
+.endc
+.end
+"""
+
+
+def main():
+    ctx = signoff_context()
+    try:
+        # The oscillator and its coil must be in the netlist; the bias block may stand in.
+        for cell in ("vco", "coil"):
+            if not defines_subckt(ctx["netlist"], cell):
+                raise ValueError(f"{ctx['netlist']} has no {cell}, which the tank run needs")
+        bias = defines_subckt(ctx["netlist"], "bias")
+
+        run(deck(ctx), ctx["dir"], "outbuf")
+        data = read_wrdata(ctx["dir"] / "outbuf.dat")
+        t, out, supply = data["time"], data["v(out)"], -data["i(vsup)"]
+        duties = {}
+        for amplitude, (start, stop) in zip(AMPLITUDES, segments()):
+            duties[amplitude] = window_duty(t, out, ctx["vdd"] / 2, start, stop, SETTLED)
+        start, stop = segments()[AMPLITUDES.index(NOMINAL_AMPLITUDE)]
+        power = mean_power(t, supply, ctx["vdd"], start, stop)
+        capacitance = max(input_capacitance(t, data[f"v(s{side})"], data[f"v(in{side})"], SOURCE_RESISTANCE, FREQUENCY,
+                                            start, stop) for side in "pn")
+
+        run(tank_deck(ctx, bias), ctx["dir"], "tank")
+        data = read_wrdata(ctx["dir"] / "tank.dat")
+        duty_tank = window_duty(data["time"], data["v(out)"], ctx["vdd"] / 2, TANK_SETTLE, TANK_STOP, SETTLED)
+    except (SimulationError, ValueError, KeyError, OSError) as exc:
+        print(f"outbuf: {exc}", file=sys.stderr)
+        return 1
+
+    for amplitude in AMPLITUDES:
+        print(f"duty_{round(amplitude * 1000)}mv_pct = {duties[amplitude]:.3f}")
+    print(f"duty_tank_pct = {duty_tank:.3f}")
+    print(f"duty_pct = {worst(list(duties.values()) + [duty_tank], 50.0):.3f}")
+    print(f"p_outbuf_mw = {power * 1e3:.3f}")
+    print(f"c_in_ff = {capacitance * 1e15:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,140 @@
+import numpy as np
+import pytest
+
+from benches.outbuf import defines_subckt, input_capacitance, mean_power, window_duty
+
+PERIOD = 312.5e-12
+
+
+def clock(high_fraction, stop=40 * PERIOD, step=1e-12, edge=30e-12, vdd=1.8):
+    """A trapezoid clock whose high time at vdd/2 is high_fraction of the period."""
+    t = np.arange(0, stop, step)
+    high = high_fraction * PERIOD
+    starts = np.arange(-1, stop / PERIOD + 1) * PERIOD + 0.1 * PERIOD
+    corners = np.column_stack([starts - edge / 2, starts + edge / 2, starts + high - edge / 2, starts + high + edge / 2])
+    levels = np.tile([0.0, vdd, vdd, 0.0], starts.size)
+    return t, np.interp(t, corners.ravel(), levels)
+
+
+# Duty in a window
+
+def test_duty_of_a_known_clock():
+    t, v = clock(0.45)
+    assert window_duty(t, v, 0.9, 5 * PERIOD, 35 * PERIOD) == pytest.approx(45.0, abs=0.05)
+
+
+def test_duty_is_high_time_not_low_time():
+    t, v = clock(0.3)
+    assert window_duty(t, v, 0.9, 5 * PERIOD, 35 * PERIOD) == pytest.approx(30.0, abs=0.05)
+    assert window_duty(t, 1.8 - v, 0.9, 5 * PERIOD, 35 * PERIOD) == pytest.approx(70.0, abs=0.05)
+
+
+def test_duty_sees_only_its_window():
+    t, first = clock(0.40)
+    _, second = clock(0.60)
+    v = np.where(t < 20 * PERIOD, first, second)
+    assert window_duty(t, v, 0.9, 2 * PERIOD, 19 * PERIOD) == pytest.approx(40.0, abs=0.05)
+    assert window_duty(t, v, 0.9, 21 * PERIOD, 39 * PERIOD) == pytest.approx(60.0, abs=0.05)
+
+
+def test_duty_still_moving_fails():
+    t, first = clock(0.46)
+    _, second = clock(0.50)
+    v = np.where(t < 20 * PERIOD, first, second)
+    assert window_duty(t, v, 0.9, 21 * PERIOD, 39 * PERIOD, settled=0.2) == pytest.approx(50.0, abs=0.05)
+    with pytest.raises(ValueError, match="still moving"):
+        window_duty(t, v, 0.9, 8 * PERIOD, 39 * PERIOD, settled=0.2)
+
+
+def test_duty_bad_input_fails():
+    t, v = clock(0.5)
+    with pytest.raises(ValueError):
+        window_duty(t, v[:-1], 0.9, 5 * PERIOD, 35 * PERIOD)
+    with pytest.raises(ValueError):
+        window_duty(t, v, 0.9, 35 * PERIOD, 5 * PERIOD)
+    with pytest.raises(ValueError):
+        window_duty(t, np.full_like(v, 1.8), 0.9, 5 * PERIOD, 35 * PERIOD)
+    bad = v.copy()
+    bad[3000] = np.nan
+    with pytest.raises(ValueError):
+        window_duty(t, bad, 0.9, 5 * PERIOD, 35 * PERIOD)
+
+
+# Supply power
+
+def test_power_of_a_known_current():
+    t = np.linspace(0, 10e-9, 5001)
+    current = 2e-3 + 1e-3 * np.sin(2 * np.pi * 3.2e9 * t)
+    assert mean_power(t, current, 1.8, 0, 10 * PERIOD) == pytest.approx(3.6e-3, rel=1e-3)
+
+
+def test_power_window_and_input_checked():
+    t = np.linspace(0, 10e-9, 5001)
+    current = np.where(t < 5e-9, 1e-3, 3e-3)
+    assert mean_power(t, current, 1.8, 6e-9, 9e-9) == pytest.approx(5.4e-3, rel=1e-3)
+    with pytest.raises(ValueError):
+        mean_power(t, current, 1.8, 6e-9, 11e-9)
+    with pytest.raises(ValueError):
+        mean_power(t, current[:-1], 1.8, 1e-9, 2e-9)
+    with pytest.raises(ValueError):
+        mean_power(t[::-1], current, 1.8, 1e-9, 2e-9)
+
+
+# Input capacitance
+
+def driven_capacitor(capacitance, resistance=50.0, frequency=3.2e9, amplitude=0.6):
+    """Source and pin voltages of a capacitor to ground driven through resistance."""
+    t = np.arange(0, 10 / frequency, 0.5e-12)
+    omega = 2 * np.pi * frequency
+    gain = 1 / (1 + 1j * omega * resistance * capacitance)
+    source = 0.9 + amplitude * np.sin(omega * t)
+    pin = 0.9 + amplitude * np.abs(gain) * np.sin(omega * t + np.angle(gain))
+    return t, source, pin
+
+
+def test_capacitance_of_a_known_load():
+    for value in (10e-15, 20e-15):
+        t, source, pin = driven_capacitor(value)
+        found = input_capacitance(t, source, pin, 50.0, 3.2e9, 2 / 3.2e9, 9 / 3.2e9)
+        assert found == pytest.approx(value, rel=1e-3)
+
+
+def test_capacitance_sign_and_resistance():
+    t, source, pin = driven_capacitor(20e-15, resistance=100.0)
+    assert input_capacitance(t, source, pin, 100.0, 3.2e9, 0, 9 / 3.2e9) == pytest.approx(20e-15, rel=1e-3)
+    # swapping source and pin reads a negative capacitance
+    assert input_capacitance(t, pin, source, 100.0, 3.2e9, 0, 9 / 3.2e9) < 0
+
+
+def test_capacitance_bad_input_fails():
+    t, source, pin = driven_capacitor(20e-15)
+    with pytest.raises(ValueError):
+        input_capacitance(t, source, pin[:-1], 50.0, 3.2e9, 0, 5e-10)
+    with pytest.raises(ValueError):
+        input_capacitance(t, source, pin, 50.0, 3.2e9, 0, 1e-10)
+    with pytest.raises(ValueError):
+        input_capacitance(t, source, pin, 0.0, 3.2e9, 0, 1e-9)
+    with pytest.raises(ValueError):
+        input_capacitance(t, source, np.full_like(pin, np.inf), 50.0, 3.2e9, 0, 1e-9)
+    with pytest.raises(ValueError):
+        input_capacitance(t, source, pin, 50.0, 3.2e9, 0, 1.0)
+
+
+# Netlist contents
+
+def test_subckt_found_through_includes(tmp_path):
+    (tmp_path / "bias.sp").write_text("* bias\n.subckt bias en ib vdd vss\n.ends bias\n")
+    (tmp_path / "biasx.sp").write_text(".SUBCKT biasx a b\n.ends\n")
+    (tmp_path / "cells.spice").write_text(f".include {tmp_path / 'biasx.sp'}\n.include bias.sp\n")
+    assert defines_subckt(tmp_path / "cells.spice", "bias")
+    assert defines_subckt(tmp_path / "cells.spice", "BIASX")
+    assert not defines_subckt(tmp_path / "cells.spice", "vco")
+    assert not defines_subckt(tmp_path / "biasx.sp", "bias")
+
+
+def test_subckt_missing_file_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text(".include gone.sp\n")
+    with pytest.raises(FileNotFoundError):
+        defines_subckt(tmp_path / "cells.spice", "bias")
+    with pytest.raises(FileNotFoundError):
+        defines_subckt(tmp_path / "none.spice", "bias")
