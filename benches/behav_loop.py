@@ -31,7 +31,7 @@ cref ref 0 5f
 xpd ref div vctrl vdd 0 bpfdcp icp={icp}
 xlpf vctrl 0 lpf
 xosc vctrl div vdd 0 bvco f0={32 * fref} kvco={kvco} v0={vlock} cvc=0.08p phi0=0
-.ic v(vctrl)={vlock} v(xlpf.mid)={vlock}
+.ic v(vctrl)={vlock} v(xlpf.zero)={vlock}
 .tran 10p {stop_us}u
 .control
 set wr_singlescale

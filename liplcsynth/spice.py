@@ -113,6 +113,14 @@ def run(deck, workdir, name="run", timeout=3600):
     return log
 
 
+def cpu_seconds():
+    """CPU seconds of every simulation this process has run and waited for."""
+    import resource
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def read_wrdata(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
@@ -123,7 +131,15 @@ def read_wrdata(path):
         data = np.loadtxt(handle, ndmin=2)
     if data.size == 0 or data.shape[1] != len(names):
         raise SimulationError(f"{path}: {len(names)} names against {data.shape[1] if data.size else 0} columns")
-    return {name: data[:, i] for i, name in enumerate(names)}
+    columns = {name: data[:, i] for i, name in enumerate(names)}
+    if "time" in columns:
+        # XSPICE events can write one time point twice; keep the later sample
+        time = columns["time"]
+        keep = np.append(np.diff(time) > 0, True)
+        if np.any(np.diff(time[keep]) <= 0):
+            raise SimulationError(f"{path}: time runs backwards")
+        columns = {name: values[keep] for name, values in columns.items()}
+    return columns
 
 
 def measures(log):

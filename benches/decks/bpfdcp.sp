@@ -5,7 +5,8 @@
 .subckt bpfdcp ref div vctrl vdd vss icp=50u treset=150p
 aref [ref div] [refd divd] pfd_in
 .model pfd_in adc_bridge(in_low={0.5 * 1.8} in_high={0.5 * 1.8} rise_delay=1p fall_delay=1p)
-ainv [refd divd] [refn divn] pfd_inv
+arefn refd refn pfd_inv
+adivn divd divn pfd_inv
 .model pfd_inv d_inverter(rise_delay=1p fall_delay=1p)
 aone one pfd_one
 .model pfd_one d_pullup

@@ -1,0 +1,187 @@
+"""Detector and pump on transistors, closed on the oscillator's measured gain.
+
+The transistor oscillator is run at the corner for its local Kvco and the
+capacitance it puts on vctrl. The transistor pfdcp cell, filter, hold
+divider and bias then lock a behavioural oscillator with those values, at
+both ends of the lock range, starting with ref 1 ns ahead.
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches.vco import run_points, vctrl_capacitance
+from liplcsynth import measure
+from liplcsynth.spice import ROOT, cpu_seconds, levels, measures, read_wrdata, run, signoff_context, SimulationError
+
+FREF = 100e6
+N = 32
+ERROR = 1e-9
+STOP = 3e-6
+LAST = 20
+DRIFT_PS = 1.0
+SPAN = 0.3
+BVCO = ROOT / "benches" / "decks" / "bvco.sp"
+
+
+def oscillator_gain(ctx):
+    """Band nearest the target at vdd/2, its local Kvco at both ends of the lock range, and vctrl's load."""
+    target = N * FREF
+    mid = ctx["vdd"] / 2
+    centre, bias = run_points(ctx, [(code, mid) for code in range(16)], "bands")
+    code = min(centre, key=lambda r: abs(r["f"] - target))["code"]
+    ends = {}
+    for end in (mid - SPAN, mid + SPAN):
+        pts, _ = run_points(ctx, [(code, end - 0.05), (code, end + 0.05)], "kvco")
+        ends[end] = (pts[1]["f"] - pts[0]["f"]) / 0.1
+    cvc = vctrl_capacitance(ctx, bias, code, mid)
+    return code, ends, cvc
+
+
+def testbench(ctx, stimulus):
+    vdd = ctx["vdd"]
+    return f"""* pfdcp bench
+.include {ctx['header']}
+.include {ctx['netlist']}
+{levels('pfdcp')}
+.include {BVCO}
+vdd vdd 0 {vdd}
+ven en_s 0 {vdd}
+ren en_s en 1k
+xbias en ib_cp ib_op ib_cml ib_div ib_vco ib_ob ib_mon vdd 0 bias
+* the other blocks' bias inputs
+xdiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiv2 ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdob ib_ob ib_ob 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdmon ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpfdcp ref div en vctrl ib_cp ib_op ib_cml vdd 0 pfdcp
+xlpf vctrl 0 lpf
+vhold hold_s 0 0
+rhold hold_s hold 1k
+xhold vctrl hold vdd 0 vhold
+{stimulus}
+.options method=trap
+"""
+
+
+def lock_deck(ctx, vlock, kvco, cvc):
+    period = 1 / FREF
+    vdd = ctx["vdd"]
+    # div's first falling edge at T/2; ref's ERROR before it
+    stimulus = f"""vref refs 0 pulse({vdd} 0 {period / 2 - ERROR} 50p 50p {period / 2 - 50e-12} {period})
+rref refs ref 50
+xosc vctrl divs vdd 0 bvco f0={N * FREF} kvco={kvco} v0={vlock} cvc={cvc} phi0=0
+rdiv divs div 50
+cdiv div 0 10f
+.ic v(vctrl)={vlock:.4f} v(xlpf.zero)={vlock:.4f}
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ref) v(div) v(vctrl)
+tran 5p {STOP}
+wrdata lock.dat v(ref) v(div) v(vctrl)
+.endc
+.end
+"""
+    return testbench(ctx, stimulus)
+
+
+def current_deck(ctx, vlock, direction):
+    """ref falls twice and div stays high (UP held), or the reverse (DN held); vctrl held by a source.
+
+    The second edge sets the latch whatever state the first edge found it in.
+    """
+    vdd = ctx["vdd"]
+    early, late = ("ref", "div") if direction == "up" else ("div", "ref")
+    stimulus = f"""v{early} {early}s 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 5n 0 5.05n {vdd} 8n {vdd} 8.05n 0)
+r{early} {early}s {early} 50
+v{late} {late}s 0 {vdd}
+r{late} {late}s {late} 50
+vout vctrl 0 {vlock:.4f}
+.control
+save i(vout)
+tran 5p 16n
+meas tran iout avg i(vout) from=12n to=16n
+.endc
+.end
+"""
+    return testbench(ctx, stimulus)
+
+
+def pump_current(ctx, vlock, direction):
+    log = run(current_deck(ctx, vlock, direction), ctx["dir"], f"i{direction}")
+    found = measures(log)
+    if "iout" not in found:
+        raise SimulationError(f"pump current ({direction}) was not measured")
+    return found["iout"]
+
+
+def spur_dbc(t, vctrl, kvco, start):
+    """Reference spur from vctrl's ripple at fref: sidebands of beta/2, beta = |Kvco| A / fref."""
+    keep = t >= start
+    tt, vv = t[keep], vctrl[keep]
+    span = tt[-1] - tt[0]
+    cycles = int(span * FREF)
+    if cycles < 4:
+        raise ValueError("too few reference cycles for the spur")
+    tt_end = tt[0] + cycles / FREF
+    grid = np.linspace(tt[0], tt_end, cycles * 200, endpoint=False)
+    v = np.interp(grid, tt, vv)
+    amplitude = 2 * abs(np.mean(v * np.exp(-2j * np.pi * FREF * grid)))
+    beta = abs(kvco) * amplitude / FREF
+    return 20 * np.log10(max(beta / 2, 1e-12))
+
+
+def main():
+    ctx = signoff_context()
+    vdd = ctx["vdd"]
+    mid = vdd / 2
+    results = []
+    try:
+        code, gains, cvc = oscillator_gain(ctx)
+        print(f"band_code = {code}")
+        print(f"cvctrl_pf = {cvc * 1e12:.4f}")
+        for vlock, kvco in gains.items():
+            tag = "lo" if vlock < mid else "hi"
+            print(f"kvco_{tag}_mhz_per_v = {kvco / 1e6:.2f}")
+            i_up = pump_current(ctx, vlock, "up")
+            i_dn = pump_current(ctx, vlock, "dn")
+            run(lock_deck(ctx, vlock, kvco, cvc), ctx["dir"], f"lock_{tag}")
+            data = read_wrdata(Path(ctx["dir"]) / "lock.dat")
+            t = data["time"]
+            ref = measure.edges(t, data["v(ref)"], vdd, rising=False)
+            div = measure.edges(t, data["v(div)"], vdd, rising=False)
+            offsets = np.array(measure.phase_offset(ref, div))
+            move = np.interp(ref[0] + 5e-9, t, data["v(vctrl)"]) - np.interp(ref[0] - 1e-9, t, data["v(vctrl)"])
+            drift = measure.drift(offsets, LAST)
+            spe = float(np.mean(offsets[-LAST:]))
+            spur = spur_dbc(t, data["v(vctrl)"], kvco, ref[-LAST])
+            results.append({"tag": tag, "spe": spe, "drift": drift, "spur": spur, "move": move,
+                            "i_up": i_up, "i_dn": i_dn})
+    except (SimulationError, ValueError) as exc:
+        print(f"pfdcp bench failed: {exc}", file=sys.stderr)
+        return 1
+
+    for r in results:
+        tag = r["tag"]
+        print(f"spe_{tag}_ps = {r['spe'] * 1e12:.2f}")
+        print(f"drift_{tag}_ps = {r['drift'] * 1e12:.3f}")
+        print(f"i_up_{tag}_ua = {abs(r['i_up']) * 1e6:.3f}")
+        print(f"i_dn_{tag}_ua = {abs(r['i_dn']) * 1e6:.3f}")
+        print(f"correction_sign_{tag} = {int(np.sign(r['move']))}")
+    unsettled = [r["tag"] for r in results if abs(r["drift"]) * 1e12 > DRIFT_PS]
+    if unsettled:
+        print(f"pfdcp bench failed: phase error still moves by more than {DRIFT_PS} ps over the last "
+              f"{LAST} cycles at the {', '.join(unsettled)} end of the lock range", file=sys.stderr)
+        return 1
+    print(f"spe_ps = {measure.worst_max([abs(r['spe']) for r in results]) * 1e12:.2f}")
+    print(f"spur_dbc = {measure.worst_max([r['spur'] for r in results]):.2f}")
+    print(f"correction_sign = {int(max(np.sign(r['move']) for r in results))}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

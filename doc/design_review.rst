@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below comes with the case that
+breaks the plan, how the design answers it, and the test or run that covers
+it. Runs named here are benches of ``signoff/pll.toml``; a cover that comes
+with a part not yet built is listed in ``signoff/pending`` until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At lock the falling edges of ref and div coincide with 50 % duty, so
+       div sampled on ref's rising edge sits in the flop's aperture and lock
+       is declared at random; a rising-edge count reads 255 to 257.
+     - high
+     - Lock samples div on ref delayed a quarter period through kit delay
+       cells, counts div's falling edges, and needs 128 stable samples.
+     - Logic bench with falling-edge offsets of -80, 0 and +80 ps and a
+       one-cycle slip (with the logic; pending).
+   * - R2
+     - With Kvco negative, sending UP to the sourcing pair made the loop
+       positive feedback, and the top level could not reach the nets inside
+       the drawn cell to fix it.
+     - high
+     - The sense is set inside ``pfdcp``: UP drives ``cmlbuf_p`` and the
+       pump's sinking pair, DN the sourcing pair. ``pll.sp`` swaps nothing.
+     - pfdcp bench (``correction_sign``, vctrl falls with ref 1 ns ahead);
+       loop bench corrects a 1 ns start error.
+   * - R3
+     - At ss with a low local Kvco the exact crossover fell to 1.1 MHz: the
+       short formula dropped C1/(C1+C2) and the varactor's capacitance on
+       vctrl.
+     - high
+     - Exact crossover; R 47.4 kohm, C1 7.7 pF, C2 0.43 pF; varactors fed
+       through 3.5 kohm; local Kvco 135 to 240 MHz/V at every lock point.
+     - vco bench (local Kvco and vctrl capacitance); unit test of
+       ``measure.crossover`` against a hand-computed loop; model bench rows
+       (pending).
+   * - R4
+     - The search left f up to a step plus a count above target, so lock
+       points at ss reached 1.24 V, where the sourcing stack leaves
+       saturation and the phase error reaches about 95 ps.
+     - high
+     - The search ends on the nearer of two counted codes; window top
+       vdd - 0.5 V; pump currents matched within 3 % over the lock range.
+     - pfdcp bench, locked at both ends of the lock range with twelve
+       mismatch samples at each corner, printing the pump currents.
+   * - R5
+     - An op amp on nfet_01v8 with a pfet_01v8 mirror cannot follow the
+       window (|Vtp| near 1.05 V), so the dump node stops tracking.
+     - high
+     - Input pair nfet_01v8_lvt with a pfet_01v8_lvt mirror; range 0.5 V to
+       vdd - 0.45 V.
+     - opamp bench, row ``opamp_tracking`` (at most 5 mV) at every corner.
+   * - R6
+     - The varactor's C-V centre follows |Vtp| and the tank's common mode
+       cannot move it, so local Kvco far from the centre falls to about
+       70 MHz/V and the bandwidth below 1 MHz.
+     - high
+     - Varactor gates AC-coupled through MIM and biased near vss, with a
+       second, raised segment to widen the transition.
+     - vco bench (local Kvco over each lock range) at every corner; the
+       crossings run once outside CI (pending).
+   * - R7
+     - Acquisition had no exit, so an unreachable lock point hung silently,
+       and search_fail was judged from counts never taken.
+     - medium
+     - ACQUIRE times out after 768 cycles with acq_fail; code 0 gets a count
+       of its own; explicit search_fail thresholds.
+     - Logic bench cases (with the logic; pending).
+   * - R8
+     - The lock budget left out the count that lock required: 17 us at
+       98 MHz.
+     - medium
+     - Lock is declared from 128 stable phase samples; budget 15.1 us.
+     - Model bench ``lock_us`` at 98 and 102 MHz (with the model; pending).
+   * - R9
+     - With an oscillating tank the pfdcp bench needs about 8.5 CPU minutes
+       to settle, and a shortened run reads the phase error before it has
+       settled.
+     - medium
+     - pfdcp closes on a behavioural oscillator with the transistor
+       oscillator's measured gain and vctrl load, and fails while its phase
+       error still moves by more than 1 ps over its last 20 cycles.
+     - pfdcp bench (``drift_lo_ps``, ``drift_hi_ps``); each bench prints
+       ``cpu_s``.
+   * - R10
+     - The monitor's trip budget was 1.48 % against 1.5 %, with the
+       averaging error largest at ss.
+     - medium
+     - Comparator 3-sigma offset at most 10 mV; every term budgeted at
+       1.71 V (1.2 %).
+     - Monitor rows with twelve samples (with the monitor; pending).
