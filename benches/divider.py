@@ -1,0 +1,179 @@
+"""Divider chain testbench: cmldiv2, cmldiv2, cml2cmos and tspc8 from a tank stand-in."""
+
+import sys
+
+import numpy as np
+
+from liplcsynth.measure import crossings
+from liplcsynth.spice import SimulationError, read_wrdata, run, signoff_context
+
+RATIO = 32
+FREQUENCIES = (2.8e9, 3.0e9, 3.136e9, 3.2e9, 3.264e9, 3.4e9, 3.6e9)
+DELAY_FREQUENCY = 3.2e9
+SETTLE = 30e-9
+WINDOW_PERIODS = 4
+STEPS_PER_CYCLE = 50
+
+# tank stand-in: lowest swing of the oscillator, mid common mode
+TANK_COMMON = 0.9
+TANK_PEAK = 0.4
+KICK = True
+SUPPLIES = {"div1": "vdiv1", "div2": "vdiv2", "conv": "vconv", "tspc": "vtspc"}
+
+
+def count_ok(t, v, f_in, level, start, periods=WINDOW_PERIODS, ratio=RATIO, tolerance=0.01):
+    """True when v's falling edges in a window of `periods` output periods from start
+    number exactly `periods` and are spaced ratio / f_in apart within tolerance."""
+    if f_in <= 0 or periods < 2:
+        raise ValueError("count_ok: needs a positive input frequency and two periods or more")
+    period = ratio / f_in
+    stop = start + periods * period
+    t = np.asarray(t, dtype=float)
+    if t.size == 0 or t[0] > start or t[-1] < stop:
+        raise ValueError("count_ok: the record does not cover the counting window")
+    falling = crossings(t, v, level, rising=False)
+    inside = falling[(falling >= start) & (falling < stop)]
+    if inside.size != periods:
+        return False
+    spacing = np.diff(inside)
+    return bool(np.all(np.abs(spacing - period) <= tolerance * period))
+
+
+def stage_delay(input_edges, output_edges, period):
+    """Mean time from each output edge back to the latest input edge before it.
+
+    Only valid where the stage delay is shorter than its input period, so the
+    spread of the single delays is checked against half a period.
+    """
+    input_edges = np.asarray(input_edges, dtype=float)
+    output_edges = np.asarray(output_edges, dtype=float)
+    output_edges = output_edges[output_edges > input_edges.min()] if input_edges.size else output_edges
+    if input_edges.size == 0 or output_edges.size == 0:
+        raise ValueError("stage_delay: no input edge before an output edge")
+    latest = input_edges[np.searchsorted(input_edges, output_edges, side="right") - 1]
+    delays = output_edges - latest
+    if np.ptp(delays) > period / 2:
+        raise ValueError("stage_delay: delays spread over more than half a period")
+    return float(np.mean(delays))
+
+
+def deck(ctx, f_in, stop):
+    vdd = ctx["vdd"]
+    step = 1 / f_in / STEPS_PER_CYCLE
+    kick = ""
+    if KICK:
+        kick = ("* Start both CML dividers off their balanced state, which a noiseless run never leaves.\n"
+                f".ic v(xdiv1.masterp)={vdd} v(xdiv1.mastern)={vdd - 0.4:g} "
+                f"v(xdiv2.masterp)={vdd} v(xdiv2.mastern)={vdd - 0.4:g}")
+    return f"""divider chain at {f_in / 1e9:g} GHz
+.include {ctx['header']}
+.include {ctx['netlist']}
+.option method=trap
+
+* one supply a block, for the power split
+vdiv1 vdd1 0 {vdd}
+vdiv2 vdd2 0 {vdd}
+vconv vdd3 0 {vdd}
+vtspc vdd4 0 {vdd}
+vbias vbias 0 {vdd}
+
+* tank stand-in, a differential sinusoid through 50 ohm a side
+vtankp tankp 0 sin({TANK_COMMON} {TANK_PEAK} {f_in:g} 0 0 0)
+vtankn tankn 0 sin({TANK_COMMON} {TANK_PEAK} {f_in:g} 0 0 180)
+rtankp tankp inp 50
+rtankn tankn inn 50
+
+* bias block on a supply of its own, so p_div leaves out its 40 uA; unused outputs to ground
+xbias vbias 0 0 0 ib 0 0 0 vbias 0 bias
+
+xdiv1 inp inn d1p d1n ib vdd1 0 cmldiv2
+xdiv2 d1p d1n d2p d2n ib vdd2 0 cmldiv2
+xconv d2p d2n clk vdd3 0 cml2cmos
+xtspc clk div vdd4 0 tspc8
+
+* wire, about 40 um
+cwd1p d1p 0 4f
+* wire, about 40 um
+cwd1n d1n 0 4f
+* wire, about 20 um
+cwd2p d2p 0 2f
+* wire, about 20 um
+cwd2n d2n 0 2f
+* wire, about 20 um
+cwclk clk 0 2f
+* detector input, logic and route
+cload div 0 15f
+
+{kick}
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran {step:g} {stop:g} 0 {step:g}
+wrdata chain.dat v(inp) v(inn) v(d1p) v(d1n) v(d2p) v(d2n) v(clk) v(div) i(vdiv1) i(vdiv2) i(vconv) i(vtspc)
+.endc
+.end
+"""
+
+
+def simulate(ctx, f_in):
+    stop = SETTLE + (WINDOW_PERIODS + 0.5) * RATIO / f_in
+    name = f"chain_{f_in / 1e6:.0f}mhz"
+    workdir = ctx["dir"] / name
+    run(deck(ctx, f_in, stop), workdir, name)
+    return read_wrdata(workdir / "chain.dat"), stop
+
+
+def chain_delay(data, f_in, vdd):
+    """Tank rising zero crossing to div's falling edge, summed stage by stage."""
+    t = data["time"]
+    tank = crossings(t, data["v(inp)"] - data["v(inn)"], 0.0)
+    first = crossings(t, data["v(d1p)"] - data["v(d1n)"], 0.0)
+    second = crossings(t, data["v(d2p)"] - data["v(d2n)"], 0.0)
+    clock = crossings(t, data["v(clk)"], vdd / 2)
+    div = crossings(t, data["v(div)"], vdd / 2, rising=False)
+    first, second, clock, div = (times[times > SETTLE] for times in (first, second, clock, div))
+    stages = {
+        "div1": stage_delay(tank, first, 1 / f_in),
+        "div2": stage_delay(first, second, 2 / f_in),
+        "conv": stage_delay(second, clock, 4 / f_in),
+        "tspc": stage_delay(clock, div, 4 / f_in),
+    }
+    return sum(stages.values()), stages
+
+
+def main():
+    ctx = signoff_context()
+    vdd = ctx["vdd"]
+    miscount = 0
+    delay = stages = power = None
+    for f_in in FREQUENCIES:
+        data, stop = simulate(ctx, f_in)
+        t = data["time"]
+        ok = count_ok(t, data["v(div)"], f_in, vdd / 2, SETTLE)
+        if not ok:
+            miscount += 1
+        print(f"# {f_in / 1e9:.3f} GHz: {'divides by 32' if ok else 'wrong count'}")
+        if f_in == DELAY_FREQUENCY:
+            if not ok:
+                raise SimulationError("divider: no delay where the chain does not divide")
+            delay, stages = chain_delay(data, f_in, vdd)
+            window = t >= SETTLE
+            span = t[window][-1] - t[window][0]
+            power = {block: -vdd * np.trapezoid(data[f"i({source})"][window], t[window]) / span
+                     for block, source in SUPPLIES.items()}
+    print(f"div_miscount = {miscount}")
+    print(f"chain_delay_ps = {delay * 1e12:.1f}")
+    for name, value in stages.items():
+        print(f"{name}_delay_ps = {value * 1e12:.1f}")
+    print(f"p_div_mw = {sum(power.values()) * 1e3:.3f}")
+    for name, value in power.items():
+        print(f"p_{name}_mw = {value * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError) as error:
+        print(f"divider: {error}", file=sys.stderr)
+        sys.exit(1)
