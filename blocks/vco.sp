@@ -1,0 +1,101 @@
+* LC oscillator, complementary cross-coupled core with varactor and 4-bit bank
+.subckt vco vctrl b0 b1 b2 b3 outp outn ib vdd vss
+
+* tail mirror
+* gm/ID 10 at 20 uA in the diode, L 0.5 so the 150x mirror tracks
+xbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 300 um, about 3.3 mA with the tail near 0.3 V
+xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 m=60 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* wire, about 60 um
+cwtail tail vss 6f
+
+* cross-coupled pairs
+* lvt NMOS leave the tail 0.3 V, lvt PMOS set the tank common mode near 0.95 V
+* gm/ID 12, 1.65 mA, 20 mS each
+xn1 outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xn2 outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* gm/ID 4, 1.65 mA, 6.4 mS each, L 0.35 is the lvt minimum
+xp1 outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xp2 outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* varactor feed, 3.5 kohm
+xrfeed vctrl vc vss sky130_fd_pr__res_high_po_0p35 l=2.55
+* wire, about 80 um
+cwvc vc vss 8f
+
+* varactor, low segment
+* Gates sit at vss behind 6 kohm and swing with the tank through 3.2 pF, which
+* spreads the C-V step over the whole control window. L 0.15 because longer
+* gates accumulate at low vctrl and flatten Kvco there at ff and -40 C.
+* 104 fingers a side set Kvco near -200 MHz/V at tt.
+xcc1 outp gp sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcc2 outn gn sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xrg1 gp vss vss sky130_fd_pr__res_high_po_0p35 l=5
+xrg2 gn vss vss sky130_fd_pr__res_high_po_0p35 l=5
+xvs1 vc gp vc vc sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=104 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xvs2 vc gn vc vc sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=104 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* varactor, raised segment
+* Gates sit near 0.5 V, which moves this part's step up by as much, so Kvco holds
+* at the top of the lock range at ss and 125 C, where |Vtp| is lowest. The bias
+* hangs from a PMOS diode to follow |Vtp| a little.
+xccb1 outp gbp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccb2 outn gbn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrgb1 gbp vgb vss sky130_fd_pr__res_high_po_0p35 l=5
+xrgb2 gbn vgb vss sky130_fd_pr__res_high_po_0p35 l=5
+* about 12 uA
+xpd x x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrd1 x vgb vss sky130_fd_pr__res_high_po_0p35 l=30
+xrd2 vgb vss vss sky130_fd_pr__res_high_po_0p35 l=40
+xcdec vgb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xvb1 vc gbp vc vc sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=57 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xvb2 vc gbn vc vc sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=57 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* fixed tank capacitance
+* placed across the tank, so it counts twice on each side
+xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* band bank
+* Bit k puts 2^k units of about 75 fF a side across the tank. Switches are 16 um
+* a unit because 4 um ones cost half the amplitude at code 15 at ss. Off nodes are
+* pulled to vdd through 41 kohm to shrink the junction capacitance left behind.
+xinv0p b0n b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv0n b0n b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc0p outp a0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=1
+xc0n outn c0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=1
+xs0 a0 b0 c0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr0p a0 b0n vss sky130_fd_pr__res_high_po_0p35 l=40
+xr0n c0 b0n vss sky130_fd_pr__res_high_po_0p35 l=40
+
+xinv1p b1n b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv1n b1n b1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc1p outp a1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=2
+xc1n outn c1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=2
+xs1 a1 b1 c1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr1p a1 b1n vss sky130_fd_pr__res_high_po_0p35 l=40
+xr1n c1 b1n vss sky130_fd_pr__res_high_po_0p35 l=40
+
+xinv2p b2n b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv2n b2n b2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc2p outp a2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=4
+xc2n outn c2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=4
+xs2 a2 b2 c2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr2p a2 b2n vss sky130_fd_pr__res_high_po_0p35 l=40
+xr2n c2 b2n vss sky130_fd_pr__res_high_po_0p35 l=40
+
+xinv3p b3n b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv3n b3n b3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc3p outp a3 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=8
+xc3n outn c3 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=8
+xs3 a3 b3 c3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=32 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr3p a3 b3n vss sky130_fd_pr__res_high_po_0p35 l=40
+xr3n c3 b3n vss sky130_fd_pr__res_high_po_0p35 l=40
+
+* wire loads
+* wire, about 150 um
+cwp outp vss 15f
+* wire, about 150 um
+cwn outn vss 15f
+* wire, about 60 um
+cwv vctrl vss 6f
+.ends vco
