@@ -1,4 +1,4 @@
-"""Oscillator bench: band sweep, local Kvco and vctrl capacitance of the transistor VCO."""
+"""Oscillator bench: band sweep, local Kvco, vctrl capacitance and divider check of the transistor VCO."""
 
 import re
 import sys
@@ -6,14 +6,20 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.divider import RATIO, count_ok
 from liplcsynth.measure import frequency, worst_max, worst_min
-from liplcsynth.spice import SimulationError, read_wrdata, run, signoff_context
+from liplcsynth.spice import SimulationError, cpu_seconds, read_wrdata, run, signoff_context
 
 F_LOW, F_HIGH = 3.136e9, 3.264e9
 SETTLE = 3e-9
 STOP = 6e-9
 STEP = 5e-12
 KICK_GATE = 0.5
+
+# divider check: settling, then counted div periods
+CHECK_SETTLE = 8e-9
+CHECK_PERIODS = 3
+F_NOMINAL = 3.2e9
 
 
 # Measurements
@@ -78,6 +84,12 @@ def kvco_range(vctrl, freqs, low, high, f_low=-np.inf, f_high=np.inf):
     return float(np.min(slopes[meets])), float(np.max(slopes[meets]))
 
 
+def divides_right(t, tank, div, vdd, start, periods=CHECK_PERIODS):
+    """Tank frequency after start, and whether div's falling edges come every RATIO tank cycles."""
+    f_tank = tank_frequency(t, tank, start)
+    return f_tank, count_ok(t, div, f_tank, vdd / 2, start, periods)
+
+
 def reaches_output(f_window):
     """Whether a band's frequency range over the window meets the output range."""
     f_window = np.asarray(f_window, dtype=float)
@@ -106,16 +118,36 @@ def has_subckt(netlist, name):
     return False
 
 
-def oscillator(bias, raised, suffix=""):
-    """One oscillator with its bias, coil and stand-in loads; nodes and instances get suffix."""
+def real_loads(netlist, bias):
+    """Whether the tank can carry its real next stages, which need the bias block's ib_div and ib_ob."""
+    return bias and has_subckt(netlist, "cmldiv2") and has_subckt(netlist, "outbuf")
+
+
+def divider_kick(vdd, suffix, stages):
+    """Initial conditions that start the CML dividers off their balanced state."""
+    return ".ic " + " ".join(f"v({stage}{suffix}.masterp)={vdd} v({stage}{suffix}.mastern)={vdd - 0.4:.3f}"
+                             for stage in stages)
+
+
+def oscillator(bias, raised, suffix="", loads=False, vdd=1.8, chain=False):
+    """One oscillator with its bias, coil and loads; nodes and instances get suffix.
+
+    With loads, the tank drives the first divider and the output buffer as in pll.sp,
+    and with chain the rest of the divider chain too; otherwise marked stand-in capacitors.
+    """
     x = suffix
     lines = []
     if bias:
         lines += [
             f"xbias{x} vdd ib_cp{x} ib_op{x} ib_cml{x} ib_div{x} ib_vco{x} ib_ob{x} ib_mon{x} vdd 0 bias",
-            "* receiving diodes of the other blocks",
+            "* receiving diodes of the blocks not in this bench",
         ]
-        for pin, width in (("cp", 2), ("op", 2), ("cml", 4), ("div", 8), ("ob", 4), ("mon", 2)):
+        diodes = [("cp", 2), ("op", 2), ("cml", 4), ("mon", 2)]
+        if not loads:
+            diodes += [("div", 8), ("ob", 4)]
+        elif not chain:
+            diodes += [("div", 4)]
+        for pin, width in diodes:
             area, perimeter = round(0.29 * width, 3), round(2 * (width + 0.29), 3)
             lines.append(f"xd{pin}{x} ib_{pin}{x} ib_{pin}{x} 0 0 sky130_fd_pr__nfet_01v8 w={width} l=1 nf=1 "
                          f"ad={area} as={area} pd={perimeter} ps={perimeter}")
@@ -127,9 +159,50 @@ def oscillator(bias, raised, suffix=""):
     lines += [
         f"xvco{x} vctrl{x} b0 b1 b2 b3 outp{x} outn{x} ib_vco{x} vddosc 0 vco",
         f"xcoil{x} outp{x} outn{x} 0 coil",
-        "* stand-in loads: first cmldiv2 input 30 fF and outbuf input 25 fF a side",
-        f"cloadp{x} outp{x} 0 55f",
-        f"cloadn{x} outn{x} 0 55f",
+    ]
+    if loads:
+        lines += [
+            "* next stages as in pll.sp",
+            f"xdiv1{x} outp{x} outn{x} d2p{x} d2n{x} ib_div{x} vdd 0 cmldiv2",
+            f"xob{x} outp{x} outn{x} clk_out{x} ib_ob{x} vdd 0 outbuf",
+            "* wire, about 40 um",
+            f"cwd2p{x} d2p{x} 0 4f",
+            "* wire, about 40 um",
+            f"cwd2n{x} d2n{x} 0 4f",
+            "* the link's clock input",
+            f"cclk{x} clk_out{x} 0 100f",
+        ]
+    if loads and not chain:
+        lines += [
+            "* stand-in for the second cmldiv2's input, its 25 fF clock coupling",
+            f"cind2p{x} d2p{x} 0 25f",
+            f"cind2n{x} d2n{x} 0 25f",
+            "* kick of the CML divider, which a noiseless run never moves off balance",
+            divider_kick(vdd, x, ["xdiv1"]),
+        ]
+    if loads and chain:
+        lines += [
+            f"xdiv2{x} d2p{x} d2n{x} d4p{x} d4n{x} ib_div{x} vdd 0 cmldiv2",
+            f"xc2c{x} d4p{x} d4n{x} clk8{x} vdd 0 cml2cmos",
+            f"xtspc{x} clk8{x} div{x} vdd 0 tspc8",
+            "* wire, about 20 um",
+            f"cwd4p{x} d4p{x} 0 2f",
+            "* wire, about 20 um",
+            f"cwd4n{x} d4n{x} 0 2f",
+            "* wire, about 20 um",
+            f"cwclk8{x} clk8{x} 0 2f",
+            "* logic on div",
+            f"cdiv{x} div{x} 0 10f",
+            "* kick of the CML dividers, which a noiseless run never moves off balance",
+            divider_kick(vdd, x, ["xdiv1", "xdiv2"]),
+        ]
+    if not loads:
+        lines += [
+            "* stand-in loads: first cmldiv2 input 30 fF and outbuf input 25 fF a side",
+            f"cloadp{x} outp{x} 0 55f",
+            f"cloadn{x} outn{x} 0 55f",
+        ]
+    lines += [
         "* kick, with the varactor gates where an oscillating tank leaves them",
         f".ic v(outp{x})=1.55 v(outn{x})=0.35 v(xvco{x}.gp)={KICK_GATE} v(xvco{x}.gn)={-KICK_GATE}",
         f".ic v(xvco{x}.gbp)={raised + KICK_GATE:.4f} v(xvco{x}.gbn)={raised - KICK_GATE:.4f}",
@@ -137,13 +210,16 @@ def oscillator(bias, raised, suffix=""):
     return lines
 
 
-def testbench(ctx, bias, vctrl_sources, suffixes=("",), raised=0.0):
+def testbench(ctx, bias, vctrl_sources, suffixes=("",), raised=0.0, chain=False):
+    # The sweeps leave out the chain behind the first divider: it moves the tank by under
+    # 0.01 % and more than doubles the CPU time. The divider check runs it whole.
+    loads = real_loads(ctx["netlist"], bias)
     lines = ["* vco bench", f".include {ctx['header']}", f".include {ctx['netlist']}",
              f"vdd vdd 0 {ctx['vdd']}", f"vddosc vddosc 0 {ctx['vdd']}"]
     lines += [f"vb{bit} b{bit} 0 0" for bit in range(4)]
     lines += vctrl_sources
     for suffix in suffixes:
-        lines += oscillator(bias, raised, suffix)
+        lines += oscillator(bias, raised, suffix, loads, ctx["vdd"], chain)
     lines.append(".options method=trap")
     return "\n".join(lines) + "\n"
 
@@ -234,6 +310,47 @@ def vctrl_capacitance(ctx, bias, raised, code, vctrl, delta=0.02):
     return step_capacitance(data["time"], data["istep"], data["iflat"], 2.9e-9, 16e-9, delta)
 
 
+def check_deck(ctx, bias, points, raised):
+    """Deck running the oscillator with the whole divider chain at each (code, vctrl, stop)."""
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "save outp outn div"]
+    for index, (code, vctrl, stop) in enumerate(points):
+        control += band_bits(code, ctx["vdd"])
+        control += [
+            f"alter vctrl dc = {vctrl:.4f}",
+            f"tran {STEP} {stop:.4g} {CHECK_SETTLE - 0.5e-9} {STEP}",
+            f"wrdata check{index}.dat v(outp) v(outn) v(div)",
+            "destroy all",
+        ]
+    control += [".endc", ".end"]
+    return testbench(ctx, bias, ["vctrl vctrl 0 0.9"], raised=raised, chain=True) + "\n".join(control) + "\n"
+
+
+def divider_check(ctx, bias, raised, points):
+    """Tank frequency and the chain's verdict at each (code, vctrl, expected frequency)."""
+    runs = [(code, vctrl, CHECK_SETTLE + (CHECK_PERIODS + 1) * RATIO / f) for code, vctrl, f in points]
+    run(check_deck(ctx, bias, runs, raised), ctx["dir"], "divcheck")
+    verdicts = []
+    for index, (code, vctrl, _) in enumerate(points):
+        data = read_wrdata(Path(ctx["dir"]) / f"check{index}.dat")
+        f_tank, ok = divides_right(data["time"], data["v(outp)"] - data["v(outn)"], data["v(div)"],
+                                   ctx["vdd"], CHECK_SETTLE)
+        verdicts.append({"code": code, "vctrl": vctrl, "f": f_tank, "ok": ok})
+    return verdicts
+
+
+def check_points(results, vdd):
+    """Sweep points for the divider check: the window's two extremes, the fastest and slowest
+    points if they lie elsewhere, and the point nearest 3.2 GHz."""
+    ends = {(0, window_points(vdd)[0]), (15, window_points(vdd)[-1])}
+    chosen = [r for r in results if (r["code"], round(r["vctrl"], 4)) in {(c, round(v, 4)) for c, v in ends}]
+    chosen += [max(results, key=lambda r: r["f"]), min(results, key=lambda r: r["f"]),
+               min(results, key=lambda r: abs(r["f"] - F_NOMINAL))]
+    unique = {}
+    for r in chosen:
+        unique.setdefault((r["code"], round(r["vctrl"], 4)), r["f"])
+    return [(code, vctrl, f) for (code, vctrl), f in unique.items()]
+
+
 # Sweep
 
 def window_points(vdd):
@@ -249,8 +366,11 @@ def main():
     points_v = window_points(vdd)
     points = [(code, v) for code in range(16) for v in points_v]
     try:
+        if not real_loads(ctx["netlist"], has_subckt(ctx["netlist"], "bias")):
+            raise SimulationError("the netlist lacks bias, cmldiv2 or outbuf, so the tank has no real loads")
         results, bias, raised = run_points(ctx, points)
         capacitance = vctrl_capacitance(ctx, bias, raised, 8, vdd / 2)
+        verdicts = divider_check(ctx, bias, raised, check_points(results, vdd))
     except (SimulationError, ValueError) as exc:
         print(f"vco bench failed: {exc}", file=sys.stderr)
         return 1
@@ -289,8 +409,13 @@ def main():
         "common_mode_v": float(np.mean([r["common_mode"] for r in results])),
         "power_mw": float(np.mean([r["idd"] for r in results])) * vdd * 1e3,
     }
+    for v in verdicts:
+        state = "divides by 32" if v["ok"] else "wrong count"
+        print(f"# code {v['code']}, vctrl {v['vctrl']:.3f} V, {v['f'] / 1e9:.4f} GHz: {state}")
+    figures["div_miscount"] = sum(not v["ok"] for v in verdicts)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 
 

@@ -45,6 +45,104 @@ Amplitude step upset the self-bias
    slowly, so the bench ramps the amplitude over four cycles and checks that
    each duty figure has settled.
 
+Oscillator
+----------
+
+Kvco read 20 % low in short runs
+   The start-up kick left the AC-coupled varactor gates away from their DC
+   level, and the gate RC of about 25 ns had not settled inside a 6 ns run.
+   The bench now presets the gates where a running tank leaves them; the
+   remaining error is under 5 MHz/V against runs settled for 25 ns.
+
+Amplitude collapse at ss, code 15
+   The amplitude fell to 0.26 V because 4 um bank switches gave the bank too
+   low a Q. The switches are 16 um a unit.
+
+Kvco 90 MHz/V at the bottom of the lock range at ff
+   L = 0.5 um varactors went into accumulation at low vctrl under the large
+   swing. The varactor uses L = 0.15 um fingers, with a second segment on a
+   raised gate bias for the top of the range at ss.
+
+vctrl capacitance from a single charge step
+   One oscillator stepped on vctrl gave between -1.8 and 6.7 pF, because the
+   tank's own ripple swamps the step's charge. Two identical oscillators run
+   in one deck, one of them stepped, and the difference of their currents is
+   integrated.
+
+Divider chain
+-------------
+
+Second divider collapsed at ss, 3.6 GHz
+   Fed from a resistor stand-in, the bias current fell to about 30 uA at ss
+   and the second stage's latches fell into their balanced state. The bench
+   uses the real bias block (42 uA at ss), and the clock inputs are biased at
+   0.7 vdd to keep 0.3 V across the tails.
+
+Second divider lost its state at ff, 125 C, 1.71 V
+   The hold latch's loop gain fell below one with partial clock steering. The
+   hold pair went from 8 to 12 um.
+
+Divider input capacitance 53 fF
+   Widening the clock pairs to 32 um put two clock gates on each tank side.
+   The clock pairs are back at 12 um, with the wider hold pair kept.
+
+Noiseless runs stay balanced
+   A CML divider with no noise or mismatch never leaves its balanced state.
+   Benches preset the master latches off balance with an ``.ic``.
+
+cml2cmos slow at ss, -40 C
+   The 0.6 um self-biased inverters took 451 ps. They are 1 um now (379 ps).
+
+Detector, pump and op amp
+-------------------------
+
+Reset asymmetry from a single NAND4 stack
+   The lagging input landed at a different stack position than the leading
+   one, which gave 3.3 ps of asymmetry and a gain error of +12.5/-7.7 ps. The
+   reset gate is built from two mirrored stacks.
+
+Outputs ending apart
+   A lagging pulse was still rising when reset came, so the outputs ended
+   about 7 ps apart. The output taper was made stronger.
+
+Reset on-time 268 ps at ss
+   Above the 250 ps allowed. The NAND3 PMOS is doubled and the last delay
+   inverter enlarged (236 ps at ss).
+
+Detector bench read a 1 ns lead as 9 ns
+   At ss, seed 2, the detector powered up with UP set. The bench now starts
+   with coincident edges and fails on any pulse longer than half a period.
+
+Pump current 46.6 uA
+   The reference diode's Vds differs from the mirrors'. The diode is 5.6 um
+   against 6 um in the mirrors.
+
+Clamp leakage
+   The first low clamp (0.3 V threshold, four times its replica) leaked 80 to
+   340 nA at 0.55 to 0.6 V. It now acts at 0.15 V with twice the replica.
+   Note that it no longer holds vctrl inside the window when UP sticks.
+
+Op amp tracking at the crossings
+   With a 2 um native input pair the error reached 5.1 mV at ss, -40 C and
+   9 mV at ff, 125 C (gain about 125). A 1 um pair with L = 0.75 um in the
+   mirror and output stage brings it to 3.7 mV.
+
+Net charge of the reset overlap
+   With 10 um sourcing switches and equal buffer currents the overlap left
+   -3.4 fC (68 ps) at tt, because cmlbuf_n's outputs are slower. The
+   sourcing switches are 5 um and the buffers run at 180 and 120 uA.
+
+Sourcing current drooping at ff
+   The L = 0.15 um PMOS switches let the tail rise with out, so the current
+   fell 3 to 5 %. The sourcing pair's low gate level is vdd - 1.5 V.
+
+Hold divider
+------------
+
+Transmission gate resistance at ss, -40 C
+   With a plain nfet the gate was 11.3 kohm against 10 kohm. It uses an lvt
+   nfet.
+
 Measurements
 ------------
 

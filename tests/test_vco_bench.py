@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from benches.vco import (band_overlap, has_subckt, kvco_range, reaches_output, step_capacitance,
-                         tank_amplitude, tank_frequency)
+from benches.vco import (band_overlap, check_points, divides_right, has_subckt, kvco_range, reaches_output,
+                         step_capacitance, tank_amplitude, tank_frequency)
 
 
 def sine(freq, amplitude=0.6, offset=0.0, stop=6e-9, step=5e-12):
@@ -164,3 +164,77 @@ def test_kvco_counts_only_output_frequencies():
     assert kvco_range(vctrl, freq, 0.6, 1.2)[1] == pytest.approx(400e6, rel=1e-3)
     with pytest.raises(ValueError):
         kvco_range(vctrl, freq, 0.6, 1.2, 3.0e9, 3.1e9)
+
+
+# Divider check
+
+def divided(tank_freq, ratio, stop, step=2e-12):
+    """Differential tank sine and a CMOS clock toggling every ratio / 2 tank cycles."""
+    t = np.arange(0, stop, step)
+    tank = 0.6 * np.sin(2 * np.pi * tank_freq * t)
+    phase = (t * tank_freq / ratio + 0.25) % 1.0
+    return t, tank, np.where(phase < 0.5, 1.8, 0.0)
+
+
+def test_divides_right_by_32():
+    t, tank, div = divided(3.2e9, 32, 50e-9)
+    f_tank, ok = divides_right(t, tank, div, 1.8, 8e-9)
+    assert f_tank == pytest.approx(3.2e9, rel=1e-4)
+    assert ok
+
+
+@pytest.mark.parametrize("ratio", [16, 31, 33, 64])
+def test_divides_right_catches_a_wrong_ratio(ratio):
+    t, tank, div = divided(3.2e9, ratio, 120e-9)
+    assert not divides_right(t, tank, div, 1.8, 8e-9)[1]
+
+
+def test_divides_right_compares_with_the_tank_of_the_same_run():
+    # div is right for 3.2 GHz, but the tank in the record runs at half that
+    t, _, div = divided(3.2e9, 32, 50e-9)
+    slow = 0.6 * np.sin(2 * np.pi * 1.6e9 * t)
+    with pytest.raises(ValueError):
+        divides_right(t, slow, div, 1.8, 8e-9)
+    t, _, div = divided(3.2e9, 32, 100e-9)
+    slow = 0.6 * np.sin(2 * np.pi * 1.6e9 * t)
+    assert not divides_right(t, slow, div, 1.8, 8e-9)[1]
+
+
+def test_divides_right_rejects_garbled_input():
+    t, tank, div = divided(3.2e9, 32, 50e-9)
+    with pytest.raises(ValueError):
+        divides_right(t, tank, div, 1.8, 30e-9)
+    with pytest.raises(ValueError):
+        divides_right(t, np.full_like(tank, np.nan), div, 1.8, 8e-9)
+    with pytest.raises(ValueError):
+        divides_right(t, np.zeros_like(tank), div, 1.8, 8e-9)
+    with pytest.raises(ValueError):
+        divides_right(t, tank, div[:-1], 1.8, 8e-9)
+
+
+def sweep(freqs, vdd=1.8):
+    window = [0.55, 0.6, 0.75, 0.9, 1.05, 1.2, 1.3]
+    points = [(code, v) for code in range(len(freqs) // len(window)) for v in window]
+    return [{"code": c, "vctrl": v, "f": f} for (c, v), f in zip(points, freqs)]
+
+
+def test_check_points_takes_the_extremes_and_the_nominal():
+    # two bands, falling with vctrl and code: extremes at the window's corners
+    freqs = [3.40e9, 3.38e9, 3.34e9, 3.30e9, 3.26e9, 3.22e9, 3.20e9,
+             3.35e9, 3.33e9, 3.29e9, 3.25e9, 3.21e9, 3.17e9, 3.15e9]
+    points = check_points(sweep(freqs), 1.8)
+    assert (0, 0.55, 3.40e9) in points
+    assert (1, 0.9, 3.25e9) not in points
+    assert (0, 1.3, 3.20e9) in points and (1, 1.3, 3.15e9) in points
+    assert len(points) == 3
+
+
+def test_check_points_adds_extremes_away_from_the_corners():
+    # fastest and slowest points inside the window, in both orders along the sweep
+    freqs = [3.40e9, 3.45e9, 3.34e9, 3.30e9, 3.26e9, 3.22e9, 3.21e9,
+             3.35e9, 3.33e9, 3.29e9, 3.25e9, 3.23e9, 3.10e9, 3.15e9]
+    points = check_points(sweep(freqs), 1.8)
+    assert (0, 0.6, 3.45e9) in points and (1, 1.2, 3.10e9) in points
+    reverse = check_points(sweep(freqs)[::-1], 1.8)
+    assert sorted(points) == sorted(reverse)
+    assert (0, 1.3, 3.21e9) in points and (0, 1.2, 3.22e9) not in points
