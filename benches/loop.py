@@ -11,26 +11,28 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.vco import run_points
+from benches.vco import KICK_GATE, run_points
 from liplcsynth import measure
 from liplcsynth.spice import cpu_seconds, levels, read_wrdata, run, signoff_context, SimulationError
 
 FREF = 100e6
 N = 32
 ERROR = 1e-9
-SETTLE = float(os.environ.get("LOOP_SETTLE_US", "2.5")) * 1e-6
+SETTLE = float(os.environ.get("LOOP_SETTLE_US", "1.5")) * 1e-6
 LAST = 32
-STEP = 5e-12
+EDGE = 50e-12
+# 50 steps a cycle of the tank
+STEP = 6.25e-12
 
 
 def lock_point(ctx, fref):
     """Band code nearest the target at vdd/2, and the vctrl that gives the target in it."""
     target = N * fref
     mid = ctx["vdd"] / 2
-    centre, _ = run_points(ctx, [(code, mid) for code in range(16)], "bands")
+    centre, _, raised = run_points(ctx, [(code, mid) for code in range(16)], "bands")
     code = min(centre, key=lambda r: abs(r["f"] - target))["code"]
     points = [(code, mid + dv) for dv in (-0.3, -0.15, 0.15, 0.3)]
-    around, _ = run_points(ctx, points, "lockpoint")
+    around, _, _ = run_points(ctx, points, "lockpoint")
     table = sorted([(r["vctrl"], r["f"]) for r in around] + [(mid, centre[code]["f"])])
     vctrl = np.array([v for v, _ in table])
     freq = np.array([f for _, f in table])
@@ -38,15 +40,28 @@ def lock_point(ctx, fref):
         raise SimulationError(f"band {code} does not reach {target / 1e9:.4f} GHz over vdd/2 +- 0.3 V")
     # frequency falls as vctrl rises
     order = np.argsort(freq)
-    return code, float(np.interp(target, freq[order], vctrl[order]))
+    return code, float(np.interp(target, freq[order], vctrl[order])), raised
 
 
-def deck(ctx, code, vctrl, ref_fall, enable, stop, save):
-    vdd = ctx["vdd"]
+def reference(vdd, falls, stop):
+    """PWL reference, high until its first falling edge, then a clock of period 1/FREF."""
     period = 1 / FREF
+    points = [(0.0, vdd)]
+    for fall in falls:
+        points += [(fall, vdd), (fall + EDGE, 0.0), (fall + period / 2, 0.0), (fall + period / 2 + EDGE, vdd)]
+    last = falls[-1] + period
+    while last < stop:
+        points += [(last, vdd), (last + EDGE, 0.0), (last + period / 2, 0.0), (last + period / 2 + EDGE, vdd)]
+        last += period
+    pairs = [f"{t:.6e} {v:g}" for t, v in points]
+    return "\n".join(["vref refs 0 pwl("] + [f"+ {p}" for p in pairs] + ["+ )"])
+
+
+def deck(ctx, code, vctrl, raised, falls, enable, stop, save):
+    vdd = ctx["vdd"]
     bits = "\n".join(f"vb{b} b{b}s 0 {vdd if code >> b & 1 else 0}\nrb{b} b{b}s b{b} 1k"
-                     for b in range(4))
-    first = ref_fall % period
+                      for b in range(4))
+    ref = reference(vdd, falls, stop) if falls else f"vref refs 0 {vdd}"
     return f"""* closed loop on transistors
 .include {ctx['header']}
 .include {ctx['netlist']}
@@ -54,8 +69,8 @@ def deck(ctx, code, vctrl, ref_fall, enable, stop, save):
 vdd vdd 0 {vdd}
 xpll ref bias_en hold cp_en b0 b1 b2 b3 clk_out div dc_hi dc_lo vdd 0 pll
 
-* reference through 50 ohm with 50 ps edges, falling edges at ref_fall + k T
-vref refs 0 pulse({vdd} 0 {first} 50p 50p {period / 2 - 50e-12} {period})
+* reference through 50 ohm with 50 ps edges
+{ref}
 rref refs ref 50
 
 * controls
@@ -73,7 +88,14 @@ cclk clk_out 0 100f
 rdchi dc_hi 0 1meg
 rdclo dc_lo 0 1meg
 
-.ic v(xpll.vctrl)={vctrl:.4f} v(xpll.xlpf.zero)={vctrl:.4f} v(xpll.outp)={vdd / 2 + 0.5:.3f} v(xpll.outn)={vdd / 2 - 0.5:.3f}
+* preset lock point; kick the tank and both CML dividers off their balanced
+* states, which a noiseless run never leaves
+.ic v(xpll.vctrl)={vctrl:.4f} v(xpll.xlpf.zero)={vctrl:.4f}
++ v(xpll.outp)={vdd / 2 + 0.5:.3f} v(xpll.outn)={vdd / 2 - 0.5:.3f}
++ v(xpll.xvco.gp)={KICK_GATE} v(xpll.xvco.gn)={-KICK_GATE}
++ v(xpll.xvco.gbp)={raised + KICK_GATE:.4f} v(xpll.xvco.gbn)={raised - KICK_GATE:.4f}
++ v(xpll.xdiv1.masterp)={vdd} v(xpll.xdiv1.mastern)={vdd - 0.4:.2f}
++ v(xpll.xdiv2.masterp)={vdd} v(xpll.xdiv2.mastern)={vdd - 0.4:.2f}
 .options method=trap
 .control
 set wr_singlescale
@@ -86,6 +108,29 @@ wrdata loop.dat {save}
 """
 
 
+def free_edge(ctx, code, vctrl, raised):
+    """A falling edge of div, after start-up, with the pump off and ref still."""
+    period = 1 / FREF
+    run(deck(ctx, code, vctrl, raised, [], 1.0, 7 * period, "v(div)"), ctx["dir"], "free")
+    free = falling(read_wrdata(Path(ctx["dir"]) / "loop.dat"), "div", ctx["vdd"], 3 * period)
+    if len(free) < 3:
+        raise SimulationError("the divided clock gave fewer than 3 falling edges with the pump off")
+    return float(free[0])
+
+
+def start(anchor, error):
+    """ref's first falling edges and the pump's enable time for a lead of error at anchor.
+
+    Until ref moves, div's edges leave the detector with DN set. One extra ref
+    edge after div's previous edge clears it, so the edge at anchor - error
+    sets UP and div's edge at anchor resets it: the detector reads the
+    intended lead, not a lag of a period less that lead.
+    """
+    period = 1 / FREF
+    clear = anchor - period + period / 4
+    return [clear, anchor - error], clear + period / 4
+
+
 def falling(data, node, vdd, start=0.0):
     times = measure.edges(data["time"], data[f"v({node})"], vdd, rising=False)
     return times[times > start]
@@ -96,22 +141,15 @@ def main():
     vdd = ctx["vdd"]
     period = 1 / FREF
     try:
-        code, vctrl = lock_point(ctx, FREF)
+        code, vctrl, raised = lock_point(ctx, FREF)
         print(f"band_code = {code}")
         print(f"vctrl_preset_v = {vctrl:.4f}")
 
-        # pump off: where do div's falling edges come when nothing corrects them?
-        run(deck(ctx, code, vctrl, period / 2, 1.0, 6 * period, "v(div) v(ref)"), ctx["dir"], "free")
-        free = falling(read_wrdata(Path(ctx["dir"]) / "loop.dat"), "div", vdd, 2 * period)
-        if len(free) < 3:
-            raise SimulationError("the divided clock gave fewer than 3 falling edges with the pump off")
-        anchor = free[0]
-
-        # ref leads div by ERROR at the anchor edge; the pump starts half a period before
-        enable = anchor - period / 2
+        anchor = free_edge(ctx, code, vctrl, raised)
+        falls, enable = start(anchor, ERROR)
         stop = anchor + SETTLE + (LAST + 1) * period
-        run(deck(ctx, code, vctrl, anchor - ERROR, enable, stop, "v(div) v(ref) v(xpll.vctrl)"),
-            ctx["dir"], "loop")
+        run(deck(ctx, code, vctrl, raised, falls, enable, stop,
+                 "v(div) v(ref) v(xpll.vctrl)"), ctx["dir"], "loop")
         data = read_wrdata(Path(ctx["dir"]) / "loop.dat")
     except (SimulationError, ValueError) as exc:
         print(f"loop bench failed: {exc}", file=sys.stderr)

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.loop import reference, start
 from benches.vco import run_points, vctrl_capacitance
 from liplcsynth import measure
 from liplcsynth.spice import ROOT, cpu_seconds, levels, measures, read_wrdata, run, signoff_context, SimulationError
@@ -18,10 +19,16 @@ from liplcsynth.spice import ROOT, cpu_seconds, levels, measures, read_wrdata, r
 FREF = 100e6
 N = 32
 ERROR = 1e-9
-STOP = 3e-6
+STOP = 2e-6
+# largest step; the detector's edges are resolved by the step control
+TMAX = 50e-12
+# div falls at (k + 1/2) T; the edge that starts the comparison
+ANCHOR = 2.5 / FREF
 LAST = 20
 DRIFT_PS = 1.0
 SPAN = 0.3
+# the oscillator's varactor feed, res_high_po in blocks/vco.sp
+RFEED = 3.5e3
 BVCO = ROOT / "benches" / "decks" / "bvco.sp"
 
 
@@ -29,13 +36,13 @@ def oscillator_gain(ctx):
     """Band nearest the target at vdd/2, its local Kvco at both ends of the lock range, and vctrl's load."""
     target = N * FREF
     mid = ctx["vdd"] / 2
-    centre, bias = run_points(ctx, [(code, mid) for code in range(16)], "bands")
+    centre, bias, raised = run_points(ctx, [(code, mid) for code in range(16)], "bands")
     code = min(centre, key=lambda r: abs(r["f"] - target))["code"]
     ends = {}
     for end in (mid - SPAN, mid + SPAN):
-        pts, _ = run_points(ctx, [(code, end - 0.05), (code, end + 0.05)], "kvco")
+        pts, _, _ = run_points(ctx, [(code, end - 0.05), (code, end + 0.05)], "kvco")
         ends[end] = (pts[1]["f"] - pts[0]["f"]) / 0.1
-    cvc = vctrl_capacitance(ctx, bias, code, mid)
+    cvc = vctrl_capacitance(ctx, bias, raised, code, mid)
     return code, ends, cvc
 
 
@@ -56,7 +63,7 @@ xdiv2 ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=
 xdvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdob ib_ob ib_ob 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdmon ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpfdcp ref div en vctrl ib_cp ib_op ib_cml vdd 0 pfdcp
+xpfdcp ref div cpen vctrl ib_cp ib_op ib_cml vdd 0 pfdcp
 xlpf vctrl 0 lpf
 vhold hold_s 0 0
 rhold hold_s hold 1k
@@ -67,12 +74,14 @@ xhold vctrl hold vdd 0 vhold
 
 
 def lock_deck(ctx, vlock, kvco, cvc):
-    period = 1 / FREF
+    """ref leads div by ERROR at div's third falling edge, as the loop bench starts."""
     vdd = ctx["vdd"]
-    # div's first falling edge at T/2; ref's ERROR before it
-    stimulus = f"""vref refs 0 pulse({vdd} 0 {period / 2 - ERROR} 50p 50p {period / 2 - 50e-12} {period})
+    falls, enable = start(ANCHOR, ERROR)
+    stimulus = f"""{reference(vdd, falls, STOP)}
 rref refs ref 50
-xosc vctrl divs vdd 0 bvco f0={N * FREF} kvco={kvco} v0={vlock} cvc={cvc} phi0=0
+vcpen cpen_s 0 pwl(0 0 {enable} 0 {enable + 100e-12} {vdd})
+rcpen cpen_s cpen 1k
+xosc vctrl divs vdd 0 bvco f0={N * FREF} kvco={kvco} v0={vlock} cvc={cvc} rfeed={RFEED} phi0=0
 rdiv divs div 50
 cdiv div 0 10f
 .ic v(vctrl)={vlock:.4f} v(xlpf.zero)={vlock:.4f}
@@ -80,7 +89,7 @@ cdiv div 0 10f
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(div) v(vctrl)
-tran 5p {STOP}
+tran {TMAX} {STOP}
 wrdata lock.dat v(ref) v(div) v(vctrl)
 .endc
 .end
@@ -99,6 +108,8 @@ def current_deck(ctx, vlock, direction):
 r{early} {early}s {early} 50
 v{late} {late}s 0 {vdd}
 r{late} {late}s {late} 50
+vcpen cpen_s 0 {vdd}
+rcpen cpen_s cpen 1k
 vout vctrl 0 {vlock:.4f}
 .control
 save i(vout)
@@ -152,6 +163,7 @@ def main():
             data = read_wrdata(Path(ctx["dir"]) / "lock.dat")
             t = data["time"]
             ref = measure.edges(t, data["v(ref)"], vdd, rising=False)
+            ref = ref[ref > ANCHOR - 2 * ERROR]
             div = measure.edges(t, data["v(div)"], vdd, rising=False)
             offsets = np.array(measure.phase_offset(ref, div))
             move = np.interp(ref[0] + 5e-9, t, data["v(vctrl)"]) - np.interp(ref[0] - 1e-9, t, data["v(vctrl)"])

@@ -9,10 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.loop import FREF, deck, lock_point
+from benches.loop import FREF, deck, free_edge, lock_point, start
 from liplcsynth.spice import cpu_seconds, read_wrdata, run, signoff_context, SimulationError
 
-START = 20e-9
 CYCLES = 5
 
 
@@ -20,15 +19,18 @@ def main():
     ctx = signoff_context()
     period = 1 / FREF
     try:
-        code, vctrl = lock_point(ctx, FREF)
-        stop = START + CYCLES * period
-        run(deck(ctx, code, vctrl, period / 2, 2e-9, stop, "i(vdd)"), ctx["dir"], "power")
+        code, vctrl, raised = lock_point(ctx, FREF)
+        anchor = free_edge(ctx, code, vctrl, raised)
+        falls, enable = start(anchor, 0.0)
+        begin = anchor + period / 2
+        stop = begin + CYCLES * period
+        run(deck(ctx, code, vctrl, raised, falls, enable, stop, "i(vdd)"), ctx["dir"], "power")
         data = read_wrdata(Path(ctx["dir"]) / "loop.dat")
     except (SimulationError, ValueError) as exc:
         print(f"power bench failed: {exc}", file=sys.stderr)
         return 1
     t, current = data["time"], -data["i(vdd)"]
-    keep = t >= START
+    keep = t >= begin
     if keep.sum() < 100:
         print("power bench failed: too few samples in the averaging window", file=sys.stderr)
         return 1
