@@ -153,6 +153,7 @@ def main():
         data = read_wrdata(Path(ctx["dir"]) / "loop.dat")
     except (SimulationError, ValueError) as exc:
         print(f"loop bench failed: {exc}", file=sys.stderr)
+        print(f"cpu_s = {cpu_seconds():.0f}")
         return 1
 
     t = data["time"]

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from liplcsynth.measure import duty, worst
-from liplcsynth.spice import SimulationError, read_wrdata, run, signoff_context
+from liplcsynth.spice import SimulationError, cpu_seconds, read_wrdata, run, signoff_context
 
 FREQUENCY = 3.2e9
 COMMON_MODE = 0.9
@@ -244,6 +244,7 @@ def main():
     print(f"duty_pct = {worst(list(duties.values()) + [duty_tank], 50.0):.3f}")
     print(f"p_outbuf_mw = {power * 1e3:.3f}")
     print(f"c_in_ff = {capacitance * 1e15:.2f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 
 

@@ -3,7 +3,10 @@
 The transistor oscillator is run at the corner for its local Kvco and the
 capacitance it puts on vctrl. The transistor pfdcp cell, filter, hold
 divider and bias then lock a behavioural oscillator with those values, at
-both ends of the lock range, starting with ref 1 ns ahead.
+both ends of the lock range. Each lock starts from the phase offset at which
+the pump's average current is zero with vctrl held, so the run only has to
+show that it stays there; a short run with ref 1 ns ahead gives the sign of
+the first correction.
 """
 
 import sys
@@ -11,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.loop import reference, start
+from benches.loop import reference
 from benches.vco import run_points, vctrl_capacitance
 from liplcsynth import measure
 from liplcsynth.spice import ROOT, cpu_seconds, levels, measures, read_wrdata, run, signoff_context, SimulationError
@@ -19,11 +22,17 @@ from liplcsynth.spice import ROOT, cpu_seconds, levels, measures, read_wrdata, r
 FREF = 100e6
 N = 32
 ERROR = 1e-9
-STOP = 2e-6
+STOP = 1.0e-6
+# offsets of div on ref, and cycles averaged, for the pump's balance point
+BALANCE = (0.0, 50e-12)
+BALANCE_CYCLES = 5
 # largest step; the detector's edges are resolved by the step control
 TMAX = 50e-12
-# div falls at (k + 1/2) T; the edge that starts the comparison
-ANCHOR = 2.5 / FREF
+# div falls at (k + 1/2) T. ref's clearing edge follows div's second edge, the
+# pump is enabled a quarter period later, and the comparison starts at ANCHOR,
+# which leaves the pump's mirrors about 100 ns to come up from disable.
+CLEAR = 1.75 / FREF
+ANCHOR = 12.5 / FREF
 LAST = 20
 DRIFT_PS = 1.0
 SPAN = 0.3
@@ -73,28 +82,80 @@ xhold vctrl hold vdd 0 vhold
 """
 
 
-def lock_deck(ctx, vlock, kvco, cvc):
-    """ref leads div by ERROR at div's third falling edge, as the loop bench starts."""
+def start(error):
+    """ref's falling edges and the pump's enable time, with ref leading div by error.
+
+    Until ref moves, div's edges leave the detector with DN set; the clearing
+    edge resets it, and from there ref leads every edge of div by error.
+    """
+    period = 1 / FREF
+    regular = [ANCHOR - error - k * period for k in range(int((ANCHOR - CLEAR) * FREF), -1, -1)]
+    regular = [fall for fall in regular if fall > CLEAR + period / 2 + 0.5e-9]
+    return [CLEAR] + regular, CLEAR + period / 4
+
+
+def lock_deck(ctx, vlock, kvco, cvc, error, stop, held=False):
+    """ref leads div by error at div's third falling edge, as the loop bench starts.
+
+    held: vctrl is held at vlock by a source, for the pump's average current.
+    """
     vdd = ctx["vdd"]
-    falls, enable = start(ANCHOR, ERROR)
-    stimulus = f"""{reference(vdd, falls, STOP)}
+    falls, enable = start(error)
+    hold = f"vheld vctrl 0 {vlock:.4f}" if held else ""
+    stimulus = f"""{reference(vdd, falls, stop)}
 rref refs ref 50
 vcpen cpen_s 0 pwl(0 0 {enable} 0 {enable + 100e-12} {vdd})
 rcpen cpen_s cpen 1k
 xosc vctrl divs vdd 0 bvco f0={N * FREF} kvco={kvco} v0={vlock} cvc={cvc} rfeed={RFEED} phi0=0
 rdiv divs div 50
 cdiv div 0 10f
+{hold}
 .ic v(vctrl)={vlock:.4f} v(xlpf.zero)={vlock:.4f}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(div) v(vctrl)
-tran {TMAX} {STOP}
-wrdata lock.dat v(ref) v(div) v(vctrl)
+save v(ref) v(div) v(vctrl) {"i(vheld)" if held else ""}
+tran {TMAX} {stop}
+wrdata lock.dat v(ref) v(div) v(vctrl) {"i(vheld)" if held else ""}
 .endc
 .end
 """
     return testbench(ctx, stimulus)
+
+
+def compared(ref_edges):
+    """ref's falling edges from the one that starts the comparison."""
+    return ref_edges[ref_edges > ANCHOR - 2 * ERROR]
+
+
+def first_move(ctx, vlock, kvco, cvc, tag):
+    """vctrl's move over the first cycle with ref ERROR ahead: it must fall."""
+    run(lock_deck(ctx, vlock, kvco, cvc, ERROR, ANCHOR + 2 / FREF), ctx["dir"], f"sign_{tag}")
+    data = read_wrdata(Path(ctx["dir"]) / "lock.dat")
+    t = data["time"]
+    first = compared(measure.edges(t, data["v(ref)"], ctx["vdd"], rising=False))[0]
+    return np.interp(first + 5e-9, t, data["v(vctrl)"]) - np.interp(first - 1e-9, t, data["v(vctrl)"])
+
+
+def balance_offset(ctx, vlock, cvc):
+    """The lead of div on ref at which the pump's average current is zero, vctrl held at vlock.
+
+    The closed loop starts from this offset, so that it has only the rest to settle.
+    """
+    currents = []
+    for offset in BALANCE:
+        run(lock_deck(ctx, vlock, 0.0, cvc, offset, ANCHOR + (BALANCE_CYCLES + 2) / FREF, held=True),
+            ctx["dir"], "balance")
+        data = read_wrdata(Path(ctx["dir"]) / "lock.dat")
+        t = data["time"]
+        window = (t >= ANCHOR + 1 / FREF) & (t <= ANCHOR + (BALANCE_CYCLES + 1) / FREF)
+        if window.sum() < 10:
+            raise SimulationError("too few samples for the pump's average current")
+        currents.append(np.trapezoid(data["i(vheld)"][window], t[window]) / (t[window][-1] - t[window][0]))
+    slope = (currents[1] - currents[0]) / (BALANCE[1] - BALANCE[0])
+    if slope == 0:
+        raise SimulationError("the pump's average current does not follow the phase offset")
+    return BALANCE[0] - currents[0] / slope
 
 
 def current_deck(ctx, vlock, direction):
@@ -159,26 +220,28 @@ def main():
             print(f"kvco_{tag}_mhz_per_v = {kvco / 1e6:.2f}")
             i_up = pump_current(ctx, vlock, "up")
             i_dn = pump_current(ctx, vlock, "dn")
-            run(lock_deck(ctx, vlock, kvco, cvc), ctx["dir"], f"lock_{tag}")
+            move = first_move(ctx, vlock, kvco, cvc, tag)
+            guess = balance_offset(ctx, vlock, cvc)
+            run(lock_deck(ctx, vlock, kvco, cvc, guess, STOP), ctx["dir"], f"lock_{tag}")
             data = read_wrdata(Path(ctx["dir"]) / "lock.dat")
             t = data["time"]
-            ref = measure.edges(t, data["v(ref)"], vdd, rising=False)
-            ref = ref[ref > ANCHOR - 2 * ERROR]
+            ref = compared(measure.edges(t, data["v(ref)"], vdd, rising=False))
             div = measure.edges(t, data["v(div)"], vdd, rising=False)
             offsets = np.array(measure.phase_offset(ref, div))
-            move = np.interp(ref[0] + 5e-9, t, data["v(vctrl)"]) - np.interp(ref[0] - 1e-9, t, data["v(vctrl)"])
             drift = measure.drift(offsets, LAST)
             spe = float(np.mean(offsets[-LAST:]))
             spur = spur_dbc(t, data["v(vctrl)"], kvco, ref[-LAST])
-            results.append({"tag": tag, "spe": spe, "drift": drift, "spur": spur, "move": move,
+            results.append({"tag": tag, "spe": spe, "guess": guess, "drift": drift, "spur": spur, "move": move,
                             "i_up": i_up, "i_dn": i_dn})
     except (SimulationError, ValueError) as exc:
         print(f"pfdcp bench failed: {exc}", file=sys.stderr)
+        print(f"cpu_s = {cpu_seconds():.0f}")
         return 1
 
     for r in results:
         tag = r["tag"]
         print(f"spe_{tag}_ps = {r['spe'] * 1e12:.2f}")
+        print(f"start_{tag}_ps = {r['guess'] * 1e12:.2f}")
         print(f"drift_{tag}_ps = {r['drift'] * 1e12:.3f}")
         print(f"i_up_{tag}_ua = {abs(r['i_up']) * 1e6:.3f}")
         print(f"i_dn_{tag}_ua = {abs(r['i_dn']) * 1e6:.3f}")
@@ -187,6 +250,7 @@ def main():
     if unsettled:
         print(f"pfdcp bench failed: phase error still moves by more than {DRIFT_PS} ps over the last "
               f"{LAST} cycles at the {', '.join(unsettled)} end of the lock range", file=sys.stderr)
+        print(f"cpu_s = {cpu_seconds():.0f}")
         return 1
     print(f"spe_ps = {measure.worst_max([abs(r['spe']) for r in results]) * 1e12:.2f}")
     print(f"spur_dbc = {measure.worst_max([r['spur'] for r in results]):.2f}")

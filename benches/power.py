@@ -28,11 +28,13 @@ def main():
         data = read_wrdata(Path(ctx["dir"]) / "loop.dat")
     except (SimulationError, ValueError) as exc:
         print(f"power bench failed: {exc}", file=sys.stderr)
+        print(f"cpu_s = {cpu_seconds():.0f}")
         return 1
     t, current = data["time"], -data["i(vdd)"]
     keep = t >= begin
     if keep.sum() < 100:
         print("power bench failed: too few samples in the averaging window", file=sys.stderr)
+        print(f"cpu_s = {cpu_seconds():.0f}")
         return 1
     average = np.trapezoid(current[keep], t[keep]) / (t[keep][-1] - t[keep][0])
     print(f"p_analog_mw = {average * ctx['vdd'] * 1e3:.3f}")

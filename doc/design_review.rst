@@ -99,3 +99,30 @@ with a part not yet built is listed in ``signoff/pending`` until it exists.
      - Comparator 3-sigma offset at most 10 mV; every term budgeted at
        1.71 V (1.2 %).
      - Monitor rows with twelve samples (with the monitor; pending).
+
+A second review of the plan added the case below. It was confirmed by
+simulation (``tools/vco_drift.py``, schematic, 1.71 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The band search runs cold and leaves the lock point near the bottom
+       of the lock range; the chip then heats with the code frozen. The
+       varactor's C-V centre follows |Vtp|, so holding the frequency needs
+       vctrl below the window (or above it when a hot start cools). At tt and
+       ss the oscillator at fixed vctrl moved about 4 % from -40 to 125 C, and
+       the vctrl that holds 3.2 GHz moved by +0.58 V (cooling) and -0.73 V
+       (heating), against a window of 0.55 V to vdd - 0.5 V.
+     - high
+     - A varactor gate bias that tracks |Vtp|, with the drift budgeted in
+       the control window; still open (``signoff/pending``).
+     - ``tools/vco_drift.py`` (code frozen at one temperature and supply
+       limit, loop at the other); the phase-error check at those points
+       comes with the fix.

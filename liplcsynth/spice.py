@@ -135,9 +135,9 @@ def read_wrdata(path):
     if "time" in columns:
         # XSPICE events can write one time point twice; keep the later sample
         time = columns["time"]
-        keep = np.append(np.diff(time) > 0, True)
-        if np.any(np.diff(time[keep]) <= 0):
+        if np.any(np.diff(time) < 0):
             raise SimulationError(f"{path}: time runs backwards")
+        keep = np.append(np.diff(time) > 0, True)
         columns = {name: values[keep] for name, values in columns.items()}
     return columns
 
