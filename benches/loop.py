@@ -92,7 +92,6 @@ rdclo dc_lo 0 1meg
 * states, which a noiseless run never leaves
 .ic v(xpll.vctrl)={vctrl:.4f} v(xpll.xlpf.zero)={vctrl:.4f}
 + v(xpll.outp)={vdd / 2 + 0.5:.3f} v(xpll.outn)={vdd / 2 - 0.5:.3f}
-+ v(xpll.xvco.gp)={KICK_GATE} v(xpll.xvco.gn)={-KICK_GATE}
 + v(xpll.xvco.gbp)={raised + KICK_GATE:.4f} v(xpll.xvco.gbn)={raised - KICK_GATE:.4f}
 + v(xpll.xdiv1.masterp)={vdd} v(xpll.xdiv1.mastern)={vdd - 0.4:.2f}
 + v(xpll.xdiv2.masterp)={vdd} v(xpll.xdiv2.mastern)={vdd - 0.4:.2f}

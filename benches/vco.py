@@ -204,7 +204,7 @@ def oscillator(bias, raised, suffix="", loads=False, vdd=1.8, chain=False):
         ]
     lines += [
         "* kick, with the varactor gates where an oscillating tank leaves them",
-        f".ic v(outp{x})=1.55 v(outn{x})=0.35 v(xvco{x}.gp)={KICK_GATE} v(xvco{x}.gn)={-KICK_GATE}",
+        f".ic v(outp{x})=1.55 v(outn{x})=0.35",
         f".ic v(xvco{x}.gbp)={raised + KICK_GATE:.4f} v(xvco{x}.gbn)={raised - KICK_GATE:.4f}",
     ]
     return lines

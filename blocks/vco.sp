@@ -2,10 +2,16 @@
 .subckt vco vctrl b0 b1 b2 b3 outp outn ib vdd vss
 
 * tail mirror
-* gm/ID 10 at 20 uA in the diode, L 0.5 so the 150x mirror tracks
-xbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The tail's reference is vdd across a resistor rather than ib. A constant-gm tail
+* current rises 1.5 times from -40 to 125 C and on its own pulled the tank down by
+* about 1 %, while this one moves by 3 %.
+xrtail vdd tref vss sky130_fd_pr__res_high_po_0p35 l=46
+* gm/ID 10 at 22 uA, L 0.5 so the 150x mirror tracks
+xtref tref tref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 300 um, about 3.3 mA with the tail near 0.3 V
-xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 m=60 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtail tail tref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 m=60 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* wire, about 60 um
+cwtref tref vss 6f
 * wire, about 60 um
 cwtail tail vss 6f
 
@@ -23,37 +29,45 @@ xrfeed vctrl vc vss sky130_fd_pr__res_high_po_0p35 l=2.55
 * wire, about 80 um
 cwvc vc vss 8f
 
-* varactor, low segment
-* Gates sit at vss behind 6 kohm and swing with the tank through 3.2 pF, which
-* spreads the C-V step over the whole control window. L 0.15 because longer
-* gates accumulate at low vctrl and flatten Kvco there at ff and -40 C.
-* 104 fingers a side set Kvco near -200 MHz/V at tt.
-xcc1 outp gp sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xcc2 outn gn sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xrg1 gp vss vss sky130_fd_pr__res_high_po_0p35 l=5
-xrg2 gn vss vss sky130_fd_pr__res_high_po_0p35 l=5
-xvs1 vc gp vc vc sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=104 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xvs2 vc gn vc vc sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=104 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* varactor gate bias
+* The gates sit at vgb = va - Vsg of a replica finger, which rises about 2.4 mV/K.
+* About 2 mV/K of it keeps the varactor's C-V step where the lock range is, as |Vtp|
+* and the tank's swing change with temperature. The rest takes the varactor a little
+* out of inversion as the core's own capacitance grows with temperature, so a frozen
+* band holds its frequency at fixed vctrl within about 1 %.
+* Drift budget at 1.71 V: the search leaves vctrl up to 0.22 V from vdd/2 (S/2 + q at
+* 160 MHz/V), and -40 to 125 C with the code frozen moves it up to 0.15 V more (ss).
+* Both at their worst come to 0.37 V against the 0.30 V from vdd/2 to the window's
+* lower edge, while the searched codes keep 0.24 V.
+* sinks ib, 20 uA
+xbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 10 uA copy of ib into va
+xbn pm ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbp1 pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbp2 va pm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* about 1 V at tt
+xra va vss vss sky130_fd_pr__res_high_po_0p35 l=115
+* weak inversion at about 1 uA, same finger length as the varactor
+xrep va vgb vgb va sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 150 kohm keeps the replica in weak inversion, where its Vsg falls fastest
+xry vgb vss vss sky130_fd_pr__res_high_po_0p35 l=150
+xcdec vgb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* wire, about 60 um
+cwvgb vgb vss 6f
 
-* varactor, raised segment
-* Gates sit near 0.5 V, which moves this part's step up by as much, so Kvco holds
-* at the top of the lock range at ss and 125 C, where |Vtp| is lowest. The bias
-* hangs from a PMOS diode to follow |Vtp| a little.
-xccb1 outp gbp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xccb2 outn gbn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* varactor
+* Gates swing with the tank through 5 pF, which spreads the C-V step over the lock
+* range. 122 fingers a side set Kvco between -135 and -235 MHz/V over corners.
+xccb1 outp gbp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xccb2 outn gbn sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xrgb1 gbp vgb vss sky130_fd_pr__res_high_po_0p35 l=5
 xrgb2 gbn vgb vss sky130_fd_pr__res_high_po_0p35 l=5
-* about 12 uA
-xpd x x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrd1 x vgb vss sky130_fd_pr__res_high_po_0p35 l=30
-xrd2 vgb vss vss sky130_fd_pr__res_high_po_0p35 l=40
-xcdec vgb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xvb1 vc gbp vc vc sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=57 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xvb2 vc gbn vc vc sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=57 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xvb1 vc gbp vc vc sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=122 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xvb2 vc gbn vc vc sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=122 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * fixed tank capacitance
 * placed across the tank, so it counts twice on each side
-xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
 
 * band bank
 * Bit k puts 2^k units of about 75 fF a side across the tank. Switches are 16 um

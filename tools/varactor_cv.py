@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from liplcsynth.spice import CORNERS, ROOT, corner_header, read_wrdata, run  # noqa: E402
 
 
-def cv(corner, width, length, temp=None, vdd=None):
+def cv(corner, width, length, temp=None, vdd=None, workdir=None):
     header = corner_header(corner, temp=temp, vdd=vdd)
     deck = (f"varactor c-v\n{header}"
             "vg g 0 dc 0 ac 1\nvc c 0 dc 0.9\n"
@@ -22,7 +22,7 @@ def cv(corner, width, length, temp=None, vdd=None):
             "foreach vc 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8\n"
             "  alter vc dc = $vc\n  ac lin 1 1e8 1e8\n"
             "  let c = imag(-i(vg))/(2*pi*1e8)\n  print c\n  destroy all\nend\n.endc\n.end\n")
-    workdir = ROOT / "build" / "work" / "vco" / f"cv_{corner}"
+    workdir = Path(workdir or ROOT / "build" / "work" / "vcodrift") / f"cv_{corner}"
     log = run(deck, workdir, "cv")
     values = [float(line.split("=")[1]) for line in log.splitlines() if line.strip().startswith("c =")]
     return np.arange(0, 1.81, 0.1)[:len(values)], np.array(values)
@@ -33,9 +33,10 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--w", type=float, default=5)
-    parser.add_argument("--l", type=float, default=0.5)
+    parser.add_argument("--l", type=float, default=0.15)
+    parser.add_argument("--dir", help="work folder")
     args = parser.parse_args()
-    volts, caps = cv(args.corner, args.w, args.l, args.temp)
+    volts, caps = cv(args.corner, args.w, args.l, args.temp, workdir=args.dir)
     for v, c in zip(volts, caps):
         print(f"{v:.1f} {c * 1e15:.3f} fF")
 

@@ -1,0 +1,46 @@
+import numpy as np
+import pytest
+
+from tools.vco_drift import crossing_vctrl, window_margin
+
+
+def falling(volts, slope=-200e6, at_zero=3.4e9):
+    return at_zero + slope * np.asarray(volts)
+
+
+# Crossing of the target
+
+def test_crossing_on_a_straight_line():
+    volts = np.arange(0.1, 1.6, 0.05)
+    assert crossing_vctrl(volts, falling(volts), 3.2e9) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_crossing_takes_the_falling_branch():
+    # accumulation bends the curve back down below 0.4 V
+    volts = np.arange(0.1, 1.6, 0.05)
+    freqs = np.where(volts < 0.4, 3.32e9 - 400e6 * (0.4 - volts), falling(volts))
+    assert crossing_vctrl(volts, freqs, 3.3e9) == pytest.approx(0.5, abs=1e-9)
+    assert crossing_vctrl(volts, freqs, 3.35e9) is None
+
+
+def test_crossing_out_of_reach_and_garbled():
+    volts = np.arange(0.1, 1.6, 0.05)
+    assert crossing_vctrl(volts, falling(volts), 3.5e9) is None
+    assert crossing_vctrl(volts, falling(volts), 3.0e9) is None
+    with pytest.raises(ValueError):
+        crossing_vctrl(volts[:-1], falling(volts), 3.2e9)
+    with pytest.raises(ValueError):
+        crossing_vctrl(volts[::-1], falling(volts[::-1]), 3.2e9)
+    with pytest.raises(ValueError):
+        crossing_vctrl(volts, np.full_like(volts, np.nan), 3.2e9)
+
+
+# Margin to the window
+
+def test_margin_to_the_nearer_edge():
+    assert window_margin(0.65, 1.8) == pytest.approx(0.10)
+    assert window_margin(1.25, 1.8) == pytest.approx(0.05)
+    assert window_margin(1.40, 1.8) == pytest.approx(-0.10)
+    assert window_margin(0.50, 1.71) == pytest.approx(-0.05)
+    with pytest.raises(ValueError):
+        window_margin(None, 1.8)
