@@ -101,7 +101,7 @@ with a part not yet built is listed in ``signoff/pending`` until it exists.
      - Monitor rows with twelve samples (with the monitor; pending).
 
 A second review of the plan added the case below. It was confirmed by
-simulation (``tools/vco_drift.py``, schematic, 1.71 V).
+simulation before the fix (``tools/vco_drift.py``, schematic, 1.71 V).
 
 .. list-table::
    :header-rows: 1
@@ -121,8 +121,11 @@ simulation (``tools/vco_drift.py``, schematic, 1.71 V).
        the vctrl that holds 3.2 GHz moved by +0.58 V (cooling) and -0.73 V
        (heating), against a window of 0.55 V to vdd - 0.5 V.
      - high
-     - A varactor gate bias that tracks |Vtp|, with the drift budgeted in
-       the control window; still open (``signoff/pending``).
-     - ``tools/vco_drift.py`` (code frozen at one temperature and supply
-       limit, loop at the other); the phase-error check at those points
-       comes with the fix.
+     - The varactor gate bias tracks |Vtp| through a replica finger, and the
+       oscillator's tail current is set from vdd across a res_high_po rather
+       than by the constant-gm bias. The vctrl move is now at most 0.15 V.
+       Open: a search that ends 0.22 V from vdd/2 plus that drift can still
+       reach the window's edge; a one-step re-trim of the band by the logic
+       is the planned answer (``signoff/pending``).
+     - drift bench, row ``drift_window`` (code from the search at one
+       temperature and supply limit, loop at the other, at every corner).

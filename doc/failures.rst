@@ -69,6 +69,32 @@ vctrl capacitance from a single charge step
    in one deck, one of them stepped, and the difference of their currents is
    integrated.
 
+Frequency fell 4 % from -40 to 125 C at fixed vctrl
+   With the band code frozen after the search, holding 3.2 GHz needed vctrl
+   to move by +0.58 V (cooling) or -0.73 V (heating at ss), well outside the
+   control window. Only about 1.5 % came from the varactor's C-V centre
+   following |Vtp|; about half came from the constant-gm tail current, which
+   rises 1.5 times over temperature and moves the tank's common mode and
+   swing. The tail now takes its reference from vdd across a res_high_po
+   (about 2.5 % over temperature), and the varactor gates are biased at a
+   resistor drop less one replica varactor finger's gate-source voltage, so
+   the bias follows |Vtp| (about +2.4 mV/K). The vctrl move is now at most
+   0.15 V.
+
+First gate-bias generator over-tracked
+   Two stacked PMOS diodes from vdd followed the supply one to one, and
+   local Kvco fell to 66 to 95 MHz/V at 1.89 V, 125 C. The bias is now the
+   bias current times a resistor, less one replica diode.
+
+One varactor segment too large
+   130 fingers a side gave 270 MHz/V at ss, -40 C; 122 fingers keep it
+   within 135 to 240 MHz/V at the crossings.
+
+Drift tool read a false crossing
+   The frequency rises again at low vctrl where the varactor accumulates, so
+   interpolating over the whole sweep found a second crossing. The crossing
+   is searched from the top of the sweep down.
+
 Divider chain
 -------------
 
@@ -142,6 +168,35 @@ Hold divider
 Transmission gate resistance at ss, -40 C
    With a plain nfet the gate was 11.3 kohm against 10 kohm. It uses an lvt
    nfet.
+
+Closed loop
+-----------
+
+Detector started a period off
+   The first transistor loop ran vctrl to the rail. Before the reference
+   moved, the divided clock's edges had left the detector with DN set, so
+   it paired each div edge with the next ref edge and read a 1 ns lead as a
+   9 ns lag. The benches now give the reference one clearing edge after a
+   div edge before the pump is enabled.
+
+Loop bench too slow
+   A 5 ps step limit made 3 us of the whole transistor loop cost about
+   26 CPU minutes. The limit is now 50 steps a tank cycle (6.25 ps), and the
+   settling time 1.5 us, which the behavioural loop showed to be enough for
+   a few ps of residue; the run at tt takes about 18 CPU minutes.
+
+pfdcp bench ran at the step of its source
+   ``tran 5p`` also caps the step at 5 ps in ngspice, so each lock run wrote
+   600,000 points. The step cap is 50 ps; the edges are resolved by the step
+   control.
+
+pfdcp bench still moving after 2 us
+   Started 1 ns out, twelve of the 39 runs still moved by more than 1 ps
+   over their last 20 cycles. The pump also needs about 100 ns to come up
+   from disable. The bench now enables the pump ten cycles before the
+   comparison starts, and starts the lock from the offset at which the
+   pump's average current is zero with vctrl held; a short run from a 1 ns
+   lead gives the sign of the correction.
 
 Measurements
 ------------
