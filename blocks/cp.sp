@@ -29,7 +29,7 @@ xm7 tp7 bp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.75 nf=1 m=2 ad=6.96 as=6.96 
 xm7c sp ap tp7 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=1 m=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * sinking pair, snkp above snkn takes the tail from out
-* gm/ID 15 at 50 uA, so a 1.2 V gate leaves sn near 0.4 V
+* gm/ID 15 at 50 uA, so a 1.29 V gate leaves sn near 0.48 V
 xmsn1 out snkp sn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmsn2 dump snkn sn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
@@ -39,6 +39,12 @@ xmsn2 dump snkn sn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 p
 * would have to sit near vss.
 xmsp1 out srcn sp vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmsp2 dump srcp sp vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* sourcing tail reservoir, about 150 fF
+* Both tails dip at every switching edge and refill from dump afterwards, which
+* costs out the charge of the dip. sn alone would lose about 1 fC a cycle (20 ps);
+* this capacitor makes sp lose as much, so the two cancel at both ends of the lock range.
+xcsp sp vdd sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 
 * disable
 xminvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
