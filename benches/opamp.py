@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from liplcsynth.measure import crossover
-from liplcsynth.spice import SimulationError, read_wrdata, run, signoff_context
+from liplcsynth.spice import SimulationError, cpu_seconds, read_wrdata, run, signoff_context
 
 # Input range the follower must track over, as offsets from the rails
 LOW = 0.5
@@ -89,6 +89,7 @@ def main():
         loop = read_wrdata(ctx["dir"] / "loop.dat")
     except SimulationError as exc:
         print(exc, file=sys.stderr)
+        print(f"cpu_s = {cpu_seconds():.0f}")
         return 1
 
     error = largest_error(track["v(vctrl)"], track["v(dump)"], LOW, vdd - TOP_MARGIN)
@@ -98,6 +99,7 @@ def main():
     print(f"track_err_mv = {1e3 * error:.3f}")
     print(f"ugf_mhz = {f_unity / 1e6:.2f}")
     print(f"pm_deg = {margin:.1f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 
 

@@ -236,6 +236,7 @@ def main():
         duty_tank = window_duty(data["time"], data["v(out)"], ctx["vdd"] / 2, TANK_SETTLE, TANK_STOP, SETTLED)
     except (SimulationError, ValueError, KeyError, OSError) as exc:
         print(f"outbuf: {exc}", file=sys.stderr)
+        print(f"cpu_s = {cpu_seconds():.0f}")
         return 1
 
     for amplitude in AMPLITUDES:

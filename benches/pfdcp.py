@@ -22,12 +22,12 @@ from liplcsynth.spice import ROOT, cpu_seconds, levels, measures, read_wrdata, r
 FREF = 100e6
 N = 32
 ERROR = 1e-9
-STOP = 1.0e-6
+STOP = 2.0e-6
 # offsets of div on ref, and cycles averaged, for the pump's balance point
 BALANCE = (0.0, 50e-12)
 BALANCE_CYCLES = 5
 # largest step; the detector's edges are resolved by the step control
-TMAX = 50e-12
+TMAX = 200e-12
 # div falls at (k + 1/2) T. ref's clearing edge follows div's second edge, the
 # pump is enabled a quarter period later, and the comparison starts at ANCHOR,
 # which leaves the pump's mirrors about 100 ns to come up from disable.
@@ -41,10 +41,23 @@ RFEED = 3.5e3
 BVCO = ROOT / "benches" / "decks" / "bvco.sp"
 
 
+def without_mismatch(ctx):
+    """The context with the header's mismatch switched off.
+
+    The oscillator's gain and load are taken at the corner without mismatch: a
+    sample's mismatch is meant for the detector-pump cell, and the capacitance
+    step compares two copies of the oscillator, which mismatch would make unequal.
+    """
+    header = Path(ctx["dir"]) / "header_nominal.spice"
+    header.write_text(Path(ctx["header"]).read_text().replace(".param MC_MM_SWITCH=1", ".param MC_MM_SWITCH=0"))
+    return dict(ctx, header=str(header))
+
+
 def oscillator_gain(ctx):
     """Band nearest the target at vdd/2, its local Kvco at both ends of the lock range, and vctrl's load."""
     target = N * FREF
     mid = ctx["vdd"] / 2
+    ctx = without_mismatch(ctx)
     centre, bias, raised = run_points(ctx, [(code, mid) for code in range(16)], "bands")
     code = min(centre, key=lambda r: abs(r["f"] - target))["code"]
     ends = {}
@@ -52,6 +65,8 @@ def oscillator_gain(ctx):
         pts, _, _ = run_points(ctx, [(code, end - 0.05), (code, end + 0.05)], "kvco")
         ends[end] = (pts[1]["f"] - pts[0]["f"]) / 0.1
     cvc = vctrl_capacitance(ctx, bias, raised, code, mid)
+    if not cvc > 0:
+        raise SimulationError(f"the oscillator's capacitance on vctrl came out {cvc * 1e12:.3f} pF")
     return code, ends, cvc
 
 

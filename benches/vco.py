@@ -373,6 +373,7 @@ def main():
         verdicts = divider_check(ctx, bias, raised, check_points(results, vdd))
     except (SimulationError, ValueError) as exc:
         print(f"vco bench failed: {exc}", file=sys.stderr)
+        print(f"cpu_s = {cpu_seconds():.0f}")
         return 1
 
     with open(Path(ctx["dir"]) / "vco_bands.csv", "w") as table:
@@ -385,6 +386,7 @@ def main():
     reaching = [c for c in range(16) if reaches_output(freq[c])]
     if not reaching:
         print("vco bench failed: no band reaches the output range", file=sys.stderr)
+        print(f"cpu_s = {cpu_seconds():.0f}")
         return 1
     kvco = []
     for c in reaching:
@@ -394,6 +396,7 @@ def main():
             continue  # the band meets the output range only outside the lock range
     if not kvco:
         print("vco bench failed: no lock point inside the lock range", file=sys.stderr)
+        print(f"cpu_s = {cpu_seconds():.0f}")
         return 1
     centre = points_v.index(mid)
 
