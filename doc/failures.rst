@@ -162,6 +162,42 @@ Sourcing current drooping at ff
    The L = 0.15 um PMOS switches let the tail rise with out, so the current
    fell 3 to 5 %. The sourcing pair's low gate level is vdd - 1.5 V.
 
+Static phase error of +50 to +60 ps at tt
+   The first closed loops settled with div 50 to 60 ps behind ref. cmlbuf_p
+   had a 70 ps time constant and a 0.8 V swing, so the sinking pair's tail
+   sagged for the whole reset pulse and the pump sank about 3 fC short a
+   cycle. cmlbuf_p now runs 360 uA into about 1.2 kohm with a 0.43 V swing
+   (about 20 ps). The error is now -11 to +29 ps over the corners.
+
+Faster sourcing buffer made it worse
+   Doubling cmlbuf_n's current made the pump source longer (+47 ps). It
+   keeps 180 uA, with a smaller swing.
+
+Tail charge sharing
+   At every switching edge both pump tails dip and refill from dump. The
+   sinking tail lost about 1 fC a cycle more than the sourcing one. About
+   150 fF of MIM on the sourcing tail makes the two losses equal.
+
+Diode load in cmlbuf_n leaked into vctrl
+   A diode-connected PMOS load, meant to make the sourcing levels follow the
+   corners, left the off sourcing switch leaking 51 nA into vctrl at ss
+   (+12 ps). The loads are resistors again, with the high level at
+   vdd - 0.62 V.
+
+Wider sourcing switches starved their tail
+   A wider or 0.18 um sourcing pair raised the tail node at ff until the
+   tail had 0.22 V of headroom and its current collapsed during the pulse
+   (-20 ps). Reverted.
+
+Negative vctrl capacitance under mismatch
+   The pfdcp bench measured the oscillator's capacitance on vctrl by
+   comparing two copies of the oscillator, one of them stepped. Under
+   mismatch the two copies differ, so two samples read -0.06 pF, the
+   behavioural oscillator became unstable and the run stopped with a time
+   step too small. The oscillator is now characterised without mismatch,
+   since a sample's mismatch is meant for the detector-pump cell, and the
+   bench fails on a capacitance that is not positive.
+
 Hold divider
 ------------
 
