@@ -153,7 +153,7 @@ def first_move(ctx, vlock, kvco, cvc, tag):
 
 
 def balance_offset(ctx, vlock, cvc):
-    """The lead of div on ref at which the pump's average current is zero, vctrl held at vlock.
+    """The offset of div from ref at which the pump's average current is zero, vctrl held at vlock.
 
     The closed loop starts from this offset, so that it has only the rest to settle.
     """
