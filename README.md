@@ -35,12 +35,50 @@ every figure is from transistor-level (schematic) simulation of the blocks,
 since no block is drawn and extracted yet. Rows that the table shows as not
 met or not measured are listed, with their reasons, in `signoff/pending`.
 
+The table below is from the CI run on a clean clone of commit 7b36a92. Its
+verdict was FAIL only because the row for static phase error under mismatch
+(two of 36 samples still settling after 2 us, so no value) was not yet in
+`signoff/pending`; it is listed there now, with the worst settled sample.
+
 <!-- results: begin -->
+From `signoff run signoff/pll.toml` (signoff 1.6c, verdict FAIL); 'schematic' figures are transistor-level runs of the unextracted blocks.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Lowest output frequency reached over all bands | at most 3.136 | 3.0031 | GHz | ff | 2.8146 | 3.0031 | met on the schematic |
+| Highest output frequency reached over all bands | at least 3.264 | 3.6403 | GHz | ss | 3.6403 | 3.7758 | met on the schematic |
+| Least overlap of adjacent bands, as a share of the band step | at least 0.25 | 1.5248 | step | ss | 1.5248 | 2.3792 | met on the schematic |
+| Points of the band sweep where the divider chain's output is not the tank frequency over 32 | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
+| Static phase error, magnitude, before any trim | at most 80 | 29.22 | ps | ss | 3.05 | 29.22 | met on the schematic |
+| Static phase error under mismatch, every sample at every corner | at most 80 |  | ps |  |  |  | not measured |
+| Static phase error (stretch) | at most 40 | 29.22 | ps | ss | 3.05 | 29.22 | met on the schematic (stretch) |
+| Reference spur at the output (stretch) | at most -45 | -78.55 | dBc | ss | -89.43 | -78.55 | met on the schematic (stretch) |
+| Output duty cycle | at least 45, at most 55 | 50.629 | % | ss | 50.481 | 50.629 | met on the schematic |
+| Output duty cycle under mismatch, every sample at every corner | at least 45, at most 55 | 51.155 | % | ss sample 4 | 50.224 | 51.155 | met on the schematic |
+| Monitor's lower trip point under mismatch | at least 40.5, at most 43.5 |  | % |  |  |  | not measured |
+| Monitor's upper trip point under mismatch | at least 56.5, at most 59.5 |  | % |  |  |  | not measured |
+| Integrated random jitter, 10 kHz to 50 MHz, reference excluded (estimate) | at most 1.5 |  | ps |  |  |  | not measured |
+| Least loop bandwidth over every band | at least 1.2 |  | MHz |  |  |  | not measured |
+| Greatest loop bandwidth over every band | at most 3 |  | MHz |  |  |  | not measured |
+| Least phase margin over every band | at least 50 |  | deg |  |  |  | not measured |
+| Lock from reset release, band search included | at most 20 |  | us |  |  |  | not measured |
+| Transistor loop settled at typical: peak-to-peak reference-to-feedback offset over the last 32 reference cycles | at most 25 | 0.106 | ps | tt | 0.106 | 0.106 | met on the schematic |
+| Transistor loop settled: peak-to-peak reference-to-feedback offset over the last 32 reference cycles | at most 25 | 1.853 | ps | ff | 0.106 | 1.853 | met on the schematic |
+| Behavioural loop against the transistors: largest gap in the phase-error response, as a share of its peak | at most 20 |  | % |  |  |  | not measured |
+| Power of the whole IP, logic included, locked | at most 36 |  | mW |  |  |  | not measured |
+| Failed checks of the logic's own bench | at most 0 |  | count |  |  |  | not measured |
+| Worst setup slack after routing, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack after routing, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Routing and DRC violations of the routed logic | at most 0 |  | count |  |  |  | not measured |
+| Band code frozen at one temperature and supply limit, loop at the other: least margin of the vctrl that holds 3.2 GHz to the control window | at least 0 | 0.184 | V | ff | 0.184 | 0.2586 | met on the schematic |
+| Op amp follower: largest tracking error over 0.5 V to vdd - 0.45 V | at most 5 | 1.758 | mV | ss | 1.539 | 1.758 | met on the schematic |
 <!-- results: end -->
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
-The plot is made by `make plots` from the loop bench at tt (schematic).
+The plot is the loop bench's run at tt in that sign-off, drawn by
+`tools/plot_lock.py --run build/signoff/pll/spec/loop/tt`; `make plots` runs
+the loop bench at tt afresh and redraws it.
 
 ## Pins of the analog top (`blocks/pll.sp`)
 
