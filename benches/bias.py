@@ -36,7 +36,7 @@ SLOW_RAMP = 20e-6
 WINDOW = 0.5e-6
 START_LIMIT = 2e-6
 START_FRACTION = 0.9
-PORTS = "ib_cp ib_op ib_cml ib_div ib_vco ib_ob ib_mon"
+PORTS = "ib_cp ib_op ib_cml ib_div ib_vco ib_ob ib_mon ib_buf"
 
 
 # Measurements

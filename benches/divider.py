@@ -4,10 +4,9 @@ import sys
 
 import numpy as np
 
-from liplcsynth.measure import crossings
+from liplcsynth.measure import RATIO, count_ok, crossings  # noqa: F401
 from liplcsynth.spice import SimulationError, read_wrdata, run, signoff_context
 
-RATIO = 32
 FREQUENCIES = (2.8e9, 3.0e9, 3.136e9, 3.2e9, 3.264e9, 3.4e9, 3.6e9)
 DELAY_FREQUENCY = 3.2e9
 SETTLE = 30e-9
@@ -19,24 +18,6 @@ TANK_COMMON = 0.9
 TANK_PEAK = 0.4
 KICK = True
 SUPPLIES = {"div1": "vdiv1", "div2": "vdiv2", "conv": "vconv", "tspc": "vtspc"}
-
-
-def count_ok(t, v, f_in, level, start, periods=WINDOW_PERIODS, ratio=RATIO, tolerance=0.01):
-    """True when v's falling edges in a window of `periods` output periods from start
-    number exactly `periods` and are spaced ratio / f_in apart within tolerance."""
-    if f_in <= 0 or periods < 2:
-        raise ValueError("count_ok: needs a positive input frequency and two periods or more")
-    period = ratio / f_in
-    stop = start + periods * period
-    t = np.asarray(t, dtype=float)
-    if t.size == 0 or t[0] > start or t[-1] < stop:
-        raise ValueError("count_ok: the record does not cover the counting window")
-    falling = crossings(t, v, level, rising=False)
-    inside = falling[(falling >= start) & (falling < stop)]
-    if inside.size != periods:
-        return False
-    spacing = np.diff(inside)
-    return bool(np.all(np.abs(spacing - period) <= tolerance * period))
 
 
 def stage_delay(input_edges, output_edges, period):
@@ -84,12 +65,13 @@ rtankp tankp inp 50
 rtankn tankn inn 50
 
 * bias block on a supply of its own, so p_div leaves out its 40 uA; unused outputs to ground
-xbias vbias 0 0 0 ib 0 0 0 vbias 0 bias
+xbias vbias 0 0 0 ib 0 0 0 0 vbias 0 bias
 
 xdiv1 inp inn d1p d1n ib vdd1 0 cmldiv2
 xdiv2 d1p d1n d2p d2n ib vdd2 0 cmldiv2
 xconv d2p d2n clk vdd3 0 cml2cmos
-xtspc clk div vdd4 0 tspc8
+xtspc clk div divq vdd4 0 tspc8
+cdivq divq 0 10f
 
 * wire, about 40 um
 cwd1p d1p 0 4f

@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.vco import KICK_GATE, run_points
+from liplcsynth.oscillator import KICK_GATE, run_points
+from liplcsynth.stimulus import reference
 from liplcsynth import measure
 from liplcsynth.spice import cpu_seconds, levels, read_wrdata, run, signoff_context, SimulationError
 
@@ -43,20 +44,6 @@ def lock_point(ctx, fref):
     return code, float(np.interp(target, freq[order], vctrl[order])), raised
 
 
-def reference(vdd, falls, stop):
-    """PWL reference, high until its first falling edge, then a clock of period 1/FREF."""
-    period = 1 / FREF
-    points = [(0.0, vdd)]
-    for fall in falls:
-        points += [(fall, vdd), (fall + EDGE, 0.0), (fall + period / 2, 0.0), (fall + period / 2 + EDGE, vdd)]
-    last = falls[-1] + period
-    while last < stop:
-        points += [(last, vdd), (last + EDGE, 0.0), (last + period / 2, 0.0), (last + period / 2 + EDGE, vdd)]
-        last += period
-    pairs = [f"{t:.6e} {v:g}" for t, v in points]
-    return "\n".join(["vref refs 0 pwl("] + [f"+ {p}" for p in pairs] + ["+ )"])
-
-
 def deck(ctx, code, vctrl, raised, falls, enable, stop, save):
     vdd = ctx["vdd"]
     bits = "\n".join(f"vb{b} b{b}s 0 {vdd if code >> b & 1 else 0}\nrb{b} b{b}s b{b} 1k"
@@ -67,7 +54,7 @@ def deck(ctx, code, vctrl, raised, falls, enable, stop, save):
 .include {ctx['netlist']}
 {levels('pfdcp', 'pll')}
 vdd vdd 0 {vdd}
-xpll ref bias_en hold cp_en b0 b1 b2 b3 clk_out div dc_hi dc_lo vdd 0 pll
+xpll ref bias_en hold cp_en b0 b1 b2 b3 clk_out div divq dc_hi dc_lo vdd 0 pll
 
 * reference through 50 ohm with 50 ps edges
 {ref}
@@ -84,6 +71,7 @@ rcp cp_s cp_en 1k
 
 * loads: logic on div, the link's clock input on clk_out
 cdiv div 0 10f
+cdivq divq 0 10f
 cclk clk_out 0 100f
 rdchi dc_hi 0 1meg
 rdclo dc_lo 0 1meg

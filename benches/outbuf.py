@@ -163,12 +163,13 @@ def tank_deck(ctx, bias):
     bits = "\n".join(f"vb{bit} b{bit} 0 {vdd if BAND_CODE >> bit & 1 else 0}" for bit in range(4))
     if bias:
         currents = """* bias block, with the receiving diodes of the other blocks
-xbias vosc ib_cp ib_op ib_cml ib_div ib_vco ib_ob ib_mon vosc 0 bias
+xbias vosc ib_cp ib_op ib_cml ib_div ib_vco ib_ob ib_mon ib_buf vosc 0 bias
 xdcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdop ib_op ib_op 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdcml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xddiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdmon ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"""
+xdmon ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"""
     else:
         currents = """* bias stand-in: kit resistors from vdd, about 20 uA at tt into each diode
 xribv vosc ib_vco 0 sky130_fd_pr__res_high_po_0p35 l=50

@@ -14,8 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.loop import reference
-from benches.vco import run_points, vctrl_capacitance
+from liplcsynth.oscillator import run_points, vctrl_capacitance
+from liplcsynth.stimulus import reference
 from liplcsynth import measure
 from liplcsynth.spice import ROOT, cpu_seconds, levels, measures, read_wrdata, run, signoff_context, SimulationError
 
@@ -80,13 +80,14 @@ def testbench(ctx, stimulus):
 vdd vdd 0 {vdd}
 ven en_s 0 {vdd}
 ren en_s en 1k
-xbias en ib_cp ib_op ib_cml ib_div ib_vco ib_ob ib_mon vdd 0 bias
+xbias en ib_cp ib_op ib_cml ib_div ib_vco ib_ob ib_mon ib_buf vdd 0 bias
 * the other blocks' bias inputs
 xdiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdiv2 ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdob ib_ob ib_ob 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdmon ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpfdcp ref div cpen vctrl ib_cp ib_op ib_cml vdd 0 pfdcp
 xlpf vctrl 0 lpf
 vhold hold_s 0 0

@@ -82,9 +82,9 @@ def deck(ctx, vlock, offsets, probes=False):
         # the first edges coincide, so each detector leaves its power-up state the same way
         lines.append(clock(f"ref{k}", vdd, falls, stop))
         lines.append(clock(f"div{k}", vdd, falls[:1] + [f + offset for f in falls[1:]], stop))
-        lines += [f"xbias{k} en ib_cp{k} ib_op{k} ib_cml{k} ib_div{k} ib_vco{k} ib_ob{k} ib_mon{k} vdd 0 bias",
+        lines += [f"xbias{k} en ib_cp{k} ib_op{k} ib_cml{k} ib_div{k} ib_vco{k} ib_ob{k} ib_mon{k} ib_buf{k} vdd 0 bias",
                   "* the other blocks' bias inputs"]
-        for pin, w in (("div", 4), ("div", 4), ("vco", 4), ("ob", 4), ("mon", 2)):
+        for pin, w in (("div", 4), ("div", 4), ("vco", 4), ("ob", 4), ("mon", 2), ("buf", 2)):
             lines.append(f"xd{pin}{k}{len(lines)} ib_{pin}{k} ib_{pin}{k} 0 0 sky130_fd_pr__nfet_01v8 w={w} l=1 "
                          f"ad={0.29 * w:.4g} as={0.29 * w:.4g} pd={2 * (w + 0.29):.4g} ps={2 * (w + 0.29):.4g}")
         lines += [f"xpfdcp{k} ref{k} div{k} en vctrl{k} ib_cp{k} ib_op{k} ib_cml{k} vdd 0 pfdcp",

@@ -1,5 +1,5 @@
 * constant-gm bias with a vdd/R reference for the pump
-.subckt bias en ib_cp ib_op ib_cml ib_div ib_vco ib_ob ib_mon vdd vss
+.subckt bias en ib_cp ib_op ib_cml ib_div ib_vco ib_ob ib_mon ib_buf vdd vss
 
 * enable inverter, minimum size
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -43,6 +43,7 @@ xmdiv ib_div pgate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 m=8 ad=2.61 as=2.61 p
 xmvco ib_vco pgate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 m=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmob ib_ob pgate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 m=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmmon ib_mon pgate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 m=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmbuf ib_buf pgate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 m=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * pump reference, vdd/2 across a res_high_po
 * vdd/2 from two equal xhigh_po halves, about 9 uA

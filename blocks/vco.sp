@@ -1,5 +1,5 @@
 * LC oscillator, complementary cross-coupled core with varactor and 4-bit bank
-.subckt vco vctrl b0 b1 b2 b3 outp outn ib vdd vss
+.subckt vco vtune b0 b1 b2 b3 outp outn ib vdd vss
 
 * tail mirror
 * The tail's reference is vdd across a resistor rather than ib. A constant-gm tail
@@ -24,10 +24,6 @@ xn2 outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 m=16 ad=1.45 
 xp1 outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xp2 outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* varactor feed, 3.5 kohm
-xrfeed vctrl vc vss sky130_fd_pr__res_high_po_0p35 l=2.55
-* wire, about 80 um
-cwvc vc vss 8f
 
 * varactor gate bias
 * The gates sit at vgb = va - Vsg of a replica finger, which rises about 2.4 mV/K.
@@ -62,8 +58,8 @@ xccb1 outp gbp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xccb2 outn gbn sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xrgb1 gbp vgb vss sky130_fd_pr__res_high_po_0p35 l=5
 xrgb2 gbn vgb vss sky130_fd_pr__res_high_po_0p35 l=5
-xvb1 vc gbp vc vc sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=122 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xvb2 vc gbn vc vc sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=122 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xvb1 vtune gbp vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=122 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xvb2 vtune gbn vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=122 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * fixed tank capacitance
 * placed across the tank, so it counts twice on each side
@@ -110,6 +106,6 @@ xr3n c3 b3n vss sky130_fd_pr__res_high_po_0p35 l=40
 cwp outp vss 15f
 * wire, about 150 um
 cwn outn vss 15f
-* wire, about 60 um
-cwv vctrl vss 6f
+* wire, about 80 um from the follower
+cwv vtune vss 8f
 .ends vco

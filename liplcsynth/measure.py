@@ -204,3 +204,24 @@ def crossover(freq, loop_gain):
     phase += 2 * np.pi * np.floor(-phase[0] / (2 * np.pi))
     phase_unity = phase[i] + fraction * (phase[i + 1] - phase[i])
     return float(f_unity), float(180.0 + np.degrees(phase_unity))
+
+
+RATIO = 32
+
+
+def count_ok(t, v, f_in, level, start, periods=4, ratio=RATIO, tolerance=0.01):
+    """True when v's falling edges in a window of `periods` output periods from start
+    number exactly `periods` and are spaced ratio / f_in apart within tolerance."""
+    if f_in <= 0 or periods < 2:
+        raise ValueError("count_ok: needs a positive input frequency and two periods or more")
+    period = ratio / f_in
+    stop = start + periods * period
+    t = np.asarray(t, dtype=float)
+    if t.size == 0 or t[0] > start or t[-1] < stop:
+        raise ValueError("count_ok: the record does not cover the counting window")
+    falling = crossings(t, v, level, rising=False)
+    inside = falling[(falling >= start) & (falling < stop)]
+    if inside.size != periods:
+        return False
+    spacing = np.diff(inside)
+    return bool(np.all(np.abs(spacing - period) <= tolerance * period))

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from benches.vco import (band_overlap, check_points, divides_right, has_subckt, kvco_range, reaches_output,
-                         step_capacitance, tank_amplitude, tank_frequency)
+from benches.vco import band_overlap, check_points, divides_right, kvco_range, reaches_output
+from liplcsynth.oscillator import has_subckt, step_capacitance, tank_amplitude, tank_frequency
 
 
 def sine(freq, amplitude=0.6, offset=0.0, stop=6e-9, step=5e-12):

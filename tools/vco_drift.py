@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches.vco import run_points  # noqa: E402
+from liplcsynth.oscillator import run_points  # noqa: E402
 from liplcsynth.spice import LEVELS, ROOT, SimulationError, corner_header  # noqa: E402
 
 TARGET = 3.2e9
