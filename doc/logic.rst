@@ -1,0 +1,440 @@
+Control logic
+=============
+
+``pll_ctrl`` brings the PLL up from reset, picks the oscillator's band, tells
+when the loop is locked and keeps it there. Everything runs on the reference
+clock except two small pieces: a counter of div's falling edges, and one flop
+that samples ref on divq's falling edge. The sources are in ``rtl/`` and are
+listed in compile order in ``rtl/pll_ctrl.f``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 10 68
+
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - ref_clk
+     - in
+     - 1
+     - reference clock, 98 to 102 MHz; every register but the two below
+       runs on its rising edge
+   * - rst_n
+     - in
+     - 1
+     - reset, active low, asserted asynchronously and released on ref_clk
+   * - div
+     - in
+     - 1
+     - divided clock (output / 32); its falling edges are counted
+   * - divq
+     - in
+     - 1
+     - second stage of the TSPC divider, falling a quarter div period after
+       div
+   * - dc_hi, dc_lo
+     - in
+     - 1 each
+     - duty-cycle monitor flags, read back only
+   * - vc_lo, vc_hi
+     - in
+     - 1 each
+     - vtune window flags (vtune under 0.62 V, over vdd - 0.57 V)
+   * - addr, wdata, we
+     - in
+     - 4, 8, 1
+     - register bus, sampled on ref_clk
+   * - rdata
+     - out
+     - 8
+     - register addressed on the previous ref_clk edge
+   * - bias_en, hold, cp_en
+     - out
+     - 1 each
+     - bias enable, vctrl held at vdd/2, charge pump enable
+   * - band
+     - out
+     - 4
+     - band code, b3 the MSB; code 0 is the highest frequency
+   * - lock
+     - out
+     - 1
+     - high while the loop is locked
+
+Every output comes straight from a flop, so the analog side never sees a
+decoding glitch.
+
+Start-up sequence
+-----------------
+
+With the reset values the sequencer runs from reset release with no register
+write, and the lock time is measured from that release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 24 64
+
+   * - State
+     - Outputs
+     - Leaves when
+   * - OFF
+     - all off
+     - ``enable`` is set (it is after reset)
+   * - BIAS
+     - bias_en, hold
+     - 64 ref cycles have passed
+   * - SEARCH
+     - bias_en, hold
+     - four steps of 16 settling and 256 counting cycles are done, plus one
+       step more when the search ends on code 0
+   * - ACQUIRE
+     - bias_en, cp_en
+     - lock is seen, or 768 cycles pass (acq_fail)
+   * - LOCKED
+     - bias_en, cp_en, lock
+     - lock is lost, or the band is re-trimmed
+
+At 98 MHz that is 0.65 us of bias and 11.1 us of search, then the loop's own
+settling and 128 cycles (1.3 us) of lock detection. The bench's analog model
+locks 12.6 to 13.3 us after reset release over its cases.
+
+Band search
+-----------
+
+During the search vctrl is held at vdd/2 and the pump is off. Each step sets
+a trial band, waits 16 cycles for the bank and the synchroniser to settle, and
+counts div's falling edges over the next 256 ref cycles. A count of 256 means
+the band runs at exactly 32 times ref. The search is a successive
+approximation from the MSB: the trial bit is kept when the count is 256 or
+more, since a higher code means a lower frequency.
+
+After the four steps we have a code c whose count is at least 256, and c + 1
+has always been counted as a trial too (it is the last trial that was
+rejected). The search ends on whichever of the two counts is nearer 256, with
+ties going to c. This keeps the loop's start within half a band step and one
+count of its target.
+
+For example, at tt with ref at 98 MHz the bench's model counts 278 at code 8
+(kept), 263 at code 12 (kept), 254 at code 14 (dropped) and 259 at code 13
+(kept). Code 13 is 3 counts high and code 14 is 2 counts low, so the search
+ends on 14.
+
+Code 0 is never a trial. When every trial bit is dropped, code 0 gets a step of
+its own, and the nearer rule then picks 0 or 1. ``search_fail`` is set when
+that count is below 256 (ref above what code 0 reaches at vdd/2), or when the
+search ends on code 15 with a count above 259 (ref below code 15). A failed
+search still goes on to ACQUIRE with code 0 or 15, because the loop may reach
+the target off centre. If it can't, acquisition times out and, under
+``auto_restart``, the search runs again, so the sequencer never stops.
+
+Lock detection
+--------------
+
+At lock the falling edges of ref and div coincide, so neither edge can sample
+the other. We sample ref on divq's falling edge instead, a quarter div period
+(2.5 ns) after div falls, and at lock that sample reads low with 2.5 ns of
+margin on either side. The timing comes from the oscillator, not from delay
+cells, so it holds at every process corner. The sample is passed to ref_clk
+through two flops.
+
+Lock is declared after 128 consecutive ref cycles in which the sample stays
+low and div has advanced by exactly one edge. The second condition is ours: a
+stopped div freezes the sample, which would otherwise look like a perfect
+lock.
+
+In LOCKED the edge count runs over back-to-back windows of 256 ref cycles.
+Lock is lost on one flip of the sample, or on a window count off 256 by more
+than one. The ±1 allows for the synchroniser. A slip of a whole cycle passes
+the sample through both levels, and a stuck or stopped divider shows in the
+count.
+
+After lock is lost, or after an acquisition timeout, the search runs again
+when ``auto_restart`` is set. Otherwise the loss is only flagged: the
+sequencer returns to (or stays in) ACQUIRE with the pump running, and lock is
+declared again if the loop recovers.
+
+Band re-trim
+------------
+
+A band chosen cold can drift out of the control window as the chip heats. In
+LOCKED with ``retrim_en`` set, vc_lo held for 64 ref cycles steps the band to
+the next higher-frequency code (code - 1), and vc_hi steps it to code + 1.
+vtune then moves back by about a band step over Kvco (0.24 V at tt), and the
+loop goes through ACQUIRE again. Each re-trim sets the ``retrim`` flag and
+counts in RETRIMS, since the link sees a short phase transient. No step is
+taken past code 0 or 15, and none in manual mode.
+
+Registers
+---------
+
+Writes take effect on the ref_clk edge that samples ``we``. Sticky flags are
+cleared by writing 1 to their bit, and an event in the same cycle wins over
+the clear.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 11 10 47 10 14
+
+   * - Addr
+     - Name
+     - Bits
+     - Field
+     - Reset
+     - Access
+   * - 0x0
+     - CTRL
+     - 0
+     - enable
+     - 1
+     - read/write
+   * -
+     -
+     - 1
+     - auto_restart
+     - 1
+     - read/write
+   * -
+     -
+     - 2
+     - retrim_en
+     - 1
+     - read/write
+   * -
+     -
+     - 3
+     - manual (band from MANUAL, no search)
+     - 0
+     - read/write
+   * -
+     -
+     - 4
+     - restart (back to BIAS)
+     - 0
+     - write 1, reads 0
+   * - 0x1
+     - MANUAL
+     - 3:0
+     - manual band value
+     - 8
+     - read/write
+   * - 0x2
+     - STATUS
+     - 0
+     - lock
+     - 0
+     - read
+   * -
+     -
+     - 1
+     - lol (lock lost)
+     - 0
+     - read, write 1 to clear
+   * -
+     -
+     - 2
+     - search_done (band in use came from a finished search)
+     - 0
+     - read
+   * -
+     -
+     - 3
+     - search_fail
+     - 0
+     - read, write 1 to clear
+   * -
+     -
+     - 4
+     - acq_fail
+     - 0
+     - read, write 1 to clear
+   * -
+     -
+     - 5
+     - retrim
+     - 0
+     - read, write 1 to clear
+   * - 0x3
+     - MONITOR
+     - 3:0
+     - vc_hi, vc_lo, dc_lo, dc_hi (bit 3 to bit 0), synchronised
+     - 0
+     - read
+   * - 0x4
+     - BAND
+     - 3:0
+     - band code in use
+     - 8
+     - read
+   * -
+     -
+     - 6:4
+     - state (0 OFF, 1 BIAS, 2 SEARCH, 3 ACQUIRE, 4 LOCKED)
+     - 0
+     - read
+   * - 0x5
+     - COUNT_L
+     - 7:0
+     - last count of 256 ref cycles, low byte
+     - 0
+     - read
+   * - 0x6
+     - COUNT_H
+     - 1:0
+     - last count, high bits
+     - 0
+     - read
+   * - 0x7
+     - RETRIMS
+     - 7:0
+     - re-trims since reset, stopping at 255
+     - 0
+     - read
+
+Other addresses read 0 and ignore writes. The count changes once every 256
+cycles, so the two count bytes can come from different windows if they are
+read across an update. Clearing ``enable`` turns every output off, and setting
+it again starts from BIAS. In manual mode the band follows MANUAL at once, a
+restart skips the search, and a timeout or a loss of lock retries acquisition
+on the same band.
+
+Clocks and reset
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 56
+
+   * - Registers
+     - Clock
+     - Crossing
+   * - edge counter and its Gray copy
+     - div, falling
+     - 10-bit Gray code into two ref_clk flops
+   * - phase sample
+     - divq, falling
+     - one bit into two ref_clk flops
+   * - flags dc_hi, dc_lo, vc_lo, vc_hi
+     - (inputs)
+     - two ref_clk flops each
+   * - everything else
+     - ref_clk, rising
+     -
+
+The phase sample takes ref_clk as its data, so the flow must treat that path
+and the Gray and flag synchronisers as clock crossings, not as timed paths.
+The div side and the phase sample are reset by bias_en, since div only runs
+while the bias is on. Their reset is released on two div edges inside the
+counter. This also means that a simulation starting with rst_n already low
+still clears them, because bias_en falls from unknown on the first ref_clk
+edge.
+
+Verification
+------------
+
+``python3 -m benches.logic`` compiles and runs two Icarus testbenches and
+prints ``checks`` and ``failures`` summed over both. The specification's row
+holds the failures at 0.
+
+The self-checking testbench (``rtl/tb/pll_ctrl_tb.sv``) closes the search and
+lock loops around a behavioural analog part (``rtl/tb/analog_model.sv``). Its
+oscillator follows a band table typed from the transistor oscillator bench
+(``rtl/tb/band_table.txt``), with Kvco from -135 to -240 MHz/V, a varactor that
+flattens outside the control window, and a phase-frequency detector and
+type-II loop tuned to about 1.5 MHz of bandwidth. vhold pulls vctrl to vdd/2
+with an 80 ns time constant. The div and divq edges carry the case's static
+offset and, in most cases, 2 ps rms of jitter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 56
+
+   * - Case
+     - Checked
+   * - ref 98 and 102 MHz at tt, div falling -80, 0 and +80 ps from ref
+     - lock within 20 us, band within half a step and the nearer of two,
+       vtune in the window, COUNT 255 to 257, no loss over 10,000 cycles
+   * - ref 98 and 102 MHz at ss and ff
+     - as above, held 1,000 cycles
+   * - one-cycle slip while locked
+     - lol, search again, lock again
+   * - target between codes 1 and 0
+     - lock on code 0 with no search_fail
+   * - varactor dead, band half a step off
+     - acq_fail and a new search, or with ``auto_restart`` clear no new
+       search and the pump left on; lock once the varactor returns
+   * - ref above code 0, and below code 15
+     - search_fail, repeated searches with no lock, bus still answering,
+       lock once ref is back at 100 MHz, flags cleared by writing 1
+   * - vctrl driven to the rail, first divider miscounting there
+     - lol and a new search, lock once the pump is free
+   * - div stops while locked
+     - lol from the count alone, lock once div runs
+   * - bands drifting down, and up, while locked
+     - one re-trim toward the centre, counted and flagged, lock again with
+       no lol; no re-trim with ``retrim_en`` clear
+   * - register writes and reads
+     - reset values, unused addresses, enable, restart, sticky flags
+   * - manual band
+     - no search, lock, retries on the same band when out of reach
+
+The reset test (``rtl/tb/pll_ctrl_reset_tb.sv``) asserts reset before any
+clock edge and again between two edges, and fails on any unknown or floating
+output over 5,000 cycles after release, with div first idle and then running
+and the bus walking every address.
+
+Results from the model at tt (98 and 102 MHz, three offsets each), ss and ff:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ref (MHz)
+     - Band
+     - Lock from reset release (us)
+     - vtune at lock (V)
+   * - tt
+     - 98
+     - 14
+     - 13.11
+     - 0.797
+   * - tt
+     - 102
+     - 11
+     - 12.59
+     - 0.878
+   * - ss
+     - 98
+     - 11
+     - 13.27
+     - 0.957
+   * - ss
+     - 102
+     - 9
+     - 12.59
+     - 0.781
+   * - ff
+     - 98
+     - 15
+     - 13.23
+     - 0.865
+   * - ff
+     - 102
+     - 12
+     - 12.70
+     - 0.936
+
+These come from the testbench's own analog model, not from the PLL's
+behavioural model or the transistors. Lock is declared about 130 cycles after
+the pump is enabled, because the search leaves the phase within a quarter
+period from the start. The model's phase error only falls under 10 ps 0.9 to
+1.6 us after that enable, so lock means a phase inside the sampling window,
+not a settled loop. The bench takes about 25 CPU seconds.
+
+The planted fault ``tests/faults/logic_phase_on_div.patch`` clocks the phase
+sample on div instead of divq, so at lock ref is sampled on its own falling
+edge. The cases at 0 and -80 ps then never lock, and the bench reports 21
+failures.
