@@ -2,12 +2,21 @@
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
 
-.PHONY: all build signoff readme test plots clean
+.PHONY: all build model signoff readme test plots crossings clean
 
 all: signoff readme
 
-build:
-	@echo "nothing to compile: every block is SPICE"
+build: model
+
+model: build/model/vco.osdi build/model/pll_ctrl.vvp
+
+build/model/vco.osdi: model/vco.va
+	mkdir -p build/model
+	openvaf model/vco.va -o $@
+
+build/model/pll_ctrl.vvp: model/pll_ctrl_cosim.sv $(wildcard rtl/*.sv)
+	mkdir -p build/model
+	iverilog -g2012 -s pll_ctrl_cosim -o $@ model/pll_ctrl_cosim.sv $(wildcard rtl/*.sv)
 
 signoff:
 	signoff run $(CONFIG)
@@ -22,6 +31,9 @@ plots: doc/img/lock_tt.png
 
 doc/img/lock_tt.png: tools/plot_lock.py
 	$(PYTHON) tools/plot_lock.py --corner tt --out $@
+
+crossings:
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,81 @@
+"""Model bench: every block measured at the corner, the behavioural loop's bandwidth, margin and lock time."""
+
+import os
+import sys
+from pathlib import Path
+
+from liplcsynth import loopgain, model
+from liplcsynth.spice import SimulationError, cpu_seconds, signoff_context
+
+
+def reference_frequency():
+    """The bench's fref in Hz, which signoff passes as SIGNOFF_FREF."""
+    text = os.environ.get("SIGNOFF_FREF")
+    if not text:
+        raise ValueError("SIGNOFF_FREF is not set: the model's rows are taken at fref = 98 and 102 MHz")
+    fref = float(text)
+    if not 50e6 < fref < 200e6:
+        raise ValueError(f"SIGNOFF_FREF = {text} is not a reference frequency in Hz")
+    return fref
+
+
+def write_points(path, points):
+    with open(path, "w") as table:
+        table.write("code,place,vctrl_v,icp_ua,kvco_mhz_per_v,bw_mhz,pm_deg,f3db_mhz\n")
+        for p in points:
+            table.write(f"{p['code']},{p['place']},{p['vctrl']:.4f},{p['icp'] * 1e6:.3f},{p['kvco'] / 1e6:.2f},"
+                        f"{p['bw'] / 1e6:.4f},{p['pm']:.3f},{p['f3db'] / 1e6:.4f}\n")
+
+
+def main():
+    try:
+        fref = reference_frequency()
+        ctx = signoff_context()
+        fit = model.measure_blocks(ctx, fref)
+        points = model.operating_points(fit, fref)
+        low, high, margin = loopgain.worst(points)
+        lock = model.lock_time(ctx, fit, fref)
+    except (SimulationError, ValueError) as exc:
+        print(f"model bench failed: {exc}", file=sys.stderr)
+        print(f"cpu_s = {cpu_seconds():.0f}")
+        return 1
+
+    write_points(Path(ctx["dir"]) / "loop_points.csv", points)
+    for name, p in (("least bandwidth", low), ("greatest bandwidth", high), ("least margin", margin)):
+        print(f"# {name}: code {p['code']}, vctrl {p['vctrl']:.3f} V ({p['place']}), Icp {p['icp'] * 1e6:.2f} uA, "
+              f"Kvco {p['kvco'] / 1e6:.1f} MHz/V")
+    up, dn = model.pump_line(fit, "up")[0], model.pump_line(fit, "dn")[0]
+    figures = {
+        "bw_min_mhz": low["bw"] / 1e6,
+        "f3db_at_bw_min_mhz": low["f3db"] / 1e6,
+        "bw_max_mhz": high["bw"] / 1e6,
+        "f3db_at_bw_max_mhz": high["f3db"] / 1e6,
+        "pm_min_deg": margin["pm"],
+        "lock_us": lock["lock"] * 1e6,
+        "lock_code": lock["code"],
+        "lock_vctrl_v": lock["vctrl"],
+        "bands_reaching": len({p["code"] for p in points}),
+        "kvco_min_mhz_per_v": min(abs(p["kvco"]) for p in points) / 1e6,
+        "kvco_max_mhz_per_v": max(abs(p["kvco"]) for p in points) / 1e6,
+        "i_up_ua": up * 1e6,
+        "i_dn_ua": dn * 1e6,
+        "on_snk_ps": fit["detector"]["snk"] * 1e12,
+        "on_src_ps": fit["detector"]["src"] * 1e12,
+        "on_charge_fc": fit["detector"]["charge"] * 1e15,
+        "r_kohm": fit["filter"]["r"] / 1e3,
+        "c1_pf": fit["filter"]["c1"] * 1e12,
+        "c2_pf": fit["filter"]["c2"] * 1e12,
+        "follower_pole_mhz": fit["follower"]["pole"] / 1e6,
+        "follower_offset_mv": fit["follower"]["offset"] * 1e3,
+        "follower_gain": fit["follower"]["gain"],
+        "chain_delay_ps": (fit["divider"]["cml"] + fit["divider"]["conv"] + fit["divider"]["tspc"]) * 1e12,
+        "band_fit_error_ppm": fit["fit_error"] * 1e6,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,224 @@
+"""Tests of the block measurements behind the behavioural loop, on signals with known answers."""
+
+import math
+
+import numpy as np
+import pytest
+
+from liplcsynth import bandtable, detector, divider, follower, loopfilter, pump
+
+V0 = 0.9
+
+
+# Band table
+
+def synthetic_points(codes_swept=(6, 12)):
+    """A tank with 1/f^2 = a(code) + (k1 + 0.01 (code - 9)) d + k2 d^2 + k3 d^3, in ns^2."""
+    a = [0.0755 + 0.0025 * code for code in range(16)]
+
+    def f(code, v):
+        d = v - V0
+        inverse = a[code] + (0.012 + 0.0002 * (code - 9)) * d + 0.003 * d ** 2 - 0.008 * d ** 3
+        return 1e9 / math.sqrt(inverse)
+
+    points = [{"code": code, "vctrl": V0, "f": f(code, V0)} for code in range(16)]
+    points += [{"code": code, "vctrl": V0 + dv, "f": f(code, V0 + dv)}
+               for code in codes_swept for dv in bandtable.CURVE]
+    return points, f
+
+
+def test_table_fits_an_additive_tank():
+    points, f = synthetic_points()
+    table = bandtable.fit(points, V0)
+    assert bandtable.fit_error(table, points) < 1e-9
+    # a band between the swept ones, and a point between the swept levels
+    assert float(bandtable.frequency(table, 9, 1.0)) == pytest.approx(f(9, 1.0), rel=1e-9)
+
+
+def test_kvco_is_the_slope_and_negative():
+    points, f = synthetic_points()
+    table = bandtable.fit(points, V0)
+    slope = (f(8, 0.951) - f(8, 0.949)) / 0.002
+    assert float(bandtable.kvco(table, 8, 0.95)) == pytest.approx(slope, rel=1e-5)
+    assert slope < 0
+
+
+def test_table_runs_on_straight_outside_the_sweep():
+    points, _ = synthetic_points()
+    table = bandtable.fit(points, V0)
+    edge = float(table.slope(8, V0 + 0.3))
+    assert float(table.slope(8, V0 + 0.5)) == pytest.approx(edge, rel=1e-12)
+    assert float(table.slope(8, V0 + 0.2)) != pytest.approx(edge, rel=1e-3)
+
+
+def test_lock_point_and_reach():
+    points, f = synthetic_points()
+    table = bandtable.fit(points, V0)
+    target = f(9, 1.05)
+    assert bandtable.lock_point(table, 9, target, 0.6, 1.2) == pytest.approx(1.05, abs=1e-5)
+    assert bandtable.lock_point(table, 0, target, 0.6, 1.2) is None
+    codes = bandtable.reaching(table, 0.6, 1.2)
+    expected = [c for c in range(16) if f(c, 0.6) >= 3.136e9 and f(c, 1.2) <= 3.264e9]
+    assert codes == expected and codes
+
+
+def test_swept_bands_bracket_the_output_range():
+    centre = {code: 3.78e9 * (1 - 0.0125 * code) for code in range(16)}
+    low, high = bandtable.swept_bands(centre)
+    assert low < high
+    assert centre[low] >= 3.264e9 * 0.99 and centre[high] <= 3.136e9 * 1.01
+
+
+def test_one_swept_band_leaves_the_code_terms_out():
+    points, _ = synthetic_points(codes_swept=(9,))
+    table = bandtable.fit(points, V0)
+    assert table.e == (0.0, 0.0, 0.0)
+
+
+@pytest.mark.parametrize("change", ["missing code", "nan", "no curve", "negative"])
+def test_garbled_table_fails(change):
+    points, _ = synthetic_points()
+    if change == "missing code":
+        points = [p for p in points if not (p["code"] == 3 and p["vctrl"] == V0)]
+    elif change == "nan":
+        points[20]["f"] = math.nan
+    elif change == "no curve":
+        points = points[:16]
+    else:
+        points[2]["f"] = -1.0
+    with pytest.raises(ValueError):
+        bandtable.fit(points, V0)
+
+
+def test_no_band_near_the_output_fails():
+    with pytest.raises(ValueError):
+        bandtable.swept_bands({code: 2.0e9 for code in range(16)})
+
+
+# Pump and detector
+
+def test_mean_current_of_a_held_pulse():
+    t = np.linspace(0, 10e-9, 2001)
+    current = np.where(t > 7.5e-9, -50e-6, 0.0) + 1e-6 * np.sin(2 * np.pi * 1e9 * t)
+    assert pump.mean_current(t, current) == pytest.approx(-50e-6, rel=1e-3)
+
+
+def test_mean_current_garbled():
+    with pytest.raises(ValueError):
+        pump.mean_current([0, 1e-9], [0.0, math.nan])
+    with pytest.raises(ValueError):
+        pump.mean_current([0.0, 1e-9], [0.0, 1.0])
+
+
+def test_first_pulse_width_and_start():
+    t = np.linspace(0, 10e-9, 10001)
+    v = np.where((t > 3e-9) & (t < 3.2e-9), 1.0, -1.0) + np.where((t > 6e-9) & (t < 6.19e-9), 2.0, 0.0)
+    start, width = detector.first_pulse(t, v, 5e-9)
+    assert start == pytest.approx(6e-9, abs=2e-12)
+    assert width == pytest.approx(190e-12, abs=2e-12)
+
+
+def test_pulse_that_never_ends_fails():
+    t = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(ValueError):
+        detector.first_pulse(t, np.where(t > 6e-9, 1.0, -1.0), 5e-9)
+
+
+def test_net_charge_of_unequal_pulses():
+    # DN sources 50 uA for 200 ps, UP sinks 50 uA for 180 ps, over a 1 uA leak: +1 fC net
+    t = np.linspace(0, 8e-9, 80001)
+    current = 1e-6 + 50e-6 * ((t > 6e-9) & (t < 6.2e-9)) - 50e-6 * ((t > 6e-9) & (t < 6.18e-9))
+    assert detector.net_charge(t, current, 6e-9) == pytest.approx(1e-15, rel=1e-2)
+    assert detector.net_charge(t, -current, 6e-9) == pytest.approx(-1e-15, rel=1e-2)
+
+
+# Divider
+
+def test_latest_before_gives_the_delay():
+    inputs = np.arange(0, 100e-9, 312.5e-12)
+    outputs = inputs[::8] + 360e-12
+    assert divider.latest_before(inputs, outputs, 312.5e-12) == pytest.approx(360e-12 - 312.5e-12)
+    assert divider.latest_before(np.arange(0, 100e-9, 1.25e-9), outputs, 1.25e-9) == pytest.approx(360e-12)
+
+
+def test_latest_before_spread_fails():
+    inputs = np.arange(0, 100e-9, 1.25e-9)
+    outputs = inputs[::8] + np.where(np.arange(inputs[::8].size) % 2, 0.1e-9, 0.9e-9)
+    with pytest.raises(ValueError):
+        divider.latest_before(inputs, outputs, 1.25e-9)
+
+
+def test_quarter_lag():
+    div = np.arange(0, 100e-9, 10e-9)
+    assert divider.quarter_lag(div, div + 2.4e-9, 10e-9) == pytest.approx(0.24)
+    assert divider.quarter_lag(div, div + 7.4e-9, 10e-9) == pytest.approx(0.74)
+    with pytest.raises(ValueError):
+        divider.quarter_lag([], div, 10e-9)
+
+
+# Follower
+
+def two_pole_step(t, start, tau1, tau2, gain, delta):
+    x = np.clip(t - start, 0, None)
+    return gain * delta * (1 - (tau1 * np.exp(-x / tau1) - tau2 * np.exp(-x / tau2)) / (tau1 - tau2))
+
+
+def test_follower_pole_from_two_poles():
+    t = np.linspace(0, 18e-9, 18001)
+    period = 0.3125e-9
+    ripple = 5e-3 * np.sin(4 * np.pi * t / period)
+    flat = 0.9 + ripple
+    stepped = 0.9 + ripple + two_pole_step(t, 4e-9, 4e-9, 0.6e-9, 0.99, 0.02)
+    pole = follower.step_response(t, stepped, flat, 4e-9, 0.02, (period / 2, period / 2), 0.99)
+    assert pole == pytest.approx(1 / (2 * math.pi * 4.6e-9), rel=0.02)
+
+
+def test_follower_twice_as_slow_is_caught():
+    t = np.linspace(0, 18e-9, 18001)
+    flat = np.full_like(t, 0.9)
+    stepped = flat + two_pole_step(t, 4e-9, 8e-9, 0.6e-9, 0.99, 0.02)
+    pole = follower.step_response(t, stepped, flat, 4e-9, 0.02, (0.3e-9, 0.3e-9), 0.99)
+    assert pole == pytest.approx(1 / (2 * math.pi * 8.6e-9), rel=0.05)
+
+
+@pytest.mark.parametrize("gain, delta", [(0.99, 0.0), (3.0, 0.02)])
+def test_follower_garbled(gain, delta):
+    t = np.linspace(0, 18e-9, 1801)
+    with pytest.raises(ValueError):
+        follower.step_response(t, t * 0, t * 0, 4e-9, delta, (0.3e-9, 0.3e-9), gain)
+
+
+def test_follower_nan_fails():
+    t = np.linspace(0, 18e-9, 1801)
+    stepped = np.full_like(t, 0.9)
+    stepped[100] = math.nan
+    with pytest.raises(ValueError):
+        follower.step_response(t, stepped, stepped * 0 + 0.9, 4e-9, 0.02, (0.3e-9, 0.3e-9), 0.99)
+
+
+# Filter
+
+def test_filter_fit_recovers_r_c1_c2():
+    freq = np.geomspace(1e4, 1e7, 31)
+    y = loopfilter.admittance(freq, 47.4e3, 7.7e-12, 0.25e-12, 2e-8)
+    fit = loopfilter.fit_filter(freq, 1 / y)
+    assert fit["r"] == pytest.approx(47.4e3, rel=1e-4)
+    assert fit["c1"] == pytest.approx(7.7e-12, rel=1e-4)
+    assert fit["c2"] == pytest.approx(0.25e-12, rel=1e-3)
+
+
+def test_filter_fit_tells_c2_from_twice_c2():
+    freq = np.geomspace(1e4, 1e7, 31)
+    single = loopfilter.fit_filter(freq, 1 / loopfilter.admittance(freq, 47.4e3, 7.7e-12, 0.25e-12, 0))
+    double = loopfilter.fit_filter(freq, 1 / loopfilter.admittance(freq, 47.4e3, 7.7e-12, 0.5e-12, 0))
+    assert double["c2"] / single["c2"] == pytest.approx(2, rel=1e-3)
+
+
+@pytest.mark.parametrize("freq, z", [
+    ([1e4, 1e5], [1e5, 1e4]),
+    (np.geomspace(1e4, 1e7, 10), np.full(10, math.nan)),
+    (np.geomspace(1e4, 1e7, 10), np.zeros(10)),
+])
+def test_filter_fit_garbled(freq, z):
+    with pytest.raises(ValueError):
+        loopfilter.fit_filter(freq, z)

@@ -1,0 +1,142 @@
+"""Tests of the behavioural loop's parameters, its deck and two short runs of it."""
+
+import numpy as np
+import pytest
+
+from benches import model as bench
+from liplcsynth import bandtable, loopgain, measure, model
+from liplcsynth.spice import SimulationError, read_wrdata, run
+
+VDD = 1.8
+
+
+def typical_fit():
+    """Block figures of the typical corner, typed in from one model bench run (schematic)."""
+    a = tuple(0.075492 + 0.0024915 * code for code in range(16))
+    table = bandtable.Table(0.9, a, (0.011892, 0.003269, -0.008555), (0.000167, 0.000032, -0.000412),
+                            8.0, -0.3, 0.3)
+    return {
+        "corner": "tt", "vdd": VDD, "fref": 100e6, "code": 9, "table": table, "points": [], "fit_error": 0.0,
+        "pump": [{"vctrl": 0.6, "up": 50.50e-6, "dn": 50.42e-6}, {"vctrl": 1.2, "up": 50.52e-6, "dn": 50.39e-6}],
+        "detector": {"snk": 185.5e-12, "snk_delay": 285e-12, "src": 195e-12, "src_delay": 288e-12,
+                     "charge": -0.08e-15},
+        "divider": {"cml": 83e-12, "conv": 160e-12, "tspc": 362e-12, "divq": 0.2415},
+        "follower": {"offset": 0.0, "gain": 0.996, "pole": 33e6},
+        "filter": {"r": 47.5e3, "c1": 7.72e-12, "c2": 0.25e-12, "g": 0.0, "fit_error": 0.0},
+        "hold": {"voltage": 0.902, "resistance": 6.8e3},
+    }
+
+
+# Parameters and deck text
+
+def test_pulse_widths_keep_the_sum_and_give_the_charge():
+    det = {"snk": 180e-12, "src": 200e-12, "charge": 1e-15}
+    up, dn = model.pulse_widths(det, 50e-6, 50e-6)
+    assert up + dn == pytest.approx(380e-12)
+    assert dn - up == pytest.approx(20e-12)
+    up, dn = model.pulse_widths(dict(det, charge=-1e-15), 50e-6, 50e-6)
+    assert up - dn == pytest.approx(20e-12)
+
+
+def test_pulse_widths_balance_unequal_currents():
+    up, dn = model.pulse_widths({"snk": 190e-12, "src": 190e-12, "charge": 0.0}, 40e-6, 60e-6)
+    assert 40e-6 * up == pytest.approx(60e-6 * dn)
+
+
+def test_parameters_fill_every_line_of_the_deck():
+    values = model.parameters(typical_fit(), 98e6, 40e-12, 0.0)
+    text = model.set_parameters(model.DECK.read_text(), values)
+    assert ".param vdd=1.8 fref=98000000 " in text
+    assert values["t_up_reset"] > 0 and values["t_dn_reset"] > 0
+    assert values["i_up"] == pytest.approx(50.51e-6)
+
+
+def test_missing_or_doubled_parameter_fails():
+    with pytest.raises(ValueError):
+        model.set_parameters(".param vdd=1.8\n", {"fref": 1e8})
+    with pytest.raises(ValueError):
+        model.set_parameters(".param vdd=1.8\n.param vdd=1.9\n", {"vdd": 1.8})
+
+
+def test_missing_path_fails():
+    with pytest.raises(ValueError):
+        model.set_paths("* nothing here\n", {"osdi": "/tmp/vco.osdi"})
+
+
+def test_negative_reset_delay_fails():
+    fit = typical_fit()
+    fit["detector"] = dict(fit["detector"], snk=1e-12, src=1e-12)
+    with pytest.raises(ValueError):
+        model.parameters(fit, 100e6, 40e-12, 0.0)
+
+
+# Loop gain over the bands
+
+def test_operating_points_against_the_loop_gain():
+    fit = typical_fit()
+    points = model.operating_points(fit, 100e6)
+    assert {p["code"] for p in points} == set(bandtable.reaching(fit["table"], 0.6, 1.2))
+    one = points[0]
+    loop = loopgain.Loop(one["icp"], one["kvco"], 47.5e3, 7.72e-12, 0.25e-12, 32, 100e6, 33e6)
+    assert one["bw"] == pytest.approx(loopgain.crossover_frequency(loop))
+    # the weaker current sets the gain
+    assert one["icp"] == pytest.approx(model.pump_current(fit, "dn", one["vctrl"]))
+    low, high, margin = loopgain.worst(points)
+    assert 1.2e6 < low["bw"] < high["bw"] < 3e6 and margin["pm"] > 57
+
+
+def test_no_band_reaching_fails():
+    fit = typical_fit()
+    fit["table"] = bandtable.Table(0.9, tuple([0.3] * 16), (0.01, 0, 0), (0, 0, 0), 8.0, -0.3, 0.3)
+    with pytest.raises(ValueError):
+        model.operating_points(fit, 100e6)
+
+
+def test_reference_frequency(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_FREF", "98e6")
+    assert bench.reference_frequency() == 98e6
+    monkeypatch.delenv("SIGNOFF_FREF")
+    with pytest.raises(ValueError):
+        bench.reference_frequency()
+    for garbled in ("", "98", "ninety-eight"):
+        monkeypatch.setenv("SIGNOFF_FREF", garbled)
+        with pytest.raises(ValueError):
+            bench.reference_frequency()
+
+
+# Short runs of the deck
+
+def test_oscillator_and_dividers_divide_the_table_frequency(tmp_path):
+    fit = typical_fit()
+    paths = model.compile_model(tmp_path, logic=False)
+    deck = model.step_deck(fit, 100e6, paths, 9, 1.0, [], 1.0, 300e-9)
+    deck = deck.replace("save v(ref) v(div) v(xpll.vctrl)", "save v(div) v(divq)")
+    deck = deck.replace("wrdata step.dat v(ref) v(div) v(xpll.vctrl)", "wrdata step.dat v(div) v(divq)")
+    run(deck, tmp_path, "free")
+    data = read_wrdata(tmp_path / "step.dat")
+    t = data["time"]
+    f_div = measure.frequency(t, VDD - data["v(div)"], VDD / 2, start=50e-9)
+    expected = float(bandtable.frequency(fit["table"], 9, model.vtune_of(fit, 1.0))) / 32
+    assert f_div == pytest.approx(expected, rel=2e-5)
+    div = measure.edges(t, data["v(div)"], VDD, rising=False)
+    divq = measure.edges(t, data["v(divq)"], VDD, rising=False)
+    lag = measure.phase_offset(div[2:-2], divq)
+    # divq falls a quarter period after div, less the last stage's delay
+    assert np.mean(lag) * f_div == pytest.approx(0.25 - 362e-12 / 3 * f_div, abs=0.002)
+
+
+def test_step_is_corrected_with_the_right_sign(tmp_path):
+    fit = typical_fit()
+    ctx = {"corner": "tt", "dir": tmp_path, "header": tmp_path / "none", "netlist": tmp_path / "none"}
+    vtune = bandtable.lock_point(fit["table"], 9, 3.2e9, 0.6, 1.2)
+    times, offsets = model.model_step(ctx, fit, 9, vtune, 1e-9, 400e-9)
+    assert times[0] == 0 and offsets[0] == pytest.approx(1e-9, abs=5e-12)
+    # div lags by 1 ns and the loop pulls it in: the offset shrinks
+    assert offsets[10] < 0.7e-9
+    assert np.all(np.diff(offsets[:10]) < 0)
+
+
+def test_compile_failure_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "VERILOG_A", tmp_path / "missing.va")
+    with pytest.raises(SimulationError):
+        model.compile_model(tmp_path, logic=False)

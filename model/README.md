@@ -1,0 +1,72 @@
+# Behavioural loop
+
+The model is the whole loop as one ngspice deck, with every number taken from
+transistor runs of the blocks at the corner being judged. The oscillator is a
+Verilog-A module compiled by OpenVAF, the detector and dividers are XSPICE
+parts, the pump, filter, hold divider and follower are a few lines of
+equations, and the logic (rtl/pll_ctrl.sv) runs in Icarus through d_cosim.
+`benches/model.py` measures the blocks, fits the model, and reports the loop's
+bandwidth and margin and its lock time from reset release.
+
+## Parts
+
+| Part | File | What it is | Measured by |
+|---|---|---|---|
+| oscillator | vco.va | two states x, y turning at f/4, pulled back to the unit circle | `liplcsynth.bandtable`: 16 bands at vdd/2, two bands over the lock range |
+| dividers | loop.sp | x's rising zero crossing after the CML and cml2cmos delays, then three toggling flip-flops (tspc8) | `liplcsynth.divider`: the chain from a 3.2 GHz tank stand-in |
+| detector | loop.sp | two latches on the falling edges, cleared together | `liplcsynth.detector`: delays, on-times and net charge for coincident edges |
+| pump | loop.sp | UP sinks, DN sources, each current linear in vctrl | `liplcsynth.pump`: UP or DN held, vctrl held at vdd/2 +- 0.3 V |
+| filter | loop.sp | R, C1 and C2, C2 holding everything else on vctrl | `liplcsynth.loopfilter`: impedance of vctrl from 10 kHz to 10 MHz |
+| hold | loop.sp | Thevenin source of vhold, switched by hold | `liplcsynth.loopfilter`: two operating points |
+| follower | loop.sp | vdd/2 + offset + gain (vctrl - vdd/2) through one pole | `liplcsynth.follower`: a 20 mV step into the running oscillator |
+| vtune window | loop.sp | two comparators on vtune, sampled on ref | taps of the architecture, 0.62 V and vdd - 0.57 V |
+| logic | pll_ctrl_cosim.sv | pll_ctrl with its ports packed into one input and one output vector | |
+
+The tank's 1/f^2 is 4 pi^2 L times its capacitance, so the bank and the
+varactor add in 1/f^2. The band table is therefore 1/f^2 for each code at
+vdd/2, plus a cubic in vtune for the varactor whose coefficients move a little
+with the code, because a larger bank leaves a smaller swing to spread the
+varactor's C-V step. The fit agrees with the transistor points within about
+50 ppm.
+
+The states turn at a quarter of the tank frequency, which is exactly what the
+two CML stages deliver. At the tank's own 3.2 GHz a 20 us lock run would need
+about four times as many steps. The trapezoidal rule slows a sampled rotation
+by about (w h)^2 / 12, so the module prewarps its rate for the deck's largest
+step. The divided clock then runs within about 5 ppm of the table at the step
+response's 10 ps steps, and within 130 ppm at the lock run's 40 ps, a thirtieth
+of one count of the band search. The deck
+also sets `osc_tedge`: with it the module bounds the step near x's rising zero
+crossing, which times the edges to about 1 ps. The lock run leaves it at 0,
+since the lock detector samples 2.5 ns from the edges.
+
+Where up and down differ, the pulse of the weaker current is the longer one at
+lock, and a small phase change only moves that pulse. The loop gain is
+therefore taken with the weaker current. The detector's on-times are measured
+at the steering pairs' inputs, but what the pump delivers also depends on its
+own switching, so the model keeps their sum and splits it to give the net
+charge that the transistor pump leaves for coincident edges.
+
+## Running it by hand
+
+From the repository's root:
+
+```
+make model
+ngspice benches/decks/model.sp
+```
+
+The deck's `.param` lines hold the typical corner's values from one bench run.
+`benches/model.py` replaces them with its own corner's, compiles the model
+afresh in its run folder, and runs the same deck.
+
+| Figure | Meaning |
+|---|---|
+| bw_min_mhz, bw_max_mhz | least and greatest unity-gain frequency of the open loop over every band that reaches 3.136 to 3.264 GHz, vctrl swept over vdd/2 +- 0.3 V, with each band's lock point at the bench's fref |
+| f3db_at_bw_min_mhz, f3db_at_bw_max_mhz | closed-loop -3 dB frequency at those two points |
+| pm_min_deg | least phase margin over the same points |
+| lock_us | reset release to lock, band search included, with the logic through d_cosim |
+
+The open-loop gain is Icp/(2 pi) Z(s) 2 pi |Kvco| / s / N with the follower's
+pole and half a reference period of delay, the delay taken as its exact phase
+(`liplcsynth.loopgain`). Every figure is from the model.
