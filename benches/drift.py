@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from liplcsynth.spice import SimulationError, corner_header, cpu_seconds, signoff_context
+from liplcsynth.spice import SimulationError, cpu_seconds, signoff_context
 from tools.vco_drift import searched_code, supply_name, vctrl_for_target, window_margin
 
 SUPPLIES = (1.71, 1.89)
@@ -19,31 +19,46 @@ CASES = ((-40, 125, "heating"), (125, -40, "cooling"))
 
 
 def context_at(ctx, vdd, temp):
-    """The bench's context at another supply and temperature of the same process corner."""
+    """The bench's context at another supply and temperature, with the header's own models and seed."""
     workdir = Path(ctx["dir"]) / f"{supply_name(vdd)}_{temp:g}"
     workdir.mkdir(parents=True, exist_ok=True)
     header = workdir / "header.spice"
-    # a mismatch sample keeps the seed of the header it was given
-    source = Path(ctx["header"]).read_text()
-    seed = re.search(r"^\.option seed=(\d+)", source, re.MULTILINE)
-    sample = ".param MC_MM_SWITCH=1" in source and seed
-    header.write_text(corner_header(ctx["corner"], seed=int(seed.group(1)) if sample else None,
-                                    vdd=vdd, temp=temp))
+    header.write_text(moved_header(Path(ctx["header"]).read_text(), vdd, temp))
     return dict(ctx, dir=workdir, header=str(header), vdd=vdd, temp=temp)
+
+
+def moved_header(text, vdd, temp):
+    """A corner header with its temperature and supply lines replaced.
+
+    The models, passives and mismatch seed stay as given, so the bench also runs at
+    corners that pair the transistors with other passives.
+    """
+    text, temps = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp:g}", text, flags=re.MULTILINE)
+    text, supplies = re.subn(r"^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd:g}", text, flags=re.MULTILINE)
+    if temps != 1 or supplies != 1:
+        raise SimulationError(f"header has {temps} .temp and {supplies} .param vdd lines, not one of each")
+    return text
 
 
 def main():
     ctx = signoff_context()
     figures = {}
+    # Heating and cooling often end on the same code, and then share their sweeps.
+    crossings = {}
+
+    def crossing(vdd, temp, code, volts):
+        if (vdd, temp, code) not in crossings:
+            crossings[vdd, temp, code] = vctrl_for_target(context_at(ctx, vdd, temp), code, volts)[0]
+        return crossings[vdd, temp, code]
+
     try:
         for vdd in SUPPLIES:
             volts = list(np.round(np.arange(0.3, vdd - 0.25, 0.1), 3))
             for start, end, case in CASES:
                 name = f"{supply_name(vdd)}_{case}"
-                first = context_at(ctx, vdd, start)
-                code = searched_code(first)
-                v_start, _ = vctrl_for_target(first, code, volts)
-                v_end, _ = vctrl_for_target(context_at(ctx, vdd, end), code, volts)
+                code = searched_code(context_at(ctx, vdd, start))
+                v_start = crossing(vdd, start, code, volts)
+                v_end = crossing(vdd, end, code, volts)
                 if v_start is None or v_end is None:
                     raise SimulationError(f"3.2 GHz out of reach at {name}, code {code}")
                 print(f"code_{name} = {code}")

@@ -1,6 +1,8 @@
 import numpy as np
 import pytest
 
+from benches.drift import moved_header
+from liplcsynth.spice import SimulationError
 from tools.vco_drift import crossing_vctrl, window_margin
 
 
@@ -44,3 +46,18 @@ def test_margin_to_the_nearer_edge():
     assert window_margin(0.50, 1.71) == pytest.approx(-0.05)
     with pytest.raises(ValueError):
         window_margin(None, 1.8)
+
+
+def test_moved_header_replaces_temperature_and_supply_only():
+    header = "* ss\n.param MC_MM_SWITCH=1\n.include x/rescap/res_low__cap_low.spice\n.option seed=7 \n.temp 125\n.param vdd=1.71\n"
+    moved = moved_header(header, 1.89, -40)
+    assert ".temp -40\n" in moved and ".param vdd=1.89" in moved
+    assert ".temp 125" not in moved and "vdd=1.71" not in moved
+    assert "res_low__cap_low" in moved and ".option seed=7" in moved and "MC_MM_SWITCH=1" in moved
+
+
+def test_moved_header_fails_without_its_lines():
+    with pytest.raises(SimulationError):
+        moved_header("* garbled\n.include models.spice\n", 1.8, 27)
+    with pytest.raises(SimulationError):
+        moved_header(".temp 27\n.temp 30\n.param vdd=1.8\n", 1.8, 27)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from liplcsynth.oscillator import run_points  # noqa: E402
+from liplcsynth.oscillator import nearest_band, run_points  # noqa: E402
 from liplcsynth.spice import LEVELS, ROOT, SimulationError, corner_header  # noqa: E402
 
 TARGET = 3.2e9
@@ -64,8 +64,7 @@ def window_margin(vctrl, vdd):
 
 def searched_code(ctx):
     """Code whose frequency at vdd/2 is nearest the target, as the band search ends."""
-    results, _, _ = run_points(ctx, [(code, ctx["vdd"] / 2) for code in range(16)], "codes")
-    return min(results, key=lambda r: abs(r["f"] - TARGET))["code"]
+    return nearest_band(ctx, TARGET, ctx["vdd"] / 2, name="codes")[0]
 
 
 def vctrl_for_target(ctx, code, volts):

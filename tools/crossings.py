@@ -1,0 +1,225 @@
+#!/usr/bin/env python3
+"""Run each block's shortest bench once at the crossings and write doc/crossings.rst.
+
+    python3 tools/crossings.py [--bench vbuf opamp ...] [--jobs 2]
+
+Benches run in the order given, at most --jobs at a time. Each run leaves its result in
+build/crossings/BENCH/CROSSING/result.json, and the document is written from every result
+there, so a bench can be run again alone; a pair with no result is listed as not run.
+"""
+
+import argparse
+import json
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/pll.toml"
+WORK = ROOT / "build" / "crossings"
+DOC = ROOT / "doc" / "crossings.rst"
+
+# pfdcp goes last: it is the longest run
+BENCHES = ["vbuf", "opamp", "outbuf", "drift", "vco", "pfdcp"]
+
+# name: (process, vdd, temp, res and cap, what it crosses)
+CROSSINGS = {
+    "slow_cold": ("ss", 1.71, -40, "high", "slow transistors at -40 C and 1.71 V"),
+    "fast_hot": ("ff", 1.71, 125, "low", "fast transistors at 125 C and 1.71 V"),
+    "slow_rc_low": ("ss", 1.71, 125, "low", "slow transistors with low resistors and capacitors"),
+    "fast_rc_high": ("ff", 1.89, -40, "high", "fast transistors with high resistors and capacitors"),
+}
+
+# The specification's own passives for each process; a crossing that keeps them runs
+# at that corner with its supply and temperature moved. signoff sim can't swap the
+# passives, so the others are corners of a generated configuration that includes ours.
+PASSIVES = {"ss": "high", "ff": "low"}
+
+ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
+FIGURES = re.compile(r"^(\w+) ([^:]+): (.*)$")
+
+
+def moved(crossing):
+    """True when a crossing keeps its process corner's passives."""
+    process, _, _, rc, _ = CROSSINGS[crossing]
+    return PASSIVES[process] == rc
+
+
+def configuration():
+    lines = [f'include = "{CONFIG}"', ""]
+    for name, (process, vdd, temp, rc, _) in CROSSINGS.items():
+        if moved(name):
+            continue
+        lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}",
+                  f"temp = {temp}", f'res = "{rc}"', f'cap = "{rc}"', ""]
+    return "\n".join(lines)
+
+
+def parse(bench, text):
+    """Rows and cpu_s from signoff sim's output for one bench at one corner."""
+    rows = []
+    cpu = None
+    for line in text.splitlines():
+        row = ROW.match(line.strip())
+        if row:
+            rows.append((row.group(1), row.group(2), row.group(3)))
+            continue
+        figures = FIGURES.match(line.strip())
+        if figures and figures.group(1) == bench:
+            found = re.search(r"\bcpu_s=([0-9.eE+-]+)", figures.group(3))
+            if found:
+                cpu = float(found.group(1))
+    return rows, cpu
+
+
+def command(bench, crossing, config, out):
+    process, vdd, temp, _, _ = CROSSINGS[crossing]
+    if moved(crossing):
+        return ["signoff", "sim", CONFIG, bench, "--corner", process, "--at", f"temp={temp}",
+                "--at", f"vdd={vdd}", "--samples", "0", "--out", str(out)]
+    return ["signoff", "sim", str(config), bench, "--corner", crossing, "--samples", "0", "--out", str(out)]
+
+
+def run(bench, crossing, config):
+    out = WORK / bench / crossing
+    proc = subprocess.run(command(bench, crossing, config, out), cwd=ROOT, capture_output=True, text=True)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "sim.log").write_text(proc.stdout + proc.stderr)
+    rows, cpu = parse(bench, proc.stdout)
+    failure = None
+    if not rows:
+        tail = [line for line in (proc.stdout + proc.stderr).splitlines() if line.strip()][-1:]
+        failure = f"no row judged (exit {proc.returncode}): {tail[0] if tail else 'no output'}"
+    result = {"bench": bench, "crossing": crossing, "rows": rows, "cpu": cpu, "failure": failure}
+    (out / "result.json").write_text(json.dumps(result, indent=1))
+    return result
+
+
+def recorded(bench, crossing):
+    path = WORK / bench / crossing / "result.json"
+    if not path.exists():
+        return {"bench": bench, "crossing": crossing, "rows": [], "cpu": None, "failure": "not run"}
+    return json.loads(path.read_text())
+
+
+def stretch_rows(path=ROOT / CONFIG):
+    """Names of the stretch rows in a configuration and the files it includes."""
+    data = tomllib.loads(path.read_text())
+    names = {row["name"] for row in data.get("spec", []) if row.get("stretch")}
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        names |= stretch_rows(ROOT / name)
+    return names
+
+
+STRETCH = stretch_rows()
+
+
+def verdict(status, row=None):
+    if status.startswith("met"):
+        return "met"
+    if status.startswith("missed"):
+        return "missed (stretch)" if row in STRETCH else "missed"
+    return status
+
+
+def bad(result):
+    """A run that failed or left a binding row unmet."""
+    return bool(result["failure"]) or any(verdict(status, name) not in ("met", "missed (stretch)")
+                                          for name, status, _ in result["rows"])
+
+
+def table(results):
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 8 12 18 10 40 6", "",
+             "   * - Bench", "     - Crossing", "     - Row", "     - Result", "     - Figure", "     - CPU s"]
+    for result in results:
+        cpu = "" if result["cpu"] is None else f"{result['cpu']:.0f}"
+        if result["failure"]:
+            state = "not run" if result["failure"] == "not run" else "run failed"
+            detail = "" if state == "not run" else result["failure"]
+            lines += [f"   * - {result['bench']}", f"     - {result['crossing']}", "     - ",
+                      f"     - {state}", f"     - {detail}", f"     - {cpu}"]
+            continue
+        for name, status, detail in result["rows"]:
+            lines += [f"   * - {result['bench']}", f"     - {result['crossing']}", f"     - {name}",
+                      f"     - {verdict(status, name)}", f"     - {detail}", f"     - {cpu}"]
+    return "\n".join(lines)
+
+
+def document(results):
+    corners = "\n".join(f"   * - {name}\n     - {process}\n     - {vdd}\n     - {temp}\n     - {rc}\n     - {about}"
+                        for name, (process, vdd, temp, rc, about) in CROSSINGS.items())
+    absent = [r for r in results if r["failure"] == "not run"]
+    missed = [r for r in results if r not in absent and bad(r)]
+    stretch = [r for r in results if any(verdict(s, n) == "missed (stretch)" for n, s, _ in r["rows"])]
+    summary = ("Every binding row held at every crossing that was run." if not missed else
+               "Runs that failed or missed a binding row: " +
+               ", ".join(f"{r['bench']} at {r['crossing']}" for r in missed) + ".")
+    if stretch:
+        summary += " A stretch row was missed by " + ", ".join(
+            f"{r['bench']} at {r['crossing']}" for r in stretch) + "."
+    if absent:
+        summary += " Not run: " + ", ".join(f"{r['bench']} at {r['crossing']}" for r in absent) + "."
+    return f"""Crossings
+=========
+
+The specification's corners pair slow transistors with high resistors and
+capacitors, a hot and low supply, and fast transistors with the opposite. The
+crossings pair them the other way, and each block's shortest bench runs once
+at each of them. The figures are from the schematic, without mismatch samples,
+and were written by ``tools/crossings.py``. Where a crossing keeps its process
+corner's passives, ``signoff sim`` runs that corner with its supply and
+temperature moved (``--corner ss --at temp=-40 --at vdd=1.71``). signoff sim
+can't swap the passives, so the other two crossings are corners of a generated
+configuration that includes ``{CONFIG}``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - vdd (V)
+     - Temperature (C)
+     - Resistors and capacitors
+     - Case
+{corners}
+
+Results
+-------
+
+{summary}
+
+{table(results)}
+"""
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--bench", nargs="*", default=BENCHES, choices=BENCHES,
+                        help="none rewrites the document from the recorded results")
+    parser.add_argument("--crossing", nargs="+", default=list(CROSSINGS), choices=list(CROSSINGS))
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--doc", type=Path, default=DOC)
+    args = parser.parse_args()
+
+    WORK.mkdir(parents=True, exist_ok=True)
+    config = WORK / "crossings.toml"
+    config.write_text(configuration())
+
+    jobs = [(bench, crossing) for bench in args.bench for crossing in args.crossing]
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        results = list(pool.map(lambda job: run(job[0], job[1], config.relative_to(ROOT)), jobs))
+
+    everything = [recorded(bench, crossing) for bench in BENCHES for crossing in CROSSINGS]
+    args.doc.write_text(document(everything))
+    for result in results:
+        state = result["failure"] or ", ".join(f"{name} {verdict(status, name)}" for name, status, _ in result["rows"])
+        print(f"{result['bench']} {result['crossing']}: {state}")
+    return 1 if any(bad(result) for result in results) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
