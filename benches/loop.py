@@ -1,164 +1,186 @@
-"""Closed loop on transistors: every analog block of pll.sp, locked from a preset.
+"""Closed loop in two runs: settling on the behavioural oscillator, ten reference cycles on transistors."""
 
-The band code and vctrl are preset at the corner from short oscillator runs
-(as the band search would leave them), the reference starts 1 ns ahead of
-the divided clock, and the whole deck runs until that error has settled.
-"""
-
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from liplcsynth.oscillator import KICK_GATE, run_points
-from liplcsynth.stimulus import reference
-from liplcsynth import measure
-from liplcsynth.spice import cpu_seconds, levels, read_wrdata, run, signoff_context, SimulationError
+from liplcsynth import bandtable, measure
+from liplcsynth.loopdeck import (FREF, LEAD_CYCLES, N, deck, detector_reset, falling, first_edges, lock_point,
+                                 locked_start, start)
+from liplcsynth.model import LOCK_RANGE, measure_blocks, model_step, vtune_of
+from liplcsynth.oscillator import vtune_capacitance
+from liplcsynth.pfdcpdeck import RESUME, loop_deck, ref_falls
+from liplcsynth.spice import SimulationError, cpu_seconds, read_wrdata, run, signoff_context
 
-FREF = 100e6
-N = 32
+PERIOD = 1 / FREF
 ERROR = 1e-9
-SETTLE = float(os.environ.get("LOOP_SETTLE_US", "1.5")) * 1e-6
 LAST = 32
-EDGE = 50e-12
-# 50 steps a cycle of the tank
-STEP = 6.25e-12
+SLOPE_LIMIT = 1.0
+# The loop's pole-zero tail (R C1 = 365 ns) sets the settling run's length. After 160
+# cycles vctrl's slope over the last LAST cycles is -0.27 mV/us at ss and 0.11 at ff,
+# and after 120 it is -1.1 at tt.
+SETTLE_CYCLES = 160
+
+# Transistor run. A slip of one count of 32 moves div's edge by 312 ps, so
+# TOLERANCE stays well clear of that and of the loop's own correction.
+RUN_LEAD_CYCLES = 2
+CYCLES = 10
+LEAD = 50e-12
+TOLERANCE = 50e-12
+# vctrl is read at the same phase of the first and the last cycle, clear of the pump's pulses
+SAMPLE = 1e-9
 
 
-def lock_point(ctx, fref):
-    """Band code nearest the target at vdd/2, and the vctrl that gives the target in it."""
-    target = N * fref
-    mid = ctx["vdd"] / 2
-    centre, _, raised = run_points(ctx, [(code, mid) for code in range(16)], "bands")
-    code = min(centre, key=lambda r: abs(r["f"] - target))["code"]
-    points = [(code, mid + dv) for dv in (-0.3, -0.15, 0.15, 0.3)]
-    around, _, _ = run_points(ctx, points, "lockpoint")
-    table = sorted([(r["vctrl"], r["f"]) for r in around] + [(mid, centre[code]["f"])])
-    vctrl = np.array([v for v, _ in table])
-    freq = np.array([f for _, f in table])
-    if not freq.min() <= target <= freq.max():
-        raise SimulationError(f"band {code} does not reach {target / 1e9:.4f} GHz over vdd/2 +- 0.3 V")
-    # frequency falls as vctrl rises
-    order = np.argsort(freq)
-    return code, float(np.interp(target, freq[order], vctrl[order])), raised
-
-
-def deck(ctx, code, vctrl, raised, falls, enable, stop, save):
+def settling_run(ctx, point):
+    """The transistor detector-pump cell, filter, hold and follower on the behavioural
+    oscillator fitted to the lock point, from lock through a step of ERROR."""
+    vtune = point["vctrl"] + point["follower_offset"]
+    capacitance = vtune_capacitance(ctx, point["bias"], point["raised"], point["code"], [vtune])[0]
+    if not capacitance > 0:
+        raise SimulationError(f"the oscillator's capacitance on vtune came out {capacitance * 1e12:.3f} pF")
+    falls = ref_falls([0.0] * LEAD_CYCLES + [ERROR])
+    stop = falls[-1] + (SETTLE_CYCLES + LAST - 0.5) * PERIOD
+    run(loop_deck(ctx, point["vctrl"], vtune, point["kvco"], capacitance, falls, stop), ctx["dir"], "settling")
+    kept = (Path(ctx["dir"]) / "loop.dat").replace(Path(ctx["dir"]) / "settling.dat")
+    data = read_wrdata(kept)
     vdd = ctx["vdd"]
-    bits = "\n".join(f"vb{b} b{b}s 0 {vdd if code >> b & 1 else 0}\nrb{b} b{b}s b{b} 1k"
-                      for b in range(4))
-    ref = reference(vdd, falls, stop) if falls else f"vref refs 0 {vdd}"
-    return f"""* closed loop on transistors
-.include {ctx['header']}
-.include {ctx['netlist']}
-{levels('pfdcp', 'pll')}
-vdd vdd 0 {vdd}
-xpll ref bias_en hold cp_en b0 b1 b2 b3 clk_out div divq dc_hi dc_lo vdd 0 pll
-
-* reference through 50 ohm with 50 ps edges
-{ref}
-rref refs ref 50
-
-* controls
-ven bias_en_s 0 {vdd}
-ren bias_en_s bias_en 1k
-vhold hold_s 0 0
-rhold hold_s hold 1k
-vcp cp_s 0 pwl(0 0 {enable} 0 {enable + 100e-12} {vdd})
-rcp cp_s cp_en 1k
-{bits}
-
-* loads: logic on div, the link's clock input on clk_out
-cdiv div 0 10f
-cdivq divq 0 10f
-cclk clk_out 0 100f
-rdchi dc_hi 0 1meg
-rdclo dc_lo 0 1meg
-
-* preset lock point; kick the tank and both CML dividers off their balanced
-* states, which a noiseless run never leaves
-.ic v(xpll.vctrl)={vctrl:.4f} v(xpll.xlpf.zero)={vctrl:.4f}
-+ v(xpll.outp)={vdd / 2 + 0.5:.3f} v(xpll.outn)={vdd / 2 - 0.5:.3f}
-+ v(xpll.xvco.gbp)={raised + KICK_GATE:.4f} v(xpll.xvco.gbn)={raised - KICK_GATE:.4f}
-+ v(xpll.xdiv1.masterp)={vdd} v(xpll.xdiv1.mastern)={vdd - 0.4:.2f}
-+ v(xpll.xdiv2.masterp)={vdd} v(xpll.xdiv2.mastern)={vdd - 0.4:.2f}
-.options method=trap
-.control
-set wr_singlescale
-set wr_vecnames
-save {save}
-tran {STEP} {stop} 0 {STEP}
-wrdata loop.dat {save}
-.endc
-.end
-"""
+    ref = falling(data, "ref", vdd, RESUME)
+    div = falling(data, "div", vdd, RESUME)
+    if ref.size != LEAD_CYCLES + SETTLE_CYCLES + LAST:
+        raise SimulationError(f"{ref.size} ref edges in the settling run, {LEAD_CYCLES + SETTLE_CYCLES + LAST} expected")
+    offsets = np.array(measure.phase_offset(ref, div))
+    t = data["time"]
+    return {
+        "capacitance": capacitance,
+        "ref": ref,
+        "offsets": offsets,
+        "slope": measure.slope(t, data["v(vctrl)"], ref[-1] - LAST * PERIOD, ref[-1]) * 1e-3,
+    }
 
 
-def free_edge(ctx, code, vctrl, raised):
-    """A falling edge of div, after start-up, with the pump off and ref still."""
-    period = 1 / FREF
-    run(deck(ctx, code, vctrl, raised, [], 1.0, 7 * period, "v(div)"), ctx["dir"], "free")
-    free = falling(read_wrdata(Path(ctx["dir"]) / "loop.dat"), "div", ctx["vdd"], 3 * period)
-    if len(free) < 3:
-        raise SimulationError("the divided clock gave fewer than 3 falling edges with the pump off")
-    return float(free[0])
+def transistor_run(ctx, point):
+    """Ten reference cycles of the whole transistor deck from its lock point, ref LEAD ahead.
 
-
-def start(anchor, error):
-    """ref's first falling edges and the pump's enable time for a lead of error at anchor.
-
-    Until ref moves, div's edges leave the detector with DN set. One extra ref
-    edge after div's previous edge clears it, so the edge at anchor - error
-    sets UP and div's edge at anchor resets it: the detector reads the
-    intended lead, not a lag of a period less that lead.
+    The pump is on from the operating point, with the detector preset to its reset state,
+    since enabling it later pulls vctrl down by 30 mV for some 30 ns while its mirrors
+    come up, which would hide the correction.
     """
-    period = 1 / FREF
-    clear = anchor - period + period / 4
-    return [clear, anchor - error], clear + period / 4
+    edges, div_high = first_edges(ctx, point)
+    falls, anchor = locked_start(edges, RUN_LEAD_CYCLES, LEAD)
+    first = anchor - LEAD
+    stop = first + CYCLES * PERIOD - SAMPLE / 2
+    locked = dict(point, presets={**point["presets"], **detector_reset(ctx["vdd"], div_high)})
+    run(deck(ctx, locked, falls, None, stop, "v(div) v(divq) v(ref) v(xpll.vctrl)"), ctx["dir"], "cycles")
+    data = read_wrdata(Path(ctx["dir"]) / "loop.dat")
+    vdd = ctx["vdd"]
+    ref = falling(data, "ref", vdd)
+    div = falling(data, "div", vdd)
+    if ref.size != RUN_LEAD_CYCLES + CYCLES:
+        raise SimulationError(f"{ref.size} ref edges in the transistor run, {RUN_LEAD_CYCLES + CYCLES} expected")
+    offsets = np.array(measure.phase_offset(ref, div))
+    counted = div[div >= anchor - PERIOD / 2]
+    return {
+        "prestep": float(np.mean(offsets[:RUN_LEAD_CYCLES])),
+        "offsets": offsets[RUN_LEAD_CYCLES:],
+        "count": measure.regular_count(div, anchor - PERIOD / 2, CYCLES, PERIOD, TOLERANCE),
+        "move": measure.change(data["time"], data["v(xpll.vctrl)"], first - SAMPLE, stop - SAMPLE / 2),
+        "lag": measure.lag_share(counted, falling(data, "divq", vdd, counted[0])),
+    }
 
 
-def falling(data, node, vdd, start=0.0):
-    times = measure.edges(data["time"], data[f"v({node})"], vdd, rising=False)
-    return times[times > start]
+def model_response(ctx, code, after):
+    """The behavioural loop's phase-error response to the same start, on the same time base.
+
+    The model starts from its own lock point in the band, not the transistors' vctrl.
+    Off that point its div drifts from ref before the step (65 ps at tt, 212 ps at ss)
+    and its offset ends elsewhere, which the gap would count as the model's error.
+    """
+    fit = measure_blocks(ctx, FREF)
+    mid = fit["vdd"] / 2
+    span = sorted(vtune_of(fit, mid + side * LOCK_RANGE) for side in (-1, 1))
+    vtune = bandtable.lock_point(fit["table"], code, N * FREF, *span)
+    if vtune is None:
+        raise SimulationError(f"band {code} of the model does not reach {N * FREF / 1e9:.2f} GHz")
+    vctrl = mid + (vtune - mid - fit["follower"]["offset"]) / fit["follower"]["gain"]
+
+    def begin(anchor, error):
+        falls, enable, _ = start(anchor - (LEAD_CYCLES + 1) * PERIOD, error)
+        return falls, enable
+
+    times, offsets = model_step(ctx, fit, code, vctrl, ERROR, after, start=begin, fref=FREF)
+    return vctrl, times, offsets
+
+
+def failed(message):
+    print(f"loop bench failed: {message}", file=sys.stderr)
+    print(f"cpu_s = {cpu_seconds():.0f}")
+    return 1
 
 
 def main():
     ctx = signoff_context()
-    vdd = ctx["vdd"]
-    period = 1 / FREF
     try:
-        code, vctrl, raised = lock_point(ctx, FREF)
-        print(f"band_code = {code}")
-        print(f"vctrl_preset_v = {vctrl:.4f}")
-
-        anchor = free_edge(ctx, code, vctrl, raised)
-        falls, enable = start(anchor, ERROR)
-        stop = anchor + SETTLE + (LAST + 1) * period
-        run(deck(ctx, code, vctrl, raised, falls, enable, stop,
-                 "v(div) v(ref) v(xpll.vctrl)"), ctx["dir"], "loop")
-        data = read_wrdata(Path(ctx["dir"]) / "loop.dat")
+        point = lock_point(ctx, FREF)
+        settling = settling_run(ctx, point)
+        cycles = transistor_run(ctx, point)
     except (SimulationError, ValueError) as exc:
-        print(f"loop bench failed: {exc}", file=sys.stderr)
-        print(f"cpu_s = {cpu_seconds():.0f}")
-        return 1
+        return failed(exc)
 
-    t = data["time"]
-    ref = falling(data, "ref", vdd, enable)
-    div = falling(data, "div", vdd, enable)
-    offsets = np.array(measure.phase_offset(ref, div))
-    vc = data["v(xpll.vctrl)"]
-    move = np.interp(anchor + 5e-9, t, vc) - np.interp(anchor - 1e-9, t, vc)
+    # lock point
+    print("# lock point: transistor oscillator, follower and dividers")
+    print(f"band_code = {point['code']}")
+    print(f"vctrl_preset_v = {point['vctrl']:.4f}")
+    print(f"kvco_mhz_per_v = {point['kvco'] / 1e6:.2f}")
+    print(f"follower_offset_mv = {point['follower_offset'] * 1e3:.2f}")
+    print(f"cvtune_pf = {settling['capacitance'] * 1e12:.4f}")
 
+    # settling run
+    offsets = settling["offsets"]
+    response = offsets[LEAD_CYCLES:]
+    times = settling["ref"][LEAD_CYCLES:] - settling["ref"][LEAD_CYCLES]
     with open(Path(ctx["dir"]) / "offsets.csv", "w") as table:
-        table.write("t_ref,offset\n")
-        for edge, offset in zip(ref, offsets):
-            table.write(f"{edge:.6e},{offset:.6e}\n")
+        table.write("t_ref,offset,stepped\n")
+        for index, (when, offset) in enumerate(zip(settling["ref"], offsets)):
+            table.write(f"{when:.6e},{offset:.6e},{int(index >= LEAD_CYCLES)}\n")
+    print("# settling run: transistor detector-pump cell, filter, hold, follower and bias on the behavioural "
+          "oscillator and dividers")
+    print(f"prestep_offset_ps = {np.mean(offsets[LEAD_CYCLES // 2:LEAD_CYCLES]) * 1e12:.1f}")
+    print(f"first_offset_ps = {response[0] * 1e12:.1f}")
+    print(f"final_offset_ps = {np.mean(response[-LAST:]) * 1e12:.2f}")
+    print(f"vctrl_slope_mv_per_us = {settling['slope']:.3f}")
+    settled = abs(settling["slope"]) <= SLOPE_LIMIT
+    if settled:
+        print(f"settle_pp_ps = {measure.settled_peak_to_peak(response, LAST) * 1e12:.3f}")
 
-    print(f"first_offset_ps = {offsets[0] * 1e12:.1f}")
-    print(f"correction_sign = {int(np.sign(move))}")
-    print(f"settle_pp_ps = {measure.settled_peak_to_peak(offsets, LAST) * 1e12:.3f}")
-    print(f"final_offset_ps = {np.mean(offsets[-LAST:]) * 1e12:.2f}")
+    # transistor run
+    print(f"# transistor run: ten reference cycles on the whole transistor deck, ref {LEAD * 1e12:.0f} ps ahead")
+    print(f"cycles_prestep_offset_ps = {cycles['prestep'] * 1e12:.1f}")
+    print(f"cycles_first_offset_ps = {cycles['offsets'][0] * 1e12:.1f}")
+    print(f"cycles_last_offset_ps = {cycles['offsets'][-1] * 1e12:.1f}")
+    print(f"cycles_mean_offset_ps = {np.mean(cycles['offsets']) * 1e12:.1f}")
+    print(f"cycles_vctrl_move_mv = {cycles['move'] * 1e3:.3f}")
+    print(f"count_right = {int(cycles['count'])}")
+    print(f"correction_right = {int(cycles['move'] < 0 < np.mean(cycles['offsets']))}")
+    print(f"divq_lag_share = {cycles['lag']:.4f}")
+
+    if not settled:
+        return failed(f"vctrl still moves by {settling['slope']:.2f} mV/us over the last {LAST} cycles of the "
+                      f"settling run, so its offset is not yet static")
+
+    # model
+    try:
+        model_vctrl, model_times, model_offsets = model_response(ctx, point["code"], times[-1] + PERIOD / 2)
+        final = np.mean(response[-LAST:])
+        model_final = np.mean(model_offsets[model_times >= times[-LAST]])
+        gap = measure.response_gap(times, response - final, model_times, model_offsets - model_final)
+    except (SimulationError, ValueError) as exc:
+        return failed(f"the model's step response: {exc}")
+    print("# model: behavioural loop against the settling run")
+    print(f"model_vctrl_preset_v = {model_vctrl:.4f}")
+    print(f"model_first_offset_ps = {model_offsets[0] * 1e12:.1f}")
+    print(f"model_final_offset_ps = {model_final * 1e12:.2f}")
+    print(f"step_error_pct = {gap:.2f}")
     print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 

@@ -1,45 +1,120 @@
-"""Detector and pump on transistors, closed on the oscillator's measured gain.
-
-The transistor oscillator is run at the corner for its local Kvco and the
-capacitance it puts on vctrl. The transistor pfdcp cell, filter, hold
-divider and bias then lock a behavioural oscillator with those values, at
-both ends of the lock range. Each lock starts from the phase offset at which
-the pump's average current is zero with vctrl held, so the run only has to
-show that it stays there; a short run with ref 1 ns ahead gives the sign of
-the first correction.
-"""
+"""Detector-pump bench: the transistor pfdcp cell locked through the follower onto a behavioural oscillator."""
 
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from liplcsynth.oscillator import run_points, vctrl_capacitance
-from liplcsynth.stimulus import reference
 from liplcsynth import measure
-from liplcsynth.spice import ROOT, cpu_seconds, levels, measures, read_wrdata, run, signoff_context, SimulationError
+from liplcsynth.oscillator import has_subckt, nearest_band, raised_bias, run_points, vtune_capacitance
+from liplcsynth.pfdcpdeck import FREF, N, PERIOD, RESUME, div_fall, loop_deck, ref_falls, testbench
+from liplcsynth.spice import SimulationError, cpu_seconds, measures, read_wrdata, run, signoff_context
 
-FREF = 100e6
-N = 32
+SPAN = 0.3
+KVCO_STEP = 0.1
+# The oscillator's points stop early: its frequency is still creeping up by about
+# 0.05 % a ns, which moves Kvco by under 1 %.
+OSCILLATOR_STOP = 4.5e-9
 ERROR = 1e-9
-STOP = 2.0e-6
-# offsets of div on ref, and cycles averaged, for the pump's balance point
-BALANCE = (0.0, 50e-12)
-BALANCE_CYCLES = 5
-# largest step; the detector's edges are resolved by the step control
-TMAX = 200e-12
-# div falls at (k + 1/2) T. ref's clearing edge follows div's second edge, the
-# pump is enabled a quarter period later, and the comparison starts at ANCHOR,
-# which leaves the pump's mirrors about 100 ns to come up from disable.
-CLEAR = 1.75 / FREF
-ANCHOR = 12.5 / FREF
 LAST = 20
 DRIFT_PS = 1.0
-SPAN = 0.3
-# the oscillator's varactor feed, res_high_po in blocks/vco.sp
-RFEED = 3.5e3
-BVCO = ROOT / "benches" / "decks" / "bvco.sp"
 
+# Balance run: offsets of div on ref, BALANCE_CYCLES each, with C1 held, so that
+# vctrl keeps its ripple and vtune its mean as in lock. vctrl's mean follows the
+# pump's current through R with R C2 = 14 ns, so the first BALANCE_SKIP cycles of
+# each offset are left out. The estimate is only a start: at the slow corner it lands
+# 3 to 12 ps above the settled offset (with vctrl held, 0 to 6 ps below).
+BALANCE = (0.0, 25e-12, 50e-12)
+BALANCE_CYCLES = 5
+BALANCE_SKIP = 2
+# Lock run: cycles at the balance offset, then one ref edge ERROR early for the sign.
+# A lock that still moves is run again from where it stopped, for RETRY_CYCLES.
+LOCK_CYCLES = 36
+RETRY_CYCLES = 100
+# cycles over which a lock's last vtune is averaged
+TAIL = 5
+
+
+# Measurements
+
+def at_balance(currents, values):
+    """What a quantity read at each offset of the balance run reads where the pump's average current is zero.
+
+    Interpolates linearly between the neighbouring offsets whose currents bracket zero,
+    taking the pair that falls or rises as the whole sweep does, and extrapolates from
+    the end nearer zero when none does.
+    """
+    currents = np.asarray(currents, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if currents.ndim != 1 or currents.shape != values.shape or currents.size < 2:
+        raise ValueError("need as many currents as values, at least 2")
+    if not (np.all(np.isfinite(currents)) and np.all(np.isfinite(values))):
+        raise ValueError("currents or values contain NaN or infinity")
+    trend = np.sign(currents[-1] - currents[0])
+    if trend == 0:
+        raise ValueError("the pump's average current does not follow the phase offset")
+    pairs = [k for k in range(currents.size - 1)
+             if currents[k] * currents[k + 1] <= 0 and np.sign(currents[k + 1] - currents[k]) == trend]
+    if pairs:
+        k = pairs[0]
+    else:
+        k = 0 if abs(currents[0]) < abs(currents[-1]) else currents.size - 2
+    if currents[k + 1] == currents[k]:
+        raise ValueError("the pump's average current does not follow the phase offset")
+    return float(values[k] - currents[k] * (values[k + 1] - values[k]) / (currents[k + 1] - currents[k]))
+
+
+def _record(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise ValueError("time and values must be 1-D sequences of equal length, at least 2 points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("record contains NaN or infinity")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time must rise")
+    return t, v
+
+
+def window_mean(t, v, start, stop):
+    """Time average of v over [start, stop], trapezoidal on the record's own samples."""
+    t, v = _record(t, v)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise ValueError("the window must lie inside the record")
+    area = np.concatenate([[0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)])
+
+    def integral(x):
+        k = min(max(int(np.searchsorted(t, x, side="right")) - 1, 0), t.size - 2)
+        share = (x - t[k]) / (t[k + 1] - t[k])
+        return area[k] + (x - t[k]) * (v[k] + (v[k] + share * (v[k + 1] - v[k]))) / 2
+
+    return float((integral(stop) - integral(start)) / (stop - start))
+
+
+def spur_dbc(t, vtune, kvco, start, fref=FREF):
+    """Reference spur from vtune's ripple at fref: sidebands of beta/2, beta = |Kvco| A / fref."""
+    t, vtune = _record(t, vtune)
+    keep = t >= start
+    tt, vv = t[keep], vtune[keep]
+    if tt.size < 2:
+        raise ValueError("no samples after start")
+    cycles = int((tt[-1] - tt[0]) * fref)
+    if cycles < 4:
+        raise ValueError("too few reference cycles for the spur")
+    grid = np.linspace(tt[0], tt[0] + cycles / fref, cycles * 200, endpoint=False)
+    v = np.interp(grid, tt, vv)
+    amplitude = 2 * abs(np.mean(v * np.exp(-2j * np.pi * fref * grid)))
+    beta = abs(kvco) * amplitude / fref
+    return float(20 * np.log10(max(beta / 2, 1e-12)))
+
+
+def settled_error(ref_falls, div_falls, last=LAST):
+    """Mean offset of div on ref over the last cycles, its drift over them and the final offset (s)."""
+    offsets = measure.phase_offset(ref_falls, div_falls)
+    return float(np.mean(offsets[-last:])), measure.drift(offsets, last), float(offsets[-1])
+
+
+# Oscillator
 
 def without_mismatch(ctx):
     """The context with the header's mismatch switched off.
@@ -54,201 +129,151 @@ def without_mismatch(ctx):
 
 
 def oscillator_gain(ctx):
-    """Band nearest the target at vdd/2, its local Kvco at both ends of the lock range, and vctrl's load."""
-    target = N * FREF
+    """Band nearest the target at vdd/2, its local Kvco at both ends of the lock range, and its load on vtune."""
     mid = ctx["vdd"] / 2
     ctx = without_mismatch(ctx)
-    centre, bias, raised = run_points(ctx, [(code, mid) for code in range(16)], "bands")
-    code = min(centre, key=lambda r: abs(r["f"] - target))["code"]
-    ends = {}
-    for end in (mid - SPAN, mid + SPAN):
-        pts, _, _ = run_points(ctx, [(code, end - 0.05), (code, end + 0.05)], "kvco")
-        ends[end] = (pts[1]["f"] - pts[0]["f"]) / 0.1
-    cvc = vctrl_capacitance(ctx, bias, raised, code, mid)
-    if not cvc > 0:
-        raise SimulationError(f"the oscillator's capacitance on vctrl came out {cvc * 1e12:.3f} pF")
-    return code, ends, cvc
+    bias = has_subckt(ctx["netlist"], "bias")
+    raised = raised_bias(ctx, bias)
+    code, _ = nearest_band(ctx, N * FREF, mid, raised, stop=OSCILLATOR_STOP)
+    ends = (mid - SPAN, mid + SPAN)
+    points = [(code, end + side * KVCO_STEP / 2) for end in ends for side in (-1, 1)]
+    found, _, _ = run_points(ctx, points, "kvco", raised, OSCILLATOR_STOP)
+    gains = {end: (found[2 * k + 1]["f"] - found[2 * k]["f"]) / KVCO_STEP for k, end in enumerate(ends)}
+    capacitance = vtune_capacitance(ctx, bias, raised, code, [mid])[0]
+    if not capacitance > 0:
+        raise SimulationError(f"the oscillator's capacitance on vtune came out {capacitance * 1e12:.3f} pF")
+    return code, gains, capacitance
 
 
-def testbench(ctx, stimulus):
-    vdd = ctx["vdd"]
-    return f"""* pfdcp bench
-.include {ctx['header']}
-.include {ctx['netlist']}
-{levels('pfdcp')}
-.include {BVCO}
-vdd vdd 0 {vdd}
-ven en_s 0 {vdd}
-ren en_s en 1k
-xbias en ib_cp ib_op ib_cml ib_div ib_vco ib_ob ib_mon ib_buf vdd 0 bias
-* the other blocks' bias inputs
-xdiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdiv2 ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdob ib_ob ib_ob 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdmon ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpfdcp ref div cpen vctrl ib_cp ib_op ib_cml vdd 0 pfdcp
-xlpf vctrl 0 lpf
-vhold hold_s 0 0
-rhold hold_s hold 1k
-xhold vctrl hold vdd 0 vhold
-{stimulus}
-.options method=trap
-"""
+# Decks
 
+def current_deck(ctx, vlock):
+    """UP held, then DN held, with vctrl held by a source.
 
-def start(error):
-    """ref's falling edges and the pump's enable time, with ref leading div by error.
-
-    Until ref moves, div's edges leave the detector with DN set; the clearing
-    edge resets it, and from there ref leads every edge of div by error.
-    """
-    period = 1 / FREF
-    regular = [ANCHOR - error - k * period for k in range(int((ANCHOR - CLEAR) * FREF), -1, -1)]
-    regular = [fall for fall in regular if fall > CLEAR + period / 2 + 0.5e-9]
-    return [CLEAR] + regular, CLEAR + period / 4
-
-
-def lock_deck(ctx, vlock, kvco, cvc, error, stop, held=False):
-    """ref leads div by error at div's third falling edge, as the loop bench starts.
-
-    held: vctrl is held at vlock by a source, for the pump's average current.
+    ref falls twice with div high, so UP is set whatever state the first edge found.
+    div's first fall then resets the detector and its second sets DN. The deck keeps
+    the instance order of the lock decks, so a mismatch sample draws the same cell.
     """
     vdd = ctx["vdd"]
-    falls, enable = start(error)
-    hold = f"vheld vctrl 0 {vlock:.4f}" if held else ""
-    stimulus = f"""{reference(vdd, falls, stop)}
+    stimulus = f"""vref refs 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 5n 0 5.05n {vdd} 8n {vdd} 8.05n 0 11n 0 11.05n {vdd})
 rref refs ref 50
-vcpen cpen_s 0 pwl(0 0 {enable} 0 {enable + 100e-12} {vdd})
-rcpen cpen_s cpen 1k
-xosc vctrl divs vdd 0 bvco f0={N * FREF} kvco={kvco} v0={vlock} cvc={cvc} rfeed={RFEED} phi0=0
+vdiv divs 0 pwl(0 {vdd} 18n {vdd} 18.05n 0 21n 0 21.05n {vdd} 24n {vdd} 24.05n 0)
 rdiv divs div 50
-cdiv div 0 10f
-{hold}
-.ic v(vctrl)={vlock:.4f} v(xlpf.zero)={vlock:.4f}
-.control
-set wr_singlescale
-set wr_vecnames
-save v(ref) v(div) v(vctrl) {"i(vheld)" if held else ""}
-tran {TMAX} {stop}
-wrdata lock.dat v(ref) v(div) v(vctrl) {"i(vheld)" if held else ""}
-.endc
-.end
-"""
-    return testbench(ctx, stimulus)
-
-
-def compared(ref_edges):
-    """ref's falling edges from the one that starts the comparison."""
-    return ref_edges[ref_edges > ANCHOR - 2 * ERROR]
-
-
-def first_move(ctx, vlock, kvco, cvc, tag):
-    """vctrl's move over the first cycle with ref ERROR ahead: it must fall."""
-    run(lock_deck(ctx, vlock, kvco, cvc, ERROR, ANCHOR + 2 / FREF), ctx["dir"], f"sign_{tag}")
-    data = read_wrdata(Path(ctx["dir"]) / "lock.dat")
-    t = data["time"]
-    first = compared(measure.edges(t, data["v(ref)"], ctx["vdd"], rising=False))[0]
-    return np.interp(first + 5e-9, t, data["v(vctrl)"]) - np.interp(first - 1e-9, t, data["v(vctrl)"])
-
-
-def balance_offset(ctx, vlock, cvc):
-    """The offset of div from ref at which the pump's average current is zero, vctrl held at vlock.
-
-    The closed loop starts from this offset, so that it has only the rest to settle.
-    """
-    currents = []
-    for offset in BALANCE:
-        run(lock_deck(ctx, vlock, 0.0, cvc, offset, ANCHOR + (BALANCE_CYCLES + 2) / FREF, held=True),
-            ctx["dir"], "balance")
-        data = read_wrdata(Path(ctx["dir"]) / "lock.dat")
-        t = data["time"]
-        window = (t >= ANCHOR + 1 / FREF) & (t <= ANCHOR + (BALANCE_CYCLES + 1) / FREF)
-        if window.sum() < 10:
-            raise SimulationError("too few samples for the pump's average current")
-        currents.append(np.trapezoid(data["i(vheld)"][window], t[window]) / (t[window][-1] - t[window][0]))
-    slope = (currents[1] - currents[0]) / (BALANCE[1] - BALANCE[0])
-    if slope == 0:
-        raise SimulationError("the pump's average current does not follow the phase offset")
-    return BALANCE[0] - currents[0] / slope
-
-
-def current_deck(ctx, vlock, direction):
-    """ref falls twice and div stays high (UP held), or the reverse (DN held); vctrl held by a source.
-
-    The second edge sets the latch whatever state the first edge found it in.
-    """
-    vdd = ctx["vdd"]
-    early, late = ("ref", "div") if direction == "up" else ("div", "ref")
-    stimulus = f"""v{early} {early}s 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 5n 0 5.05n {vdd} 8n {vdd} 8.05n 0)
-r{early} {early}s {early} 50
-v{late} {late}s 0 {vdd}
-r{late} {late}s {late} 50
 vcpen cpen_s 0 {vdd}
 rcpen cpen_s cpen 1k
 vout vctrl 0 {vlock:.4f}
 .control
 save i(vout)
-tran 5p 16n
-meas tran iout avg i(vout) from=12n to=16n
+tran 50p 32n
+meas tran iup avg i(vout) from=12n to=16n
+meas tran idn avg i(vout) from=28n to=32n
 .endc
 .end
 """
     return testbench(ctx, stimulus)
 
 
-def pump_current(ctx, vlock, direction):
-    log = run(current_deck(ctx, vlock, direction), ctx["dir"], f"i{direction}")
-    found = measures(log)
-    if "iout" not in found:
-        raise SimulationError(f"pump current ({direction}) was not measured")
-    return found["iout"]
+# Runs
+
+def pump_currents(ctx, vlock, tag):
+    """Current into vctrl at vlock with UP held and with DN held.
+
+    Taken here rather than with liplcsynth.pump, which holds UP and DN on two cells in
+    one deck: under mismatch those cells draw other samples than the one that is locked.
+    """
+    found = measures(run(current_deck(ctx, vlock), ctx["dir"], f"pump_{tag}"))
+    missing = [name for name in ("iup", "idn") if name not in found]
+    if missing:
+        raise SimulationError(f"pump current ({', '.join(missing)}) was not measured")
+    return found["iup"], found["idn"]
 
 
-def spur_dbc(t, vctrl, kvco, start):
-    """Reference spur from vctrl's ripple at fref: sidebands of beta/2, beta = |Kvco| A / fref."""
-    keep = t >= start
-    tt, vv = t[keep], vctrl[keep]
-    span = tt[-1] - tt[0]
-    cycles = int(span * FREF)
-    if cycles < 4:
-        raise ValueError("too few reference cycles for the spur")
-    tt_end = tt[0] + cycles / FREF
-    grid = np.linspace(tt[0], tt_end, cycles * 200, endpoint=False)
-    v = np.interp(grid, tt, vv)
-    amplitude = 2 * abs(np.mean(v * np.exp(-2j * np.pi * FREF * grid)))
-    beta = abs(kvco) * amplitude / FREF
-    return 20 * np.log10(max(beta / 2, 1e-12))
+def balance(ctx, vlock, cvt, tag):
+    """Offset at which the pump's average current is zero with C1 held at vlock, and vtune there.
+
+    ref leads div by each offset in BALANCE in turn. Returns the offset as scheduled,
+    the measured offset less the scheduled one, and vtune.
+    """
+    offsets = [BALANCE[k // BALANCE_CYCLES] for k in range(len(BALANCE) * BALANCE_CYCLES)]
+    stop = div_fall(len(offsets)) - PERIOD / 2 + 0.5e-9
+    run(loop_deck(ctx, vlock, vlock, 0.0, cvt, ref_falls(offsets), stop, held=True), ctx["dir"], f"balance_{tag}")
+    data = read_wrdata(Path(ctx["dir"]) / "loop.dat")
+    t = data["time"]
+    refs = measure.edges(t, data["v(ref)"], ctx["vdd"], rising=False)
+    divs = measure.edges(t, data["v(div)"], ctx["vdd"], rising=False)
+    currents, measured, vtune = [], [], []
+    for segment in range(len(BALANCE)):
+        start = div_fall(segment * BALANCE_CYCLES + BALANCE_SKIP) - PERIOD / 2
+        end = div_fall((segment + 1) * BALANCE_CYCLES) - PERIOD / 2
+        currents.append(window_mean(t, data["i(vheld)"], start, end))
+        vtune.append(window_mean(t, data["v(vtune)"], start, end))
+        inside = refs[(refs > start) & (refs < end)]
+        if inside.size != BALANCE_CYCLES - BALANCE_SKIP:
+            raise SimulationError(f"{inside.size} ref edges in a balance window, "
+                                  f"{BALANCE_CYCLES - BALANCE_SKIP} expected")
+        measured.append(float(np.mean(measure.phase_offset(inside, divs))))
+    guess = at_balance(currents, BALANCE)
+    return guess, at_balance(currents, measured) - guess, at_balance(currents, vtune)
+
+
+def lock(ctx, vlock, v0, kvco, cvt, guess, tag, cycles, filter_start=None):
+    """Static phase error, its drift, the spur and the sign of the first correction, from guess.
+
+    Also returns vtune's mean over the last cycles and C1's voltage at the end, from
+    which a second run can start where this one stopped.
+    """
+    falls = ref_falls([guess] * cycles + [guess + ERROR])
+    stop = div_fall(cycles) + 6e-9
+    run(loop_deck(ctx, vlock, v0, kvco, cvt, falls, stop, filter_start=filter_start), ctx["dir"], f"lock_{tag}")
+    data = read_wrdata(Path(ctx["dir"]) / "loop.dat")
+    t = data["time"]
+    vdd = ctx["vdd"]
+    refs = measure.edges(t, data["v(ref)"], vdd, rising=False)
+    regular = refs[refs > RESUME]
+    if regular.size != cycles + 1:
+        raise SimulationError(f"{regular.size} regular ref edges, {cycles + 1} expected")
+    divs = measure.edges(t, data["v(div)"], vdd, rising=False)
+    spe, drift, final = settled_error(regular[:cycles], divs[divs > RESUME])
+    spur = spur_dbc(t, data["v(vtune)"], kvco, regular[cycles - LAST])
+    early = regular[cycles]
+    move = np.interp(early + 5e-9, t, data["v(vctrl)"]) - np.interp(early - 1e-9, t, data["v(vctrl)"])
+    end = div_fall(cycles) - PERIOD / 2
+    vtune = window_mean(t, data["v(vtune)"], end - TAIL * PERIOD, end)
+    zero = float(np.interp(end, t, data["v(xlpf.zero)"]))
+    return {"spe": spe, "drift": drift, "final": final, "spur": spur, "move": float(move), "vtune": vtune,
+            "zero": zero}
+
+
+def lock_end(ctx, vlock, kvco, cvt, tag):
+    """Pump currents, balance and lock at one end of the lock range.
+
+    Any start away from the balance costs a tail with R C1 = 365 ns, so a lock that
+    still moves is run once more from where it stopped: its last offset, C1's voltage
+    and vtune's last mean as the oscillator's centre.
+    """
+    i_up, i_dn = pump_currents(ctx, vlock, tag)
+    guess, shift, vtune = balance(ctx, vlock, cvt, tag)
+    result = {"tag": tag, "i_up": i_up, "i_dn": i_dn, "start": guess + shift}
+    result.update(lock(ctx, vlock, vtune, kvco, cvt, guess, tag, LOCK_CYCLES), attempts=1)
+    if abs(result["drift"]) * 1e12 > DRIFT_PS:
+        restart = result["final"] - shift, result["vtune"], result["zero"]
+        result.update(lock(ctx, vlock, restart[1], kvco, cvt, restart[0], tag, RETRY_CYCLES, restart[2]),
+                      attempts=2)
+    return result
 
 
 def main():
     ctx = signoff_context()
-    vdd = ctx["vdd"]
-    mid = vdd / 2
+    mid = ctx["vdd"] / 2
     results = []
     try:
-        code, gains, cvc = oscillator_gain(ctx)
+        code, gains, cvt = oscillator_gain(ctx)
         print(f"band_code = {code}")
-        print(f"cvctrl_pf = {cvc * 1e12:.4f}")
+        print(f"cvtune_pf = {cvt * 1e12:.4f}")
         for vlock, kvco in gains.items():
             tag = "lo" if vlock < mid else "hi"
             print(f"kvco_{tag}_mhz_per_v = {kvco / 1e6:.2f}")
-            i_up = pump_current(ctx, vlock, "up")
-            i_dn = pump_current(ctx, vlock, "dn")
-            move = first_move(ctx, vlock, kvco, cvc, tag)
-            guess = balance_offset(ctx, vlock, cvc)
-            run(lock_deck(ctx, vlock, kvco, cvc, guess, STOP), ctx["dir"], f"lock_{tag}")
-            data = read_wrdata(Path(ctx["dir"]) / "lock.dat")
-            t = data["time"]
-            ref = compared(measure.edges(t, data["v(ref)"], vdd, rising=False))
-            div = measure.edges(t, data["v(div)"], vdd, rising=False)
-            offsets = np.array(measure.phase_offset(ref, div))
-            drift = measure.drift(offsets, LAST)
-            spe = float(np.mean(offsets[-LAST:]))
-            spur = spur_dbc(t, data["v(vctrl)"], kvco, ref[-LAST])
-            results.append({"tag": tag, "spe": spe, "guess": guess, "drift": drift, "spur": spur, "move": move,
-                            "i_up": i_up, "i_dn": i_dn})
+            results.append(lock_end(ctx, vlock, kvco, cvt, tag))
     except (SimulationError, ValueError) as exc:
         print(f"pfdcp bench failed: {exc}", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds():.0f}")
@@ -257,8 +282,9 @@ def main():
     for r in results:
         tag = r["tag"]
         print(f"spe_{tag}_ps = {r['spe'] * 1e12:.2f}")
-        print(f"start_{tag}_ps = {r['guess'] * 1e12:.2f}")
+        print(f"start_{tag}_ps = {r['start'] * 1e12:.2f}")
         print(f"drift_{tag}_ps = {r['drift'] * 1e12:.3f}")
+        print(f"attempts_{tag} = {r['attempts']}")
         print(f"i_up_{tag}_ua = {abs(r['i_up']) * 1e6:.3f}")
         print(f"i_dn_{tag}_ua = {abs(r['i_dn']) * 1e6:.3f}")
         print(f"correction_sign_{tag} = {int(np.sign(r['move']))}")

@@ -9,22 +9,24 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.loop import FREF, deck, free_edge, lock_point, start
-from liplcsynth.spice import cpu_seconds, read_wrdata, run, signoff_context, SimulationError
+from liplcsynth.loopdeck import FREF, deck, detector_reset, first_edges, lock_point, locked_start
+from liplcsynth.spice import SimulationError, cpu_seconds, read_wrdata, run, signoff_context
 
 CYCLES = 5
+LEAD_CYCLES = 3
 
 
 def main():
     ctx = signoff_context()
     period = 1 / FREF
     try:
-        code, vctrl, raised = lock_point(ctx, FREF)
-        anchor = free_edge(ctx, code, vctrl, raised)
-        falls, enable = start(anchor, 0.0)
+        point = lock_point(ctx, FREF)
+        edges, div_high = first_edges(ctx, point)
+        falls, anchor = locked_start(edges, LEAD_CYCLES, 0.0)
         begin = anchor + period / 2
         stop = begin + CYCLES * period
-        run(deck(ctx, code, vctrl, raised, falls, enable, stop, "i(vdd)"), ctx["dir"], "power")
+        locked = dict(point, presets={**point["presets"], **detector_reset(ctx["vdd"], div_high)})
+        run(deck(ctx, locked, falls, None, stop, "i(vdd)"), ctx["dir"], "power")
         data = read_wrdata(Path(ctx["dir"]) / "loop.dat")
     except (SimulationError, ValueError) as exc:
         print(f"power bench failed: {exc}", file=sys.stderr)

@@ -1,4 +1,4 @@
-"""Oscillator bench: band sweep, local Kvco, vctrl capacitance and divider check of the transistor VCO."""
+"""Oscillator bench: band sweep, local Kvco, vtune capacitance and divider check of the transistor VCO."""
 
 import sys
 from pathlib import Path
@@ -6,15 +6,22 @@ from pathlib import Path
 import numpy as np
 
 from liplcsynth.measure import RATIO, count_ok, worst_max, worst_min
-from liplcsynth.oscillator import (STEP, band_bits, has_subckt, real_loads, run_points, tank_frequency, testbench,
-                                   vctrl_capacitance)
+from liplcsynth.oscillator import (STEP, band_bits, has_subckt, raised_bias, real_loads, run_points, tank_frequency,
+                                   testbench, vtune_capacitance)
 from liplcsynth.spice import SimulationError, cpu_seconds, read_wrdata, run, signoff_context
 
 F_LOW, F_HIGH = 3.136e9, 3.264e9
-# divider check: settling, then counted div periods
+# divider check: settling, counted div periods, and the run's length past them in periods
 CHECK_SETTLE = 8e-9
-CHECK_PERIODS = 3
+CHECK_PERIODS = 2
+CHECK_SPARE = 0.3
 F_NOMINAL = 3.2e9
+# Sweep points stop early: the tank is still creeping up by about 0.05 % a ns,
+# which moves the range and overlap rows by a few MHz and Kvco by under 1 %.
+SWEEP_STOP = 4.5e-9
+# A rail point's frequency is not swept, so its run is sized for one 5 % below
+# the nearer window end of its band (at vdd it is about 1 % below the window end).
+RAIL_MARGIN = 0.95
 
 
 # Measurements
@@ -94,8 +101,8 @@ def check_deck(ctx, bias, points, raised):
 
 
 def divider_check(ctx, bias, raised, points):
-    """Tank frequency and the chain's verdict at each (code, vctrl, expected frequency)."""
-    runs = [(code, vctrl, CHECK_SETTLE + (CHECK_PERIODS + 1) * RATIO / f) for code, vctrl, f in points]
+    """Tank frequency and the chain's verdict at each (code, vctrl, lowest expected frequency)."""
+    runs = [(code, vctrl, CHECK_SETTLE + (CHECK_PERIODS + CHECK_SPARE) * RATIO / f) for code, vctrl, f in points]
     run(check_deck(ctx, bias, runs, raised), ctx["dir"], "divcheck")
     verdicts = []
     for index, (code, vctrl, _) in enumerate(points):
@@ -119,6 +126,23 @@ def check_points(results, vdd):
     return [(code, vctrl, f) for (code, vctrl), f in unique.items()]
 
 
+def rail_points(results, vdd):
+    """Codes 0 and 15 with vtune at either rail, where a stuck pump leaves it.
+
+    Each gets the frequency of its band's nearer window end, lowered by RAIL_MARGIN,
+    so that its run covers the counted periods.
+    """
+    ends = window_points(vdd)[0], window_points(vdd)[-1]
+    found = {(r["code"], round(r["vctrl"], 4)): r["f"] for r in results}
+    points = []
+    for code in (0, 15):
+        for rail, end in ((0.0, ends[0]), (vdd, ends[1])):
+            if (code, round(end, 4)) not in found:
+                raise ValueError(f"code {code} was not swept at {end:.3f} V")
+            points.append((code, rail, RAIL_MARGIN * found[(code, round(end, 4))]))
+    return points
+
+
 # Sweep
 
 def window_points(vdd):
@@ -126,19 +150,47 @@ def window_points(vdd):
     return [0.55, mid - 0.3, mid - 0.15, mid, mid + 0.15, mid + 0.3, vdd - 0.5]
 
 
+def band_table(results, codes, volts):
+    """Frequencies by code (rows) and vctrl (columns), NaN where a point was not run."""
+    table = np.full((codes, len(volts)), np.nan)
+    column = {round(v, 4): k for k, v in enumerate(volts)}
+    for r in results:
+        table[r["code"], column[round(r["vctrl"], 4)]] = r["f"]
+    return table
+
+
 def main():
     ctx = signoff_context()
     for key in ("dir", "header", "netlist"):
         ctx[key] = Path(ctx[key]).resolve()
     vdd = ctx["vdd"]
+    mid = vdd / 2
     points_v = window_points(vdd)
-    points = [(code, v) for code in range(16) for v in points_v]
+    centre = points_v.index(mid)
+    edges = [points_v[0], mid, points_v[-1]]
+    inner = [v for v in points_v if v not in edges]
     try:
-        if not real_loads(ctx["netlist"], has_subckt(ctx["netlist"], "bias")):
+        bias = has_subckt(ctx["netlist"], "bias")
+        if not real_loads(ctx["netlist"], bias):
             raise SimulationError("the netlist lacks bias, cmldiv2 or outbuf, so the tank has no real loads")
-        results, bias, raised = run_points(ctx, points)
-        capacitance = vctrl_capacitance(ctx, bias, raised, 8, vdd / 2)
-        verdicts = divider_check(ctx, bias, raised, check_points(results, vdd))
+        raised = raised_bias(ctx, bias)
+
+        # Every band at the window's ends and centre, then the lock range of the bands
+        # that reach the output range.
+        results, _, _ = run_points(ctx, [(code, v) for code in range(16) for v in edges], "sweep", raised,
+                                   SWEEP_STOP)
+        outer = band_table(results, 16, points_v)
+        reaching = [c for c in range(16) if reaches_output(outer[c][~np.isnan(outer[c])])]
+        if not reaching:
+            raise ValueError("no band reaches the output range")
+        more, _, _ = run_points(ctx, [(code, v) for code in reaching for v in inner], "lockrange", raised,
+                                SWEEP_STOP)
+        results += more
+        freq = band_table(results, 16, points_v)
+
+        nominal = min(range(16), key=lambda c: abs(freq[c, centre] - F_NOMINAL))
+        capacitance = vtune_capacitance(ctx, bias, raised, nominal, [mid - 0.3, mid, mid + 0.3])
+        verdicts = divider_check(ctx, bias, raised, check_points(results, vdd) + rail_points(results, vdd))
     except (SimulationError, ValueError) as exc:
         print(f"vco bench failed: {exc}", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds():.0f}")
@@ -146,16 +198,9 @@ def main():
 
     with open(Path(ctx["dir"]) / "vco_bands.csv", "w") as table:
         table.write("code,vctrl,f\n")
-        for r in results:
+        for r in sorted(results, key=lambda r: (r["code"], r["vctrl"])):
             table.write(f"{r['code']},{r['vctrl']:.4f},{r['f']:.6e}\n")
 
-    freq = np.array([r["f"] for r in results]).reshape(16, len(points_v))
-    mid = vdd / 2
-    reaching = [c for c in range(16) if reaches_output(freq[c])]
-    if not reaching:
-        print("vco bench failed: no band reaches the output range", file=sys.stderr)
-        print(f"cpu_s = {cpu_seconds():.0f}")
-        return 1
     kvco = []
     for c in reaching:
         try:
@@ -166,15 +211,17 @@ def main():
         print("vco bench failed: no lock point inside the lock range", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds():.0f}")
         return 1
-    centre = points_v.index(mid)
 
     figures = {
-        "f_min_ghz": freq.min() / 1e9,
-        "f_max_ghz": freq.max() / 1e9,
+        "f_min_ghz": np.nanmin(freq) / 1e9,
+        "f_max_ghz": np.nanmax(freq) / 1e9,
         "overlap_min": band_overlap(freq[:, 0], freq[:, -1], freq[:, centre]),
         "kvco_min_mhz_per_v": worst_min([k[0] for k in kvco]) / 1e6,
         "kvco_max_mhz_per_v": worst_max([k[1] for k in kvco]) / 1e6,
-        "cvctrl_pf": capacitance * 1e12,
+        "cvtune_code": nominal,
+        "cvtune_pf": capacitance[1] * 1e12,
+        "cvtune_min_pf": worst_min(capacitance) * 1e12,
+        "cvtune_max_pf": worst_max(capacitance) * 1e12,
         "amplitude_min_v": min(r["amplitude"] for r in results),
         "amplitude_max_v": max(r["amplitude"] for r in results),
         "common_mode_v": float(np.mean([r["common_mode"] for r in results])),
@@ -182,8 +229,9 @@ def main():
     }
     for v in verdicts:
         state = "divides by 32" if v["ok"] else "wrong count"
-        print(f"# code {v['code']}, vctrl {v['vctrl']:.3f} V, {v['f'] / 1e9:.4f} GHz: {state}")
+        print(f"# code {v['code']}, vtune {v['vctrl']:.3f} V, {v['f'] / 1e9:.4f} GHz: {state}")
     figures["div_miscount"] = sum(not v["ok"] for v in verdicts)
+    figures["div_miscount_rails"] = sum(not v["ok"] for v in verdicts[-4:])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_s = {cpu_seconds():.0f}")

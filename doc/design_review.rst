@@ -21,10 +21,12 @@ with a part not yet built is listed in ``signoff/pending`` until it exists.
        div sampled on ref's rising edge sits in the flop's aperture and lock
        is declared at random; a rising-edge count reads 255 to 257.
      - high
-     - Lock samples div on ref delayed a quarter period through kit delay
-       cells, counts div's falling edges, and needs 128 stable samples.
-     - Logic bench with falling-edge offsets of -80, 0 and +80 ps and a
-       one-cycle slip (with the logic; pending).
+     - Lock samples ref a quarter div period after div's falling edge (on
+       ``divq``, see R16), counts div's falling edges, and needs 128 stable
+       samples.
+     - Logic bench (``rtl/tb/``) with falling-edge offsets of -80, 0 and
+       +80 ps and a few ps of jitter over 10,000 cycles, and a one-cycle
+       slip (row ``logic_bench``).
    * - R2
      - With Kvco negative, sending UP to the sourcing pair made the loop
        positive feedback, and the top level could not reach the nets inside
@@ -41,9 +43,9 @@ with a part not yet built is listed in ``signoff/pending`` until it exists.
      - high
      - Exact crossover; R 47.4 kohm, C1 7.7 pF, C2 0.43 pF; varactors fed
        through 3.5 kohm; local Kvco 135 to 240 MHz/V at every lock point.
-     - vco bench (local Kvco and vctrl capacitance); unit test of
-       ``measure.crossover`` against a hand-computed loop; model bench rows
-       (pending).
+     - vco bench (local Kvco and vtune capacitance); unit tests of
+       ``liplcsynth/loopgain.py`` against a hand-computed loop; model bench
+       rows ``bw_low``, ``bw_high``, ``phase_margin``.
    * - R4
      - The search left f up to a step plus a count above target, so lock
        points at ss reached 1.24 V, where the sourcing stack leaves
@@ -75,13 +77,16 @@ with a part not yet built is listed in ``signoff/pending`` until it exists.
      - medium
      - ACQUIRE times out after 768 cycles with acq_fail; code 0 gets a count
        of its own; explicit search_fail thresholds.
-     - Logic bench cases (with the logic; pending).
+     - Logic bench cases: a target between codes 1 and 0 locks on code 0,
+       an unreachable lock point times out and searches again, and an
+       unreachable reference sets search_fail without hanging.
    * - R8
      - The lock budget left out the count that lock required: 17 us at
        98 MHz.
      - medium
      - Lock is declared from 128 stable phase samples; budget 15.1 us.
-     - Model bench ``lock_us`` at 98 and 102 MHz (with the model; pending).
+     - Model bench ``lock_us`` at 98 and 102 MHz with the logic through
+       d_cosim (row ``lock_time``).
    * - R9
      - With an oscillating tank the pfdcp bench needs about 8.5 CPU minutes
        to settle, and a shortened run reads the phase error before it has
@@ -129,3 +134,94 @@ simulation before the fix (``tools/vco_drift.py``, schematic, 1.71 V).
        is the planned answer (``signoff/pending``).
      - drift bench, row ``drift_window`` (code from the search at one
        temperature and supply limit, loop at the other, at every corner).
+
+The first loop on transistors was reviewed as netlists and waveforms, and a
+reviewer then worked cases through the revised plan by hand. Their findings
+and the runs that cover them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The varactor's source, drain and well put 1.03 to 1.3 pF on vctrl,
+       which a 3.5 kohm feed can't hide at 2 MHz. C1/C2 fell to about 5, the
+       margin to 34 to 45 deg, and the transistor loop undershot a 1 ns step
+       to -700 ps at tt.
+     - high
+     - A unity-gain follower (``vbuf``) drives the varactor's node vtune
+       from vctrl, so the filter sees only its input. C2 was lowered to
+       about 0.30 pF on vctrl.
+     - model bench rows ``bw_low``, ``bw_high``, ``phase_margin``; loop
+       bench's ``step_error_pct`` against the model (``model_match``).
+   * - R12
+     - The loop bench ended 46 to 71 ps behind while the pfdcp bench gave 3
+       to 29 ps, with vctrl still falling about 20 mV/us: a slow node inside
+       the oscillator was still settling from its preset.
+     - medium
+     - The loop bench presets the varactor's bias nodes, vtune and the tank
+       from its settled oscillator runs, and fails when vctrl moves more
+       than 1 mV/us over its last 32 cycles.
+     - loop bench (``vctrl_slope_mv_per_us``, ``final_offset_ps``) beside
+       the pfdcp bench's ``spe_ps`` at the same corner.
+   * - R13
+     - Two of 36 mismatch samples still moved after 2 us, so the mismatch
+       row had no value.
+     - medium
+     - The damping of R11; a sample that has not settled fails.
+     - pfdcp bench, all 36 samples (row ``spe_mismatch``).
+   * - R14
+     - With UP stuck, vctrl reaches 0.09 V; a divider that miscounts there
+       holds the loop at the rail for good.
+     - medium
+     - The dividers divide right with vtune at either rail for codes 0 and
+       15; the logic raises loss of lock from its count and searches again.
+     - vco bench's divider check at the rails (row ``divider_range``); logic
+       bench case with vctrl at the rail while locked.
+   * - R15
+     - With the follower's 30 MHz pole, the feed's 29 MHz pole and C2 at
+       0.43 pF the margin at Kvco 240 MHz/V, Icp 39 uA and 98 MHz was 48 deg.
+     - high
+     - The feed resistor is gone and C2 is about 0.30 pF.
+     - model bench rows at every corner; unit test of the crossover routine
+       with this case (``tests/test_loopgain.py``). The review's 48.2 and
+       57.7 deg match Icp 50 uA; at 39 uA the routine gives 52.2 and
+       60.1 deg, and both review figures stay in the tests as listed misses.
+   * - R16
+     - A quarter-period delay through kit delay cells spreads 0.66 to 2
+       times between the Liberty corners, so the lock sample could land on
+       div's edge.
+     - high
+     - ref is sampled on ``divq``, the TSPC divider's second stage, whose
+       falling edge comes a quarter div period after div's.
+     - logic bench cases at -80, 0 and +80 ps; the loop bench prints
+       ``divq_lag`` as a share of div's period.
+   * - R17
+     - At 1.71 V a search that ends 0.22 V from vdd/2 plus 0.15 V of
+       temperature drift takes a frozen band under the 0.5 V floor, and
+       nothing notices.
+     - medium
+     - ``vcwin`` flags vtune near either edge of the window; in LOCKED with
+       ``retrim_en`` a flag held 64 cycles steps the band one code toward
+       the centre and re-acquires.
+     - logic bench case of a slow vctrl drift; the window comparator and
+       the drift bench's worst case come with the monitors (pending).
+   * - R18
+     - The pfdcp and jitter benches had no follower, so pfdcp would close on
+       the varactor's capacitance on vctrl again.
+     - medium
+     - vbuf joins the pfdcp bench, which closes through it onto the
+       oscillator's capacitance on vtune; vbuf has a bench of its own.
+     - pfdcp bench; vbuf bench; the jitter bench's follower line comes with
+       the noise budget (pending).
+   * - R19
+     - A longer run can't remove R12's offset within a corner's 30 minutes:
+       the varactor bias settles with about 0.33 us.
+     - medium
+     - Preset from a settled oscillator run (R12).
+     - loop bench's slope check.

@@ -198,6 +198,63 @@ Negative vctrl capacitance under mismatch
    since a sample's mismatch is meant for the detector-pump cell, and the
    bench fails on a capacitance that is not positive.
 
+Capacitance on vtune read -0.51 pF and 2.48 pF
+   With the feed resistor gone, the tank's current at twice its frequency
+   reaches the stepping source directly. The stepped and flat copies drift
+   apart in phase, so the charge integrated to a fixed end time carries a
+   growing ripple. The measurement now averages the running charge over 2
+   to 4 ns after a 1.5 ns step, which gives 0.93 to 1.21 pF.
+
+Phase integrator on a capacitor moved the phase error
+   A capacitor in place of the XSPICE integrator in the behavioural
+   oscillator saved 44 % of the solver iterations but moved the static phase
+   error by 5 to 14 ps, because div's edges fell between time steps. The
+   XSPICE integrator, whose step control resolves the edges, stays.
+
+Static phase error followed the wait after pump enable
+   At ss the phase error was 31.9 ps after a 100 ns wait and 30.0 ps after
+   400 ns. The dump node needs about 300 ns to settle its last millivolt.
+   The bench now waits 350 ns with the oscillator's phase paused, which costs
+   few time steps.
+
+Balance runs don't predict the settled offset
+   With vctrl held the balance point lands 0 to 6 ps low, with C1 held 3 to
+   12 ps high at ss, and every lock shows a start disturbance of about 2 ps
+   that relaxes with R C1. A lock still moving after its 36 cycles is run
+   once more for 100 cycles from where it stopped. At ss one sample of
+   twelve still moved by 1.36 ps after 136 cycles.
+
+Follower
+--------
+
+Five-transistor follower lost its gain
+   The first cut had a gain of 0.93 and a 50 mV error at 0.5 V at tt. In
+   unity gain the output-side native device has its drain on its own gate,
+   so Vds equals Vgs, about 0.1 V, and gm/gds is about 13 with no room for a
+   cascode. A folded cascode puts the pair's drains near vdd.
+
+Current-mirror OTA too noisy
+   That alternative gave 30 nV/rtHz at ss and 10 MHz for 80 uA: three
+   mirrors added their noise and the loads sat in weak inversion for
+   headroom. The folded cascode gives about 18 nV/rtHz at the same current.
+
+Folding sources in triode
+   The -3 dB frequency at ss was 24 to 30 MHz and moved with the cascode
+   bias, because vcp left the sources only 0.18 to 0.2 V and the pair's
+   signal current was lost in them. A narrow vcp diode and 20 um cascodes
+   give the sources 0.3 V and the bandwidth 42 MHz.
+
+Noise hump near 30 MHz
+   The follower's own noise rose to 22 nV/rtHz at ss: a w 2, L 4 output
+   mirror's pole stopped the tail and bias noise from cancelling. At w 1,
+   L 2 it is 16 nV/rtHz.
+
+Bench read the wrong noise plot and a zero input capacitance
+   After three AC runs ngspice names the spectra noise3, so ``setplot
+   noise1`` failed; the deck uses ``setplot previous``. ``wrdata`` of a
+   complex vector writes two columns of one name and the reader kept the
+   imaginary one, so Cin read 0; the deck divides by ``real(frequency)``.
+
 Hold divider
 ------------
 
@@ -234,6 +291,59 @@ pfdcp bench still moving after 2 us
    pump's average current is zero with vctrl held; a short run from a 1 ns
    lead gives the sign of the correction.
 
+Oscillator kicked too hard in the loop bench
+   The loop ended 46 to 71 ps behind ref with vctrl still falling about
+   20 mV/us. The +-0.5 V start on the tank put about 0.3 A into the coil,
+   the tank swung 5 V for the first half nanosecond, and the charge left on
+   the varactor gates drained for microseconds. The 6 ns lock-point runs also
+   read the frequency before it had settled. The bench now kicks the tank by
+   +-65 mV, presets the varactor bias nodes, vtune and the tank from a 40 ns
+   settled run behind the real follower, and corrects vctrl once from that
+   run's frequency. At tt the loop then ends 1.7 ps from ref.
+
+Varactor gate common mode settles over a microsecond
+   At tt the phase was flat to under 1 ps peak to peak 1.1 us after the
+   step, yet vctrl kept falling by about 6 mV/us. The gates' common mode
+   settles with about 1 us, not the 0.33 us first estimated, and the 40 ns
+   snapshot leaves it about 15 mV off. Open; a shooting preset (two short
+   runs interpolated to zero drift) is the likely fix.
+
+Whole transistor loop can't settle within its CPU limit
+   After a 1 ns step the loop's own pole-zero tail (R C1 = 365 ns) needs
+   1.2 to 1.45 us more before vctrl's slope over 32 cycles falls under
+   1 mV/us, and the whole deck runs at 1.3 to 1.8 CPU s per ns. A corner
+   would cost 35 to 50 CPU minutes (tt: 2786 s for a 1.3 us settle, slope
+   still -5.6 mV/us). The loop bench therefore uses the specification's two
+   runs: a settling run of the transistor detector-pump cell, filter and
+   follower on the behavioural oscillator and dividers, and ten reference
+   cycles on the whole transistor deck started in lock.
+
+divq read half a period late
+   The loop bench printed a divq lag of 0.49 of div's period. divq falls
+   twice in each div period and the measurement averaged both falls. It now
+   takes the first fall of divq after each fall of div, which gives 0.24.
+
+ref crossed half an edge late before the step
+   The loop's start began ref's 50 ps ramp at div's mid-swing time, so ref
+   crossed 25 ps late, the -26 ps seen before the step at tt. The start
+   now subtracts half an edge, as the pfdcp bench does.
+
+Pump enable hid the correction
+   Turning the pump on during the ten transistor cycles pulled vctrl down
+   by 30 mV for about 30 ns at tt, so with ref 50 ps ahead vctrl still rose.
+   The pump is now on from the operating point.
+
+Detector started with DN set
+   With the pump on from the operating point, the detector's latch came up
+   with DN set while div was low and drove vctrl about 115 mV before div's
+   first edge. Initial conditions now put the latch in reset according to
+   div's level at the start; the offset before the step is 1.4 to 2.1 ps.
+
+Model started off its own lock point
+   The model was given the transistors' lock vctrl but locks elsewhere
+   (0.8316 V against 0.8905 V at ss), so its div drifted before the step.
+   The bench starts the model at its own lock vctrl from its band table.
+
 Measurements
 ------------
 
@@ -246,3 +356,68 @@ Crossover phase not anchored
    margin 360 degrees off, and no test caught it because every test loop
    started between -360 and 0 degrees. A type-III case was added and the
    phase is unwrapped from the first point.
+
+Logic
+-----
+
+Div-side counter never reset in simulation
+   With rst_n low from time 0 there is no reset edge, and div doesn't run
+   during reset, so the counter stayed unknown and the search picked an
+   unknown band. The div side and the phase sample are now reset by bias_en,
+   which falls on the first ref edge.
+
+Bench model stuck at zero delay
+   Before the first ref edge bias_en was unknown and the testbench's analog
+   model looped at time zero. It now waits for bias_en to be 1, and a fork
+   also wakes it when bias_en falls.
+
+Register writes lost after reset
+   The register block leaves reset two ref cycles after the pin, so two
+   cases ran with reset values. The testbench waits four cycles, and
+   doc/logic.rst gives the two-cycle release.
+
+A slip the bench could not see
+   Keeping a trial bit at a count above 256 rather than at 256 or more
+   picks the same band under the nearer-of rule and only lengthens the
+   search, so no check fails. The planted logic fault clocks the phase
+   sample on div instead of divq, which the bench catches.
+
+Behavioural model
+-----------------
+
+Co-simulated logic never answered
+   The logic's outputs stayed at 0 at nanosecond time scales because
+   d_cosim's output delay defaults to 1 ns. It is set to 1 ps. d_cosim also
+   lists a vector's bits most significant first, so the wrapper packs its
+   ports in the deck's order.
+
+Model locked 11 ps off
+   The steering pairs' inputs are on for 185 and 195 ps, but the pump's own
+   switching cancels most of that difference. The model keeps the sum of
+   the on-times and splits it so that coincident edges give the measured net
+   charge (-0.08 fC at tt), and now settles within about 1 ps.
+
+Oscillator model slow and its edges jittery
+   The quadrature oscillator ran 0.34 % slow at 3.2 GHz with 10 ps steps,
+   because the trapezoidal rule slows a sampled rotation, and adc_bridge
+   added up to a step of jitter. The states now turn at f/4 (after the two
+   CML stages), the rate is prewarped for the step, and the step is bounded
+   near the zero crossing: within 5 ppm, edges timed to about 1 ps.
+
+Follower gain fitted at 1.1 to 1.5
+   A step into the running oscillator has two poles and a slow start-up
+   drift. Gain and offset now come from two operating points, the step is
+   differenced against an unstepped copy, and the two fitted poles are
+   reported as one equivalent pole.
+
+Co-simulation triples the cost of a step
+   d_cosim switches to Icarus on every time step. The lock run uses 40 ps
+   steps without fine edge steps, about 40 s for a 13 us lock.
+
+Review's margin figures taken at 50 uA
+   With the review's constants and Icp 39 uA the exact loop gain gives
+   52.2 deg, not 48.2, and with C2 at 0.30 pF 60.1 deg and 1.26 to 3.31 MHz
+   over the corners. The review's figures match Icp 50 uA (48.3 and
+   57.8 deg). The measured loop meets the rows because the ff Kvco is 103 to
+   189 MHz/V and C2 0.22 to 0.28 pF. Both review figures stay in the tests
+   as listed misses.

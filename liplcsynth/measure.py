@@ -225,3 +225,72 @@ def count_ok(t, v, f_in, level, start, periods=4, ratio=RATIO, tolerance=0.01):
         return False
     spacing = np.diff(inside)
     return bool(np.all(np.abs(spacing - period) <= tolerance * period))
+
+
+# Loop transients
+
+def slope(t, v, start, stop):
+    """Least-squares slope of v over [start, stop], in units of v per second."""
+    t, v = _waveform(t, v)
+    start, stop = _number(start), _number(stop)
+    window = (t >= start) & (t <= stop)
+    if window.sum() < 2:
+        raise ValueError(f"{window.sum()} samples in [{start:g}, {stop:g}], at least 2 needed")
+    return float(np.polyfit(t[window] - start, v[window], 1)[0])
+
+
+def lag_share(t_lead, t_lag):
+    """Mean delay from each leading edge to the first lagging edge after it, as a share of the
+    leading edges' mean period. Every leading edge but the last must be followed by a lagging
+    edge before the next one; lagging edges after the first are ignored, so the lagging clock
+    may run faster."""
+    lead = _increasing("t_lead", t_lead)
+    lag = _increasing("t_lag", t_lag)
+    if lead.size < 2:
+        raise ValueError("at least 2 leading edges are needed for a period")
+    following = np.searchsorted(lag, lead[:-1], side="right")
+    if np.any(following >= lag.size) or np.any(lag[np.minimum(following, lag.size - 1)] >= lead[1:]):
+        raise ValueError("a leading edge has no lagging edge before the next one")
+    period = (lead[-1] - lead[0]) / (lead.size - 1)
+    return float(np.mean(lag[following] - lead[:-1]) / period)
+
+
+def response_gap(t_reference, reference, t_other, other):
+    """Largest gap between two responses, in percent of the first one's peak magnitude.
+
+    Both start at time 0 (the step). The second is interpolated onto the first one's
+    times over the span that both cover, so they may differ in length and sampling.
+    """
+    t_reference, reference = _waveform(t_reference, reference)
+    t_other, other = _waveform(t_other, other)
+    begin, end = max(t_reference[0], t_other[0]), min(t_reference[-1], t_other[-1])
+    common = (t_reference >= begin) & (t_reference <= end)
+    if common.sum() < 2:
+        raise ValueError("the responses share fewer than 2 points of time")
+    peak = np.max(np.abs(reference))
+    if peak == 0:
+        raise ValueError("the first response is zero throughout")
+    gap = np.abs(reference[common] - np.interp(t_reference[common], t_other, other))
+    return float(100 * np.max(gap) / peak)
+
+
+def regular_count(times, start, count, period, tolerance):
+    """True when exactly count edges fall in [start, start + count * period) and every spacing
+    between them is within tolerance of period."""
+    times = _increasing("times", times)
+    start, period, tolerance = _number(start), _number(period), _number(tolerance)
+    if int(count) != count or count < 2:
+        raise ValueError("count must be a whole number of at least 2")
+    if period <= 0 or not 0 <= tolerance < period / 2:
+        raise ValueError("the period must be positive and the tolerance under half of it")
+    inside = times[(times >= start) & (times < start + count * period)]
+    return bool(inside.size == count and np.all(np.abs(np.diff(inside) - period) <= tolerance))
+
+
+def change(t, v, start, stop):
+    """v at stop less v at start, interpolated; both times must lie inside the record."""
+    t, v = _waveform(t, v)
+    start, stop = _number(start), _number(stop)
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"[{start:g}, {stop:g}] is not inside the record")
+    return float(np.interp(stop, t, v) - np.interp(start, t, v))

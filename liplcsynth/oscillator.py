@@ -12,6 +12,11 @@ SETTLE = 3e-9
 STOP = 6e-9
 STEP = 5e-12
 KICK_GATE = 0.5
+# vtune steps at CHARGE_STEP; the charge it draws is averaged over CHARGE_WINDOW.
+# Both copies start alike, so the step need not wait for the tank to settle: a step
+# at 1.5 ns reads within 1 % of one at 3 ns.
+CHARGE_STEP = 1.5e-9
+CHARGE_WINDOW = (2e-9, 4e-9)
 
 
 def tank_frequency(t, vdiff, start):
@@ -171,14 +176,14 @@ def raised_bias(ctx, bias):
     return float(match.group(1))
 
 
-def sweep_deck(ctx, bias, points, raised):
+def sweep_deck(ctx, bias, points, raised, stop=STOP):
     """Deck running one transient per (code, vctrl) point, each written to its own file."""
     control = [".control", "set wr_singlescale", "set wr_vecnames", "save outp outn i(vddosc)"]
     for index, (code, vctrl) in enumerate(points):
         control += band_bits(code, ctx["vdd"])
         control += [
             f"alter vctrl dc = {vctrl:.4f}",
-            f"tran {STEP} {STOP} {SETTLE - 0.5e-9} {STEP}",
+            f"tran {STEP} {stop:.4g} {SETTLE - 0.5e-9} {STEP}",
             "let idd = -i(vddosc)",
             f"wrdata point{index}.dat v(outp) v(outn) idd",
             "destroy all",
@@ -187,11 +192,12 @@ def sweep_deck(ctx, bias, points, raised):
     return testbench(ctx, bias, ["vctrl vctrl 0 0.9"], raised=raised) + "\n".join(control) + "\n"
 
 
-def run_points(ctx, points, name="sweep"):
-    """Frequency, amplitude, common mode and supply current of each point."""
+def run_points(ctx, points, name="sweep", raised=None, stop=STOP):
+    """Frequency, amplitude, common mode and supply current of each point, measured from SETTLE to stop."""
     bias = has_subckt(ctx["netlist"], "bias")
-    raised = raised_bias(ctx, bias)
-    run(sweep_deck(ctx, bias, points, raised), ctx["dir"], name)
+    if raised is None:
+        raised = raised_bias(ctx, bias)
+    run(sweep_deck(ctx, bias, points, raised, stop), ctx["dir"], name)
     results = []
     for index, point in enumerate(points):
         data = read_wrdata(Path(ctx["dir"]) / f"point{index}.dat")
@@ -208,19 +214,81 @@ def run_points(ctx, points, name="sweep"):
     return results, bias, raised
 
 
-def capacitance_deck(ctx, bias, raised, code, vctrl, delta):
-    """Two identical oscillators on one time grid, one of which sees a vctrl step of delta."""
-    sources = [f"vctrl vctrl 0 pwl(0 {vctrl} 3n {vctrl} 3.1n {vctrl + delta})",
-               f"vctrl_flat vctrl_flat 0 {vctrl}"]
+def nearest_code(frequencies, target, codes=16, first=(8, 9)):
+    """Band code whose frequency is nearest target, from as few codes as will do.
+
+    frequencies(list of codes) returns their frequencies, which fall as the code rises.
+    The bank adds equal steps of capacitance, so 1/f^2 is nearly linear in the code and
+    two codes place the target; neighbours are then taken until it is bracketed.
+    Returns the code and every frequency that was measured, by code.
+    """
+    target = float(target)
+    if not (np.isfinite(target) and target > 0):
+        raise ValueError("target must be a positive frequency")
+    known = {}
+
+    def take(wanted):
+        wanted = [c for c in wanted if c not in known]
+        if not wanted:
+            return
+        found = np.asarray(frequencies(wanted), dtype=float)
+        if found.shape != (len(wanted),) or not np.all(np.isfinite(found)) or np.any(found <= 0):
+            raise ValueError(f"garbled band frequencies {found}")
+        known.update(zip(wanted, found))
+
+    take(list(first))
+    low_code, high_code = first
+    scale = (known[high_code] ** -2 - known[low_code] ** -2) / (high_code - low_code)
+    if not scale > 0:
+        raise ValueError("band frequencies must fall with the code")
+    estimate = low_code + (target ** -2 - known[low_code] ** -2) / scale
+    low = int(np.clip(np.floor(estimate), 0, codes - 2))
+    for _ in range(codes):
+        take([low, low + 1])
+        if known[low] <= known[low + 1]:
+            raise ValueError(f"codes {low} and {low + 1} do not fall in frequency")
+        if known[low] < target and low > 0:
+            low -= 1
+        elif known[low + 1] > target and low + 1 < codes - 1:
+            low += 1
+        else:
+            break
+    code = min((low, low + 1), key=lambda c: abs(known[c] - target))
+    return code, dict(sorted(known.items()))
+
+
+def nearest_band(ctx, target, vtune, raised=None, name="bands", stop=STOP):
+    """Code nearest target at vtune, as the band search ends, and the frequencies measured."""
+    def frequencies(codes):
+        results, _, _ = run_points(ctx, [(code, vtune) for code in codes], name, raised, stop)
+        return [r["f"] for r in results]
+
+    return nearest_code(frequencies, target)
+
+
+def capacitance_deck(ctx, bias, raised, code, levels, delta):
+    """Two identical oscillators on one time grid, one of which sees a vtune step of delta, at each level."""
+    sources = [f"vbase base 0 {levels[0]}",
+               f"vctrl vctrl base pwl(0 0 {CHARGE_STEP} 0 {CHARGE_STEP + 0.1e-9} {delta})",
+               f"vctrl_flat vctrl_flat 0 {levels[0]}"]
     control = [".control", "set wr_singlescale", "set wr_vecnames", "save i(vctrl) i(vctrl_flat)"]
     control += band_bits(code, ctx["vdd"])
-    control += [f"tran {STEP} 16n 0 {STEP}", "let istep = -i(vctrl)", "let iflat = -i(vctrl_flat)",
-                "wrdata charge.dat istep iflat", ".endc", ".end"]
+    for index, level in enumerate(levels):
+        control += [f"alter vbase dc = {level:.4f}", f"alter vctrl_flat dc = {level:.4f}",
+                    f"tran {STEP} {CHARGE_WINDOW[1] + 0.1e-9:.4g} 0 {STEP}",
+                    "let istep = -i(vctrl)", "let iflat = -i(vctrl_flat)",
+                    f"wrdata charge{index}.dat istep iflat", "destroy all"]
+    control += [".endc", ".end"]
     return testbench(ctx, bias, sources, ("", "_flat"), raised) + "\n".join(control) + "\n"
 
 
-def step_capacitance(t, stepped, flat, start, end, delta):
-    """Capacitance from the extra charge that the stepped oscillator draws over [start, end]."""
+def step_capacitance(t, stepped, flat, before, start, end, delta):
+    """Capacitance from the extra charge that the stepped oscillator draws after before.
+
+    The charge is averaged over [start, end]: the two tanks drift apart in phase once
+    their frequencies differ, so their 2f currents no longer cancel and the running
+    charge carries a ripple that grows with time.
+    """
     t = np.asarray(t, dtype=float)
     stepped = np.asarray(stepped, dtype=float)
     flat = np.asarray(flat, dtype=float)
@@ -228,15 +296,24 @@ def step_capacitance(t, stepped, flat, start, end, delta):
         raise ValueError("garbled current")
     if not (np.all(np.isfinite(stepped)) and np.all(np.isfinite(flat))):
         raise ValueError("current contains NaN or infinity")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time must rise")
     if delta == 0:
         raise ValueError("zero step")
-    window = (t >= start) & (t <= end)
-    if window.sum() < 2:
-        raise ValueError("window holds no samples")
-    return float(np.trapezoid(stepped[window] - flat[window], t[window]) / delta)
+    if not (t[0] <= before < start < end <= t[-1]):
+        raise ValueError("the window must lie inside the record, after before")
+    extra = stepped - flat
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(t) * (extra[1:] + extra[:-1]) / 2)])
+    grid = np.linspace(start, end, 2001)
+    return float((np.mean(np.interp(grid, t, charge)) - np.interp(before, t, charge)) / delta)
 
 
-def vctrl_capacitance(ctx, bias, raised, code, vctrl, delta=0.02):
-    run(capacitance_deck(ctx, bias, raised, code, vctrl, delta), ctx["dir"], "charge")
-    data = read_wrdata(Path(ctx["dir"]) / "charge.dat")
-    return step_capacitance(data["time"], data["istep"], data["iflat"], 2.9e-9, 16e-9, delta)
+def vtune_capacitance(ctx, bias, raised, code, levels, delta=0.02):
+    """The oscillator's capacitance on vtune at each level, in F."""
+    run(capacitance_deck(ctx, bias, raised, code, levels, delta), ctx["dir"], "charge")
+    found = []
+    for index in range(len(levels)):
+        data = read_wrdata(Path(ctx["dir"]) / f"charge{index}.dat")
+        found.append(step_capacitance(data["time"], data["istep"], data["iflat"], CHARGE_STEP - 0.1e-9,
+                                      *CHARGE_WINDOW, delta))
+    return found

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from benches.vco import band_overlap, check_points, divides_right, kvco_range, reaches_output
-from liplcsynth.oscillator import has_subckt, step_capacitance, tank_amplitude, tank_frequency
+from benches.vco import band_overlap, band_table, check_points, divides_right, kvco_range, rail_points, reaches_output
+from liplcsynth.oscillator import has_subckt, nearest_code, step_capacitance, tank_amplitude, tank_frequency
 
 
 def sine(freq, amplitude=0.6, offset=0.0, stop=6e-9, step=5e-12):
@@ -117,33 +117,105 @@ def test_reaches_output():
         reaches_output([3.2e9])
 
 
-# vctrl capacitance
+# vtune capacitance
+
+def tank_currents(capacitance=1e-12, delta=0.02, drift=0.05, stop=6e-9):
+    """Supply currents of a flat and a stepped tank: the step's charge arrives over 0.2 ns,
+    and the stepped tank's 2f ripple slides in phase as its frequency moves."""
+    t = np.linspace(0, stop, 24001)
+    f = 6.4e9
+    after = np.clip((t - 3e-9) / 0.2e-9, 0, 1)
+    flat = 2e-6 + 20e-3 * np.sin(2 * np.pi * f * t)
+    slide = drift * np.clip(t - 3e-9, 0, None) / 1e-9
+    stepped = 2e-6 + 20e-3 * np.sin(2 * np.pi * f * t + slide)
+    stepped += np.gradient(capacitance * delta * after, t)
+    return t, stepped, flat
+
 
 def test_step_capacitance_known_charge():
-    # 1 pF charged by 20 mV through 3.5 kohm, on top of a leak and a ripple that both share
-    t = np.linspace(0, 16e-9, 16001)
-    common = 2e-6 + 1e-6 * np.sin(2 * np.pi * 6.4e9 * t)
-    after = t >= 3e-9
-    stepped = common.copy()
-    stepped[after] += 0.02 / 3.5e3 * np.exp(-(t[after] - 3e-9) / 3.5e-9)
-    assert step_capacitance(t, stepped, common, 2.9e-9, 16e-9, 0.02) == pytest.approx(1e-12, rel=0.02)
-    # a falling step draws the charge back, so the sign of delta must follow it
-    falling = 2 * common - stepped
-    assert step_capacitance(t, falling, common, 2.9e-9, 16e-9, -0.02) == pytest.approx(1e-12, rel=0.02)
-    assert step_capacitance(t, common, stepped, 2.9e-9, 16e-9, 0.02) == pytest.approx(-1e-12, rel=0.02)
+    t, stepped, flat = tank_currents()
+    assert step_capacitance(t, stepped, flat, 2.9e-9, 3.5e-9, 5.5e-9, 0.02) == pytest.approx(1e-12, rel=0.03)
+    t, stepped, flat = tank_currents(capacitance=2e-12)
+    assert step_capacitance(t, stepped, flat, 2.9e-9, 3.5e-9, 5.5e-9, 0.02) == pytest.approx(2e-12, rel=0.03)
+
+
+def test_step_capacitance_sign_follows_the_step():
+    t, stepped, flat = tank_currents(delta=-0.02)
+    assert step_capacitance(t, stepped, flat, 2.9e-9, 3.5e-9, 5.5e-9, -0.02) == pytest.approx(1e-12, rel=0.03)
+    t, stepped, flat = tank_currents()
+    assert step_capacitance(t, flat, stepped, 2.9e-9, 3.5e-9, 5.5e-9, 0.02) == pytest.approx(-1e-12, rel=0.03)
+
+
+def test_step_capacitance_averages_the_sliding_ripple():
+    # the end of the record alone is off by the ripple's charge, the window's mean is not
+    t, stepped, flat = tank_currents(drift=0.3)
+    assert step_capacitance(t, stepped, flat, 2.9e-9, 3.5e-9, 5.5e-9, 0.02) == pytest.approx(1e-12, rel=0.05)
 
 
 def test_step_capacitance_rejects_garbled_input():
     t = np.linspace(0, 16e-9, 101)
     zero = np.zeros(101)
     with pytest.raises(ValueError):
-        step_capacitance(t, zero[:-1], zero, 3e-9, 16e-9, 0.02)
+        step_capacitance(t, zero[:-1], zero, 2.9e-9, 3e-9, 16e-9, 0.02)
     with pytest.raises(ValueError):
-        step_capacitance(t, zero, zero, 3e-9, 16e-9, 0.0)
+        step_capacitance(t, zero, zero, 2.9e-9, 3e-9, 16e-9, 0.0)
     with pytest.raises(ValueError):
-        step_capacitance(t, zero, zero, 30e-9, 40e-9, 0.02)
+        step_capacitance(t, zero, zero, 2.9e-9, 30e-9, 40e-9, 0.02)
     with pytest.raises(ValueError):
-        step_capacitance(t, np.full(101, np.nan), zero, 3e-9, 16e-9, 0.02)
+        step_capacitance(t, zero, zero, 4e-9, 3e-9, 16e-9, 0.02)
+    with pytest.raises(ValueError):
+        step_capacitance(t, np.full(101, np.nan), zero, 2.9e-9, 3e-9, 16e-9, 0.02)
+
+
+# Nearest band
+
+def bank(c0=1.20e-12, unit=0.0375e-12, inductance=2e-9, bend=0.0):
+    """Frequencies of a tank whose bank adds equal capacitance steps, optionally bent."""
+    codes = np.arange(16)
+    capacitance = c0 + unit * codes * (1 + bend * codes)
+    return 1 / (2 * np.pi * np.sqrt(inductance * capacitance))
+
+
+class Meter:
+    def __init__(self, freqs):
+        self.freqs = freqs
+        self.asked = []
+
+    def __call__(self, codes):
+        self.asked += list(codes)
+        return [self.freqs[c] for c in codes]
+
+
+@pytest.mark.parametrize("bend", [0.0, 0.03])
+def test_nearest_code_matches_a_full_sweep(bend):
+    freqs = bank(bend=bend)
+    for target in np.linspace(freqs[15] * 0.98, freqs[0] * 1.02, 41):
+        meter = Meter(freqs)
+        code, known = nearest_code(meter, target)
+        assert code == int(np.argmin(np.abs(freqs - target)))
+        assert known == {c: freqs[c] for c in meter.asked}
+        assert len(meter.asked) <= 6
+
+
+def test_nearest_code_takes_few_codes_near_its_first_guess():
+    freqs = bank()
+    meter = Meter(freqs)
+    nearest_code(meter, (freqs[8] + freqs[9]) / 2)
+    assert sorted(meter.asked) == [8, 9]
+
+
+def test_nearest_code_rejects_garbled_bands():
+    freqs = bank()
+    with pytest.raises(ValueError):
+        nearest_code(Meter(freqs[::-1]), 3.2e9)
+    bad = freqs.copy()
+    bad[9] = np.nan
+    with pytest.raises(ValueError):
+        nearest_code(Meter(bad), 3.2e9)
+    with pytest.raises(ValueError):
+        nearest_code(lambda codes: [3.2e9], 3.2e9)
+    with pytest.raises(ValueError):
+        nearest_code(Meter(freqs), -1.0)
 
 
 def test_has_subckt_follows_includes(tmp_path):
@@ -191,7 +263,7 @@ def test_divides_right_catches_a_wrong_ratio(ratio):
 
 def test_divides_right_compares_with_the_tank_of_the_same_run():
     # div is right for 3.2 GHz, but the tank in the record runs at half that
-    t, _, div = divided(3.2e9, 32, 50e-9)
+    t, _, div = divided(3.2e9, 32, 40e-9)
     slow = 0.6 * np.sin(2 * np.pi * 1.6e9 * t)
     with pytest.raises(ValueError):
         divides_right(t, slow, div, 1.8, 8e-9)
@@ -238,3 +310,32 @@ def test_check_points_adds_extremes_away_from_the_corners():
     reverse = check_points(sweep(freqs)[::-1], 1.8)
     assert sorted(points) == sorted(reverse)
     assert (0, 1.3, 3.21e9) in points and (0, 1.2, 3.22e9) not in points
+
+
+# Rails and the band table
+
+def test_rail_points_take_codes_0_and_15_at_either_rail():
+    freqs = [3.72e9, 3.70e9, 3.68e9, 3.66e9, 3.64e9, 3.62e9, 3.60e9,
+             2.99e9, 2.97e9, 2.95e9, 2.94e9, 2.93e9, 2.92e9, 2.91e9]
+    results = sweep(freqs)
+    for r in results[7:]:
+        r["code"] = 15
+    points = rail_points(results, 1.8)
+    assert points == [(0, 0.0, pytest.approx(0.95 * 3.72e9)), (0, 1.8, pytest.approx(0.95 * 3.60e9)),
+                      (15, 0.0, pytest.approx(0.95 * 2.99e9)), (15, 1.8, pytest.approx(0.95 * 2.91e9))]
+
+
+def test_rail_points_need_both_bands_swept():
+    with pytest.raises(ValueError):
+        rail_points(sweep([3.2e9] * 14), 1.8)
+
+
+def test_band_table_places_each_point():
+    window = [0.55, 0.6, 0.75, 0.9, 1.05, 1.2, 1.3]
+    results = [{"code": 2, "vctrl": 0.9, "f": 3.2e9}, {"code": 0, "vctrl": 1.3, "f": 3.1e9}]
+    table = band_table(results, 16, window)
+    assert table.shape == (16, 7)
+    assert table[2, 3] == 3.2e9 and table[0, 6] == 3.1e9
+    assert np.isnan(table).sum() == 16 * 7 - 2
+    with pytest.raises(KeyError):
+        band_table([{"code": 1, "vctrl": 0.8, "f": 3.2e9}], 16, window)

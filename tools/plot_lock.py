@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the lock transient of the transistor loop bench.
+"""Plot the settling run of the loop bench.
 
     python3 tools/plot_lock.py --corner tt --out doc/img/lock_tt.png [--run DIR]
 
@@ -39,17 +39,21 @@ def run_bench(corner):
 
 def plot(folder, corner, out):
     offsets = np.loadtxt(folder / "offsets.csv", delimiter=",", skiprows=1, ndmin=2)
-    data = read_wrdata(folder / "loop.dat")
-    t0 = offsets[0, 0]
+    if offsets.shape[1] != 3 or not offsets[:, 2].any():
+        raise ValueError(f"{folder / 'offsets.csv'}: no stepped column or no compared edge")
+    data = read_wrdata(folder / "settling.dat")
+    t0 = offsets[offsets[:, 2] > 0][0, 0]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     top.plot((offsets[:, 0] - t0) * 1e6, offsets[:, 1] * 1e12, ".-", markersize=3)
     top.axhline(0, color="grey", linewidth=0.5)
+    top.axvline(0, color="grey", linewidth=0.5, linestyle=":")
     top.set_ylabel("div - ref, falling (ps)")
-    top.set_title(f"Transistor loop at {corner}, schematic, from a 1 ns lead")
-    keep = data["time"] >= t0 - 20e-9
-    bottom.plot((data["time"][keep] - t0) * 1e6, data["v(xpll.vctrl)"][keep], linewidth=0.8)
+    top.set_title(f"Settling run at {corner}, schematic cells on the behavioural oscillator, from a 1 ns lead",
+                  fontsize=9)
+    keep = data["time"] >= offsets[0, 0]
+    bottom.plot((data["time"][keep] - t0) * 1e6, data["v(vctrl)"][keep], linewidth=0.8)
     bottom.set_ylabel("vctrl (V)")
-    bottom.set_xlabel("time from the first compared edge (us)")
+    bottom.set_xlabel("time from the 1 ns step (us)")
     figure.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(out, dpi=90)

@@ -1,0 +1,248 @@
+"""The whole transistor loop as the loop and power benches run it: its lock point, presets, deck and start."""
+
+from pathlib import Path
+
+import numpy as np
+
+from liplcsynth import measure
+from liplcsynth.oscillator import band_bits, has_subckt, nearest_band, raised_bias, run_points
+from liplcsynth.spice import SimulationError, levels, read_wrdata, run
+from liplcsynth.stimulus import EDGE, reference
+
+FREF = 100e6
+N = 32
+# 50 steps a cycle of the tank
+STEP = 6.25e-12
+# ref falls with div for this many cycles, pump on, before the compared edge
+LEAD_CYCLES = 10
+# Half the coil's voltage at its peak current (33 mA through 3.9 ohm at tt). The
+# operating point then starts the tank on its orbit instead of at eight times its
+# current, which pushed charge onto the varactor gates that took microseconds to leave.
+KICK = 0.065
+SETTLE_RUN = 40e-9
+FIRST_RUN = 22e-9
+# bias outputs whose blocks are not in the oscillator's settling run, with diode widths
+RECEIVERS = [("cp", 2), ("op", 2), ("cml", 4), ("mon", 2)]
+
+
+def falling(data, node, vdd, start=0.0):
+    times = measure.edges(data["time"], data[f"v({node})"], vdd, rising=False)
+    return times[times > start]
+
+
+# Lock point and presets
+
+def settle_deck(ctx, code, vctrl, common_mode, raised, stop):
+    """The oscillator of pll.sp with its follower, bias and every next stage, vctrl held."""
+    vdd = ctx["vdd"]
+    lines = ["* oscillator settling at the lock point", f".include {ctx['header']}", f".include {ctx['netlist']}",
+             f"vdd vdd 0 {vdd}", f"vctrl vctrl 0 {vctrl:.5f}"]
+    lines += [f"vb{bit} b{bit} 0 0" for bit in range(4)]
+    lines.append("xbias vdd ib_cp ib_op ib_cml ib_div ib_vco ib_ob ib_mon ib_buf vdd 0 bias")
+    for pin, width in RECEIVERS:
+        area, perimeter = round(0.29 * width, 3), round(2 * (width + 0.29), 3)
+        lines.append(f"xd{pin} ib_{pin} ib_{pin} 0 0 sky130_fd_pr__nfet_01v8 w={width} l=1 nf=1 "
+                     f"ad={area} as={area} pd={perimeter} ps={perimeter}")
+    lines += [
+        "xbuf vctrl vtune ib_buf vdd 0 vbuf",
+        "xvco vtune b0 b1 b2 b3 outp outn ib_vco vdd 0 vco",
+        "xcoil outp outn 0 coil",
+        "xdiv1 outp outn d2p d2n ib_div vdd 0 cmldiv2",
+        "xdiv2 d2p d2n d4p d4n ib_div vdd 0 cmldiv2",
+        "xc2c d4p d4n clk8 vdd 0 cml2cmos",
+        "xtspc clk8 div divq vdd 0 tspc8",
+        "xob outp outn clk_out ib_ob vdd 0 outbuf",
+        "cdiv div 0 10f",
+        "cdivq divq 0 10f",
+        "cclk clk_out 0 100f",
+        f".ic v(outp)={common_mode + KICK:.4f} v(outn)={common_mode - KICK:.4f}",
+        f".ic v(xvco.gbp)={raised:.4f} v(xvco.gbn)={raised:.4f} v(xvco.vgb)={raised:.4f}",
+        f".ic v(xdiv1.masterp)={vdd} v(xdiv1.mastern)={vdd - 0.4:.2f}",
+        f".ic v(xdiv2.masterp)={vdd} v(xdiv2.mastern)={vdd - 0.4:.2f}",
+        ".options method=trap",
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        "save outp outn vtune xvco.gbp xvco.gbn xvco.vgb",
+    ]
+    lines += band_bits(code, vdd)
+    lines += [f"tran {STEP} {stop:.4g} 0 {STEP}",
+              "wrdata settle.dat v(outp) v(outn) v(vtune) v(xvco.gbp) v(xvco.gbn) v(xvco.vgb)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def snapshot(data, stop):
+    """Node voltages at the last falling zero crossing of the tank, their means and the
+    tank's frequency over the last half of the run.
+
+    At that crossing the coil carries its peak current, which the kick of the loop's
+    deck gives it back. vtune carries the varactor's ripple, so its value there is not its mean.
+    """
+    t = data["time"]
+    vdiff = data["v(outp)"] - data["v(outn)"]
+    falls = measure.crossings(t, vdiff, 0.0, rising=False)
+    falls = falls[falls < stop - 0.5e-9]
+    if falls.size < 10:
+        raise SimulationError("the oscillator's settling run gave fewer than 10 cycles")
+    at = falls[-1]
+    values = {node: float(np.interp(at, t, data[f"v({node})"]))
+              for node in ("outp", "outn", "vtune", "xvco.gbp", "xvco.gbn", "xvco.vgb")}
+    half = (t >= falls[falls >= stop / 2][0]) & (t <= at)
+    means = {node: float(np.mean(data[f"v({node})"][half])) for node in values}
+    frequency = measure.frequency(t, vdiff, 0.0, start=stop / 2)
+    return values, means, frequency
+
+
+def lock_point(ctx, fref=FREF):
+    """Band code and preset vctrl for lock at N * fref, and the node voltages of the settled oscillator.
+
+    The code is the one nearest the target at vdd/2, as the band search leaves it. Short
+    oscillator runs place vtune in that band; the oscillator with its follower then runs
+    at that point until its varactor gates have settled, and its frequency there corrects
+    vctrl once more.
+    """
+    target = N * fref
+    mid = ctx["vdd"] / 2
+    bias = has_subckt(ctx["netlist"], "bias")
+    raised = raised_bias(ctx, bias)
+    code, known = nearest_band(ctx, target, mid, raised)
+
+    # vtune in the band
+    around, _, _ = run_points(ctx, [(code, mid + dv) for dv in (-0.3, -0.15, 0.15, 0.3)], "lockpoint", raised)
+    table = sorted([(r["vctrl"], r["f"]) for r in around] + [(mid, known[code])])
+    vtune = np.array([v for v, _ in table])
+    freq = np.array([f for _, f in table])
+    if not freq.min() <= target <= freq.max():
+        raise SimulationError(f"band {code} does not reach {target / 1e9:.4f} GHz over vdd/2 +- 0.3 V")
+    # frequency falls as vtune rises
+    order = np.argsort(freq)
+    guess = float(np.interp(target, freq[order], vtune[order]))
+    gain = float(np.interp(guess, vtune, measure.local_slope(vtune, freq)))
+    common_mode = float(np.mean([r["common_mode"] for r in around]))
+
+    # settled oscillator behind the follower
+    run(settle_deck(ctx, code, guess, common_mode, raised, SETTLE_RUN), ctx["dir"], "settle")
+    values, means, frequency = snapshot(read_wrdata(Path(ctx["dir"]) / "settle.dat"), SETTLE_RUN)
+    vctrl = guess + (target - frequency) / gain
+    presets = {
+        "xpll.vctrl": vctrl,
+        "xpll.xlpf.zero": vctrl,
+        "xpll.vtune": vctrl + values["vtune"] - guess,
+        "xpll.outp": (values["outp"] + values["outn"]) / 2 + KICK,
+        "xpll.outn": (values["outp"] + values["outn"]) / 2 - KICK,
+        "xpll.xvco.gbp": values["xvco.gbp"],
+        "xpll.xvco.gbn": values["xvco.gbn"],
+        "xpll.xvco.vgb": values["xvco.vgb"],
+    }
+    return {"code": code, "vctrl": vctrl, "presets": presets, "kvco": gain, "raised": raised, "bias": bias,
+            "settled_hz": frequency, "follower_offset": means["vtune"] - guess}
+
+
+# The loop's deck
+
+def deck(ctx, point, falls, enable, stop, save):
+    vdd = ctx["vdd"]
+    code = point["code"]
+    bits = "\n".join(f"vb{b} b{b}s 0 {vdd if code >> b & 1 else 0}\nrb{b} b{b}s b{b} 1k"
+                     for b in range(4))
+    ref = reference(vdd, falls, stop) if falls else f"vref refs 0 {vdd}"
+    presets = "\n".join(f"+ v({node})={value:.5f}" for node, value in point["presets"].items())
+    if enable is None:
+        enabling = f"vcp cp_s 0 {vdd}"
+    else:
+        enabling = f"vcp cp_s 0 pwl(0 0 {enable:.6e} 0 {enable + 100e-12:.6e} {vdd})"
+    return f"""* closed loop on transistors
+.include {ctx['header']}
+.include {ctx['netlist']}
+{levels('pfdcp', 'pll')}
+vdd vdd 0 {vdd}
+xpll ref bias_en hold cp_en b0 b1 b2 b3 clk_out div divq dc_hi dc_lo vdd 0 pll
+
+* reference through 50 ohm with 50 ps edges
+{ref}
+rref refs ref 50
+
+* controls
+ven bias_en_s 0 {vdd}
+ren bias_en_s bias_en 1k
+vhold hold_s 0 0
+rhold hold_s hold 1k
+{enabling}
+rcp cp_s cp_en 1k
+{bits}
+
+* loads: logic on div and divq, the link's clock input on clk_out
+cdiv div 0 10f
+cdivq divq 0 10f
+cclk clk_out 0 100f
+rdchi dc_hi 0 1meg
+rdclo dc_lo 0 1meg
+
+* settled oscillator and lock point; both CML dividers kicked off their balanced
+* states, which a noiseless run never leaves
+.ic
+{presets}
++ v(xpll.xdiv1.masterp)={vdd} v(xpll.xdiv1.mastern)={vdd - 0.4:.2f}
++ v(xpll.xdiv2.masterp)={vdd} v(xpll.xdiv2.mastern)={vdd - 0.4:.2f}
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+save {save}
+tran {STEP} {stop:.6e} 0 {STEP}
+wrdata loop.dat {save}
+.endc
+.end
+"""
+
+
+def first_edges(ctx, point, count=2):
+    """The first count falling edges of div in a run with the pump off and ref still, and
+    whether div starts high."""
+    run(deck(ctx, point, [], 1.0, FIRST_RUN, "v(div)"), ctx["dir"], "first")
+    data = read_wrdata(Path(ctx["dir"]) / "loop.dat")
+    found = falling(data, "div", ctx["vdd"], 1e-9)
+    if found.size < count:
+        raise SimulationError(f"the divided clock gave {found.size} falling edges in {FIRST_RUN * 1e9:.0f} ns, "
+                              f"{count} expected")
+    return found[:count], bool(data["v(div)"][0] > ctx["vdd"] / 2)
+
+
+def detector_reset(vdd, div_high):
+    """Latch voltages of the detector with UP and DN off, ref high and div as given.
+
+    The operating point otherwise leaves DN set while div is low, and a pump enabled
+    from the start then drives vctrl up by about 0.7 V before div's first edge.
+    """
+    node = "xpll.xpfdcp.xpfd"
+    up = {"ubar": vdd, "gu1": 0.0, "gu2": vdd, "gu3": 0.0}
+    dn = {"dbar": vdd, "gd1": 0.0, "gd2": vdd, "gd3": 0.0} if div_high else \
+        {"dbar": vdd, "gd1": vdd, "gd2": 0.0, "gd3": vdd}
+    return {f"{node}.{name}": value for name, value in {**up, **dn}.items()}
+
+
+def locked_start(edges, cycles, error, fref=FREF):
+    """ref's falling edges for a run that starts in lock with the pump on from the operating point.
+
+    ref crosses vdd/2 with div at edges, which the first run gave, then once a period
+    from the last of them for cycles - 1 cycles, before its compared edge leads div by error.
+    Returns the falls and the anchor (div's edge at the compared cycle).
+    """
+    period = 1 / fref
+    aligned = list(edges) + [edges[-1] + k * period for k in range(1, cycles - len(edges) + 1)]
+    anchor = aligned[-1] + period
+    return [edge - EDGE / 2 for edge in aligned + [anchor - error]], anchor
+
+
+def start(edge, error, fref=FREF, lead=LEAD_CYCLES):
+    """ref's falling edges up to the compared one, and the pump's enable time.
+
+    edge is a falling edge of div in the free run. Until ref moves, div's edges leave the
+    detector with DN set; one ref edge a quarter period after edge clears it. The pump's
+    mirrors take tens of ns to come up from disable, so the pump is enabled then, and ref
+    crosses vdd/2 with div for lead cycles before the compared edge leads div by error.
+    Returns the falls, the enable time and the anchor (div's edge at the compared cycle).
+    """
+    period = 1 / fref
+    anchor = edge + (lead + 1) * period
+    crossings = [edge + k * period for k in range(1, lead + 1)] + [anchor - error]
+    return [edge + period / 4] + [when - EDGE / 2 for when in crossings], edge + period / 2, anchor

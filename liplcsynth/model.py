@@ -1,0 +1,296 @@
+"""The behavioural loop: its blocks measured at a corner, the deck's parameters, and its runs."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from liplcsynth import bandtable, detector, divider, follower, loopfilter, loopgain, measure, pump
+from liplcsynth.spice import ROOT, SimulationError, read_wrdata, run
+from liplcsynth.stimulus import reference
+
+DECK = ROOT / "benches" / "decks" / "model.sp"
+LOOP = ROOT / "model" / "loop.sp"
+VERILOG_A = ROOT / "model" / "vco.va"
+WRAPPER = ROOT / "model" / "pll_ctrl_cosim.sv"
+RTL = ROOT / "rtl"
+# the paths the deck names, relative to the repository's root
+DECK_PATHS = {"loop": "model/loop.sp", "osdi": "build/model/vco.osdi", "logic": "build/model/pll_ctrl.vvp"}
+
+N = 32
+LOCK_RANGE = 0.3
+WINDOW = (0.62, 0.57)
+# The lock run only has to find the lock, so it takes 40 ps steps (31 a cycle of the states)
+# and no fine steps at the edges. The step response is timed to about 1 ps.
+LOCK_STEP, LOCK_EDGE = 40e-12, 0.0
+STEP_STEP, STEP_EDGE = 10e-12, 1e-12
+RELEASE = 100e-9
+LOCK_STOP = 30e-6
+
+
+def resolved(ctx):
+    """The context with absolute paths, since every deck runs in its own folder."""
+    return dict(ctx, dir=Path(ctx["dir"]).resolve(), header=str(Path(ctx["header"]).resolve()),
+                netlist=str(Path(ctx["netlist"]).resolve()))
+
+
+# Block measurements
+
+def nearest_band(table, target):
+    return min(range(bandtable.CODES), key=lambda code: abs(float(bandtable.frequency(table, code, table.v0))
+                                                          - target))
+
+
+def measure_blocks(ctx, fref):
+    """Every block of the loop at the context's corner, as the model's parameters take them."""
+    ctx = resolved(ctx)
+    mid = ctx["vdd"] / 2
+    table, points, raised = bandtable.measure(ctx)
+    code = nearest_band(table, N * fref)
+    ends = [mid - LOCK_RANGE, mid + LOCK_RANGE]
+    return {
+        "corner": ctx["corner"], "vdd": ctx["vdd"], "fref": fref, "code": code,
+        "table": table, "points": points,
+        "fit_error": bandtable.fit_error(table, points),
+        "pump": pump.currents(ctx, ends),
+        "detector": detector.on_times(ctx, mid),
+        "divider": divider.chain_delays(ctx),
+        "follower": follower.measure(ctx, code, raised, mid),
+        "filter": loopfilter.measure(ctx, code),
+        "hold": loopfilter.hold(ctx),
+    }
+
+
+def pump_line(fit, direction):
+    """Current in A at vdd/2 and its slope in A/V, through the two measured levels."""
+    low, high = fit["pump"][0], fit["pump"][-1]
+    slope = (high[direction] - low[direction]) / (high["vctrl"] - low["vctrl"])
+    middle = low[direction] + slope * (fit["vdd"] / 2 - low["vctrl"])
+    return middle, slope
+
+
+def pump_current(fit, direction, vctrl):
+    middle, slope = pump_line(fit, direction)
+    return middle + slope * (vctrl - fit["vdd"] / 2)
+
+
+def vtune_of(fit, vctrl):
+    mid = fit["vdd"] / 2
+    return mid + fit["follower"]["offset"] + fit["follower"]["gain"] * (vctrl - mid)
+
+
+# Loop gain over the bands
+
+def operating_points(fit, fref, steps=13):
+    """The loop over the lock range, and at its lock point, of every band that reaches the output.
+
+    The lock range is swept in steps, since the varactor's gain peaks inside it.
+    At lock the weaker current's pulse is the longer one, and a small phase change
+    only moves that pulse, so the weaker current sets the loop's gain.
+    """
+    mid = fit["vdd"] / 2
+    sweep = np.linspace(mid - LOCK_RANGE, mid + LOCK_RANGE, steps)
+    table = fit["table"]
+    span = sorted(vtune_of(fit, v) for v in (sweep[0], sweep[-1]))
+    codes = bandtable.reaching(table, *span)
+    if not codes:
+        raise ValueError("no band reaches the output range over the lock range")
+    filt = fit["filter"]
+    found = []
+    for code in codes:
+        places = [("sweep", float(v)) for v in sweep]
+        vtune = bandtable.lock_point(table, code, N * fref, *span)
+        if vtune is not None:
+            places.append(("lock point", mid + (vtune - mid - fit["follower"]["offset"]) / fit["follower"]["gain"]))
+        for place, vctrl in places:
+            icp = min(pump_current(fit, "up", vctrl), pump_current(fit, "dn", vctrl))
+            kvco = float(bandtable.kvco(table, code, vtune_of(fit, vctrl))) * fit["follower"]["gain"]
+            loop = loopgain.Loop(icp, kvco, filt["r"], filt["c1"], filt["c2"], N, fref,
+                                 fit["follower"]["pole"], None)
+            found.append(dict(code=code, place=place, vctrl=vctrl, icp=icp, kvco=kvco, **loopgain.figures(loop)))
+    return found
+
+
+# The deck's parameters
+
+def pulse_widths(det, i_up, i_dn):
+    """UP and DN on-times for coincident edges that leave the measured net charge.
+
+    The steering pairs' inputs are on for det["snk"] and det["src"], but the pump's
+    own switching moves the charge it delivers, so the model keeps their sum and
+    splits it to give the charge measured on vctrl.
+    """
+    total = det["snk"] + det["src"]
+    dn_on = (det["charge"] + i_up * total) / (i_up + i_dn)
+    return total - dn_on, dn_on
+
+
+def parameters(fit, fref, step, edge):
+    """Values of the deck's .param lines."""
+    table = fit["table"]
+    det = fit["detector"]
+    both = max(det["snk_delay"], det["src_delay"]) + 1e-12
+    i_up, i_up_slope = pump_line(fit, "up")
+    i_dn, i_dn_slope = pump_line(fit, "dn")
+    up_on, dn_on = pulse_widths(det, i_up, i_dn)
+    values = {
+        "vdd": fit["vdd"], "fref": fref,
+        "t_up": det["snk_delay"], "t_dn": det["src_delay"],
+        "t_up_reset": det["snk_delay"] + up_on - both,
+        "t_dn_reset": det["src_delay"] + dn_on - both,
+        "i_up": i_up, "i_dn": i_dn, "i_up_slope": i_up_slope, "i_dn_slope": i_dn_slope,
+        "r_lpf": fit["filter"]["r"], "c1_lpf": fit["filter"]["c1"], "c2_lpf": fit["filter"]["c2"],
+        "v_hold": fit["hold"]["voltage"], "r_hold": fit["hold"]["resistance"],
+        "fol_offset": fit["follower"]["offset"], "fol_gain": fit["follower"]["gain"],
+        "fol_pole": fit["follower"]["pole"],
+        "osc_v0": table.v0, "osc_code0": table.code0, "osc_prescale": 4,
+        "osc_tstep": step, "osc_tedge": edge, "osc_dlow": table.dlow, "osc_dhigh": table.dhigh,
+        "t_cml": fit["divider"]["cml"], "t_conv": fit["divider"]["conv"], "t_tspc": fit["divider"]["tspc"],
+        "win_lo": WINDOW[0], "win_hi": WINDOW[1],
+    }
+    for code, a in enumerate(table.a):
+        values[f"osc_a{code}"] = a
+    for k in range(3):
+        values[f"osc_c{k + 1}"] = table.c[k]
+        values[f"osc_e{k + 1}"] = table.e[k]
+    for name in ("t_up_reset", "t_dn_reset"):
+        if values[name] <= 0:
+            raise ValueError(f"{name} came out {values[name] * 1e12:.1f} ps")
+    return values
+
+
+def set_parameters(text, values):
+    """text with each name's value replaced on its .param line; every name must be there once."""
+    for name, value in values.items():
+        pattern = re.compile(rf"(^\.param\b[^\n]*?\s){re.escape(name)}=\S+", re.MULTILINE)
+        text, count = pattern.subn(lambda m: f"{m.group(1)}{name}={value:.9g}", text)
+        if count != 1:
+            raise ValueError(f"the deck has {count} .param entries for {name}")
+    return text
+
+
+def set_paths(text, paths):
+    """text with the deck's root-relative paths replaced; each must be there."""
+    for key, path in paths.items():
+        if DECK_PATHS[key] not in text:
+            raise ValueError(f"the deck does not name {DECK_PATHS[key]}")
+        text = text.replace(DECK_PATHS[key], str(path))
+    return text
+
+
+def compile_model(workdir, logic):
+    """The oscillator's OSDI and, with logic, the co-simulated logic, built afresh in workdir."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    built = {"loop": LOOP, "osdi": workdir / "vco.osdi"}
+    commands = [["openvaf", str(VERILOG_A), "-o", str(built["osdi"])]]
+    if logic:
+        built["logic"] = workdir / "pll_ctrl.vvp"
+        sources = [str(WRAPPER)] + sorted(str(p) for p in RTL.glob("*.sv"))
+        commands.append(["iverilog", "-g2012", "-s", "pll_ctrl_cosim", "-o", str(built["logic"])] + sources)
+    for command in commands:
+        try:
+            done = subprocess.run(command, cwd=workdir, capture_output=True, text=True, timeout=300)
+        except (OSError, subprocess.TimeoutExpired) as exc:
+            raise SimulationError(f"{command[0]}: {exc}") from exc
+        if done.returncode != 0:
+            raise SimulationError(f"{command[0]} failed: {(done.stdout + done.stderr).strip()[-2000:]}")
+    return built
+
+
+# Lock from reset release
+
+def lock_time(ctx, fit, fref):
+    """Reset release to lock in s with the logic through d_cosim, and the band and vctrl at lock."""
+    ctx = resolved(ctx)
+    workdir = Path(ctx["dir"]) / "lock"
+    values = parameters(fit, fref, LOCK_STEP, LOCK_EDGE)
+    values.update(t_release=RELEASE, t_stop=LOCK_STOP)
+    deck = set_paths(set_parameters(DECK.read_text(), values), compile_model(workdir, logic=True))
+    log = run(deck, workdir, "lock", timeout=3600)
+    found = {}
+    for name in ("time", "v(lock)", "v(b0)", "v(b1)", "v(b2)", "v(b3)", "v(xpll.vctrl)"):
+        match = re.search(rf"^{re.escape(name)}\[last\]\s*=\s*(\S+)", log, re.MULTILINE)
+        if not match:
+            raise SimulationError(f"the lock run printed no {name}")
+        found[name] = float(match.group(1))
+    if found["v(lock)"] < fit["vdd"] / 2:
+        raise SimulationError(f"no lock within {LOCK_STOP * 1e6:.0f} us of the start")
+    code = sum(1 << bit for bit in range(4) if found[f"v(b{bit})"] > fit["vdd"] / 2)
+    return {"lock": found["time"] - RELEASE, "code": code, "vctrl": found["v(xpll.vctrl)"]}
+
+
+# Step response from a preset lock point
+
+def step_deck(fit, fref, paths, code, vctrl, falls, enable, stop):
+    vdd = fit["vdd"]
+    values = parameters(fit, fref, STEP_STEP, STEP_EDGE)
+    lines = ["* behavioural loop from a preset lock point"]
+    lines += [f".param {name}={value:.9g}" for name, value in values.items()]
+    lines += [f".include {paths['loop']}", f"vdd vdd 0 {vdd}"]
+    lines.append(reference(vdd, falls, stop, fref) if falls else f"vref refs 0 {vdd}")
+    lines += ["rref refs ref 50",
+              f"vbias bias_en 0 {vdd}", "vhold hold 0 0",
+              f"vcp cp_en 0 pwl(0 0 {enable:.6e} 0 {enable + 100e-12:.6e} {vdd})"]
+    lines += [f"vb{bit} b{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(4)]
+    lines += ["xpll ref bias_en hold cp_en b0 b1 b2 b3 div divq vc_lo vc_hi vdd 0 pll_model",
+              "rlo vc_lo 0 1meg", "rhi vc_hi 0 1meg",
+              f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.zero)={vctrl:.5f} v(xpll.vtune)={vtune_of(fit, vctrl):.5f}",
+              ".ic v(xpll.x)=1 v(xpll.y)=0",
+              f".tran {STEP_STEP:g} {stop:.6e} 0 {STEP_STEP:g}",
+              ".control", f"pre_osdi {paths['osdi']}", "set wr_singlescale", "set wr_vecnames",
+              "save v(ref) v(div) v(xpll.vctrl)", "run", "wrdata step.dat v(ref) v(div) v(xpll.vctrl)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def falling(data, node, vdd, start=0.0):
+    times = measure.edges(data["time"], data[f"v({node})"], vdd, rising=False)
+    return times[times > start]
+
+
+def default_start(anchor, error, fref):
+    """ref's falling edges before the step, and the pump's enable time.
+
+    Until ref moves, div's edges leave the detector with DN set; one ref edge a
+    quarter period after a div edge clears it. ref then falls with div for ten
+    cycles with the pump on, so the pump's mirrors are up, and from anchor on it
+    leads div by error.
+    """
+    period = 1 / fref
+    clear = anchor - 11 * period + period / 4
+    falls = [clear] + [anchor - k * period for k in range(10, 0, -1)] + [anchor - error]
+    return falls, clear + period / 4
+
+
+def model_step(ctx, fit, code, vctrl, error, stop, start=None, fref=None):
+    """Reference falling-edge times, from the first compared edge, and the reference-to-div
+    offsets at them (positive when div lags), for a phase step of error.
+
+    The loop starts from band code and vctrl as the transistor loop bench starts it.
+    stop is the run's length after the first compared edge. start(anchor, error) gives
+    ref's falling edges up to and including the first compared one, anchor - error, and
+    the pump's enable time; anchor is a falling edge of div in a free run.
+    """
+    ctx = resolved(ctx)
+    fref = fit["fref"] if fref is None else fref
+    period = 1 / fref
+    workdir = Path(ctx["dir"]) / "step"
+    paths = compile_model(workdir, logic=False)
+
+    run(step_deck(fit, fref, paths, code, vctrl, [], 1.0, 14 * period), workdir, "free")
+    free = falling(read_wrdata(workdir / "step.dat"), "div", fit["vdd"], 12 * period)
+    if free.size == 0:
+        raise SimulationError("the model's divider gave no falling edge in a free run")
+    anchor = float(free[0])
+
+    falls, enable = (start or (lambda a, e: default_start(a, e, fref)))(anchor, error)
+    first = falls[-1]
+    run(step_deck(fit, fref, paths, code, vctrl, falls, enable, first + stop), workdir, "step")
+    data = read_wrdata(workdir / "step.dat")
+    ref = falling(data, "ref", fit["vdd"], first - period / 2)
+    div = falling(data, "div", fit["vdd"])
+    if ref.size < 2 or div.size < 2:
+        raise SimulationError("too few edges in the model's step response")
+    return ref - ref[0], np.array(measure.phase_offset(ref, div))

@@ -1,0 +1,93 @@
+"""The transistor detector-pump cell, filter, hold and follower closed on the behavioural oscillator."""
+
+from liplcsynth.spice import ROOT, levels
+from liplcsynth.stimulus import EDGE, reference
+
+FREF = 100e6
+PERIOD = 1 / FREF
+N = 32
+TMAX = 1e-9
+BVCO = ROOT / "benches" / "decks" / "bvco.sp"
+
+# Start-up. With the pump off, div falls twice and then ref once, which leaves the
+# detector reset whatever state the operating point gave it. The oscillator's phase
+# then stands still while the pump comes up from disable, so the wait costs few time
+# steps. The mirrors settle in 40 ns, but dump takes about 300 ns to its last mV, and
+# each mV between dump and vctrl should move the balance by about 3 ps (150 fF of
+# tail reservoir recharged at every pulse): after a 100 ns wait the lock at the slow
+# corner ended 2 ps from the one after 400 ns.
+PAUSE = 2 * PERIOD
+REF_CLEAR = PAUSE + 1e-9
+ENABLE = PAUSE + 10e-9
+RESUME = ENABLE + 350e-9
+
+
+def testbench(ctx, stimulus):
+    vdd = ctx["vdd"]
+    return f"""* pfdcp bench
+.include {ctx['header']}
+.include {ctx['netlist']}
+{levels('pfdcp')}
+.include {BVCO}
+vdd vdd 0 {vdd}
+ven en_s 0 {vdd}
+ren en_s en 1k
+xbias en ib_cp ib_op ib_cml ib_div ib_vco ib_ob ib_mon ib_buf vdd 0 bias
+* the other blocks' bias inputs
+xdiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiv2 ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdob ib_ob ib_ob 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdmon ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpfdcp ref div cpen vctrl ib_cp ib_op ib_cml vdd 0 pfdcp
+xlpf vctrl 0 lpf
+vhold hold_s 0 0
+rhold hold_s hold 1k
+xhold vctrl hold vdd 0 vhold
+xbuf vctrl vtune ib_buf vdd 0 vbuf
+{stimulus}
+.options method=trap
+"""
+
+
+def div_fall(k):
+    """Time at which div's k-th regular falling edge crosses vdd/2."""
+    return RESUME + (k + 0.25) * PERIOD
+
+
+def ref_falls(offsets):
+    """Starts of ref's falling edges: the clearing edge, then one leading each regular div edge by its offset.
+
+    An edge crosses vdd/2 half its ramp after it starts.
+    """
+    return [REF_CLEAR] + [div_fall(k) - offset - EDGE / 2 for k, offset in enumerate(offsets)]
+
+
+def loop_deck(ctx, vlock, v0, kvco, cvt, falls, stop, held=False, filter_start=None):
+    """The cell, filter and follower on the behavioural oscillator, ref falling at falls and then once a period.
+
+    With held, C1 is held at vlock. Otherwise the filter starts at filter_start, or at vlock.
+    """
+    vdd = ctx["vdd"]
+    probes = "v(ref) v(div) v(vctrl) v(vtune) " + ("i(vheld)" if held else "v(xlpf.zero)")
+    filter_start = vlock if filter_start is None else filter_start
+    stimulus = f"""{reference(vdd, falls, stop)}
+rref refs ref 50
+vcpen cpen_s 0 pwl(0 0 {ENABLE} 0 {ENABLE + 100e-12} {vdd})
+rcpen cpen_s cpen 1k
+xosc vtune divs vdd 0 bvco f0={N * FREF} kvco={kvco} v0={v0:.6f} cvc={cvt:.4e} phi0=0.25
++ tpause={PAUSE} tresume={RESUME}
+rdiv divs div 50
+cdiv div 0 10f
+{f"vheld xlpf.zero 0 {vlock:.4f}" if held else ""}
+.ic v(vctrl)={filter_start:.6f} v(xlpf.zero)={filter_start:.6f}
+.control
+set wr_singlescale
+set wr_vecnames
+save {probes}
+tran 10p {stop:.6e} 0 {TMAX}
+wrdata loop.dat {probes}
+.endc
+.end
+"""
+    return testbench(ctx, stimulus)

@@ -17,15 +17,21 @@ a TSPC divide-by-8 close the loop.
 
 ```
         +-----+ up,upb  +----------+ snkp,snkn +-------------+
- ref -->|     |-------->| cmlbuf_p |---------->|             |        +-----+ outp,outn +--------+
-        | pfd |         +----------+           |  cp, opamp  | vctrl  |     |----+----->| outbuf |--> clk_out
- div -->|     |-------->| cmlbuf_n |---------->| dump = vctrl|---+--->| vco |    |      +--------+
-  ^     +-----+ dn,dnb  +----------+ srcp,srcn +-------------+   |    |     |    |
-  |     \______________ pfdcp, the drawn cell _______________/  lpf   +-----+    |
-  |                                                             vhold    ^  coil |
-  |     +-------+    +----------+    +---------+    +---------+          |       |
-  +-----| tspc8 |<---| cml2cmos |<---| cmldiv2 |<---| cmldiv2 |<---------|-------+
-        +-------+    +----------+    +---------+    +---------+      b3..b0
+ ref -->|     |-------->| cmlbuf_p |---------->|             |                 +-----+ outp,outn +--------+
+        | pfd |         +----------+           |  cp, opamp  | vctrl    vtune  |     |----+----->| outbuf |--> clk_out
+ div -->|     |-------->| cmlbuf_n |---------->| dump = vctrl|--+--[vbuf]----->| vco |    |      +--------+
+  ^     +-----+ dn,dnb  +----------+ srcp,srcn +-------------+  |              |     |    |
+  |     \______________ pfdcp, the drawn cell _______________/ lpf             +-----+    |
+  |                                                            vhold           ^  coil  |
+  |     +-------+    +----------+    +---------+    +---------+                |        |
+  +--+--| tspc8 |<---| cml2cmos |<---| cmldiv2 |<---| cmldiv2 |<---------------|--------+
+     |  +-------+    +----------+    +---------+    +---------+                |
+     |     | divq                                                          b3..b0
+     v     v                                                                   |
+  +--------------------------------------------------------------------------------+
+  | pll_ctrl (rtl/): sequencer, band search, lock and loss of lock, re-trim, registers |
+  +--------------------------------------------------------------------------------+
+      bias_en, hold, cp_en, band[3:0] back to the analog top; ref clocks it
 ```
 
 ## Results
@@ -76,9 +82,12 @@ From `signoff run signoff/pll.toml` (signoff 1.6c, verdict FAIL); 'schematic' fi
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
-The plot is the loop bench's run at tt in that sign-off, drawn by
-`tools/plot_lock.py --run build/signoff/pll/spec/loop/tt`; `make plots` runs
-the loop bench at tt afresh and redraws it.
+The plot is the loop bench's settling run at tt: the schematic detector-pump
+cell, filter, hold divider, follower and bias closed on the behavioural
+oscillator and dividers fitted at tt, from a 1 ns lead of ref. It is drawn by
+`tools/plot_lock.py` from that run's `settling.dat`; `make plots` runs the
+loop bench at tt afresh and redraws it. The single-cycle jumps between 0.2 and
+0.55 us are not yet understood and are listed in `signoff/pending`.
 
 ## Pins of the analog top (`blocks/pll.sp`)
 
@@ -91,13 +100,15 @@ the loop bench at tt afresh and redraws it.
 | b0 to b3 | in | vdd | band code, b3 the MSB; code 0 is the highest band |
 | clk_out | out | vdd | 3.2 GHz CMOS output, 100 fF load |
 | div | out | vdd | divided clock (output / 32) to the logic |
+| divq | out | vdd | the TSPC divider's second stage, falling a quarter div period after div; the logic samples ref on it |
 | dc_hi, dc_lo | out | vdd | duty-cycle monitor flags (the monitor is not built yet) |
 | vdd, vss | supply | | 1.8 V +-5 % |
 
 ## Getting started
 
-On a fresh machine of this kind (Debian with ngspice, the sky130A PDK under
-`$PDK_ROOT` and the `signoff` command installed), from the repository root:
+On a fresh machine of this kind (Debian with ngspice, Icarus Verilog,
+OpenVAF, the sky130A PDK under `$PDK_ROOT` and the `signoff` command
+installed), from the repository root:
 
 ```
 bash .ci/run                                                        # the main job: install, build, test, sign off
@@ -111,11 +122,18 @@ the design is signed off; `SIGNOFF OPEN` means that everything that failed is
 listed in `signoff/pending`. While designing, one bench runs at one corner
 with `signoff sim signoff/pll.toml BENCH --corner tt`.
 
+`make build` builds the model's oscillator (OpenVAF) and logic (Icarus) under
+`build/model/`, `make crossings` runs each block's shortest bench at the
+crossings and writes `doc/crossings.rst`, and `make plots` redraws the lock
+transient.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `blocks/` | one SPICE subcircuit a file; `pfdcp.sp` and `pll.sp` are the levels above |
+| `rtl/` | the logic, `pll_ctrl` (SystemVerilog), and its testbenches under `rtl/tb/`; see `doc/logic.rst` |
+| `model/` | the behavioural loop: Verilog-A oscillator, XSPICE detector and dividers, the logic through d_cosim |
 | `benches/` | the sign-off benches (`python3 -m benches.NAME`) and design benches |
 | `liplcsynth/` | measurements and the ngspice runner |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
