@@ -36,48 +36,65 @@ a TSPC divide-by-8 close the loop.
 
 ## Results
 
-Figures below come from one sign-off run (`make`), which writes this table;
-every figure is from transistor-level (schematic) simulation of the blocks,
-since no block is drawn and extracted yet. Rows that the table shows as not
-met or not measured are listed, with their reasons, in `signoff/pending`.
+Figures below come from one sign-off run (`make`), which writes this table.
+No block is drawn and extracted yet, so every figure comes from the
+schematic, in three kinds of run. The block benches simulate transistors. The
+four rows on bandwidth, margin and lock time come from the behavioural model
+(`benches/model.py`), fitted at each corner to transistor runs of the blocks.
+The two rows on the settled loop and the model's agreement come from the loop
+bench's settling run, which closes the transistor detector-pump cell, filter
+and follower on the behavioural oscillator and dividers, because the whole
+transistor loop would need 35 to 50 CPU minutes a corner to settle. Its ten
+cycles on the whole transistor deck give the two rows on the count and the
+correction's sign. The table itself says "met on the schematic" for all of
+them. Rows that it shows as not met or not measured are listed, with their
+reasons, in `signoff/pending`.
 
-The table below is from the CI run on a clean clone of commit 7b36a92. Its
-verdict was FAIL only because the row for static phase error under mismatch
-(two of 36 samples still settling after 2 us, so no value) was not yet in
-`signoff/pending`; it is listed there now, with the worst settled sample.
+The table below is from the CI run (`bash .ci/run`) on a clean clone of
+commit 7608f51. Its verdict was SIGNOFF OPEN: the sign-off took 46 minutes of
+wall time on 8 cores and 182 CPU minutes over its 101 bench runs, with the
+loop bench at 9.5 CPU minutes a corner. The 182 minutes are over the
+150-minute aim and are listed in `signoff/pending`.
 
 <!-- results: begin -->
-From `signoff run signoff/pll.toml` (signoff 1.6c, verdict FAIL); 'schematic' figures are transistor-level runs of the unextracted blocks.
+From `signoff run signoff/pll.toml` (signoff 1.6c, verdict OPEN); 'schematic' figures are transistor-level runs of the unextracted blocks.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest output frequency reached over all bands | at most 3.136 | 3.0031 | GHz | ff | 2.8146 | 3.0031 | met on the schematic |
-| Highest output frequency reached over all bands | at least 3.264 | 3.6403 | GHz | ss | 3.6403 | 3.7758 | met on the schematic |
-| Least overlap of adjacent bands, as a share of the band step | at least 0.25 | 1.5248 | step | ss | 1.5248 | 2.3792 | met on the schematic |
+| Lowest output frequency reached over all bands | at most 3.136 | 3.009 | GHz | ff | 2.818 | 3.009 | met on the schematic |
+| Highest output frequency reached over all bands | at least 3.264 | 3.6422 | GHz | ss | 3.6422 | 3.7843 | met on the schematic |
+| Least overlap of adjacent bands, as a share of the band step | at least 0.25 | 1.5596 | step | ss | 1.5596 | 2.351 | met on the schematic |
 | Points of the band sweep where the divider chain's output is not the tank frequency over 32 | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
-| Static phase error, magnitude, before any trim | at most 80 | 29.22 | ps | ss | 3.05 | 29.22 | met on the schematic |
+| Static phase error, magnitude, before any trim | at most 80 | 28.92 | ps | ss | 3.31 | 28.92 | met on the schematic |
 | Static phase error under mismatch, every sample at every corner | at most 80 |  | ps |  |  |  | not measured |
-| Static phase error (stretch) | at most 40 | 29.22 | ps | ss | 3.05 | 29.22 | met on the schematic (stretch) |
-| Reference spur at the output (stretch) | at most -45 | -78.55 | dBc | ss | -89.43 | -78.55 | met on the schematic (stretch) |
-| Output duty cycle | at least 45, at most 55 | 50.629 | % | ss | 50.481 | 50.629 | met on the schematic |
-| Output duty cycle under mismatch, every sample at every corner | at least 45, at most 55 | 51.155 | % | ss sample 4 | 50.224 | 51.155 | met on the schematic |
+| Static phase error (stretch) | at most 40 | 28.92 | ps | ss | 3.31 | 28.92 | met on the schematic (stretch) |
+| Reference spur at the output (stretch) | at most -45 | -77.32 | dBc | ss | -84.21 | -77.32 | met on the schematic (stretch) |
+| Output duty cycle | at least 45, at most 55 | 50.67 | % | ss | 50.481 | 50.67 | met on the schematic |
+| Output duty cycle under mismatch, every sample at every corner | at least 45, at most 55 | 51.211 | % | ss sample 4 | 50.205 | 51.211 | met on the schematic |
 | Monitor's lower trip point under mismatch | at least 40.5, at most 43.5 |  | % |  |  |  | not measured |
 | Monitor's upper trip point under mismatch | at least 56.5, at most 59.5 |  | % |  |  |  | not measured |
 | Integrated random jitter, 10 kHz to 50 MHz, reference excluded (estimate) | at most 1.5 |  | ps |  |  |  | not measured |
-| Least loop bandwidth over every band | at least 1.2 |  | MHz |  |  |  | not measured |
-| Greatest loop bandwidth over every band | at most 3 |  | MHz |  |  |  | not measured |
-| Least phase margin over every band | at least 50 |  | deg |  |  |  | not measured |
-| Lock from reset release, band search included | at most 20 |  | us |  |  |  | not measured |
-| Transistor loop settled at typical: peak-to-peak reference-to-feedback offset over the last 32 reference cycles | at most 25 | 0.106 | ps | tt | 0.106 | 0.106 | met on the schematic |
-| Transistor loop settled: peak-to-peak reference-to-feedback offset over the last 32 reference cycles | at most 25 | 1.853 | ps | ff | 0.106 | 1.853 | met on the schematic |
-| Behavioural loop against the transistors: largest gap in the phase-error response, as a share of its peak | at most 20 |  | % |  |  |  | not measured |
+| Least loop bandwidth over every band | at least 1.2 | 1.356 | MHz | ff fref=98000000.0 | 1.356 | 1.4817 | met on the schematic |
+| Greatest loop bandwidth over every band | at most 3 | 2.4759 | MHz | tt fref=102000000.0 | 2.3213 | 2.4759 | met on the schematic |
+| Least phase margin over every band | at least 50 | 58 | deg | ff fref=98000000.0 | 58 | 61.545 | met on the schematic |
+| Lock from reset release, band search included | at most 20 | 13.165 | us | tt fref=98000000.0 | 12.586 | 13.165 | met on the schematic |
+| Transistor loop settled at typical: peak-to-peak reference-to-feedback offset over the last 32 reference cycles | at most 25 | 1.546 | ps | tt | 1.546 | 1.546 | met on the schematic |
+| Transistor loop settled: peak-to-peak reference-to-feedback offset over the last 32 reference cycles | at most 25 | 2.556 | ps | ss | 0.097 | 2.556 | met on the schematic |
+| Behavioural loop against the transistors: largest gap in the phase-error response, as a share of its peak | at most 20 | 10 | % | tt | 4.56 | 10 | met on the schematic |
 | Power of the whole IP, logic included, locked | at most 36 |  | mW |  |  |  | not measured |
-| Failed checks of the logic's own bench | at most 0 |  | count |  |  |  | not measured |
+| Failed checks of the logic's own bench | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Worst setup slack after routing, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack after routing, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the routed logic | at most 0 |  | count |  |  |  | not measured |
-| Band code frozen at one temperature and supply limit, loop at the other: least margin of the vctrl that holds 3.2 GHz to the control window | at least 0 | 0.184 | V | ff | 0.184 | 0.2586 | met on the schematic |
+| Ten reference cycles on transistors from lock: div gives ten falling edges one reference period apart within 50 ps (1 when right) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Ten reference cycles on transistors from lock, ref 50 ps ahead: vctrl falls, as the negative Kvco needs (1 when right) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Band code frozen at one temperature and supply limit, loop at the other: least margin of the vctrl that holds 3.2 GHz to the control window | at least 0 | 0.2281 | V | ff | 0.2281 | 0.2698 | met on the schematic |
 | Op amp follower: largest tracking error over 0.5 V to vdd - 0.45 V | at most 5 | 1.758 | mV | ss | 1.539 | 1.758 | met on the schematic |
+| vctrl follower: -3 dB frequency into a MIM stand-in for the varactor (1.3 pF at tt) on vtune, worst of 0.5 V, vdd/2 and vdd - 0.45 V | at least 30 | 36.45 | MHz | ss | 36.45 | 68.17 | met on the schematic |
+| vctrl follower: input capacitance at 1 MHz, worst of the three input levels | at most 20 | 13.78 | fF | ff | 13.51 | 13.78 | met on the schematic |
+| vctrl follower: lowest input followed within 10 mV of the offset at vdd/2 | at most 0.5 | 0.2546 | V | ss | 0.1726 | 0.2546 | met on the schematic |
+| vctrl follower: vdd less the highest input followed within 10 mV of the offset at vdd/2 | at most 0.45 | 0.2914 | V | ss | 0.182 | 0.2914 | met on the schematic |
+| vctrl follower: offset magnitude at vdd/2, without mismatch | at most 10 | 0.304 | mV | ss | 0.01 | 0.304 | met on the schematic |
 <!-- results: end -->
 
 ![Lock transient at tt](doc/img/lock_tt.png)
