@@ -13,23 +13,31 @@ from liplcsynth.spice import SimulationError, cpu_seconds, measures, read_wrdata
 SPAN = 0.3
 KVCO_STEP = 0.1
 # The oscillator's points stop early: its frequency is still creeping up by about
-# 0.05 % a ns, which moves Kvco by under 1 %.
-OSCILLATOR_STOP = 4.5e-9
+# 0.05 % a ns, which moves Kvco by under 1 %. The Kvco points stop sooner, since
+# the creep is alike at both points of a pair (under 0.5 % against 4.5 ns).
+BAND_STOP = 4.5e-9
+KVCO_STOP = 4e-9
 ERROR = 1e-9
 LAST = 20
 DRIFT_PS = 1.0
 
-# Balance run: offsets of div on ref, BALANCE_CYCLES each, with C1 held, so that
-# vctrl keeps its ripple and vtune its mean as in lock. vctrl's mean follows the
-# pump's current through R with R C2 = 14 ns, so the first BALANCE_SKIP cycles of
-# each offset are left out. The estimate is only a start: at the slow corner it lands
-# 3 to 12 ps above the settled offset (with vctrl held, 0 to 6 ps below).
-BALANCE = (0.0, 25e-12, 50e-12)
-BALANCE_CYCLES = 5
-BALANCE_SKIP = 2
+# Balance runs: div's offset on ref is stepped with C1 held, so that vctrl keeps its
+# ripple and vtune its mean as in lock. Each cycle gives the pump's average current
+# (the current into C1 plus the charge that C2 gained). That current also follows
+# vctrl, by 4 to 8 nA/mV at the slow corner, and vctrl sits some mV off C1 whenever
+# the offset is off balance, so we fit the balance with vctrl as a second variable
+# and read it with vctrl at C1. Offsets far from the balance still pull the fit
+# upward (8 ps for a slow-corner sample at 91 ps read from 0 to 50 ps, 1.4 ps from
+# 60 to 100 ps), so a short coarse run centres the fine one.
+COARSE = (0.0, 50e-12)
+COARSE_CYCLES = 2
+FINE = (-10e-12, 0.0, 10e-12)
+FINE_CYCLES = 3
+# quiet part of each cycle, from div's fall, in which C2 discharges into C1 alone
+QUIET = (-3.5e-9, -1e-9)
 # Lock run: cycles at the balance offset, then one ref edge ERROR early for the sign.
 # A lock that still moves is run again from where it stopped, for RETRY_CYCLES.
-LOCK_CYCLES = 36
+LOCK_CYCLES = 28
 RETRY_CYCLES = 100
 # cycles over which a lock's last vtune is averaged
 TAIL = 5
@@ -37,31 +45,46 @@ TAIL = 5
 
 # Measurements
 
-def at_balance(currents, values):
-    """What a quantity read at each offset of the balance run reads where the pump's average current is zero.
+def quiet_capacitance(slopes, currents):
+    """Capacitance on vctrl from its slope and the current into C1 in stretches without pump pulses.
 
-    Interpolates linearly between the neighbouring offsets whose currents bracket zero,
-    taking the pair that falls or rises as the whole sweep does, and extrapolates from
-    the end nearer zero when none does.
+    There C dv/dt = leak - i, so a straight-line fit of the current on the slope
+    gives -C, and the leak as its intercept.
     """
+    slopes = np.asarray(slopes, dtype=float)
     currents = np.asarray(currents, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if currents.ndim != 1 or currents.shape != values.shape or currents.size < 2:
-        raise ValueError("need as many currents as values, at least 2")
-    if not (np.all(np.isfinite(currents)) and np.all(np.isfinite(values))):
-        raise ValueError("currents or values contain NaN or infinity")
-    trend = np.sign(currents[-1] - currents[0])
-    if trend == 0:
+    if slopes.ndim != 1 or slopes.shape != currents.shape or slopes.size < 3:
+        raise ValueError("need as many slopes as currents, at least 3")
+    if not (np.all(np.isfinite(slopes)) and np.all(np.isfinite(currents))):
+        raise ValueError("slopes or currents contain NaN or infinity")
+    if np.ptp(slopes) == 0:
+        raise ValueError("vctrl's slope does not vary, so the capacitance is unknown")
+    capacitance = -np.polyfit(slopes, currents, 1)[0]
+    if not capacitance > 0:
+        raise ValueError(f"the capacitance on vctrl came out {capacitance * 1e12:.3f} pF")
+    return float(capacitance)
+
+
+def fitted_balance(offsets, levels, currents):
+    """Offset at which the pump's average current is zero with vctrl at its reference level.
+
+    Fits current = a + b offset + c level by least squares over the cycles, where level
+    is vctrl's mean less C1's voltage, and returns -a / b.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if offsets.ndim != 1 or not (offsets.shape == levels.shape == currents.shape) or offsets.size < 4:
+        raise ValueError("need as many offsets, levels and currents, at least 4")
+    if not all(np.all(np.isfinite(x)) for x in (offsets, levels, currents)):
+        raise ValueError("offsets, levels or currents contain NaN or infinity")
+    if np.unique(offsets).size < 2:
+        raise ValueError("need at least two offsets")
+    system = np.column_stack([np.ones_like(offsets), offsets, levels])
+    (intercept, gain, _), _, rank, _ = np.linalg.lstsq(system, currents, rcond=None)
+    if rank < 3 or not abs(gain) * np.ptp(offsets) > 1e-6 * np.max(np.abs(currents)):
         raise ValueError("the pump's average current does not follow the phase offset")
-    pairs = [k for k in range(currents.size - 1)
-             if currents[k] * currents[k + 1] <= 0 and np.sign(currents[k + 1] - currents[k]) == trend]
-    if pairs:
-        k = pairs[0]
-    else:
-        k = 0 if abs(currents[0]) < abs(currents[-1]) else currents.size - 2
-    if currents[k + 1] == currents[k]:
-        raise ValueError("the pump's average current does not follow the phase offset")
-    return float(values[k] - currents[k] * (values[k + 1] - values[k]) / (currents[k + 1] - currents[k]))
+    return float(-intercept / gain)
 
 
 def _record(t, v):
@@ -134,10 +157,10 @@ def oscillator_gain(ctx):
     ctx = without_mismatch(ctx)
     bias = has_subckt(ctx["netlist"], "bias")
     raised = raised_bias(ctx, bias)
-    code, _ = nearest_band(ctx, N * FREF, mid, raised, stop=OSCILLATOR_STOP)
+    code, _ = nearest_band(ctx, N * FREF, mid, raised, stop=BAND_STOP)
     ends = (mid - SPAN, mid + SPAN)
     points = [(code, end + side * KVCO_STEP / 2) for end in ends for side in (-1, 1)]
-    found, _, _ = run_points(ctx, points, "kvco", raised, OSCILLATOR_STOP)
+    found, _, _ = run_points(ctx, points, "kvco", raised, KVCO_STOP)
     gains = {end: (found[2 * k + 1]["f"] - found[2 * k]["f"]) / KVCO_STEP for k, end in enumerate(ends)}
     capacitance = vtune_capacitance(ctx, bias, raised, code, [mid])[0]
     if not capacitance > 0:
@@ -147,73 +170,85 @@ def oscillator_gain(ctx):
 
 # Decks
 
-def current_deck(ctx, vlock):
-    """UP held, then DN held, with vctrl held by a source.
+def current_deck(ctx, levels):
+    """UP held, then DN held, with vctrl held by a source at each of levels in turn.
 
     ref falls twice with div high, so UP is set whatever state the first edge found.
     div's first fall then resets the detector and its second sets DN. The deck keeps
     the instance order of the lock decks, so a mismatch sample draws the same cell.
+    Between the edges the currents are flat, so the step may grow to 0.5 ns.
     """
     vdd = ctx["vdd"]
-    stimulus = f"""vref refs 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 5n 0 5.05n {vdd} 8n {vdd} 8.05n 0 11n 0 11.05n {vdd})
-rref refs ref 50
-vdiv divs 0 pwl(0 {vdd} 18n {vdd} 18.05n 0 21n 0 21.05n {vdd} 24n {vdd} 24.05n 0)
-rdiv divs div 50
-vcpen cpen_s 0 {vdd}
-rcpen cpen_s cpen 1k
-vout vctrl 0 {vlock:.4f}
-.control
-save i(vout)
-tran 50p 32n
-meas tran iup avg i(vout) from=12n to=16n
-meas tran idn avg i(vout) from=28n to=32n
-.endc
-.end
-"""
+    control = []
+    for index, level in enumerate(levels):
+        control += [f"alter vout dc = {level:.4f}", "tran 50p 32n 0 0.5n",
+                    f"meas tran iup{index} avg i(vout) from=12n to=16n",
+                    f"meas tran idn{index} avg i(vout) from=28n to=32n", "destroy all"]
+    stimulus = "\n".join([
+        f"vref refs 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 5n 0 5.05n {vdd} 8n {vdd} 8.05n 0 11n 0 11.05n {vdd})",
+        "rref refs ref 50",
+        f"vdiv divs 0 pwl(0 {vdd} 18n {vdd} 18.05n 0 21n 0 21.05n {vdd} 24n {vdd} 24.05n 0)",
+        "rdiv divs div 50",
+        f"vcpen cpen_s 0 {vdd}",
+        "rcpen cpen_s cpen 1k",
+        f"vout vctrl 0 {levels[0]:.4f}",
+        ".control", "save i(vout)", *control, ".endc", ".end", ""])
     return testbench(ctx, stimulus)
 
 
 # Runs
 
-def pump_currents(ctx, vlock, tag):
-    """Current into vctrl at vlock with UP held and with DN held.
+def pump_currents(ctx, levels):
+    """Current into vctrl at each level with UP held and with DN held.
 
     Taken here rather than with liplcsynth.pump, which holds UP and DN on two cells in
     one deck: under mismatch those cells draw other samples than the one that is locked.
     """
-    found = measures(run(current_deck(ctx, vlock), ctx["dir"], f"pump_{tag}"))
-    missing = [name for name in ("iup", "idn") if name not in found]
+    found = measures(run(current_deck(ctx, levels), ctx["dir"], "pump"))
+    names = [f"{kind}{index}" for index in range(len(levels)) for kind in ("iup", "idn")]
+    missing = [name for name in names if name not in found]
     if missing:
         raise SimulationError(f"pump current ({', '.join(missing)}) was not measured")
-    return found["iup"], found["idn"]
+    return [(found[f"iup{index}"], found[f"idn{index}"]) for index in range(len(levels))]
 
 
-def balance(ctx, vlock, cvt, tag):
+def balance(ctx, vlock, cvt, tag, steps, cycles, skip):
     """Offset at which the pump's average current is zero with C1 held at vlock, and vtune there.
 
-    ref leads div by each offset in BALANCE in turn. Returns the offset as scheduled,
-    the measured offset less the scheduled one, and vtune.
+    ref leads div by each offset in steps for cycles cycles, of which the first skip
+    are left out. Returns the offset as scheduled, the measured offset less the
+    scheduled one, and vtune.
     """
-    offsets = [BALANCE[k // BALANCE_CYCLES] for k in range(len(BALANCE) * BALANCE_CYCLES)]
+    offsets = [steps[k // cycles] for k in range(len(steps) * cycles)]
     stop = div_fall(len(offsets)) - PERIOD / 2 + 0.5e-9
     run(loop_deck(ctx, vlock, vlock, 0.0, cvt, ref_falls(offsets), stop, held=True), ctx["dir"], f"balance_{tag}")
     data = read_wrdata(Path(ctx["dir"]) / "loop.dat")
-    t = data["time"]
+    t, current, vctrl = data["time"], data["i(vheld)"], data["v(vctrl)"]
     refs = measure.edges(t, data["v(ref)"], ctx["vdd"], rising=False)
     divs = measure.edges(t, data["v(div)"], ctx["vdd"], rising=False)
-    currents, measured, vtune = [], [], []
-    for segment in range(len(BALANCE)):
-        start = div_fall(segment * BALANCE_CYCLES + BALANCE_SKIP) - PERIOD / 2
-        end = div_fall((segment + 1) * BALANCE_CYCLES) - PERIOD / 2
-        currents.append(window_mean(t, data["i(vheld)"], start, end))
-        vtune.append(window_mean(t, data["v(vtune)"], start, end))
-        inside = refs[(refs > start) & (refs < end)]
-        if inside.size != BALANCE_CYCLES - BALANCE_SKIP:
-            raise SimulationError(f"{inside.size} ref edges in a balance window, "
-                                  f"{BALANCE_CYCLES - BALANCE_SKIP} expected")
-        measured.append(float(np.mean(measure.phase_offset(inside, divs))))
-    guess = at_balance(currents, BALANCE)
-    return guess, at_balance(currents, measured) - guess, at_balance(currents, vtune)
+    if refs.size != len(offsets):
+        raise SimulationError(f"{refs.size} ref edges in the balance run, {len(offsets)} expected")
+    shift = float(np.mean(measure.phase_offset(refs, divs) - np.asarray(offsets)))
+
+    # capacitance on vctrl
+    slopes, quiet = [], []
+    for k in range(1, len(offsets)):
+        start, end = div_fall(k) + QUIET[0], div_fall(k) + QUIET[1]
+        slopes.append(measure.slope(t, vctrl, start, end))
+        quiet.append(window_mean(t, current, start, end))
+    capacitance = quiet_capacitance(slopes, quiet)
+
+    # pump current per cycle
+    kept = [k for k in range(len(offsets)) if k % cycles >= skip]
+    levels, pumped, vtune = [], [], []
+    for k in kept:
+        start, end = div_fall(k) - PERIOD / 2, div_fall(k + 1) - PERIOD / 2
+        gained = np.interp(end, t, vctrl) - np.interp(start, t, vctrl)
+        pumped.append(window_mean(t, current, start, end) + capacitance * gained / PERIOD)
+        levels.append(window_mean(t, vctrl, start, end) - vlock)
+        vtune.append(window_mean(t, data["v(vtune)"], start, end) - vlock - levels[-1])
+    guess = fitted_balance([offsets[k] for k in kept], levels, pumped)
+    return guess, shift, vlock + float(np.mean(vtune))
 
 
 def lock(ctx, vlock, v0, kvco, cvt, guess, tag, cycles, filter_start=None):
@@ -245,15 +280,17 @@ def lock(ctx, vlock, v0, kvco, cvt, guess, tag, cycles, filter_start=None):
 
 
 def lock_end(ctx, vlock, kvco, cvt, tag):
-    """Pump currents, balance and lock at one end of the lock range.
+    """Balance and lock at one end of the lock range.
 
     Any start away from the balance costs a tail with R C1 = 365 ns, so a lock that
     still moves is run once more from where it stopped: its last offset, C1's voltage
     and vtune's last mean as the oscillator's centre.
     """
-    i_up, i_dn = pump_currents(ctx, vlock, tag)
-    guess, shift, vtune = balance(ctx, vlock, cvt, tag)
-    result = {"tag": tag, "i_up": i_up, "i_dn": i_dn, "start": guess + shift}
+    coarse, _, _ = balance(ctx, vlock, cvt, f"coarse_{tag}", COARSE, COARSE_CYCLES, 0)
+    if not abs(coarse) < ERROR:
+        raise SimulationError(f"the coarse balance at the {tag} end came out {coarse * 1e12:.0f} ps")
+    guess, shift, vtune = balance(ctx, vlock, cvt, tag, [coarse + step for step in FINE], FINE_CYCLES, 1)
+    result = {"tag": tag, "start": guess + shift}
     result.update(lock(ctx, vlock, vtune, kvco, cvt, guess, tag, LOCK_CYCLES), attempts=1)
     if abs(result["drift"]) * 1e12 > DRIFT_PS:
         restart = result["final"] - shift, result["vtune"], result["zero"]
@@ -270,10 +307,11 @@ def main():
         code, gains, cvt = oscillator_gain(ctx)
         print(f"band_code = {code}")
         print(f"cvtune_pf = {cvt * 1e12:.4f}")
-        for vlock, kvco in gains.items():
+        currents = pump_currents(ctx, list(gains))
+        for (vlock, kvco), (i_up, i_dn) in zip(gains.items(), currents):
             tag = "lo" if vlock < mid else "hi"
             print(f"kvco_{tag}_mhz_per_v = {kvco / 1e6:.2f}")
-            results.append(lock_end(ctx, vlock, kvco, cvt, tag))
+            results.append(dict(lock_end(ctx, vlock, kvco, cvt, tag), i_up=i_up, i_dn=i_dn))
     except (SimulationError, ValueError) as exc:
         print(f"pfdcp bench failed: {exc}", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds():.0f}")

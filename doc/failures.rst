@@ -95,6 +95,23 @@ Drift tool read a false crossing
    interpolating over the whole sweep found a second crossing. The crossing
    is searched from the top of the sweep down.
 
+Shorter sweep windows moved Kvco at ss
+   Reading the band sweep from 2.5 to 3.5 ns moved kvco_max by -1.9 % at ss,
+   and at 2.8 GHz a 1 ns window holds only two rising crossings. The sweep
+   keeps its 3 to 4.5 ns window.
+
+A zero-crossing kick reads another Kvco
+   Started at a zero crossing with 65 mV a side, the tank reads steadily
+   within 1 ns, but its Kvco differs from the peak kick's by up to 3.8 %.
+   The two kicks leave different charge on the varactor gates and on vgb,
+   which settle over tens of ns and 0.33 us. The sweep keeps the peak kick.
+   The output buffer's tank run, which needs no Kvco, starts at the zero
+   crossing.
+
+Drift bench repeated the raised-bias operating point
+   Ten to twelve operating-point runs a corner computed the same varactor
+   bias. It is now taken once per supply and temperature.
+
 Divider chain
 -------------
 
@@ -111,6 +128,13 @@ Second divider lost its state at ff, 125 C, 1.71 V
 Divider input capacitance 53 fF
    Widening the clock pairs to 32 um put two clock gates on each tank side.
    The clock pairs are back at 12 um, with the wider hold pair kept.
+
+Divider check counted from a scrambled chain
+   With the tank kicked at a zero crossing and the counter preset, div fell
+   at 0.15 ns and then 6 to 12 ns later. The cml2cmos coupling capacitors
+   start about 0.25 V off their running charge, so clk8 skips edges for the
+   first 4 to 5 ns. The check counts one whole div period from div's first
+   edge of either direction after 6 ns.
 
 Noiseless runs stay balanced
    A CML divider with no noise or mismatch never leaves its balanced state.
@@ -213,16 +237,59 @@ Phase integrator on a capacitor moved the phase error
 
 Static phase error followed the wait after pump enable
    At ss the phase error was 31.9 ps after a 100 ns wait and 30.0 ps after
-   400 ns. The dump node needs about 300 ns to settle its last millivolt.
-   The bench now waits 350 ns with the oscillator's phase paused, which costs
-   few time steps.
+   400 ns, because dump needs about 300 ns to settle its last millivolt. A
+   350 ns wait with the oscillator paused cost little CPU. The pump is now on
+   from the operating point, with the detector's latches preset to reset, and
+   the wait is 10 ns.
 
 Balance runs don't predict the settled offset
-   With vctrl held the balance point lands 0 to 6 ps low, with C1 held 3 to
-   12 ps high at ss, and every lock shows a start disturbance of about 2 ps
-   that relaxes with R C1. A lock still moving after its 36 cycles is run
-   once more for 100 cycles from where it stopped. At ss one sample of
-   twelve still moved by 1.36 ps after 136 cycles.
+   With C1 held, the balance landed 2 to 12 ps above the settled offset at
+   the top of the lock range at ss, and half the locks there needed a second,
+   100-cycle run. vctrl was still settling with R C2 (13 ns) inside the
+   windows, and the pump's current follows vctrl by 4 to 8 nA/mV. Each
+   cycle's current is now corrected for the charge that C2 gained, fitted
+   on offset and vctrl, and read where vctrl equals C1, and a coarse run
+   centres the fine one. No lock of the ss samples needs the second run.
+
+Looser tolerances moved the answer
+   reltol at 2e-3 saved 20 % of the iterations but moved the balance by
+   1.8 ps, and bypass made the lock wander by 0.3 ps. Both stay at their
+   defaults.
+
+Static phase error depends on the start
+   At the top of the lock range at ss, a lock started 8 ps high ended 1.6 ps
+   below one started 2 ps high, and both passed the drift check (1 ps over
+   20 cycles). A mode of some microseconds and a few ps is still open there.
+
+Settling glitches were the time step
+   The loop bench's settling run showed one-cycle jumps of 60 to 140 ps
+   while div led ref by 30 to 170 ps, and one mismatch sample at ff never
+   settled (its phase error moved 161 ps over the last 20 cycles). div's
+   edges come from a behavioural source whose steepness the step control
+   doesn't see, so a step of up to 1 ns could cross one and land its
+   crossing tens of ps off. It was not the charge tolerance: at chgtol 1e-15
+   the jumps moved to other cycles. At a 50 ps maximum step the settling run
+   at tt is smooth, at 100 ps it stays within 2.4 ps of that, and at 200 ps
+   it still jumps by 9 ps. Step marks (source corners) 0.25 and 0.6 ns
+   either side of ref's falling edges fixed the jumps, and the ff sample
+   settles at -31.2 ps.
+
+Detector set on div's rising edge
+   With marks on the falling edges only, a later settling run at tt took a
+   128 ps step across one of div's rising edges. The detector's latches saw
+   a 1 V jump in one step, DN was set 5 ns early, and vctrl rose by 0.5 V
+   (the phase error swung to +285 ps). Every edge of ref, rising and
+   falling, now gets the marks. The settling run then follows the 50 ps
+   step run (undershoot to -129 ps at tt) for 136 CPU s against 141 s
+   without marks.
+
+Pump charge wandered at the default charge tolerance
+   Swept with vctrl held, the pump's charge per cycle against phase offset
+   wandered by up to 2 fC (40 ps) at ngspice's default chgtol of 10 fC. At
+   1 fC it stays within 0.33 fC of a run at 0.01 fC. At the lock point the
+   static phase error moved by under 0.4 ps (tt 3.31 to 3.48 ps, ss sample
+   11 91.3 to 91.7 ps) for 40 to 75 % more CPU, so the benches keep the
+   default.
 
 Follower
 --------

@@ -1,7 +1,7 @@
 """The transistor detector-pump cell, filter, hold and follower closed on the behavioural oscillator."""
 
 from liplcsynth.spice import ROOT, levels
-from liplcsynth.stimulus import EDGE, reference
+from liplcsynth.stimulus import EDGE, reference, step_marks
 
 FREF = 100e6
 PERIOD = 1 / FREF
@@ -9,17 +9,14 @@ N = 32
 TMAX = 1e-9
 BVCO = ROOT / "benches" / "decks" / "bvco.sp"
 
-# Start-up. With the pump off, div falls twice and then ref once, which leaves the
-# detector reset whatever state the operating point gave it. The oscillator's phase
-# then stands still while the pump comes up from disable, so the wait costs few time
-# steps. The mirrors settle in 40 ns, but dump takes about 300 ns to its last mV, and
-# each mV between dump and vctrl should move the balance by about 3 ps (150 fF of
-# tail reservoir recharged at every pulse): after a 100 ns wait the lock at the slow
-# corner ended 2 ps from the one after 400 ns.
-PAUSE = 2 * PERIOD
-REF_CLEAR = PAUSE + 1e-9
-ENABLE = PAUSE + 10e-9
-RESUME = ENABLE + 350e-9
+# Start-up. The pump is on from the operating point, with the detector's latches
+# preset to their reset state (ref and div high), so the mirrors, dump and the
+# follower begin where they rest. Enabling the pump in the run instead cost a 350 ns
+# wait for dump's last mV. div's phase stands still from PAUSE to RESUME while the
+# preset nodes are released.
+PAUSE = 10e-12
+RESUME = 10e-9
+DETECTOR = "xpfdcp.xpfd"
 
 
 def testbench(ctx, stimulus):
@@ -56,11 +53,17 @@ def div_fall(k):
 
 
 def ref_falls(offsets):
-    """Starts of ref's falling edges: the clearing edge, then one leading each regular div edge by its offset.
+    """Starts of ref's falling edges, each leading a regular div edge by its offset.
 
     An edge crosses vdd/2 half its ramp after it starts.
     """
-    return [REF_CLEAR] + [div_fall(k) - offset - EDGE / 2 for k, offset in enumerate(offsets)]
+    return [div_fall(k) - offset - EDGE / 2 for k, offset in enumerate(offsets)]
+
+
+def detector_reset(vdd):
+    """.ic line for the detector's latches with UP and DN off and both inputs high."""
+    levels = {"ubar": vdd, "gu1": 0, "gu2": vdd, "gu3": 0, "dbar": vdd, "gd1": 0, "gd2": vdd, "gd3": 0}
+    return ".ic " + " ".join(f"v({DETECTOR}.{node})={level:g}" for node, level in levels.items())
 
 
 def loop_deck(ctx, vlock, v0, kvco, cvt, falls, stop, held=False, filter_start=None):
@@ -73,7 +76,8 @@ def loop_deck(ctx, vlock, v0, kvco, cvt, falls, stop, held=False, filter_start=N
     filter_start = vlock if filter_start is None else filter_start
     stimulus = f"""{reference(vdd, falls, stop)}
 rref refs ref 50
-vcpen cpen_s 0 pwl(0 0 {ENABLE} 0 {ENABLE + 100e-12} {vdd})
+{step_marks(falls, stop)}
+vcpen cpen_s 0 {vdd}
 rcpen cpen_s cpen 1k
 xosc vtune divs vdd 0 bvco f0={N * FREF} kvco={kvco} v0={v0:.6f} cvc={cvt:.4e} phi0=0.25
 + tpause={PAUSE} tresume={RESUME}
@@ -81,6 +85,7 @@ rdiv divs div 50
 cdiv div 0 10f
 {f"vheld xlpf.zero 0 {vlock:.4f}" if held else ""}
 .ic v(vctrl)={filter_start:.6f} v(xlpf.zero)={filter_start:.6f}
+{detector_reset(vdd)}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,50 +1,87 @@
 import numpy as np
 import pytest
 
-from benches.pfdcp import LAST, at_balance, settled_error, spur_dbc, window_mean
-from liplcsynth.pfdcpdeck import FREF, REF_CLEAR, div_fall, ref_falls
+from benches.pfdcp import LAST, fitted_balance, quiet_capacitance, settled_error, spur_dbc, window_mean
+from liplcsynth.pfdcpdeck import FREF, RESUME, detector_reset, div_fall, ref_falls
 from liplcsynth.stimulus import EDGE
 
 
 # Balance point
 
-def test_balance_between_two_offsets():
-    # 60 nA at 0 ps and -50 nA at 25 ps: zero at 25 * 60 / 110 ps
-    assert at_balance([60e-9, -50e-9], [0.0, 25e-12]) == pytest.approx(13.636e-12, rel=1e-3)
-    # the sign of the currents does not matter, only where they cross zero
-    assert at_balance([-60e-9, 50e-9], [0.0, 25e-12]) == pytest.approx(13.636e-12, rel=1e-3)
+def pump(offsets, levels, intercept=-120e-9, gain=4e3, follow=6e-6):
+    # 4 nA per ps of offset and 6 nA per mV of vctrl, zero at 30 ps with vctrl at C1
+    return intercept + gain * np.asarray(offsets) + follow * np.asarray(levels)
 
 
-def test_balance_takes_the_bracketing_pair_in_both_orders():
-    # the pump's current bends at small offsets, as at the slow corner's upper lock point
-    offsets = [0.0, 10e-12, 20e-12, 30e-12, 40e-12]
-    currents = [77.7e-9, 89.8e-9, 65.2e-9, 26.3e-9, -12.9e-9]
-    expected = 30e-12 + 10e-12 * 26.3 / (26.3 + 12.9)
-    assert at_balance(currents, offsets) == pytest.approx(expected, rel=1e-6)
-    assert at_balance(currents[::-1], offsets[::-1]) == pytest.approx(expected, rel=1e-6)
+def test_balance_read_at_vctrl_equal_to_c1():
+    offsets = np.repeat([0.0, 25e-12, 50e-12], 2)
+    levels = np.array([-5.2e-3, -5.6e-3, 0.4e-3, 0.2e-3, 4.9e-3, 5.5e-3])
+    assert fitted_balance(offsets, levels, pump(offsets, levels)) == pytest.approx(30e-12, rel=1e-9)
+    # a fit on the offset alone would read 27.5 ps here; the level term must not be dropped
+    levels = np.array([0.0, 0.0, 0.0, 0.0, 2.5e-3, 2.5e-3]) * 4
+    assert fitted_balance(offsets, levels, pump(offsets, levels)) == pytest.approx(30e-12, rel=1e-9)
 
 
-def test_balance_skips_a_crossing_against_the_trend():
-    # falls through zero, rises back, falls again: the first falling crossing counts
-    offsets = [0.0, 10e-12, 20e-12, 30e-12]
-    assert at_balance([10e-9, -10e-9, 10e-9, -30e-9], offsets) == pytest.approx(5e-12)
-    assert at_balance([-10e-9, 10e-9, -10e-9, -30e-9], offsets) == pytest.approx(15e-12)
-
-
-def test_balance_extrapolates_from_the_nearer_end():
-    assert at_balance([30e-9, 20e-9, 10e-9], [0.0, 25e-12, 50e-12]) == pytest.approx(75e-12)
-    assert at_balance([-10e-9, -20e-9, -30e-9], [0.0, 25e-12, 50e-12]) == pytest.approx(-25e-12)
+def test_balance_in_both_orders_and_signs():
+    offsets = np.repeat([0.0, 25e-12, 50e-12], 2)
+    levels = np.array([-3e-3, -2e-3, 1e-3, 0.0, 3e-3, 4e-3])
+    currents = pump(offsets, levels)
+    assert fitted_balance(offsets[::-1], levels[::-1], currents[::-1]) == pytest.approx(30e-12, rel=1e-9)
+    assert fitted_balance(offsets, levels, -currents) == pytest.approx(30e-12, rel=1e-9)
+    # beyond the offsets run: zero at -10 ps
+    currents = pump(offsets, levels, intercept=40e-9)
+    assert fitted_balance(offsets, levels, currents) == pytest.approx(-10e-12, rel=1e-9)
 
 
 def test_balance_rejects_garbled_input():
+    offsets = np.repeat([0.0, 25e-12], 2)
+    levels = np.array([1e-3, 2e-3, 0.0, 1e-3])
+    currents = pump(offsets, levels)
     with pytest.raises(ValueError):
-        at_balance([1e-9], [0.0])
+        fitted_balance(offsets[:3], levels[:3], currents[:3])
     with pytest.raises(ValueError):
-        at_balance([1e-9, 2e-9], [0.0, 1e-12, 2e-12])
+        fitted_balance(offsets, levels[:3], currents)
     with pytest.raises(ValueError):
-        at_balance([1e-9, np.nan], [0.0, 25e-12])
+        fitted_balance(np.zeros(4), levels, currents)
+    bad = currents.copy()
+    bad[1] = np.nan
     with pytest.raises(ValueError):
-        at_balance([5e-9, 5e-9], [0.0, 25e-12])
+        fitted_balance(offsets, levels, bad)
+    # the offsets and vctrl move together, so the two can't be told apart
+    with pytest.raises(ValueError):
+        fitted_balance(offsets, offsets * 1e8, currents)
+    # a current that does not depend on the offset
+    with pytest.raises(ValueError):
+        fitted_balance(offsets, levels, 6e-6 * levels)
+
+
+# Capacitance on vctrl
+
+def test_capacitance_from_quiet_slopes():
+    # 0.27 pF with 3 nA of leakage: i = leak - C dv/dt
+    slopes = np.array([-400.0, -150.0, 20.0, 300.0])
+    currents = 3e-9 - 0.27e-12 * slopes
+    assert quiet_capacitance(slopes, currents) == pytest.approx(0.27e-12, rel=1e-9)
+    assert quiet_capacitance(slopes[::-1], currents[::-1]) == pytest.approx(0.27e-12, rel=1e-9)
+    assert quiet_capacitance(slopes, 2 * currents) == pytest.approx(0.54e-12, rel=1e-9)
+
+
+def test_capacitance_rejects_garbled_input():
+    slopes = np.array([-400.0, -150.0, 20.0, 300.0])
+    currents = -0.27e-12 * slopes
+    with pytest.raises(ValueError):
+        quiet_capacitance(slopes[:2], currents[:2])
+    with pytest.raises(ValueError):
+        quiet_capacitance(slopes, currents[:3])
+    with pytest.raises(ValueError):
+        quiet_capacitance(np.full(4, 100.0), currents)
+    # a current that rises with the slope would be a negative capacitance
+    with pytest.raises(ValueError):
+        quiet_capacitance(slopes, -currents)
+    bad = currents.copy()
+    bad[2] = np.inf
+    with pytest.raises(ValueError):
+        quiet_capacitance(slopes, bad)
 
 
 # Window average
@@ -155,7 +192,17 @@ def test_settled_error_needs_enough_cycles():
 
 def test_ref_leads_div_by_the_offset_at_mid_swing():
     falls = ref_falls([10e-12, -20e-12])
-    assert falls[0] == REF_CLEAR
-    assert falls[1] + EDGE / 2 == pytest.approx(div_fall(0) - 10e-12, abs=1e-18)
-    assert falls[2] + EDGE / 2 == pytest.approx(div_fall(1) + 20e-12, abs=1e-18)
+    assert len(falls) == 2
+    assert falls[0] + EDGE / 2 == pytest.approx(div_fall(0) - 10e-12, abs=1e-18)
+    assert falls[1] + EDGE / 2 == pytest.approx(div_fall(1) + 20e-12, abs=1e-18)
     assert div_fall(1) - div_fall(0) == pytest.approx(1 / FREF)
+    assert div_fall(0) == pytest.approx(RESUME + 0.25 / FREF)
+
+
+def test_detector_starts_reset():
+    # ref and div high: each latch's first gate low and UP, DN off
+    line = detector_reset(1.71)
+    assert line.startswith(".ic ")
+    assert "v(xpfdcp.xpfd.ubar)=1.71" in line and "v(xpfdcp.xpfd.dbar)=1.71" in line
+    assert "v(xpfdcp.xpfd.gu1)=0 " in line and "v(xpfdcp.xpfd.gd1)=0 " in line
+    assert "v(xpfdcp.xpfd.gu2)=1.71" in line and "v(xpfdcp.xpfd.gd3)=0" in line
