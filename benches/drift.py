@@ -11,11 +11,15 @@ from pathlib import Path
 
 import numpy as np
 
+from liplcsynth.oscillator import has_subckt, raised_bias
 from liplcsynth.spice import SimulationError, cpu_seconds, signoff_context
 from tools.vco_drift import searched_code, supply_name, vctrl_for_target, window_margin
 
 SUPPLIES = (1.71, 1.89)
 CASES = ((-40, 125, "heating"), (125, -40, "cooling"))
+# The hold sweeps run their points from UPPER below vdd/2 upwards first and go lower only
+# when the crossing is not among them. At every corner the searched codes put it higher.
+UPPER = 0.2
 
 
 def context_at(ctx, vdd, temp):
@@ -43,20 +47,31 @@ def moved_header(text, vdd, temp):
 def main():
     ctx = signoff_context()
     figures = {}
-    # Heating and cooling often end on the same code, and then share their sweeps.
-    crossings = {}
+    # Each supply and temperature gets its header and raised bias once. Heating and cooling
+    # often end on the same code, and then share their sweeps.
+    places, crossings = {}, {}
+
+    def place(vdd, temp):
+        if (vdd, temp) not in places:
+            moved = context_at(ctx, vdd, temp)
+            places[vdd, temp] = moved, raised_bias(moved, has_subckt(moved["netlist"], "bias"))
+        return places[vdd, temp]
 
     def crossing(vdd, temp, code, volts):
         if (vdd, temp, code) not in crossings:
-            crossings[vdd, temp, code] = vctrl_for_target(context_at(ctx, vdd, temp), code, volts)[0]
+            moved, raised = place(vdd, temp)
+            crossings[vdd, temp, code] = vctrl_for_target(moved, code, volts, raised, vdd / 2 - UPPER)[0]
         return crossings[vdd, temp, code]
 
+    # each search starts from the code the one before found
+    guess = (8, 9)
     try:
         for vdd in SUPPLIES:
             volts = list(np.round(np.arange(0.3, vdd - 0.25, 0.1), 3))
             for start, end, case in CASES:
                 name = f"{supply_name(vdd)}_{case}"
-                code = searched_code(context_at(ctx, vdd, start))
+                code = searched_code(*place(vdd, start), first=guess)
+                guess = (min(code, 14), min(code, 14) + 1)
                 v_start = crossing(vdd, start, code, volts)
                 v_end = crossing(vdd, end, code, volts)
                 if v_start is None or v_end is None:

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from liplcsynth.measure import duty, worst
+from liplcsynth.oscillator import CROSSING_KICK
 from liplcsynth.spice import SimulationError, cpu_seconds, read_wrdata, run, signoff_context
 
 FREQUENCY = 3.2e9
@@ -14,8 +15,11 @@ COMMON_MODE = 0.9
 AMPLITUDES = (0.6, 0.4, 0.8)
 NOMINAL_AMPLITUDE = 0.6
 RAMP_CYCLES = 4
-SETTLE_CYCLES = 16
-MEASURE_CYCLES = 24
+# The first segment starts from the operating point, whose self-bias is still moving,
+# so it settles longer than the later ones, which only change amplitude.
+FIRST_SETTLE_CYCLES = 16
+SETTLE_CYCLES = 8
+MEASURE_CYCLES = 12
 STEPS_PER_CYCLE = 100
 LOAD = 100e-15
 SOURCE_RESISTANCE = 50.0
@@ -23,9 +27,10 @@ SETTLED = 0.2
 
 # real tank: band code, start-up time and length of the run
 BAND_CODE = 8
-TANK_SETTLE = 8e-9
-TANK_STOP = 20e-9
+TANK_SETTLE = 4e-9
+TANK_STOP = 9e-9
 TANK_STEP = 3e-12
+TANK_COMMON_MODE = 0.95
 DIVIDER_LOAD = 30e-15
 
 
@@ -110,20 +115,26 @@ def defines_subckt(netlist, name):
 def segments():
     """Start and end of the measurement at each amplitude, in s."""
     period = 1 / FREQUENCY
-    length = (RAMP_CYCLES + SETTLE_CYCLES + MEASURE_CYCLES) * period
-    return [(k * length + (RAMP_CYCLES + SETTLE_CYCLES) * period, (k + 1) * length)
-            for k in range(len(AMPLITUDES))]
+    found, begin = [], 0.0
+    for k in range(len(AMPLITUDES)):
+        settle = FIRST_SETTLE_CYCLES if k == 0 else SETTLE_CYCLES
+        start = begin + (RAMP_CYCLES + settle) * period
+        begin = start + MEASURE_CYCLES * period
+        found.append((start, begin))
+    return found
 
 
 def deck(ctx):
     period = 1 / FREQUENCY
-    length = (RAMP_CYCLES + SETTLE_CYCLES + MEASURE_CYCLES) * period
-    stop = len(AMPLITUDES) * length
+    windows = segments()
+    stop = windows[-1][1]
 
     # The amplitude moves over a few cycles, as a tank's would; a step upsets the self-bias.
     points = [f"0 {AMPLITUDES[0]}"]
-    for k, amplitude in enumerate(AMPLITUDES):
-        points += [f"{k * length + RAMP_CYCLES * period:.4e} {amplitude}", f"{(k + 1) * length:.4e} {amplitude}"]
+    begin = 0.0
+    for amplitude, (_, end) in zip(AMPLITUDES, windows):
+        points += [f"{begin + RAMP_CYCLES * period:.4e} {amplitude}", f"{end:.4e} {amplitude}"]
+        begin = end
     ramp = " ".join(points)
     return f"""* outbuf testbench, {ctx['corner']}
 .include {ctx['header']}
@@ -198,8 +209,8 @@ cdivn outn 0 {DIVIDER_LOAD}
 xdut outp outn out ib_ob vdd 0 outbuf
 cload out 0 {LOAD}
 
-* kick to start the tank
-.ic v(outp)=1.0 v(outn)=0.8
+* tank started on its orbit, at a zero crossing with the coil at its peak current
+.ic v(outp)={TANK_COMMON_MODE + CROSSING_KICK:.4f} v(outn)={TANK_COMMON_MODE - CROSSING_KICK:.4f}
 .options method=trap
 .control
 set wr_singlescale

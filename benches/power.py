@@ -13,7 +13,24 @@ from liplcsynth.loopdeck import FREF, deck, detector_reset, first_edges, lock_po
 from liplcsynth.spice import SimulationError, cpu_seconds, read_wrdata, run, signoff_context
 
 CYCLES = 5
-LEAD_CYCLES = 3
+# ref falls with div's first edge of the free run and then once a period. The loop
+# starts from its lock presets, so one lead cycle before the average is enough: at tt
+# three lead cycles read 0.03 % lower.
+LEAD_CYCLES = 1
+# The free run only needs div's first falling edge, which comes after about 8 ns at tt.
+# When it has not come by FIRST_STOP the longer run of the loop bench looks for it.
+FIRST_STOP = 12e-9
+# An average of the supply current needs no exact tank frequency, so both runs take
+# twice the loop bench's step. At tt this moves the figure by under 0.01 %.
+STEP = 12.5e-12
+
+
+def first_edge(ctx, point):
+    """div's first falling edge after 1 ns with the pump off and ref still, and whether div starts high."""
+    try:
+        return first_edges(ctx, point, count=1, stop=FIRST_STOP, step=STEP)
+    except SimulationError:
+        return first_edges(ctx, point, count=1)
 
 
 def main():
@@ -21,12 +38,12 @@ def main():
     period = 1 / FREF
     try:
         point = lock_point(ctx, FREF)
-        edges, div_high = first_edges(ctx, point)
+        edges, div_high = first_edge(ctx, point)
         falls, anchor = locked_start(edges, LEAD_CYCLES, 0.0)
         begin = anchor + period / 2
         stop = begin + CYCLES * period
         locked = dict(point, presets={**point["presets"], **detector_reset(ctx["vdd"], div_high)})
-        run(deck(ctx, locked, falls, None, stop, "i(vdd)"), ctx["dir"], "power")
+        run(deck(ctx, locked, falls, None, stop, "i(vdd)", STEP), ctx["dir"], "power")
         data = read_wrdata(Path(ctx["dir"]) / "loop.dat")
     except (SimulationError, ValueError) as exc:
         print(f"power bench failed: {exc}", file=sys.stderr)

@@ -5,16 +5,22 @@ from pathlib import Path
 
 import numpy as np
 
-from liplcsynth.measure import RATIO, count_ok, worst_max, worst_min
-from liplcsynth.oscillator import (STEP, band_bits, has_subckt, raised_bias, real_loads, run_points, tank_frequency,
+from liplcsynth.measure import RATIO, crossings, worst_max, worst_min
+from liplcsynth.oscillator import (band_bits, has_subckt, raised_bias, real_loads, run_points, tank_frequency,
                                    testbench, vtune_capacitance)
 from liplcsynth.spice import SimulationError, cpu_seconds, read_wrdata, run, signoff_context
 
 F_LOW, F_HIGH = 3.136e9, 3.264e9
-# divider check: settling, counted div periods, and the run's length past them in periods
-CHECK_SETTLE = 8e-9
-CHECK_PERIODS = 2
-CHECK_SPARE = 0.3
+# divider check: settling, and the run's length past it in div periods. One whole
+# period is counted from the first edge of div after settling, of either sense, which
+# comes within half a period.
+CHECK_SETTLE = 6e-9
+CHECK_PERIODS = 1.5
+CHECK_SPARE = 0.1
+CHECK_TOLERANCE = 0.01
+# The count needs no exact tank frequency, so the check takes the loop bench's 50 steps
+# a cycle at 3.2 GHz.
+CHECK_STEP = 6.25e-12
 F_NOMINAL = 3.2e9
 # Sweep points stop early: the tank is still creeping up by about 0.05 % a ns,
 # which moves the range and overlap rows by a few MHz and Kvco by under 1 %.
@@ -69,10 +75,31 @@ def kvco_range(vctrl, freqs, low, high, f_low=-np.inf, f_high=np.inf):
     return float(np.min(slopes[meets])), float(np.max(slopes[meets]))
 
 
-def divides_right(t, tank, div, vdd, start, periods=CHECK_PERIODS):
-    """Tank frequency after start, and whether div's falling edges come every RATIO tank cycles."""
+def divides_right(t, tank, div, vdd, start, tolerance=CHECK_TOLERANCE):
+    """Tank frequency after start, and whether div's first whole period after start
+    lasts RATIO tank cycles.
+
+    The period runs from div's first edge after start to the next edge of the same sense.
+    A record too short to hold it raises ValueError; one long enough that holds no such
+    period, as from a divider that has stopped, is a wrong count.
+    """
     f_tank = tank_frequency(t, tank, start)
-    return f_tank, count_ok(t, div, f_tank, vdd / 2, start, periods)
+    period = RATIO / f_tank
+    t = np.asarray(t, dtype=float)
+    if t.size == 0 or t[0] > start:
+        raise ValueError("the record starts after the check")
+    edges = [crossings(t, div, vdd / 2, rising=sense) for sense in (True, False)]
+    edges = [e[e >= start] for e in edges if np.any(e >= start)]
+    if not edges:
+        if t[-1] < start + period * (1 + tolerance):
+            raise ValueError("the record ends before div's first edge")
+        return f_tank, False
+    first = min(edges, key=lambda e: e[0])
+    if first.size < 2:
+        if t[-1] < first[0] + period * (1 + tolerance):
+            raise ValueError("the record ends before div's first whole period")
+        return f_tank, False
+    return f_tank, bool(abs(first[1] - first[0] - period) <= tolerance * period)
 
 
 def reaches_output(f_window):
@@ -92,7 +119,7 @@ def check_deck(ctx, bias, points, raised):
         control += band_bits(code, ctx["vdd"])
         control += [
             f"alter vctrl dc = {vctrl:.4f}",
-            f"tran {STEP} {stop:.4g} {CHECK_SETTLE - 0.5e-9} {STEP}",
+            f"tran {CHECK_STEP} {stop:.4g} {CHECK_SETTLE - 0.5e-9:.4g} {CHECK_STEP}",
             f"wrdata check{index}.dat v(outp) v(outn) v(div)",
             "destroy all",
         ]

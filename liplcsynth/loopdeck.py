@@ -139,7 +139,7 @@ def lock_point(ctx, fref=FREF):
 
 # The loop's deck
 
-def deck(ctx, point, falls, enable, stop, save):
+def deck(ctx, point, falls, enable, stop, save, step=STEP):
     vdd = ctx["vdd"]
     code = point["code"]
     bits = "\n".join(f"vb{b} b{b}s 0 {vdd if code >> b & 1 else 0}\nrb{b} b{b}s b{b} 1k"
@@ -188,21 +188,21 @@ rdclo dc_lo 0 1meg
 set wr_singlescale
 set wr_vecnames
 save {save}
-tran {STEP} {stop:.6e} 0 {STEP}
+tran {step:.4g} {stop:.6e} 0 {step:.4g}
 wrdata loop.dat {save}
 .endc
 .end
 """
 
 
-def first_edges(ctx, point, count=2):
-    """The first count falling edges of div in a run with the pump off and ref still, and
-    whether div starts high."""
-    run(deck(ctx, point, [], 1.0, FIRST_RUN, "v(div)"), ctx["dir"], "first")
+def first_edges(ctx, point, count=2, stop=FIRST_RUN, step=STEP):
+    """The first count falling edges of div in a run of stop with the pump off and ref still,
+    and whether div starts high."""
+    run(deck(ctx, point, [], 1.0, stop, "v(div)", step), ctx["dir"], "first")
     data = read_wrdata(Path(ctx["dir"]) / "loop.dat")
     found = falling(data, "div", ctx["vdd"], 1e-9)
     if found.size < count:
-        raise SimulationError(f"the divided clock gave {found.size} falling edges in {FIRST_RUN * 1e9:.0f} ns, "
+        raise SimulationError(f"the divided clock gave {found.size} falling edges in {stop * 1e9:.0f} ns, "
                               f"{count} expected")
     return found[:count], bool(data["v(div)"][0] > ctx["vdd"] / 2)
 

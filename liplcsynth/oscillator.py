@@ -12,6 +12,10 @@ SETTLE = 3e-9
 STOP = 6e-9
 STEP = 5e-12
 KICK_GATE = 0.5
+# Half the coil's voltage at its peak current (about 33 mA through 3.9 ohm at tt). An
+# operating point with the tank sides this far apart starts it at a zero crossing, on its
+# orbit, and leaves the coupling capacitors of the next stages near their running charge.
+CROSSING_KICK = 0.065
 # vtune steps at CHARGE_STEP; the charge it draws is averaged over CHARGE_WINDOW.
 # Both copies start alike, so the step need not wait for the tank to settle: a step
 # at 1.5 ns reads within 1 % of one at 3 ns.
@@ -257,13 +261,17 @@ def nearest_code(frequencies, target, codes=16, first=(8, 9)):
     return code, dict(sorted(known.items()))
 
 
-def nearest_band(ctx, target, vtune, raised=None, name="bands", stop=STOP):
-    """Code nearest target at vtune, as the band search ends, and the frequencies measured."""
+def nearest_band(ctx, target, vtune, raised=None, name="bands", stop=STOP, first=(8, 9)):
+    """Code nearest target at vtune, as the band search ends, and the frequencies measured.
+
+    first is the pair of codes measured first; a pair near the answer saves runs but does
+    not change it.
+    """
     def frequencies(codes):
         results, _, _ = run_points(ctx, [(code, vtune) for code in codes], name, raised, stop)
         return [r["f"] for r in results]
 
-    return nearest_code(frequencies, target)
+    return nearest_code(frequencies, target, first=first)
 
 
 def capacitance_deck(ctx, bias, raised, code, levels, delta):

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from benches.outbuf import defines_subckt, input_capacitance, mean_power, window_duty
+from benches import outbuf
+from benches.outbuf import defines_subckt, input_capacitance, mean_power, segments, window_duty
 
 PERIOD = 312.5e-12
 
@@ -138,3 +139,29 @@ def test_subckt_missing_file_fails(tmp_path):
         defines_subckt(tmp_path / "cells.spice", "bias")
     with pytest.raises(FileNotFoundError):
         defines_subckt(tmp_path / "none.spice", "bias")
+
+
+# Amplitude segments of the sine run
+
+def test_segments_follow_each_other_and_the_first_settles_longest():
+    found = segments()
+    assert len(found) == len(outbuf.AMPLITUDES)
+    cycles = [(stop - start) * outbuf.FREQUENCY for start, stop in found]
+    assert cycles == pytest.approx([outbuf.MEASURE_CYCLES] * len(found))
+    gaps = [found[0][0]] + [later[0] - earlier[1] for earlier, later in zip(found, found[1:])]
+    lead = [(outbuf.RAMP_CYCLES + outbuf.FIRST_SETTLE_CYCLES) / outbuf.FREQUENCY] + \
+        [(outbuf.RAMP_CYCLES + outbuf.SETTLE_CYCLES) / outbuf.FREQUENCY] * (len(found) - 1)
+    assert gaps == pytest.approx(lead)
+    assert outbuf.FIRST_SETTLE_CYCLES > outbuf.SETTLE_CYCLES
+
+
+def test_deck_ramps_to_each_amplitude_before_its_segment():
+    ctx = {"corner": "tt", "header": "h.spice", "netlist": "n.spice", "vdd": 1.8}
+    text = outbuf.deck(ctx)
+    ramp = text[text.index("pwl(") + 4:text.index(")", text.index("pwl("))].split()
+    times, levels = np.array(ramp[0::2], dtype=float), np.array(ramp[1::2], dtype=float)
+    for amplitude, (start, stop) in zip(outbuf.AMPLITUDES, segments()):
+        inside = (times >= start - 1e-15) & (times <= stop + 1e-15)
+        assert np.all(levels[inside] == amplitude)
+        assert np.interp(start, times, levels) == pytest.approx(amplitude)
+    assert f"tran {PERIOD / outbuf.STEPS_PER_CYCLE:.4e} {segments()[-1][1]:.4e}" in text

@@ -204,6 +204,13 @@ def test_nearest_code_takes_few_codes_near_its_first_guess():
     assert sorted(meter.asked) == [8, 9]
 
 
+@pytest.mark.parametrize("first", [(0, 1), (4, 5), (11, 12), (14, 15)])
+def test_nearest_code_does_not_depend_on_its_first_pair(first):
+    freqs = bank(bend=0.03)
+    for target in np.linspace(freqs[15], freqs[0], 23):
+        assert nearest_code(Meter(freqs), target, first=first)[0] == int(np.argmin(np.abs(freqs - target)))
+
+
 def test_nearest_code_rejects_garbled_bands():
     freqs = bank()
     with pytest.raises(ValueError):
@@ -265,17 +272,42 @@ def test_divides_right_compares_with_the_tank_of_the_same_run():
     # div is right for 3.2 GHz, but the tank in the record runs at half that
     t, _, div = divided(3.2e9, 32, 40e-9)
     slow = 0.6 * np.sin(2 * np.pi * 1.6e9 * t)
+    assert not divides_right(t, slow, div, 1.8, 8e-9)[1]
+    t, _, div = divided(3.2e9, 32, 15e-9)
+    slow = 0.6 * np.sin(2 * np.pi * 1.6e9 * t)
     with pytest.raises(ValueError):
         divides_right(t, slow, div, 1.8, 8e-9)
-    t, _, div = divided(3.2e9, 32, 100e-9)
-    slow = 0.6 * np.sin(2 * np.pi * 1.6e9 * t)
-    assert not divides_right(t, slow, div, 1.8, 8e-9)[1]
+
+
+@pytest.mark.parametrize("shift", [0.0, 0.3, 0.6, 0.9])
+def test_divides_right_needs_only_one_period_after_the_first_edge(shift):
+    # the record ends just after one whole period from div's first edge after start
+    t, tank, div = divided(3.2e9, 32, 60e-9)
+    div = np.roll(div, int(shift * 10e-9 / 2e-12))
+    start = 8e-9
+    edges = np.flatnonzero(np.diff(div[t >= start]) != 0)
+    first = t[t >= start][edges[0]]
+    keep = t <= first + 10.2e-9
+    f_tank, ok = divides_right(t[keep], tank[keep], div[keep], 1.8, start)
+    assert ok
+    with pytest.raises(ValueError):
+        keep = t <= first + 9.5e-9
+        divides_right(t[keep], tank[keep], div[keep], 1.8, start)
+
+
+def test_divides_right_catches_a_stopped_divider():
+    t, tank, div = divided(3.2e9, 32, 50e-9)
+    div[t > 12e-9] = div[np.searchsorted(t, 12e-9)]
+    assert not divides_right(t, tank, div, 1.8, 8e-9)[1]
+    assert not divides_right(t, tank, np.zeros_like(div), 1.8, 8e-9)[1]
 
 
 def test_divides_right_rejects_garbled_input():
     t, tank, div = divided(3.2e9, 32, 50e-9)
     with pytest.raises(ValueError):
-        divides_right(t, tank, div, 1.8, 30e-9)
+        divides_right(t, tank, div, 1.8, 42e-9)
+    with pytest.raises(ValueError):
+        divides_right(t[t > 9e-9], tank[t > 9e-9], div[t > 9e-9], 1.8, 8e-9)
     with pytest.raises(ValueError):
         divides_right(t, np.full_like(tank, np.nan), div, 1.8, 8e-9)
     with pytest.raises(ValueError):

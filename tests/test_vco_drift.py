@@ -3,6 +3,7 @@ import pytest
 
 from benches.drift import moved_header
 from liplcsynth.spice import SimulationError
+from tools import vco_drift
 from tools.vco_drift import crossing_vctrl, window_margin
 
 
@@ -61,3 +62,57 @@ def test_moved_header_fails_without_its_lines():
         moved_header("* garbled\n.include models.spice\n", 1.8, 27)
     with pytest.raises(SimulationError):
         moved_header(".temp 27\n.temp 30\n.param vdd=1.8\n", 1.8, 27)
+
+
+# Hold sweep from the top
+
+class Sweeps:
+    """Stands in for run_points with a known curve and records the points each run asked for."""
+
+    def __init__(self, curve):
+        self.curve = curve
+        self.runs = []
+
+    def __call__(self, ctx, points, name, raised=None):
+        self.runs.append([v for _, v in points])
+        return [{"f": float(self.curve(v))} for _, v in points], True, raised
+
+
+@pytest.fixture
+def sweeps(monkeypatch):
+    def make(curve):
+        fake = Sweeps(curve)
+        monkeypatch.setattr(vco_drift, "run_points", fake)
+        return fake
+    return make
+
+
+VOLTS = list(np.round(np.arange(0.3, 1.46, 0.1), 3))
+
+
+def test_upper_points_alone_when_they_hold_the_crossing(sweeps):
+    fake = sweeps(lambda v: falling(v))
+    crossing, freq = vco_drift.vctrl_for_target({}, 9, VOLTS, 0.5, upper=0.65)
+    assert crossing == pytest.approx(1.0, abs=1e-9)
+    assert fake.runs == [[v for v in VOLTS if v >= 0.65]]
+    assert np.isnan(freq[0]) and not np.isnan(freq[-1])
+
+
+@pytest.mark.parametrize("target", [3.2e9, 3.3e9, 3.5e9, 3.05e9])
+def test_staged_sweep_agrees_with_the_whole_sweep(sweeps, target, monkeypatch):
+    # accumulation bends the curve below 0.5 V; the crossing lies above, below or out of reach
+    curve = lambda v: np.where(v < 0.5, 3.34e9 - 400e6 * (0.5 - v), falling(v))  # noqa: E731
+    monkeypatch.setattr(vco_drift, "TARGET", target)
+    fake = sweeps(curve)
+    staged, _ = vco_drift.vctrl_for_target({}, 9, VOLTS, 0.5, upper=0.75)
+    whole = crossing_vctrl(VOLTS, curve(np.array(VOLTS)), target)
+    assert staged == whole
+    if staged is None:
+        assert sorted(v for run in fake.runs for v in run) == VOLTS
+
+
+def test_lower_points_run_when_the_crossing_is_below(sweeps):
+    fake = sweeps(lambda v: falling(v, at_zero=3.3e9))
+    crossing, freq = vco_drift.vctrl_for_target({}, 9, VOLTS, 0.5, upper=0.75)
+    assert crossing == pytest.approx(0.5, abs=1e-9)
+    assert len(fake.runs) == 2 and not np.any(np.isnan(freq))

@@ -62,16 +62,32 @@ def window_margin(vctrl, vdd):
     return float(min(vctrl - WINDOW_LOW, vdd - WINDOW_TOP_DROP - vctrl))
 
 
-def searched_code(ctx):
+def searched_code(ctx, raised=None, first=(8, 9)):
     """Code whose frequency at vdd/2 is nearest the target, as the band search ends."""
-    return nearest_band(ctx, TARGET, ctx["vdd"] / 2, name="codes")[0]
+    return nearest_band(ctx, TARGET, ctx["vdd"] / 2, raised, name="codes", first=first)[0]
 
 
-def vctrl_for_target(ctx, code, volts):
-    """vctrl that gives the target at this code, and the swept frequencies."""
-    results, _, _ = run_points(ctx, [(code, v) for v in volts], f"hold{code}")
-    freq = np.array([r["f"] for r in results])
-    return crossing_vctrl(volts, freq, TARGET), freq
+def vctrl_for_target(ctx, code, volts, raised=None, upper=None):
+    """vctrl that gives the target at this code, and the swept frequencies (NaN where not run).
+
+    With upper given, the points at or above it run first. The crossing is searched from
+    the top of the sweep down, so when they hold it the lower points can't change it and
+    are left out.
+    """
+    volts = np.asarray(volts, dtype=float)
+    freq = np.full(volts.size, np.nan)
+    first = volts >= upper if upper is not None else np.ones(volts.size, dtype=bool)
+    if first.sum() < 2:
+        first[:] = True
+    for part in (first, ~first):
+        if not part.any():
+            continue
+        results, _, _ = run_points(ctx, [(code, v) for v in volts[part]], f"hold{code}", raised)
+        freq[part] = [r["f"] for r in results]
+        crossing = crossing_vctrl(volts[~np.isnan(freq)], freq[~np.isnan(freq)], TARGET)
+        if crossing is not None:
+            break
+    return crossing, freq
 
 
 def supply_name(vdd):
@@ -101,7 +117,7 @@ def main():
                 except (SimulationError, ValueError) as exc:
                     print(f"vco drift failed at {name}: {exc}", file=sys.stderr)
                     return 1
-                span = f"f at {end} C spans {freq.min() / 1e9:.4f} to {freq.max() / 1e9:.4f} GHz"
+                span = f"f at {end} C spans {np.nanmin(freq) / 1e9:.4f} to {np.nanmax(freq) / 1e9:.4f} GHz"
                 if v_start is None or v_end is None:
                     unreached.append(name)
                     print(f"# {name}: code {code}, 3.2 GHz out of reach; {span}")
