@@ -65,6 +65,8 @@ def main():
         "r_kohm": fit["filter"]["r"] / 1e3,
         "c1_pf": fit["filter"]["c1"] * 1e12,
         "c2_pf": fit["filter"]["c2"] * 1e12,
+        "cb_ff": fit["filter"]["cb"] * 1e15,
+        "fb_mhz": fit["filter"]["fb"] / 1e6,
         "follower_pole_mhz": fit["follower"]["pole"] / 1e6,
         "follower_offset_mv": fit["follower"]["offset"] * 1e3,
         "follower_gain": fit["follower"]["gain"],

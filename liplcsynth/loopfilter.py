@@ -13,7 +13,7 @@ from liplcsynth.spice import SimulationError, levels, read_wrdata, run
 # well above the crossover.
 F_START, F_STOP = 1e4, 1e7
 # starting guess of the fit
-NOMINAL = {"r": 47.4e3, "c1": 7.7e-12, "c2": 0.3e-12}
+NOMINAL = {"r": 47.4e3, "c1": 7.7e-12, "c2": 0.3e-12, "g": 1e-9, "cb": 0.03e-12, "fb": 20e6}
 
 
 def impedance_deck(ctx, code):
@@ -47,13 +47,19 @@ def impedance_deck(ctx, code):
     return "\n".join(lines) + "\n"
 
 
-def admittance(freq, r, c1, c2, g):
+def admittance(freq, r, c1, c2, g, cb=0.0, fb=1e9):
+    """Y(f) of the node: R and C1 in series, C2 and G across, and cb bootstrapped below fb.
+
+    The op amp's input pair hangs cb on vctrl, whose far side its own unity-gain loop
+    drives with a single pole at fb. Below fb the pair's gate charge barely moves, and
+    towards fb it turns into a capacitance with a negative conductance.
+    """
     s = 2j * np.pi * np.asarray(freq, dtype=float)
-    return g + s * c2 + s * c1 / (1 + s * r * c1)
+    return g + s * c2 + s * c1 / (1 + s * r * c1) + s * cb * (s / (2 * np.pi * fb)) / (1 + s / (2 * np.pi * fb))
 
 
 def fit_filter(freq, z):
-    """R, C1 and C2 (with everything else on the node) and a leak conductance G from Z(f) on vctrl."""
+    """R, C1, C2, the leak G and the op amp's bootstrapped cb and fb from Z(f) on vctrl."""
     freq = np.asarray(freq, dtype=float)
     z = np.asarray(z, dtype=complex)
     if freq.ndim != 1 or freq.size != z.size or freq.size < 8:
@@ -61,18 +67,20 @@ def fit_filter(freq, z):
     if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(z))) or np.any(freq <= 0) or np.any(z == 0):
         raise ValueError("garbled impedance")
     y = 1 / z
-    scale = np.array([NOMINAL["r"], NOMINAL["c1"], NOMINAL["c2"], 1e-9])
+    names = ("r", "c1", "c2", "g", "cb", "fb")
+    scale = np.array([NOMINAL[name] for name in names])
 
     def residual(p):
         model = admittance(freq, *(p * scale))
         error = (model - y) / np.abs(y)
         return np.concatenate([error.real, error.imag])
 
-    found = least_squares(residual, np.ones(4), bounds=([1e-3, 1e-3, 0, 0], [1e3, 1e3, 1e3, 1e6]),
+    found = least_squares(residual, np.ones(len(names)),
+                          bounds=([1e-3, 1e-3, 0, 0, 0, 1e-2], [1e3, 1e3, 1e3, 1e6, 1e3, 1e3]),
                           x_scale="jac", xtol=1e-12, ftol=1e-12)
-    r, c1, c2, g = found.x * scale
-    worst = float(np.max(np.abs(residual(found.x))))
-    return {"r": float(r), "c1": float(c1), "c2": float(c2), "g": float(g), "fit_error": worst}
+    fit = {name: float(value) for name, value in zip(names, found.x * scale)}
+    fit["fit_error"] = float(np.max(np.abs(residual(found.x))))
+    return fit
 
 
 def measure(ctx, code):
@@ -82,7 +90,7 @@ def measure(ctx, code):
         raise SimulationError("the filter's impedance run wrote no frequencies")
     fit = fit_filter(data["frequency"], data["zr"] + 1j * data["zi"])
     if fit["fit_error"] > 0.02:
-        raise SimulationError(f"the filter node does not fit R, C1 and C2 (worst error {fit['fit_error']:.3f})")
+        raise SimulationError(f"the filter node does not fit R, C1, C2 and the op amp's input (worst error {fit['fit_error']:.3f})")
     return fit
 
 

@@ -1,7 +1,7 @@
 """Open-loop gain of the charge-pump loop, its crossover, phase margin and closed-loop bandwidth."""
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import lru_cache
 
 import control
@@ -20,8 +20,9 @@ class Loop:
 
     icp is the pump current in A, kvco the oscillator gain in Hz/V (its sign is
     the loop's business, only the magnitude counts here), r, c1 and c2 the filter
-    with c2 holding everything on vctrl. fref sets the sampling delay of half a
-    reference period; None leaves it out. The poles are in Hz; None leaves them out.
+    with c2 holding everything on vctrl but the op amp's input, cb, which its own
+    loop bootstraps below fb. fref sets the sampling delay of half a reference
+    period; None leaves it out. The poles are in Hz; None leaves them out.
     """
 
     icp: float
@@ -33,29 +34,37 @@ class Loop:
     fref: float | None = None
     follower_pole: float | None = None
     feed_pole: float | None = None
+    cb: float = 0.0
+    fb: float | None = None
 
     def __post_init__(self):
-        for name in ("icp", "kvco", "r", "c1", "c2"):
+        for name in ("icp", "kvco", "r", "c1", "c2", "cb"):
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ValueError(f"{name} must be a finite number, got {value!r}")
         if self.icp <= 0 or self.kvco == 0 or self.r <= 0 or self.c1 <= 0 or self.c2 < 0:
             raise ValueError("icp, r and c1 must be positive, c2 at least 0 and kvco not 0")
+        if self.cb < 0 or (self.cb > 0 and self.fb is None):
+            raise ValueError("cb must be at least 0, and needs fb")
         if int(self.n) != self.n or self.n < 1:
             raise ValueError(f"n must be a whole number of at least 1, got {self.n!r}")
-        for name in ("fref", "follower_pole", "feed_pole"):
+        for name in ("fref", "follower_pole", "feed_pole", "fb"):
             value = getattr(self, name)
             if value is not None and not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ValueError(f"{name} must be a positive frequency or None, got {value!r}")
 
 
 def filter_impedance(loop):
-    """Z(s) of R in series with C1, C2 across both."""
+    """Z(s) of R in series with C1, C2 across both, and the op amp's bootstrapped cb."""
     s = control.tf("s")
     series = loop.r + 1 / (s * loop.c1)
-    if loop.c2 == 0:
+    if loop.c2 == 0 and loop.cb == 0:
         return series
-    return series / (1 + s * loop.c2 * series)
+    across = s * loop.c2
+    if loop.cb > 0:
+        wb = 2 * np.pi * loop.fb
+        across = across + s * loop.cb * (s / wb) / (1 + s / wb)
+    return control.minreal(series / (1 + across * series), verbose=False)
 
 
 @lru_cache(maxsize=256)
@@ -89,7 +98,7 @@ def _lag(loop, freq):
     other factor is a zero or a pole of the left half plane: np.angle only has to
     be moved into (-360, 0].
     """
-    plain = Loop(loop.icp, loop.kvco, loop.r, loop.c1, loop.c2, loop.n, None, loop.follower_pole, loop.feed_pole)
+    plain = replace(loop, fref=None)
     angle = np.degrees(np.angle(response(plain, freq)[0]))
     if angle > 0:
         angle -= 360

@@ -107,7 +107,7 @@ def operating_points(fit, fref, steps=13):
             icp = min(pump_current(fit, "up", vctrl), pump_current(fit, "dn", vctrl))
             kvco = float(bandtable.kvco(table, code, vtune_of(fit, vctrl))) * fit["follower"]["gain"]
             loop = loopgain.Loop(icp, kvco, filt["r"], filt["c1"], filt["c2"], N, fref,
-                                 fit["follower"]["pole"], None)
+                                 fit["follower"]["pole"], None, filt["cb"], filt["fb"])
             found.append(dict(code=code, place=place, vctrl=vctrl, icp=icp, kvco=kvco, **loopgain.figures(loop)))
     return found
 
@@ -141,6 +141,7 @@ def parameters(fit, fref, step, edge):
         "t_dn_reset": det["src_delay"] + dn_on - both,
         "i_up": i_up, "i_dn": i_dn, "i_up_slope": i_up_slope, "i_dn_slope": i_dn_slope,
         "r_lpf": fit["filter"]["r"], "c1_lpf": fit["filter"]["c1"], "c2_lpf": fit["filter"]["c2"],
+        "cb_lpf": max(fit["filter"]["cb"], 1e-18), "fb_lpf": fit["filter"]["fb"],
         "v_hold": fit["hold"]["voltage"], "r_hold": fit["hold"]["resistance"],
         "fol_offset": fit["follower"]["offset"], "fol_gain": fit["follower"]["gain"],
         "fol_pole": fit["follower"]["pole"],

@@ -34,10 +34,17 @@ bpump vctrl vss i = min(max(v(cp_en) / {vdd}, 0), 1) *
 + (v(upa) * ({i_up} + {i_up_slope} * (v(vctrl) - {vdd / 2}))
 + - v(dna) * ({i_dn} + {i_dn_slope} * (v(vctrl) - {vdd / 2})))
 
-* filter, C2 holding everything else on vctrl
+* filter, C2 holding everything else on vctrl but the op amp's input pair
 rlpf vctrl zero {r_lpf}
 c1lpf zero vss {c1_lpf}
 c2lpf vctrl vss {c2_lpf}
+
+* op amp's input pair: cb to a copy of vctrl through its loop's pole at fb
+ebootin bootin vss vctrl vss 1
+rboot bootin bootlag 1k
+cboot bootlag vss {1 / (6.2831853 * 1e3 * fb_lpf)}
+eboot boot vss bootlag vss 1
+cblpf vctrl boot {cb_lpf}
 
 * hold divider: its Thevenin source behind the transmission gate
 bhold vctrl vss i = min(max(v(hold) / {vdd}, 0), 1) * (v(vctrl) - {v_hold}) / {r_hold}

@@ -186,3 +186,25 @@ def test_bad_frequency_fails():
 def test_loop_without_crossover_fails():
     with pytest.raises(ValueError):
         loopgain.crossover_frequency(Loop(1e-15, 1.0, 1.0, 1.0, 0.0))
+
+
+def test_bootstrapped_input_matches_the_filter_fit():
+    from liplcsynth import loopfilter
+
+    loop = Loop(50e-6, 170e6, R, C1, 0.27e-12, cb=35e-15, fb=19e6)
+    z = loopgain.filter_impedance(loop)
+    freq = np.array([1e5, 2e6, 1e7])
+    w = 2j * np.pi * freq
+    found = np.polyval(z.num[0][0], w) / np.polyval(z.den[0][0], w)
+    expected = 1 / loopfilter.admittance(freq, R, C1, 0.27e-12, 0.0, 35e-15, 19e6)
+    assert found == pytest.approx(expected, rel=1e-9)
+
+
+def test_bootstrapped_input_costs_margin_and_needs_its_pole():
+    plain = loopgain.figures(Loop(50e-6, 170e6, R, C1, 0.27e-12, fref=100e6, follower_pole=30e6))
+    loaded = loopgain.figures(Loop(50e-6, 170e6, R, C1, 0.27e-12, fref=100e6, follower_pole=30e6,
+                                   cb=35e-15, fb=19e6))
+    assert loaded["pm"] < plain["pm"]
+    assert loaded["pm"] > plain["pm"] - 2
+    with pytest.raises(ValueError):
+        Loop(50e-6, 170e6, R, C1, 0.27e-12, cb=35e-15)

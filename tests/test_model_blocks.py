@@ -214,6 +214,29 @@ def test_filter_fit_tells_c2_from_twice_c2():
     assert double["c2"] / single["c2"] == pytest.approx(2, rel=1e-3)
 
 
+def test_filter_fit_recovers_the_bootstrapped_input():
+    freq = np.geomspace(1e4, 1e7, 31)
+    y = loopfilter.admittance(freq, 47.4e3, 7.7e-12, 0.27e-12, 4e-8, 35e-15, 19e6)
+    fit = loopfilter.fit_filter(freq, 1 / y)
+    assert fit["fit_error"] < 1e-4
+    assert fit["r"] == pytest.approx(47.4e3, rel=1e-3)
+    assert fit["c2"] == pytest.approx(0.27e-12, rel=1e-2)
+    assert fit["cb"] == pytest.approx(35e-15, rel=0.05)
+    assert fit["fb"] == pytest.approx(19e6, rel=0.05)
+
+
+def test_bootstrapped_input_gives_a_negative_conductance_below_its_pole():
+    freq = np.array([1e6, 5e6])
+    plain = loopfilter.admittance(freq, 47.4e3, 7.7e-12, 0.27e-12, 0)
+    loaded = loopfilter.admittance(freq, 47.4e3, 7.7e-12, 0.27e-12, 0, 35e-15, 19e6)
+    extra = loaded - plain
+    assert np.all(extra.real < 0) and np.all(extra.imag > 0)
+    # -w^2 cb / wb well below the pole, and 25 times more at 5 times the frequency
+    w = 2 * np.pi * freq[0]
+    assert extra.real[0] == pytest.approx(-w * w * 35e-15 / (2 * np.pi * 19e6), rel=0.01)
+    assert extra.real[1] / extra.real[0] == pytest.approx(25, rel=0.1)
+
+
 @pytest.mark.parametrize("freq, z", [
     ([1e4, 1e5], [1e5, 1e4]),
     (np.geomspace(1e4, 1e7, 10), np.full(10, math.nan)),

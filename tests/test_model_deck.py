@@ -22,7 +22,7 @@ def typical_fit():
                      "charge": -0.08e-15},
         "divider": {"cml": 83e-12, "conv": 160e-12, "tspc": 362e-12, "divq": 0.2415},
         "follower": {"offset": 0.0, "gain": 0.996, "pole": 33e6},
-        "filter": {"r": 47.5e3, "c1": 7.72e-12, "c2": 0.25e-12, "g": 0.0, "fit_error": 0.0},
+        "filter": {"r": 47.5e3, "c1": 7.72e-12, "c2": 0.25e-12, "g": 0.0, "cb": 35e-15, "fb": 19e6, "fit_error": 0.0},
         "hold": {"voltage": 0.902, "resistance": 6.8e3},
     }
 
@@ -77,7 +77,7 @@ def test_operating_points_against_the_loop_gain():
     points = model.operating_points(fit, 100e6)
     assert {p["code"] for p in points} == set(bandtable.reaching(fit["table"], 0.6, 1.2))
     one = points[0]
-    loop = loopgain.Loop(one["icp"], one["kvco"], 47.5e3, 7.72e-12, 0.25e-12, 32, 100e6, 33e6)
+    loop = loopgain.Loop(one["icp"], one["kvco"], 47.5e3, 7.72e-12, 0.25e-12, 32, 100e6, 33e6, cb=35e-15, fb=19e6)
     assert one["bw"] == pytest.approx(loopgain.crossover_frequency(loop))
     # the weaker current sets the gain
     assert one["icp"] == pytest.approx(model.pump_current(fit, "dn", one["vctrl"]))
