@@ -173,7 +173,9 @@ and the runs that cover them:
      - Two of 36 mismatch samples still moved after 2 us, so the mismatch
        row had no value.
      - medium
-     - The damping of R11; a sample that has not settled fails.
+     - The damping of R11; a sample that has not settled fails. Step marks
+       around ref's edges keep the behavioural divider's edges resolved, and
+       a stacked native input pair holds the op amp's offset to 5 mV rms.
      - pfdcp bench, all 36 samples (row ``spe_mismatch``).
    * - R14
      - With UP stuck, vctrl reaches 0.09 V; a divider that miscounts there

@@ -242,6 +242,36 @@ Static phase error followed the wait after pump enable
    from the operating point, with the detector's latches preset to reset, and
    the wait is 10 ns.
 
+Op amp offset set the static phase error's spread
+   Under mismatch the top of the lock range at ss read 11 to 91 ps while the
+   pump's currents matched within 4 %. The op amp's W 1 / L 0.9 native pair
+   left dump 23 mV rms off vctrl (up to 46 mV), and at the top of the range
+   the sourcing switch is in triode, so sp and its reservoir follow dump at
+   1.25 ps per mV (0.34 ps per mV at the bottom). Each side of the pair is
+   now a stack of four W 8 / L 0.9 native devices, 5 mV rms, and the worst
+   ss sample reads 53 ps. Taking the reservoir out halves the sensitivity but
+   moves the nominal error to +53 ps, so it stays.
+
+m= on a kit device shares one mismatch draw
+   A W 4 pair with m=4 cut the offset only as the single device's area would.
+   The kit draws one value per instance and scales it by the drawn area
+   without the multiplier, so the copies share one draw. Matching area comes
+   from w and from separate instances.
+
+A wider op amp pair lost the top of its range
+   A W 16 pair, or four W 8 segments with m=2, tracked with 13 and 5.1 mV of
+   error at vdd - 0.45 V, ss and -40 C, where the mirror's 0.71 V drop left
+   the pair about 0.08 V. Four W 8 segments keep 0.11 V and track within
+   3.5 mV.
+
+The op amp's input no longer fits R, C1 and C2
+   The larger pair puts about 30 fF on vctrl that the op amp's own loop
+   bootstraps, so it fades below the loop's unity gain and turns into a
+   negative conductance towards it. The filter's fit missed by 2.1 to 2.6 %
+   at 10 MHz. The fit and the model now carry that capacitance behind a
+   single pole (27 to 40 fF, 15 to 28 MHz over the corners), and the fit
+   error is under 0.04 %.
+
 Balance runs don't predict the settled offset
    With C1 held, the balance landed 2 to 12 ps above the settled offset at
    the top of the lock range at ss, and half the locks there needed a second,
