@@ -511,6 +511,13 @@ Co-simulation triples the cost of a step
    d_cosim switches to Icarus on every time step. The lock run uses 40 ps
    steps without fine edge steps, about 40 s for a 13 us lock.
 
+Lock at ff read as no lock
+   The lock run stops at lock's first step above 0.9 V, but the bench then
+   asked for lock above vdd/2, which is 0.945 V at ff. At ff and 102 MHz
+   the stop landed at 0.916 V (12.7 us), and the bench reported no lock
+   within 30 us. The bench now takes the deck's stop level, and a run that
+   reaches its end is no lock.
+
 Review's margin figures taken at 50 uA
    With the review's constants and Icp 39 uA the exact loop gain gives
    52.2 deg, not 48.2, and with C2 at 0.30 pF 60.1 deg and 1.26 to 3.31 MHz

@@ -27,6 +27,9 @@ LOCK_STEP, LOCK_EDGE = 40e-12, 0.0
 STEP_STEP, STEP_EDGE = 10e-12, 1e-12
 RELEASE = 100e-9
 LOCK_STOP = 30e-6
+# the deck's stop level on lock, whose first step above it ends the run; it is a
+# fixed level, under vdd/2 at ff, so the check below uses it too
+LOCK_LEVEL = 0.9
 
 
 def resolved(ctx):
@@ -216,7 +219,7 @@ def lock_time(ctx, fit, fref):
         if not match:
             raise SimulationError(f"the lock run printed no {name}")
         found[name] = float(match.group(1))
-    if found["v(lock)"] < fit["vdd"] / 2:
+    if not (found["v(lock)"] > LOCK_LEVEL and found["time"] < LOCK_STOP):
         raise SimulationError(f"no lock within {LOCK_STOP * 1e6:.0f} us of the start")
     code = sum(1 << bit for bit in range(4) if found[f"v(b{bit})"] > fit["vdd"] / 2)
     return {"lock": found["time"] - RELEASE, "code": code, "vctrl": found["v(xpll.vctrl)"]}

@@ -140,3 +140,34 @@ def test_compile_failure_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "VERILOG_A", tmp_path / "missing.va")
     with pytest.raises(SimulationError):
         model.compile_model(tmp_path, logic=False)
+
+
+def test_lock_check_uses_the_decks_stop_level():
+    stops = [line for line in model.DECK.read_text().splitlines() if line.startswith("stop when")]
+    assert stops == [f"stop when v(lock) > {model.LOCK_LEVEL}"]
+
+
+def test_lock_at_ff_is_read_from_the_stop_level(tmp_path, monkeypatch):
+    # at ff lock's first step above the stop level can still be under vdd/2
+    log = "\n".join(["time[last] = 1.268636e-05", "v(lock)[last] = 9.160035e-01", "v(b0)[last] = 1.89",
+                     "v(b1)[last] = 0", "v(b2)[last] = 1.89", "v(b3)[last] = 0", "v(xpll.vctrl)[last] = 1.02"])
+    monkeypatch.setattr(model, "run", lambda deck, workdir, name, timeout=0: log)
+    monkeypatch.setattr(model, "compile_model", lambda workdir, logic=True: {"osdi": "vco.osdi", "vvp": "x.vvp"})
+    monkeypatch.setattr(model, "set_paths", lambda deck, paths: deck)
+    fit = typical_fit()
+    fit["vdd"] = 1.89
+    ctx = {"corner": "ff", "dir": tmp_path, "header": tmp_path / "none", "netlist": tmp_path / "none"}
+    found = model.lock_time(ctx, fit, 102e6)
+    assert found["code"] == 5
+    assert found["lock"] == pytest.approx(1.268636e-05 - model.RELEASE)
+
+
+def test_no_lock_when_the_run_reaches_its_end(tmp_path, monkeypatch):
+    log = "\n".join(["time[last] = 3e-05", "v(lock)[last] = 0", "v(b0)[last] = 0", "v(b1)[last] = 0",
+                     "v(b2)[last] = 0", "v(b3)[last] = 0", "v(xpll.vctrl)[last] = 0.9"])
+    monkeypatch.setattr(model, "run", lambda deck, workdir, name, timeout=0: log)
+    monkeypatch.setattr(model, "compile_model", lambda workdir, logic=True: {"osdi": "vco.osdi", "vvp": "x.vvp"})
+    monkeypatch.setattr(model, "set_paths", lambda deck, paths: deck)
+    ctx = {"corner": "tt", "dir": tmp_path, "header": tmp_path / "none", "netlist": tmp_path / "none"}
+    with pytest.raises(SimulationError):
+        model.lock_time(ctx, typical_fit(), 100e6)
