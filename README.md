@@ -102,9 +102,10 @@ From `signoff run signoff/pll.toml` (signoff 1.6c, verdict OPEN); 'schematic' fi
 The plot is the loop bench's settling run at tt: the schematic detector-pump
 cell, filter, hold divider, follower and bias closed on the behavioural
 oscillator and dividers fitted at tt, from a 1 ns lead of ref. It is drawn by
-`tools/plot_lock.py` from that run's `settling.dat`; `make plots` runs the
-loop bench at tt afresh and redraws it. The single-cycle jumps between 0.2 and
-0.55 us are not yet understood and are listed in `signoff/pending`.
+`tools/plot_lock.py` from the `settling.dat` of a loop bench run at tt on the
+tree of commit 24f2e8b (`signoff sim signoff/pll.toml loop --corner tt`);
+`make plots` runs the loop bench at tt afresh and redraws it. The ripple on
+vctrl is each cycle's pump pulse on C2.
 
 ## Pins of the analog top (`blocks/pll.sp`)
 
