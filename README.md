@@ -51,10 +51,9 @@ them. Rows that it shows as not met or not measured are listed, with their
 reasons, in `signoff/pending`.
 
 The table below is from the CI run (`bash .ci/run`) on a clean clone of
-commit 7608f51. Its verdict was SIGNOFF OPEN: the sign-off took 46 minutes of
-wall time on 8 cores and 182 CPU minutes over its 101 bench runs, with the
-loop bench at 9.5 CPU minutes a corner. The 182 minutes are over the
-150-minute aim and are listed in `signoff/pending`.
+commit 446b125. Its verdict was SIGNOFF OPEN: the sign-off took 27 minutes of
+wall time on 8 cores and 123 CPU minutes over its 101 bench runs (the whole CI
+job 33 minutes), with the loop bench at 6.3 to 7.9 CPU minutes a corner.
 
 <!-- results: begin -->
 From `signoff run signoff/pll.toml` (signoff 1.6c, verdict OPEN); 'schematic' figures are transistor-level runs of the unextracted blocks.
@@ -65,22 +64,22 @@ From `signoff run signoff/pll.toml` (signoff 1.6c, verdict OPEN); 'schematic' fi
 | Highest output frequency reached over all bands | at least 3.264 | 3.6422 | GHz | ss | 3.6422 | 3.7843 | met on the schematic |
 | Least overlap of adjacent bands, as a share of the band step | at least 0.25 | 1.5596 | step | ss | 1.5596 | 2.351 | met on the schematic |
 | Points of the band sweep where the divider chain's output is not the tank frequency over 32 | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
-| Static phase error, magnitude, before any trim | at most 80 | 28.92 | ps | ss | 3.31 | 28.92 | met on the schematic |
-| Static phase error under mismatch, every sample at every corner | at most 80 |  | ps |  |  |  | not measured |
-| Static phase error (stretch) | at most 40 | 28.92 | ps | ss | 3.31 | 28.92 | met on the schematic (stretch) |
-| Reference spur at the output (stretch) | at most -45 | -77.32 | dBc | ss | -84.21 | -77.32 | met on the schematic (stretch) |
-| Output duty cycle | at least 45, at most 55 | 50.67 | % | ss | 50.481 | 50.67 | met on the schematic |
-| Output duty cycle under mismatch, every sample at every corner | at least 45, at most 55 | 51.211 | % | ss sample 4 | 50.205 | 51.211 | met on the schematic |
+| Static phase error, magnitude, before any trim | at most 80 | 30.25 | ps | ss | 3.19 | 30.25 | met on the schematic |
+| Static phase error under mismatch, every sample at every corner | at most 80 | 52.94 | ps | ss sample 9 | 3.2 | 52.94 | met on the schematic |
+| Static phase error (stretch) | at most 40 | 30.25 | ps | ss | 3.19 | 30.25 | met on the schematic (stretch) |
+| Reference spur at the output (stretch) | at most -45 | -79.33 | dBc | ss | -80.95 | -79.33 | met on the schematic (stretch) |
+| Output duty cycle | at least 45, at most 55 | 50.623 | % | ss | 50.482 | 50.623 | met on the schematic |
+| Output duty cycle under mismatch, every sample at every corner | at least 45, at most 55 | 51.168 | % | ss sample 4 | 50.187 | 51.168 | met on the schematic |
 | Monitor's lower trip point under mismatch | at least 40.5, at most 43.5 |  | % |  |  |  | not measured |
 | Monitor's upper trip point under mismatch | at least 56.5, at most 59.5 |  | % |  |  |  | not measured |
 | Integrated random jitter, 10 kHz to 50 MHz, reference excluded (estimate) | at most 1.5 |  | ps |  |  |  | not measured |
-| Least loop bandwidth over every band | at least 1.2 | 1.356 | MHz | ff fref=98000000.0 | 1.356 | 1.4817 | met on the schematic |
-| Greatest loop bandwidth over every band | at most 3 | 2.4759 | MHz | tt fref=102000000.0 | 2.3213 | 2.4759 | met on the schematic |
-| Least phase margin over every band | at least 50 | 58 | deg | ff fref=98000000.0 | 58 | 61.545 | met on the schematic |
+| Least loop bandwidth over every band | at least 1.2 | 1.3541 | MHz | ff fref=98000000.0 | 1.3541 | 1.4796 | met on the schematic |
+| Greatest loop bandwidth over every band | at most 3 | 2.4736 | MHz | tt fref=102000000.0 | 2.3184 | 2.4736 | met on the schematic |
+| Least phase margin over every band | at least 50 | 57.677 | deg | ff fref=98000000.0 | 57.677 | 60.908 | met on the schematic |
 | Lock from reset release, band search included | at most 20 | 13.165 | us | tt fref=98000000.0 | 12.586 | 13.165 | met on the schematic |
-| Transistor loop settled at typical: peak-to-peak reference-to-feedback offset over the last 32 reference cycles | at most 25 | 1.546 | ps | tt | 1.546 | 1.546 | met on the schematic |
-| Transistor loop settled: peak-to-peak reference-to-feedback offset over the last 32 reference cycles | at most 25 | 2.556 | ps | ss | 0.097 | 2.556 | met on the schematic |
-| Behavioural loop against the transistors: largest gap in the phase-error response, as a share of its peak | at most 20 | 10 | % | tt | 4.56 | 10 | met on the schematic |
+| Transistor loop settled at typical: peak-to-peak reference-to-feedback offset over the last 32 reference cycles | at most 25 | 1.072 | ps | tt | 1.072 | 1.072 | met on the schematic |
+| Transistor loop settled: peak-to-peak reference-to-feedback offset over the last 32 reference cycles | at most 25 | 2.39 | ps | ss | 0.077 | 2.39 | met on the schematic |
+| Behavioural loop against the transistors: largest gap in the phase-error response, as a share of its peak | at most 20 | 3.69 | % | ff | 1.97 | 3.69 | met on the schematic |
 | Power of the whole IP, logic included, locked | at most 36 |  | mW |  |  |  | not measured |
 | Failed checks of the logic's own bench | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Worst setup slack after routing, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
@@ -89,7 +88,7 @@ From `signoff run signoff/pll.toml` (signoff 1.6c, verdict OPEN); 'schematic' fi
 | Ten reference cycles on transistors from lock: div gives ten falling edges one reference period apart within 50 ps (1 when right) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Ten reference cycles on transistors from lock, ref 50 ps ahead: vctrl falls, as the negative Kvco needs (1 when right) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Band code frozen at one temperature and supply limit, loop at the other: least margin of the vctrl that holds 3.2 GHz to the control window | at least 0 | 0.2281 | V | ff | 0.2281 | 0.2698 | met on the schematic |
-| Op amp follower: largest tracking error over 0.5 V to vdd - 0.45 V | at most 5 | 1.758 | mV | ss | 1.539 | 1.758 | met on the schematic |
+| Op amp follower: largest tracking error over 0.5 V to vdd - 0.45 V | at most 5 | 0.896 | mV | ss | 0.687 | 0.896 | met on the schematic |
 | vctrl follower: -3 dB frequency into a MIM stand-in for the varactor (1.3 pF at tt) on vtune, worst of 0.5 V, vdd/2 and vdd - 0.45 V | at least 30 | 36.45 | MHz | ss | 36.45 | 68.17 | met on the schematic |
 | vctrl follower: input capacitance at 1 MHz, worst of the three input levels | at most 20 | 13.78 | fF | ff | 13.51 | 13.78 | met on the schematic |
 | vctrl follower: lowest input followed within 10 mV of the offset at vdd/2 | at most 0.5 | 0.2546 | V | ss | 0.1726 | 0.2546 | met on the schematic |
