@@ -207,13 +207,12 @@ def first_edges(ctx, point, count=2, stop=FIRST_RUN, step=STEP):
     return found[:count], bool(data["v(div)"][0] > ctx["vdd"] / 2)
 
 
-def detector_reset(vdd, div_high):
-    """Latch voltages of the detector with UP and DN off, ref high and div as given.
+def detector_reset(vdd, div_high, node="xpll.xpfdcp.xpfd"):
+    """Latch voltages of the detector at node with UP and DN off, ref high and div as given.
 
     The operating point otherwise leaves DN set while div is low, and a pump enabled
     from the start then drives vctrl up by about 0.7 V before div's first edge.
     """
-    node = "xpll.xpfdcp.xpfd"
     up = {"ubar": vdd, "gu1": 0.0, "gu2": vdd, "gu3": 0.0}
     dn = {"dbar": vdd, "gd1": 0.0, "gd2": vdd, "gd3": 0.0} if div_high else \
         {"dbar": vdd, "gd1": vdd, "gd2": 0.0, "gd3": vdd}

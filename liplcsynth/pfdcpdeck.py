@@ -1,5 +1,6 @@
 """The transistor detector-pump cell, filter, hold and follower closed on the behavioural oscillator."""
 
+from liplcsynth import loopdeck
 from liplcsynth.spice import ROOT, levels
 from liplcsynth.stimulus import EDGE, reference, step_marks
 
@@ -62,8 +63,8 @@ def ref_falls(offsets):
 
 def detector_reset(vdd):
     """.ic line for the detector's latches with UP and DN off and both inputs high."""
-    levels = {"ubar": vdd, "gu1": 0, "gu2": vdd, "gu3": 0, "dbar": vdd, "gd1": 0, "gd2": vdd, "gd3": 0}
-    return ".ic " + " ".join(f"v({DETECTOR}.{node})={level:g}" for node, level in levels.items())
+    levels = loopdeck.detector_reset(vdd, True, DETECTOR)
+    return ".ic " + " ".join(f"v({node})={level:g}" for node, level in levels.items())
 
 
 def loop_deck(ctx, vlock, v0, kvco, cvt, falls, stop, held=False, filter_start=None):

@@ -206,3 +206,11 @@ def test_detector_starts_reset():
     assert "v(xpfdcp.xpfd.ubar)=1.71" in line and "v(xpfdcp.xpfd.dbar)=1.71" in line
     assert "v(xpfdcp.xpfd.gu1)=0 " in line and "v(xpfdcp.xpfd.gd1)=0 " in line
     assert "v(xpfdcp.xpfd.gu2)=1.71" in line and "v(xpfdcp.xpfd.gd3)=0" in line
+
+
+def test_detector_reset_names_the_latches_of_the_drawn_detector():
+    from liplcsynth.spice import ROOT
+
+    text = (ROOT / "blocks" / "pfd.sp").read_text().split()
+    for name in ("ubar", "gu1", "gu2", "gu3", "dbar", "gd1", "gd2", "gd3"):
+        assert name in text, name
