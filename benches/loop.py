@@ -70,7 +70,7 @@ def transistor_run(ctx, point):
     falls, anchor = locked_start(edges, RUN_LEAD_CYCLES, LEAD)
     first = anchor - LEAD
     stop = first + CYCLES * PERIOD - SAMPLE / 2
-    locked = dict(point, presets={**point["presets"], **detector_reset(ctx["vdd"], div_high)})
+    locked = dict(point, presets={**point["presets"], **detector_reset(ctx["vdd"], div_high, ctx["netlist"])})
     run(deck(ctx, locked, falls, None, stop, "v(div) v(divq) v(ref) v(xpll.vctrl)"), ctx["dir"], "cycles")
     data = read_wrdata(Path(ctx["dir"]) / "loop.dat")
     vdd = ctx["vdd"]

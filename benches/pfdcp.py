@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from liplcsynth import measure
+from liplcsynth.measure import record, window_mean
 from liplcsynth.oscillator import has_subckt, nearest_band, raised_bias, run_points, vtune_capacitance
 from liplcsynth.pfdcpdeck import FREF, N, PERIOD, RESUME, div_fall, loop_deck, ref_falls, testbench
 from liplcsynth.spice import SimulationError, cpu_seconds, measures, read_wrdata, run, signoff_context
@@ -87,36 +88,9 @@ def fitted_balance(offsets, levels, currents):
     return float(-intercept / gain)
 
 
-def _record(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise ValueError("time and values must be 1-D sequences of equal length, at least 2 points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("record contains NaN or infinity")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("time must rise")
-    return t, v
-
-
-def window_mean(t, v, start, stop):
-    """Time average of v over [start, stop], trapezoidal on the record's own samples."""
-    t, v = _record(t, v)
-    if not (t[0] <= start < stop <= t[-1]):
-        raise ValueError("the window must lie inside the record")
-    area = np.concatenate([[0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)])
-
-    def integral(x):
-        k = min(max(int(np.searchsorted(t, x, side="right")) - 1, 0), t.size - 2)
-        share = (x - t[k]) / (t[k + 1] - t[k])
-        return area[k] + (x - t[k]) * (v[k] + (v[k] + share * (v[k + 1] - v[k]))) / 2
-
-    return float((integral(stop) - integral(start)) / (stop - start))
-
-
 def spur_dbc(t, vtune, kvco, start, fref=FREF):
     """Reference spur from vtune's ripple at fref: sidebands of beta/2, beta = |Kvco| A / fref."""
-    t, vtune = _record(t, vtune)
+    t, vtune = record(t, vtune)
     keep = t >= start
     tt, vv = t[keep], vtune[keep]
     if tt.size < 2:

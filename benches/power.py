@@ -42,7 +42,7 @@ def main():
         falls, anchor = locked_start(edges, LEAD_CYCLES, 0.0)
         begin = anchor + period / 2
         stop = begin + CYCLES * period
-        locked = dict(point, presets={**point["presets"], **detector_reset(ctx["vdd"], div_high)})
+        locked = dict(point, presets={**point["presets"], **detector_reset(ctx["vdd"], div_high, ctx["netlist"])})
         run(deck(ctx, locked, falls, None, stop, "i(vdd)", STEP), ctx["dir"], "power")
         data = read_wrdata(Path(ctx["dir"]) / "loop.dat")
     except (SimulationError, ValueError) as exc:

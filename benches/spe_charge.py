@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from liplcsynth.spice import SimulationError, levels, read_wrdata, run, signoff_context
+from liplcsynth.spice import SimulationError, read_wrdata, run, signoff_context
 
 PERIOD = 10e-9
 EDGE = 50e-12
@@ -76,7 +76,7 @@ def deck(ctx, vlock, offsets, probes=False):
     stop = FIRST + CYCLES * PERIOD
     falls = [FIRST + n * PERIOD for n in range(CYCLES)]
     lines = ["* detector-pump net charge, vctrl held", f".include {ctx['header']}",
-             f".include {ctx['netlist']}", levels("pfdcp"), f"vdd vdd 0 {vdd}"]
+             f".include {ctx['netlist']}", f"vdd vdd 0 {vdd}"]
     vectors = []
     for k, offset in enumerate(offsets):
         # the first edges coincide, so each detector leaves its power-up state the same way

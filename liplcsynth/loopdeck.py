@@ -6,7 +6,7 @@ import numpy as np
 
 from liplcsynth import measure
 from liplcsynth.oscillator import band_bits, has_subckt, nearest_band, raised_bias, run_points
-from liplcsynth.spice import SimulationError, levels, read_wrdata, run
+from liplcsynth.spice import SimulationError, inner, levels, read_wrdata, run
 from liplcsynth.stimulus import EDGE, reference
 
 FREF = 100e6
@@ -153,7 +153,7 @@ def deck(ctx, point, falls, enable, stop, save, step=STEP):
     return f"""* closed loop on transistors
 .include {ctx['header']}
 .include {ctx['netlist']}
-{levels('pfdcp', 'pll')}
+{levels('pll')}
 vdd vdd 0 {vdd}
 xpll ref bias_en hold cp_en b0 b1 b2 b3 clk_out div divq dc_hi dc_lo vdd 0 pll
 
@@ -207,8 +207,8 @@ def first_edges(ctx, point, count=2, stop=FIRST_RUN, step=STEP):
     return found[:count], bool(data["v(div)"][0] > ctx["vdd"] / 2)
 
 
-def detector_reset(vdd, div_high, node="xpll.xpfdcp.xpfd"):
-    """Latch voltages of the detector at node with UP and DN off, ref high and div as given.
+def detector_reset(vdd, div_high, netlist, cell="xpll.xpfdcp"):
+    """Latch voltages of the detector in the pfdcp instance cell with UP and DN off, ref high and div as given.
 
     The operating point otherwise leaves DN set while div is low, and a pump enabled
     from the start then drives vctrl up by about 0.7 V before div's first edge.
@@ -216,7 +216,7 @@ def detector_reset(vdd, div_high, node="xpll.xpfdcp.xpfd"):
     up = {"ubar": vdd, "gu1": 0.0, "gu2": vdd, "gu3": 0.0}
     dn = {"dbar": vdd, "gd1": 0.0, "gd2": vdd, "gd3": 0.0} if div_high else \
         {"dbar": vdd, "gd1": vdd, "gd2": 0.0, "gd3": vdd}
-    return {f"{node}.{name}": value for name, value in {**up, **dn}.items()}
+    return {inner(netlist, "pfdcp", cell, f"xpfd.{name}"): value for name, value in {**up, **dn}.items()}
 
 
 def locked_start(edges, cycles, error, fref=FREF):

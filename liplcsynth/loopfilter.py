@@ -7,7 +7,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from liplcsynth.pump import RECEIVERS
-from liplcsynth.spice import SimulationError, levels, read_wrdata, run
+from liplcsynth.spice import SimulationError, read_wrdata, run
 
 # Above 10 MHz the resistor strips act as a distributed line, so the fit stops there,
 # well above the crossover.
@@ -20,7 +20,7 @@ def impedance_deck(ctx, code):
     """vctrl with everything on it: pfdcp idle with its pump enabled, lpf, vhold off, follower and oscillator."""
     vdd = ctx["vdd"]
     lines = ["* the filter node", f".include {ctx['header']}", f".include {ctx['netlist']}",
-             levels("pfdcp").strip(), f"vdd vdd 0 {vdd}",
+             f"vdd vdd 0 {vdd}",
              "xbias vdd ib_cp ib_op ib_cml ib_div ib_vco ib_ob ib_mon ib_buf vdd 0 bias"]
     for k, (pin, width) in enumerate(RECEIVERS):
         if pin in ("vco", "buf"):

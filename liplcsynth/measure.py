@@ -294,3 +294,32 @@ def change(t, v, start, stop):
     if not t[0] <= start < stop <= t[-1]:
         raise ValueError(f"[{start:g}, {stop:g}] is not inside the record")
     return float(np.interp(stop, t, v) - np.interp(start, t, v))
+
+
+# Averages
+
+def record(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise ValueError("time and values must be 1-D sequences of equal length, at least 2 points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("record contains NaN or infinity")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time must rise")
+    return t, v
+
+
+def window_mean(t, v, start, stop):
+    """Time average of v over [start, stop], trapezoidal on the record's own samples."""
+    t, v = record(t, v)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise ValueError("the window must lie inside the record")
+    area = np.concatenate([[0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)])
+
+    def integral(x):
+        k = min(max(int(np.searchsorted(t, x, side="right")) - 1, 0), t.size - 2)
+        share = (x - t[k]) / (t[k + 1] - t[k])
+        return area[k] + (x - t[k]) * (v[k] + (v[k] + share * (v[k + 1] - v[k]))) / 2
+
+    return float((integral(stop) - integral(start)) / (stop - start))

@@ -1,7 +1,7 @@
 """The transistor detector-pump cell, filter, hold and follower closed on the behavioural oscillator."""
 
 from liplcsynth import loopdeck
-from liplcsynth.spice import ROOT, levels
+from liplcsynth.spice import ROOT
 from liplcsynth.stimulus import EDGE, reference, step_marks
 
 FREF = 100e6
@@ -17,7 +17,6 @@ BVCO = ROOT / "benches" / "decks" / "bvco.sp"
 # preset nodes are released.
 PAUSE = 10e-12
 RESUME = 10e-9
-DETECTOR = "xpfdcp.xpfd"
 
 
 def testbench(ctx, stimulus):
@@ -25,7 +24,6 @@ def testbench(ctx, stimulus):
     return f"""* pfdcp bench
 .include {ctx['header']}
 .include {ctx['netlist']}
-{levels('pfdcp')}
 .include {BVCO}
 vdd vdd 0 {vdd}
 ven en_s 0 {vdd}
@@ -61,9 +59,9 @@ def ref_falls(offsets):
     return [div_fall(k) - offset - EDGE / 2 for k, offset in enumerate(offsets)]
 
 
-def detector_reset(vdd):
+def detector_reset(vdd, netlist):
     """.ic line for the detector's latches with UP and DN off and both inputs high."""
-    levels = loopdeck.detector_reset(vdd, True, DETECTOR)
+    levels = loopdeck.detector_reset(vdd, True, netlist, "xpfdcp")
     return ".ic " + " ".join(f"v({node})={level:g}" for node, level in levels.items())
 
 
@@ -86,7 +84,7 @@ rdiv divs div 50
 cdiv div 0 10f
 {f"vheld xlpf.zero 0 {vlock:.4f}" if held else ""}
 .ic v(vctrl)={filter_start:.6f} v(xlpf.zero)={filter_start:.6f}
-{detector_reset(vdd)}
+{detector_reset(vdd, ctx['netlist'])}
 .control
 set wr_singlescale
 set wr_vecnames

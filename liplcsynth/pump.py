@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from liplcsynth.spice import SimulationError, levels, read_wrdata, run
+from liplcsynth.spice import SimulationError, read_wrdata, run
 
 EDGE = 50e-12
 # the held input falls at 1 and 4 ns; the average is taken once its pulse has settled
@@ -45,7 +45,7 @@ def cell(suffix, vdd):
 def testbench(ctx, body):
     vdd = ctx["vdd"]
     lines = ["* detector-pump cell", f".include {ctx['header']}", f".include {ctx['netlist']}",
-             levels("pfdcp").strip(), f"vdd vdd 0 {vdd}", f"ven en_s 0 {vdd}", "ren en_s en 1k"]
+             f"vdd vdd 0 {vdd}", f"ven en_s 0 {vdd}", "ren en_s en 1k"]
     return "\n".join(lines + body + [".options method=trap"]) + "\n"
 
 

@@ -17,8 +17,8 @@ CORNERS = {
     "ff": ("ff", "low", "res_low__cap_low", 1.89, -40),
 }
 
-# levels above the leaf cells, included by decks rather than listed as cells
-LEVELS = ("pfdcp", "pll")
+# levels above the listed cells, included by decks rather than listed
+LEVELS = ("pll",)
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
@@ -80,8 +80,46 @@ def signoff_context():
 
 
 def levels(*names):
-    """Include lines for the levels above the leaf cells (pfdcp, pll)."""
+    """Include lines for the levels above the listed cells (pll)."""
     return "".join(f".include {ROOT / 'blocks' / (name + '.sp')}\n" for name in names)
+
+
+def _netlist_text(path, seen=()):
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"no netlist {path}")
+    text = path.read_text(errors="replace")
+
+    def expand(match):
+        other = Path(match[1].strip("'\""))
+        other = other if other.is_absolute() else path.parent / other
+        return "" if other in seen else _netlist_text(other, (*seen, path))
+
+    return re.sub(r"(?im)^\.include\s+(\S+)\s*$", expand, text)
+
+
+def is_flat(netlist, cell):
+    """Whether the first definition of cell in the netlist holds kit devices only, as an extraction does.
+
+    An extracted cell is flat, and its inner nets are named by their schematic path
+    joined with _ (xpfd/ubar becomes xpfd_ubar).
+    """
+    text = _netlist_text(netlist).replace("\n+", " ")
+    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s(.*?)^\.ends", text)
+    if not body:
+        raise SimulationError(f"the netlist {netlist} does not define {cell}")
+    for line in body[1].split("\n")[1:]:
+        words = line.split()
+        if words and words[0][0] in "xX":
+            names = [word for word in words[1:] if "=" not in word]
+            if names and not names[-1].lower().startswith("sky130_fd_pr__"):
+                return False
+    return True
+
+
+def inner(netlist, cell, prefix, path):
+    """The node at path (dotted, below cell's instance) in a deck where cell's instance is prefix."""
+    return f"{prefix}.{path.replace('.', '_') if is_flat(netlist, cell) else path}"
 
 
 _ERROR = re.compile(r"^\s*(error|.*fatal)", re.IGNORECASE | re.MULTILINE)

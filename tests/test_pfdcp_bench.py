@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -199,13 +201,41 @@ def test_ref_leads_div_by_the_offset_at_mid_swing():
     assert div_fall(0) == pytest.approx(RESUME + 0.25 / FREF)
 
 
+CASES = Path(__file__).parent / "cases"
+
+
 def test_detector_starts_reset():
     # ref and div high: each latch's first gate low and UP, DN off
-    line = detector_reset(1.71)
+    line = detector_reset(1.71, CASES / "pfdcp_hier.spice")
     assert line.startswith(".ic ")
     assert "v(xpfdcp.xpfd.ubar)=1.71" in line and "v(xpfdcp.xpfd.dbar)=1.71" in line
     assert "v(xpfdcp.xpfd.gu1)=0 " in line and "v(xpfdcp.xpfd.gd1)=0 " in line
     assert "v(xpfdcp.xpfd.gu2)=1.71" in line and "v(xpfdcp.xpfd.gd3)=0" in line
+
+
+def test_detector_reset_names_the_nets_of_an_extracted_cell():
+    line = detector_reset(1.71, CASES / "pfdcp_flat.spice")
+    assert "v(xpfdcp.xpfd_ubar)=1.71" in line and "v(xpfdcp.xpfd_gd1)=0 " in line
+    assert "xpfd.ubar" not in line
+
+
+def test_flat_cell_is_told_from_its_schematic(tmp_path):
+    from liplcsynth.spice import SimulationError, inner, is_flat
+
+    assert is_flat(CASES / "pfdcp_flat.spice", "pfdcp")
+    assert not is_flat(CASES / "pfdcp_hier.spice", "pfdcp")
+    assert inner(CASES / "pfdcp_hier.spice", "pfdcp", "xpll.xpfdcp", "xcp.sp") == "xpll.xpfdcp.xcp.sp"
+    assert inner(CASES / "pfdcp_flat.spice", "pfdcp", "xpll.xpfdcp", "xcp.sp") == "xpll.xpfdcp.xcp_sp"
+
+    # the first definition counts, through includes
+    both = tmp_path / "both.spice"
+    both.write_text(f".include {CASES / 'pfdcp_flat.spice'}\n.include {CASES / 'pfdcp_hier.spice'}\n")
+    assert is_flat(both, "pfdcp")
+
+    with pytest.raises(SimulationError):
+        is_flat(CASES / "rc_clock.sp", "pfdcp")
+    with pytest.raises(SimulationError):
+        is_flat(tmp_path / "missing.spice", "pfdcp")
 
 
 def test_detector_reset_names_the_latches_of_the_drawn_detector():

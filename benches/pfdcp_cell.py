@@ -1,0 +1,137 @@
+"""Drawn detector-pump cell alone: the phase offset of zero net charge with vctrl held at each end of the lock range."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from liplcsynth import measure
+from liplcsynth.pfdcpdeck import detector_reset
+from liplcsynth.spice import ROOT, SimulationError, cpu_seconds, read_wrdata, run, signoff_context
+from liplcsynth.stimulus import EDGE, FREF, reference
+
+PERIOD = 1 / FREF
+SPAN = 0.3
+FIRST = 5e-9
+# ref's lead on div in each group of cycles; the first SKIP of a group are left out
+LEADS = (0.0, 0.0, 40e-12)
+GROUP = 4
+SKIP = 1
+STEP = 20e-12
+
+
+def div_fall(k):
+    return FIRST + k * PERIOD
+
+
+def deck(ctx, levels):
+    """The cell with its bias, ref and div through 50 ohm, vctrl held by a source at each of levels in turn."""
+    vdd = ctx["vdd"]
+    leads = [lead for lead in LEADS for _ in range(GROUP)]
+    stop = div_fall(len(leads)) - PERIOD / 2 + 1e-9
+    divs = [div_fall(k) - EDGE / 2 for k in range(len(leads))]
+    refs = [fall - lead for fall, lead in zip(divs, leads)]
+    control = []
+    for index, level in enumerate(levels):
+        control += [f"alter vheld dc = {level:.4f}", f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
+                    f"wrdata held{index}.dat v(ref) v(div) i(vheld)", "destroy all"]
+    return "\n".join([
+        "* pfdcp alone, vctrl held",
+        f".include {ctx['header']}",
+        f".include {ctx['netlist']}",
+        f".include {ROOT / 'blocks' / 'bias.sp'}",
+        f"vdd vdd 0 {vdd}",
+        f"ven en_s 0 {vdd}",
+        "ren en_s en 1k",
+        "xbias en ib_cp ib_op ib_cml ib_div ib_vco ib_ob ib_mon ib_buf vdd 0 bias",
+        "* the other blocks' bias inputs",
+        *[f"xd{pin} ib_{pin} ib_{pin} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+          for pin in ("div", "vco", "ob", "buf")],
+        "xdmon ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xpfdcp ref div cpen vctrl ib_cp ib_op ib_cml vdd 0 pfdcp",
+        f"vcpen cpen_s 0 {vdd}",
+        "rcpen cpen_s cpen 1k",
+        reference(vdd, refs, stop),
+        "rref refs ref 50",
+        reference(vdd, divs, stop, name="vdiv", node="divs"),
+        "rdiv divs div 50",
+        f"vheld vctrl 0 {levels[0]:.4f}",
+        detector_reset(vdd, ctx["netlist"]),
+        ".options method=trap",
+        ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end", ""]), len(leads)
+
+
+def cycle_charges(t, current, divs, count):
+    """Charge the source delivers into vctrl in each cycle, from half a period before each div edge."""
+    t, current = measure.record(t, current)
+    if divs.size < count:
+        raise ValueError(f"{divs.size} div edges, {count} expected")
+    charges = []
+    for k in range(count):
+        start = divs[k] - PERIOD / 2
+        end = divs[k + 1] - PERIOD / 2 if k + 1 < divs.size else divs[k] + PERIOD / 2
+        if start < t[0] or end > t[-1]:
+            raise ValueError(f"cycle {k} runs outside the record")
+        charges.append(measure.window_mean(t, current, start, end) * (end - start))
+    return np.asarray(charges)
+
+
+def zero_charge_offset(offsets, charges):
+    """Offset (div less ref) at which a straight line through the cycles' charges crosses zero.
+
+    More lead of ref sinks more from vctrl, so the pump must give less charge as the
+    offset grows; the other sense is an error.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size < 3:
+        raise ValueError("need as many offsets as charges, at least 3")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise ValueError("offsets or charges contain NaN or infinity")
+    if np.ptp(offsets) < 5e-12:
+        raise ValueError("the offsets span under 5 ps, so the charge's slope is unknown")
+    gain, intercept = np.polyfit(offsets, charges, 1)
+    if not gain < 0:
+        raise ValueError(f"the charge rises with ref's lead ({gain * 1e6:.2f} uA): the pump's sense is wrong")
+    return float(-intercept / gain), float(-gain)
+
+
+def balance(path, count, vdd):
+    """Zero-charge offset and the charge's slope (the pump current) in one held run."""
+    data = read_wrdata(path)
+    t = data["time"]
+    refs = measure.edges(t, data["v(ref)"], vdd, rising=False)
+    divs = measure.edges(t, data["v(div)"], vdd, rising=False)
+    if refs.size != count or divs.size != count:
+        raise SimulationError(f"{refs.size} ref and {divs.size} div edges in {path.name}, {count} expected")
+    offsets = measure.phase_offset(refs, divs)
+    charges = cycle_charges(t, data["i(vheld)"], divs, count)
+    kept = [k for k in range(count) if k % GROUP >= SKIP]
+    return zero_charge_offset(offsets[kept], charges[kept])
+
+
+def main():
+    ctx = signoff_context()
+    mid = ctx["vdd"] / 2
+    levels = {"lo": mid - SPAN, "hi": mid + SPAN}
+    found = {}
+    try:
+        text, count = deck(ctx, list(levels.values()))
+        run(text, ctx["dir"], "cell")
+        for index, tag in enumerate(levels):
+            found[tag] = balance(Path(ctx["dir"]) / f"held{index}.dat", count, ctx["vdd"])
+    except (SimulationError, ValueError) as exc:
+        print(f"pfdcp cell bench failed: {exc}", file=sys.stderr)
+        print(f"cpu_s = {cpu_seconds():.0f}")
+        return 1
+
+    for tag, (offset, gain) in found.items():
+        print(f"balance_{tag}_ps = {offset * 1e12:.2f}")
+        print(f"gain_{tag}_ua = {gain * 1e6:.2f}")
+    print(f"balance_ps = {measure.worst_max([abs(offset) for offset, _ in found.values()]) * 1e12:.2f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

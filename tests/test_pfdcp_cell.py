@@ -1,0 +1,57 @@
+import numpy as np
+import pytest
+
+from benches.pfdcp_cell import PERIOD, cycle_charges, zero_charge_offset
+
+
+def test_zero_charge_offset_of_a_known_line():
+    # 50 uA pump, 12 fC short at zero offset: balance at -240 ps
+    offsets = np.array([0.0, 0.0, 40e-12, 40e-12, 20e-12])
+    charges = -12e-15 - 50e-6 * offsets
+    offset, gain = zero_charge_offset(offsets, charges)
+    assert offset == pytest.approx(-240e-12, rel=1e-9)
+    assert gain == pytest.approx(50e-6, rel=1e-9)
+
+
+def test_zero_charge_offset_in_both_signs():
+    offsets = np.array([0.0, 10e-12, 40e-12])
+    assert zero_charge_offset(offsets, 1e-15 - 25e-6 * offsets)[0] == pytest.approx(40e-12)
+    assert zero_charge_offset(offsets, -1e-15 - 25e-6 * offsets)[0] == pytest.approx(-40e-12)
+
+
+def test_zero_charge_offset_refuses_the_wrong_sense():
+    offsets = np.array([0.0, 20e-12, 40e-12])
+    with pytest.raises(ValueError, match="sense"):
+        zero_charge_offset(offsets, 50e-6 * offsets)
+
+
+def test_zero_charge_offset_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        zero_charge_offset([0.0, 40e-12], [0.0, -2e-15])
+    with pytest.raises(ValueError):
+        zero_charge_offset([0.0, 20e-12, np.nan], [0.0, -1e-15, -2e-15])
+    with pytest.raises(ValueError):
+        zero_charge_offset([0.0, 1e-12, 2e-12], [0.0, -1e-15, -2e-15])
+    with pytest.raises(ValueError):
+        zero_charge_offset([0.0, 20e-12, 40e-12], [0.0, -1e-15])
+
+
+def test_cycle_charges_of_known_pulses():
+    # a 2 ns pulse of -10 uA in each cycle, and one of +5 uA in the second
+    divs = 5e-9 + PERIOD * np.arange(3)
+    t = np.linspace(0, 40e-9, 40001)
+    current = np.zeros_like(t)
+    for k, fall in enumerate(divs):
+        current[(t > fall) & (t < fall + 2e-9)] = 5e-6 if k == 1 else -10e-6
+    charges = cycle_charges(t, current, divs, 2)
+    assert charges == pytest.approx([-20e-15, 10e-15], rel=2e-3)
+
+
+def test_cycle_charges_rejects_short_records():
+    t = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(ValueError):
+        cycle_charges(t, np.zeros_like(t), np.array([5e-9, 15e-9]), 3)
+    with pytest.raises(ValueError):
+        cycle_charges(t, np.zeros_like(t), np.array([5e-9, 15e-9, 25e-9]), 3)
+    with pytest.raises(ValueError):
+        cycle_charges(t[::-1], np.zeros_like(t), np.array([5e-9, 15e-9]), 1)
