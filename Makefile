@@ -2,11 +2,11 @@
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
 
-.PHONY: all build model signoff readme test plots crossings clean
+.PHONY: all build model signoff readme test plots crossings clean layout
 
 all: signoff readme
 
-build: model
+build: model layout
 
 model: build/model/vco.osdi build/model/pll_ctrl.vvp
 
@@ -27,13 +27,26 @@ readme:
 test:
 	$(PYTHON) -m pytest -q tests
 
-plots: doc/img/lock_tt.png
+plots: doc/img/lock_tt.png doc/img/phase_noise_ss.png
 
 doc/img/lock_tt.png: tools/plot_lock.py
 	$(PYTHON) tools/plot_lock.py --corner tt --out $@
 
+doc/img/phase_noise_ss.png: tools/plot_noise.py benches/jitter.py liplcsynth/noise.py liplcsynth/isf.py
+	rm -f build/sim/jitter-ss/spec/jitter/ss/phase_noise.csv
+	signoff sim $(CONFIG) jitter --corner ss --samples 0 --out build/sim/jitter-ss
+	$(PYTHON) tools/plot_noise.py --csv build/sim/jitter-ss/spec/jitter/ss/phase_noise.csv --corner ss --out $@
+
 crossings:
 	$(PYTHON) tools/crossings.py
+
+layout:
+	$(PYTHON) layout/pfdcp.py build/gds/pfdcp.gds
+	signoff extract signoff/pfdcp.toml pfdcp
+	$(PYTHON) tools/merge_fingers.py build/extracted/pfdcp.spice build/extracted/pfdcp_merged.spice
+
+doc/img/pfdcp_layout.png: layout tools/plot_layout.py
+	$(PYTHON) tools/plot_layout.py build/gds/pfdcp.gds $@
 
 clean:
 	rm -rf build

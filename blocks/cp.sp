@@ -62,13 +62,4 @@ xmcl vdd vcl out vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.5
 
 * dump reservoir, about 0.2 pF
 xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
-* wire, about 30 um
-cw_bn bn vss 3f
-* wire, about 30 um
-cw_bp bp vss 3f
-* wire, about 30 um
-cw_ib ib vss 3f
-* wire, about 30 um
-cw_ap ap vss 3f
 .ends cp

@@ -36,9 +36,4 @@ xmn3 out ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=8 ad=1.16 as=1.16 pd=
 * Miller compensation, about 14 MHz unity gain at tt
 xrz n2 cz vss sky130_fd_pr__res_high_po_0p35 l=1.9
 xcc cz out sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-
-* wire, about 40 um along the output stage
-cw_n2 n2 vss 4f
-* wire, about 30 um
-cw_ib ib vss 3f
 .ends opamp

@@ -87,6 +87,4 @@ xmc3p rst3 rst2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 nf=1 ad=0.609 as=0.
 xmc3n rst3 rst2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmc4p rstd rst3 vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 nf=1 ad=2.436 as=2.436 pd=17.38 ps=17.38
 xmc4n rstd rst3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-* wire, about 25 um
-cwrstd rstd vss 2.5f
 .ends pfd
