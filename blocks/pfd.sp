@@ -77,14 +77,12 @@ xmr1n0 rst gd1 r1_s1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as
 xmr1n1 r1_s1 gd2 r1_s2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmr1n2 r1_s2 gu2 r1_s3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmr1n3 r1_s3 gu1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* delay chain, FO1 unit inverters, 4x last for the four NAND inputs
-* sets the on-time: 240 ps at ss, 150 ps at ff
+* delay chain, 4x last for the four NAND inputs
+* Two stages, not four: the drawn detector's wiring adds about two stages to the reset
+* path, and with four the on-time grew from 240 to 356 ps at ss. The extracted cell
+* is on for 260 ps at ss and 165 ps at ff.
 xmc1p rst1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xmc1n rst1 rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmc2p rst2 rst1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xmc2n rst2 rst1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmc3p rst3 rst2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xmc3n rst3 rst2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmc4p rstd rst3 vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 nf=1 ad=2.436 as=2.436 pd=17.38 ps=17.38
-xmc4n rstd rst3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xmc4p rstd rst1 vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 nf=1 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xmc4n rstd rst1 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 .ends pfd

@@ -412,8 +412,7 @@ def pfd_slots(side):
             (D("mr0p1", 2.1, g2, "rst", "vdd"), D("mr0n1", 1.68, g2, "r0_s1", "r0_s2"), ["gu2", "gd2"]),
             (None, D("mr0n2", 1.68, h2, "r0_s2", "r0_s3"), []),
             (None, D("mr0n3", 1.68, h1, "r0_s3", "vss"), ["gu1", "gd1", "rst"]),
-            (D("mc1p", 2.1, "rst", "vdd", "rst1"), D("mc1n", 0.84, "rst", "vss", "rst1"), ["rst2"]),
-            (D("mc2p", 2.1, "rst1", "vdd", "rst2"), D("mc2n", 0.84, "rst1", "vss", "rst2"), ["rstd"]),
+            (D("mc1p", 2.1, "rst", "vdd", "rst1"), D("mc1n", 0.84, "rst", "vss", "rst1"), ["rst1", "rstd"]),
         ]
     else:
         reset = [
@@ -421,8 +420,7 @@ def pfd_slots(side):
             (D("mr0p2", 2.1, g2, "rst", "vdd"), D("mr1n1", 1.68, g2, "r1_s1", "r1_s2"), ["gu2", "gd2"]),
             (None, D("mr1n2", 1.68, h2, "r1_s2", "r1_s3"), []),
             (None, D("mr1n3", 1.68, h1, "r1_s3", "vss"), ["gu1", "gd1", "rst"]),
-            (D("mc3p", 2.1, "rst2", "vdd", "rst3"), D("mc3n", 0.84, "rst2", "vss", "rst3"), ["rst2"]),
-            (D("mc4p", 4.2, "rst3", "vdd", "rstd", 2), D("mc4n", 1.68, "rst3", "vss", "rstd", 2), ["rstd"]),
+            (D("mc4p", 4.2, "rst1", "vdd", "rstd", 2), D("mc4n", 1.68, "rst1", "vss", "rstd", 2), ["rst1", "rstd"]),
         ]
 
     # latches, NAND3, taper and outputs; the nfet stacks share strips through met1 jumpers
@@ -449,7 +447,7 @@ def pfd_role(net, side):
     if side == "u":
         return net
     swap = {"div": "ref", "dbar": "ubar", "dbar_buf": "ubar_buf", "dni": "upi", "dn": "up", "dnb": "upb",
-            "gd1": "gu1", "gd2": "gu2", "gd3": "gu3", "gu1": "gd1", "gu2": "gd2", "rst3": "rst1"}
+            "gd1": "gu1", "gd2": "gu2", "gd3": "gu3", "gu1": "gd1", "gu2": "gd2"}
     return swap.get(net, net)
 
 
