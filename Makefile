@@ -34,7 +34,7 @@ doc/img/lock_tt.png: tools/plot_lock.py
 
 doc/img/phase_noise_ss.png: tools/plot_noise.py benches/jitter.py liplcsynth/noise.py liplcsynth/isf.py
 	rm -f build/sim/jitter-ss/spec/jitter/ss/phase_noise.csv
-	signoff sim $(CONFIG) jitter --corner ss --samples 0 --out build/sim/jitter-ss
+	-signoff sim $(CONFIG) jitter --corner ss --samples 0 --out build/sim/jitter-ss
 	$(PYTHON) tools/plot_noise.py --csv build/sim/jitter-ss/spec/jitter/ss/phase_noise.csv --corner ss --out $@
 
 crossings:

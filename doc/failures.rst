@@ -441,6 +441,62 @@ Model started off its own lock point
    (0.8316 V against 0.8905 V at ss), so its div drifted before the step.
    The bench starts the model at its own lock vctrl from its band table.
 
+Drawn detector-pump cell
+------------------------
+
+Implant notches between devices
+   Each device drew its own nsdm or psdm, which left 0.15 to 0.25 um slots
+   between neighbours of unequal width (nsdm.1 and psdm.1 in KLayout's deck).
+   One implant rectangle now covers each row.
+
+Source strap against the drain strips
+   A row's source strap came within met1.2 of the drain strips of W 2
+   devices, which reach 0.045 um below the diffusion. The strap now sits
+   0.15 um below the lowest strip of its row.
+
+Resistor implant against a guard ring
+   psdm.1 failed at 0.245 um between a precision resistor's implant and a
+   ring's. Resistor poly now keeps 0.65 um from any ring tap.
+
+Wide met1 at the cell's rails
+   Supply straps merged with the blocks' 1.5 um rails into met1 wider than
+   3 um, which needs 0.28 um of space (met1.3b). The straps are 2.5 um wide,
+   1 um off the rails, and joined to them by ties.
+
+Op amp inputs shorted
+   LVS found inp and inn joined, because their pins sat on gate buses 0.6 um
+   apart. The buses are now 0.75 um apart. A gate stub started at the centre
+   of a two-finger device's bar, which is its drain strip, and shorted n2 to
+   out; stubs now start on a finger.
+
+MIM top plate left open
+   The met4 connector began at the capm edge while the plate's met4 was inset
+   by 0.1 um, so the two never met. The connector now starts 1 um inside.
+
+Clamp resistor read 5 % high
+   xrc was drawn as four 7.5 um pieces. LVS merged them, but the extracted
+   netlist kept four instances, and the kit's model adds its end resistance
+   once for each. It is now one straight 30 um resistor.
+
+Extraction slowed the detector's reset
+   On the extracted cell the pump stayed on for 356 ps at ss against 240 ps
+   on the schematic, and the detector's delay grew by 160 ps. The static
+   phase error at the top of the lock range at ss went from 30 to 51 ps, and
+   one ss mismatch sample read 89 ps, over the specification's 80. Swapping
+   one block at a time into the extracted netlist showed the detector's
+   wiring as the cause (+20 ps), against -16 ps from the pump's. The reset
+   chain now has two stages instead of four: on for 260 ps at ss, 35.5 ps
+   at the top of the lock range, and 58 ps for the worst ss sample.
+
+Extracted runs three times slower
+   Magic writes every finger and every mirror unit as its own device, so the
+   detector-pump cell held 293 transistors against 129 instances in the
+   schematic, and a pfdcp run took 2.5 to 5 times as long. tools/merge_fingers.py
+   joins parallel fingers on the same nets into one instance with m. It gives
+   the same balance to 0.01 ps on the cell's own bench at a third of the
+   time, and the pfdcp bench at ss moved by 1.2 ps (its time steps differ).
+   The loop's benches simulate that netlist.
+
 Measurements
 ------------
 
