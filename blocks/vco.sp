@@ -5,11 +5,22 @@
 * The tail's reference is vdd across a resistor rather than ib. A constant-gm tail
 * current rises 1.5 times from -40 to 125 C and on its own pulled the tank down by
 * about 1 %, while this one moves by 3 %.
+* The reference is two equal units, each a resistor and a diode at 22 uA, so the
+* tail current stays exactly that of one unit while the flicker halves. A single
+* diode of larger area sits at another Vgs and moved the tail by up to 30 %.
 xrtail vdd tref vss sky130_fd_pr__res_high_po_0p35 l=46
-* gm/ID 10 at 22 uA, L 0.5 so the 150x mirror tracks
-xtref tref tref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrtail2 vdd tref vss sky130_fd_pr__res_high_po_0p35 l=46
+* gm/ID 10 at 22 uA a unit, L 0.5 so the 150x mirror tracks
+xtref tref tref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail gate filter
+* Without it the reference's flicker, copied 150 times, set the phase noise near
+* 1 MHz. 1.5 Mohm and 3.2 pF plus the tail's gate put the pole near 25 kHz, far
+* under the loop's 2 MHz. The resistor sets its own noise above the pole, about
+* that of xtail; a shorter one costs jitter, a longer one start-up time.
+xrtgate tref tgate vss sky130_fd_pr__res_high_po_0p35 l=1500
+xctgate tgate vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * 300 um, about 3.3 mA with the tail near 0.3 V
-xtail tail tref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 m=60 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtail tail tgate vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 m=60 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * wire, about 60 um
 cwtref tref vss 6f
 * wire, about 60 um
@@ -43,6 +54,9 @@ xbp1 pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 
 xbp2 va pm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * about 1 V at tt
 xra va vss vss sky130_fd_pr__res_high_po_0p35 l=115
+* Takes the mirrors' noise current off va above about 0.6 MHz. Each pF here also
+* slows the gates' start-up after bias_en, so it stays small.
+xcva va vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * weak inversion at about 1 uA, same finger length as the varactor
 xrep va vgb vgb va sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 150 kohm keeps the replica in weak inversion, where its Vsg falls fastest
@@ -56,8 +70,11 @@ cwvgb vgb vss 6f
 * range. 122 fingers a side set Kvco between -135 and -235 MHz/V over corners.
 xccb1 outp gbp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xccb2 outn gbn sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xrgb1 gbp vgb vss sky130_fd_pr__res_high_po_0p35 l=5
-xrgb2 gbn vgb vss sky130_fd_pr__res_high_po_0p35 l=5
+* 150 kohm into each side's 5.8 pF puts the gates' pole near 180 kHz, which takes
+* the bias noise at 1 MHz down about 10 dB. A longer one filters more but the
+* gates then take over 10 us to settle after bias_en at ss.
+xrgb1 gbp vgb vss sky130_fd_pr__res_high_po_0p35 l=150
+xrgb2 gbn vgb vss sky130_fd_pr__res_high_po_0p35 l=150
 xvb1 vtune gbp vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=122 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xvb2 vtune gbn vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=122 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

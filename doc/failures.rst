@@ -112,6 +112,28 @@ Drift bench repeated the raised-bias operating point
    Ten to twelve operating-point runs a corner computed the same varactor
    bias. It is now taken once per supply and temperature.
 
+Phase noise of -91 dBc/Hz at 1 MHz
+   The noise budget put the oscillator at 0.96 ps at ss against its 0.6 ps
+   share. The tail mirror's reference (W 2 / L 0.5) was copied 150 times
+   into the tail with nothing on the mirror gate, so its flicker set the
+   phase noise near 1 MHz, and the varactor's gate bias carried 67 nV/rtHz
+   from its mirrors. The tail's gate now sits behind 1.5 Mohm and 3.2 pF
+   (25 kHz), the reference is two equal units, and the gate bias has 150 kohm
+   into each side's 5.8 pF and 3.2 pF on va. The oscillator's share is
+   0.16 ps at ss, and the DC point is unchanged to every printed digit.
+
+A larger reference diode moved the tail
+   One W 4 / L 1 diode in place of W 2 / L 0.5 cut the tail from 3.15 to
+   2.23 mA at tt, since it sits at another Vgs at 22 uA. Two equal units in
+   parallel keep the Vgs. A multiplier on the reference resistor was
+   ignored by the kit's model (it scales only mismatch), so the second unit
+   is a second instance.
+
+Longer gate-bias resistors slowed start-up
+   With 200 to 300 kohm into the varactor gates they were still 22 mV off
+   8 us after bias_en at ss. Charging the gates' 11.6 pF sets that time, so
+   the resistors stop at 150 kohm.
+
 Divider chain
 -------------
 
@@ -496,6 +518,45 @@ Extracted runs three times slower
    the same balance to 0.01 ps on the cell's own bench at a third of the
    time, and the pfdcp bench at ss moved by 1.2 ps (its time steps differ).
    The loop's benches simulate that netlist.
+
+Noise budget
+------------
+
+A kick's phase kept drifting
+   After each charge kick the phase drifted by about 3 fs/ns for several
+   ns, because the amplitude's recovery and the follower's hold on vtune
+   turn a kick into a slow frequency shift. Each kick is now fitted as a
+   step plus one shared exponential, rather than spaced 15 ns apart.
+
+Kicked copies far apart in phase
+   Two copies of the oscillator on one time grid showed 2 to 3 fs jumps that
+   grew with their phase offset, since their divider and buffer edges met
+   different truncation errors. The kicks now alternate in sign, so the
+   offset stays small. A crossing inside the 10 ps kick pulse was also
+   counted before the kick; the excluded window now starts a pulse width
+   earlier.
+
+Latch at the operating point
+   With ref held low the detector's latch could settle in either state at
+   the operating point, and the pump was off. Its outputs are now held by
+   sources, and each state is checked from the pairs' voltages.
+
+Pump noise counted twice
+   With one pair on at a time, the reference diode's noise, which the
+   sinking and sourcing tails carry with opposite signs, added instead of
+   cancelling (0.47 ps at tt). The pump is now read with both pairs on, as
+   in lock (0.26 ps).
+
+Feedthrough folded down
+   The CML buffers' held-node currents rise with frequency through their
+   capacitance, and folding them down from the GHz harmonics gave 0.27 ps.
+   Each density now folds at the lowest value it has had up to there
+   (0.007 ps).
+
+Bias counted twice
+   The bias block's path through the varactor's gate bias was read both in
+   the oscillator's budget and as v(vtune, gbp). The bias share now reads
+   v(vtune) alone.
 
 Measurements
 ------------

@@ -23,7 +23,7 @@ HELD = ("outp", "outn", "tail")
 GROUPS = {
     "core_nmos": r"xvco\.x(n1|n2)",
     "core_pmos": r"xvco\.x(p1|p2)",
-    "tail": r"xvco\.x(tail|tref|rtail)",
+    "tail": r"xvco\.x(tail|tref|rtail2?|rtgate)",
     "tank": r"xcoil\.\w+|xvco\.x(s\d|r\d[pn]|inv\d[pn]|c\d[pn]|cfix)",
     "varactor": r"xbias\.\w+|xvco\.x(vb\d|rgb\d|ccb\d|bias|bn|bp\d|ra|rep|ry|cdec)",
 }

@@ -243,6 +243,9 @@ def test_noise_vectors_fall_in_their_sources():
     assert groups["onoise_r.xcoil.r1"] == "tank"
     assert groups["onoise.m.xbias.xa1.msky130_fd_pr__nfet_01v8_lvt"] == "varactor"
     assert groups["onoise_r.xvco.xrgb1.x0.rbody"] == "varactor"
+    # the tail gate's filter and the second reference unit count in the tail
+    assert isf.source_group("onoise_r.xvco.xrtgate.x0.rbody") == "tail"
+    assert isf.source_group("onoise_r.xvco.xrtail2.x0.rbody") == "tail"
     assert groups["onoise.m.xdiv1.xmcm1.msky130_fd_pr__nfet_01v8"] is None
     assert "onoise.m.xvco.xn1.msky130_fd_pr__nfet_01v8_lvt.id" not in totals
     assert "onoise_r.xcoil.r1_thermal" not in totals
