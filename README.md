@@ -37,18 +37,25 @@ a TSPC divide-by-8 close the loop.
 ## Results
 
 Figures below come from one sign-off run (`make`), which writes this table.
-No block is drawn and extracted yet, so every figure comes from the
-schematic, in three kinds of run. The block benches simulate transistors. The
-four rows on bandwidth, margin and lock time come from the behavioural model
-(`benches/model.py`), fitted at each corner to transistor runs of the blocks.
-The two rows on the settled loop and the model's agreement come from the loop
-bench's settling run, which closes the transistor detector-pump cell, filter
-and follower on the behavioural oscillator and dividers, because the whole
-transistor loop would need 35 to 50 CPU minutes a corner to settle. Its ten
-cycles on the whole transistor deck give the two rows on the count and the
-correction's sign. The table itself says "met on the schematic" for all of
-them. Rows that it shows as not met or not measured are listed, with their
-reasons, in `signoff/pending`.
+The detector-pump cell pfdcp is drawn and extracted (see Layout below), and
+every bench that holds it (pfdcp, loop, model, power and jitter) simulates
+its extraction: capacitance only, with the parallel fingers that Magic writes
+one by one merged into instances with m (`tools/merge_fingers.py`). The other
+blocks are schematics with estimated wire loads. The block benches simulate
+transistors. The four rows on bandwidth, margin and lock time come from the
+behavioural model (`benches/model.py`), fitted at each corner to transistor
+runs of the blocks. The two rows on the settled loop and the model's
+agreement come from the loop bench's settling run, which closes the
+transistor detector-pump cell, filter and follower on the behavioural
+oscillator and dividers, because the whole transistor loop would need 35 to
+50 CPU minutes a corner to settle. Its ten cycles on the whole transistor
+deck give the two rows on the count and the correction's sign. The jitter row
+is an estimate from simulated sensitivities and device noise (the noise
+budget below), never a noiseless run's jitter. signoff's table says "met on
+the schematic" wherever any cell of a bench is a schematic, so it says so for
+the static phase error rows too, which come from the extracted pfdcp. Rows
+that it shows as not met or not measured are listed, with their reasons, in
+`signoff/pending`.
 
 The table below is from the CI run (`bash .ci/run`) on a clean clone of
 commit 446b125. Its verdict was SIGNOFF OPEN: the sign-off took 27 minutes of
@@ -106,6 +113,73 @@ tree of commit 24f2e8b (`signoff sim signoff/pll.toml loop --corner tt`);
 `make plots` runs the loop bench at tt afresh and redraws it. The ripple on
 vctrl is each cycle's pump pulse on C2.
 
+## Layout of the detector-pump cell
+
+![pfdcp layout](doc/img/pfdcp_layout.png)
+
+pfdcp is drawn by `layout/pfdcp.py` with gdstk, and `make layout` writes
+`build/gds/pfdcp.gds`, extracts it through `signoff extract` and merges its
+fingers. The detector sits on the left, the two CML buffers (cmlbuf_p above
+cmlbuf_n) next to it, then the pump and, mirrored, its op amp, so vctrl and
+dump stay in a short gap beside the pump and away from the detector's and the
+buffers' nets. The pump's mirrors and the op amp's native input pair are
+interdigitated with dummies inside their own guard rings, and the sinking and
+sourcing switch pairs sit side by side about the output. The plot is drawn
+from the GDS by KLayout in batch (`make doc/img/pfdcp_layout.png`, which runs
+`tools/plot_layout.py`).
+
+| Cell | Width x height (um) | Area (um2) | Wiring (fF) |
+|---|---|---|---|
+| pfdcp | 184.24 x 73.20 | 13486 | 1047 |
+| pfd | 35.40 x 29.48 | 1044 | 186 |
+| cmlbuf_p | 21.62 x 37.60 | 813 | 144 |
+| cmlbuf_n | 21.62 x 23.52 | 508 | 46 |
+| cp | 47.30 x 64.20 | 3037 | 348 |
+| opamp | 58.92 x 39.96 | 2354 | 250 |
+
+`signoff run signoff/pfdcp.toml` checks the cell and each of its blocks: zero
+DRC errors in Magic's full rules and in the kit's KLayout deck, an LVS match
+by netgen, the capacitance-only extraction, the cell's own row (the offset of
+zero net charge with vctrl held at each end of the lock range, at most
+80 ps: 39.3 ps at ff, 29.5 ps at tt and 26.3 ps at ss on the extracted cell),
+and a planted layout slip (`tests/faults/pfdcp_layout_open_finger.patch`,
+fingers of the detector left open), which LVS catches. The figures in this
+section are from its run on commit 31f1b5d, whose verdict was SIGNOFF PASS.
+
+## Noise budget
+
+![Phase noise by source at ss](doc/img/phase_noise_ss.png)
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so random jitter is estimated from simulated sensitivities and
+device noise (`benches/jitter.py`). The oscillator's impulse sensitivity comes
+from 20 charge kicks in one transient on the tank and the tail, and its device
+noise from .noise of the core frozen at 12 points of its cycle, weighted by
+the sensitivity (`liplcsynth/isf.py`, after Hajimiri and Lee, "A General
+Theory of Phase Noise in Electrical Oscillators"). The pump and op amp, the
+filter resistor, the follower, the bias and the detector's, buffers' and
+dividers' edges are read by .noise at their locked bias, and each reaches the
+output through the loop's transfer from the model's fit at the corner
+(`liplcsynth/noise.py`). The jitter is integrated from 10 kHz to 50 MHz with
+the reference excluded. The plot and the table are from the jitter bench's
+runs on commit 31f1b5d (`signoff sim signoff/pll.toml jitter --corner ss`,
+and tt and ff), with the extracted pfdcp; the plot is redrawn by
+`make doc/img/phase_noise_ss.png`.
+
+| ps rms, estimate | ss | tt | ff | share at ss |
+|---|---|---|---|---|
+| oscillator | 0.46 | 0.43 | 0.41 | 0.6 |
+| pump and op amp | 0.36 | 0.28 | 0.24 | 0.5 |
+| filter resistor | 0.34 | 0.25 | 0.18 | 0.4 |
+| detector, buffers and dividers | 0.20 | 0.17 | 0.17 | 0.4 |
+| vctrl follower | 0.20 | 0.15 | 0.10 | 0.3 |
+| bias | 0.10 | 0.10 | 0.10 | 0.2 |
+| total (the row, at most 1.5 at ss) | 0.74 | 0.62 | 0.56 | 1.0 |
+
+The free-running oscillator is at -106.8 dBc/Hz at 1 MHz at ss. Before its
+tail gate and varactor bias were filtered it was at -91 dBc/Hz, and the
+total at ss was 1.9 ps (`doc/failures.rst`).
+
 ## Pins of the analog top (`blocks/pll.sp`)
 
 | Pin | Direction | Domain | Function |
@@ -148,7 +222,8 @@ transient.
 
 | Folder | Contents |
 |---|---|
-| `blocks/` | one SPICE subcircuit a file; `pfdcp.sp` and `pll.sp` are the levels above |
+| `blocks/` | one SPICE subcircuit a file; `pfdcp.sp` (the drawn cell) and `pll.sp` are the levels above |
+| `layout/` | `pfdcp.py`, the gdstk script that draws the detector-pump cell |
 | `rtl/` | the logic, `pll_ctrl` (SystemVerilog), and its testbenches under `rtl/tb/`; see `doc/logic.rst` |
 | `model/` | the behavioural loop: Verilog-A oscillator, XSPICE detector and dividers, the logic through d_cosim |
 | `benches/` | the sign-off benches (`python3 -m benches.NAME`) and design benches |
