@@ -219,8 +219,8 @@ and the runs that cover them:
      - medium
      - vbuf joins the pfdcp bench, which closes through it onto the
        oscillator's capacitance on vtune; vbuf has a bench of its own.
-     - pfdcp bench; vbuf bench; the jitter bench's follower line comes with
-       the noise budget (pending).
+     - pfdcp bench; vbuf bench; the jitter bench's ``rj_follower_ps``
+       (0.20 ps at ss, an estimate, against its 0.3 ps share).
    * - R19
      - A longer run can't remove R12's offset within a corner's 30 minutes:
        the varactor bias settles with about 0.33 us.

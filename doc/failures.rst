@@ -510,6 +510,15 @@ Extraction slowed the detector's reset
    chain now has two stages instead of four: on for 260 ps at ss, 35.5 ps
    at the top of the lock range, and 58 ps for the worst ss sample.
 
+The pump's planted slip no longer reached the benches
+   The circuit fault that must move a row of the model was a missing finger
+   in blocks/cp.sp. Once the cell was drawn, every bench simulated its
+   extraction, and signoff refused the run because the extraction no longer
+   matched the patched schematic, which is an error and no catch. That slip
+   now sits in the bias block (four of the five units of the pump's bias
+   copy), which is still a schematic, and the drawn cell's own slip is
+   caught by its LVS.
+
 Extracted runs three times slower
    Magic writes every finger and every mirror unit as its own device, so the
    detector-pump cell held 293 transistors against 129 instances in the

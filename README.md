@@ -198,8 +198,8 @@ total at ss was 1.9 ps (`doc/failures.rst`).
 ## Getting started
 
 On a fresh machine of this kind (Debian with ngspice, Icarus Verilog,
-OpenVAF, the sky130A PDK under `$PDK_ROOT` and the `signoff` command
-installed), from the repository root:
+OpenVAF, Magic, netgen, KLayout, the sky130A PDK under `$PDK_ROOT` and the
+`signoff` command installed), from the repository root:
 
 ```
 bash .ci/run                                                        # the main job: install, build, test, sign off
@@ -208,13 +208,15 @@ python3 -m pip install -r requirements.txt && make test             # the tests 
 
 `signoff` is the project's sign-off tool and is needed for the main job:
 `signoff run signoff/pll.toml` runs every bench at the corners of the
-specification and judges every row. Only a last line of `SIGNOFF PASS` means
+specification and judges every row, and `signoff run signoff/pfdcp.toml`
+checks the drawn cell. Only a last line of `SIGNOFF PASS` means
 the design is signed off; `SIGNOFF OPEN` means that everything that failed is
 listed in `signoff/pending`. While designing, one bench runs at one corner
 with `signoff sim signoff/pll.toml BENCH --corner tt`.
 
 `make build` builds the model's oscillator (OpenVAF) and logic (Icarus) under
-`build/model/`, `make crossings` runs each block's shortest bench at the
+`build/model/` and the drawn cell (`make layout`: GDS, extraction and merged
+fingers under `build/`), `make crossings` runs each block's shortest bench at the
 crossings and writes `doc/crossings.rst`, and `make plots` redraws the lock
 transient.
 
