@@ -25,8 +25,9 @@ def table(report_path):
     if not verdict:
         raise ValueError(f"{report_path}: no verdict")
     return (f"From `signoff run signoff/pll.toml` (signoff {report.get('version', '?')}, "
-            f"verdict {verdict}); 'schematic' figures are transistor-level runs of "
-            f"the unextracted blocks.\n\n{rows}\n")
+            f"verdict {verdict}); signoff says 'schematic' wherever a bench holds any "
+            f"schematic cell, and the benches that hold the drawn pfdcp (pfdcp, loop, "
+            f"model, power and jitter) simulate its extraction.\n\n{rows}\n")
 
 
 def splice(readme_text, body):

@@ -58,35 +58,40 @@ that it shows as not met or not measured are listed, with their reasons, in
 `signoff/pending`.
 
 The table below is from the CI run (`bash .ci/run`) on a clean clone of
-commit 446b125. Its verdict was SIGNOFF OPEN: the sign-off took 27 minutes of
-wall time on 8 cores and 123 CPU minutes over its 101 bench runs (the whole CI
-job 33 minutes), with the loop bench at 6.3 to 7.9 CPU minutes a corner.
+commit c467aa7, which ended with exit 0. `signoff/pfdcp.toml` gave SIGNOFF
+PASS and `signoff/pll.toml` SIGNOFF OPEN, with 26 of 32 rows met and the six
+others (the monitors, power with the logic and the logic's flow) not built
+yet. All three planted faults and the layout's were caught. The sign-off took
+30 minutes of wall time on 8 cores, and the benches 137.2 CPU minutes over
+105 runs (131.5 in `signoff/pll.toml`, 5.7 in `signoff/pfdcp.toml`). The CI
+run before it, on commit 19a927b with the same benches, measured 174.4 CPU
+minutes, so the sum moves with the machine's load by about a quarter.
 
 <!-- results: begin -->
-From `signoff run signoff/pll.toml` (signoff 1.6c, verdict OPEN); 'schematic' figures are transistor-level runs of the unextracted blocks.
+From `signoff run signoff/pll.toml` (signoff 1.6c, verdict OPEN); signoff says 'schematic' wherever a bench holds any schematic cell, and the benches that hold the drawn pfdcp (pfdcp, loop, model, power and jitter) simulate its extraction.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest output frequency reached over all bands | at most 3.136 | 3.009 | GHz | ff | 2.818 | 3.009 | met on the schematic |
-| Highest output frequency reached over all bands | at least 3.264 | 3.6422 | GHz | ss | 3.6422 | 3.7843 | met on the schematic |
-| Least overlap of adjacent bands, as a share of the band step | at least 0.25 | 1.5596 | step | ss | 1.5596 | 2.351 | met on the schematic |
+| Lowest output frequency reached over all bands | at most 3.136 | 3.0122 | GHz | ff | 2.8227 | 3.0122 | met on the schematic |
+| Highest output frequency reached over all bands | at least 3.264 | 3.6409 | GHz | ss | 3.6409 | 3.7779 | met on the schematic |
+| Least overlap of adjacent bands, as a share of the band step | at least 0.25 | 1.5816 | step | ss | 1.5816 | 2.3407 | met on the schematic |
 | Points of the band sweep where the divider chain's output is not the tank frequency over 32 | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
-| Static phase error, magnitude, before any trim | at most 80 | 30.25 | ps | ss | 3.19 | 30.25 | met on the schematic |
-| Static phase error under mismatch, every sample at every corner | at most 80 | 52.94 | ps | ss sample 9 | 3.2 | 52.94 | met on the schematic |
-| Static phase error (stretch) | at most 40 | 30.25 | ps | ss | 3.19 | 30.25 | met on the schematic (stretch) |
-| Reference spur at the output (stretch) | at most -45 | -79.33 | dBc | ss | -80.95 | -79.33 | met on the schematic (stretch) |
-| Output duty cycle | at least 45, at most 55 | 50.623 | % | ss | 50.482 | 50.623 | met on the schematic |
-| Output duty cycle under mismatch, every sample at every corner | at least 45, at most 55 | 51.168 | % | ss sample 4 | 50.187 | 51.168 | met on the schematic |
+| Static phase error, magnitude, before any trim | at most 80 | 35.53 | ps | ss | 30.31 | 35.53 | met on the schematic |
+| Static phase error under mismatch, every sample at every corner | at most 80 | 73.99 | ps | ff sample 7 | 4.91 | 73.99 | met on the schematic |
+| Static phase error (stretch) | at most 40 | 35.53 | ps | ss | 30.31 | 35.53 | met on the schematic (stretch) |
+| Reference spur at the output (stretch) | at most -45 | -73.44 | dBc | ff | -75.4 | -73.44 | met on the schematic (stretch) |
+| Output duty cycle | at least 45, at most 55 | 50.586 | % | ss | 50.482 | 50.586 | met on the schematic |
+| Output duty cycle under mismatch, every sample at every corner | at least 45, at most 55 | 51.105 | % | ss sample 1 | 50.041 | 51.105 | met on the schematic |
 | Monitor's lower trip point under mismatch | at least 40.5, at most 43.5 |  | % |  |  |  | not measured |
 | Monitor's upper trip point under mismatch | at least 56.5, at most 59.5 |  | % |  |  |  | not measured |
-| Integrated random jitter, 10 kHz to 50 MHz, reference excluded (estimate) | at most 1.5 |  | ps |  |  |  | not measured |
-| Least loop bandwidth over every band | at least 1.2 | 1.3541 | MHz | ff fref=98000000.0 | 1.3541 | 1.4796 | met on the schematic |
-| Greatest loop bandwidth over every band | at most 3 | 2.4736 | MHz | tt fref=102000000.0 | 2.3184 | 2.4736 | met on the schematic |
-| Least phase margin over every band | at least 50 | 57.677 | deg | ff fref=98000000.0 | 57.677 | 60.908 | met on the schematic |
-| Lock from reset release, band search included | at most 20 | 13.165 | us | tt fref=98000000.0 | 12.586 | 13.165 | met on the schematic |
-| Transistor loop settled at typical: peak-to-peak reference-to-feedback offset over the last 32 reference cycles | at most 25 | 1.072 | ps | tt | 1.072 | 1.072 | met on the schematic |
-| Transistor loop settled: peak-to-peak reference-to-feedback offset over the last 32 reference cycles | at most 25 | 2.39 | ps | ss | 0.077 | 2.39 | met on the schematic |
-| Behavioural loop against the transistors: largest gap in the phase-error response, as a share of its peak | at most 20 | 3.69 | % | ff | 1.97 | 3.69 | met on the schematic |
+| Integrated random jitter, 10 kHz to 50 MHz, reference excluded (estimate) | at most 1.5 | 0.7441 | ps | ss | 0.7441 | 0.7441 | met on the schematic |
+| Least loop bandwidth over every band | at least 1.2 | 1.2597 | MHz | ff fref=98000000.0 | 1.2597 | 1.3757 | met on the schematic |
+| Greatest loop bandwidth over every band | at most 3 | 2.3909 | MHz | tt fref=102000000.0 | 2.3233 | 2.3909 | met on the schematic |
+| Least phase margin over every band | at least 50 | 56.331 | deg | ss fref=98000000.0 | 56.331 | 58.72 | met on the schematic |
+| Lock from reset release, band search included | at most 20 | 13.176 | us | tt fref=98000000.0 | 12.586 | 13.176 | met on the schematic |
+| Transistor loop settled at typical: peak-to-peak reference-to-feedback offset over the last 32 reference cycles | at most 25 | 0.702 | ps | tt | 0.702 | 0.702 | met on the schematic |
+| Transistor loop settled: peak-to-peak reference-to-feedback offset over the last 32 reference cycles | at most 25 | 2.395 | ps | ss | 0.685 | 2.395 | met on the schematic |
+| Behavioural loop against the transistors: largest gap in the phase-error response, as a share of its peak | at most 20 | 4.41 | % | tt | 2.2 | 4.41 | met on the schematic |
 | Power of the whole IP, logic included, locked | at most 36 |  | mW |  |  |  | not measured |
 | Failed checks of the logic's own bench | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Worst setup slack after routing, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
@@ -94,7 +99,7 @@ From `signoff run signoff/pll.toml` (signoff 1.6c, verdict OPEN); 'schematic' fi
 | Routing and DRC violations of the routed logic | at most 0 |  | count |  |  |  | not measured |
 | Ten reference cycles on transistors from lock: div gives ten falling edges one reference period apart within 50 ps (1 when right) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Ten reference cycles on transistors from lock, ref 50 ps ahead: vctrl falls, as the negative Kvco needs (1 when right) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Band code frozen at one temperature and supply limit, loop at the other: least margin of the vctrl that holds 3.2 GHz to the control window | at least 0 | 0.2281 | V | ff | 0.2281 | 0.2698 | met on the schematic |
+| Band code frozen at one temperature and supply limit, loop at the other: least margin of the vctrl that holds 3.2 GHz to the control window | at least 0 | 0.0661 | V | ss | 0.0661 | 0.2585 | met on the schematic |
 | Op amp follower: largest tracking error over 0.5 V to vdd - 0.45 V | at most 5 | 0.896 | mV | ss | 0.687 | 0.896 | met on the schematic |
 | vctrl follower: -3 dB frequency into a MIM stand-in for the varactor (1.3 pF at tt) on vtune, worst of 0.5 V, vdd/2 and vdd - 0.45 V | at least 30 | 36.45 | MHz | ss | 36.45 | 68.17 | met on the schematic |
 | vctrl follower: input capacitance at 1 MHz, worst of the three input levels | at most 20 | 13.78 | fF | ff | 13.51 | 13.78 | met on the schematic |
@@ -144,7 +149,8 @@ zero net charge with vctrl held at each end of the lock range, at most
 80 ps: 39.3 ps at ff, 29.5 ps at tt and 26.3 ps at ss on the extracted cell),
 and a planted layout slip (`tests/faults/pfdcp_layout_open_finger.patch`,
 fingers of the detector left open), which LVS catches. The figures in this
-section are from its run on commit 31f1b5d, whose verdict was SIGNOFF PASS.
+section are from its run in the CI run of commit c467aa7, whose verdict was
+SIGNOFF PASS.
 
 ## Noise budget
 
@@ -163,7 +169,8 @@ output through the loop's transfer from the model's fit at the corner
 (`liplcsynth/noise.py`). The jitter is integrated from 10 kHz to 50 MHz with
 the reference excluded. The plot and the table are from the jitter bench's
 runs on commit 31f1b5d (`signoff sim signoff/pll.toml jitter --corner ss`,
-and tt and ff), with the extracted pfdcp; the plot is redrawn by
+and tt and ff), with the extracted pfdcp; the row is judged at ss, where the
+CI run of c467aa7 gave the same 0.744 ps. The plot is redrawn by
 `make doc/img/phase_noise_ss.png`.
 
 | ps rms, estimate | ss | tt | ff | share at ss |
