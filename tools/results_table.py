@@ -25,8 +25,8 @@ def table(report_path):
     if not verdict:
         raise ValueError(f"{report_path}: no verdict")
     return (f"From `signoff run signoff/pll.toml` (signoff {report.get('version', '?')}, "
-            f"verdict {verdict}); signoff says 'schematic' wherever a bench holds any "
-            f"schematic cell, and the benches that hold the drawn pfdcp (pfdcp, loop, "
+            f"verdict {verdict}); signoff says 'schematic' wherever a bench has any "
+            f"schematic cell, and the benches with the drawn pfdcp (pfdcp, loop, "
             f"model, power and jitter) simulate its extraction.\n\n{rows}\n")
 
 

@@ -68,7 +68,7 @@ run before it, on commit 19a927b with the same benches, measured 174.4 CPU
 minutes, so the sum moves with the machine's load by about a quarter.
 
 <!-- results: begin -->
-From `signoff run signoff/pll.toml` (signoff 1.6c, verdict OPEN); signoff says 'schematic' wherever a bench holds any schematic cell, and the benches that hold the drawn pfdcp (pfdcp, loop, model, power and jitter) simulate its extraction.
+From `signoff run signoff/pll.toml` (signoff 1.6c, verdict OPEN); signoff says 'schematic' wherever a bench has any schematic cell, and the benches with the drawn pfdcp (pfdcp, loop, model, power and jitter) simulate its extraction.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
