@@ -382,7 +382,7 @@ def _increasing(name, values, least=2):
     return values
 
 
-def leads(reference, kicked):
+def advances(reference, kicked):
     """Time by which each crossing of the kicked copy comes before the reference copy's nearest one.
 
     Both lists hold crossings of one waveform in each copy; a crossing that has no partner
@@ -393,10 +393,10 @@ def leads(reference, kicked):
     spacing = np.median(np.diff(reference))
     index = np.clip(np.searchsorted(kicked, reference), 1, kicked.size - 1)
     nearer = np.where(np.abs(kicked[index - 1] - reference) < np.abs(kicked[index] - reference), index - 1, index)
-    lead = reference - kicked[nearer]
-    if np.any(np.abs(lead) > spacing / 4) or np.unique(nearer).size != nearer.size:
+    advance = reference - kicked[nearer]
+    if np.any(np.abs(advance) > spacing / 4) or np.unique(nearer).size != nearer.size:
         raise ValueError("the two copies' crossings do not pair up")
-    return lead
+    return advance
 
 
 def kick_phases(rises, kicks):
@@ -425,10 +425,10 @@ def harmonic_columns(phases, harmonics):
     return np.column_stack(columns)
 
 
-def fit_response(times, lead, kicks, charges, phases, settle, guard=0.0, taus=TAUS, harmonics=TAIL_HARMONICS):
+def fit_response(times, advance, kicks, charges, phases, settle, guard=0.0, taus=TAUS, harmonics=TAIL_HARMONICS):
     """Each kick's immediate phase step and the slow part that follows it, per unit charge.
 
-    The lead of the kicked copy is fitted as c0 + c1 t plus, after each kick k of charge
+    The advance of the kicked copy is fitted as c0 + c1 t plus, after each kick k of charge
     q_k, q_k (s_k + a(x_k) (1 - exp(-(t - t_k) / tau))), where a is a Fourier series in
     the kick's phase. The slow part is the amplitude's recovery and the follower's hold
     on vtune turned into phase; tau is the candidate that fits best. Crossings from guard
@@ -436,18 +436,18 @@ def fit_response(times, lead, kicks, charges, phases, settle, guard=0.0, taus=TA
     of a in s/C, tau, c1 (the copies' fractional frequency difference) and the rms residual.
     """
     times = _increasing("crossing times", times, 3)
-    lead = np.asarray(lead, dtype=float)
+    advance = np.asarray(advance, dtype=float)
     kicks = _increasing("kick times", kicks, 1)
     charges = np.asarray(charges, dtype=float)
     phases = np.asarray(phases, dtype=float)
-    if lead.shape != times.shape or not np.all(np.isfinite(lead)):
-        raise ValueError("lead must be finite and match the crossing times")
+    if advance.shape != times.shape or not np.all(np.isfinite(advance)):
+        raise ValueError("advance must be finite and match the crossing times")
     if charges.shape != kicks.shape or phases.shape != kicks.shape or np.any(charges == 0):
         raise ValueError("each kick needs a non-zero charge and a phase")
     keep = np.ones(times.size, dtype=bool)
     for kick in kicks:
         keep &= ~((times > kick - guard) & (times < kick + settle))
-    t, y = times[keep], lead[keep]
+    t, y = times[keep], advance[keep]
     for k, kick in enumerate(kicks):
         window = (t > kick) & (t < (kicks[k + 1] if k + 1 < kicks.size else np.inf))
         if np.count_nonzero(window) < 2 or np.count_nonzero(t < kicks[0]) < 2:
@@ -546,8 +546,8 @@ def kick_response(data, starts, charges, cycles=8):
     times = edges[(edges > first) & (edges < last)]
     for node, suffix in (("outp", "_p"), ("tail", "_t")):
         kicked = crossings(t, data[f"v(outp{suffix})"] - data[f"v(outn{suffix})"], 0.0, None)
-        lead = leads(times, kicked[kicked > first - period / 2])
-        fit = fit_response(times, lead, centres, charges, phases, SETTLE * period, KICK_WIDTH)
+        advance = advances(times, kicked[kicked > first - period / 2])
+        fit = fit_response(times, advance, centres, charges, phases, SETTLE * period, KICK_WIDTH)
         shape = fourier_fit(phases, fit["steps"], ISF_HARMONICS)
         found[node] = {
             "step": lambda x, c=shape: 2 * np.pi * f0 * fourier_value(c, x),
@@ -638,11 +638,11 @@ def sign_pattern(weights, magnitude, weighted):
     if largest.max() <= 0:
         return np.ones(weights.shape[0])
     live = largest > 1e-3 * largest.max()
-    lead = int(np.argmax(live))
+    first = int(np.argmax(live))
     best = None
     for signs in itertools.product((1.0, -1.0), repeat=weights.shape[0]):
         signs = np.array(signs)
-        if signs[lead] < 0 or np.any(signs[~live] < 0):
+        if signs[first] < 0 or np.any(signs[~live] < 0):
             continue
         predicted = np.abs(np.sum(weights * magnitude * signs[:, None], axis=0))
         error = float(np.sum((predicted - weighted) ** 2))

@@ -36,9 +36,9 @@ def tank_isf(kicks, charges, **options):
     _, kicked, q_max = lc_tank(kicks, charges, **options)
     edges = crossings(t, reference, 0.0, None)
     edges = edges[edges > kicks[0] - 6 * T0]
-    lead = isf.leads(edges, crossings(t, kicked, 0.0, None))
+    advance = isf.advances(edges, crossings(t, kicked, 0.0, None))
     phases = isf.kick_phases(crossings(t, reference, 0.0, True), kicks)
-    fit = isf.fit_response(edges, lead, kicks, charges, phases, 0.5 * T0)
+    fit = isf.fit_response(edges, advance, kicks, charges, phases, 0.5 * T0)
     return phases, 2 * np.pi * F0 * fit["steps"] * q_max, fit
 
 
@@ -61,24 +61,24 @@ def test_kick_phase_is_zero_at_the_positive_peak():
 
 # Phase extraction from crossing times
 
-def synthetic_leads(steps, tail, tau, slope=0.0):
+def synthetic_advances(steps, tail, tau, slope=0.0):
     kicks = 3e-9 + np.arange(len(steps)) * 7 * T0 + 0.37 * T0
     phases = np.mod(2 * np.pi * 0.37 - np.pi / 2 + 0.9 * np.arange(len(steps)), 2 * np.pi)
     charges = 1e-15 * (-1.0) ** np.arange(len(steps))
     times = np.arange(2e-9, kicks[-1] + 7 * T0, T0 / 2)
-    lead = slope * (times - kicks[0])
+    advance = slope * (times - kicks[0])
     for kick, phase, charge, step in zip(kicks, phases, charges, steps):
         after = times > kick
         slow = tail[0] + tail[1] * np.cos(phase)
-        lead[after] += charge * (step + slow * (1 - np.exp(-(times[after] - kick) / tau)))
-    return times, lead, kicks, charges, phases
+        advance[after] += charge * (step + slow * (1 - np.exp(-(times[after] - kick) / tau)))
+    return times, advance, kicks, charges, phases
 
 
 def test_known_steps_and_slow_part_are_recovered():
     steps = np.linspace(-40e-15, 55e-15, 20) / 1e-15
     tau = isf.TAUS[14]
-    times, lead, kicks, charges, phases = synthetic_leads(steps, (12.0, 9.0), tau, slope=2e-4)
-    fit = isf.fit_response(times, lead, kicks, charges, phases, 1.5 * T0)
+    times, advance, kicks, charges, phases = synthetic_advances(steps, (12.0, 9.0), tau, slope=2e-4)
+    fit = isf.fit_response(times, advance, kicks, charges, phases, 1.5 * T0)
     assert fit["steps"] == pytest.approx(steps, abs=1e-6)
     assert fit["tau"] == pytest.approx(tau)
     assert fit["slope"] == pytest.approx(2e-4, rel=1e-6)
@@ -89,27 +89,27 @@ def test_step_sign_follows_the_lead():
     # A copy whose crossings come 30 fs early after a 1 fC kick has advanced: +30 fs per fC.
     times = np.arange(0, 20 * T0, T0 / 2)
     kicks = np.array([8.2 * T0])
-    lead = np.where(times > kicks[0], 30e-15, 0.0)
-    fit = isf.fit_response(times, lead, kicks, np.array([1e-15]), np.array([1.0]), T0, taus=[1e-9],
+    advance = np.where(times > kicks[0], 30e-15, 0.0)
+    fit = isf.fit_response(times, advance, kicks, np.array([1e-15]), np.array([1.0]), T0, taus=[1e-9],
                            harmonics=0)
     assert fit["steps"][0] == pytest.approx(30.0)
-    fit = isf.fit_response(times, -lead, kicks, np.array([-1e-15]), np.array([1.0]), T0, taus=[1e-9],
+    fit = isf.fit_response(times, -advance, kicks, np.array([-1e-15]), np.array([1.0]), T0, taus=[1e-9],
                            harmonics=0)
     assert fit["steps"][0] == pytest.approx(30.0)
 
 
 def test_garbled_crossings_fail():
-    times, lead, kicks, charges, phases = synthetic_leads(np.ones(20), (0.0, 0.0), 2e-9)
+    times, advance, kicks, charges, phases = synthetic_advances(np.ones(20), (0.0, 0.0), 2e-9)
     with pytest.raises(ValueError):
-        isf.fit_response(times[:40], lead[:40], kicks, charges, phases, 1.5 * T0)
-    bad = lead.copy()
+        isf.fit_response(times[:40], advance[:40], kicks, charges, phases, 1.5 * T0)
+    bad = advance.copy()
     bad[50] = np.nan
     with pytest.raises(ValueError):
         isf.fit_response(times, bad, kicks, charges, phases, 1.5 * T0)
     with pytest.raises(ValueError):
-        isf.fit_response(times[::-1], lead, kicks, charges, phases, 1.5 * T0)
+        isf.fit_response(times[::-1], advance, kicks, charges, phases, 1.5 * T0)
     with pytest.raises(ValueError):
-        isf.fit_response(times, lead, kicks, np.zeros_like(charges), phases, 1.5 * T0)
+        isf.fit_response(times, advance, kicks, np.zeros_like(charges), phases, 1.5 * T0)
     with pytest.raises(ValueError):
         isf.kick_phases(np.array([1e-9, 2e-9]), np.array([3e-9]))
     with pytest.raises(ValueError):
@@ -119,10 +119,10 @@ def test_garbled_crossings_fail():
 def test_unpaired_crossings_fail():
     reference = np.arange(10) * T0 / 2
     with pytest.raises(ValueError):
-        isf.leads(reference, reference + 0.3 * T0)
+        isf.advances(reference, reference + 0.3 * T0)
     with pytest.raises(ValueError):
-        isf.leads(reference, reference[:2])
-    assert isf.leads(reference, reference - 1e-15) == pytest.approx(np.full(10, 1e-15))
+        isf.advances(reference, reference[:2])
+    assert isf.advances(reference, reference - 1e-15) == pytest.approx(np.full(10, 1e-15))
 
 
 # Phase noise
