@@ -800,6 +800,18 @@ def _tie(cell, device):
     rect(cell, "met1", (device.strips[0][0], device.diff[3] - 0.2, device.strips[-1][2], device.gate[3]))
 
 
+def _rail_strips(cell, devices):
+    """Tie the dummies among (kind, device) pairs and return every strip that goes to the rail."""
+    rail = []
+    for kind, device in devices:
+        if kind == "dummy":
+            _tie(cell, device)
+            rail += device.strips
+        else:
+            rail += device.source
+    return rail
+
+
 def _tie_diode(cell, device):
     """Join a one-finger device's drain strip to its gate bar, clear of its source strip."""
     x0 = max(device.gate[0], device.source[0][2] + 0.14)
@@ -828,13 +840,7 @@ def _tail_array(cell, model, w, l, side, x, y, gate_trunk, drain_trunk):
             cursor = snap(cursor + mos_size(w, l, nf)[0] + ISLAND_GAP)
 
         # sources and dummies to the rail
-        rail = []
-        for kind, device in devices:
-            if kind == "dummy":
-                _tie(cell, device)
-                rail += device.strips
-            else:
-                rail += device.source
+        rail = _rail_strips(cell, devices)
         _implant(cell, [device for _, device in devices])
         others = [s for _, device in devices for s in device.strips if s not in rail]
         foot = _foot(others)
@@ -938,13 +944,7 @@ def draw_cmlbuf_p(lib):
 
     # mirror: sources and dummies into the rail, gates joined, xmd a diode
     xmn1, xmd = mirror[1][1], mirror[2][1]
-    rail = []
-    for kind, device in mirror:
-        if kind == "dummy":
-            _tie(cell, device)
-            rail += device.strips
-        else:
-            rail += device.source
+    rail = _rail_strips(cell, mirror)
     _implant(cell, [device for _, device in mirror])
     strap(cell, rail, 1.0, _foot(xmn1.drain + xmd.drain))
     rect(cell, "met1", (xmn1.gate[0], xmn1.gate[1], xmd.gate[2], xmd.gate[3]))

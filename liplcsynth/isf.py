@@ -9,7 +9,7 @@ import numpy as np
 
 from liplcsynth.measure import crossings, frequency
 from liplcsynth.oscillator import CROSSING_KICK, has_subckt, oscillator
-from liplcsynth.spice import SimulationError, _netlist_text, read_wrdata, run
+from liplcsynth.spice import SimulationError, read_wrdata, run, subckt
 
 SOURCES = ("core_nmos", "core_pmos", "tail", "tank", "varactor")
 # inner nodes of the vco cell that are kicked, held or read
@@ -175,11 +175,7 @@ def combine(response, noise, names, freq, step, tail, taus, weights, devices=Non
 
 def ported_vco(netlist):
     """The vco cell's own text as subcircuit vco_isf, with PORTS brought out after its own ports."""
-    text = _netlist_text(netlist).replace("\n+", " ")
-    match = re.search(r"(?ims)^\.subckt\s+vco\s+([^\n]*)\n(.*?)^\.ends\b[^\n]*", text)
-    if not match:
-        raise SimulationError(f"the netlist {netlist} does not define vco")
-    ports, body = match[1].split(), match[2]
+    ports, body = subckt(netlist, "vco")
     for node in PORTS:
         if node in ports or not re.search(rf"(?im)^\S+\s(.*\s)?{node}(\s|$)", body):
             raise SimulationError(f"the vco cell has no inner node {node}")
@@ -567,11 +563,7 @@ def kick_response(data, starts, charges, cycles=8):
 
 def coil_inductance(netlist):
     """Sum of the inductors in the coil cell, in H."""
-    text = _netlist_text(netlist).replace("\n+", " ")
-    match = re.search(r"(?ims)^\.subckt\s+coil\s[^\n]*\n(.*?)^\.ends", text)
-    if not match:
-        raise SimulationError(f"the netlist {netlist} does not define coil")
-    values = [spice_number(line.split()[3]) for line in match[1].splitlines()
+    values = [spice_number(line.split()[3]) for line in subckt(netlist, "coil")[1].splitlines()
               if line[:1].lower() == "l" and len(line.split()) >= 4]
     if not values:
         raise SimulationError("the coil cell holds no inductor")

@@ -98,17 +98,22 @@ def _netlist_text(path, seen=()):
     return re.sub(r"(?im)^\.include\s+(\S+)\s*$", expand, text)
 
 
+def subckt(netlist, cell):
+    """Ports and body lines of the first definition of cell in the netlist, includes followed."""
+    text = _netlist_text(netlist).replace("\n+", " ")
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s([^\n]*)\n(.*?)^\.ends\b[^\n]*", text)
+    if not match:
+        raise SimulationError(f"the netlist {netlist} does not define {cell}")
+    return match[1].split(), match[2]
+
+
 def is_flat(netlist, cell):
     """Whether the first definition of cell in the netlist holds kit devices only, as an extraction does.
 
     An extracted cell is flat, and its inner nets are named by their schematic path
     joined with _ (xpfd/ubar becomes xpfd_ubar).
     """
-    text = _netlist_text(netlist).replace("\n+", " ")
-    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s(.*?)^\.ends", text)
-    if not body:
-        raise SimulationError(f"the netlist {netlist} does not define {cell}")
-    for line in body[1].split("\n")[1:]:
+    for line in subckt(netlist, cell)[1].split("\n"):
         words = line.split()
         if words and words[0][0] in "xX":
             names = [word for word in words[1:] if "=" not in word]

@@ -220,8 +220,11 @@ def test_detector_reset_names_the_nets_of_an_extracted_cell():
 
 
 def test_flat_cell_is_told_from_its_schematic(tmp_path):
-    from liplcsynth.spice import SimulationError, inner, is_flat
+    from liplcsynth.spice import SimulationError, inner, is_flat, subckt
 
+    ports, body = subckt(CASES / "pfdcp_hier.spice", "pfd")
+    assert ports == ["ref", "div", "up", "upb", "dn", "dnb", "vdd", "vss"]
+    assert body.startswith("xm0 up ref vdd vdd") and ".ends" not in body
     assert is_flat(CASES / "pfdcp_flat.spice", "pfdcp")
     assert not is_flat(CASES / "pfdcp_hier.spice", "pfdcp")
     assert inner(CASES / "pfdcp_hier.spice", "pfdcp", "xpll.xpfdcp", "xcp.sp") == "xpll.xpfdcp.xcp.sp"
