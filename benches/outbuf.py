@@ -199,7 +199,7 @@ vctrl vctrl 0 {vdd / 2}
 
 {currents}
 
-xvco vctrl b0 b1 b2 b3 outp outn ib_vco vosc 0 vco
+xvco vctrl b0 b1 b2 b3 0 outp outn ib_vco vosc 0 vco
 xcoil outp outn 0 coil
 
 * stand-in for the first cmldiv2's input

@@ -1,5 +1,5 @@
 * LC oscillator, complementary cross-coupled core with varactor and 4-bit bank
-.subckt vco vtune b0 b1 b2 b3 outp outn ib vdd vss
+.subckt vco vtune b0 b1 b2 b3 pre outp outn ib vdd vss
 
 * tail mirror
 * The tail's reference is vdd across a resistor rather than ib. A constant-gm tail

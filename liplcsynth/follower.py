@@ -30,7 +30,7 @@ def copy(suffix, vdd, code, raised):
                      f"ad={area} as={area} pd={perimeter} ps={perimeter}")
     lines += [
         f"xbuf{x} vctrl{x} vtune{x} ib_buf{x} vdd 0 vbuf",
-        f"xvco{x} vtune{x} {bits} outp{x} outn{x} ib_vco{x} vdd 0 vco",
+        f"xvco{x} vtune{x} {bits} 0 outp{x} outn{x} ib_vco{x} vdd 0 vco",
         f"xcoil{x} outp{x} outn{x} 0 coil",
         f"xdiv1{x} outp{x} outn{x} d2p{x} d2n{x} ib_div{x} vdd 0 cmldiv2",
         f"xob{x} outp{x} outn{x} clk_out{x} ib_ob{x} vdd 0 outbuf",

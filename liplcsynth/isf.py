@@ -191,7 +191,7 @@ def copy(ctx, raised, suffix, level, loads=True, common_mode=None):
     it with the varactor gates at raised, which puts it on its orbit at once.
     """
     x = suffix
-    vco = f"xvco{x} vctrl{x} b0 b1 b2 b3 outp{x} outn{x} ib_vco{x} vddosc 0 vco"
+    vco = f"xvco{x} vctrl{x} b0 b1 b2 b3 0 outp{x} outn{x} ib_vco{x} vddosc 0 vco"
     diode = f"xdbuf{x} "
     starts = (f".ic v(outp{x})", f".ic v(xvco{x}.gbp)")
     lines = oscillator(True, raised, x, loads=loads, vdd=ctx["vdd"])
@@ -208,7 +208,7 @@ def copy(ctx, raised, suffix, level, loads=True, common_mode=None):
             out += [f"xbuf{x} level{x} vtune{x} ib_buf{x} vdd 0 vbuf", f"vlevel{x} level{x} 0 {level:.5f}"]
             continue
         if line == vco:
-            line = (f"xvco{x} vtune{x} b0 b1 b2 b3 outp{x} outn{x} ib_vco{x} vddosc 0 "
+            line = (f"xvco{x} vtune{x} b0 b1 b2 b3 0 outp{x} outn{x} ib_vco{x} vddosc 0 "
                     + " ".join(f"{node}{x}" for node in PORTS) + " vco_isf")
         for node in PORTS:
             line = line.replace(f"v(xvco{x}.{node})", f"v({node}{x})")

@@ -45,7 +45,7 @@ def settle_deck(ctx, code, vctrl, common_mode, raised, stop):
                      f"ad={area} as={area} pd={perimeter} ps={perimeter}")
     lines += [
         "xbuf vctrl vtune ib_buf vdd 0 vbuf",
-        "xvco vtune b0 b1 b2 b3 outp outn ib_vco vdd 0 vco",
+        "xvco vtune b0 b1 b2 b3 0 outp outn ib_vco vdd 0 vco",
         "xcoil outp outn 0 coil",
         "xdiv1 outp outn d2p d2n ib_div vdd 0 cmldiv2",
         "xdiv2 d2p d2n d4p d4n ib_div vdd 0 cmldiv2",
@@ -155,7 +155,7 @@ def deck(ctx, point, falls, enable, stop, save, step=STEP):
 .include {ctx['netlist']}
 {levels('pll')}
 vdd vdd 0 {vdd}
-xpll ref bias_en hold cp_en b0 b1 b2 b3 clk_out div divq dc_hi dc_lo vdd 0 pll
+xpll ref bias_en 0 hold cp_en b0 b1 b2 b3 clk_out div divq dc_hi dc_lo vdd 0 pll
 
 * reference through 50 ohm with 50 ps edges
 {ref}

@@ -35,7 +35,7 @@ def impedance_deck(ctx, code):
         "xlpf vctrl 0 lpf",
         "xhold vctrl hold vdd 0 vhold",
         "xbuf vctrl vtune ib_buf vdd 0 vbuf",
-        "xvco vtune " + " ".join(f"b{bit}" for bit in range(4)) + " outp outn ib_vco vdd 0 vco",
+        "xvco vtune " + " ".join(f"b{bit}" for bit in range(4)) + " 0 outp outn ib_vco vdd 0 vco",
         "xcoil outp outn 0 coil",
         "* the probe: a unit current, and 1 Gohm to mid-supply for the operating point",
         "iprobe 0 vctrl dc 0 ac 1", f"vmid mid 0 {vdd / 2}", "rmid mid vctrl 1e9",

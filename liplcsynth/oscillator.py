@@ -97,7 +97,7 @@ def oscillator(bias, raised, suffix="", loads=False, vdd=1.8, chain=False):
             f"xrib{x} vdd ib_vco{x} 0 sky130_fd_pr__res_high_po_0p35 l=50",
         ]
     lines += [
-        f"xvco{x} vctrl{x} b0 b1 b2 b3 outp{x} outn{x} ib_vco{x} vddosc 0 vco",
+        f"xvco{x} vctrl{x} b0 b1 b2 b3 0 outp{x} outn{x} ib_vco{x} vddosc 0 vco",
         f"xcoil{x} outp{x} outn{x} 0 coil",
     ]
     if loads:

@@ -259,7 +259,7 @@ def test_ported_vco_brings_out_the_inner_nodes(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(cell)
     text = isf.ported_vco(netlist)
-    assert text.splitlines()[0] == ".subckt vco_isf vtune b0 b1 b2 b3 outp outn ib vdd vss tail vgb gbp gbn"
+    assert text.splitlines()[0] == ".subckt vco_isf vtune b0 b1 b2 b3 pre outp outn ib vdd vss tail vgb gbp gbn"
     netlist.write_text(cell.replace("gbn", "gx"))
     with pytest.raises(SimulationError):
         isf.ported_vco(netlist)

@@ -26,7 +26,7 @@ xpfdcp ref div en vctrl ib_cp ib_op ib_cml vdd 0 pfdcp
 xlpf vctrl 0 lpf
 xhold vctrl hold vdd 0 vhold
 xbuf vctrl vtune ib_buf vdd 0 vbuf
-xvco vtune b0 b1 b2 b3 outp outn ib_vco vdd 0 vco
+xvco vtune b0 b1 b2 b3 0 outp outn ib_vco vdd 0 vco
 xcoil outp outn 0 coil
 vb0 b0 0 {b0}
 vb1 b1 0 {b1}

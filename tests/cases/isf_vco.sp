@@ -1,5 +1,5 @@
 * vco stand-in with the inner nodes that the ISF decks bring out
-.subckt vco vtune b0 b1 b2 b3 outp outn ib vdd vss
+.subckt vco vtune b0 b1 b2 b3 pre outp outn ib vdd vss
 rtail tail vss 100
 rvgb ib vgb 1k
 rgbp vgb gbp 5k
