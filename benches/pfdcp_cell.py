@@ -1,11 +1,13 @@
-"""Drawn detector-pump cell alone: the phase offset of zero net charge with vctrl held at each end of the lock range."""
+"""Drawn detector-pump cell alone: the phase offset of zero net charge with vctrl held at each end of the lock range,
+and each steering pair's on-time and delay for coincident edges."""
 
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from liplcsynth import measure
+from liplcsynth import measure, pump
+from liplcsynth.detector import first_pulse
 from liplcsynth.pfdcpdeck import detector_reset
 from liplcsynth.spice import ROOT, SimulationError, cpu_seconds, read_wrdata, run, signoff_context
 from liplcsynth.stimulus import EDGE, FREF, reference
@@ -18,6 +20,13 @@ LEADS = (0.0, 0.0, 40e-12)
 GROUP = 4
 SKIP = 1
 STEP = 20e-12
+
+# coincident edges for the pairs' on-times: ref and div fall together twice, the second is read
+PAIR_FALLS = (1e-9, 6e-9)
+PAIR_RISE = 3.5e-9
+PAIR_STOP = 7.5e-9
+PAIR_STEP = 5e-12
+PAIRS = {"snk": ("snkp", "snkn", "ref"), "src": ("srcp", "srcn", "div")}
 
 
 def div_fall(k):
@@ -59,6 +68,49 @@ def deck(ctx, levels):
         detector_reset(vdd, ctx["netlist"]),
         ".options method=trap",
         ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end", ""]), len(leads)
+
+
+def pair_deck(ctx, vctrl):
+    """The cell with ref and div falling together through 50 ohm, vctrl held."""
+    vdd = ctx["vdd"]
+    nodes = "v(ref) v(div) " + " ".join(f"v(xpfdcp.{node})" for pair in PAIRS.values() for node in pair[:2])
+    return "\n".join([
+        "* pfdcp alone, coincident edges",
+        f".include {ctx['header']}",
+        f".include {ctx['netlist']}",
+        f".include {ROOT / 'blocks' / 'bias.sp'}",
+        f"vdd vdd 0 {vdd}",
+        f"ven en_s 0 {vdd}",
+        "ren en_s en 1k",
+        *pump.cell("", vdd),
+        *pump.clock("ref", "ref", vdd, PAIR_FALLS, [PAIR_RISE]),
+        *pump.clock("div", "div", vdd, PAIR_FALLS, [PAIR_RISE]),
+        f"vheld vctrl 0 {vctrl:.4f}",
+        ".options method=trap",
+        ".control", "set wr_singlescale", "set wr_vecnames", f"save {nodes}",
+        f"tran {PAIR_STEP / 10:.3e} {PAIR_STOP:.3e} 0 {PAIR_STEP:.3e}", f"wrdata pairs.dat {nodes}",
+        ".endc", ".end", ""])
+
+
+def pair_times(data, vdd):
+    """On-time and delay from its input's falling edge, in s, of the sinking and sourcing pairs.
+
+    A pair is on while its plus gate sits above its minus gate; the second of the two
+    coincident falls is read.
+    """
+    t = data["time"]
+    found = {}
+    for name, (plus, minus, source) in PAIRS.items():
+        start, width = first_pulse(t, data[f"v(xpfdcp.{plus})"] - data[f"v(xpfdcp.{minus})"], PAIR_FALLS[1])
+        if not 0 < width < (PAIR_STOP - PAIR_FALLS[1]) / 2:
+            raise ValueError(f"the {name} pair is on for {width * 1e12:.0f} ps with coincident edges")
+        edge = measure.edges(t, data[f"v({source})"], vdd, rising=False)
+        edge = edge[edge >= PAIR_FALLS[1] - 0.5e-9]
+        if edge.size == 0 or not 0 < start - edge[0] < 2e-9:
+            raise ValueError(f"the {name} pair does not follow {source}'s falling edge")
+        found[name] = width
+        found[f"{name}_delay"] = float(start - edge[0])
+    return found
 
 
 def cycle_charges(t, current, divs, count):
@@ -120,6 +172,8 @@ def main():
         run(text, ctx["dir"], "cell")
         for index, tag in enumerate(levels):
             found[tag] = balance(Path(ctx["dir"]) / f"held{index}.dat", count, ctx["vdd"])
+        run(pair_deck(ctx, mid), ctx["dir"], "pairs")
+        pairs = pair_times(read_wrdata(Path(ctx["dir"]) / "pairs.dat"), ctx["vdd"])
     except (SimulationError, ValueError) as exc:
         print(f"pfdcp cell bench failed: {exc}", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds():.0f}")
@@ -129,6 +183,10 @@ def main():
         print(f"balance_{tag}_ps = {offset * 1e12:.2f}")
         print(f"gain_{tag}_ua = {gain * 1e6:.2f}")
     print(f"balance_ps = {measure.worst_max([abs(offset) for offset, _ in found.values()]) * 1e12:.2f}")
+    for name in ("snk", "src"):
+        print(f"on_{name}_ps = {pairs[name] * 1e12:.2f}")
+        print(f"delay_{name}_ps = {pairs[name + '_delay'] * 1e12:.2f}")
+    print(f"skew_ps = {(pairs['src_delay'] - pairs['snk_delay']) * 1e12:.2f}")
     print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 

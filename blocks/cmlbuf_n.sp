@@ -2,8 +2,9 @@
 .subckt cmlbuf_n inp inn outp outn ib vdd vss
 
 * bias, 10 uA in, 180 uA tail at gm/ID 12
+* the tail is 18 fingers of the diode's W 2, one instance so that it gets its own mismatch
 xmd ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmt tail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt tail ib vss vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=18 ad=10.44 as=10.44 pd=82.44 ps=82.44
 
 * pair, switched fully by the detector; W 2 is the smallest that carries 180 uA
 * with 0.3 V across it

@@ -5,7 +5,8 @@
 xmd ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn1 pb ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpd pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmpt tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=36 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 36 fingers of the diode's W 5, one instance so that the tail gets its own mismatch
+xmpt tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=36 ad=52.2 as=52.2 pd=380.88 ps=380.88
 
 * pair, switched fully by the detector; W 4 puts about 7 fF on each detector output
 xmpa outp inn tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -9,10 +9,12 @@ xmin bn bn vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.75 nf=1 ad=1.624 as=1.624 p
 xrn ib bn vss sky130_fd_pr__res_high_po_0p35 l=9.4
 
 * sinking tail, 50 uA
-* W 6 against 5.6 in the diode makes up for the diode's larger Vds
-xm1 tn bn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 nf=1 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* gm/ID 15, leaves about 0.2 V across m1
-xm1c sn ib tn vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Matched devices are one instance of the summed w with nf fingers, never m= copies,
+* because the kit draws one mismatch value per instance and scales it by w and l, not by m.
+* Two W 6 fingers, each against 5.6 in the diode, make up for the diode's larger Vds.
+xm1 tn bn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.75 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+* two W 8 fingers at gm/ID 15, leave about 0.2 V across m1
+xm1c sn ib tn vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * sink for the sourcing reference, 25 uA
 xm2 t2 bn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -24,9 +26,9 @@ xm6 tp6 bp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.75 nf=1 ad=6.96 as=6.96 pd=4
 xm6c bp ap tp6 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xrp bp ap vss sky130_fd_pr__res_high_po_0p35 l=9.4
 
-* sourcing tail, 50 uA
-xm7 tp7 bp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.75 nf=1 m=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xm7c sp ap tp7 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=1 m=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* sourcing tail, 50 uA, two W 24 fingers
+xm7 tp7 bp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.75 nf=2 ad=13.92 as=13.92 pd=97.16 ps=97.16
+xm7c sp ap tp7 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=2 ad=13.92 as=13.92 pd=97.16 ps=97.16
 
 * sinking pair, snkp above snkn takes the tail from out
 * gm/ID 15 at 50 uA, so a 1.29 V gate leaves sn near 0.48 V

@@ -28,10 +28,10 @@ xmp1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.75 nf=1 ad=4.64 as=4.64 
 xmp2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.75 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * output stage, 80 uA
-* sixteen mirror units, so the systematic offset cancels
-xmp3 out n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.75 nf=1 m=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* sinks the 50 uA that the pump steers into dump, with 30 uA to spare
-xmn3 out ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sixteen W 16 fingers, each a copy of the mirror's, so the systematic offset cancels
+xmp3 out n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=0.75 nf=16 ad=74.24 as=74.24 pd=521.28 ps=521.28
+* eight W 4 fingers sink the 50 uA that the pump steers into dump with 30 uA to spare
+xmn3 out ib vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
 
 * Miller compensation, about 14 MHz unity gain at tt
 xrz n2 cz vss sky130_fd_pr__res_high_po_0p35 l=1.9

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches.pfdcp_cell import PERIOD, cycle_charges, zero_charge_offset
+from benches.pfdcp_cell import PAIR_FALLS, PAIR_RISE, PAIR_STOP, PERIOD, cycle_charges, pair_times, zero_charge_offset
 
 
 def test_zero_charge_offset_of_a_known_line():
@@ -55,3 +55,47 @@ def test_cycle_charges_rejects_short_records():
         cycle_charges(t, np.zeros_like(t), np.array([5e-9, 15e-9, 25e-9]), 3)
     with pytest.raises(ValueError):
         cycle_charges(t[::-1], np.zeros_like(t), np.array([5e-9, 15e-9]), 1)
+
+
+def pair_record(snk_on, snk_off, src_on, src_off, vdd=1.8):
+    """Coincident falls of ref and div, and each pair's gates crossing at the given times (s)."""
+    t = np.linspace(0, PAIR_STOP, 15001)
+    falls = (t > PAIR_FALLS[0]) & (t < PAIR_RISE) | (t > PAIR_FALLS[1])
+    data = {"time": t, "v(ref)": np.where(falls, 0.0, vdd), "v(div)": np.where(falls, 0.0, vdd)}
+    for name, on, off in (("snk", snk_on, snk_off), ("src", src_on, src_off)):
+        # a ramp of 20 ps each way about the crossings, minus gate held at mid-swing
+        plus = np.clip(np.minimum(t - on, off - t) / 20e-12, -1, 1)
+        data[f"v(xpfdcp.{name}p)"] = 0.9 + 0.2 * plus
+        data[f"v(xpfdcp.{name}n)"] = np.full_like(t, 0.9)
+    return data
+
+
+def test_pair_times_of_known_gates():
+    fall = PAIR_FALLS[1]
+    found = pair_times(pair_record(fall + 400e-12, fall + 610e-12, fall + 420e-12, fall + 640e-12), 1.8)
+    assert found["snk"] == pytest.approx(210e-12, abs=1e-12)
+    assert found["src"] == pytest.approx(220e-12, abs=1e-12)
+    assert found["snk_delay"] == pytest.approx(400e-12, abs=2e-12)
+    assert found["src_delay"] == pytest.approx(420e-12, abs=2e-12)
+
+
+def test_pair_times_keep_each_pair_apart():
+    fall = PAIR_FALLS[1]
+    found = pair_times(pair_record(fall + 430e-12, fall + 600e-12, fall + 300e-12, fall + 700e-12), 1.8)
+    assert found["snk_delay"] == pytest.approx(430e-12, abs=2e-12)
+    assert found["src_delay"] == pytest.approx(300e-12, abs=2e-12)
+    assert found["snk"] == pytest.approx(170e-12, abs=1e-12)
+    assert found["src"] == pytest.approx(400e-12, abs=1e-12)
+
+
+def test_pair_times_reject_a_pair_that_stays_on_or_never_turns_on():
+    fall = PAIR_FALLS[1]
+    with pytest.raises(ValueError):
+        pair_times(pair_record(fall + 400e-12, fall + 600e-12, fall + 420e-12, PAIR_STOP + 1e-9), 1.8)
+    quiet = pair_record(fall + 400e-12, fall + 600e-12, fall + 420e-12, fall + 640e-12)
+    quiet["v(xpfdcp.srcp)"] = np.full_like(quiet["time"], 0.5)
+    with pytest.raises(ValueError):
+        pair_times(quiet, 1.8)
+    whole = pair_record(fall + 400e-12, fall + 600e-12, fall + 420e-12, fall + 640e-12)
+    with pytest.raises(KeyError):
+        pair_times({name: values for name, values in whole.items() if name != "v(div)"}, 1.8)

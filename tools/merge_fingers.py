@@ -1,18 +1,13 @@
 #!/usr/bin/env python3
-"""Merge an extracted cell's parallel MOS fingers into one instance each, for faster transients.
-
-Magic writes every finger and every unit of a mirror as its own device. Fingers with
-the same model, W and L on the same nets (drain and source either way round) are one
-device with m, which ngspice evaluates once; their junction areas are kept as the
-mean, so m times them is the drawn total. Dummies with every terminal on one net carry
-no current and are dropped. Capacitors and everything else pass unchanged.
-"""
+"""Merge an extracted cell's parallel MOS fingers into one instance each, for faster transients."""
 
 import re
 import sys
 from pathlib import Path
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
+SIZES = ("ad", "as", "pd", "ps")
+SWAP = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
 def logical_lines(text):
@@ -26,7 +21,7 @@ def logical_lines(text):
 
 
 def parse_mos(line):
-    """(name, drain, gate, source, bulk, model, params) of a kit MOS line, or None."""
+    """(name, drain, gate, source, bulk, model, params) of a one-finger kit MOS line, or None."""
     words = line.split()
     if len(words) < 6 or words[0][0] not in "xX" or not MOS.fullmatch(words[5]):
         return None
@@ -36,48 +31,64 @@ def parse_mos(line):
             return None
         key, value = word.split("=", 1)
         params[key.lower()] = value
-    if "m" in params or "nf" in params and params["nf"] != "1":
+    if "m" in params or "mult" in params or params.get("nf", "1") != "1":
         return None
     return words[0], *words[1:5], words[5], params
 
 
+def number(name, key, value):
+    try:
+        return float(value)
+    except ValueError:
+        raise ValueError(f"{name} has {key}={value}, which is not a number") from None
+
+
 def merge(text):
     """The netlist text with parallel fingers merged and dummies dropped."""
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     for line in logical_lines(text):
         device = parse_mos(line)
         if device is None:
             out.append(("line", line))
             continue
         name, drain, gate, source, bulk, model, params = device
-        if drain == gate == source == bulk:
-            continue
         for key in ("w", "l"):
             if key not in params:
                 raise ValueError(f"{name} has no {key}")
+        # dummies, every terminal on one net
+        if drain == gate == source == bulk:
+            continue
         ends = tuple(sorted((drain, source)))
         key = (ends, gate, bulk, model, params["w"], params["l"])
         if key not in groups:
             groups[key] = []
             out.append(("group", key))
         groups[key].append((name, drain, source, params))
+
     lines = []
     for kind, item in out:
         if kind == "line":
             lines.append(item)
             continue
         members = groups[item]
-        (first, drain, source, params), count = members[0], len(members)
-        (_, gate, bulk, model, w, l) = item
-        sizes = dict.fromkeys(("ad", "as", "pd", "ps"), 0.0)
-        for _, member_drain, _, member in members:
-            swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"} if member_drain != drain else {}
-            for key in sizes:
-                sizes[key] += float(member.get(swap.get(key, key), 0.0)) / count
-        extra = " ".join(f"{key}={value}" for key, value in params.items() if key not in ("w", "l", "ad", "as", "pd", "ps"))
+        first, drain, source, params = members[0]
+        _, gate, bulk, model, _, l = item
+        count = len(members)
+        width = sum(number(name, "w", member["w"]) for name, _, _, member in members)
+
+        # areas and perimeters in the first finger's drain and source sense
+        sizes = dict.fromkeys(SIZES, 0.0)
+        for name, member_drain, _, member in members:
+            swap = SWAP if member_drain != drain else {}
+            for key in SIZES:
+                drawn = swap.get(key, key)
+                sizes[key] += number(name, drawn, member.get(drawn, "0"))
+        # One instance of the summed w, never m= copies: the kit draws one mismatch value per
+        # instance and scales it by w and l but not by m. nf keeps one finger's model bin and
+        # geometry, since a summed w alone falls in another bin (up to 22 % more or less current).
+        extra = " ".join(f"{key}={value}" for key, value in params.items() if key not in ("w", "l", "nf") + SIZES)
         text_sizes = " ".join(f"{key}={sizes[key]:.6g}" for key in ("ad", "pd", "as", "ps"))
-        multiplier = f" m={count}" if count > 1 else ""
-        lines.append(f"{first} {drain} {gate} {source} {bulk} {model} {text_sizes} w={w} l={l}{multiplier}"
+        lines.append(f"{first} {drain} {gate} {source} {bulk} {model} {text_sizes} w={width:.6g} l={l} nf={count}"
                      + (f" {extra}" if extra else ""))
     return "\n".join(lines) + "\n"
 
@@ -89,7 +100,10 @@ def main(argv):
     text = source.read_text()
     if not re.search(r"(?im)^\.subckt\s", text):
         sys.exit(f"{source} holds no subcircuit")
-    merged = merge(text)
+    try:
+        merged = merge(text)
+    except ValueError as exc:
+        sys.exit(f"{source}: {exc}")
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(f"* {source.name} with parallel fingers merged by tools/merge_fingers.py\n" + merged)
     before = sum(parse_mos(line) is not None for line in logical_lines(text))
