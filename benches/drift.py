@@ -1,9 +1,4 @@
-"""Temperature drift with the band code frozen, at the corner's process.
-
-The band search is taken at one temperature and supply limit and the code
-frozen; the loop then runs at the other temperature. The vctrl that holds
-3.2 GHz must stay inside the control window, 0.55 V to vdd - 0.5 V.
-"""
+"""Temperature drift with the band code frozen, over the output range's ends and worst search residuals."""
 
 import re
 import sys
@@ -11,15 +6,247 @@ from pathlib import Path
 
 import numpy as np
 
-from liplcsynth.oscillator import has_subckt, raised_bias
+from liplcsynth.oscillator import has_subckt, raised_bias, run_points
 from liplcsynth.spice import SimulationError, cpu_seconds, signoff_context
-from tools.vco_drift import searched_code, supply_name, vctrl_for_target, window_margin
 
 SUPPLIES = (1.71, 1.89)
 CASES = ((-40, 125, "heating"), (125, -40, "cooling"))
-# The hold sweeps run their points from UPPER below vdd/2 upwards first and go lower only
-# when the crossing is not among them. At every corner the searched codes put it higher.
-UPPER = 0.2
+OUTPUT_RANGE = (3.136e9, 3.264e9)
+WINDOW_LOW = 0.55
+WINDOW_TOP_DROP = 0.5
+
+# band search as pll_ctrl runs it
+CODES = 16
+WINDOW = 256
+TOP_MARGIN = 3
+
+# Hold points lie on a grid through vdd/2, so the band table's points are on it too. At
+# 0.2 V apart a quadratic through three of them reads the crossing within about 2 mV,
+# with half the points of the 0.1 V sweep that a straight line needs.
+GRID = 0.2
+LOWEST = 0.3
+TOP_DROP = 0.25
+KVCO_GUESS = -170e6
+ROUNDS = 8
+
+
+class Unmeasured(LookupError):
+    """The search or the target list needs a code that has not been measured."""
+
+    def __init__(self, code):
+        super().__init__(f"code {code} is not measured")
+        self.code = code
+
+
+# Band search
+
+def window_count(f, target):
+    """Falling edges of div in 256 ref cycles for an oscillator at f, target being 32 fref."""
+    f, target = float(f), float(target)
+    if not (np.isfinite(f) and np.isfinite(target) and f > 0 and target > 0):
+        raise ValueError(f"no count for {f} Hz against {target} Hz")
+    return int(np.floor(WINDOW * f / target))
+
+
+def search(count):
+    """Code that the search ends on, and whether it sets search_fail, from count(code).
+
+    Trial bits go from the MSB down and a bit is kept when its count is 256 or more. The
+    last kept code c and c + 1 have both been counted, and the search takes the one
+    whose count is nearer 256, c on a tie. Code 0 gets a count of its own.
+    """
+    code, above, below = 0, None, None
+    for bit in (3, 2, 1, 0):
+        trial = code | 1 << bit
+        counted = count(trial)
+        if counted >= WINDOW:
+            code, above = trial, counted
+        else:
+            below = counted
+    if code == 0:
+        above = count(0)
+        if above < WINDOW:
+            return 0, True
+    if code == CODES - 1:
+        return code, above > WINDOW + TOP_MARGIN
+    return (code if above - WINDOW <= WINDOW - below else code + 1), False
+
+
+def searched_code(table, target):
+    """Code the search ends on for target, from the band table's frequencies at vdd/2."""
+    def count(code):
+        if code not in table:
+            raise Unmeasured(code)
+        return window_count(table[code], target)
+
+    code, failed = search(count)
+    if failed:
+        raise ValueError(f"the band search fails for {target / 1e9:.4f} GHz at code {code}")
+    return code
+
+
+def span(table, low, high):
+    """Codes that a target from low to high may end on, with a neighbour each side."""
+    if not 0 < low < high:
+        raise ValueError(f"range {low} to {high} Hz is not a range of frequencies")
+    top, bottom = searched_code(table, high), searched_code(table, low)
+    return list(range(max(top - 1, 0), min(bottom + 1, CODES - 1) + 1))
+
+
+def wanted_codes(table, low, high):
+    """Codes still to measure before worst_targets can answer; empty once it can."""
+    wanted = set()
+    for target in (low, high):
+        try:
+            searched_code(table, target)
+        except Unmeasured as missing:
+            wanted.add(missing.code)
+    if wanted:
+        return wanted
+    return set(span(table, low, high)) - set(table)
+
+
+def worst_targets(table, low, high):
+    """(target, code) pairs from low to high that the search leaves farthest from their code's centre.
+
+    The search can end on code c for a target up to S/2 + q from c's frequency at vdd/2,
+    S being the step to the neighbour on that side and q one count. Each code that some
+    target in the range can end on holds the two ends of its reach, cut to the range.
+    """
+    codes = span(table, low, high)
+    for code in codes:
+        if code not in table:
+            raise Unmeasured(code)
+    freqs = np.array([table[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise ValueError(f"garbled band frequencies {freqs}")
+    if np.any(np.diff(freqs) >= 0):
+        raise ValueError("band frequencies must fall as the code rises")
+    q = 1 / WINDOW
+    found = []
+    # An outer neighbour left unmeasured reaches past the range, so its side stays open.
+    for code in codes:
+        bottom = (table[code] + table[code + 1]) / 2 / (1 + q) if code + 1 in table else 0.0
+        top = (table[code - 1] + table[code]) / 2 / (1 - q) if code - 1 in table else np.inf
+        start, end = max(bottom, low), min(top, high)
+        if start < end:
+            found += [(float(start), code), (float(end), code)]
+        elif start == end:
+            found.append((float(start), code))
+    return found
+
+
+# Hold points
+
+def grid(vdd):
+    """Hold voltages GRID apart through vdd/2, from LOWEST to vdd - TOP_DROP."""
+    mid = vdd / 2
+    below = int(np.floor((mid - LOWEST) / GRID + 1e-9))
+    above = int(np.floor((vdd - TOP_DROP - mid) / GRID + 1e-9))
+    return np.round(mid + GRID * np.arange(-below, above + 1), 4)
+
+
+def crossing_vctrl(volts, freqs, target):
+    """vctrl at which the frequency falls through target.
+
+    The frequency falls as vctrl rises, but rises again at the bottom of the sweep where
+    the varactor accumulates, so the crossing is searched from the top of the sweep down.
+    A quadratic through the bracketing pair and a third falling point places it, or a
+    line where there is no third. Returns None when the falling branch does not reach target.
+    """
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if volts.size != freqs.size or volts.size < 2 or not np.all(np.isfinite(freqs)):
+        raise ValueError("garbled sweep")
+    if np.any(np.diff(volts) <= 0):
+        raise ValueError("vctrl must rise through the sweep")
+    for index in range(volts.size - 1, 0, -1):
+        high, low = freqs[index - 1], freqs[index]
+        if high < low:
+            return None  # left the falling branch
+        if low <= target <= high:
+            if high == low:
+                return float(volts[index])
+            return _between(volts, freqs, index, target)
+    return None
+
+
+def _between(volts, freqs, index, target):
+    share = (freqs[index - 1] - target) / (freqs[index - 1] - freqs[index])
+    linear = float(volts[index - 1] + share * (volts[index] - volts[index - 1]))
+    below = index >= 2 and freqs[index - 2] > freqs[index - 1]
+    above = index + 1 < volts.size and freqs[index + 1] < freqs[index]
+    if not (below or above):
+        return linear
+    third = index + 1 if above and (share > 0.5 or not below) else index - 2
+    picked = sorted((index - 1, index, third))
+    x = volts[picked] - volts[index - 1]
+    coefficients = np.polyfit(x, freqs[picked] - target, 2)
+    roots = [r.real for r in np.roots(coefficients) if abs(r.imag) < 1e-12]
+    width = volts[index] - volts[index - 1]
+    inside = [r for r in roots if -1e-9 * width <= r <= width * (1 + 1e-9)]
+    if len(inside) != 1:
+        return linear
+    return float(volts[index - 1] + inside[0])
+
+
+def hold_step(volts, freqs, target, guess):
+    """The crossing of target on one code's hold points, or the grid points to run next.
+
+    volts is the grid and freqs holds NaN where a point has not run; the points run form
+    one unbroken block. guess is the expected crossing, used while nothing has run.
+    Returns (vctrl, reached, wanted). wanted lists grid indices and is empty once the
+    answer is known. reached is False when the falling branch does not get to target
+    within the grid, and vctrl is then the grid's end on that side, a bound.
+    """
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if volts.size != freqs.size or volts.size < 2 or np.any(np.diff(volts) <= 0):
+        raise ValueError("garbled hold grid")
+    done = np.flatnonzero(~np.isnan(freqs))
+    if done.size == 0:
+        upper = int(np.clip(np.searchsorted(volts, guess), 1, volts.size - 1))
+        return None, False, [upper - 1, upper]
+    first, last = int(done[0]), int(done[-1])
+    block = freqs[first:last + 1]
+    if np.any(np.isnan(block)) or np.any(np.isinf(block)):
+        raise ValueError("hold points must form one unbroken block")
+    if block.size >= 2:
+        vctrl = crossing_vctrl(volts[first:last + 1], block, target)
+        if vctrl is not None:
+            return vctrl, True, []
+
+    def slope(lower):
+        if block.size < 2:
+            return KVCO_GUESS
+        gain = (block[lower + 1] - block[lower]) / (volts[first + lower + 1] - volts[first + lower])
+        return gain if gain < 0 else KVCO_GUESS
+
+    def steps(distance, gain):
+        return max(1, int(np.ceil(distance / -gain / (volts[1] - volts[0]) - 1e-9)))
+
+    if target < block[-1]:
+        if last == volts.size - 1:
+            return float(volts[-1]), False, []
+        more = steps(block[-1] - target, slope(block.size - 2))
+        return None, False, list(range(last + 1, min(last + more, volts.size - 1) + 1))
+    if np.any(np.diff(block) > 0) or first == 0:
+        return float(volts[0]), False, []
+    more = steps(target - block[0], slope(0))
+    return None, False, list(range(max(first - more, 0), first))
+
+
+def window_margin(vctrl, vdd):
+    """Distance in V from vctrl to the nearer edge of the control window, negative outside it."""
+    if vctrl is None or not np.isfinite(vctrl):
+        raise ValueError("no vctrl")
+    return float(min(vctrl - WINDOW_LOW, vdd - WINDOW_TOP_DROP - vctrl))
+
+
+# Places
+
+def supply_name(vdd):
+    return f"{vdd:.2f}".replace(".", "v")
 
 
 def context_at(ctx, vdd, temp):
@@ -44,49 +271,135 @@ def moved_header(text, vdd, temp):
     return text
 
 
+class Place:
+    """One supply and temperature: its deck context and every frequency measured there."""
+
+    def __init__(self, ctx, vdd, temp):
+        self.ctx = context_at(ctx, vdd, temp)
+        self.raised = raised_bias(self.ctx, has_subckt(self.ctx["netlist"], "bias"))
+        self.volts = grid(vdd)
+        self.mid = int(np.argmin(np.abs(self.volts - vdd / 2)))
+        self.table = {}
+        self.holds = {}
+
+    def hold(self, code):
+        return self.holds.setdefault(code, np.full(self.volts.size, np.nan))
+
+    def measure(self, points):
+        """Runs (code, grid index) points in one deck."""
+        results, _, _ = run_points(self.ctx, [(code, self.volts[i]) for code, i in points], "drift", self.raised)
+        for (code, index), result in zip(points, results):
+            self.hold(code)[index] = result["f"]
+            if index == self.mid:
+                self.table[code] = result["f"]
+
+    def search(self, low, high):
+        """Measures the band table until the worst targets from low to high are known."""
+        for _ in range(ROUNDS):
+            wanted = wanted_codes(self.table, low, high)
+            if not wanted:
+                return worst_targets(self.table, low, high)
+            self.measure([(code, self.mid) for code in sorted(wanted)])
+        raise SimulationError("the band table did not close")
+
+    def vctrl(self, requests, guess):
+        """{(target, code): (vctrl, reached)} for each request, runs shared between codes."""
+        found = {}
+        for _ in range(ROUNDS):
+            wanted = {}
+            for target, code in requests:
+                if (target, code) in found:
+                    continue
+                vctrl, reached, more = hold_step(self.volts, self.hold(code), target, guess(code, target))
+                if more:
+                    wanted.setdefault(code, set()).update(more)
+                else:
+                    found[target, code] = (vctrl, reached)
+            if not wanted:
+                return found
+            points = []
+            # keep each code's points one block
+            for code, indices in sorted(wanted.items()):
+                done = np.flatnonzero(~np.isnan(self.hold(code)))
+                ends = sorted(indices | set(int(i) for i in done))
+                points += [(code, i) for i in range(ends[0], ends[-1] + 1) if np.isnan(self.hold(code)[i])]
+            self.measure(points)
+        raise SimulationError("the hold points did not close")
+
+
+def mid_guess(place, other, code):
+    """A code's frequency at vdd/2 here, from this place's table or the other's scaled by the codes both hold."""
+    if code in place.table:
+        return place.table[code]
+    common = sorted(set(place.table) & set(other.table))
+    if code not in other.table or not common:
+        raise SimulationError(f"no frequency to start code {code}'s hold points from")
+    return other.table[code] * float(np.median([place.table[c] / other.table[c] for c in common]))
+
+
+def drift(ctx):
+    """Figures of every case, and a line naming the least margin's target and case."""
+    figures, worst = {}, None
+    low, high = OUTPUT_RANGE
+    for vdd in SUPPLIES:
+        places = {temp: Place(ctx, vdd, temp) for temp in sorted({case[0] for case in CASES})}
+        targets = {start: places[start].search(low, high) for start, _, _ in CASES}
+        if not all(targets.values()):
+            raise ValueError(f"no target of the output range is reached at {supply_name(vdd)}")
+        requests = sorted({pair for pairs in targets.values() for pair in pairs})
+        found = {}
+        for temp, place in places.items():
+            other = places[next(t for t in places if t != temp)]
+
+            def guess(code, target, place=place, other=other):
+                return vdd / 2 + (target - mid_guess(place, other, code)) / KVCO_GUESS
+
+            found[temp] = place.vctrl(requests, guess)
+        for start, end, case in CASES:
+            name = f"{supply_name(vdd)}_{case}"
+            table = places[start].table
+            figures[f"code_high_{name}"] = searched_code(table, high)
+            figures[f"code_low_{name}"] = searched_code(table, low)
+            least, move = None, 0.0
+            for target, code in targets[start]:
+                v_start, reached_start = found[start][target, code]
+                v_end, reached_end = found[end][target, code]
+                margin = min(window_margin(v_start, vdd), window_margin(v_end, vdd))
+                if not (reached_start and reached_end):
+                    print(f"# {name}: {target / 1e9:.4f} GHz on code {code} is out of reach within "
+                          f"{places[start].volts[0]:.3f} to {places[start].volts[-1]:.3f} V; its margin is a bound")
+                elif abs(v_end - v_start) > abs(move):
+                    move = v_end - v_start
+                if least is None or margin < least[0]:
+                    least = (margin, target, code, v_start, v_end)
+            figures[f"targets_{name}"] = len(targets[start])
+            figures[f"vctrl_move_{name}_v"] = move
+            figures[f"window_margin_{name}_v"] = least[0]
+            figures[f"worst_target_{name}_ghz"] = least[1] / 1e9
+            figures[f"worst_code_{name}"] = least[2]
+            if worst is None or least[0] < worst[0]:
+                worst = (*least, name, start, end)
+    margin, target, code, v_start, v_end, name, start, end = worst
+    note = (f"least margin {margin:.4f} V at {name}: {target / 1e9:.4f} GHz on code {code}, "
+            f"vctrl {v_start:.3f} V at {start} C and {v_end:.3f} V at {end} C")
+    figures["vctrl_move_max_v"] = max(abs(v) for k, v in figures.items() if k.startswith("vctrl_move_"))
+    figures["window_margin_min_v"] = margin
+    figures["worst_target_ghz"] = target / 1e9
+    figures["worst_code"] = code
+    return figures, note
+
+
 def main():
     ctx = signoff_context()
-    figures = {}
-    # Each supply and temperature gets its header and raised bias once. Heating and cooling
-    # often end on the same code, and then share their sweeps.
-    places, crossings = {}, {}
-
-    def place(vdd, temp):
-        if (vdd, temp) not in places:
-            moved = context_at(ctx, vdd, temp)
-            places[vdd, temp] = moved, raised_bias(moved, has_subckt(moved["netlist"], "bias"))
-        return places[vdd, temp]
-
-    def crossing(vdd, temp, code, volts):
-        if (vdd, temp, code) not in crossings:
-            moved, raised = place(vdd, temp)
-            crossings[vdd, temp, code] = vctrl_for_target(moved, code, volts, raised, vdd / 2 - UPPER)[0]
-        return crossings[vdd, temp, code]
-
-    # each search starts from the code the one before found
-    guess = (8, 9)
     try:
-        for vdd in SUPPLIES:
-            volts = list(np.round(np.arange(0.3, vdd - 0.25, 0.1), 3))
-            for start, end, case in CASES:
-                name = f"{supply_name(vdd)}_{case}"
-                code = searched_code(*place(vdd, start), first=guess)
-                guess = (min(code, 14), min(code, 14) + 1)
-                v_start = crossing(vdd, start, code, volts)
-                v_end = crossing(vdd, end, code, volts)
-                if v_start is None or v_end is None:
-                    raise SimulationError(f"3.2 GHz out of reach at {name}, code {code}")
-                print(f"code_{name} = {code}")
-                figures[f"vctrl_move_{name}_v"] = v_end - v_start
-                figures[f"window_margin_{name}_v"] = min(window_margin(v_start, vdd), window_margin(v_end, vdd))
+        figures, note = drift(ctx)
     except (SimulationError, ValueError) as exc:
         print(f"drift bench failed: {exc}", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds():.0f}")
         return 1
+    print(f"# {note}")
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    print(f"vctrl_move_max_v = {max(abs(v) for k, v in figures.items() if k.startswith('vctrl_move')):.4f}")
-    print(f"window_margin_min_v = {min(v for k, v in figures.items() if k.startswith('window_margin')):.4f}")
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 

@@ -1,6 +1,8 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
@@ -48,3 +50,44 @@ def test_a_run_without_rows_is_bad_whichever_order_its_rows_come():
 def test_not_measured_is_not_met():
     assert crossings.verdict("not measured") == "not measured"
     assert crossings.bad({"failure": None, "rows": [("vbuf_bw", "not measured", "")]})
+
+
+# Rows' own sweeps and benches judged at one process
+
+def test_the_model_runs_at_both_reference_frequencies():
+    fref = crossings.PARAMETERS["model"]["fref"]
+    assert sorted(fref) == [98e6, 102e6]
+    moved = crossings.command("model", "slow_cold", Path("c.toml"), Path("out"))
+    assert moved[moved.index("--corner") + 1] == "ss"
+    assert "temp=-40" in moved and "vdd=1.71" in moved
+    assert moved[moved.index("fref=98000000.0,102000000.0") - 1] == "--at"
+    generated = crossings.command("model", "fast_rc_high", Path("c.toml"), Path("out"))
+    assert generated[generated.index("--corner") + 1] == "fast_rc_high" and "fref=98000000.0,102000000.0" in generated
+    assert not any(word.startswith("fref") for word in crossings.command("vbuf", "slow_cold", Path("c.toml"), Path("out")))
+
+
+def test_parameters_leave_out_supply_and_temperature_and_merge_rows():
+    rows = [{"name": "a", "figure": "model.x", "at": {"fref": [98e6, 102e6], "temp": [-40, 125]}},
+            {"name": "b", "figure": "model.y", "at": {"fref": [102e6, 100e6]}},
+            {"name": "c", "figure": "vbuf.z", "at": {"vdd": 1.8, "cload": "1p"}},
+            {"name": "d", "figure": "opamp.w"}]
+    assert crossings.parameters(rows) == {"model": {"fref": [98e6, 102e6, 100e6]}, "vbuf": {"cload": ["1p"]}}
+    with pytest.raises(AttributeError):
+        crossings.parameters([{"name": "e", "figure": "model.x", "at": "fref=98e6"}])
+
+
+def test_cpu_of_a_swept_bench_is_the_sum_of_its_runs():
+    text = ("model ss temp=-40.0 vdd=1.71 fref=98000000.0: bw_min_mhz=1.3, cpu_s=280\n"
+            "model ss temp=-40.0 vdd=1.71 fref=102000000.0: bw_min_mhz=1.4, cpu_s=300\n"
+            "row bw_low, met on the schematic: 1.3 MHz (at least 1.2) at ss temp=-40.0 vdd=1.71 fref=98000000.0\n")
+    rows, cpu = crossings.parse("model", text)
+    assert cpu == 580 and [name for name, _, _ in rows] == ["bw_low"]
+
+
+def test_a_row_judged_at_ss_alone_binds_at_the_slow_crossings_only():
+    missed = ("jitter", "missed on the schematic", "1.6 ps (at most 1.5)")
+    assert crossings.CORNERS["jitter"] == ["ss"]
+    assert crossings.verdict(missed[1], "jitter", "fast_hot") == "missed (not judged at this process)"
+    assert crossings.verdict(missed[1], "jitter", "slow_cold") == "missed"
+    assert not crossings.bad({"crossing": "fast_rc_high", "failure": None, "rows": [missed]})
+    assert crossings.bad({"crossing": "slow_rc_low", "failure": None, "rows": [missed]})

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run each block's shortest bench once at the crossings and write doc/crossings.rst.
+"""Run each block's shortest bench, the model and the jitter bench once at the crossings and write doc/crossings.rst.
 
     python3 tools/crossings.py [--bench vbuf opamp ...] [--jobs 2]
 
@@ -22,8 +22,7 @@ CONFIG = "signoff/pll.toml"
 WORK = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "crossings.rst"
 
-# pfdcp goes last: it is the longest run
-BENCHES = ["vbuf", "opamp", "outbuf", "drift", "vco", "pfdcp"]
+BENCHES = ["vbuf", "opamp", "outbuf", "drift", "vco", "pfdcp", "model", "jitter"]
 
 # name: (process, vdd, temp, res and cap, what it crosses)
 CROSSINGS = {
@@ -59,7 +58,7 @@ def configuration():
 
 
 def parse(bench, text):
-    """Rows and cpu_s from signoff sim's output for one bench at one corner."""
+    """Rows and cpu_s from signoff sim's output for one bench at one corner, cpu_s summed over its runs."""
     rows = []
     cpu = None
     for line in text.splitlines():
@@ -71,16 +70,19 @@ def parse(bench, text):
         if figures and figures.group(1) == bench:
             found = re.search(r"\bcpu_s=([0-9.eE+-]+)", figures.group(3))
             if found:
-                cpu = float(found.group(1))
+                cpu = (cpu or 0.0) + float(found.group(1))
     return rows, cpu
 
 
 def command(bench, crossing, config, out):
     process, vdd, temp, _, _ = CROSSINGS[crossing]
+    # a row's own sweep (the model's fref) is passed on whole, since --at sets it here
+    sweeps = [f"{name}={','.join(str(value) for value in values)}" for name, values in PARAMETERS.get(bench, {}).items()]
+    extra = [word for sweep in sweeps for word in ("--at", sweep)] + ["--samples", "0", "--out", str(out)]
     if moved(crossing):
         return ["signoff", "sim", CONFIG, bench, "--corner", process, "--at", f"temp={temp}",
-                "--at", f"vdd={vdd}", "--samples", "0", "--out", str(out)]
-    return ["signoff", "sim", str(config), bench, "--corner", crossing, "--samples", "0", "--out", str(out)]
+                "--at", f"vdd={vdd}"] + extra
+    return ["signoff", "sim", str(config), bench, "--corner", crossing] + extra
 
 
 def run(bench, crossing, config):
@@ -105,30 +107,53 @@ def recorded(bench, crossing):
     return json.loads(path.read_text())
 
 
-def stretch_rows(path=ROOT / CONFIG):
-    """Names of the stretch rows in a configuration and the files it includes."""
+def spec_rows(path=ROOT / CONFIG):
+    """The [[spec]] rows of a configuration and of the files it includes."""
     data = tomllib.loads(path.read_text())
-    names = {row["name"] for row in data.get("spec", []) if row.get("stretch")}
+    rows = list(data.get("spec", []))
     included = data.get("include", [])
     for name in [included] if isinstance(included, str) else included:
-        names |= stretch_rows(ROOT / name)
-    return names
+        rows += spec_rows(ROOT / name)
+    return rows
 
 
-STRETCH = stretch_rows()
+def parameters(rows):
+    """{bench: {name: values}} of the rows' own sweeps, leaving out the supply and temperature."""
+    found = {}
+    for row in rows:
+        bench = row["figure"].split(".")[0]
+        for name, values in row.get("at", {}).items():
+            if name in ("temp", "vdd"):
+                continue
+            values = values if isinstance(values, list) else [values]
+            known = found.setdefault(bench, {}).setdefault(name, [])
+            known += [value for value in values if value not in known]
+    return found
 
 
-def verdict(status, row=None):
+ROWS = spec_rows()
+STRETCH = {row["name"] for row in ROWS if row.get("stretch")}
+CORNERS = {row["name"]: row["corners"] for row in ROWS if "corners" in row}
+PARAMETERS = parameters(ROWS)
+UNBOUND = ("missed (stretch)", "missed (not judged at this process)")
+
+
+def verdict(status, row=None, crossing=None):
+    """met, missed, or a miss that binds nothing: a stretch row, or a row judged at other processes."""
     if status.startswith("met"):
         return "met"
     if status.startswith("missed"):
-        return "missed (stretch)" if row in STRETCH else "missed"
+        if row in STRETCH:
+            return UNBOUND[0]
+        if crossing in CROSSINGS and row in CORNERS and CROSSINGS[crossing][0] not in CORNERS[row]:
+            return UNBOUND[1]
+        return "missed"
     return status
 
 
 def bad(result):
     """A run that failed or left a binding row unmet."""
-    return bool(result["failure"]) or any(verdict(status, name) not in ("met", "missed (stretch)")
+    return bool(result["failure"]) or any(verdict(status, name, result.get("crossing")) not in ("met", *UNBOUND)
                                           for name, status, _ in result["rows"])
 
 
@@ -145,7 +170,7 @@ def table(results):
             continue
         for name, status, detail in result["rows"]:
             lines += [f"   * - {result['bench']}", f"     - {result['crossing']}", f"     - {name}",
-                      f"     - {verdict(status, name)}", f"     - {detail}", f"     - {cpu}"]
+                      f"     - {verdict(status, name, result['crossing'])}", f"     - {detail}", f"     - {cpu}"]
     return "\n".join(lines)
 
 
@@ -154,13 +179,17 @@ def document(results):
                         for name, (process, vdd, temp, rc, about) in CROSSINGS.items())
     absent = [r for r in results if r["failure"] == "not run"]
     missed = [r for r in results if r not in absent and bad(r)]
-    stretch = [r for r in results if any(verdict(s, n) == "missed (stretch)" for n, s, _ in r["rows"])]
+    stretch = [r for r in results if any(verdict(s, n) == UNBOUND[0] for n, s, _ in r["rows"])]
+    elsewhere = [r for r in results if any(verdict(s, n, r["crossing"]) == UNBOUND[1] for n, s, _ in r["rows"])]
     summary = ("Every binding row held at every crossing that was run." if not missed else
                "Runs that failed or missed a binding row: " +
                ", ".join(f"{r['bench']} at {r['crossing']}" for r in missed) + ".")
     if stretch:
         summary += " A stretch row was missed by " + ", ".join(
             f"{r['bench']} at {r['crossing']}" for r in stretch) + "."
+    if elsewhere:
+        summary += " A row judged at another process alone was missed by " + ", ".join(
+            f"{r['bench']} at {r['crossing']}" for r in elsewhere) + "."
     if absent:
         summary += " Not run: " + ", ".join(f"{r['bench']} at {r['crossing']}" for r in absent) + "."
     return f"""Crossings
@@ -168,13 +197,21 @@ def document(results):
 
 The specification's corners pair slow transistors with high resistors and
 capacitors, a hot and low supply, and fast transistors with the opposite. The
-crossings pair them the other way, and each block's shortest bench runs once
-at each of them. The figures are from the schematic, without mismatch samples,
-and were written by ``tools/crossings.py``. Where a crossing keeps its process
-corner's passives, ``signoff sim`` runs that corner with its supply and
-temperature moved (``--corner ss --at temp=-40 --at vdd=1.71``). signoff sim
-can't swap the passives, so the other two crossings are corners of a generated
-configuration that includes ``{CONFIG}``.
+crossings pair them the other way. Each block's shortest bench runs once at
+each of them, and so do the model and jitter benches. The figures come without
+mismatch samples and were written by ``tools/crossings.py``. The benches that
+hold the drawn pfdcp (pfdcp, model and jitter) simulate its extraction and the
+others the schematics, although signoff's verdicts say "schematic" wherever a
+bench holds any schematic cell.
+
+Where a crossing keeps its process corner's passives, ``signoff sim`` runs
+that corner with its supply and temperature moved (``--corner ss --at
+temp=-40 --at vdd=1.71``). signoff sim can't swap the passives, so the other
+two crossings are corners of a generated configuration that includes
+``{CONFIG}``. A row's own sweep is passed on whole, so the model runs at both
+reference frequencies of its rows (``--at fref=98000000.0,102000000.0``) and its
+CPU time is the sum of the two runs. The jitter row is judged at ss alone, and
+a miss at a fast crossing is listed without failing the table.
 
 .. list-table::
    :header-rows: 1
@@ -216,7 +253,8 @@ def main():
     everything = [recorded(bench, crossing) for bench in BENCHES for crossing in CROSSINGS]
     args.doc.write_text(document(everything))
     for result in results:
-        state = result["failure"] or ", ".join(f"{name} {verdict(status, name)}" for name, status, _ in result["rows"])
+        state = result["failure"] or ", ".join(f"{name} {verdict(status, name, result['crossing'])}"
+                                               for name, status, _ in result["rows"])
         print(f"{result['bench']} {result['crossing']}: {state}")
     return 1 if any(bad(result) for result in results) else 0
 
