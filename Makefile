@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
 
-.PHONY: all build model signoff readme test plots crossings clean layout
+.PHONY: all build model signoff readme test plots crossings clean layout whole-loop
 
 all: signoff readme
 
@@ -44,6 +44,13 @@ layout:
 	$(PYTHON) layout/pfdcp.py build/gds/pfdcp.gds
 	signoff extract signoff/pfdcp.toml pfdcp
 	$(PYTHON) tools/merge_fingers.py build/extracted/pfdcp.spice build/extracted/pfdcp_merged.spice
+
+# The whole transistor loop at tt for 3 us after a 1 ns lead of ref, against the model.
+# It takes tens of CPU minutes, so it stays out of the sign-off; doc/whole_loop.rst holds its result.
+whole-loop:
+	mkdir -p build/whole_loop
+	SIGNOFF_CORNER=tt SIGNOFF_DIR=build/whole_loop $(PYTHON) -m benches.loop --whole 3e-6 > build/whole_loop/result.txt; \
+	status=$$?; cat build/whole_loop/result.txt; exit $$status
 
 doc/img/pfdcp_layout.png: layout tools/plot_layout.py
 	$(PYTHON) tools/plot_layout.py build/gds/pfdcp.gds $@

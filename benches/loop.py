@@ -1,5 +1,6 @@
 """Closed loop in two runs: settling on the behavioural oscillator, ten reference cycles on transistors."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -9,7 +10,7 @@ from liplcsynth import bandtable, measure
 from liplcsynth.loopdeck import (FREF, LEAD_CYCLES, N, deck, detector_reset, falling, first_edges, lock_point,
                                  locked_start, start)
 from liplcsynth.model import LOCK_RANGE, measure_blocks, model_step, vtune_of
-from liplcsynth.oscillator import vtune_capacitance
+from liplcsynth.oscillator import doublet, vtune_capacitance
 from liplcsynth.pfdcpdeck import RESUME, loop_deck, ref_falls
 from liplcsynth.spice import SimulationError, cpu_seconds, read_wrdata, run, signoff_context
 
@@ -39,9 +40,11 @@ def settling_run(ctx, point):
     capacitance = vtune_capacitance(ctx, point["bias"], point["raised"], point["code"], [vtune])[0]
     if not capacitance > 0:
         raise SimulationError(f"the oscillator's capacitance on vtune came out {capacitance * 1e12:.3f} pF")
+    gates = doublet(ctx, point["bias"], point["raised"], [(point["code"], vtune)])
     falls = ref_falls([0.0] * LEAD_CYCLES + [ERROR])
     stop = falls[-1] + (SETTLE_CYCLES + LAST - 0.5) * PERIOD
-    run(loop_deck(ctx, point["vctrl"], vtune, point["kvco"], capacitance, falls, stop), ctx["dir"], "settling")
+    run(loop_deck(ctx, point["vctrl"], vtune, point["kvco"], capacitance, falls, stop, share=gates[0]["share"],
+                  tau=gates[0]["tau"]), ctx["dir"], "settling")
     kept = (Path(ctx["dir"]) / "loop.dat").replace(Path(ctx["dir"]) / "settling.dat")
     data = read_wrdata(kept)
     vdd = ctx["vdd"]
@@ -53,6 +56,7 @@ def settling_run(ctx, point):
     t = data["time"]
     return {
         "capacitance": capacitance,
+        "gates": gates,
         "ref": ref,
         "offsets": offsets,
         "slope": measure.slope(t, data["v(vctrl)"], ref[-1] - LAST * PERIOD, ref[-1]) * 1e-3,
@@ -89,14 +93,74 @@ def transistor_run(ctx, point):
     }
 
 
-def model_response(ctx, code, after):
-    """The behavioural loop's phase-error response to the same start, on the same time base.
+def whole_run(ctx, point, span):
+    """The whole transistor deck from its lock point through a step of ERROR, for span after it.
+
+    Returns ref's falling edges from the step on, the offsets at them and vctrl's slope
+    over the last LAST cycles in mV/us.
+    """
+    edges, div_high = first_edges(ctx, point)
+    falls, anchor = locked_start(edges, RUN_LEAD_CYCLES, ERROR)
+    first = anchor - ERROR
+    stop = first + span
+    locked = dict(point, presets={**point["presets"], **detector_reset(ctx["vdd"], div_high, ctx["netlist"])})
+    run(deck(ctx, locked, falls, None, stop, "v(div) v(ref) v(xpll.vctrl)"), ctx["dir"], "whole", timeout=6 * 3600)
+    data = read_wrdata(Path(ctx["dir"]) / "loop.dat")
+    ref = falling(data, "ref", ctx["vdd"], first - PERIOD / 2)
+    div = falling(data, "div", ctx["vdd"])
+    if ref.size < LAST + 2:
+        raise SimulationError(f"{ref.size} ref edges in the whole loop's run")
+    offsets = np.array(measure.phase_offset(ref, div))
+    slope = measure.slope(data["time"], data["v(xpll.vctrl)"], ref[-1] - LAST * PERIOD, ref[-1]) * 1e-3
+    return ref, offsets, slope
+
+
+def whole_loop(span):
+    """The whole transistor loop against the model with the doublet, outside sign-off."""
+    ctx = signoff_context()
+    try:
+        point = lock_point(ctx, FREF)
+        vtune = point["vctrl"] + point["follower_offset"]
+        gates = doublet(ctx, point["bias"], point["raised"], [(point["code"], vtune)])
+        ref, offsets, slope = whole_run(ctx, point, span)
+        times = ref - ref[0]
+        final = np.mean(offsets[-LAST:])
+        model_vctrl, model_times, model_offsets = model_response(ctx, point["code"], times[-1] + PERIOD / 2, gates)
+        model_final = np.mean(model_offsets[model_times >= times[-LAST]])
+        gap = measure.response_gap(times, offsets - final, model_times, model_offsets - model_final)
+    except (SimulationError, ValueError) as exc:
+        return failed(exc)
+    with open(Path(ctx["dir"]) / "whole_offsets.csv", "w") as table:
+        table.write("t_ref,offset\n")
+        for when, offset in zip(times, offsets):
+            table.write(f"{when:.6e},{offset:.6e}\n")
+    print("# whole transistor loop at its lock point from a 1 ns lead of ref, against the model")
+    print(f"band_code = {point['code']}")
+    print(f"vctrl_preset_v = {point['vctrl']:.4f}")
+    print(f"kvco_mhz_per_v = {point['kvco'] / 1e6:.2f}")
+    print(f"kvco_fast_ratio = {gates[0]['ratio']:.4f}")
+    print(f"doublet_share = {gates[0]['share']:.4f}")
+    print(f"doublet_tau_us = {gates[0]['tau'] * 1e6:.3f}")
+    print(f"first_offset_ps = {offsets[0] * 1e12:.1f}")
+    print(f"final_offset_ps = {final * 1e12:.2f}")
+    print(f"settle_pp_ps = {measure.settled_peak_to_peak(offsets, LAST) * 1e12:.3f}")
+    print(f"vctrl_slope_mv_per_us = {slope:.3f}")
+    print(f"model_vctrl_preset_v = {model_vctrl:.4f}")
+    print(f"model_final_offset_ps = {model_final * 1e12:.2f}")
+    print(f"step_error_pct = {gap:.2f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+    return 0
+
+
+def model_response(ctx, code, after, gates):
+    """The behavioural loop's phase-error response to the same start, on the same time base,
+    with the doublet that the settling run had.
 
     The model starts from its own lock point in the band, not the transistors' vctrl.
     Off that point its div drifts from ref before the step (65 ps at tt, 212 ps at ss)
     and its offset ends elsewhere, which the gap would count as the model's error.
     """
-    fit = measure_blocks(ctx, FREF)
+    fit = measure_blocks(ctx, FREF, gates)
     mid = fit["vdd"] / 2
     span = sorted(vtune_of(fit, mid + side * LOCK_RANGE) for side in (-1, 1))
     vtune = bandtable.lock_point(fit["table"], code, N * FREF, *span)
@@ -134,6 +198,10 @@ def main():
     print(f"kvco_mhz_per_v = {point['kvco'] / 1e6:.2f}")
     print(f"follower_offset_mv = {point['follower_offset'] * 1e3:.2f}")
     print(f"cvtune_pf = {settling['capacitance'] * 1e12:.4f}")
+    gates = settling["gates"][0]
+    print(f"kvco_fast_ratio = {gates['ratio']:.4f}")
+    print(f"doublet_share = {gates['share']:.4f}")
+    print(f"doublet_tau_us = {gates['tau'] * 1e6:.3f}")
 
     # settling run
     offsets = settling["offsets"]
@@ -170,7 +238,8 @@ def main():
 
     # model
     try:
-        model_vctrl, model_times, model_offsets = model_response(ctx, point["code"], times[-1] + PERIOD / 2)
+        model_vctrl, model_times, model_offsets = model_response(ctx, point["code"], times[-1] + PERIOD / 2,
+                                                                 settling["gates"])
         final = np.mean(response[-LAST:])
         model_final = np.mean(model_offsets[model_times >= times[-LAST]])
         gap = measure.response_gap(times, response - final, model_times, model_offsets - model_final)
@@ -186,4 +255,7 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    parser = argparse.ArgumentParser(description="loop bench; --whole runs the whole transistor loop instead")
+    parser.add_argument("--whole", type=float, metavar="SECONDS", help="length of the whole loop's run after the step")
+    args = parser.parse_args()
+    sys.exit(whole_loop(args.whole) if args.whole else main())

@@ -21,10 +21,10 @@ def reference_frequency():
 
 def write_points(path, points):
     with open(path, "w") as table:
-        table.write("code,place,vctrl_v,icp_ua,kvco_mhz_per_v,bw_mhz,pm_deg,f3db_mhz\n")
+        table.write("code,place,vctrl_v,icp_ua,kvco_mhz_per_v,share,bw_mhz,pm_deg,f3db_mhz\n")
         for p in points:
             table.write(f"{p['code']},{p['place']},{p['vctrl']:.4f},{p['icp'] * 1e6:.3f},{p['kvco'] / 1e6:.2f},"
-                        f"{p['bw'] / 1e6:.4f},{p['pm']:.3f},{p['f3db'] / 1e6:.4f}\n")
+                        f"{p['share']:.4f},{p['bw'] / 1e6:.4f},{p['pm']:.3f},{p['f3db'] / 1e6:.4f}\n")
 
 
 def main():
@@ -43,7 +43,8 @@ def main():
     write_points(Path(ctx["dir"]) / "loop_points.csv", points)
     for name, p in (("least bandwidth", low), ("greatest bandwidth", high), ("least margin", margin)):
         print(f"# {name}: code {p['code']}, vctrl {p['vctrl']:.3f} V ({p['place']}), Icp {p['icp'] * 1e6:.2f} uA, "
-              f"Kvco {p['kvco'] / 1e6:.1f} MHz/V")
+              f"Kvco {p['kvco'] / 1e6:.1f} MHz/V settled, doublet share {p['share']:.4f}")
+    low_end, high_end = fit["doublet"]["ends"]
     up, dn = model.pump_line(fit, "up")[0], model.pump_line(fit, "dn")[0]
     figures = {
         "bw_min_mhz": low["bw"] / 1e6,
@@ -72,6 +73,11 @@ def main():
         "follower_gain": fit["follower"]["gain"],
         "chain_delay_ps": (fit["divider"]["cml"] + fit["divider"]["conv"] + fit["divider"]["tspc"]) * 1e12,
         "band_fit_error_ppm": fit["fit_error"] * 1e6,
+        "kvco_fast_ratio_low": low_end["ratio"],
+        "kvco_fast_ratio_high": high_end["ratio"],
+        "doublet_share_low": low_end["share"],
+        "doublet_share_high": high_end["share"],
+        "doublet_tau_us": fit["doublet"]["tau"] * 1e6,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -1,4 +1,4 @@
-"""Oscillator bench: band sweep, local Kvco, vtune capacitance and divider check of the transistor VCO."""
+"""Oscillator bench: band sweep, local Kvco, its fast and settled value, vtune capacitance and divider check."""
 
 import sys
 from pathlib import Path
@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from liplcsynth.measure import RATIO, crossings, worst_max, worst_min
-from liplcsynth.oscillator import (band_bits, has_subckt, raised_bias, real_loads, run_points, tank_frequency,
-                                   testbench, vtune_capacitance)
+from liplcsynth.oscillator import (band_bits, doublet, has_subckt, raised_bias, real_loads, run_points,
+                                   tank_frequency, testbench, vtune_capacitance)
 from liplcsynth.spice import SimulationError, cpu_seconds, read_wrdata, run, signoff_context
 
 F_LOW, F_HIGH = 3.136e9, 3.264e9
@@ -177,6 +177,14 @@ def window_points(vdd):
     return [0.55, mid - 0.3, mid - 0.15, mid, mid + 0.15, mid + 0.3, vdd - 0.5]
 
 
+def doublet_points(reaching, vdd):
+    """Both ends of the lock range of the highest and lowest reaching bands."""
+    if not reaching:
+        raise ValueError("no reaching band")
+    mid = vdd / 2
+    return [(code, mid + side) for code in sorted({min(reaching), max(reaching)}) for side in (-0.3, 0.3)]
+
+
 def band_table(results, codes, volts):
     """Frequencies by code (rows) and vctrl (columns), NaN where a point was not run."""
     table = np.full((codes, len(volts)), np.nan)
@@ -217,6 +225,7 @@ def main():
 
         nominal = min(range(16), key=lambda c: abs(freq[c, centre] - F_NOMINAL))
         capacitance = vtune_capacitance(ctx, bias, raised, nominal, [mid - 0.3, mid, mid + 0.3])
+        gates = doublet(ctx, bias, raised, doublet_points(reaching, vdd))
         verdicts = divider_check(ctx, bias, raised, check_points(results, vdd) + rail_points(results, vdd))
     except (SimulationError, ValueError) as exc:
         print(f"vco bench failed: {exc}", file=sys.stderr)
@@ -254,6 +263,20 @@ def main():
         "common_mode_v": float(np.mean([r["common_mode"] for r in results])),
         "power_mw": float(np.mean([r["idd"] for r in results])) * vdd * 1e3,
     }
+    for g in gates:
+        print(f"# code {g['code']}, vtune {g['vtune']:.3f} V: settled {g['settled'] / 1e6:.1f} MHz/V, "
+              f"50 to 100 ns after the step {g['fast'] / 1e6:.1f} MHz/V, share {g['share']:.4f}, "
+              f"tau {g['tau'] * 1e6:.2f} us")
+    least = min(gates, key=lambda g: g["ratio"])
+    figures.update({
+        "kvco_fast_ratio": least["ratio"],
+        "kvco_fast_min_mhz_per_v": min(abs(g["fast"]) for g in gates) / 1e6,
+        "kvco_settled_min_mhz_per_v": min(abs(g["settled"]) for g in gates) / 1e6,
+        "doublet_share_max": max(g["share"] for g in gates),
+        "doublet_share_min": min(g["share"] for g in gates),
+        "doublet_tau_min_us": min(g["tau"] for g in gates) * 1e6,
+        "doublet_tau_max_us": max(g["tau"] for g in gates) * 1e6,
+    })
     for v in verdicts:
         state = "divides by 32" if v["ok"] else "wrong count"
         print(f"# code {v['code']}, vtune {v['vctrl']:.3f} V, {v['f'] / 1e9:.4f} GHz: {state}")

@@ -23,6 +23,10 @@ class Loop:
     with c2 holding everything on vctrl but the op amp's input, cb, which its own
     loop bootstraps below fb. fref sets the sampling delay of half a reference
     period; None leaves it out. The poles are in Hz; None leaves them out.
+
+    share and tau are the oscillator's doublet: a vtune step first moves the
+    varactor gates by share of itself, which leaks off with tau (s), so the gain
+    is kvco (1 + s tau (1 - share)) / (1 + s tau). share 0 leaves it out.
     """
 
     icp: float
@@ -36,6 +40,8 @@ class Loop:
     feed_pole: float | None = None
     cb: float = 0.0
     fb: float | None = None
+    share: float = 0.0
+    tau: float | None = None
 
     def __post_init__(self):
         for name in ("icp", "kvco", "r", "c1", "c2", "cb"):
@@ -48,6 +54,10 @@ class Loop:
             raise ValueError("cb must be at least 0, and needs fb")
         if int(self.n) != self.n or self.n < 1:
             raise ValueError(f"n must be a whole number of at least 1, got {self.n!r}")
+        if not (isinstance(self.share, (int, float)) and 0 <= self.share < 1):
+            raise ValueError(f"share must lie in [0, 1), got {self.share!r}")
+        if self.share > 0 and not (isinstance(self.tau, (int, float)) and math.isfinite(self.tau) and self.tau > 0):
+            raise ValueError(f"a doublet needs a positive tau, got {self.tau!r}")
         for name in ("fref", "follower_pole", "feed_pole", "fb"):
             value = getattr(self, name)
             if value is not None and not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
@@ -69,12 +79,14 @@ def filter_impedance(loop):
 
 @lru_cache(maxsize=256)
 def open_loop(loop):
-    """The rational part of the open-loop gain, Icp/(2 pi) Z(s) 2 pi |Kvco| / s / N and the poles."""
+    """The rational part of the open-loop gain, Icp/(2 pi) Z(s) 2 pi |Kvco| / s / N, the poles and the doublet."""
     s = control.tf("s")
     gain = loop.icp / (2 * np.pi) * filter_impedance(loop) * 2 * np.pi * abs(loop.kvco) / s / loop.n
     for pole in (loop.follower_pole, loop.feed_pole):
         if pole is not None:
             gain = gain / (1 + s / (2 * np.pi * pole))
+    if loop.share > 0:
+        gain = gain * (1 + s * loop.tau * (1 - loop.share)) / (1 + s * loop.tau)
     return gain
 
 

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from liplcsynth import bandtable, detector, divider, follower, loopfilter, loopgain, measure, pump
+from liplcsynth.oscillator import doublet, has_subckt
 from liplcsynth.spice import ROOT, SimulationError, read_wrdata, run
 from liplcsynth.stimulus import reference
 
@@ -45,17 +46,25 @@ def nearest_band(table, target):
                                                           - target))
 
 
-def measure_blocks(ctx, fref):
-    """Every block of the loop at the context's corner, as the model's parameters take them."""
+def measure_blocks(ctx, fref, gates=None):
+    """Every block of the loop at the context's corner, as the model's parameters take them.
+
+    gates is the oscillator's doublet (liplcsynth.oscillator.doublet) where the caller has
+    measured it; otherwise it is measured at both ends of the lock range of the band
+    nearest N fref.
+    """
     ctx = resolved(ctx)
     mid = ctx["vdd"] / 2
     table, points, raised = bandtable.measure(ctx)
     code = nearest_band(table, N * fref)
     ends = [mid - LOCK_RANGE, mid + LOCK_RANGE]
+    if gates is None:
+        gates = doublet(ctx, has_subckt(ctx["netlist"], "bias"), raised, [(code, v) for v in ends])
     return {
         "corner": ctx["corner"], "vdd": ctx["vdd"], "fref": fref, "code": code,
         "table": table, "points": points,
         "fit_error": bandtable.fit_error(table, points),
+        "doublet": doublet_line(gates, table.v0),
         "pump": pump.currents(ctx, ends),
         "detector": detector.on_times(ctx, mid),
         "divider": divider.chain_delays(ctx),
@@ -63,6 +72,25 @@ def measure_blocks(ctx, fref):
         "filter": loopfilter.measure(ctx, code),
         "hold": loopfilter.hold(ctx),
     }
+
+
+def doublet_line(gates, v0):
+    """The doublet's share at v0 and its slope in vtune, through two measured ends (or flat
+    through one), and the mean tau."""
+    if len(gates) == 1:
+        return {"share": gates[0]["share"], "slope": 0.0, "tau": gates[0]["tau"], "ends": [gates[0], gates[0]]}
+    if len(gates) != 2 or gates[0]["vtune"] == gates[1]["vtune"]:
+        raise ValueError("the doublet needs one level or two distinct ones")
+    low, high = sorted(gates, key=lambda g: g["vtune"])
+    slope = (high["share"] - low["share"]) / (high["vtune"] - low["vtune"])
+    return {"share": low["share"] + slope * (v0 - low["vtune"]), "slope": slope,
+            "tau": (low["tau"] + high["tau"]) / 2, "ends": [low, high]}
+
+
+def share_at(fit, vtune):
+    """The doublet's share at vtune, held inside [0, 0.5]."""
+    line = fit["doublet"]
+    return float(np.clip(line["share"] + line["slope"] * (vtune - fit["table"].v0), 0.0, 0.5))
 
 
 def pump_line(fit, direction):
@@ -90,7 +118,8 @@ def operating_points(fit, fref, steps=13):
 
     The lock range is swept in steps, since the varactor's gain peaks inside it.
     At lock the weaker current's pulse is the longer one, and a small phase change
-    only moves that pulse, so the weaker current sets the loop's gain.
+    only moves that pulse, so the weaker current sets the loop's gain. Every point
+    carries the oscillator's doublet at its vtune.
     """
     mid = fit["vdd"] / 2
     sweep = np.linspace(mid - LOCK_RANGE, mid + LOCK_RANGE, steps)
@@ -109,9 +138,11 @@ def operating_points(fit, fref, steps=13):
         for place, vctrl in places:
             icp = min(pump_current(fit, "up", vctrl), pump_current(fit, "dn", vctrl))
             kvco = float(bandtable.kvco(table, code, vtune_of(fit, vctrl))) * fit["follower"]["gain"]
+            share = share_at(fit, vtune_of(fit, vctrl))
             loop = loopgain.Loop(icp, kvco, filt["r"], filt["c1"], filt["c2"], N, fref,
-                                 fit["follower"]["pole"], None, filt["cb"], filt["fb"])
-            found.append(dict(code=code, place=place, vctrl=vctrl, icp=icp, kvco=kvco, **loopgain.figures(loop)))
+                                 fit["follower"]["pole"], None, filt["cb"], filt["fb"], share, fit["doublet"]["tau"])
+            found.append(dict(code=code, place=place, vctrl=vctrl, icp=icp, kvco=kvco, share=share,
+                              **loopgain.figures(loop)))
     return found
 
 
@@ -149,6 +180,8 @@ def parameters(fit, fref, step, edge):
         "fol_offset": fit["follower"]["offset"], "fol_gain": fit["follower"]["gain"],
         "fol_pole": fit["follower"]["pole"],
         "osc_v0": table.v0, "osc_code0": table.code0, "osc_prescale": 4,
+        "osc_share": fit["doublet"]["share"], "osc_share_slope": fit["doublet"]["slope"],
+        "osc_tau": fit["doublet"]["tau"],
         "osc_tstep": step, "osc_tedge": edge, "osc_dlow": table.dlow, "osc_dhigh": table.dhigh,
         "t_cml": fit["divider"]["cml"], "t_conv": fit["divider"]["conv"], "t_tspc": fit["divider"]["tspc"],
         "win_lo": WINDOW[0], "win_hi": WINDOW[1],

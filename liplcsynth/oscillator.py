@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from liplcsynth.measure import frequency
+from liplcsynth.measure import crossings, frequency
 from liplcsynth.spice import SimulationError, read_wrdata, run
 
 SETTLE = 3e-9
@@ -324,4 +324,268 @@ def vtune_capacitance(ctx, bias, raised, code, levels, delta=0.02):
         data = read_wrdata(Path(ctx["dir"]) / f"charge{index}.dat")
         found.append(step_capacitance(data["time"], data["istep"], data["iflat"], CHARGE_STEP - 0.1e-9,
                                       *CHARGE_WINDOW, delta))
+    return found
+
+
+
+# The varactor gates' doublet
+
+# A vtune step couples through each varactor onto its gate, and the gate leaks back to
+# vgb through 150 kohm over a microsecond or more. The gates' cycle mean settles at vgb
+# whatever vtune is, so a bench servo pulls it there (and the tail's filtered gate to
+# tref) within a few ns, in place of the microseconds the oscillator takes on its own.
+# Its two lowpass stages keep it off the tank's swing, but what is left of the swing
+# still moves the tank by some 0.5 MHz, so both copies are released together. Once
+# released it draws no current at all.
+SERVO_GAIN = 1e-3
+SERVO_LOWPASS = 1e-9
+# In the settled run one copy sits DOUBLET_DELTA inwards of the other, both servoed. In
+# the step run both sit at the lock range's end until DOUBLET_STEP, when the servo lets
+# go of both and one steps DOUBLET_DELTA inwards.
+DOUBLET_DELTA = 0.04
+DOUBLET_STEP = 25e-9
+DOUBLET_SETTLED = (15e-9, 25e-9)
+DOUBLET_WINDOWS = ((2e-9, 10e-9), (10e-9, 30e-9), (30e-9, 50e-9), (50e-9, 75e-9), (75e-9, 100e-9))
+DOUBLET_FAST = (50e-9, 100e-9)
+# Ten steps a ns: at 20 ps the frequency wanders by MHz.
+DOUBLET_TSTEP = 10e-12
+# stand-in for the first cmldiv2 and outbuf inputs, which take most of the run's steps
+DOUBLET_LOAD = "55f"
+
+
+def servo_lines(suffix, control):
+    """Bench servo on the varactor gates and the tail gate of xvco{suffix}, on while v(control) is 1."""
+    x = suffix
+    lines = ["* gate servo of the bench"]
+    for side in ("gbp", "gbn"):
+        node = f"xvco{x}.{side}"
+        lines += [
+            f"bcopy{side}{x} copy{side}{x} 0 v = v({node})",
+            f"rlpa{side}{x} copy{side}{x} lpa{side}{x} 1k",
+            f"clpa{side}{x} lpa{side}{x} 0 {SERVO_LOWPASS / 1e3:g}",
+            f"bbuf{side}{x} buf{side}{x} 0 v = v(lpa{side}{x})",
+            f"rlpb{side}{x} buf{side}{x} lpb{side}{x} 1k",
+            f"clpb{side}{x} lpb{side}{x} 0 {SERVO_LOWPASS / 1e3:g}",
+            f"bservo{side}{x} {node} 0 i = {SERVO_GAIN:g} * v({control}) * (v(lpb{side}{x}) - v(xvco{x}.vgb))",
+        ]
+    lines.append(f"bservot{x} xvco{x}.tgate 0 i = {SERVO_GAIN:g} * v({control}) * "
+                 f"(v(xvco{x}.tgate) - v(xvco{x}.tref))")
+    return lines
+
+
+def pwl(points):
+    return " ".join(f"{t:.6g} {v:.4f}" for t, v in points)
+
+
+def doublet_schedule(vtune, inside, settled):
+    """PWL points of the second copy's vtune and of the servo's control, for the settled
+    run or the step run."""
+    step = DOUBLET_STEP
+    if settled:
+        return [(0, vtune + inside), (step, vtune + inside)], [(0, 1), (step, 1)]
+    return [(0, vtune), (step, vtune), (step + 0.1e-9, vtune + inside)], [(0, 1), (step, 1), (step + 0.1e-9, 0)]
+
+
+def doublet_deck(ctx, current, raised, points):
+    """Two oscillators, a settled run and a step run a point. points are (code, vtune, inside),
+    inside the step in V, signed.
+
+    The bias block's current into the vco (A, None for the resistor stand-in) is fed from
+    a source, and the tanks carry stand-in loads: the bias block takes more steps than the
+    oscillator, and the real loads four times as many.
+    """
+    vdd = ctx["vdd"]
+    lines = ["* oscillator doublet", f".include {ctx['header']}", f".include {ctx['netlist']}",
+             f"vdd vdd 0 {vdd}", f"vddosc vddosc 0 {vdd}"]
+    lines += [f"vb{bit} b{bit} 0 0" for bit in range(4)]
+    stepped, servo = doublet_schedule(points[0][1], points[0][2], False)
+    lines += [f"vctrl vctrl 0 {points[0][1]:.4f}", f"vctrl_b vctrl_b 0 pwl({pwl(stepped)})",
+              f"vservo servo 0 pwl({pwl(servo)})"]
+    if current:
+        lines += [f"* the bias block's {current * 1e6:.2f} uA into each vco, as its operating point gives it",
+                  f"iib vdd ib_vco {current:.6g}", f"iib_b vdd ib_vco_b {current:.6g}"]
+    else:
+        lines += ["* stand-in for the bias block: 20 uA at tt into each vco's diode",
+                  "xrib vdd ib_vco 0 sky130_fd_pr__res_high_po_0p35 l=50",
+                  "xrib_b vdd ib_vco_b 0 sky130_fd_pr__res_high_po_0p35 l=50"]
+    for x in ("", "_b"):
+        lines += [
+            f"xvco{x} vctrl{x} b0 b1 b2 b3 0 outp{x} outn{x} ib_vco{x} vddosc 0 vco",
+            f"xcoil{x} outp{x} outn{x} 0 coil",
+            "* stand-in loads: first cmldiv2 input 30 fF and outbuf input 25 fF a side",
+            f"cloadp{x} outp{x} 0 {DOUBLET_LOAD}",
+            f"cloadn{x} outn{x} 0 {DOUBLET_LOAD}",
+            f".ic v(outp{x})=1.55 v(outn{x})=0.35",
+            f".ic v(xvco{x}.gbp)={raised + KICK_GATE:.4f} v(xvco{x}.gbn)={raised - KICK_GATE:.4f}",
+        ]
+        lines += servo_lines(x, "servo")
+    lines.append(".options method=trap")
+
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "save outp outn outp_b outn_b"]
+    for index, (code, vtune, inside) in enumerate(points):
+        control += band_bits(code, vdd) + [f"alter vctrl dc = {vtune:.4f}"]
+        for kind, stop in (("settled", DOUBLET_STEP), ("step", DOUBLET_STEP + DOUBLET_WINDOWS[-1][1])):
+            stepped, servo = doublet_schedule(vtune, inside, kind == "settled")
+            control += [
+                f"alter @vctrl_b[pwl] = [ {pwl(stepped)} ]",
+                f"alter @vservo[pwl] = [ {pwl(servo)} ]",
+                f"tran {DOUBLET_TSTEP:g} {stop + 0.2e-9:.4g} 0 {DOUBLET_TSTEP:g}",
+                f"wrdata {kind}{index}.dat v(outp) v(outn) v(outp_b) v(outn_b)",
+                "destroy all",
+            ]
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def window_frequency(t, vdiff, start, end):
+    """Frequency in Hz from a least-squares line through the rising zero crossings in [start, end]."""
+    times = crossings(t, vdiff, 0.0, rising=True)
+    times = times[(times >= start) & (times <= end)]
+    if times.size < 3:
+        raise ValueError(f"{times.size} rising crossings between {start * 1e9:.1f} and {end * 1e9:.1f} ns")
+    return 1.0 / np.polyfit(np.arange(times.size), times, 1)[0]
+
+
+def doublet_gains(settled_run, step_run, inside, step=DOUBLET_STEP):
+    """Settled and fast gain in Hz/V, their ratio, and the ratio over each of DOUBLET_WINDOWS.
+
+    Each run is (t, held, moved), the two tanks' differential voltages. In the settled
+    run the second copy sits inside (V, signed) off the first one's vtune, and the gain is
+    taken over DOUBLET_SETTLED. In the step run the two copies are alike until the second
+    moves by inside at step, and the fast gain is taken over DOUBLET_FAST after it.
+    """
+    if not inside:
+        raise ValueError("a zero step")
+
+    def gain(record, start, end):
+        t, held, moved = record
+        return (window_frequency(t, moved, start, end) - window_frequency(t, held, start, end)) / inside
+
+    settled = gain(settled_run, *DOUBLET_SETTLED)
+    if settled == 0:
+        raise ValueError("the settled copies run at the same frequency")
+    fast = gain(step_run, step + DOUBLET_FAST[0], step + DOUBLET_FAST[1])
+    ratios = np.array([gain(step_run, step + a, step + b) for a, b in DOUBLET_WINDOWS]) / settled
+    if not 0 < fast / settled < 1:
+        raise ValueError(f"the fast gain is {fast / settled:.3f} of the settled one")
+    return {"settled": settled, "fast": fast, "ratio": fast / settled, "ratios": ratios}
+
+
+def network_deck(ctx, bias, vtunes):
+    """The oscillator at its operating point, not running, with an AC source on vtune at each level."""
+    vdd = ctx["vdd"]
+    lines = ["* varactor gate network", f".include {ctx['header']}", f".include {ctx['netlist']}",
+             f"vdd vdd 0 {vdd}", f"vddosc vddosc 0 {vdd}", f"vctrl vctrl 0 dc {vtunes[0]:.4f} ac 1"]
+    lines += [f"vb{bit} b{bit} 0 0" for bit in range(4)]
+    if bias:
+        lines.append("xbias vdd ib_cp ib_op ib_cml ib_div ib_out ib_ob ib_mon ib_buf vdd 0 bias")
+        for pin, width in (("cp", 2), ("op", 2), ("cml", 4), ("div", 8), ("ob", 4), ("mon", 2), ("buf", 2)):
+            area, perimeter = round(0.29 * width, 3), round(2 * (width + 0.29), 3)
+            lines.append(f"xd{pin} ib_{pin} ib_{pin} 0 0 sky130_fd_pr__nfet_01v8 w={width} l=1 nf=1 "
+                         f"ad={area} as={area} pd={perimeter} ps={perimeter}")
+        lines.append("vsense ib_out ib_vco 0")
+    else:
+        lines.append("xrib vdd ib_vco 0 sky130_fd_pr__res_high_po_0p35 l=50")
+    lines += ["xvco vctrl b0 b1 b2 b3 0 outp outn ib_vco vddosc 0 vco", "xcoil outp outn 0 coil",
+              f"cloadp outp 0 {DOUBLET_LOAD}", f"cloadn outn 0 {DOUBLET_LOAD}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "op"]
+    if bias:
+        lines.append("print i(vsense)")
+    for index, vtune in enumerate(vtunes):
+        lines += [f"alter vctrl dc = {vtune:.4f}", "ac dec 20 1e3 1e9", "let h = mag(v(xvco.gbp))",
+                  f"wrdata network{index}.dat h", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def relaxation(freq, gain):
+    """The gates' high-pass from vtune: its share above the corner and its time constant in s.
+
+    gain is |v(gate) / v(vtune)| over freq. The share is its median from 1 to 10 MHz,
+    above the corner and below the tank's own resonance, and the corner is where it first
+    rises through share / sqrt(2).
+    """
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    if freq.size != gain.size or freq.size < 3 or not (np.all(np.isfinite(gain)) and np.all(np.diff(freq) > 0)):
+        raise ValueError("garbled gate response")
+    plateau = (freq >= 1e6) & (freq <= 10e6)
+    if not plateau.any():
+        raise ValueError("the gate response has no point from 1 to 10 MHz")
+    share = float(np.median(gain[plateau]))
+    if not 0 < share < 1:
+        raise ValueError(f"the gates follow vtune by {share:.3f}")
+    level = share / np.sqrt(2)
+    rising = np.flatnonzero((gain[:-1] < level) & (gain[1:] >= level))
+    if rising.size == 0:
+        raise ValueError("the gate response has no corner in the sweep")
+    k = rising[0]
+    corner = np.exp(np.interp(level, gain[k:k + 2], np.log(freq[k:k + 2])))
+    return share, float(1 / (2 * np.pi * corner))
+
+
+def gate_network(ctx, bias, vtunes, name="network"):
+    """The bias block's current into the vco (None without one), and at each vtune the
+    gates' share and time constant at the operating point, where the tank is not running."""
+    log = run(network_deck(ctx, bias, vtunes), ctx["dir"], name)
+    current = None
+    if bias:
+        match = re.search(r"^i\(vsense\)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+        if not match:
+            raise SimulationError("no operating point for the vco's bias current")
+        current = float(match.group(1))
+        if not 1e-6 < current < 1e-4:
+            raise SimulationError(f"the vco's bias current came out {current * 1e6:.2f} uA")
+    levels = []
+    for index in range(len(vtunes)):
+        data = read_wrdata(Path(ctx["dir"]) / f"network{index}.dat")
+        levels.append(relaxation(data["frequency"], data["h"]))
+    return current, levels
+
+
+def running_tau(static_share, static_tau, share):
+    """The doublet's time constant in the running tank.
+
+    At the operating point the gates' capacitance is C (1 / (1 - static_share)) against
+    the coupling capacitor C, and running it is C / (1 - share); the resistances that
+    drain it are the same.
+    """
+    if not (0 <= static_share < 1 and 0 <= share < 1 and static_tau > 0):
+        raise ValueError("shares must lie in [0, 1) and the time constant be positive")
+    return static_tau * (1 - static_share) / (1 - share)
+
+
+def fitted_share(ratios, tau, windows=DOUBLET_WINDOWS):
+    """share of 1 - share exp(-t / tau) fitted to the ratio over each window, at its centre."""
+    ratios = np.asarray(ratios, dtype=float)
+    if ratios.size != len(windows) or not np.all(np.isfinite(ratios)) or not tau > 0:
+        raise ValueError("garbled ratios or time constant")
+    weights = np.exp(-np.array([(a + b) / 2 for a, b in windows]) / tau)
+    return float(np.dot(1 - ratios, weights) / np.dot(weights, weights))
+
+
+def doublet(ctx, bias, raised, points, name="doublet"):
+    """The settled and fast gain and the doublet at each (code, vtune), from a step of
+    DOUBLET_DELTA towards vdd/2.
+
+    The share is fitted to the fast gain's windows, with the time constant that the
+    gates' network has at the operating point scaled to the running share. About 15
+    CPU s a point. Benches that close the loop on a behavioural oscillator take share
+    and tau from here at their lock point.
+    """
+    mid = ctx["vdd"] / 2
+    runs = [(code, vtune, DOUBLET_DELTA if vtune <= mid else -DOUBLET_DELTA) for code, vtune in points]
+    current, network = gate_network(ctx, bias, [vtune for _, vtune, _ in runs], f"{name}_network")
+    run(doublet_deck(ctx, current, raised, runs), ctx["dir"], name)
+    found = []
+    for index, ((code, vtune, inside), (static_share, static_tau)) in enumerate(zip(runs, network)):
+        records = []
+        for kind in ("settled", "step"):
+            data = read_wrdata(Path(ctx["dir"]) / f"{kind}{index}.dat")
+            records.append((data["time"], data["v(outp)"] - data["v(outn)"], data["v(outp_b)"] - data["v(outn_b)"]))
+        gains = doublet_gains(*records, inside)
+        tau = running_tau(static_share, static_tau, 1 - gains["ratio"])
+        share = fitted_share(gains["ratios"], tau)
+        found.append(dict(gains, code=code, vtune=vtune, share=share, tau=running_tau(static_share, static_tau, share),
+                          static_share=static_share, static_tau=static_tau))
     return found

@@ -65,10 +65,11 @@ def detector_reset(vdd, netlist):
     return ".ic " + " ".join(f"v({node})={level:g}" for node, level in levels.items())
 
 
-def loop_deck(ctx, vlock, v0, kvco, cvt, falls, stop, held=False, filter_start=None):
+def loop_deck(ctx, vlock, v0, kvco, cvt, falls, stop, held=False, filter_start=None, share=0.0, tau=1e-6):
     """The cell, filter and follower on the behavioural oscillator, ref falling at falls and then once a period.
 
-    With held, C1 is held at vlock. Otherwise the filter starts at filter_start, or at vlock.
+    With held, C1 is held at vlock. Otherwise the filter starts at filter_start, or at vlock. share and
+    tau are the oscillator's doublet (liplcsynth.oscillator.doublet at the lock point).
     """
     vdd = ctx["vdd"]
     probes = "v(ref) v(div) v(vctrl) v(vtune) " + ("i(vheld)" if held else "v(xlpf.zero)")
@@ -79,7 +80,7 @@ rref refs ref 50
 vcpen cpen_s 0 {vdd}
 rcpen cpen_s cpen 1k
 xosc vtune divs vdd 0 bvco f0={N * FREF} kvco={kvco} v0={v0:.6f} cvc={cvt:.4e} phi0=0.25
-+ tpause={PAUSE} tresume={RESUME}
++ tpause={PAUSE} tresume={RESUME} share={share:.4f} tau={tau:.4e}
 rdiv divs div 50
 cdiv div 0 10f
 {f"vheld xlpf.zero 0 {vlock:.4f}" if held else ""}

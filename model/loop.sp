@@ -54,13 +54,15 @@ bfollow follow vss v = {vdd / 2 + fol_offset} + {fol_gain} * (v(vctrl) - {vdd / 
 rfollow follow vtune 1k
 cfollow vtune vss {1 / (6.2831853 * 1e3 * fol_pole)}
 
-* oscillator: quadrature states turning at the tank frequency over osc_prescale
+* oscillator: quadrature states turning at the tank frequency over osc_prescale, with
+* the varactor gates' doublet
 nosc vtune b0 b1 b2 b3 x y band_table
 .model band_table vco_model vdd={vdd} v0={osc_v0} code0={osc_code0} prescale={osc_prescale}
 + tstep={osc_tstep} tedge={osc_tedge}
 + a0={osc_a0} a1={osc_a1} a2={osc_a2} a3={osc_a3} a4={osc_a4} a5={osc_a5} a6={osc_a6} a7={osc_a7}
 + a8={osc_a8} a9={osc_a9} a10={osc_a10} a11={osc_a11} a12={osc_a12} a13={osc_a13} a14={osc_a14} a15={osc_a15}
 + c1={osc_c1} c2={osc_c2} c3={osc_c3} e1={osc_e1} e2={osc_e2} e3={osc_e3} dlow={osc_dlow} dhigh={osc_dhigh}
++ share={osc_share} share_slope={osc_share_slope} tau={osc_tau}
 
 * dividers: the two CML stages are the states' own quarter rate, so x's rising
 * zero crossing is cml2cmos's output after the CML and converter delays

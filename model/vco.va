@@ -7,6 +7,7 @@ module vco_model(vtune, b0, b1, b2, b3, x, y);
   input vtune, b0, b1, b2, b3;
   inout x, y;
   electrical vtune, b0, b1, b2, b3, x, y;
+  electrical gate;
 
   // band table: 1/f^2 in ns^2 at vtune = v0, one entry a code
   parameter real a0 = 0.0755;
@@ -39,13 +40,19 @@ module vco_model(vtune, b0, b1, b2, b3, x, y);
   parameter real dlow = -0.3;
   parameter real dhigh = 0.3;
 
+  // varactor gates' doublet: a vtune step first moves the gates by share of itself
+  // (share + share_slope (vtune - v0)), which leaks off with tau
+  parameter real share = 0.0 from [0:1);
+  parameter real share_slope = 0.0;
+  parameter real tau = 1e-6 from (0:inf);
+
   parameter real vdd = 1.8;
   parameter real prescale = 4.0 from [1:inf);
   parameter real restore = 0.05 from (0:inf);
   parameter real tstep = 0.0 from [0:inf);
   parameter real tedge = 0.0 from [0:inf);
 
-  real bit0, bit1, bit2, bit3, code, base, k1, k2, k3, d, dclip, shape, w, r2;
+  real bit0, bit1, bit2, bit3, code, base, k1, k2, k3, d, dclip, shape, w, r2, coupled;
 
   analog begin
     bit0 = min(max(V(b0) / vdd, 0.0), 1.0);
@@ -67,7 +74,11 @@ module vco_model(vtune, b0, b1, b2, b3, x, y);
     k1 = c1 + e1 * (code - code0);
     k2 = c2 + e2 * (code - code0);
     k3 = c3 + e3 * (code - code0);
-    d = V(vtune) - v0;
+    // gate stands for vtune as the gates' bias has followed it, so the varactor sees
+    // vtune less the coupled share of its recent change
+    I(gate) <+ 1e-3 * (tau * ddt(V(gate)) + V(gate) - V(vtune));
+    coupled = min(max(share + share_slope * (V(vtune) - v0), 0.0), 0.9);
+    d = V(vtune) - coupled * (V(vtune) - V(gate)) - v0;
     dclip = min(max(d, dlow), dhigh);
     shape = dclip * (k1 + dclip * (k2 + dclip * k3)) + (d - dclip) * (k1 + dclip * (2 * k2 + 3 * dclip * k3));
     w = `M_TWO_PI / sqrt(max(base + shape, 1e-4)) * 1e9 / prescale;

@@ -158,6 +158,11 @@ def test_worst_picks_in_both_orders():
     {"fref": -100e6},
     {"follower_pole": math.nan},
     {"c1": "7.7p"},
+    {"share": 1.0},
+    {"share": -0.1},
+    {"share": 0.1},
+    {"share": 0.1, "tau": 0.0},
+    {"share": 0.1, "tau": math.nan},
 ])
 def test_garbled_loop_fails(fields):
     values = dict(icp=50e-6, kvco=170e6, r=R, c1=C1, c2=0.3e-12)
@@ -208,3 +213,35 @@ def test_bootstrapped_input_costs_margin_and_needs_its_pole():
     assert loaded["pm"] > plain["pm"] - 2
     with pytest.raises(ValueError):
         Loop(50e-6, 170e6, R, C1, 0.27e-12, cb=35e-15)
+
+
+# The varactor gates' doublet
+
+def test_slow_doublet_lowers_the_gain_by_its_share():
+    # tau far above 1/crossover: the loop sees (1 - share) kvco all along
+    doublet = loopgain.crossover_frequency(Loop(50e-6, 170e6, R, C1, 0.3e-12, share=0.1, tau=1.0))
+    lower = loopgain.crossover_frequency(Loop(50e-6, 0.9 * 170e6, R, C1, 0.3e-12))
+    assert doublet == pytest.approx(lower, rel=1e-4)
+
+
+def test_fast_doublet_leaves_the_loop_alone():
+    doublet = loopgain.figures(Loop(50e-6, 170e6, R, C1, 0.3e-12, share=0.1, tau=1e-12))
+    plain = loopgain.figures(Loop(50e-6, 170e6, R, C1, 0.3e-12))
+    assert doublet == pytest.approx(plain, rel=1e-5)
+
+
+def test_doublet_gain_and_lag_at_one_frequency():
+    loop = Loop(50e-6, 170e6, R, C1, 0.3e-12, share=0.2, tau=1e-6)
+    plain = Loop(50e-6, 170e6, R, C1, 0.3e-12)
+    f = 159.155e3
+    ratio = loopgain.response(loop, f)[0] / loopgain.response(plain, f)[0]
+    # s tau = j, so the factor is (1 + 0.8 j) / (1 + j)
+    assert ratio == pytest.approx((1 + 0.8j) / (1 + 1j), rel=1e-4)
+
+
+def test_doublet_between_the_zero_and_the_crossover_costs_bandwidth_and_margin():
+    plain = loopgain.figures(Loop(63e-6, 95e6, 39.6e3, 6.83e-12, 0.246e-12, fref=98e6, follower_pole=37.7e6))
+    doublet = loopgain.figures(Loop(63e-6, 95e6, 39.6e3, 6.83e-12, 0.246e-12, fref=98e6, follower_pole=37.7e6,
+                                    share=0.1, tau=1e-6))
+    assert 0.89 < doublet["bw"] / plain["bw"] < 0.94
+    assert plain["pm"] - 3 < doublet["pm"] < plain["pm"]

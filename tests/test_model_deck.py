@@ -24,6 +24,7 @@ def typical_fit():
         "follower": {"offset": 0.0, "gain": 0.996, "pole": 33e6},
         "filter": {"r": 47.5e3, "c1": 7.72e-12, "c2": 0.25e-12, "g": 0.0, "cb": 35e-15, "fb": 19e6, "fit_error": 0.0},
         "hold": {"voltage": 0.902, "resistance": 6.8e3},
+        "doublet": {"share": 0.12, "slope": 0.05, "tau": 2e-6, "ends": []},
     }
 
 
@@ -77,12 +78,41 @@ def test_operating_points_against_the_loop_gain():
     points = model.operating_points(fit, 100e6)
     assert {p["code"] for p in points} == set(bandtable.reaching(fit["table"], 0.6, 1.2))
     one = points[0]
-    loop = loopgain.Loop(one["icp"], one["kvco"], 47.5e3, 7.72e-12, 0.25e-12, 32, 100e6, 33e6, cb=35e-15, fb=19e6)
+    share = 0.12 + 0.05 * (model.vtune_of(fit, one["vctrl"]) - 0.9)
+    assert one["share"] == pytest.approx(share)
+    loop = loopgain.Loop(one["icp"], one["kvco"], 47.5e3, 7.72e-12, 0.25e-12, 32, 100e6, 33e6, cb=35e-15, fb=19e6,
+                         share=share, tau=2e-6)
     assert one["bw"] == pytest.approx(loopgain.crossover_frequency(loop))
     # the weaker current sets the gain
     assert one["icp"] == pytest.approx(model.pump_current(fit, "dn", one["vctrl"]))
     low, high, margin = loopgain.worst(points)
-    assert 1.2e6 < low["bw"] < high["bw"] < 3e6 and margin["pm"] > 57
+    assert 1.2e6 < low["bw"] < high["bw"] < 3e6 and margin["pm"] > 55
+    # the doublet lowers every crossover
+    plain = model.operating_points(dict(fit, doublet=dict(fit["doublet"], share=0.0, slope=0.0)), 100e6)
+    assert all(0.85 < p["bw"] / q["bw"] < 0.95 for p, q in zip(points, plain))
+
+
+def test_doublet_line_through_the_two_ends_in_either_order():
+    low = {"vtune": 0.6, "share": 0.10, "tau": 1e-6}
+    high = {"vtune": 1.2, "share": 0.13, "tau": 3e-6}
+    for gates in ([low, high], [high, low]):
+        line = model.doublet_line(gates, 0.9)
+        assert line["share"] == pytest.approx(0.115)
+        assert line["slope"] == pytest.approx(0.05)
+        assert line["tau"] == pytest.approx(2e-6)
+    one = model.doublet_line([high], 0.9)
+    assert (one["share"], one["slope"], one["tau"]) == (0.13, 0.0, 3e-6)
+    for garbled in ([], [low, low], [low, high, high]):
+        with pytest.raises(ValueError):
+            model.doublet_line(garbled, 0.9)
+
+
+def test_share_is_held_inside_its_range():
+    fit = typical_fit()
+    assert model.share_at(fit, 0.9) == pytest.approx(0.12)
+    assert model.share_at(fit, 1.5) == pytest.approx(0.15)
+    fit["doublet"] = dict(fit["doublet"], slope=-1.0)
+    assert model.share_at(fit, 1.5) == 0.0
 
 
 def test_no_band_reaching_fails():
@@ -123,6 +153,35 @@ def test_oscillator_and_dividers_divide_the_table_frequency(tmp_path):
     lag = measure.phase_offset(div[2:-2], divq)
     # divq falls a quarter period after div, less the last stage's delay
     assert np.mean(lag) * f_div == pytest.approx(0.25 - 362e-12 / 3 * f_div, abs=0.002)
+
+
+def test_oscillator_doublet_gives_the_fast_gain_and_leaks_off(tmp_path):
+    # vtune steps by 20 mV: right after, the frequency moves by (1 - share) of its settled
+    # change, and after many tau by all of it
+    fit = typical_fit()
+    fit["doublet"] = {"share": 0.2, "slope": 0.0, "tau": 100e-9, "ends": []}
+    paths = model.compile_model(tmp_path, logic=False)
+    deck = model.step_deck(fit, 100e6, paths, 9, 1.0, [], 1.0, 1.2e-6)
+    step = ".global follow_step\nvfollow_step follow_step 0 pwl(0 0 200n 0 201n 0.02)"
+    deck = deck.replace("vdd vdd 0", step + "\nvdd vdd 0", 1)
+    deck = deck.replace("save v(ref) v(div) v(xpll.vctrl)", "save v(div)")
+    deck = deck.replace("wrdata step.dat v(ref) v(div) v(xpll.vctrl)", "wrdata step.dat v(div)")
+    text = (tmp_path / "loop.sp")
+    loop = model.LOOP.read_text().replace("bfollow follow vss v = {vdd / 2 + fol_offset}",
+                                          "bfollow follow vss v = v(follow_step) + {vdd / 2 + fol_offset}")
+    assert loop != model.LOOP.read_text()
+    text.write_text(loop)
+    deck = deck.replace(f".include {paths['loop']}", f".include {text}")
+    run(deck, tmp_path, "doublet")
+    data = read_wrdata(tmp_path / "step.dat")
+    t, div = data["time"], VDD - data["v(div)"]
+    before = measure.frequency(t[t < 195e-9], div[t < 195e-9], VDD / 2, start=50e-9)
+    early = measure.frequency(t[(t > 205e-9) & (t < 260e-9)], div[(t > 205e-9) & (t < 260e-9)], VDD / 2)
+    late = measure.frequency(t[t > 1e-6], div[t > 1e-6], VDD / 2)
+    settled = late - before
+    assert settled == pytest.approx(32 ** -1 * 0.02 * 0.996 * float(bandtable.kvco(fit["table"], 9, 1.0)), rel=0.03)
+    # 0.8 of it right after the step, and a little more by the window's middle
+    assert 0.80 < (early - before) / settled < 0.87
 
 
 def test_step_is_corrected_with_the_right_sign(tmp_path):

@@ -1,8 +1,11 @@
 import numpy as np
 import pytest
 
-from benches.vco import band_overlap, band_table, check_points, divides_right, kvco_range, rail_points, reaches_output
-from liplcsynth.oscillator import has_subckt, nearest_code, step_capacitance, tank_amplitude, tank_frequency
+from benches.vco import (band_overlap, band_table, check_points, divides_right, doublet_points, kvco_range, rail_points,
+                         reaches_output)
+from liplcsynth.oscillator import (DOUBLET_FAST, DOUBLET_STEP, DOUBLET_WINDOWS, doublet_gains, fitted_share,
+                                   has_subckt, nearest_code, relaxation, running_tau, step_capacitance, tank_amplitude,
+                                   tank_frequency, window_frequency)
 
 
 def sine(freq, amplitude=0.6, offset=0.0, stop=6e-9, step=5e-12):
@@ -371,3 +374,126 @@ def test_band_table_places_each_point():
     assert np.isnan(table).sum() == 16 * 7 - 2
     with pytest.raises(KeyError):
         band_table([{"code": 1, "vctrl": 0.8, "f": 3.2e9}], 16, window)
+
+
+# Fast and settled gain
+
+F0 = 3.2e9
+
+
+def tank(phase_rate, stop, step=10e-12):
+    """A tank voltage whose frequency in Hz is phase_rate(t), integrated on a fine grid."""
+    t = np.arange(0, stop, step)
+    phase = np.concatenate([[0.0], np.cumsum(np.diff(t) * phase_rate(t[:-1] + step / 2))])
+    return t, 0.6 * np.sin(2 * np.pi * phase + 0.2)
+
+
+def doublet_runs(kvco, share, tau, inside):
+    """A settled run and a step run of the two copies, the stepped one's gain kvco (1 - share exp(-t / tau))."""
+    settled_stop = DOUBLET_STEP
+    t, held = tank(lambda t: np.full_like(t, F0), settled_stop)
+    _, moved = tank(lambda t: np.full_like(t, F0 + kvco * inside), settled_stop)
+    settled = (t, held, moved)
+    stop = DOUBLET_STEP + DOUBLET_WINDOWS[-1][1] + 0.2e-9
+    t, held = tank(lambda t: np.full_like(t, F0), stop)
+
+    def stepped(t):
+        after = np.clip(t - DOUBLET_STEP, 0, None)
+        return F0 + np.where(t > DOUBLET_STEP, kvco * inside * (1 - share * np.exp(-after / tau)), 0.0)
+
+    _, moved = tank(stepped, stop)
+    return settled, (t, held, moved)
+
+
+def test_window_frequency_of_a_known_sine():
+    t, v = sine(3.2e9, stop=20e-9)
+    assert window_frequency(t, v, 5e-9, 15e-9) == pytest.approx(3.2e9, rel=1e-5)
+    with pytest.raises(ValueError):
+        window_frequency(t, v, 5e-9, 5.5e-9)
+
+
+@pytest.mark.parametrize("inside", [0.04, -0.04])
+def test_doublet_gains_of_a_known_doublet(inside):
+    gains = doublet_gains(*doublet_runs(-150e6, 0.1, 2e-6, inside), inside)
+    assert gains["settled"] == pytest.approx(-150e6, rel=1e-3)
+    middle = np.mean(np.exp(-np.linspace(*DOUBLET_FAST, 101) / 2e-6))
+    assert gains["ratio"] == pytest.approx(1 - 0.1 * middle, abs=2e-3)
+    assert gains["fast"] == pytest.approx(gains["ratio"] * gains["settled"])
+    # the ratio recovers from window to window
+    assert np.all(np.diff(gains["ratios"]) > 0)
+
+
+def test_doublet_gains_tell_twice_the_share():
+    once = doublet_gains(*doublet_runs(-150e6, 0.1, 2e-6, 0.04), 0.04)
+    twice = doublet_gains(*doublet_runs(-150e6, 0.2, 2e-6, 0.04), 0.04)
+    assert (1 - twice["ratio"]) / (1 - once["ratio"]) == pytest.approx(2, rel=0.05)
+
+
+def test_doublet_gains_refuse_a_fast_gain_beyond_the_settled_one():
+    runs = doublet_runs(-150e6, -0.1, 2e-6, 0.04)
+    with pytest.raises(ValueError):
+        doublet_gains(*runs, 0.04)
+    with pytest.raises(ValueError):
+        doublet_gains(*doublet_runs(-150e6, 0.1, 2e-6, 0.04), 0.0)
+
+
+def test_doublet_gains_need_whole_records():
+    settled, (t, held, moved) = doublet_runs(-150e6, 0.1, 2e-6, 0.04)
+    short = t < DOUBLET_STEP + 60e-9
+    with pytest.raises(ValueError):
+        doublet_gains(settled, (t[short], held[short], moved[short]), 0.04)
+    with pytest.raises(ValueError):
+        doublet_gains(settled, (t, held, np.full_like(moved, np.nan)), 0.04)
+
+
+def test_relaxation_of_a_first_order_high_pass():
+    freq = np.geomspace(1e3, 1e9, 121)
+    corner = 60e3
+    x = freq / corner
+    gain = 0.08 * x / np.sqrt(1 + x ** 2)
+    share, tau = relaxation(freq, gain)
+    assert share == pytest.approx(0.08, rel=1e-3)
+    assert tau == pytest.approx(1 / (2 * np.pi * corner), rel=0.01)
+    # the tank's own rise far above the plateau is left out
+    share, _ = relaxation(freq, gain * (1 + (freq / 300e6) ** 2))
+    assert share == pytest.approx(0.08, rel=1e-3)
+
+
+def test_relaxation_refuses_garbled_input():
+    freq = np.geomspace(1e3, 1e9, 121)
+    with pytest.raises(ValueError):
+        relaxation(freq, np.full_like(freq, 0.08))
+    with pytest.raises(ValueError):
+        relaxation(freq[:-1], np.full_like(freq, 0.08))
+    with pytest.raises(ValueError):
+        relaxation(freq, np.full_like(freq, np.nan))
+    with pytest.raises(ValueError):
+        relaxation(np.geomspace(1e3, 1e5, 21), np.linspace(0, 0.08, 21))
+
+
+def test_running_tau_scales_with_the_gates_capacitance():
+    assert running_tau(0.075, 2.6e-6, 0.1) == pytest.approx(2.6e-6 * 0.925 / 0.9)
+    assert running_tau(0.1, 2.6e-6, 0.1) == pytest.approx(2.6e-6)
+    for garbled in ((1.0, 2.6e-6, 0.1), (0.1, 0.0, 0.1), (0.1, 2.6e-6, -0.1)):
+        with pytest.raises(ValueError):
+            running_tau(*garbled)
+
+
+def test_fitted_share_of_known_ratios():
+    centres = np.array([(a + b) / 2 for a, b in DOUBLET_WINDOWS])
+    ratios = 1 - 0.12 * np.exp(-centres / 1e-6)
+    assert fitted_share(ratios, 1e-6) == pytest.approx(0.12)
+    assert fitted_share(ratios, 10e-6) < 0.12
+    with pytest.raises(ValueError):
+        fitted_share(ratios[:-1], 1e-6)
+    with pytest.raises(ValueError):
+        fitted_share(ratios, 0.0)
+
+
+def test_doublet_points_take_both_ends_of_the_outer_bands():
+    found = doublet_points([11, 9, 10], 1.8)
+    assert [code for code, _ in found] == [9, 9, 11, 11]
+    assert [vtune for _, vtune in found] == pytest.approx([0.6, 1.2, 0.6, 1.2])
+    assert [code for code, _ in doublet_points([9], 1.8)] == [9, 9]
+    with pytest.raises(ValueError):
+        doublet_points([], 1.8)

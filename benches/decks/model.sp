@@ -26,6 +26,9 @@
 .param osc_c1=0.011892 osc_c2=0.003269 osc_c3=-0.008555 osc_e1=0.000167 osc_e2=0.000032 osc_e3=-0.000412
 .param osc_dlow=-0.3 osc_dhigh=0.3
 
+* varactor gates' doublet: share of a vtune step on the gates at osc_v0, its slope in vtune, leak time
+.param osc_share=0.11 osc_share_slope=0.04 osc_tau=1e-6
+
 * divider delays: the CML pair, cml2cmos, tspc8 (clk8 to div's fall)
 .param t_cml=83e-12 t_conv=160e-12 t_tspc=362e-12
 
