@@ -372,7 +372,6 @@ def drift(ctx):
                     move = v_end - v_start
                 if least is None or margin < least[0]:
                     least = (margin, target, code, v_start, v_end)
-            figures[f"targets_{name}"] = len(targets[start])
             figures[f"vctrl_move_{name}_v"] = move
             figures[f"window_margin_{name}_v"] = least[0]
             figures[f"worst_target_{name}_ghz"] = least[1] / 1e9

@@ -91,3 +91,53 @@ def test_a_row_judged_at_ss_alone_binds_at_the_slow_crossings_only():
     assert crossings.verdict(missed[1], "jitter", "slow_cold") == "missed"
     assert not crossings.bad({"crossing": "fast_rc_high", "failure": None, "rows": [missed]})
     assert crossings.bad({"crossing": "slow_rc_low", "failure": None, "rows": [missed]})
+
+
+# Results kept in the document
+
+def test_a_table_without_commits_takes_the_documents_commit():
+    earlier = crossings.from_document((CASES / "crossings_six_columns.rst").read_text(), "cf6e587")
+    assert sorted(earlier) == [("opamp", "fast_hot"), ("pfdcp", "fast_hot"), ("vbuf", "slow_cold")]
+    vbuf = earlier["vbuf", "slow_cold"]
+    assert [name for name, _, _ in vbuf["rows"]] == ["vbuf_bw", "vbuf_cin"]
+    assert vbuf["cpu"] == 15 and vbuf["commit"] == "cf6e587" and vbuf["failure"] is None
+    assert earlier["opamp", "fast_hot"]["failure"].startswith("no row judged")
+    assert crossings.bad(earlier["opamp", "fast_hot"]) and not crossings.bad(earlier["pfdcp", "fast_hot"])
+
+
+def test_the_document_reads_back_what_it_wrote():
+    results = [{"bench": "drift", "crossing": "slow_cold", "cpu": 300.0, "failure": None, "commit": "ae90803",
+                "rows": [("drift_window", "missed", "-0.05 V (at least 0) at ss temp=-40.0 vdd=1.71")]},
+               {"bench": "model", "crossing": "fast_hot", "cpu": None, "failure": "no row judged (exit 1): x",
+                "rows": [], "commit": "0123abc"}]
+    again = crossings.from_document(crossings.document(results), "other")
+    assert again["drift", "slow_cold"] == results[0] | {"rows": results[0]["rows"]}
+    assert again["model", "fast_hot"]["failure"] == results[1]["failure"]
+    assert again["model", "fast_hot"]["commit"] == "0123abc"
+
+
+def test_a_garbled_results_table_fails():
+    text = (CASES / "crossings_six_columns.rst").read_text().replace("     - 15\n", "", 1)
+    with pytest.raises(ValueError):
+        crossings.from_document(text)
+    assert crossings.from_document("Crossings\n=========\n") == {}
+
+
+def test_cpu_comes_from_each_runs_own_log():
+    runs = CASES / "crossings_runs"
+    assert crossings.bench_cpu(runs, "model") == 300
+    assert crossings.bench_cpu(runs, "drift") is None
+    assert crossings.bench_cpu(runs, "vbuf") is None
+
+
+def test_a_run_from_a_changed_tree_is_marked(monkeypatch):
+    class Done:
+        def __init__(self, stdout):
+            self.stdout = stdout
+
+    def git(changed):
+        return lambda words, **kwargs: Done("ae90803\n" if "rev-parse" in words else changed)
+    monkeypatch.setattr(crossings.subprocess, "run", git(" M blocks/vco.sp\n"))
+    assert crossings.head() == "ae90803+"
+    monkeypatch.setattr(crossings.subprocess, "run", git(""))
+    assert crossings.head() == "ae90803"

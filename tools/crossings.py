@@ -37,6 +37,9 @@ CROSSINGS = {
 # passives, so the others are corners of a generated configuration that includes ours.
 PASSIVES = {"ss": "high", "ff": "low"}
 
+# what a run's figures depend on
+SOURCES = ["blocks", "benches", "liplcsynth", "model", "rtl", "layout", "signoff", "tools/merge_fingers.py"]
+
 ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
 FIGURES = re.compile(r"^(\w+) ([^:]+): (.*)$")
 
@@ -85,26 +88,90 @@ def command(bench, crossing, config, out):
     return ["signoff", "sim", str(config), bench, "--corner", crossing] + extra
 
 
+def head():
+    """Short hash of the commit that the work tree stands on, with + when its circuits or benches differ from it."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES], cwd=ROOT, capture_output=True, text=True)
+    if not commit.stdout.strip():
+        return None
+    return commit.stdout.strip() + ("+" if changed.stdout.strip() else "")
+
+
+def last_commit(path):
+    """Short hash of the last commit that changed path."""
+    proc = subprocess.run(["git", "log", "-1", "--format=%h", "--", str(path)], cwd=ROOT, capture_output=True, text=True)
+    return proc.stdout.strip() or None
+
+
+def bench_cpu(out, bench):
+    """cpu_s summed over a bench's runs in a signoff sim folder, from their own logs; None without any.
+
+    signoff's summary line cuts a long list of figures short, cpu_s with it.
+    """
+    found = [re.findall(r"^cpu_s\s*=\s*([0-9.eE+-]+)\s*$", log.read_text(), re.MULTILINE)
+             for log in sorted(Path(out).glob(f"spec/{bench}/*/command.log"))]
+    found = [float(values[-1]) for values in found if values]
+    return sum(found) if found else None
+
+
 def run(bench, crossing, config):
     out = WORK / bench / crossing
+    commit = head()
     proc = subprocess.run(command(bench, crossing, config, out), cwd=ROOT, capture_output=True, text=True)
     out.mkdir(parents=True, exist_ok=True)
     (out / "sim.log").write_text(proc.stdout + proc.stderr)
     rows, cpu = parse(bench, proc.stdout)
+    cpu = bench_cpu(out, bench) if bench_cpu(out, bench) is not None else cpu
     failure = None
     if not rows:
         tail = [line for line in (proc.stdout + proc.stderr).splitlines() if line.strip()][-1:]
         failure = f"no row judged (exit {proc.returncode}): {tail[0] if tail else 'no output'}"
-    result = {"bench": bench, "crossing": crossing, "rows": rows, "cpu": cpu, "failure": failure}
+    result = {"bench": bench, "crossing": crossing, "rows": rows, "cpu": cpu, "failure": failure, "commit": commit}
     (out / "result.json").write_text(json.dumps(result, indent=1))
     return result
 
 
-def recorded(bench, crossing):
+def from_document(text, commit=None):
+    """{(bench, crossing): result} from the results table of an earlier document.
+
+    Tables written before the commit column take commit, the last one that changed the
+    document. Pairs listed as not run are left out.
+    """
+    if "\nResults\n" not in text:
+        return {}
+    cells = []
+    for line in text.split("\nResults\n", 1)[1].splitlines():
+        if line.startswith("   * - "):
+            cells.append([line[7:].strip()])
+        elif line.startswith("     -") and cells:
+            cells[-1].append(line[7:].strip())
+    found = {}
+    for row in cells[1:]:
+        if len(row) not in (6, 7):
+            raise ValueError(f"results row {row} has {len(row)} cells, not 6 or 7")
+        bench, crossing, name, state, detail, cpu = row[:6]
+        if state == "not run":
+            continue
+        result = found.setdefault((bench, crossing), {
+            "bench": bench, "crossing": crossing, "rows": [], "cpu": float(cpu) if cpu else None,
+            "failure": None, "commit": row[6] if len(row) == 7 else commit})
+        if state == "run failed":
+            result["failure"] = detail
+        else:
+            result["rows"].append((name, state, detail))
+    return found
+
+
+def recorded(bench, crossing, earlier=None):
     path = WORK / bench / crossing / "result.json"
-    if not path.exists():
-        return {"bench": bench, "crossing": crossing, "rows": [], "cpu": None, "failure": "not run"}
-    return json.loads(path.read_text())
+    if path.exists():
+        result = json.loads(path.read_text())
+        if result["cpu"] is None:
+            result["cpu"] = bench_cpu(path.parent, bench)
+        return result
+    if earlier and (bench, crossing) in earlier:
+        return earlier[bench, crossing]
+    return {"bench": bench, "crossing": crossing, "rows": [], "cpu": None, "failure": "not run", "commit": None}
 
 
 def spec_rows(path=ROOT / CONFIG):
@@ -158,19 +225,22 @@ def bad(result):
 
 
 def table(results):
-    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 8 12 18 10 40 6", "",
-             "   * - Bench", "     - Crossing", "     - Row", "     - Result", "     - Figure", "     - CPU s"]
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 8 12 16 10 38 6 8", "",
+             "   * - Bench", "     - Crossing", "     - Row", "     - Result", "     - Figure", "     - CPU s",
+             "     - Commit"]
     for result in results:
         cpu = "" if result["cpu"] is None else f"{result['cpu']:.0f}"
+        commit = f"     - {result.get('commit') or ''}"
         if result["failure"]:
             state = "not run" if result["failure"] == "not run" else "run failed"
             detail = "" if state == "not run" else result["failure"]
             lines += [f"   * - {result['bench']}", f"     - {result['crossing']}", "     - ",
-                      f"     - {state}", f"     - {detail}", f"     - {cpu}"]
+                      f"     - {state}", f"     - {detail}", f"     - {cpu}", commit]
             continue
         for name, status, detail in result["rows"]:
             lines += [f"   * - {result['bench']}", f"     - {result['crossing']}", f"     - {name}",
-                      f"     - {verdict(status, name, result['crossing'])}", f"     - {detail}", f"     - {cpu}"]
+                      f"     - {verdict(status, name, result['crossing'])}", f"     - {detail}", f"     - {cpu}",
+                      commit]
     return "\n".join(lines)
 
 
@@ -199,19 +269,22 @@ The specification's corners pair slow transistors with high resistors and
 capacitors, a hot and low supply, and fast transistors with the opposite. The
 crossings pair them the other way. Each block's shortest bench runs once at
 each of them, and so do the model and jitter benches. The figures come without
-mismatch samples and were written by ``tools/crossings.py``. The benches that
-hold the drawn pfdcp (pfdcp, model and jitter) simulate its extraction and the
-others the schematics, although signoff's verdicts say "schematic" wherever a
-bench holds any schematic cell.
+mismatch samples and were written by ``tools/crossings.py`` from runs at the
+commits listed, where a + marks a tree with uncommitted changes to its
+circuits or benches. The benches that hold the drawn pfdcp (pfdcp, model and
+jitter) simulate its extraction at commits that have its layout, and its
+schematic before that. Every other block is simulated from its schematic, and
+signoff's verdicts say "schematic" wherever a bench holds any schematic cell.
 
 Where a crossing keeps its process corner's passives, ``signoff sim`` runs
 that corner with its supply and temperature moved (``--corner ss --at
 temp=-40 --at vdd=1.71``). signoff sim can't swap the passives, so the other
 two crossings are corners of a generated configuration that includes
-``{CONFIG}``. A row's own sweep is passed on whole, so the model runs at both
-reference frequencies of its rows (``--at fref=98000000.0,102000000.0``) and its
-CPU time is the sum of the two runs. The jitter row is judged at ss alone, and
-a miss at a fast crossing is listed without failing the table.
+``{CONFIG}``. A row's own sweep is passed on whole, so the model
+runs at both reference frequencies of its rows (``--at
+fref=98000000.0,102000000.0``) and its CPU time is the sum of the two runs.
+The jitter row is judged at ss alone, and a miss at a fast crossing is listed
+without failing the table.
 
 .. list-table::
    :header-rows: 1
@@ -250,7 +323,8 @@ def main():
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         results = list(pool.map(lambda job: run(job[0], job[1], config.relative_to(ROOT)), jobs))
 
-    everything = [recorded(bench, crossing) for bench in BENCHES for crossing in CROSSINGS]
+    earlier = from_document(args.doc.read_text(), last_commit(args.doc)) if args.doc.exists() else {}
+    everything = [recorded(bench, crossing, earlier) for bench in BENCHES for crossing in CROSSINGS]
     args.doc.write_text(document(everything))
     for result in results:
         state = result["failure"] or ", ".join(f"{name} {verdict(status, name, result['crossing'])}"
