@@ -61,6 +61,7 @@ def test_the_model_runs_at_both_reference_frequencies():
     assert moved[moved.index("--corner") + 1] == "ss"
     assert "temp=-40" in moved and "vdd=1.71" in moved
     assert moved[moved.index("fref=98000000.0,102000000.0") - 1] == "--at"
+    assert moved[moved.index("-j") + 1] == "1"
     generated = crossings.command("model", "fast_rc_high", Path("c.toml"), Path("out"))
     assert generated[generated.index("--corner") + 1] == "fast_rc_high" and "fref=98000000.0,102000000.0" in generated
     assert not any(word.startswith("fref") for word in crossings.command("vbuf", "slow_cold", Path("c.toml"), Path("out")))

@@ -81,7 +81,8 @@ def command(bench, crossing, config, out):
     process, vdd, temp, _, _ = CROSSINGS[crossing]
     # a row's own sweep (the model's fref) is passed on whole, since --at sets it here
     sweeps = [f"{name}={','.join(str(value) for value in values)}" for name, values in PARAMETERS.get(bench, {}).items()]
-    extra = [word for sweep in sweeps for word in ("--at", sweep)] + ["--samples", "0", "--out", str(out)]
+    # one core a run: signoff would otherwise run a swept row's points side by side
+    extra = [word for sweep in sweeps for word in ("--at", sweep)] + ["--samples", "0", "-j", "1", "--out", str(out)]
     if moved(crossing):
         return ["signoff", "sim", CONFIG, bench, "--corner", process, "--at", f"temp={temp}",
                 "--at", f"vdd={vdd}"] + extra
