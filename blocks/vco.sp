@@ -56,7 +56,11 @@ xbp2 va pm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 
 xra va vss vss sky130_fd_pr__res_high_po_0p35 l=115
 * Takes the mirrors' noise current off va above about 0.6 MHz. Each pF here also
 * slows the gates' start-up after bias_en, so it stays small.
-xcva va vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcva vacap vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* Opens while pre is high, so va settles in nanoseconds while the va buffer charges
+* xcva. lvt and 4 um for under 4 kohm at mid-supply at ss, which puts its zero with
+* xcva above 10 MHz.
+xsva va preb vacap vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * weak inversion at about 1 uA, same finger length as the varactor
 xrep va vgb vgb va sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 150 kohm keeps the replica in weak inversion, where its Vsg falls fastest
@@ -73,8 +77,8 @@ xccb2 outn gbn sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * 150 kohm into each side's 5.8 pF puts the gates' pole near 180 kHz, which takes
 * the bias noise at 1 MHz down about 10 dB. A longer one filters more but the
 * gates then take over 10 us to settle after bias_en at ss.
-xrgb1 gbp vgb vss sky130_fd_pr__res_high_po_0p35 l=150
-xrgb2 gbn vgb vss sky130_fd_pr__res_high_po_0p35 l=150
+xrgb1 gbp vgbg vss sky130_fd_pr__res_high_po_0p35 l=150
+xrgb2 gbn vgbg vss sky130_fd_pr__res_high_po_0p35 l=150
 xvb1 vtune gbp vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=122 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xvb2 vtune gbn vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=122 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
@@ -125,4 +129,74 @@ cwp outp vss 15f
 cwn outn vss 15f
 * wire, about 80 um from the follower
 cwv vtune vss 8f
+
+* pre-charge
+* pre is high during the logic's BIAS state. It ties the tail gate to tref, charges
+* xcva from a buffer copy of va and drives the varactor gates from a buffer copy of vgb,
+* so that the slow nodes sit at their settled values when the band search starts.
+* With pre low the buffers draw nothing, xsva is closed and the other switches are
+* open, each with both terminals at one DC level.
+xpinvp preb pre vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpinvn preb pre vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 6 kohm at tt and 12 at ss, which charges the tail gate within 0.3 us and leaves
+* it under 0.2 mV low when it opens
+xstail tgate pre tref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* gate resistors' common end
+* While pre is high it leaves vgb and is driven from the buffer, so the gates don't
+* load the replica that the buffer copies. Left on vgb, the gates pulled vgb along, the
+* buffer followed, and the pre-charge took twice as long with its offset doubled.
+* In normal operation it adds 0.8 kohm (1.6 at ss) to the gate resistors' 75 kohm.
+xsvg vgbg preb vgb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsvd vgbg pre gdrive vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* gate taps
+* A switch on the gate itself rectifies the tank's swing (0.7 V at the gates) and
+* left them 90 to 130 mV high when it opened. Each switch therefore sits behind
+* 20 kohm with 0.2 pF, which leaves about 1/80 of the swing at the switch. The tap
+* costs the tank 0.2 % of its amplitude; 10 kohm cost 0.5 % and moved it 1.5 MHz.
+xrgtp gbp gtapp vss sky130_fd_pr__res_high_po_0p35 l=20
+xrgtn gbn gtapn vss sky130_fd_pr__res_high_po_0p35 l=20
+xcgtp gtapp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcgtn gtapn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* L 0.5 for leakage, under 6 kohm on
+xsgtp gtapp pre gdrive vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsgtn gtapn pre gdrive vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* buffer bias, 10 uA from ib while pre is high
+xpbn pbias_src ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpbs pbias pre pbias_src vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpbp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* gate buffer
+* Two stages, since vgb lies 0.1 to 0.32 V above vss: pfet_01v8 inputs stay saturated
+* with their drains at the mirror, and the second stage reaches down to 0.1 V with
+* under 0.5 mV of systematic offset. 20 uA a stage.
+xgt gtail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 32 um2 a side with the mirror at 64 um2 for 1.5 mV sigma of offset at ss. The wells
+* sit on gtail, which floats with pre low, so vgb gains no coupling to vdd.
+xg1 gmid gdrive gtail gtail sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xg2 gout1 vgb gtail gtail sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xg3 gmid gmid vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xg4 gout1 gmid vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xg5 gdrive gout1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xg6 gdrive pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* about 1 pF, the load behind the taps is resistive above 1 MHz
+xgcc gout1 gdrive sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* va buffer
+* One stage into xcva, 20 uA from ib while pre is high. Its offset (within 2.1 mV over
+* corners, 1.7 mV sigma at ss) steps va when xsva closes. va recovers in some 0.3 us,
+* faster than the gates can follow.
+xat atail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xas asrc pre atail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa1 amid va asrc vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xa2 vacap vacap asrc vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* lvt, so that amid sits near va and the offset stays small
+xa3 amid amid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa4 vacap amid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wire, about 40 um from the buffer to the taps
+cwgdrive gdrive vss 4f
+* wire, about 120 um from the pin to the switches and buffers
+cwpre pre vss 12f
 .ends vco
