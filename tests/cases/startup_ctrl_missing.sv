@@ -1,0 +1,5 @@
+module pll_ctrl_cut;
+  localparam int BIAS_CYCLES     = 96;
+  localparam int SETTLE_CYCLES   = 16;
+  localparam int WINDOWS         = 256;
+endmodule
