@@ -5,10 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
-from liplcsynth import measure
+from liplcsynth import measure, oscillator
 from liplcsynth.measure import record, window_mean
-from liplcsynth.oscillator import has_subckt, nearest_band, raised_bias, run_points, vtune_capacitance
-from liplcsynth.pfdcpdeck import FREF, N, PERIOD, RESUME, div_fall, loop_deck, ref_falls, testbench
+from liplcsynth.oscillator import CHARGE_STEP, CHARGE_WINDOW, band_bits, has_subckt, nearest_code, raised_bias
+from liplcsynth.pfdcpdeck import (FREF, N, PERIOD, RESUME, balance_deck, div_fall, loop_deck, ref_falls,
+                                  testbench)
 from liplcsynth.spice import SimulationError, cpu_seconds, measures, read_wrdata, run, signoff_context
 
 SPAN = 0.3
@@ -16,8 +17,13 @@ KVCO_STEP = 0.1
 # The oscillator's points stop early: its frequency is still creeping up by about
 # 0.05 % a ns, which moves Kvco by under 1 %. The Kvco points stop sooner, since
 # the creep is alike at both points of a pair (under 0.5 % against 4.5 ns).
+SETTLE = 3e-9
 BAND_STOP = 4.5e-9
 KVCO_STOP = 4e-9
+# The oscillator runs at a fixed 10 ps step, twice the oscillator bench's. The
+# trapezoidal rule then runs the tank slow by about 0.34 % at 3.2 GHz, which the
+# frequencies undo (prewarped); the charge on vtune needs no correction.
+OSC_STEP = 10e-12
 ERROR = 1e-9
 LAST = 20
 DRIFT_PS = 1.0
@@ -32,7 +38,7 @@ DRIFT_PS = 1.0
 # 60 to 100 ps), so a short coarse run centres the fine one.
 COARSE = (0.0, 50e-12)
 COARSE_CYCLES = 2
-FINE = (-10e-12, 0.0, 10e-12)
+FINE = (-8e-12, 8e-12)
 FINE_CYCLES = 3
 # quiet part of each cycle, from div's fall, in which C2 discharges into C1 alone
 QUIET = (-3.5e-9, -1e-9)
@@ -42,6 +48,8 @@ LOCK_CYCLES = 28
 RETRY_CYCLES = 40
 # cycles over which a lock's last vtune is averaged
 TAIL = 5
+# steering pairs, each on while its first input sits above its second
+PAIRS = {"snk": ("snkp", "snkn"), "src": ("srcp", "srcn")}
 
 
 # Measurements
@@ -111,6 +119,20 @@ def settled_error(ref_falls, div_falls, last=LAST):
     return float(np.mean(offsets[-last:])), measure.drift(offsets, last), float(offsets[-1])
 
 
+def pulse_widths(t, v, start, stop):
+    """Widths of the complete pulses of v above zero that start within [start, stop)."""
+    t, v = record(t, v)
+    rises = measure.crossings(t, v, 0.0, rising=True)
+    falls = measure.crossings(t, v, 0.0, rising=False)
+    widths = []
+    for rise in rises[(rises >= start) & (rises < stop)]:
+        later = falls[falls > rise]
+        if later.size == 0:
+            raise ValueError("a pulse does not end")
+        widths.append(later[0] - rise)
+    return np.asarray(widths)
+
+
 # Oscillator
 
 def without_mismatch(ctx):
@@ -125,21 +147,88 @@ def without_mismatch(ctx):
     return dict(ctx, header=str(header))
 
 
-def oscillator_gain(ctx):
-    """Band nearest the target at vdd/2, its local Kvco at both ends of the lock range, and its load on vtune."""
+def prewarped(frequency, step=OSC_STEP):
+    """Frequency of a tank whose trapezoidal run at a fixed step shows frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not (np.all(np.isfinite(frequency)) and np.all(frequency > 0)):
+        raise ValueError("frequencies must be positive")
+    if not np.all(frequency * step < 0.5):
+        raise ValueError("the step must be under half a tank period")
+    return np.tan(np.pi * frequency * step) / (np.pi * step)
+
+
+def tank_frequencies(ctx, files, pairs):
+    """Prewarped tank frequency from each file, for each (outp, outn) pair of columns."""
+    found = []
+    for name in files:
+        data = read_wrdata(Path(ctx["dir"]) / name)
+        t = data["time"]
+        found.append([float(prewarped(oscillator.tank_frequency(t, data[p] - data[n], SETTLE))) for p, n in pairs])
+    return found
+
+
+def band_deck(ctx, bias, raised, codes, vtune):
+    """One oscillator at vtune, one run per code."""
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "save outp outn"]
+    for index, code in enumerate(codes):
+        control += band_bits(code, ctx["vdd"])
+        control += [f"tran {OSC_STEP} {BAND_STOP:.4g} {SETTLE - 0.5e-9:.4g} {OSC_STEP}",
+                    f"wrdata band{index}.dat v(outp) v(outn)", "destroy all"]
+    deck = oscillator.testbench(ctx, bias, [f"vctrl vctrl 0 {vtune:.4f}"], raised=raised)
+    return deck + "\n".join(control + [".endc", ".end"]) + "\n"
+
+
+def gain_deck(ctx, bias, raised, code, ends, mid, delta):
+    """Two oscillators at one code: a pair of Kvco points a run at each end, then a step of delta
+    on one of them at mid for the charge it draws."""
+    def vector(corners):
+        return "[ " + " ".join(f"{t:.4g} {v:.4f}" for t, v in corners) + " ]"
+
+    sources = [f"vctrl vctrl 0 pwl(0 {mid:.4f} {CHARGE_STEP:.4g} {mid:.4f})", f"vctrl_flat vctrl_flat 0 {mid:.4f}"]
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "save outp outn outp_flat outn_flat"]
+    control += band_bits(code, ctx["vdd"])
+    for index, end in enumerate(ends):
+        low, high = end - KVCO_STEP / 2, end + KVCO_STEP / 2
+        control += [f"alter @vctrl[pwl] = {vector([(0, low), (1e-9, low)])}", f"alter vctrl_flat dc = {high:.4f}",
+                    f"tran {OSC_STEP} {KVCO_STOP:.4g} {SETTLE - 0.5e-9:.4g} {OSC_STEP}",
+                    f"wrdata kvco{index}.dat v(outp) v(outn) v(outp_flat) v(outn_flat)", "destroy all"]
+    step = [(0, mid), (CHARGE_STEP, mid), (CHARGE_STEP + 0.1e-9, mid + delta)]
+    control += ["save i(vctrl) i(vctrl_flat)", f"alter @vctrl[pwl] = {vector(step)}", f"alter vctrl_flat dc = {mid:.4f}",
+                f"tran {OSC_STEP} {CHARGE_WINDOW[1] + 0.1e-9:.4g} 0 {OSC_STEP}",
+                "let istep = -i(vctrl)", "let iflat = -i(vctrl_flat)", "wrdata charge.dat istep iflat"]
+    deck = oscillator.testbench(ctx, bias, sources, ("", "_flat"), raised)
+    return deck + "\n".join(control + [".endc", ".end"]) + "\n"
+
+
+def oscillator_gain(ctx, delta=0.02):
+    """Band nearest the target at vdd/2, its local Kvco at both ends of the lock range, its load on vtune,
+    and the varactor gates' doublet (share, tau) at vdd/2."""
     mid = ctx["vdd"] / 2
     ctx = without_mismatch(ctx)
     bias = has_subckt(ctx["netlist"], "bias")
     raised = raised_bias(ctx, bias)
-    code, _ = nearest_band(ctx, N * FREF, mid, raised, stop=BAND_STOP)
+
+    def frequencies(codes):
+        run(band_deck(ctx, bias, raised, codes, mid), ctx["dir"], "bands")
+        found = tank_frequencies(ctx, [f"band{k}.dat" for k in range(len(codes))], [("v(outp)", "v(outn)")])
+        return [frequency for frequency, in found]
+
+    code, _ = nearest_code(frequencies, N * FREF)
     ends = (mid - SPAN, mid + SPAN)
-    points = [(code, end + side * KVCO_STEP / 2) for end in ends for side in (-1, 1)]
-    found, _, _ = run_points(ctx, points, "kvco", raised, KVCO_STOP)
-    gains = {end: (found[2 * k + 1]["f"] - found[2 * k]["f"]) / KVCO_STEP for k, end in enumerate(ends)}
-    capacitance = vtune_capacitance(ctx, bias, raised, code, [mid])[0]
+    run(gain_deck(ctx, bias, raised, code, ends, mid, delta), ctx["dir"], "gain")
+    pairs = tank_frequencies(ctx, [f"kvco{k}.dat" for k in range(len(ends))],
+                             [("v(outp)", "v(outn)"), ("v(outp_flat)", "v(outn_flat)")])
+    gains = {end: (high - low) / KVCO_STEP for end, (low, high) in zip(ends, pairs)}
+    data = read_wrdata(Path(ctx["dir"]) / "charge.dat")
+    capacitance = oscillator.step_capacitance(data["time"], data["istep"], data["iflat"], CHARGE_STEP - 0.1e-9,
+                                              *CHARGE_WINDOW, delta)
     if not capacitance > 0:
         raise SimulationError(f"the oscillator's capacitance on vtune came out {capacitance * 1e12:.3f} pF")
-    return code, gains, capacitance
+    # One doublet, at vdd/2, serves both ends. Its share is 0.11 there and 0.12 and 0.15 at
+    # the ends at tt, and the whole doublet moves the static phase error by 0.02 ps, while
+    # each point costs about 12 CPU s.
+    gates = oscillator.doublet(ctx, bias, raised, [(code, mid)])[0]
+    return code, gains, capacitance, (gates["share"], gates["tau"])
 
 
 # Decks
@@ -186,20 +275,31 @@ def pump_currents(ctx, levels):
     return [(found[f"iup{index}"], found[f"idn{index}"]) for index in range(len(levels))]
 
 
-def balance(ctx, vlock, cvt, tag, steps, cycles, skip):
-    """Offset at which the pump's average current is zero with C1 held at vlock, and vtune there.
+def balances(ctx, cvt, plans, tag, cycles, skip):
+    """Offset at which the pump's average current is zero with C1 held, and vtune there, for each
+    (vlock, steps) in plans, all in one deck.
 
     ref leads div by each offset in steps for cycles cycles, of which the first skip
-    are left out. Returns the offset as scheduled, the measured offset less the
-    scheduled one, and vtune.
+    are left out. Returns, for each plan, the offset as scheduled, the measured offset
+    less the scheduled one, and vtune.
     """
-    offsets = [steps[k // cycles] for k in range(len(steps) * cycles)]
-    stop = div_fall(len(offsets)) - PERIOD / 2 + 0.5e-9
-    run(loop_deck(ctx, vlock, vlock, 0.0, cvt, ref_falls(offsets), stop, held=True), ctx["dir"], f"balance_{tag}")
-    data = read_wrdata(Path(ctx["dir"]) / "loop.dat")
+    runs = []
+    for vlock, steps in plans:
+        offsets = [steps[k // cycles] for k in range(len(steps) * cycles)]
+        runs.append((vlock, ref_falls(offsets), div_fall(len(offsets)) - PERIOD / 2 + 0.5e-9))
+    run(balance_deck(ctx, cvt, runs), ctx["dir"], f"balance_{tag}")
+    found = []
+    for index, (vlock, steps) in enumerate(plans):
+        offsets = [steps[k // cycles] for k in range(len(steps) * cycles)]
+        data = read_wrdata(Path(ctx["dir"]) / f"balance{index}.dat")
+        found.append(balance(data, ctx["vdd"], vlock, offsets, cycles, skip))
+    return found
+
+
+def balance(data, vdd, vlock, offsets, cycles, skip):
     t, current, vctrl = data["time"], data["i(vheld)"], data["v(vctrl)"]
-    refs = measure.edges(t, data["v(ref)"], ctx["vdd"], rising=False)
-    divs = measure.edges(t, data["v(div)"], ctx["vdd"], rising=False)
+    refs = measure.edges(t, data["v(ref)"], vdd, rising=False)
+    divs = measure.edges(t, data["v(div)"], vdd, rising=False)
     if refs.size != len(offsets):
         raise SimulationError(f"{refs.size} ref edges in the balance run, {len(offsets)} expected")
     shift = float(np.mean(measure.phase_offset(refs, divs) - np.asarray(offsets)))
@@ -225,7 +325,7 @@ def balance(ctx, vlock, cvt, tag, steps, cycles, skip):
     return guess, shift, vlock + float(np.mean(vtune))
 
 
-def lock(ctx, vlock, v0, kvco, cvt, guess, tag, cycles, filter_start=None):
+def lock(ctx, vlock, v0, kvco, cvt, doublet, guess, tag, cycles, filter_start=None):
     """Static phase error, its drift, the spur and the sign of the first correction, from guess.
 
     Also returns vtune's mean over the last cycles and C1's voltage at the end, from
@@ -233,7 +333,9 @@ def lock(ctx, vlock, v0, kvco, cvt, guess, tag, cycles, filter_start=None):
     """
     falls = ref_falls([guess] * cycles + [guess + ERROR])
     stop = div_fall(cycles) + 6e-9
-    run(loop_deck(ctx, vlock, v0, kvco, cvt, falls, stop, filter_start=filter_start), ctx["dir"], f"lock_{tag}")
+    share, tau = doublet
+    run(loop_deck(ctx, vlock, v0, kvco, cvt, falls, stop, filter_start=filter_start, pairs=True, share=share, tau=tau),
+        ctx["dir"], f"lock_{tag}")
     data = read_wrdata(Path(ctx["dir"]) / "loop.dat")
     t = data["time"]
     vdd = ctx["vdd"]
@@ -249,28 +351,45 @@ def lock(ctx, vlock, v0, kvco, cvt, guess, tag, cycles, filter_start=None):
     end = div_fall(cycles) - PERIOD / 2
     vtune = window_mean(t, data["v(vtune)"], end - TAIL * PERIOD, end)
     zero = float(np.interp(end, t, data["v(xlpf.zero)"]))
-    return {"spe": spe, "drift": drift, "final": final, "spur": spur, "move": float(move), "vtune": vtune,
-            "zero": zero}
+    result = {"spe": spe, "drift": drift, "final": final, "spur": spur, "move": float(move), "vtune": vtune,
+              "zero": zero}
+
+    # each pair's on-time over the last cycles, the early edge's pulse left out
+    first, last = regular[cycles - LAST] - PERIOD / 2, regular[cycles] - PERIOD / 2
+    for pair, (plus, minus) in PAIRS.items():
+        widths = pulse_widths(t, data[f"v(xpfdcp.{plus})"] - data[f"v(xpfdcp.{minus})"], first, last)
+        if widths.size != LAST:
+            raise SimulationError(f"the {pair} pair turned on {widths.size} times in the last {LAST} cycles")
+        result[f"on_{pair}"] = float(np.mean(widths))
+    return result
 
 
-def lock_end(ctx, vlock, kvco, cvt, tag):
-    """Balance and lock at one end of the lock range.
+def lock_end(ctx, vlock, kvco, cvt, doublet, tag, start):
+    """Lock at one end of the lock range from its fine balance (guess, shift, vtune).
 
     Any start away from the balance costs a tail with R C1 = 365 ns, so a lock that
     still moves is run once more from where it stopped: its last offset, C1's voltage
     and vtune's last mean as the oscillator's centre.
     """
-    coarse, _, _ = balance(ctx, vlock, cvt, f"coarse_{tag}", COARSE, COARSE_CYCLES, 0)
-    if not abs(coarse) < ERROR:
-        raise SimulationError(f"the coarse balance at the {tag} end came out {coarse * 1e12:.0f} ps")
-    guess, shift, vtune = balance(ctx, vlock, cvt, tag, [coarse + step for step in FINE], FINE_CYCLES, 1)
+    guess, shift, vtune = start
     result = {"tag": tag, "start": guess + shift}
-    result.update(lock(ctx, vlock, vtune, kvco, cvt, guess, tag, LOCK_CYCLES), attempts=1)
+    result.update(lock(ctx, vlock, vtune, kvco, cvt, doublet, guess, tag, LOCK_CYCLES), attempts=1)
     if abs(result["drift"]) * 1e12 > DRIFT_PS:
         restart = result["final"] - shift, result["vtune"], result["zero"]
-        result.update(lock(ctx, vlock, restart[1], kvco, cvt, restart[0], tag, RETRY_CYCLES, restart[2]),
+        result.update(lock(ctx, vlock, restart[1], kvco, cvt, doublet, restart[0], tag, RETRY_CYCLES, restart[2]),
                       attempts=2)
     return result
+
+
+def starts(ctx, ends, cvt):
+    """Fine balance at each end of the lock range, centred on a coarse one; both ends share each deck."""
+    coarse = [guess for guess, _, _ in balances(ctx, cvt, [(end, COARSE) for end in ends], "coarse",
+                                                 COARSE_CYCLES, 0)]
+    for end, guess in zip(ends, coarse):
+        if not abs(guess) < ERROR:
+            raise SimulationError(f"the coarse balance at {end:.3f} V came out {guess * 1e12:.0f} ps")
+    plans = [(end, [guess + step for step in FINE]) for end, guess in zip(ends, coarse)]
+    return balances(ctx, cvt, plans, "fine", FINE_CYCLES, 1)
 
 
 def main():
@@ -278,14 +397,17 @@ def main():
     mid = ctx["vdd"] / 2
     results = []
     try:
-        code, gains, cvt = oscillator_gain(ctx)
+        code, gains, cvt, doublet = oscillator_gain(ctx)
         print(f"band_code = {code}")
         print(f"cvtune_pf = {cvt * 1e12:.4f}")
+        print(f"doublet_share = {doublet[0]:.4f}")
+        print(f"doublet_tau_us = {doublet[1] * 1e6:.3f}")
         currents = pump_currents(ctx, list(gains))
-        for (vlock, kvco), (i_up, i_dn) in zip(gains.items(), currents):
+        fine = starts(ctx, list(gains), cvt)
+        for (vlock, kvco), (i_up, i_dn), start in zip(gains.items(), currents, fine):
             tag = "lo" if vlock < mid else "hi"
             print(f"kvco_{tag}_mhz_per_v = {kvco / 1e6:.2f}")
-            results.append(dict(lock_end(ctx, vlock, kvco, cvt, tag), i_up=i_up, i_dn=i_dn))
+            results.append(dict(lock_end(ctx, vlock, kvco, cvt, doublet, tag, start), i_up=i_up, i_dn=i_dn))
     except (SimulationError, ValueError) as exc:
         print(f"pfdcp bench failed: {exc}", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds():.0f}")
@@ -294,6 +416,8 @@ def main():
     for r in results:
         tag = r["tag"]
         print(f"spe_{tag}_ps = {r['spe'] * 1e12:.2f}")
+        print(f"on_snk_{tag}_ps = {r['on_snk'] * 1e12:.1f}")
+        print(f"on_src_{tag}_ps = {r['on_src'] * 1e12:.1f}")
         print(f"start_{tag}_ps = {r['start'] * 1e12:.2f}")
         print(f"drift_{tag}_ps = {r['drift'] * 1e12:.3f}")
         print(f"attempts_{tag} = {r['attempts']}")

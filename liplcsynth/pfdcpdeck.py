@@ -2,7 +2,7 @@
 
 from liplcsynth import loopdeck
 from liplcsynth.spice import ROOT
-from liplcsynth.stimulus import EDGE, reference, step_marks
+from liplcsynth.stimulus import EDGE, mark_times, reference, reference_points, step_marks
 
 FREF = 100e6
 PERIOD = 1 / FREF
@@ -17,6 +17,8 @@ BVCO = ROOT / "benches" / "decks" / "bvco.sp"
 # preset nodes are released.
 PAUSE = 10e-12
 RESUME = 10e-9
+# the steering pairs' inputs, whose pulses give each pair's on-time
+PAIR_NODES = ("snkp", "snkn", "srcp", "srcn")
 
 
 def testbench(ctx, stimulus):
@@ -65,14 +67,22 @@ def detector_reset(vdd, netlist):
     return ".ic " + " ".join(f"v({node})={level:g}" for node, level in levels.items())
 
 
-def loop_deck(ctx, vlock, v0, kvco, cvt, falls, stop, held=False, filter_start=None, share=0.0, tau=1e-6):
+def pair_probes():
+    return " ".join(f"v(xpfdcp.{node})" for node in PAIR_NODES)
+
+
+def loop_deck(ctx, vlock, v0, kvco, cvt, falls, stop, held=False, filter_start=None, pairs=False,
+              share=0.0, tau=1e-6):
     """The cell, filter and follower on the behavioural oscillator, ref falling at falls and then once a period.
 
-    With held, C1 is held at vlock. Otherwise the filter starts at filter_start, or at vlock. share and
+    With held, C1 is held at vlock. Otherwise the filter starts at filter_start, or at vlock.
+    With pairs, the steering pairs' inputs are saved too. share and
     tau are the oscillator's doublet (liplcsynth.oscillator.doublet at the lock point).
     """
     vdd = ctx["vdd"]
     probes = "v(ref) v(div) v(vctrl) v(vtune) " + ("i(vheld)" if held else "v(xlpf.zero)")
+    if pairs:
+        probes += " " + pair_probes()
     filter_start = vlock if filter_start is None else filter_start
     stimulus = f"""{reference(vdd, falls, stop)}
 rref refs ref 50
@@ -95,4 +105,40 @@ wrdata loop.dat {probes}
 .endc
 .end
 """
+    return testbench(ctx, stimulus)
+
+
+def balance_deck(ctx, cvt, runs):
+    """The cell with C1 held, one run for each (vlock, falls, stop), written to balance0.dat and on.
+
+    C1 is held at vlock, ref falls at falls and then once a period, and the oscillator
+    runs at its centre frequency. vctrl gets no .ic, which would hold for every run, so
+    each run starts from its own operating point, where vctrl sits within a mV of C1.
+    """
+    vdd = ctx["vdd"]
+    probes = "v(ref) v(div) v(vctrl) v(vtune) i(vheld)"
+    control = []
+    for index, (level, edges, end) in enumerate(runs):
+        ref = " ".join(f"{t:.6e} {v:g}" for t, v in reference_points(vdd, edges, end))
+        marks = " ".join(f"{t:.6e} 0" for t in [0.0] + mark_times(edges, end))
+        control += [f"alter vheld dc = {level:.4f}", f"alter @vref[pwl] = [ {ref} ]",
+                    f"alter @vmark[pwl] = [ {marks} ]", f"tran 10p {end:.6e} 0 {TMAX}",
+                    f"wrdata balance{index}.dat {probes}", "destroy all"]
+    vlock, falls, stop = runs[0]
+    stimulus = f"""{reference(vdd, falls, stop)}
+rref refs ref 50
+{step_marks(falls, stop)}
+vcpen cpen_s 0 {vdd}
+rcpen cpen_s cpen 1k
+xosc vtune divs vdd 0 bvco f0={N * FREF} kvco=0 v0={vlock:.6f} cvc={cvt:.4e} phi0=0.25
++ tpause={PAUSE} tresume={RESUME}
+rdiv divs div 50
+cdiv div 0 10f
+vheld xlpf.zero 0 {vlock:.4f}
+{detector_reset(vdd, ctx['netlist'])}
+.control
+set wr_singlescale
+set wr_vecnames
+save {probes}
+""" + "\n".join(control) + "\n.endc\n.end\n"
     return testbench(ctx, stimulus)

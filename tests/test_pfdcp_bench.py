@@ -3,8 +3,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.pfdcp import LAST, fitted_balance, quiet_capacitance, settled_error, spur_dbc, window_mean
-from liplcsynth.pfdcpdeck import FREF, RESUME, detector_reset, div_fall, ref_falls
+from benches.pfdcp import (LAST, OSC_STEP, fitted_balance, gain_deck, prewarped, pulse_widths, quiet_capacitance,
+                           settled_error, spur_dbc, window_mean)
+from liplcsynth import measure
+from liplcsynth.pfdcpdeck import FREF, RESUME, detector_reset, div_fall, loop_deck, ref_falls
 from liplcsynth.stimulus import EDGE
 
 
@@ -247,3 +249,125 @@ def test_detector_reset_names_the_latches_of_the_drawn_detector():
     text = (ROOT / "blocks" / "pfd.sp").read_text().split()
     for name in ("ubar", "gu1", "gu2", "gu3", "dbar", "gd1", "gd2", "gd3"):
         assert name in text, name
+
+
+# Oscillator frequency at a coarse step
+
+def trapezoidal_tank(frequency, step, cycles=40):
+    # an ideal LC tank integrated by the trapezoidal rule at a fixed step
+    omega = 2 * np.pi * frequency
+    system = np.array([[0.0, omega], [-omega, 0.0]])
+    half = step / 2 * system
+    advance = np.linalg.solve(np.eye(2) - half, np.eye(2) + half)
+    count = int(cycles / frequency / step)
+    states = np.empty((count, 2))
+    states[0] = (1.0, 0.0)
+    for k in range(1, count):
+        states[k] = advance @ states[k - 1]
+    return np.arange(count) * step, states[:, 1]
+
+
+def test_prewarping_undoes_the_trapezoidal_rule():
+    t, v = trapezoidal_tank(3.2e9, OSC_STEP)
+    seen = measure.frequency(t, v, 0.0)
+    # the tank runs about 0.34 % slow at a 10 ps step
+    assert seen == pytest.approx(3.2e9 * (1 - 0.0034), rel=3e-4)
+    assert prewarped(seen) == pytest.approx(3.2e9, rel=2e-5)
+    t, v = trapezoidal_tank(2.8e9, 5e-12)
+    assert prewarped(measure.frequency(t, v, 0.0), 5e-12) == pytest.approx(2.8e9, rel=2e-5)
+
+
+def test_prewarping_keeps_the_order_of_frequencies():
+    low, high = prewarped([3.1e9, 3.3e9])
+    assert low < high
+    assert (high - low) == pytest.approx(0.2e9 * (1 + (np.pi * 3.2e9 * OSC_STEP) ** 2), rel=2e-3)
+
+
+@pytest.mark.parametrize("frequency", [-3.2e9, 0.0, np.nan, 60e9])
+def test_prewarping_refuses_what_no_tank_gives(frequency):
+    with pytest.raises(ValueError):
+        prewarped(frequency)
+
+
+# Steering pairs' on-time
+
+def pulses(starts, widths, stop=100e-9):
+    # 1 ps ramps centred on each pulse's start and end, so it crosses zero exactly there
+    corners = [(0.0, -0.3)]
+    for start, width in zip(starts, widths):
+        corners += [(start - 0.5e-12, -0.3), (start + 0.5e-12, 0.3)]
+        if start + width < stop:
+            corners += [(start + width - 0.5e-12, 0.3), (start + width + 0.5e-12, -0.3)]
+    corners.append((stop, corners[-1][1]))
+    times, levels = zip(*corners)
+    t = np.unique(np.concatenate([np.linspace(0, stop, 20001), times]))
+    return t, np.interp(t, times, levels)
+
+
+def test_pulse_widths_of_known_pulses():
+    t, v = pulses([5e-9, 15e-9, 25e-9], [200e-12, 230e-12, 260e-12])
+    assert pulse_widths(t, v, 10e-9, 30e-9) == pytest.approx([230e-12, 260e-12], abs=1e-15)
+    assert pulse_widths(t, v, 0, 100e-9) == pytest.approx([200e-12, 230e-12, 260e-12], abs=1e-15)
+    # a pulse belongs to the window its start falls in
+    assert pulse_widths(t, v, 5.1e-9, 15e-9).size == 0
+    # the opposite sense reads the gaps between pulses
+    assert pulse_widths(t, -v, 5.1e-9, 15e-9) == pytest.approx([15e-9 - 5.2e-9], abs=1e-15)
+
+
+def test_pulse_widths_need_a_whole_pulse():
+    t, v = pulses([5e-9, 99.9e-9], [200e-12, 200e-12])
+    assert pulse_widths(t, v, 0, 50e-9) == pytest.approx([200e-12], abs=1e-15)
+    with pytest.raises(ValueError):
+        pulse_widths(t, v, 50e-9, 100e-9)
+    with pytest.raises(ValueError):
+        pulse_widths(t, v[:-1], 0, 10e-9)
+    bad = v.copy()
+    bad[50] = np.nan
+    with pytest.raises(ValueError):
+        pulse_widths(t, bad, 0, 10e-9)
+
+
+# Decks
+
+def context(tmp_path):
+    return {"dir": tmp_path, "header": str(tmp_path / "header.spice"), "netlist": str(CASES / "pfdcp_hier.spice"),
+            "vdd": 1.8}
+
+
+def test_lock_deck_saves_the_pairs(tmp_path):
+    falls = ref_falls([10e-12] * 3)
+    plain = loop_deck(context(tmp_path), 1.2, 1.2, -170e6, 1e-12, falls, 60e-9)
+    lock = loop_deck(context(tmp_path), 1.2, 1.2, -170e6, 1e-12, falls, 60e-9, pairs=True)
+    saved = [line for line in lock.splitlines() if line.startswith("save ")][0]
+    for node in ("snkp", "snkn", "srcp", "srcn"):
+        assert f"v(xpfdcp.{node})" in saved and f"v(xpfdcp.{node})" not in plain
+    assert lock.replace(" " + " ".join(f"v(xpfdcp.{n})" for n in ("snkp", "snkn", "srcp", "srcn")), "") == plain
+    held = loop_deck(context(tmp_path), 1.2, 1.2, 0.0, 1e-12, falls, 60e-9, held=True)
+    assert "i(vheld)" in held and "xpfdcp.snkp" not in held
+
+
+def test_gain_deck_runs_each_pair_and_then_the_step(tmp_path):
+    deck = gain_deck(context(tmp_path), False, 0.4, 9, (0.6, 1.2), 0.9, 0.02)
+    alters = [line for line in deck.splitlines() if line.startswith("alter")]
+    pairs = [line for line in alters if "vctrl_flat" in line]
+    assert pairs == ["alter vctrl_flat dc = 0.6500", "alter vctrl_flat dc = 1.2500", "alter vctrl_flat dc = 0.9000"]
+    steps = [line for line in alters if "@vctrl[pwl]" in line]
+    assert "0.5500" in steps[0] and "1.1500" in steps[1]
+    assert steps[2].endswith("1.6e-09 0.9200 ]")
+    assert deck.count("tran ") == 3 and "wrdata charge.dat" in deck
+
+
+def test_balance_deck_holds_each_end_in_turn(tmp_path):
+    from liplcsynth.pfdcpdeck import balance_deck
+
+    runs = [(0.6, ref_falls([0.0, 50e-12]), 40e-9), (1.2, ref_falls([-10e-12, 10e-12]), 40e-9)]
+    deck = balance_deck(context(tmp_path), 1e-12, runs)
+    lines = deck.splitlines()
+    assert [line for line in lines if line.startswith("alter vheld")] == ["alter vheld dc = 0.6000",
+                                                                         "alter vheld dc = 1.2000"]
+    refs = [line for line in lines if line.startswith("alter @vref[pwl]")]
+    assert len(refs) == 2 and f"{runs[1][1][0]:.6e} 1.8" in refs[1] and f"{runs[1][1][0]:.6e} 1.8" not in refs[0]
+    assert deck.count("alter @vmark[pwl]") == 2 and "wrdata balance1.dat" in deck
+    # an .ic on vctrl would hold for both runs
+    assert not any(line.startswith(".ic") and "v(vctrl)" in line for line in lines)
+    assert "kvco=0 " in deck

@@ -1,6 +1,6 @@
 import pytest
 
-from liplcsynth.stimulus import MARKS, mark_times, reference, step_marks
+from liplcsynth.stimulus import EDGE, MARKS, mark_times, reference, reference_points, step_marks
 
 
 def test_marks_sit_around_every_reference_edge():
@@ -40,3 +40,13 @@ def test_no_edges_is_an_error():
 def test_reference_falls_at_the_listed_times():
     text = reference(1.8, [20e-9], 35e-9)
     assert "2.000000e-08 1.8" in text and "2.005000e-08 0" in text
+
+
+
+def test_reference_source_lists_its_corners():
+    points = reference_points(1.8, [20e-9], 35e-9)
+    assert points[:5] == [(0.0, 1.8), (20e-9, 1.8), (20e-9 + EDGE, 0.0), (25e-9, 0.0), (25e-9 + EDGE, 1.8)]
+    # one more period follows before the stop
+    assert len(points) == 9 and points[5][0] == pytest.approx(30e-9)
+    text = reference(1.8, [20e-9], 35e-9)
+    assert [line for line in text.splitlines() if line[2:3].isdigit()] == [f"+ {t:.6e} {v:g}" for t, v in points]
