@@ -2,11 +2,11 @@
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
 
-.PHONY: all build model signoff readme test plots crossings clean layout whole-loop
+.PHONY: all build model signoff readme test plots crossings clean layout flow whole-loop
 
 all: signoff readme
 
-build: model layout
+build: model layout flow
 
 model: build/model/vco.osdi build/model/pll_ctrl.vvp
 
@@ -44,6 +44,9 @@ layout:
 	$(PYTHON) layout/pfdcp.py build/gds/pfdcp.gds
 	signoff extract signoff/pfdcp.toml pfdcp
 	$(PYTHON) tools/merge_fingers.py build/extracted/pfdcp.spice build/extracted/pfdcp_merged.spice
+
+flow:
+	bash flow/run.sh
 
 # The whole transistor loop at tt for 3 us after a 1 ns lead of ref, against the model.
 # It takes tens of CPU minutes, so it stays out of the sign-off; doc/whole_loop.rst holds its result.

@@ -56,6 +56,11 @@ Ports
      - out
      - 1 each
      - bias enable, vctrl held at vdd/2, charge pump enable
+   * - pre
+     - out
+     - 1
+     - pre-charge of the oscillator's slow bias nodes (varactor gates and
+       tail gate), high exactly while the state is BIAS
    * - band
      - out
      - 4
@@ -85,8 +90,8 @@ write, and the lock time is measured from that release.
      - all off
      - ``enable`` is set (it is after reset)
    * - BIAS
-     - bias_en, hold
-     - 64 ref cycles have passed
+     - bias_en, hold, pre
+     - 160 ref cycles have passed
    * - SEARCH
      - bias_en, hold
      - four steps of 16 settling and 256 counting cycles are done, plus one
@@ -98,9 +103,16 @@ write, and the lock time is measured from that release.
      - bias_en, cp_en, lock
      - lock is lost, or the band is re-trimmed
 
-At 98 MHz that is 0.65 us of bias and 11.1 us of search, then the loop's own
+At 98 MHz that is 1.63 us of bias and 11.1 us of search, then the loop's own
 settling and 128 cycles (1.3 us) of lock detection. The bench's analog model
-locks 12.6 to 13.3 us after reset release over its cases.
+locks 13.5 to 14.2 us after reset release over its cases.
+
+BIAS lasts as long as the oscillator's pre-charge needs. While ``pre`` is
+high, switches across the 150 kohm varactor gate resistors and the tail
+gate's filter bring those nodes to their operating levels, so the first
+count of the search already sees the settled frequency. The length is one
+localparam (``BIAS_CYCLES``), and ``pre`` falls one cycle after the state
+leaves BIAS, together with the change of the other outputs.
 
 Band search
 -----------
@@ -332,6 +344,78 @@ counter. This also means that a simulation starting with rst_n already low
 still clears them, because bias_en falls from unknown on the first ref_clk
 edge.
 
+Flow
+----
+
+``flow/run.sh`` takes the RTL through the stock OpenROAD-flow-scripts flow on
+sky130hd into ``build/flow``, and ``make build`` runs it (``make flow`` alone).
+Synthesis reads the SystemVerilog with slang and maps without abc's generic
+pass (``SYNTH_ARGS = -noabc``). Timing is repaired and reported at two Liberty
+corners: slow is ss at 100 C and 1.60 V, fast is ff at -40 C and 1.95 V. These
+are the kit's nearest views outside the specification's 1.71 to 1.89 V and
+-40 to 125 C, except that no slow view is characterised above 100 C. The flow
+runs its own ``make drc`` in KLayout after routing.
+
+``flow/constraint.sdc`` sets:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Value
+   * - ref_clk
+     - 9.8 ns, the fastest reference (102 MHz)
+   * - div, divq
+     - 8.0 ns, with divq's edges 2 ns later; about 120 MHz is what the
+       search reaches on code 0 at ff
+   * - uncertainty
+     - 0.1 ns on every clock, with a hold margin of 0.1 ns in repair
+   * - derate
+     - 5 %, early and late, on cells and nets
+   * - bus, reset and flags
+     - input delay 0.5 to 2.0 ns on ref_clk, driven by a buf_2
+   * - outputs
+     - output delay 0 to 2.0 ns on ref_clk, 20 fF each
+   * - crossings between ref_clk and div or divq
+     - at most 3.0 ns, no hold check
+
+The crossings are the Gray count, the phase sample and bias_en as the
+div side's reset, each into two flops of the other clock. We bound them
+instead of timing them on cycles, since the clocks are unrelated during the
+search.
+
+The search's end decision was the slow path at first (-0.4 ns at slow after
+global routing): a 10-bit subtraction for the count, then the comparison of
+the two counts and the code's update in one cycle. The count is now a
+register that lags ``edges`` by one cycle, and each window starts from
+``edges_last`` to keep 256 cycles.
+
+``python3 -m benches.flow`` reads the run's reports and prints the worst
+slack of each check over both corners on the extracted routing
+(``flow/corners.tcl`` writes them in the final report's session), and the
+violations of detailed routing, of the antenna check and of KLayout's DRC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+   * - setup slack (ns)
+     - 0.735
+     - 2.389
+   * - hold slack (ns)
+     - 0.119
+     - 0.107
+   * - routing, antenna and DRC violations
+     - 0
+     -
+
+The flow took 12.3 CPU minutes on one core (``NUM_CORES=1``), about half of it
+in pin access before global and detailed routing. Its ``make lvs`` does not
+run as installed, so the routed logic has no LVS of its own.
+
 Verification
 ------------
 
@@ -354,6 +438,12 @@ offset and, in most cases, 2 ps rms of jitter.
 
    * - Case
      - Checked
+   * - reset release at 100 MHz
+     - pre high for exactly 160 cycles with bias_en and hold, then low
+       through the search and acquisition
+   * - every case
+     - pre high on exactly the cycles after those in BIAS, never with
+       cp_en or lock
    * - ref 98 and 102 MHz at tt, div falling -80, 0 and +80 ps from ref
      - lock within 20 us, band within half a step and the nearer of two,
        vtune in the window, COUNT 255 to 257, no loss over 10,000 cycles
@@ -377,7 +467,8 @@ offset and, in most cases, 2 ps rms of jitter.
      - one re-trim toward the centre, counted and flagged, lock again with
        no lol; no re-trim with ``retrim_en`` clear
    * - register writes and reads
-     - reset values, unused addresses, enable, restart, sticky flags
+     - reset values, unused addresses, enable, restart (with a new
+       pre-charge), sticky flags
    * - manual band
      - no search, lock, retries on the same band when out of reach
 
@@ -398,43 +489,47 @@ Results from the model at tt (98 and 102 MHz, three offsets each), ss and ff:
      - vtune at lock (V)
    * - tt
      - 98
-     - 14
-     - 13.11
-     - 0.797
+     - 13 or 14
+     - 14.09
+     - 1.074 or 0.797
    * - tt
      - 102
      - 11
-     - 12.59
+     - 13.53
      - 0.878
    * - ss
      - 98
      - 11
-     - 13.27
-     - 0.957
+     - 14.21
+     - 0.959
    * - ss
      - 102
      - 9
-     - 12.59
-     - 0.781
+     - 13.59
+     - 0.780
    * - ff
      - 98
      - 15
-     - 13.23
-     - 0.865
+     - 14.09
+     - 0.869
    * - ff
      - 102
      - 12
-     - 12.70
-     - 0.936
+     - 13.53
+     - 0.934
+
+At tt and 98 MHz codes 13 and 14 lie within a count of a tie (about 258 and
+254), so the edge jitter decides between them from case to case. Both are
+within half a step of the target.
 
 These come from the testbench's own analog model, not from the PLL's
 behavioural model or the transistors. Lock is declared about 130 cycles after
 the pump is enabled, because the search leaves the phase within a quarter
 period from the start. The model's phase error only falls under 10 ps 0.9 to
 1.6 us after that enable, so lock means a phase inside the sampling window,
-not a settled loop. The bench takes about 25 CPU seconds.
+not a settled loop. The bench takes about 20 CPU seconds.
 
 The planted fault ``tests/faults/logic_phase_on_div.patch`` clocks the phase
 sample on div instead of divq, so at lock ref is sampled on its own falling
-edge. The cases at 0 and -80 ps then never lock, and the bench reports 21
+edge. The cases at 0 and -80 ps then never lock, and the bench reports 22
 failures.

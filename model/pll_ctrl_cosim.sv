@@ -14,6 +14,9 @@ module pll_ctrl_cosim (
   logic       bias_en, hold, cp_en, lock;
   logic [3:0] band;
 
+  // The model's oscillator has no pre-charge switches, so pre stays out of the vector.
+  logic       pre;
+
   // d_cosim lists a vector's bits from the most significant down, so the deck's
   // bridges name them in the order of these concatenations
   assign {ref_clk, rst_n, div, divq, dc_hi, dc_lo, vc_lo, vc_hi, addr, wdata, we} = in;

@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
 // Start-up sequencer, band search and lock detector of the PLL, all on ref_clk but for the div
-// edge counter and the phase sample. After reset the bias settles with vctrl held at vdd/2, then a
-// 4-bit successive approximation picks the band by counting div's falling edges over 256 ref cycles.
+// edge counter and the phase sample. After reset the bias settles with vctrl held at vdd/2 and the
+// oscillator's slow bias nodes pre-charged, then a 4-bit successive approximation picks the band by counting div's falling edges over 256 ref cycles.
 // The pump then runs until ref, sampled on divq a quarter div period after div falls, has read low
 // for 128 cycles. A flipped sample or a bad count drops lock, and vtune held at the window's edge
 // steps the band one code toward the centre.
@@ -22,6 +22,7 @@ module pll_ctrl (
   output logic       bias_en,
   output logic       hold,
   output logic       cp_en,
+  output logic       pre,
   output logic [3:0] band,
   output logic       lock
 );
@@ -34,7 +35,8 @@ module pll_ctrl (
     LOCKED  = 3'd4
   } state_t;
 
-  localparam int BIAS_CYCLES     = 64;
+  // BIAS lasts as long as the oscillator's varactor and tail gates need to pre-charge
+  localparam int BIAS_CYCLES     = 160;
   localparam int SETTLE_CYCLES   = 16;
   localparam int WINDOW          = 256;
   localparam int ACQUIRE_TIMEOUT = 768;
@@ -138,7 +140,12 @@ module pll_ctrl (
   logic [9:0] window_count;
   logic       window_end, keep;
 
-  assign window_count = edges - window_start;
+  // The count is registered to keep the subtraction off the search's end decision. It lags
+  // edges by a cycle, so each window starts from edges_last and still spans 256 cycles.
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) window_count <= '0;
+    else          window_count <= edges - window_start;
+
   assign window_end   = timer == 10'(WINDOW - 1);
   assign keep         = window_count >= 10'(WINDOW);
 
@@ -285,7 +292,7 @@ module pll_ctrl (
       if (state == SEARCH && !counting && timer == 10'(SETTLE_CYCLES - 1)) begin
         counting     <= 1'b1;
         timer        <= '0;
-        window_start <= edges;
+        window_start <= edges_last;
       end
 
       if (state == SEARCH && counting && window_end) begin
@@ -309,7 +316,7 @@ module pll_ctrl (
       if (state == LOCKED && window_end) begin
         count        <= window_count;
         timer        <= '0;
-        window_start <= edges;
+        window_start <= edges_last;
       end
 
       // lock detector
@@ -338,7 +345,7 @@ module pll_ctrl (
       end
 
       if (enter && state_next == LOCKED)
-        window_start <= edges;
+        window_start <= edges_last;
 
       if (state == SEARCH && search_end && state_next == ACQUIRE) begin
         code        <= search_code;
@@ -361,12 +368,14 @@ module pll_ctrl (
       bias_en <= 1'b0;
       hold    <= 1'b0;
       cp_en   <= 1'b0;
+      pre     <= 1'b0;
       lock    <= 1'b0;
       band    <= 4'd8;
     end else begin
       bias_en <= state != OFF;
       hold    <= state == BIAS || state == SEARCH;
       cp_en   <= state == ACQUIRE || state == LOCKED;
+      pre     <= state == BIAS;
       lock    <= state == LOCKED;
       band    <= manual ? manual_band : code;
     end

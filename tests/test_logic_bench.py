@@ -11,11 +11,11 @@ CASES = Path(__file__).parent / "cases"
 
 
 def test_passing_run():
-    assert parse_summary((CASES / "logic_bench_pass.txt").read_text()) == (167, 0)
+    assert parse_summary((CASES / "logic_bench_pass.txt").read_text()) == (172, 0)
 
 
 def test_run_with_the_planted_fault():
-    assert parse_summary((CASES / "logic_bench_fault.txt").read_text()) == (125, 21)
+    assert parse_summary((CASES / "logic_bench_fault.txt").read_text()) == (130, 22)
 
 
 def test_small_known_output():

@@ -15,7 +15,7 @@ module pll_ctrl_reset_tb;
   logic [7:0] wdata   = 8'h00;
   logic       we      = 1'b0;
   logic [7:0] rdata;
-  logic       bias_en, hold, cp_en, lock;
+  logic       bias_en, hold, cp_en, pre, lock;
   logic [3:0] band;
 
   bit clocks   = 0;
@@ -25,7 +25,7 @@ module pll_ctrl_reset_tb;
 
   pll_ctrl dut (
     .ref_clk, .rst_n, .div, .divq, .dc_hi, .dc_lo, .vc_lo, .vc_hi,
-    .addr, .wdata, .we, .rdata, .bias_en, .hold, .cp_en, .band, .lock
+    .addr, .wdata, .we, .rdata, .bias_en, .hold, .cp_en, .pre, .band, .lock
   );
 
   // ref at 100 MHz, div slightly slow with divq a quarter period behind
@@ -40,7 +40,7 @@ module pll_ctrl_reset_tb;
     #2.55;
   end
 
-  wire [17:0] outputs = {rdata, bias_en, hold, cp_en, band, lock};
+  wire [18:0] outputs = {rdata, bias_en, hold, cp_en, pre, band, lock};
 
   function automatic bit unknown;
     return ^outputs === 1'bx;
@@ -71,7 +71,7 @@ module pll_ctrl_reset_tb;
     #1 rst_n = 1'b0;
     #1;
     check(!unknown(), "reset asserted, no clock yet");
-    check(outputs == {8'h00, 1'b0, 1'b0, 1'b0, 4'd8, 1'b0}, "reset asserted: every output off");
+    check(outputs == {8'h00, 1'b0, 1'b0, 1'b0, 1'b0, 4'd8, 1'b0}, "reset asserted: every output off");
 
     clocks = 1;
     run_known(10, "reset held, ref running");
@@ -86,7 +86,7 @@ module pll_ctrl_reset_tb;
     // asserted between clock edges: outputs off before the next edge
     #2.5 rst_n = 1'b0;
     #0.5;
-    check(!unknown() && !bias_en && !hold && !cp_en && !lock, "reset asserted between edges");
+    check(!unknown() && !bias_en && !hold && !cp_en && !pre && !lock, "reset asserted between edges");
     run_known(20, "reset held again");
     @(negedge ref_clk) rst_n = 1'b1;
     run_known(2000, "released again");

@@ -22,7 +22,8 @@ module pll_ctrl_tb;
   localparam int RETRIM_BIT      = 5;
 
   localparam real LOCK_BUDGET_US = 20.0;
-  localparam int  SEARCH_CYCLES  = 64 + 5 * (16 + 256);
+  localparam int  BIAS_CYCLES    = 160;
+  localparam int  SEARCH_CYCLES  = BIAS_CYCLES + 5 * (16 + 256);
   localparam int  ACQUIRE_CYCLES = 768;
 
   logic       ref_clk = 1'b0;
@@ -33,7 +34,7 @@ module pll_ctrl_tb;
   logic [7:0] wdata   = 8'h00;
   logic       we      = 1'b0;
   logic       div, divq, vc_lo, vc_hi;
-  logic       bias_en, hold, cp_en, lock;
+  logic       bias_en, hold, cp_en, pre, lock;
   logic [3:0] band;
   logic [7:0] rdata;
 
@@ -46,9 +47,30 @@ module pll_ctrl_tb;
 
   always #(half_ps) ref_clk = ~ref_clk;
 
+  // pre-charge monitor: pre against a flop of the state, and the length of its last pulse
+  bit pre_expected = 1'b0;
+  int pre_run      = 0;
+  int pre_pulse    = 0;
+  int pre_wrong    = 0;
+  int pre_overlap  = 0;
+
+  always @(posedge ref_clk or negedge dut.reset_n)
+    if (!dut.reset_n) pre_expected <= 1'b0;
+    else              pre_expected <= dut.state == 3'd1;
+
+  always @(negedge ref_clk) begin
+    if (pre !== pre_expected) pre_wrong++;
+    if (pre === 1'b1 && (!bias_en || !hold || cp_en || lock)) pre_overlap++;
+    if (pre === 1'b1) pre_run++;
+    else if (pre_run > 0) begin
+      pre_pulse = pre_run;
+      pre_run   = 0;
+    end
+  end
+
   pll_ctrl dut (
     .ref_clk, .rst_n, .div, .divq, .dc_hi, .dc_lo, .vc_lo, .vc_hi,
-    .addr, .wdata, .we, .rdata, .bias_en, .hold, .cp_en, .band, .lock
+    .addr, .wdata, .we, .rdata, .bias_en, .hold, .cp_en, .pre, .band, .lock
   );
 
   analog_model model (
@@ -151,7 +173,7 @@ module pll_ctrl_tb;
     end
   endtask
 
-  // waits for an output to reach a level: 0 lock, 1 hold, 2 cp_en, 3 bias_en
+  // waits for an output to reach a level: 0 lock, 1 hold, 2 cp_en, 3 bias_en, 4 pre
   task automatic wait_level(input int which, input bit level, input int limit, output bit seen);
     bit value;
     seen = 0;
@@ -161,7 +183,8 @@ module pll_ctrl_tb;
         0: value = lock;
         1: value = hold;
         2: value = cp_en;
-        default: value = bias_en;
+        3: value = bias_en;
+        default: value = pre;
       endcase
       seen = value == level;
     end
@@ -234,6 +257,18 @@ module pll_ctrl_tb;
   endtask
 
   // Cases
+
+  // pre-charge: high through BIAS alone, then the search starts with vctrl still held
+  task automatic precharge_case;
+    bit seen;
+    start("oscillator pre-charge during BIAS", "tt", 100.0);
+    wait_level(4, 1'b0, BIAS_CYCLES + 10, seen);
+    check(seen && pre_pulse == BIAS_CYCLES,
+          $sformatf("pre-charge: pre high for %0d cycles after reset release (%0d)", BIAS_CYCLES, pre_pulse));
+    check(hold && bias_en && !cp_en, "pre-charge: the search follows with vctrl held");
+    wait_level(4, 1'b1, SEARCH_CYCLES + ACQUIRE_CYCLES, seen);
+    check(!seen, "pre-charge: pre stays low through the search and acquisition");
+  endtask
 
   // lock from reset release, then held
   task automatic lock_case(input string corner, input real fref_mhz, input real offset_ps, input int length);
@@ -474,7 +509,7 @@ module pll_ctrl_tb;
     cycles(3);
     check(band == 4'(code), $sformatf("manual: band follows MANUAL (%0d, %0d)", band, code));
     wait_lock(LOCK_BUDGET_US, at_us);
-    check(at_us > 0.0 && at_us * 1.0e-6 * fref_hz < 64 + ACQUIRE_CYCLES,
+    check(at_us > 0.0 && at_us * 1.0e-6 * fref_hz < BIAS_CYCLES + ACQUIRE_CYCLES,
           $sformatf("manual: locks without a search (%.2f us)", at_us));
     read_reg(STATUS, status);
     check(!status[DONE_BIT], $sformatf("manual: search_done clear (STATUS %02h)", status));
@@ -544,7 +579,7 @@ module pll_ctrl_tb;
     // enable clear: everything off, then a fresh start
     write_reg(CTRL, 8'h06);
     cycles(3);
-    check(!bias_en && !hold && !cp_en && !lock, "registers: enable clear turns every output off");
+    check(!bias_en && !hold && !cp_en && !pre && !lock, "registers: enable clear turns every output off");
     cycles(100);
     read_reg(BAND, value);
     check(value[6:4] == 3'd0 && !bias_en, $sformatf("registers: stays off (%02h)", value));
@@ -555,8 +590,12 @@ module pll_ctrl_tb;
 
     // restart while locked
     write_reg(CTRL, 8'h17);
+    pre_pulse = 0;
     wait_level(0, 1'b0, 4, seen);
     check(seen && hold, "registers: restart drops lock and holds vctrl");
+    wait_level(4, 1'b0, BIAS_CYCLES + 10, seen);
+    check(pre_pulse == BIAS_CYCLES, $sformatf("registers: restart pre-charges again for %0d cycles (%0d)",
+                                              BIAS_CYCLES, pre_pulse));
     read_reg(CTRL, value);
     check(value == 8'h07, $sformatf("registers: restart reads back as 0 (%02h)", value));
     t_release = $realtime;
@@ -579,6 +618,8 @@ module pll_ctrl_tb;
 
   initial begin
     if (!$value$plusargs("bands=%s", table_path)) table_path = "band_table.txt";
+
+    precharge_case();
 
     // R1, R16: both ends of the reference range, falling-edge offsets, 10,000 cycles held
     for (int i = 0; i < 3; i++) begin
@@ -607,6 +648,10 @@ module pll_ctrl_tb;
 
     register_case();
     manual_case();
+
+    check(pre_wrong == 0 && pre_overlap == 0,
+          $sformatf("pre high exactly while the state is BIAS (%0d cycles wrong, %0d outside BIAS's outputs)",
+                    pre_wrong, pre_overlap));
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
