@@ -335,8 +335,8 @@ def vtune_capacitance(ctx, bias, raised, code, levels, delta=0.02):
 # whatever vtune is, so a bench servo pulls it there (and the tail's filtered gate to
 # tref) within a few ns, in place of the microseconds the oscillator takes on its own.
 # Its two lowpass stages keep it off the tank's swing, but what is left of the swing
-# still moves the tank by some 0.5 MHz, so both copies are released together. Once
-# released it draws no current at all.
+# can still move the tank by a fraction of a MHz, so both copies are released
+# together. Once released it draws no current at all.
 SERVO_GAIN = 1e-3
 SERVO_LOWPASS = 1e-9
 # In the settled run one copy sits DOUBLET_DELTA inwards of the other, both servoed. In

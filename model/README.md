@@ -13,6 +13,7 @@ bandwidth and margin and its lock time from reset release.
 | Part | File | What it is | Measured by |
 |---|---|---|---|
 | oscillator | vco.va | two states x, y turning at f/4, pulled back to the unit circle | `liplcsynth.bandtable`: 16 bands at vdd/2, two bands over the lock range |
+| varactor gates' doublet | vco.va | a state that follows vtune with tau; the table reads vtune less share of the difference | `liplcsynth.oscillator.doublet`: a 40 mV step at both ends of the lock range |
 | dividers | loop.sp | x's rising zero crossing after the CML and cml2cmos delays, then three toggling flip-flops (tspc8) | `liplcsynth.divider`: the chain from a 3.2 GHz tank stand-in |
 | detector | loop.sp | two latches on the falling edges, cleared together | `liplcsynth.detector`: delays, on-times and net charge for coincident edges |
 | pump | loop.sp | UP sinks, DN sources, each current linear in vctrl | `liplcsynth.pump`: UP or DN held, vctrl held at vdd/2 +- 0.3 V |
@@ -28,6 +29,30 @@ vdd/2, plus a cubic in vtune for the varactor whose coefficients move a little
 with the code, because a larger bank leaves a smaller swing to spread the
 varactor's C-V step. The fit agrees with the transistor points within about
 50 ppm.
+
+The varactor gates are AC-coupled to the tank through 5 pF and held at vgb
+through 150 kohm, so a step on vtune first pulls the gates along by a share of
+itself, and they leak back over microseconds. The module therefore reads its
+table at vtune less share times the difference between vtune and a state that
+follows it with tau, which gives the loop Kvco (1 + s tau (1 - share)) /
+(1 + s tau). The share grows with vtune, since the varactor's own capacitance
+does, so it is a line in vtune through the lock range's two ends (`osc_share`,
+`osc_share_slope`).
+
+| Corner | Gain 50 to 100 ns after a step, share of the settled gain | share | tau (us) |
+|---|---|---|---|
+| ss | 0.87 to 0.94 | 0.06 to 0.12 | 2.1 to 2.3 |
+| tt | 0.86 to 0.90 | 0.10 to 0.14 | 1.7 to 1.8 |
+| ff | 0.84 to 0.91 | 0.10 to 0.15 | 1.4 to 1.5 |
+
+The figures are from the oscillator bench's runs (`liplcsynth.oscillator.doublet`
+at both ends of the lock range of the highest and lowest bands that reach the
+output range), on the schematic. Two copies of the oscillator run side by side,
+and a bench servo holds each gate's cycle mean at vgb, where it settles, until
+one copy steps by 40 mV. The settled gain comes from a second pair held 40 mV
+apart by the servo. The window ratios scatter by about 2 % from the tank's own
+slow settling, and tau is the gate network's time constant from an AC run at
+the operating point, scaled to the running share.
 
 The states turn at a quarter of the tank frequency, which is exactly what the
 two CML stages deliver. At the tank's own 3.2 GHz a 20 us lock run would need
@@ -68,5 +93,6 @@ afresh in its run folder, and runs the same deck.
 | lock_us | reset release to lock, band search included, with the logic through d_cosim |
 
 The open-loop gain is Icp/(2 pi) Z(s) 2 pi |Kvco| / s / N with the follower's
-pole and half a reference period of delay, the delay taken as its exact phase
-(`liplcsynth.loopgain`). Every figure is from the model.
+pole, the doublet at each point's vtune and half a reference period of delay,
+the delay taken as its exact phase (`liplcsynth.loopgain`). Every figure is from
+the model.
