@@ -224,11 +224,12 @@ def oscillator_gain(ctx, delta=0.02):
                                               *CHARGE_WINDOW, delta)
     if not capacitance > 0:
         raise SimulationError(f"the oscillator's capacitance on vtune came out {capacitance * 1e12:.3f} pF")
-    # One doublet, at vdd/2, serves both ends. Its share is 0.11 there and 0.12 and 0.15 at
-    # the ends at tt, and the whole doublet moves the static phase error by 0.02 ps, while
-    # each point costs about 12 CPU s.
-    gates = oscillator.doublet(ctx, bias, raised, [(code, mid)])[0]
-    return code, gains, capacitance, (gates["share"], gates["tau"])
+    # The doublet is read from the gates' network at vdd/2 in about 1 CPU s, where the
+    # running tank's fit (oscillator.doublet) takes 10 CPU s a point. At vdd/2 the two
+    # shares agree within 1, 3 and 6 % at tt, ss and ff and the time constants within 1 %,
+    # and the whole doublet moves the static phase error by 0.02 ps at tt.
+    _, network = oscillator.gate_network(ctx, bias, [mid])
+    return code, gains, capacitance, network[0]
 
 
 # Decks
