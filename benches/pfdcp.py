@@ -20,6 +20,10 @@ KVCO_STEP = 0.1
 SETTLE = 3e-9
 BAND_STOP = 4.5e-9
 KVCO_STOP = 4e-9
+# The band search starts from the pair of codes that holds N fref at vdd/2 at each
+# corner (9 at tt, 7 at ss, 11 and 12 at ff), so it usually needs one deck. Any other
+# pair costs one more deck, never another code.
+FIRST_CODES = {"tt": (9, 10), "ss": (7, 8), "ff": (11, 12)}
 # The oscillator runs at a fixed 10 ps step, twice the oscillator bench's. The
 # trapezoidal rule then runs the tank slow by about 0.34 % at 3.2 GHz, which the
 # frequencies undo (prewarped); the charge on vtune needs no correction.
@@ -213,7 +217,7 @@ def oscillator_gain(ctx, delta=0.02):
         found = tank_frequencies(ctx, [f"band{k}.dat" for k in range(len(codes))], [("v(outp)", "v(outn)")])
         return [frequency for frequency, in found]
 
-    code, _ = nearest_code(frequencies, N * FREF)
+    code, _ = nearest_code(frequencies, N * FREF, first=FIRST_CODES.get(ctx["corner"], (8, 9)))
     ends = (mid - SPAN, mid + SPAN)
     run(gain_deck(ctx, bias, raised, code, ends, mid, delta), ctx["dir"], "gain")
     pairs = tank_frequencies(ctx, [f"kvco{k}.dat" for k in range(len(ends))],
