@@ -5,6 +5,7 @@ bench simulates nothing. It reads the reports of that run and fails when one
 is missing, garbled or older than the sources.
 """
 
+import hashlib
 import json
 import math
 import re
@@ -93,6 +94,22 @@ def flow_cpu_seconds(logs):
     return total
 
 
+def check_sources(text, root=ROOT):
+    """Fails unless the sha256sum lines of a flow run name exactly the flow's sources as they are now."""
+    listed = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) != 2 or not re.fullmatch(r"[0-9a-f]{64}", words[0]):
+            raise ValueError(f"can't read the flow's source list: '{line.strip()}'")
+        listed[words[1]] = words[0]
+    sources = (Path(root) / "rtl" / "pll_ctrl.f").read_text().split() + SOURCES
+    if set(listed) != set(sources):
+        raise ValueError("the flow run lists other sources than rtl/pll_ctrl.f and flow/")
+    for source in sources:
+        if hashlib.sha256((Path(root) / source).read_bytes()).hexdigest() != listed[source]:
+            raise ValueError(f"{source} changed since the flow run; run make flow")
+
+
 def read_reports(work=WORK):
     """Figures of the flow run under work: worst slack of each check, violations and CPU time."""
     reports, logs = Path(work) / "reports" / PART, Path(work) / "logs" / PART
@@ -102,13 +119,10 @@ def read_reports(work=WORK):
         "route": logs / "5_2_route.json",
         "antenna": logs / "5_2_route.json",
     }
-    for path in paths.values():
+    for path in [*paths.values(), Path(work) / "sources.sha256"]:
         if not path.exists():
             raise FileNotFoundError(f"no {path}; make build runs the flow that writes it")
-    made = paths["corners"].stat().st_mtime
-    for source in SOURCES + (ROOT / "rtl" / "pll_ctrl.f").read_text().split():
-        if (ROOT / source).stat().st_mtime > made:
-            raise ValueError(f"{source} is newer than the flow run; run make flow")
+    check_sources((Path(work) / "sources.sha256").read_text())
 
     slacks = read_corner_slack(paths["corners"].read_text())
     setup, setup_corner = worst_slack(slacks, "setup")

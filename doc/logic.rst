@@ -416,6 +416,37 @@ The flow took 12.3 CPU minutes on one core (``NUM_CORES=1``), about half of it
 in pin access before global and detailed routing. Its ``make lvs`` does not
 run as installed, so the routed logic has no LVS of its own.
 
+Power
+-----
+
+The power bench (``benches/power.py``) adds the logic to the analog part at
+tt. It simulates the routed netlist of the flow run (``6_final.v`` under
+``build/flow``) as kit cells on transistors, with each net loaded by its
+capacitance from the flow's extraction (``6_final.spef``, lumped to ground).
+The cells come from the kit's sky130_fd_sc_hd SPICE library, with each fet
+size written once as top-level parameters and the one model card of its bin.
+As subcircuits the kit's fets copy all of their bins into every instance,
+which for the logic's thirteen thousand devices took gigabytes and minutes
+before the first step. Both forms gave the same current to eight digits on a
+12 ns run.
+
+From reset the logic spends 160 cycles in BIAS, so the deck does not wait for
+LOCKED. It powers up, leaves reset on a quick 2 ns ref, and then runs ref and
+div at lock (falling together, divq a quarter period later) with the bus idle.
+In BIAS the timer, the div edge counter and its Gray crossing, the registered
+count and the phase sample all switch as they do in LOCKED, and the supply
+current is averaged over the next 10 ref cycles. Every input is driven
+through a resistor (50 ohm on ref, 1 kohm elsewhere) with 50 ps edges, and
+every output is loaded by 10 fF.
+
+At tt the logic draws 1.15 mW, 1.08 to 1.21 mW from one cycle to the next as
+more or fewer counter bits toggle. With the analog part locked (19.28 mW,
+schematic with the extracted pfdcp) the IP takes 20.43 mW against the
+specification's 36 mW (``signoff sim signoff/pll.toml power --corner tt``).
+The logic's deck takes about 7 CPU minutes of the bench's 8.7, so it runs at
+tt alone, where the row is. Loosening reltol to 0.01 saved no time and moved
+the logic's figure by 1.7 %.
+
 Verification
 ------------
 

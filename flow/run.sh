@@ -18,5 +18,8 @@ make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$wo
 if [ "$status" -ne 0 ]; then
   tail -n 30 "$work/flow.log" >&2
   echo "flow failed with status $status; see $work/flow.log" >&2
+  exit "$status"
 fi
-exit "$status"
+
+# the flow bench checks that the run is of the sources in the tree
+sha256sum $(cat rtl/pll_ctrl.f) flow/config.mk flow/constraint.sdc flow/corners.tcl > "$work/sources.sha256"

@@ -1,4 +1,4 @@
-import os
+import hashlib
 import shutil
 from pathlib import Path
 
@@ -97,7 +97,14 @@ def flow_tree(root):
     shutil.copy(CASES / "flow_drc_count.rpt", reports / "6_drc_count.rpt")
     shutil.copy(CASES / "flow_route.json", logs / "5_2_route.json")
     (logs / "5_2_route.log").write_text("CPU time: user 470.18 sys 0.97\n")
+    (root / "sources.sha256").write_text(source_sums())
     return reports, logs
+
+
+def source_sums():
+    """sha256sum lines of the flow's sources as the tree holds them now."""
+    sources = (flow.ROOT / "rtl" / "pll_ctrl.f").read_text().split() + flow.SOURCES
+    return "".join(f"{hashlib.sha256((flow.ROOT / name).read_bytes()).hexdigest()}  {name}\n" for name in sources)
 
 
 def test_reports_of_a_flow_run(tmp_path):
@@ -118,10 +125,30 @@ def test_missing_report_fails(tmp_path, name):
         flow.read_reports(tmp_path)
 
 
-def test_run_older_than_its_sources_fails(tmp_path):
-    reports, _ = flow_tree(tmp_path)
-    os.utime(reports / "6_corners.rpt", (1e9, 1e9))
+def test_run_of_other_sources_fails(tmp_path):
+    flow_tree(tmp_path)
+    sums = source_sums()
+    changed = sums.replace(sums[:64], "0" * 64, 1)
+    (tmp_path / "sources.sha256").write_text(changed)
     with pytest.raises(ValueError):
+        flow.read_reports(tmp_path)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda sums: "",
+    lambda sums: sums.splitlines(keepends=True)[0],
+    lambda sums: sums + "0" * 64 + "  rtl/extra.sv\n",
+    lambda sums: sums.replace("  ", " x ", 1),
+])
+def test_garbled_source_list_fails(edit):
+    with pytest.raises(ValueError):
+        flow.check_sources(edit(source_sums()))
+
+
+def test_missing_source_list_fails(tmp_path):
+    flow_tree(tmp_path)
+    (tmp_path / "sources.sha256").unlink()
+    with pytest.raises(FileNotFoundError):
         flow.read_reports(tmp_path)
 
 
