@@ -9,10 +9,10 @@ export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/,$(shell cat $(PROJECT_DIR)/rt
 export SDC_FILE      = $(PROJECT_DIR)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# abc hangs on sky130hd here, so the cells are mapped without it
+# synth's generic abc pass is left out; the flow's own abc run still maps the cells
 export SYNTH_ARGS = -noabc
 
-# timing closed at both ends of the supply and temperature range
+# slow and fast views nearest the specification's supply and temperature limits
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(STANDARD_CELLS)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(STANDARD_CELLS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
