@@ -385,11 +385,11 @@ div side's reset, each into two flops of the other clock. We bound them
 instead of timing them on cycles, since the clocks are unrelated during the
 search.
 
-The search's end decision was the slow path at first (-0.4 ns at slow after
-global routing): a 10-bit subtraction for the count, then the comparison of
-the two counts and the code's update in one cycle. The count is now a
-register that lags ``edges`` by one cycle, and each window starts from
-``edges_last`` to keep 256 cycles.
+The window count is a register that lags ``edges`` by one cycle, and each
+window starts from ``edges_last`` so that it still spans 256 cycles. With the
+count computed in the same cycle, the search's end decision (a 10-bit
+subtraction, the comparison of the two counts and the code's update) missed
+setup by 0.4 ns at slow after global routing.
 
 ``python3 -m benches.flow`` reads the run's reports and prints the worst
 slack of each check over both corners on the extracted routing
