@@ -42,7 +42,7 @@ DRIFT_PS = 1.0
 # 60 to 100 ps), so a short coarse run centres the fine one.
 COARSE = (0.0, 50e-12)
 COARSE_CYCLES = 2
-FINE = (-8e-12, 8e-12)
+FINE = (-10e-12, 0.0, 10e-12)
 FINE_CYCLES = 3
 # quiet part of each cycle, from div's fall, in which C2 discharges into C1 alone
 QUIET = (-3.5e-9, -1e-9)
