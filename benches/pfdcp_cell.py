@@ -1,5 +1,4 @@
-"""Drawn detector-pump cell alone: the phase offset of zero net charge with vctrl held at each end of the lock range,
-and each steering pair's on-time and delay for coincident edges."""
+"""Drawn detector-pump cell alone: the offset of zero net charge with vctrl held, and each steering pair's on-time."""
 
 import sys
 from pathlib import Path

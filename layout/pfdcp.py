@@ -454,6 +454,9 @@ def pfd_role(net, side):
 RAIL = 1.5
 STRAP = 1.0
 PFD_GAP = 0.6
+# The down half is drawn on top, next to cmlbuf_n above cmlbuf_p, so neither half's outputs
+# cross the other's on the way to their buffer.
+PFD_UPPER = "d"
 CROSS_PITCH = 0.5
 TRACK_PITCH = 0.4
 TRACK_HEIGHT = 0.26
@@ -573,7 +576,7 @@ def draw_pfd(lib):
     mid = snap(RAIL + 0.5 + half)
 
     for side in "ud":
-        sign = 1 if side == "u" else -1
+        sign = 1 if side == PFD_UPPER else -1
 
         def box(x0, y0, x1, y1):
             return (x0, mid + sign * y0, x1, mid + sign * y1)
@@ -658,8 +661,8 @@ def draw_pfd(lib):
                 if kind == "cross":
                     _track_via(cell, px, gy(ty))
                     if side == "u":
-                        low = track_y[tracks[pfd_role(net, "d")]]
-                        rect(cell, "met2", (px - 0.1, mid - low, px + 0.1, mid + ty))
+                        ends = (gy(ty), mid - sign * track_y[tracks[pfd_role(net, "d")]])
+                        rect(cell, "met2", (px - 0.1, min(ends), px + 0.1, max(ends)))
                 elif kind == "edge":
                     x0 = 0.0 if px == 0.0 else width - 0.6
                     _track_via(cell, x0 + 0.3, gy(ty))
@@ -676,7 +679,7 @@ def draw_pfd(lib):
         rect(cell, "met1", rail)
         tap(cell, (0.3, center(rail)[1] - 0.205, width - 0.3, center(rail)[1] + 0.205), "n")
         rect(cell, "nwell", box(0, p_bottom - 0.6, width, rail_bottom + RAIL / 2))
-        if side == "u":
+        if sign > 0:
             pin(cell, "met1", "vdd", rail)
 
     strap_box = rect(cell, "met1", (0, mid - STRAP / 2, width, mid + STRAP / 2))
@@ -818,12 +821,13 @@ def _tie_diode(cell, device):
     rect(cell, "met1", (x0, device.diff[3] - 0.2, device.drain[0][2], device.gate[3]))
 
 
-def _tail_array(cell, model, w, l, side, x, y, gate_trunk, drain_trunk):
+def _tail_array(cell, model, w, l, side, x, y, gate_trunk, drain_trunk, diode_w=None):
     """Three rows of tail fingers, the bias diode in the middle of the centre row.
 
     Each row reads dummy, side fingers, centre finger, side fingers, dummy, every device its own
     diffusion. The centre finger is the diode in the middle row and a dummy in the outer rows, so the
-    diode sits at the array's centroid. Sources are strapped below
+    diode sits at the array's centroid. A diode narrower than the fingers (diode_w) keeps their
+    bottom edge and reaches the gate bus on met1. Sources are strapped below
     each row on met1 out to the rings, drains join on a met2 bus over the diffusion and gates on a
     met2 bus over the gate bars, each bus running out to its trunk.
 
@@ -836,7 +840,8 @@ def _tail_array(cell, model, w, l, side, x, y, gate_trunk, drain_trunk):
         for kind, nf in (("dummy", 1), ("tail", side), ("centre", 1), ("tail", side), ("dummy", 1)):
             if kind == "centre":
                 kind = "diode" if row == 1 else "dummy"
-            devices.append((kind, mos(cell, model, w, l, nf, cursor, y_row)))
+            width = diode_w if kind == "diode" and diode_w else w
+            devices.append((kind, mos(cell, model, width, l, nf, cursor, y_row)))
             cursor = snap(cursor + mos_size(w, l, nf)[0] + ISLAND_GAP)
 
         # sources and dummies to the rail
@@ -857,7 +862,8 @@ def _tail_array(cell, model, w, l, side, x, y, gate_trunk, drain_trunk):
                 gates.append(device.gate)
             elif kind == "diode":
                 _tie_diode(cell, device)
-                gates.append(device.gate)
+                bar = device.gate
+                gates.append(rect(cell, "met1", (bar[0], bar[1], bar[2], max(bar[3], bar_y + 0.2))))
         for strip in drains:
             via_stack(cell, _centre(strip)[0], bus_y, "met1", "met2")
         for bar in gates:
@@ -1023,8 +1029,8 @@ def draw_cmlbuf_n(lib):
     nfet = "nfet_01v8"
 
     # tail rows, centred in the columns that cmlbuf_p's wider rows fill
-    rows_x = snap(ROWS_X0 + (ROWS_WIDTH - _row_width(2, 1, 3)) / 2)
-    gate_y, drain_y, rows_top = _tail_array(cell, nfet, 2, 1, 3, rows_x, 2.0, RIGHT_TRUNK, LEFT_TRUNK)
+    rows_x = snap(ROWS_X0 + (ROWS_WIDTH - _row_width(4, 1, 3)) / 2)
+    gate_y, drain_y, rows_top = _tail_array(cell, nfet, 4, 1, 3, rows_x, 2.0, RIGHT_TRUNK, LEFT_TRUNK, diode_w=2)
 
     # ib trunk from the bottom edge up to the tail gates
     rect(cell, "met2", (RIGHT_TRUNK[0], 0, RIGHT_TRUNK[1], gate_y[-1] + SLOT / 2))
@@ -1032,19 +1038,19 @@ def draw_cmlbuf_n(lib):
 
     # resistors at the right, against the outputs: level shift, then the loads with a dummy each side
     res_y = snap(rows_top + 0.13 + 0.48)
-    load_half, load_height = res_extent(4.5, 4)
-    shift_half, shift_height = res_extent(2.9)
+    load_half, load_height = res_extent(1.77, 4)
+    shift_half, shift_height = res_extent(0.97)
     load_x = snap(INNER_X1 - RES_CLEAR - RES_WIDTH / 2 - 3 * RES_PITCH)
     shift_x = snap(load_x - load_half - 0.84 - shift_half)
-    loads = res_high_po_0p35(cell, load_x, res_y, 4.5, 4)
+    loads = res_high_po_0p35(cell, load_x, res_y, 1.77, 4)
     shift_y = snap(res_y + load_height - shift_height)
-    (shift_bottom, _), = res_high_po_0p35(cell, shift_x, shift_y, 2.9)
+    (shift_bottom, _), = res_high_po_0p35(cell, shift_x, shift_y, 0.97)
 
     # pair to the left of the resistors, its sources out to the tail trunk
     pair_y = snap(rows_top + 0.14 + 0.6 + 0.15)
     # nsdm keeps 0.2 um from the rpm (rpm.6)
     pair_x = snap(shift_x - shift_half - 0.35 - 2 * mos_size(2, 0.15, 1)[0] - ISLAND_GAP)
-    a, b, tail = _pair(cell, nfet, 2, pair_x, pair_y)
+    a, b, tail = _pair(cell, nfet, 4, pair_x, pair_y)
     rect(cell, "met1", (LEFT_TRUNK[0], tail[1], tail[2], tail[3]))
     trunk_x = snap(LEFT_TRUNK[0] + TRUNK / 2)
     via_stack(cell, trunk_x, _centre(tail)[1], "met1", "met2")
@@ -1079,7 +1085,8 @@ def draw_cmlbuf_n(lib):
         rect(cell, "met1", (bottom[0], bottom[1], bottom[2], ring_top + 0.1))
 
     # vdd from the rail down to the level shift's foot, beside it on met2
-    vdd_x = snap(shift_x - 0.75)
+    # beside the pair's W 4 strips, which reach past the level shift's foot
+    vdd_x = snap(shift_x - 0.55)
     foot_y = snap(_centre(shift_bottom)[1] + 0.6)
     rect(cell, "met1", (vdd_x - 0.13, foot_y - 0.3, shift_bottom[2], foot_y + 0.3))
     via_stack(cell, vdd_x, foot_y, "met1", "met2")
@@ -1557,9 +1564,12 @@ def draw_cp(lib):
     xmcl_top = _top(xmcl.drain[0])
     _stub(cell, xmcl_top[0], xmcl_top[1], n_ring_bottom + TAP_WIDTH / 2)
 
-    # sourcing pair right over the sinking pair
-    xmsp1 = mos(cell, pfet, 5, 0.15, x=xsn, y=p3_bottom)
-    xmsp2 = mos(cell, pfet, 5, 0.15, x=xsn + 1.6, y=p3_bottom)
+    # The sourcing pair sits at the left end of its row, just past the lanes, so that srcp
+    # and srcn stay short. Their wiring slows the sourcing edges, and that moves the
+    # extracted static phase error by about 2 ps per fF at tt and ff.
+    xsp = snap(lanes_end + 0.35)
+    xmsp1 = mos(cell, pfet, 5, 0.15, x=xsp, y=p3_bottom)
+    xmsp2 = mos(cell, pfet, 5, 0.15, x=xsp + 1.6, y=p3_bottom)
     _row_implant(cell, [xmsp1, xmsp2], "psdm")
     for device, gate_net, drain_net in ((xmsp1, "srcn", "out"), (xmsp2, "srcp", "dump")):
         xg = center(device.drain[0])[0]
@@ -1958,8 +1968,11 @@ def draw_pfdcp(lib, pfd, cmlbuf_p, cmlbuf_n, cp, opamp):
     x_buffers = size["pfd"][0] + GAP_ROUTE
     x_cp = x_buffers + max(size["cmlbuf_p"][0], size["cmlbuf_n"][0]) + GAP_ROUTE
     x_opamp = x_cp + size["cp"][0] + GAP_PUMP
-    bufn = Placed(top, cmlbuf_n, x_buffers, 0)
-    bufp = Placed(top, cmlbuf_p, x_buffers, size["cmlbuf_n"][1] + GAP_BUFFERS)
+    # cmlbuf_n sits on top, next to the pump's sourcing inputs, because its loads are twice
+    # cmlbuf_p's and the sourcing edges are the ones that wiring slows
+    bufp = Placed(top, cmlbuf_p, x_buffers, 0)
+    bufn = Placed(top, cmlbuf_n, x_buffers, size["cmlbuf_p"][1] + GAP_BUFFERS)
+    lower, upper = bufp, bufn
     pump = Placed(top, cp, x_cp, 0)
     # the op amp's vctrl and dump side faces the pump across a short gap, mirrored if need be
     amp_ports = ports(opamp)
@@ -2006,30 +2019,30 @@ def draw_pfdcp(lib, pfd, cmlbuf_p, cmlbuf_n, cp, opamp):
     vdd = rect(top, "met1", (0, high, width, high + STRAP_WIDTH))
     for block in blocks:
         for x0 in (block.x + 1.0, block.x + block.width - 1.0 - TIE_WIDTH):
-            if block is not bufp:
+            if block is not upper:
                 rect(top, "met1", (x0, -STRAP_GAP, x0 + TIE_WIDTH, block.y + 1.0))
-            if block is not bufn:
+            if block is not lower:
                 rect(top, "met1", (x0, block.y + block.height - 1.0, x0 + TIE_WIDTH, high))
     # the stacked buffers reach their outer rails through the gaps beside them
-    rect(top, "met1", (bufp.x - 2.5, bufp.y, bufp.x, bufp.y + RAIL))
-    rect(top, "met1", (bufp.x - 2.5, -STRAP_GAP, bufp.x - 1.0, bufp.y + RAIL))
+    rect(top, "met1", (upper.x - 2.5, upper.y, upper.x, upper.y + RAIL))
+    rect(top, "met1", (upper.x - 2.5, -STRAP_GAP, upper.x - 1.0, upper.y + RAIL))
     right = bufn.x + max(bufp.width, bufn.width)
-    rect(top, "met1", (right, bufn.y + bufn.height - RAIL, right + 2.5, bufn.y + bufn.height))
-    rect(top, "met1", (right + 1.0, bufn.y + bufn.height - RAIL, right + 2.5, high))
+    rect(top, "met1", (right, lower.y + lower.height - RAIL, right + 2.5, lower.y + lower.height))
+    rect(top, "met1", (right + 1.0, lower.y + lower.height - RAIL, right + 2.5, high))
 
     # bias and enable: down through the vss strap to pins on the bottom edge
     bottom = -STRAP_GAP - STRAP_WIDTH - BIAS_ZONE
-    for block, name, net in ((pump, "ib", "ib_cp"), (pump, "en", "en"), (amp, "ib", "ib_op"), (bufn, "ib", "ib_cml")):
+    for block, name, net in ((pump, "ib", "ib_cp"), (pump, "en", "en"), (amp, "ib", "ib_op"), (lower, "ib", "ib_cml")):
         x, _ = block.at(name)
         box = block.ports[name][1]
         router.add(net, "met2", (x - 0.25, bottom, x + 0.25, box[3]))
         pin(top, "met2", net, (x - 0.3, bottom, x + 0.3, bottom + 0.6))
     # the upper buffer's bias drops into the gap between the buffers and down the left lane
-    x, _ = bufp.at("ib")
-    y_gap = snap(bufn.y + bufn.height + GAP_BUFFERS / 2)
+    x, _ = upper.at("ib")
+    y_gap = snap(lower.y + lower.height + GAP_BUFFERS / 2)
     lane = snap(det.width + 1.0 + ROUTE_PITCH * 4)
-    x_low, _ = bufn.at("ib")
-    router.add("ib_cml", "met2", (x - 0.15, y_gap - 0.15, x + 0.15, bufp.ports["ib"][1][3]))
+    x_low, _ = lower.at("ib")
+    router.add("ib_cml", "met2", (x - 0.15, y_gap - 0.15, x + 0.15, upper.ports["ib"][1][3]))
     router.route("ib_cml", [(x, y_gap), (lane, y_gap), (lane, bottom + 1.2), (x_low, bottom + 1.2)])
 
     # ports of the cell
