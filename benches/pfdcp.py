@@ -26,7 +26,8 @@ KVCO_STOP = 4e-9
 FIRST_CODES = {"tt": (9, 10), "ss": (7, 8), "ff": (11, 12)}
 # The oscillator runs at a fixed 10 ps step, twice the oscillator bench's. The
 # trapezoidal rule then runs the tank slow by about 0.34 % at 3.2 GHz, which the
-# frequencies undo (prewarped); the charge on vtune needs no correction.
+# frequencies undo (prewarped); the charge on vtune needs no correction. At ff about a
+# fifth of the steps come out shorter, where the correction is up to 0.07 % too large.
 OSC_STEP = 10e-12
 ERROR = 1e-9
 LAST = 20
