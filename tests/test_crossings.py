@@ -142,3 +142,24 @@ def test_a_run_from_a_changed_tree_is_marked(monkeypatch):
     assert crossings.head() == "ae90803+"
     monkeypatch.setattr(crossings.subprocess, "run", git(""))
     assert crossings.head() == "ae90803"
+
+
+def test_an_unmeasured_row_takes_its_benchs_reason():
+    result = {"bench": "drift", "crossing": "slow_cold", "cpu": None, "failure": None, "commit": "ae90803",
+              "rows": [("drift_window", "not measured", "1 of 1 runs gave no value: cpu_s = 12"),
+                       ("other", "met on the schematic", "1 V")]}
+    rows = crossings.explained(result, CASES / "crossings_runs")["rows"]
+    assert rows[0][2].endswith("(drift bench failed: ngspice exited with 1)")
+    assert rows[1] == result["rows"][1]
+    again = crossings.explained(dict(result, rows=rows), CASES / "crossings_runs")["rows"]
+    assert again == rows
+    assert crossings.explained(result, CASES / "nowhere")["rows"] == result["rows"]
+
+
+def test_markup_in_a_figure_is_escaped_and_read_back():
+    detail = "see build/x/ss_temp_-40.0_vdd_1.71/command.log, *not* `x` | y\\z ends_"
+    text = crossings.escaped(detail)
+    assert "ss_temp\\_-40.0_vdd_1.71" in text and "\\*not\\*" in text and text.endswith("ends\\_")
+    results = [{"bench": "jitter", "crossing": "slow_cold", "cpu": 1.0, "failure": None, "commit": "084a660",
+                "rows": [("jitter", "not measured", detail)]}]
+    assert crossings.from_document(crossings.document(results))["jitter", "slow_cold"]["rows"][0][2] == detail

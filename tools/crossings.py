@@ -5,7 +5,8 @@
 
 Benches run in the order given, at most --jobs at a time. Each run leaves its result in
 build/crossings/BENCH/CROSSING/result.json, and the document is written from every result
-there, so a bench can be run again alone; a pair with no result is listed as not run.
+there, so a bench can be run again alone. A pair with no result there keeps its rows from
+the document being replaced, and is listed as not run when it has none.
 """
 
 import argparse
@@ -39,6 +40,10 @@ PASSIVES = {"ss": "high", "ff": "low"}
 
 # what a run's figures depend on
 SOURCES = ["blocks", "benches", "liplcsynth", "model", "rtl", "layout", "signoff", "tools/merge_fingers.py"]
+
+# reStructuredText markup that signoff's words can hold, a path's "name_-40" being a reference
+MARKUP = re.compile(r"([*`|\\]|_(?=\W|$))")
+ESCAPED = re.compile(r"\\([*`|\\_])")
 
 ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
 FIGURES = re.compile(r"^(\w+) ([^:]+): (.*)$")
@@ -115,6 +120,23 @@ def bench_cpu(out, bench):
     return sum(found) if found else None
 
 
+def explained(result, out):
+    """The result with each unmeasured row's detail ending in its bench's own reason, from the runs' logs.
+
+    signoff quotes a failed bench's last line, which is its cpu_s.
+    """
+    reasons = []
+    for log in sorted(Path(out).glob(f"spec/{result['bench']}/*/command.log")):
+        reasons += [line.strip() for line in log.read_text().splitlines() if "failed:" in line]
+    rows = []
+    for name, status, detail in result["rows"]:
+        missing = [reason for reason in dict.fromkeys(reasons) if reason not in detail]
+        if status.startswith("not measured") and missing:
+            detail = f"{detail} ({'; '.join(missing)})"
+        rows.append((name, status, detail))
+    return dict(result, rows=rows)
+
+
 def run(bench, crossing, config):
     out = WORK / bench / crossing
     commit = head()
@@ -127,7 +149,8 @@ def run(bench, crossing, config):
     if not rows:
         tail = [line for line in (proc.stdout + proc.stderr).splitlines() if line.strip()][-1:]
         failure = f"no row judged (exit {proc.returncode}): {tail[0] if tail else 'no output'}"
-    result = {"bench": bench, "crossing": crossing, "rows": rows, "cpu": cpu, "failure": failure, "commit": commit}
+    result = explained({"bench": bench, "crossing": crossing, "rows": rows, "cpu": cpu, "failure": failure,
+                        "commit": commit}, out)
     (out / "result.json").write_text(json.dumps(result, indent=1))
     return result
 
@@ -143,9 +166,9 @@ def from_document(text, commit=None):
     cells = []
     for line in text.split("\nResults\n", 1)[1].splitlines():
         if line.startswith("   * - "):
-            cells.append([line[7:].strip()])
+            cells.append([ESCAPED.sub(r"\1", line[7:].strip())])
         elif line.startswith("     -") and cells:
-            cells[-1].append(line[7:].strip())
+            cells[-1].append(ESCAPED.sub(r"\1", line[7:].strip()))
     found = {}
     for row in cells[1:]:
         if len(row) not in (6, 7):
@@ -169,7 +192,7 @@ def recorded(bench, crossing, earlier=None):
         result = json.loads(path.read_text())
         if result["cpu"] is None:
             result["cpu"] = bench_cpu(path.parent, bench)
-        return result
+        return explained(result, path.parent)
     if earlier and (bench, crossing) in earlier:
         return earlier[bench, crossing]
     return {"bench": bench, "crossing": crossing, "rows": [], "cpu": None, "failure": "not run", "commit": None}
@@ -225,6 +248,10 @@ def bad(result):
                                           for name, status, _ in result["rows"])
 
 
+def escaped(text):
+    return MARKUP.sub(r"\\\1", text)
+
+
 def table(results):
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 8 12 16 10 38 6 8", "",
              "   * - Bench", "     - Crossing", "     - Row", "     - Result", "     - Figure", "     - CPU s",
@@ -236,11 +263,12 @@ def table(results):
             state = "not run" if result["failure"] == "not run" else "run failed"
             detail = "" if state == "not run" else result["failure"]
             lines += [f"   * - {result['bench']}", f"     - {result['crossing']}", "     - ",
-                      f"     - {state}", f"     - {detail}", f"     - {cpu}", commit]
+                      f"     - {state}", f"     - {escaped(detail)}", f"     - {cpu}", commit]
             continue
         for name, status, detail in result["rows"]:
             lines += [f"   * - {result['bench']}", f"     - {result['crossing']}", f"     - {name}",
-                      f"     - {verdict(status, name, result['crossing'])}", f"     - {detail}", f"     - {cpu}",
+                      f"     - {verdict(status, name, result['crossing'])}", f"     - {escaped(detail)}",
+                      f"     - {cpu}",
                       commit]
     return "\n".join(lines)
 
@@ -285,7 +313,9 @@ two crossings are corners of a generated configuration that includes
 runs at both reference frequencies of its rows (``--at
 fref=98000000.0,102000000.0``) and its CPU time is the sum of the two runs.
 The jitter row is judged at ss alone, and a miss at a fast crossing is listed
-without failing the table.
+without failing the table. The drift bench sets its own supplies and
+temperatures, so at a crossing only its transistors and passives differ from a
+corner.
 
 .. list-table::
    :header-rows: 1
