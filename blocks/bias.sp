@@ -7,14 +7,14 @@ xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 
 * constant-gm core, 10 uA a branch
 * gm/ID about 14 at 10 uA, L 2 for matching and output resistance
-xn1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xn1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 * four times xn1, so gm is about 1/R
-xn2 pgate ngate nsrc vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xn2 pgate ngate nsrc vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
 * 6.3 kohm sets 10 uA at tt
 xrs nsrc vss vss sky130_fd_pr__res_high_po_0p69 l=12.5
 * 5 uA units at gm/ID about 10, L 2 keeps outputs within 1 % from 0.5 to 1.0 V
-xpa ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 m=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xpb pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 m=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xpa ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=2 nf=2 ad=5.22 as=5.22 pd=37.16 ps=37.16
+xpb pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=2 nf=2 ad=5.22 as=5.22 pd=37.16 ps=37.16
 * wire, about 150 um
 cwpgate pgate vss 15f
 * wire, about 60 um
@@ -37,13 +37,13 @@ xd3 cpgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xd4 divbot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * mirror outputs, 5 uA a unit
-xmop ib_op pgate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 m=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xmcml ib_cml pgate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 m=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xmdiv ib_div pgate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 m=8 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xmvco ib_vco pgate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 m=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xmob ib_ob pgate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 m=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xmmon ib_mon pgate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 m=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xmbuf ib_buf pgate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 m=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmop ib_op pgate vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=2 nf=2 ad=5.22 as=5.22 pd=37.16 ps=37.16
+xmcml ib_cml pgate vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=4 ad=10.44 as=10.44 pd=74.32 ps=74.32
+xmdiv ib_div pgate vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=2 nf=8 ad=20.88 as=20.88 pd=148.64 ps=148.64
+xmvco ib_vco pgate vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=4 ad=10.44 as=10.44 pd=74.32 ps=74.32
+xmob ib_ob pgate vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=4 ad=10.44 as=10.44 pd=74.32 ps=74.32
+xmmon ib_mon pgate vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=2 nf=2 ad=5.22 as=5.22 pd=37.16 ps=37.16
+xmbuf ib_buf pgate vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=2 nf=2 ad=5.22 as=5.22 pd=37.16 ps=37.16
 
 * pump reference, vdd/2 across a res_high_po
 * vdd/2 from two equal xhigh_po halves, about 9 uA
@@ -59,11 +59,11 @@ xa2 cpgate vref tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=
 xa3 amid amid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xa4 cpgate amid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * about 1.7 pF on the pass gate, referred to vdd for supply rejection, gives 62 deg margin
-xcc vdd cpgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcc vdd cpgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
 * pass device and its copy, 5 uA a unit
-xpp rtop cpgate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 m=5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xmcp ib_cp cpgate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 m=5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xpp rtop cpgate vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=2 nf=5 ad=13.05 as=13.05 pd=92.9 ps=92.9
+xmcp ib_cp cpgate vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=2 nf=5 ad=13.05 as=13.05 pd=92.9 ps=92.9
 * 36 kohm, the loop filter resistor's width so that Icp*R tracks
 xrcp rtop vss vss sky130_fd_pr__res_high_po_1p41 l=155.2
 * wire, about 40 um

@@ -4,7 +4,7 @@
 * bias, 10 uA in
 xmd ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 60 uA tail
-xmt tail ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt tail ib vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48
 * 5 uA each into the source and cascode gate diodes
 xmb1 vbp ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb2 vcp ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -21,8 +21,8 @@ xmi2 f2 out tail vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.9 nf=4 ad=2.9 as=4.35 
 
 * folding sources, 40 uA
 * gm/ID about 7 at L 2 keeps their noise power under half the pair's
-xmp1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmp2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmp1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
+xmp2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
 
 * cascodes, 10 uA in weak inversion
 * Wide, because at 10 um the folding node's pole cost a fifth of the bandwidth at ss.
