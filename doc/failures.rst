@@ -112,6 +112,15 @@ Drift bench repeated the raised-bias operating point
    Ten to twelve operating-point runs a corner computed the same varactor
    bias. It is now taken once per supply and temperature.
 
+Drift row met on the easiest target
+   The drift bench searched and held 3.2 GHz alone, whose search residual
+   is small, and read 0.066 V of margin at ss. It now holds the band that
+   the search picks for the output range's ends and for every target S/2 + q
+   from a searched band's centre, with the search as the logic runs it. At
+   ss, 1.71 V, a search at -40 C leaves 3.262 GHz on code 7 at 0.687 V, and
+   heating to 125 C takes vctrl to 0.507 V, 0.043 V under the window. The row
+   stays listed until the window comparator and the re-trim answer it.
+
 Phase noise of -91 dBc/Hz at 1 MHz
    The noise budget put the oscillator at 0.96 ps at ss against its 0.6 ps
    share. The tail mirror's reference (W 2 / L 0.5) was copied 150 times
@@ -133,6 +142,50 @@ Longer gate-bias resistors slowed start-up
    With 200 to 300 kohm into the varactor gates they were still 22 mV off
    8 us after bias_en at ss. Charging the gates' 11.6 pF sets that time, so
    the resistors stop at 150 kohm.
+
+Search counted on unsettled bias
+   The band search began 0.8 us after bias_en, while the varactor gates
+   were still charging through 150 kohm (about 230 mV low at ss) and the
+   tail's 25 kHz gate filter was still creeping, so a count could read more
+   than a count low and end the search one code off. The oscillator now has
+   a pre-charge input, high through BIAS, and the start-up bench judges the
+   frequency error over the search windows.
+
+Pre-charge switch on the gates rectified the swing
+   A switch straight from the gates to vgb rectified their 0.7 V swing and
+   left the gates 88 to 126 mV high at tt. The gates are now driven through
+   20 kohm and 0.2 pF taps in front of the switch.
+
+Scaled copies of the gate bias under mismatch
+   A fast scaled copy of the va and vgb chain settled quickly but left vgb
+   about 12 mV rms off under mismatch (32 mV worst of 8 draws at tt).
+   Buffers that copy the real va and vgb replaced it.
+
+va behind its own capacitor
+   xcva behind about 100 kohm has a 0.4 us time constant at ss, so va was
+   31 mV low and the gates 51 mV low when pre fell. xcva is now switched off
+   va during pre and charged from the va buffer.
+
+Buffer sensing a loaded vgb
+   With the gates hanging on vgb while the buffer sensed it, the pre-charge
+   ran at half speed and the buffer's offset grew 1.7 times, up to 0.45
+   counts under mismatch at ss. The gate resistors' common end is now
+   separated from vgb during pre.
+
+One-stage buffer in triode
+   An lvt input pair at vgb near 0.1 V went into triode and left 3.5 to
+   9 mV of offset. The buffer has two stages with a pfet_01v8 input pair.
+
+Dividers oscillating in the start-up run
+   Without a swing at their inputs the CML dividers oscillated by
+   themselves, and the non-oscillating start-up run took over 4 CPU minutes
+   at ff. The dividers now sit as loads in the short sensitivity runs.
+
+Four oscillator copies drew four mismatch samples
+   The sensitivity runs first placed four copies in one deck, which drew
+   independent mismatch values and corrupted the sensitivities (0.45
+   against 0.22 counts for the same sample). Each copy now runs in its own
+   deck with the same instance order.
 
 Divider chain
 -------------
@@ -523,10 +576,42 @@ Extracted runs three times slower
    Magic writes every finger and every mirror unit as its own device, so the
    detector-pump cell held 293 transistors against 129 instances in the
    schematic, and a pfdcp run took 2.5 to 5 times as long. tools/merge_fingers.py
-   joins parallel fingers on the same nets into one instance with m. It gives
-   the same balance to 0.01 ps on the cell's own bench at a third of the
-   time, and the pfdcp bench at ss moved by 1.2 ps (its time steps differ).
+   joins parallel fingers on the same nets into one instance. It gave the
+   same balance to 0.01 ps on the cell's own bench at a third of the time.
    The loop's benches simulate that netlist.
+
+Merged fingers carried one finger's mismatch
+   The first merge wrote each group as one finger's width with m. The kit
+   draws one mismatch value per instance and scales it by w and l without m,
+   so every merged device carried the sigma of a single finger, about the
+   square root of the finger count too large, and the pump's m=2 mirrors in
+   the schematic did the same. The merge now writes one instance of the
+   summed width, areas and perimeters, and the schematics' multi-finger
+   devices are single instances of their summed width. Over 120 seeds at tt
+   the merged and unmerged extractions give up and down current sigmas
+   within 13 and 15 % of each other, and their difference within 3 %.
+
+Summed width alone changed the currents
+   One w=48 instance fell into another model bin than its 4.8 um fingers and
+   drew 22 % less current (pfet, l 0.75), and an nfet at l 0.15 drew 14 %
+   more. The merged instance now also carries nf, the finger count, which
+   keeps the bin and matches the fingers to within 1e-6. LVS ignores nf.
+
+Sourcing pair's balance followed its wiring
+   The drawn cell's static phase error moved by 21 to 44 ps from the
+   schematic's. Removing the sinking pair's wiring (9.7 fF) moved the balance
+   by 0.1 ps, but removing the sourcing pair's (11.2 fF) moved it by 57 ps,
+   about 5 ps per fF. The cause was cmlbuf_n's 5.4 kohm loads, whose slow
+   edges keep both sourcing switches on. cmlbuf_n now runs at 360 uA with
+   half the load and level-shift resistance, and it is placed above
+   cmlbuf_p beside the pump's sourcing inputs, with the detector's down half
+   on top and the sourcing switches at the left end of their row. The
+   sourcing wiring fell to 8.6 fF and its sensitivity to about 2 ps per fF,
+   and the pairs' skew from 18 to 21 ps to 0.1 to 2 ps.
+
+Spacing slip in cmlbuf_n
+   A met1 spacing error between the vdd via and the new pair's strip was
+   fixed by moving the via 0.2 um toward the level shift.
 
 Noise budget
 ------------
@@ -604,6 +689,23 @@ A slip the bench could not see
    picks the same band under the nearer-of rule and only lengthens the
    search, so no check fails. The planted logic fault clocks the phase
    sample on div instead of divq, which the bench catches.
+
+Search decision missed setup at the slow corner
+   The search's end decision subtracted two 10-bit counts, compared them
+   and updated the code in one ref cycle. At the slow Liberty corner with a
+   5 % derate it missed setup by 0.40 ns after global routing and 0.018 ns
+   after detailed routing. The window count is now a register, and each
+   window starts from the previous edge count so that it still spans 256
+   cycles. The routed flow then gave 0.735 ns of setup slack.
+
+Power deck of the logic too large to start
+   Each kit transistor is a subcircuit that carries all 48 model bins, so
+   the routed logic's deck reached 8 GB and over ten minutes before its first
+   step. The power bench now writes each transistor size once, with its
+   parameters and the one model card of its bin, which gives the same
+   current to eight digits in 189 MB. The logic's DC operating point (about
+   13,000 transistors) did not converge in 4.5 minutes, so the deck starts
+   from 0 V with a 1 ns supply ramp and reset held low.
 
 Behavioural model
 -----------------
