@@ -187,6 +187,15 @@ Four oscillator copies drew four mismatch samples
    against 0.22 counts for the same sample). Each copy now runs in its own
    deck with the same instance order.
 
+Summed-width oscillator stalled the band deck
+   Written as single instances of their summed width with nf (the tail,
+   the cross-coupled pairs, the varactor halves and the bank switches), the
+   oscillator ran the output buffer's bench as before, but the pfdcp bench's
+   band deck at tt no longer finished (over 4 minutes against about 2 s).
+   The oscillator went back to m= fingers, so its matched pairs still share
+   one mismatch draw per instance. The bias block and the follower keep
+   their summed-width devices.
+
 Divider chain
 -------------
 
