@@ -52,7 +52,7 @@ flow:
 # It takes tens of CPU minutes, so it stays out of the sign-off; doc/whole_loop.rst holds its result.
 whole-loop:
 	mkdir -p build/whole_loop
-	SIGNOFF_CORNER=tt SIGNOFF_DIR=build/whole_loop $(PYTHON) -m benches.loop --whole 3e-6 > build/whole_loop/result.txt; \
+	SIGNOFF_CORNER=tt SIGNOFF_DIR=$(CURDIR)/build/whole_loop $(PYTHON) -m benches.loop --whole 3e-6 > build/whole_loop/result.txt; \
 	status=$$?; cat build/whole_loop/result.txt; exit $$status
 
 doc/img/pfdcp_layout.png: layout tools/plot_layout.py
