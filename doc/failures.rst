@@ -489,6 +489,33 @@ Varactor gate common mode settles over a microsecond
    snapshot leaves it about 15 mV off. Open; a shooting preset (two short
    runs interpolated to zero drift) is the likely fix.
 
+Bandwidth under the row with the gates' doublet
+   The varactor gates are AC-coupled to the tank and held at vgb through
+   150 kohm, so a step on vtune first couples 10 to 15 % of itself onto the
+   gates, which leak back with 1.4 to 2.3 us. Near the crossover the loop
+   therefore sees 0.84 to 0.87 of the settled Kvco. With that doublet in the
+   loop gain, bw_low read 1.136 MHz at ff and 98 MHz (code 14, vctrl
+   0.645 V, Kvco -95.5 MHz/V, share 0.123). R went from 47.4 to 56.9 kohm at
+   the same width, so the bias block's pump reference still tracks it, and
+   bw_low came back to 1.285 MHz.
+
+Margin at ss after R went up
+   With the larger R the crossover at code 5 (Kvco -228.7 MHz/V, ss, 98 MHz)
+   moved toward the R C2 pole and the follower's 22 MHz pole, and the margin
+   fell to 52.7 deg. C2 as drawn went from 0.19 to 0.13 pF (0.24 to 0.28 pF
+   on vctrl with the pump, op amp and follower), and the least margin is
+   55.7 deg.
+
+Doublet measurement on a free-running copy
+   A 20 ps step made the frequency wander by MHz, so the doublet runs at
+   10 ps. A strong servo on the gates' mean (3 mS, 0.5 ns low-pass) shifted
+   its copy by about 0.5 MHz and hid the fast step; it is now 1 mS behind two
+   1 ns stages, and both copies are released together. Copies held at other
+   vtune levels through the release drifted 5 % apart, so the settled gain
+   comes from a pair of its own. A share estimated from the vtune
+   capacitance (Cvt/2Ccc) read 0.096 against 0.11 measured, so the function
+   measures frequency.
+
 Whole transistor loop can't settle within its CPU limit
    After a 1 ns step the loop's own pole-zero tail (R C1 = 365 ns) needs
    1.2 to 1.45 us more before vctrl's slope over 32 cycles falls under
