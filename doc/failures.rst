@@ -405,6 +405,24 @@ Pump charge wandered at the default charge tolerance
    11 91.3 to 91.7 ps) for 40 to 75 % more CPU, so the benches keep the
    default.
 
+Lock scatter of 1 to 2 ps between equal decks
+   At ff sample 7, moving the reference edges by 0.04 ps moved the locked
+   static phase error from -73.99 to -75.67 ps, through a different
+   balance run; Kvco, the lock's start and the saved vectors each moved it
+   by under 0.05 ps. Figures from a changed deck can therefore differ by 1
+   to 2 ps. Finer steps at the behavioural div edges would cut it at a CPU
+   cost, and this is still open.
+
+Shortcuts that moved the static phase error
+   To cut the pfdcp bench's CPU, a 0.5 ns reference rise took 5 % more
+   iterations, a coarse balance with vctrl held by a source landed 8 to
+   22 ps from the held-C1 balance, a 24-cycle lock sent ff sample 7 into its
+   retry, two fine offsets started tt sample 5 1.3 ps off, and looser
+   reltol or device bypass moved spe by 0.5 to 0.7 ps. All were reverted.
+   The oscillator's decks run at a prewarped 10 ps step, both lock ends'
+   balances share decks, and the search starts from the codes that hold
+   3.2 GHz, which leaves every figure within 0.2 ps on the runs compared.
+
 Follower
 --------
 
