@@ -227,3 +227,76 @@ and the runs that cover them:
      - medium
      - Preset from a settled oscillator run (R12).
      - loop bench's slope check.
+
+The tree with the drawn detector-pump cell, the behavioural model and the
+noise budget was reviewed the same way, as netlists and code, with its CI
+run on a clean clone. These findings and their covers:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - The band search counted 0.8 us after bias_en, while the varactor
+       gates (150 kohm into 5.8 pF a side) were still about 230 mV low at ss
+       and the tail's 25 kHz gate filter was still charging, so a count could
+       read 1.4 counts low and end the search one code off.
+     - high
+     - The oscillator has a pre-charge input ``pre``, which the logic holds
+       high through BIAS (160 ref cycles, 1.63 us at 98 MHz). It ties the
+       tail gate to its reference, charges va's capacitor from a buffer and
+       drives the varactor gates from a copy of vgb. The model's lock run
+       carries the frequency error left at the first count.
+     - start-up bench, row ``window_error_counts`` (at most 0.25 count at
+       every corner, from a vdd ramp with the logic's sequence); model
+       bench's ``lock_us`` with the measured settling.
+   * - R21
+     - The drift bench held only 3.2 GHz, whose search residual is small,
+       so drift_window read 0.066 V met while a target S/2 + q off a band's
+       centre, heated at 1.71 V, goes under the window.
+     - high
+     - The drift bench searches as the logic does and holds the output
+       range's ends and every searched code's worst targets. The window
+       comparator and the re-trim answer the miss.
+     - drift bench (row ``drift_window``, now missed at ss and listed until
+       the re-trim is shown in the model).
+   * - R22
+     - A vtune step couples 10 to 15 % onto the AC-coupled varactor gates,
+       which leak back over 1.4 to 2.3 us, so the loop sees 0.84 to 0.87 of
+       the settled Kvco at its crossover, which no model carried.
+     - high
+     - The oscillator bench measures the fast and the settled gain; the
+       Verilog-A oscillator, the behavioural oscillator of the pfdcp and
+       settling runs and the loop gain carry the doublet. R rose to
+       56.9 kohm and C2 as drawn fell to 0.13 pF to keep bw_low and the
+       margin.
+     - vco bench (``kvco_fast_ratio``); model bench rows ``bw_low``,
+       ``bw_high``, ``phase_margin``; ``make whole-loop``
+       (``doc/whole_loop.rst``).
+   * - R23
+     - Merged extracted fingers carried one finger's width with m, and the
+       schematics' matched m= devices likewise, so each drew one finger's
+       mismatch, the square root of the count too large.
+     - medium
+     - The merge writes one instance of the summed width with nf; the
+       drawn cell's blocks, the bias block and the follower use single
+       instances of their summed width. The oscillator keeps m= fingers
+       (listed), since its summed-width version stalled the band deck.
+     - ``tests/test_merge_fingers.py``; up and down current sigma of the
+       merged and unmerged extraction over 120 seeds within 13 and 15 %;
+       pfdcp bench row ``spe_mismatch`` on the corrected merge.
+   * - R24
+     - In the drawn cell the sourcing pair turned on about 19 ps after the
+       sinking pair, and the static phase error moved 21 to 44 ps from the
+       schematic's.
+     - medium
+     - The sourcing pair's balance followed its wiring through cmlbuf_n's
+       slow edges, so cmlbuf_n runs at 360 uA with half its loads and sits
+       beside the pump's sourcing inputs; the skew is 0.1 to 2 ps.
+     - pfdcp bench on the extraction against the schematic at tt, ss and
+       ff, with each pair's on-time printed (``on_snk_*``, ``on_src_*``).
