@@ -31,7 +31,7 @@ a TSPC divide-by-8 close the loop.
   +--------------------------------------------------------------------------------+
   | pll_ctrl (rtl/): sequencer, band search, lock and loss of lock, re-trim, registers |
   +--------------------------------------------------------------------------------+
-      bias_en, hold, cp_en, band[3:0] back to the analog top; ref clocks it
+      bias_en, pre, hold, cp_en, band[3:0] back to the analog top; ref clocks it
 ```
 
 ## Results
@@ -194,6 +194,7 @@ total at ss was 1.9 ps (`doc/failures.rst`).
 |---|---|---|---|
 | ref | in | vdd | reference clock, 98 to 102 MHz, CMOS |
 | bias_en | in | vdd | bias enable, high to run |
+| pre | in | vdd | pre-charges the oscillator's slow bias nodes (tail gate, va, varactor gates) while high; the logic holds it high through BIAS |
 | hold | in | vdd | holds vctrl at vdd/2 for the band search |
 | cp_en | in | vdd | charge pump enable |
 | b0 to b3 | in | vdd | band code, b3 the MSB; code 0 is the highest band |
@@ -202,6 +203,17 @@ total at ss was 1.9 ps (`doc/failures.rst`).
 | divq | out | vdd | the TSPC divider's second stage, falling a quarter div period after div; the logic samples ref on it |
 | dc_hi, dc_lo | out | vdd | duty-cycle monitor flags (the monitor is not built yet) |
 | vdd, vss | supply | | 1.8 V +-5 % |
+
+Reset can be released as soon as vdd is within its range. The logic then
+holds bias_en, hold and pre high through BIAS (160 ref cycles, 1.63 us at
+98 MHz). While pre is high the oscillator's tail gate is tied to its
+reference, va's filter capacitor is charged from a buffer, and the varactor
+gates are driven from a copy of vgb, so the slow nodes that would otherwise
+take several microseconds have settled when the band search starts counting.
+The start-up bench (`benches/startup.py`) runs this from a vdd ramp and holds
+the frequency error over the search's count windows to at most a quarter
+count; releasing reset 20 us after the ramp instead gave the same figure at
+ss.
 
 ## Getting started
 
@@ -223,8 +235,12 @@ listed in `signoff/pending`. While designing, one bench runs at one corner
 with `signoff sim signoff/pll.toml BENCH --corner tt`.
 
 `make build` builds the model's oscillator (OpenVAF) and logic (Icarus) under
-`build/model/` and the drawn cell (`make layout`: GDS, extraction and merged
-fingers under `build/`), `make crossings` runs each block's shortest bench at the
+`build/model/`, the drawn cell (`make layout`: GDS, extraction and merged
+fingers under `build/`) and the logic's layout (`make flow`: the stock
+OpenROAD-flow-scripts flow on sky130hd into `build/flow/`, whose reports the
+flow bench reads and whose routed netlist the power bench simulates).
+`make whole-loop` runs the whole transistor loop at tt for 3 us after a 1 ns
+step and compares it with the model (`doc/whole_loop.rst`), `make crossings` runs each block's shortest bench at the
 crossings and writes `doc/crossings.rst`, and `make plots` redraws the lock
 transient.
 
@@ -235,6 +251,7 @@ transient.
 | `blocks/` | one SPICE subcircuit a file; `pfdcp.sp` (the drawn cell) and `pll.sp` are the levels above |
 | `layout/` | `pfdcp.py`, the gdstk script that draws the detector-pump cell |
 | `rtl/` | the logic, `pll_ctrl` (SystemVerilog), and its testbenches under `rtl/tb/`; see `doc/logic.rst` |
+| `flow/` | the logic's OpenROAD-flow-scripts settings (`config.mk`, `constraint.sdc`) and `run.sh` |
 | `model/` | the behavioural loop: Verilog-A oscillator, XSPICE detector and dividers, the logic through d_cosim |
 | `benches/` | the sign-off benches (`python3 -m benches.NAME`) and design benches |
 | `liplcsynth/` | measurements and the ngspice runner |
