@@ -65,24 +65,27 @@ xmd8p dnb vss dbar_buf vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 nf=1 ad=1.827 as
 
 * reset
 * two mirrored stacks, so neither side arrives at the bottom of the stack
-xmr0p0 rst gu1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xmr0p1 rst gu2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xmr0p2 rst gd2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xmr0p3 rst gd1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xmr0n0 rst gu1 r0_s1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmr0n1 r0_s1 gu2 r0_s2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmr0n2 r0_s2 gd2 r0_s3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmr0n3 r0_s3 gd1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmr1n0 rst gd1 r1_s1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmr1n1 r1_s1 gd2 r1_s2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmr1n2 r1_s2 gu2 r1_s3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmr1n3 r1_s3 gu1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* delay chain, 4x last for the four NAND inputs
+* The stacks and the chain are sized up (nfets 1.5, pfets 2 times the unit), so the drawn
+* wiring on rst, rst1 and rstd (about 30 fF) adds 54 ps to the on-time at ss rather than
+* 96 ps. With unit stacks the extracted static phase error sat 16 ps over the schematic's.
+xmr0p0 rst gu1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xmr0p1 rst gu2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xmr0p2 rst gd2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xmr0p3 rst gd1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xmr0n0 rst gu1 r0_s1 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xmr0n1 r0_s1 gu2 r0_s2 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xmr0n2 r0_s2 gd2 r0_s3 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xmr0n3 r0_s3 gd1 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xmr1n0 rst gd1 r1_s1 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xmr1n1 r1_s1 gd2 r1_s2 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xmr1n2 r1_s2 gu2 r1_s3 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xmr1n3 r1_s3 gu1 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+* delay chain, its last stage drives the eight reset inputs
 * Two stages, not four: the drawn detector's wiring adds about two stages to the reset
 * path, and with four the on-time grew from 240 to 356 ps at ss. The extracted cell
-* is on for 260 ps at ss and 165 ps at ff.
-xmc1p rst1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xmc1n rst1 rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* is on for 177 ps at ss and 112 ps at ff, the schematic for 123 and 73 ps.
+xmc1p rst1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xmc1n rst1 rst vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmc4p rstd rst1 vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 nf=1 ad=2.436 as=2.436 pd=17.38 ps=17.38
-xmc4n rstd rst1 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xmc4n rstd rst1 vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
 .ends pfd

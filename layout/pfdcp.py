@@ -408,19 +408,19 @@ def pfd_slots(side):
     # reset stacks: each half holds one of the two mirrored stacks, next to the shared vss strap
     if o == "u":
         reset = [
-            (D("mr0p0", 2.1, g1, "vdd", "rst"), D("mr0n0", 1.68, g1, "rst", "r0_s1"), []),
-            (D("mr0p1", 2.1, g2, "rst", "vdd"), D("mr0n1", 1.68, g2, "r0_s1", "r0_s2"), ["gu2", "gd2"]),
-            (None, D("mr0n2", 1.68, h2, "r0_s2", "r0_s3"), []),
-            (None, D("mr0n3", 1.68, h1, "r0_s3", "vss"), ["gu1", "gd1", "rst"]),
-            (D("mc1p", 2.1, "rst", "vdd", "rst1"), D("mc1n", 0.84, "rst", "vss", "rst1"), ["rst1", "rstd"]),
+            (D("mr0p0", 4.2, g1, "vdd", "rst"), D("mr0n0", 2.52, g1, "rst", "r0_s1"), []),
+            (D("mr0p1", 4.2, g2, "rst", "vdd"), D("mr0n1", 2.52, g2, "r0_s1", "r0_s2"), ["gu2", "gd2"]),
+            (None, D("mr0n2", 2.52, h2, "r0_s2", "r0_s3"), []),
+            (None, D("mr0n3", 2.52, h1, "r0_s3", "vss"), ["gu1", "gd1", "rst"]),
+            (D("mc1p", 4.2, "rst", "vdd", "rst1"), D("mc1n", 1.68, "rst", "vss", "rst1"), ["rst1", "rstd"]),
         ]
     else:
         reset = [
-            (D("mr0p3", 2.1, g1, "vdd", "rst"), D("mr1n0", 1.68, g1, "rst", "r1_s1"), []),
-            (D("mr0p2", 2.1, g2, "rst", "vdd"), D("mr1n1", 1.68, g2, "r1_s1", "r1_s2"), ["gu2", "gd2"]),
-            (None, D("mr1n2", 1.68, h2, "r1_s2", "r1_s3"), []),
-            (None, D("mr1n3", 1.68, h1, "r1_s3", "vss"), ["gu1", "gd1", "rst"]),
-            (D("mc4p", 4.2, "rst1", "vdd", "rstd", 2), D("mc4n", 1.68, "rst1", "vss", "rstd", 2), ["rst1", "rstd"]),
+            (D("mr0p3", 4.2, g1, "vdd", "rst"), D("mr1n0", 2.52, g1, "rst", "r1_s1"), []),
+            (D("mr0p2", 4.2, g2, "rst", "vdd"), D("mr1n1", 2.52, g2, "r1_s1", "r1_s2"), ["gu2", "gd2"]),
+            (None, D("mr1n2", 2.52, h2, "r1_s2", "r1_s3"), []),
+            (None, D("mr1n3", 2.52, h1, "r1_s3", "vss"), ["gu1", "gd1", "rst"]),
+            (D("mc4p", 4.2, "rst1", "vdd", "rstd", 2), D("mc4n", 2.52, "rst1", "vss", "rstd", 2), ["rst1", "rstd"]),
         ]
 
     # latches, NAND3, taper and outputs; the nfet stacks share strips through met1 jumpers
@@ -889,14 +889,14 @@ def _pair(cell, model, w, x, y):
     return a, b, tail
 
 
-def _inputs(cell, a, b):
+def _inputs(cell, a, b, rise=1.3):
     """Gates of a (inn) and b (inp) up on met2, then left on met1 to met2 pins on the left edge.
 
     b's line runs above a's, so the two never cross on one metal."""
     bar_y = _centre(a.gate)[1]
-    for device, name, rise in ((a, "inn", 0.65), (b, "inp", 1.3)):
+    for device, name, y_rise in ((a, "inn", 0.65), (b, "inp", rise)):
         x = _centre(device.gate)[0]
-        y = snap(bar_y + rise)
+        y = snap(bar_y + y_rise)
         via_stack(cell, x, bar_y, "met1", "met2")
         rect(cell, "met2", (x - LINE / 2, bar_y, x + LINE / 2, y))
         via_stack(cell, x, y, "met1", "met2")
@@ -904,7 +904,7 @@ def _inputs(cell, a, b):
         rect(cell, "met1", (via_x, y - LINE / 2, x, y + LINE / 2))
         via_stack(cell, via_x, y, "met1", "met2")
         pin(cell, "met2", name, (0, y - 0.25, via_x + 0.13, y + 0.25))
-    return snap(bar_y + 1.3 + LINE / 2)
+    return snap(bar_y + rise + LINE / 2)
 
 
 def _output_pin(cell, name, x, y):
@@ -983,7 +983,9 @@ def draw_cmlbuf_p(lib):
     pair_y = snap(n_bottom + 0.3 + 0.6)
     a, b, tail = _pair(cell, pfet, pair_w, snap(out_p - (mos_size(pair_w, 0.15, 1)[0] - 0.155)), pair_y)
     rect(cell, "met1", (tail[0], tail[1], RIGHT_TRUNK[1], tail[3]))
-    inputs_top = _inputs(cell, a, b)
+    # up and upb switch against each other along a long run to the edge, so their lines are
+    # kept 1.35 um apart. Each fF between them moved the extracted balance by about 3.5 ps.
+    inputs_top = _inputs(cell, a, b, rise=2.0)
 
     rows_y = snap(inputs_top + 0.15 + 0.6)
     gate_y, drain_y, rows_top = _tail_array(cell, pfet, 5, 0.5, 6, ROWS_X0, rows_y, LEFT_TRUNK, RIGHT_TRUNK)
@@ -1988,10 +1990,12 @@ def draw_pfdcp(lib, pfd, cmlbuf_p, cmlbuf_n, cp, opamp):
     width = amp.x + amp.width
 
     # detector to buffers: a met3 lane each in the gap, met2 runs into the pins
-    lanes = iter(det.width + 1.0 + ROUTE_PITCH * k for k in range(6))
-    for a, b, pin_a, pin_b in ((det, bufp, "up", "inp"), (det, bufp, "upb", "inn"),
-                               (det, bufn, "dnb", "inn"), (det, bufn, "dn", "inp")):
-        (xa, ya), (xb, yb), lane = a.at(pin_a), b.at(pin_b), snap(next(lanes))
+    # A true output and its complement switch against each other, so their lanes are kept
+    # three pitches apart. The up lanes run below the detector's outputs and the down lanes
+    # above, so the two pairs can share lane positions.
+    for a, b, pin_a, pin_b, k in ((det, bufp, "up", "inp", 0), (det, bufp, "upb", "inn", 3),
+                                  (det, bufn, "dnb", "inn", 0), (det, bufn, "dn", "inp", 3)):
+        (xa, ya), (xb, yb), lane = a.at(pin_a), b.at(pin_b), snap(det.width + 1.0 + ROUTE_PITCH * k)
         router.route(pin_a, [(xa, ya), (lane, ya), (lane, yb), (xb, yb)])
 
     # buffers to pump
