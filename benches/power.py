@@ -1,6 +1,6 @@
 """Power of the whole IP at tt: the analog part locked, plus the routed logic in a deck of its own.
 
-The analog part runs locked at its preset point for five reference cycles. The
+The analog part runs locked at its preset point for two reference cycles. The
 logic is the flow's routed netlist (build/flow/.../6_final.v, written by
 `make build`) as instances of the kit's sky130_fd_sc_hd cells on transistors,
 each net loaded by its capacitance from the flow's extraction (6_final.spef).
@@ -25,7 +25,8 @@ from liplcsynth.loopdeck import FREF, deck, detector_reset, first_edges, lock_po
 from liplcsynth.spice import ROOT, SimulationError, cpu_seconds, read_wrdata, run, signoff_context
 from liplcsynth.stimulus import EDGE
 
-CYCLES = 5
+# The locked analog part draws the same power each cycle to 0.05 %, so two cycles do.
+CYCLES = 2
 # ref falls with div's first edge of the free run and then once a period. The loop
 # starts from its lock presets, so one lead cycle before the average is enough: at tt
 # three lead cycles read 0.03 % lower.
@@ -58,6 +59,10 @@ LOCK_START = 12e-9
 LOGIC_MAX_STEP = 0.5e-9
 # Checked on a 12 ns run from reset: 0.8 % on the mean power against reltol=1e-3.
 LOGIC_RELTOL = 0.005
+# Most of the logic's devices sit still in a given step, so their evaluation is bypassed
+# while their terminals hold. With the looser absolute tolerances this takes a third
+# off the run and moves the power by under 0.1 %.
+LOGIC_OPTIONS = "bypass=1 abstol=1e-9 vntol=1e-4"
 SUPPLIES = {"VPWR": "vdl", "VPB": "vdl", "VGND": "0", "VNB": "0"}
 # ref through 50 ohm as in the loop's deck; div, divq and the static pins through 1 kohm
 SOURCE_OHMS = {"ref_clk": 50}
@@ -517,7 +522,7 @@ def logic_deck(ctx, circuit, ports, stop, cells, fref=FREF):
 .include {cells}
 vlogic vdl 0 pwl(0 0 {SUPPLY_RAMP:.4e} {vdd})
 {body}
-.options method=trap klu reltol={LOGIC_RELTOL}
+.options method=trap klu reltol={LOGIC_RELTOL} {LOGIC_OPTIONS}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -185,6 +185,11 @@ def test_logic_deck_drives_ref_div_and_divq_at_lock():
     assert f"v_{nodes['addr']} {nodes['addr']}_s 0 0" in deck
     assert f"cl_{nodes['lock']} {nodes['lock']} 0 1e-14" in deck
     assert "vlogic vdl 0 pwl(0 0 1.0000e-09 1.8)" in deck
+    options = next(line.split() for line in deck.splitlines() if line.startswith(".options"))
+    assert {"method=trap", "klu", "reltol=0.005", "bypass=1", "abstol=1e-9", "vntol=1e-4"} == set(options[1:])
+    run = next(line.split() for line in deck.splitlines() if line.startswith("tran"))
+    assert float(run[1]) == float(run[4]) == pytest.approx(0.5e-9)
+    assert float(run[2]) == pytest.approx(60e-9) and run[5] == "uic"
 
 
 def test_reset_is_released_on_quick_ref_edges_before_lock():
