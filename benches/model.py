@@ -1,10 +1,18 @@
-"""Model bench: every block measured at the corner, the behavioural loop's bandwidth, margin and lock time."""
+"""Model bench: every block measured at the corner, the behavioural loop's bandwidth, margin and lock time.
+
+The lock run carries the oscillator's start-up settling. The start-up bench's measurement
+(liplcsynth.startup) runs at this corner and fref, and the tank frequency's error from the
+oscillator's own slow nodes (gate common mode and tail gate) over the search is fitted as an
+error at the first count decaying with one time constant, which the model's oscillator adds
+to its frequency. vtune's settling through the hold path is left out of it, since the model's
+hold source and filter already give it.
+"""
 
 import os
 import sys
 from pathlib import Path
 
-from liplcsynth import loopgain, model
+from liplcsynth import loopgain, model, startup
 from liplcsynth.spice import SimulationError, cpu_seconds, signoff_context
 
 
@@ -34,8 +42,9 @@ def main():
         fit = model.measure_blocks(ctx, fref)
         points = model.operating_points(fit, fref)
         low, high, margin = loopgain.worst(points)
-        lock = model.lock_time(ctx, fit, fref)
-    except (SimulationError, ValueError) as exc:
+        settling = model.start_settling(ctx, fref)
+        lock = model.lock_time(ctx, fit, fref, settling)
+    except (SimulationError, ValueError, OSError) as exc:
         print(f"model bench failed: {exc}", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds():.0f}")
         return 1
@@ -55,6 +64,11 @@ def main():
         "lock_us": lock["lock"] * 1e6,
         "lock_code": lock["code"],
         "lock_vctrl_v": lock["vctrl"],
+        "startup_error_mhz": settling["error"] / 1e6,
+        "startup_tau_us": settling["tau"] * 1e6,
+        "startup_window_counts": startup.worst(settling["counts"]),
+        "startup_carried_counts": startup.worst(settling["carried_counts"]),
+        "startup_fit_miss_counts": max(abs(f - c) for f, c in zip(settling["fit_counts"], settling["carried_counts"])),
         "bands_reaching": len({p["code"] for p in points}),
         "kvco_min_mhz_per_v": min(abs(p["kvco"]) for p in points) / 1e6,
         "kvco_max_mhz_per_v": max(abs(p["kvco"]) for p in points) / 1e6,

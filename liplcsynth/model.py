@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from liplcsynth import bandtable, detector, divider, follower, loopfilter, loopgain, measure, pump
+from liplcsynth import bandtable, detector, divider, follower, loopfilter, loopgain, measure, pump, startup
 from liplcsynth.oscillator import doublet, has_subckt
 from liplcsynth.spice import ROOT, SimulationError, read_wrdata, run
 from liplcsynth.stimulus import reference
@@ -236,15 +236,56 @@ def compile_model(workdir, logic):
     return built
 
 
+# Start-up settling of the oscillator's bias
+
+def first_edge_phase(release, fref):
+    """Share of a period from release to ref's next rising edge; the deck's ref rises at whole periods."""
+    if not (release >= 0 and fref > 0):
+        raise ValueError("garbled release or fref")
+    return float(-release * fref % 1.0)
+
+
+def start_settling(ctx, fref):
+    """The oscillator's start-up frequency error at the context's corner, timed as the lock run's
+    logic times it, fitted over the search (liplcsynth.startup.settling)."""
+    ctx = resolved(ctx)
+    return startup.settling(dict(ctx, dir=ctx["dir"] / "startup"), fref, first_edge_phase(RELEASE, fref))
+
+
+def start_parameters(settling):
+    """The pll_model instance's parameters for a settling, timed from the deck's reset release."""
+    if not (np.isfinite(settling["fraction"]) and settling["tau"] > 0 and settling["after_release"] >= 0):
+        raise ValueError("garbled start-up settling")
+    return {"osc_start_error": settling["fraction"], "osc_start_time": RELEASE + settling["after_release"],
+            "osc_start_tau": settling["tau"]}
+
+
+def set_instance(text, values):
+    """text with values added to its one pll_model instance line."""
+    pattern = re.compile(r"^(x\S+\s[^\n]*\spll_model)[ \t]*$", re.MULTILINE | re.IGNORECASE)
+    added = " ".join(f"{name}={value:.9g}" for name, value in values.items())
+    text, count = pattern.subn(lambda m: f"{m.group(1)} {added}", text)
+    if count != 1:
+        raise ValueError(f"the deck has {count} pll_model instances")
+    return text
+
+
 # Lock from reset release
 
-def lock_time(ctx, fit, fref):
-    """Reset release to lock in s with the logic through d_cosim, and the band and vctrl at lock."""
+def lock_time(ctx, fit, fref, settling=None):
+    """Reset release to lock in s with the logic through d_cosim, and the band and vctrl at lock.
+
+    settling is the oscillator's start-up settling (start_settling); without it the
+    oscillator starts settled.
+    """
     ctx = resolved(ctx)
     workdir = Path(ctx["dir"]) / "lock"
     values = parameters(fit, fref, LOCK_STEP, LOCK_EDGE)
     values.update(t_release=RELEASE, t_stop=LOCK_STOP)
-    deck = set_paths(set_parameters(DECK.read_text(), values), compile_model(workdir, logic=True))
+    deck = set_parameters(DECK.read_text(), values)
+    if settling is not None:
+        deck = set_instance(deck, start_parameters(settling))
+    deck = set_paths(deck, compile_model(workdir, logic=True))
     log = run(deck, workdir, "lock", timeout=3600)
     found = {}
     for name in ("time", "v(lock)", "v(b0)", "v(b1)", "v(b2)", "v(b3)", "v(xpll.vctrl)"):

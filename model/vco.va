@@ -46,13 +46,19 @@ module vco_model(vtune, b0, b1, b2, b3, x, y);
   parameter real share_slope = 0.0;
   parameter real tau = 1e-6 from (0:inf);
 
+  // start-up settling of the oscillator's slow bias nodes: a fractional frequency error
+  // start_error, held until start_time and decaying with start_tau after it
+  parameter real start_error = 0.0;
+  parameter real start_time = 0.0 from [0:inf);
+  parameter real start_tau = 1e-6 from (0:inf);
+
   parameter real vdd = 1.8;
   parameter real prescale = 4.0 from [1:inf);
   parameter real restore = 0.05 from (0:inf);
   parameter real tstep = 0.0 from [0:inf);
   parameter real tedge = 0.0 from [0:inf);
 
-  real bit0, bit1, bit2, bit3, code, base, k1, k2, k3, d, dclip, shape, w, r2, coupled;
+  real bit0, bit1, bit2, bit3, code, base, k1, k2, k3, d, dclip, shape, w, r2, coupled, settling;
 
   analog begin
     bit0 = min(max(V(b0) / vdd, 0.0), 1.0);
@@ -81,7 +87,8 @@ module vco_model(vtune, b0, b1, b2, b3, x, y);
     d = V(vtune) - coupled * (V(vtune) - V(gate)) - v0;
     dclip = min(max(d, dlow), dhigh);
     shape = dclip * (k1 + dclip * (k2 + dclip * k3)) + (d - dclip) * (k1 + dclip * (2 * k2 + 3 * dclip * k3));
-    w = `M_TWO_PI / sqrt(max(base + shape, 1e-4)) * 1e9 / prescale;
+    settling = start_error * exp(-max($abstime - start_time, 0.0) / start_tau);
+    w = `M_TWO_PI / sqrt(max(base + shape, 1e-4)) * 1e9 / prescale * (1 + settling);
 
     // The trapezoidal rule slows a sampled rotation by about (w h)^2 / 12, so the
     // rate is prewarped for the largest step the deck allows.

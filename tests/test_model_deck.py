@@ -230,3 +230,60 @@ def test_no_lock_when_the_run_reaches_its_end(tmp_path, monkeypatch):
     ctx = {"corner": "tt", "dir": tmp_path, "header": tmp_path / "none", "netlist": tmp_path / "none"}
     with pytest.raises(SimulationError):
         model.lock_time(ctx, typical_fit(), 100e6)
+
+
+# Start-up settling
+
+def test_first_edge_phase_of_the_decks_reference():
+    # ref rises at whole periods, so 100 ns is 9.8 periods at 98 MHz and 10.2 at 102 MHz
+    assert model.first_edge_phase(100e-9, 98e6) == pytest.approx(0.2)
+    assert model.first_edge_phase(100e-9, 102e6) == pytest.approx(0.8)
+    with pytest.raises(ValueError):
+        model.first_edge_phase(100e-9, 0.0)
+
+
+def test_start_parameters_are_timed_from_the_release():
+    settling = {"fraction": -2e-4, "tau": 1.5e-6, "after_release": 1.8e-6}
+    values = model.start_parameters(settling)
+    assert values == {"osc_start_error": -2e-4, "osc_start_time": pytest.approx(model.RELEASE + 1.8e-6),
+                      "osc_start_tau": 1.5e-6}
+    for garbled in (dict(settling, tau=0.0), dict(settling, fraction=np.nan), dict(settling, after_release=-1e-9)):
+        with pytest.raises(ValueError):
+            model.start_parameters(garbled)
+
+
+def test_settling_goes_on_the_decks_one_instance():
+    text = model.set_instance(model.DECK.read_text(), {"osc_start_error": 1e-4, "osc_start_tau": 2e-6})
+    lines = [line for line in text.splitlines() if line.endswith("pll_model osc_start_error=0.0001 osc_start_tau=2e-06")]
+    assert len(lines) == 1 and lines[0].startswith("xpll ")
+    with pytest.raises(ValueError):
+        model.set_instance("* no instance\n", {"osc_start_error": 1e-4})
+    with pytest.raises(ValueError):
+        model.set_instance("xa a b pll_model\nxb a b pll_model\n", {"osc_start_error": 1e-4})
+
+
+def test_oscillator_start_settling_is_held_then_decays(tmp_path):
+    # +1e-3 held until 300 ns, then decaying with 150 ns; each span's mean frequency
+    # against the run's end gives the mean of the error over it
+    fit = typical_fit()
+    fit["doublet"] = dict(fit["doublet"], share=0.0, slope=0.0)
+    paths = model.compile_model(tmp_path, logic=False)
+    deck = model.step_deck(fit, 100e6, paths, 9, 1.0, [], 1.0, 1.3e-6)
+    deck = model.set_instance(deck, {"osc_start_error": 1e-3, "osc_start_time": 300e-9, "osc_start_tau": 150e-9})
+    deck = deck.replace("save v(ref) v(div) v(xpll.vctrl)", "save v(div)")
+    deck = deck.replace("wrdata step.dat v(ref) v(div) v(xpll.vctrl)", "wrdata step.dat v(div)")
+    run(deck, tmp_path, "settling")
+    data = read_wrdata(tmp_path / "step.dat")
+    edges = measure.edges(data["time"], data["v(div)"], VDD, rising=False)
+
+    def mean_error(start, end):
+        inside = edges[(edges > start) & (edges < end)]
+        span = np.linspace(inside[0], inside[-1], 20001)
+        error = 1e-3 * np.exp(-np.maximum(span - 300e-9, 0) / 150e-9)
+        return (inside.size - 1) / (inside[-1] - inside[0]), float(np.mean(error))
+
+    settled, late = mean_error(1.0e-6, 1.3e-6)
+    for start, end in ((50e-9, 290e-9), (300e-9, 550e-9), (550e-9, 900e-9)):
+        frequency, expected = mean_error(start, end)
+        assert frequency / settled - 1 == pytest.approx(expected - late, abs=2e-5)
+    assert mean_error(50e-9, 290e-9)[0] / settled - 1 == pytest.approx(1e-3, abs=3e-5)

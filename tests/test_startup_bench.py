@@ -5,8 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import benches.startup as startup
-from benches.startup import (cycle_mean, decay_time, frequency_error, logic_timing, sensitivities, sequence,
+import benches.startup as bench
+from liplcsynth import startup
+from liplcsynth.startup import (cycle_mean, decay_time, frequency_error, logic_timing, sensitivities, sequence,
                              settled_values, slow_nodes, window_errors, worst)
 from liplcsynth.spice import SimulationError, read_wrdata
 
@@ -43,7 +44,7 @@ def test_bench_fails_when_the_logic_cannot_be_read(tmp_path, monkeypatch, capsys
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     monkeypatch.setattr(startup, "CONTROL", tmp_path / "none.sv")
-    assert startup.main() == 1
+    assert bench.main() == 1
     assert "cpu_s" in capsys.readouterr().out
 
 
@@ -200,3 +201,65 @@ def test_decay_time_fails_when_the_error_stays():
         decay_time(t, np.full_like(t, 1e6), 1e-6)
     with pytest.raises(ValueError):
         decay_time(t, np.full_like(t, 1e6), 20e-6)
+
+
+# settling fit for the model
+
+def test_fit_recovers_a_decay_of_either_sign():
+    t = np.linspace(0, 12e-6, 6001)
+    for amplitude in (0.8e6, -1.3e6):
+        error = amplitude * np.exp(-(t - 2e-6) / 1.4e-6)
+        fit = startup.fit_settling(t, error, 2e-6, 11e-6)
+        assert fit["error"] == pytest.approx(amplitude, rel=3e-3)
+        assert fit["tau"] == pytest.approx(1.4e-6, rel=3e-3)
+        assert fit["rms"] < 1e-3 * abs(amplitude)
+
+
+def test_fit_of_the_case_run_starts_at_its_span():
+    slow = slow_nodes(read_wrdata(CASES / "startup_slow.dat"))
+    error = frequency_error(slow, FINAL, SLOPES)
+    fit = startup.fit_settling(slow["time"], error, 2e-6, 7e-6)
+    assert fit["error"] == pytest.approx(2.5e6 * np.exp(-2), rel=5e-3)
+    assert fit["tau"] == pytest.approx(1e-6, rel=5e-3)
+
+
+def test_fit_fails_on_garbled_input_or_span():
+    t = np.linspace(0, 10e-6, 101)
+    error = 1e6 * np.exp(-t / 1e-6)
+    with pytest.raises(ValueError):
+        startup.fit_settling(t, error, 5e-6, 12e-6)
+    with pytest.raises(ValueError):
+        startup.fit_settling(t, np.where(t > 5e-6, np.nan, error), 1e-6, 9e-6)
+    with pytest.raises(ValueError):
+        startup.fit_settling(t[::-1], error, 1e-6, 9e-6)
+    with pytest.raises(ValueError):
+        startup.fit_settling(t, np.zeros_like(t), 1e-6, 9e-6)
+
+
+def test_settling_curve_is_held_before_its_start():
+    curve = startup.settling_curve([0.0, 1e-6, 2e-6], 3e5, 1e-6, 0.5e-6)
+    assert curve[0] == curve[1] == 3e5
+    assert curve[2] == pytest.approx(3e5 * np.exp(-2))
+
+
+def test_settling_carries_the_oscillators_own_nodes_timed_from_reset_release(monkeypatch):
+    # the gates give -0.9 MHz decaying with 1.2 us from the first count; vtune's +2 MHz is
+    # the model's own and stays out of the fit, but not out of the bench's counts
+    t = np.linspace(0, 14e-6, 7001)
+    windows = [(3e-6, 5.5e-6), (5.7e-6, 8.2e-6), (8.4e-6, 10.9e-6), (11.1e-6, 13.6e-6)]
+    carried = -0.9e6 * np.exp(-(t - 3e-6) / 1.2e-6)
+    slow = {"time": t, "gate": FINAL["gate"] + carried / SLOPES["gate"], "tgate": np.full_like(t, FINAL["tgate"]),
+            "vtune": FINAL["vtune"] + 2e6 * np.exp(-t / 1.5e-6) / SLOPES["vtune"]}
+    error = frequency_error(slow, FINAL, SLOPES)
+    found = {"slow": slow, "final": FINAL, "slopes": SLOPES, "times": {"windows": windows}, "timing": {"WINDOW": 256},
+             "error": error, "start": 3e-6, "f0": 3.2e9, "counts": window_errors(t, error, windows, 3.2e9, 256)}
+    monkeypatch.setattr(startup, "measure", lambda ctx, f_ref, phase: found)
+    settled = startup.settling({}, 98e6)
+    assert settled["after_release"] == pytest.approx(3e-6 - startup.RELEASE)
+    assert settled["fraction"] == pytest.approx(-0.9e6 / 3.2e9, rel=3e-3)
+    assert settled["tau"] == pytest.approx(1.2e-6, rel=3e-3)
+    expected = window_errors(t, carried, windows, 3.2e9, 256)
+    assert settled["carried_counts"] == pytest.approx(expected, abs=1e-6)
+    assert settled["fit_counts"] == pytest.approx(expected, abs=2e-4)
+    assert settled["counts"][0] > expected[0] + 0.01
+    assert expected[0] < 0

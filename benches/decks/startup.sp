@@ -1,7 +1,7 @@
 oscillator bias from a vdd ramp, sequenced as the logic does it, with the tank at rest
 * Run from a folder that holds startup_setup.spice: the corner's models (with .param vdd),
 * the cells bias, vco, vbuf, vhold and lpf, and .param ramp, t_on, t_off and t_stop.
-* benches/startup.py writes it.
+* liplcsynth/startup.py writes it.
 .include startup_setup.spice
 
 * supply ramp; the DC values are the settled state that op reports

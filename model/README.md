@@ -14,6 +14,7 @@ bandwidth and margin and its lock time from reset release.
 |---|---|---|---|
 | oscillator | vco.va | two states x, y turning at f/4, pulled back to the unit circle | `liplcsynth.bandtable`: 16 bands at vdd/2, two bands over the lock range |
 | varactor gates' doublet | vco.va | a state that follows vtune with tau; the table reads vtune less share of the difference | `liplcsynth.oscillator.doublet`: a 40 mV step at both ends of the lock range |
+| start-up settling | vco.va | a fractional frequency error held until the first count, then decaying with one time constant | `liplcsynth.startup`: the start-up bench's slow run and sensitivities at the bench's corner and fref |
 | dividers | loop.sp | x's rising zero crossing after the CML and cml2cmos delays, then three toggling flip-flops (tspc8) | `liplcsynth.divider`: the chain from a 3.2 GHz tank stand-in |
 | detector | loop.sp | two latches on the falling edges, cleared together | `liplcsynth.detector`: delays, on-times and net charge for coincident edges |
 | pump | loop.sp | UP sinks, DN sources, each current linear in vctrl | `liplcsynth.pump`: UP or DN held, vctrl held at vdd/2 +- 0.3 V |
@@ -54,6 +55,53 @@ apart by the servo. The window ratios scatter by about 2 % from the tank's own
 slow settling, and tau is the gate network's time constant from an AC run at
 the operating point, scaled to the running share.
 
+The lock run also carries the oscillator's start-up settling. When the search
+starts counting, the varactor gates' common mode and the tail's filtered gate
+are still moving, so the tank runs a little off its settled frequency. The
+model bench runs the start-up bench's measurement at its own corner and fref
+(`liplcsynth.startup`: bias, oscillator, follower, hold and filter on
+transistors from a vdd ramp, sequenced as the logic does it, and the
+oscillator's sensitivity to each slow node). It fits the error that these two
+nodes give from the first count to the end of the fourth as
+A exp(-(t - t1) / tau), where t1 is the first count's start after reset
+release. The module multiplies its rate by
+
+    1 + start_error exp(-max(t - start_time, 0) / start_tau)
+
+with start_error = A over the settled tank frequency, so every band moves by
+the same share. The error is held before the first count, where only the
+search's settling cycles see it. The pll_model instance takes the three values
+(`osc_start_error`, `osc_start_time`, `osc_start_tau`) and defaults to none, so
+the deck run by hand starts settled.
+
+vtune's own settling through the hold path is the larger part of the start-up
+bench's error, but it is left out of the fit, since the model's hold source and
+filter already settle vctrl the same way. Against the start-up run at 98 MHz,
+the model's vctrl was within 0.06 mV of the transistor vtune's distance from
+its settled value at the first count at every corner (tt -2.68 against
+-2.62 mV, ss -6.39 against -6.33 mV, ff -0.78 against -0.74 mV), so adding it
+again would count it twice.
+
+| Corner | fref (MHz) | A (MHz) | tau (us) | Carried, worst window (counts) | Every slow node (counts) | lock_us settled | lock_us with settling |
+|---|---|---|---|---|---|---|---|
+| tt | 98 | +0.205 | 5.20 | +0.013 | +0.021 | 14.186 | 14.186 |
+| tt | 102 | +0.213 | 5.08 | +0.014 | +0.023 | 13.527 | 13.527 |
+| ss | 98 | -0.068 | 2.94 | -0.003 | +0.023 | 14.074 | 14.074 |
+| ss | 102 | -0.209 | 0.24 | -0.002 | +0.028 | 13.596 | 13.635 |
+| ff | 98 | +0.391 | 3.19 | +0.021 | +0.022 | 14.074 | 14.074 |
+| ff | 102 | +0.395 | 3.18 | +0.021 | +0.023 | 13.616 | 13.528 |
+
+These are from the model bench on the schematic (`signoff sim signoff/pll.toml
+model --corner C --at fref=F --schematic`). The settled column is the same
+lock deck run again with the instance's settling taken out. At ss the gates
+pull the tank slightly low while the tail gate pulls it high, so what is
+carried there is small and changes sign over the search. The fit stays within
+0.002 counts of the carried error in every window. The settling is far from
+moving a search decision, so the band at lock is the same with and without it,
+and only the acquisition's start phase moves lock_us by a few reference cycles.
+The measurement adds about 17 CPU s to each model bench run, as much as the
+start-up bench itself.
+
 The states turn at a quarter of the tank frequency, which is exactly what the
 two CML stages deliver. At the tank's own 3.2 GHz a 20 us lock run would need
 about four times as many steps. The trapezoidal rule slows a sampled rotation
@@ -90,9 +138,14 @@ afresh in its run folder, and runs the same deck.
 | bw_min_mhz, bw_max_mhz | least and greatest unity-gain frequency of the open loop over every band that reaches 3.136 to 3.264 GHz, vctrl swept over vdd/2 +- 0.3 V, with each band's lock point at the bench's fref |
 | f3db_at_bw_min_mhz, f3db_at_bw_max_mhz | closed-loop -3 dB frequency at those two points |
 | pm_min_deg | least phase margin over the same points |
-| lock_us | reset release to lock, band search included, with the logic through d_cosim |
+| lock_us | reset release to lock, band search included, with the logic through d_cosim and the start-up settling |
+| startup_error_mhz, startup_tau_us | the fitted start-up settling that the lock run carries, A and tau |
+| startup_window_counts | the start-up error of every slow node, worst count window, as the start-up bench gives it at this fref |
+| startup_carried_counts | the same from the carried nodes alone |
+| startup_fit_miss_counts | largest difference over the windows between the fit and the carried error |
 
 The open-loop gain is Icp/(2 pi) Z(s) 2 pi |Kvco| / s / N with the follower's
 pole, the doublet at each point's vtune and half a reference period of delay,
 the delay taken as its exact phase (`liplcsynth.loopgain`). Every figure is from
-the model.
+the model, but for the startup_ ones, which come from the transistor start-up
+run at the corner.
