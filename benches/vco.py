@@ -18,13 +18,17 @@ CHECK_SETTLE = 6e-9
 CHECK_PERIODS = 1.5
 CHECK_SPARE = 0.1
 CHECK_TOLERANCE = 0.01
-# The count needs no exact tank frequency, so the check takes the loop bench's 50 steps
-# a cycle at 3.2 GHz.
-CHECK_STEP = 6.25e-12
+# The count needs no exact tank frequency, and the tank and div come from the same run,
+# so the check takes the sweep's coarse step.
+CHECK_STEP = 10e-12
 F_NOMINAL = 3.2e9
 # Sweep points stop early: the tank is still creeping up by about 0.05 % a ns,
 # which moves the range and overlap rows by a few MHz and Kvco by under 1 %.
 SWEEP_STOP = 4.5e-9
+# Sweep points run at a 10 ps step, which takes 40 % fewer iterations than 5 ps. Their
+# frequencies are read as at 5 ps, within 0.01 %, and so stay 0.07 to 0.11 % below the
+# tank's own, like those of the other oscillator decks.
+SWEEP_STEP = 10e-12
 # A rail point's frequency is not swept, so its run is sized for one 5 % below
 # the nearer window end of its band (at vdd it is about 1 % below the window end).
 RAIL_MARGIN = 0.95
@@ -213,13 +217,13 @@ def main():
         # Every band at the window's ends and centre, then the lock range of the bands
         # that reach the output range.
         results, _, _ = run_points(ctx, [(code, v) for code in range(16) for v in edges], "sweep", raised,
-                                   SWEEP_STOP)
+                                   SWEEP_STOP, SWEEP_STEP)
         outer = band_table(results, 16, points_v)
         reaching = [c for c in range(16) if reaches_output(outer[c][~np.isnan(outer[c])])]
         if not reaching:
             raise ValueError("no band reaches the output range")
         more, _, _ = run_points(ctx, [(code, v) for code in reaching for v in inner], "lockrange", raised,
-                                SWEEP_STOP)
+                                SWEEP_STOP, SWEEP_STEP)
         results += more
         freq = band_table(results, 16, points_v)
 

@@ -4,6 +4,7 @@ import re
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 from liplcsynth.measure import crossings, frequency
 from liplcsynth.spice import SimulationError, read_wrdata, run
@@ -26,6 +27,47 @@ CHARGE_WINDOW = (2e-9, 4e-9)
 def tank_frequency(t, vdiff, start):
     """Frequency in Hz of the differential tank voltage from its rising zero crossings after start."""
     return frequency(t, vdiff, 0.0, start=start)
+
+
+def prewarped(frequency, steps):
+    """Frequency of a tank that a trapezoidal run over the given time steps shows as frequency.
+
+    Each step of h advances the run's phase by 2 atan(w h / 2) in place of w h, so the
+    tank runs slow by about (pi f h)^2 / 3 (0.34 % at 3.2 GHz and 10 ps). Solving for w
+    over the steps actually taken also holds where the simulator cut some of them short.
+    """
+    steps = np.asarray(steps, dtype=float)
+    if steps.size == 0 or not (np.all(np.isfinite(steps)) and np.all(steps > 0)):
+        raise ValueError("time steps must be positive")
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise ValueError(f"frequency {frequency}")
+    longest = steps.max()
+    if not frequency * longest < 0.5:
+        raise ValueError("the step must be under half a tank period")
+    target = 2 * np.pi * frequency * steps.sum()
+
+    def excess(w):
+        return float(np.sum(2 * np.arctan(w * steps / 2))) - target
+
+    low = 2 * np.pi * frequency
+    high = 2 * np.tan(np.pi * frequency * longest) / longest * (1 + 1e-9)
+    if excess(low) >= 0:
+        return frequency
+    return brentq(excess, low, high, xtol=1e-6 * low, rtol=1e-12) / (2 * np.pi)
+
+
+def warped(frequency, step):
+    """Frequency that a trapezoidal run at a fixed step shows for a tank at frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not (np.all(np.isfinite(frequency)) and np.all(frequency > 0)) or not step > 0:
+        raise ValueError("frequency and step must be positive")
+    return np.arctan(np.pi * frequency * step) / (np.pi * step)
+
+
+def window_steps(t, start):
+    """Time steps of a record after start."""
+    t = np.asarray(t, dtype=float)
+    return np.diff(t[t >= start])
 
 
 def tank_amplitude(t, v, start):
@@ -180,14 +222,14 @@ def raised_bias(ctx, bias):
     return float(match.group(1))
 
 
-def sweep_deck(ctx, bias, points, raised, stop=STOP):
+def sweep_deck(ctx, bias, points, raised, stop=STOP, step=STEP):
     """Deck running one transient per (code, vctrl) point, each written to its own file."""
     control = [".control", "set wr_singlescale", "set wr_vecnames", "save outp outn i(vddosc)"]
     for index, (code, vctrl) in enumerate(points):
         control += band_bits(code, ctx["vdd"])
         control += [
             f"alter vctrl dc = {vctrl:.4f}",
-            f"tran {STEP} {stop:.4g} {SETTLE - 0.5e-9} {STEP}",
+            f"tran {step:g} {stop:.4g} {SETTLE - 0.5e-9} {step:g}",
             "let idd = -i(vddosc)",
             f"wrdata point{index}.dat v(outp) v(outn) idd",
             "destroy all",
@@ -196,21 +238,29 @@ def sweep_deck(ctx, bias, points, raised, stop=STOP):
     return testbench(ctx, bias, ["vctrl vctrl 0 0.9"], raised=raised) + "\n".join(control) + "\n"
 
 
-def run_points(ctx, points, name="sweep", raised=None, stop=STOP):
-    """Frequency, amplitude, common mode and supply current of each point, measured from SETTLE to stop."""
+def run_points(ctx, points, name="sweep", raised=None, stop=STOP, step=STEP):
+    """Frequency, amplitude, common mode and supply current of each point, measured from SETTLE to stop.
+
+    A run at a coarser step than STEP gives the frequency that a run at STEP would
+    show: prewarped over the steps taken, then slowed as the trapezoidal rule slows it
+    at STEP. The oscillator's other decks run at STEP and see the tank the same way.
+    """
     bias = has_subckt(ctx["netlist"], "bias")
     if raised is None:
         raised = raised_bias(ctx, bias)
-    run(sweep_deck(ctx, bias, points, raised, stop), ctx["dir"], name)
+    run(sweep_deck(ctx, bias, points, raised, stop, step), ctx["dir"], name)
     results = []
     for index, point in enumerate(points):
         data = read_wrdata(Path(ctx["dir"]) / f"point{index}.dat")
         t = data["time"]
         outp, outn = data["v(outp)"], data["v(outn)"]
+        f = tank_frequency(t, outp - outn, SETTLE)
+        if step != STEP:
+            f = float(warped(prewarped(f, window_steps(t, SETTLE)), STEP))
         results.append({
             "code": point[0],
             "vctrl": point[1],
-            "f": tank_frequency(t, outp - outn, SETTLE),
+            "f": f,
             "amplitude": tank_amplitude(t, outp, SETTLE),
             "common_mode": float(np.mean((outp + outn)[t >= SETTLE]) / 2),
             "idd": float(np.mean(data["idd"][t >= SETTLE])),

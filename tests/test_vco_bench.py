@@ -4,8 +4,8 @@ import pytest
 from benches.vco import (band_overlap, band_table, check_points, divides_right, doublet_points, kvco_range, rail_points,
                          reaches_output)
 from liplcsynth.oscillator import (DOUBLET_FAST, DOUBLET_STEP, DOUBLET_WINDOWS, doublet_gains, fitted_share,
-                                   has_subckt, nearest_code, relaxation, running_tau, step_capacitance, tank_amplitude,
-                                   tank_frequency, window_frequency)
+                                   has_subckt, nearest_code, prewarped, relaxation, running_tau, step_capacitance,
+                                   tank_amplitude, tank_frequency, warped, window_frequency, window_steps)
 
 
 def sine(freq, amplitude=0.6, offset=0.0, stop=6e-9, step=5e-12):
@@ -32,6 +32,65 @@ def test_frequency_needs_crossings():
         tank_frequency(t, np.ones_like(t), 3e-9)
     with pytest.raises(ValueError):
         tank_frequency(t, np.full_like(t, np.nan), 3e-9)
+
+
+def trapezoidal_tank(freq, steps):
+    """Samples of a tank run by the trapezoidal rule over steps: each step of h advances
+    the phase by 2 atan(w h / 2)."""
+    w = 2 * np.pi * freq
+    t = np.concatenate([[0.0], np.cumsum(steps)])
+    phase = np.concatenate([[0.0], np.cumsum(2 * np.arctan(w * np.asarray(steps) / 2))])
+    return t, np.sin(phase + 0.3)
+
+
+def test_prewarping_undoes_the_trapezoidal_rule_at_a_fixed_step():
+    steps = np.full(600, 10e-12)
+    t, v = trapezoidal_tank(3.2e9, steps)
+    seen = tank_frequency(t, v, 1e-9)
+    assert seen == pytest.approx(3.2e9 * (1 - 0.0034), rel=3e-4)
+    assert prewarped(seen, window_steps(t, 1e-9)) == pytest.approx(3.2e9, rel=2e-5)
+    assert prewarped(seen, window_steps(t, 1e-9)) == pytest.approx(np.tan(np.pi * seen * 10e-12) / (np.pi * 10e-12))
+
+
+def test_prewarping_follows_steps_cut_short():
+    # every fifth step halved, as where the simulator shortens steps
+    steps = np.tile([10e-12, 10e-12, 10e-12, 10e-12, 5e-12], 120)
+    t, v = trapezoidal_tank(3.4e9, steps)
+    seen = tank_frequency(t, v, 1e-9)
+    assert prewarped(seen, window_steps(t, 1e-9)) == pytest.approx(3.4e9, rel=2e-5)
+    # the nominal step alone would overcorrect
+    assert np.tan(np.pi * seen * 10e-12) / (np.pi * 10e-12) > 3.4e9 * 1.0002
+
+
+def test_a_coarse_run_reads_as_a_fine_one():
+    fine_t, fine_v = trapezoidal_tank(3.2e9, np.full(1200, 5e-12))
+    coarse_t, coarse_v = trapezoidal_tank(3.2e9, np.full(600, 10e-12))
+    fine = tank_frequency(fine_t, fine_v, 1e-9)
+    coarse = prewarped(tank_frequency(coarse_t, coarse_v, 1e-9), window_steps(coarse_t, 1e-9))
+    assert warped(coarse, 5e-12) == pytest.approx(fine, rel=2e-5)
+    assert warped(3.2e9, 5e-12) == pytest.approx(3.2e9 * (1 - 0.00084), rel=5e-5)
+    with pytest.raises(ValueError):
+        warped(-3.2e9, 5e-12)
+    with pytest.raises(ValueError):
+        warped(3.2e9, 0.0)
+
+
+def test_prewarping_keeps_the_order_of_frequencies():
+    steps = np.full(100, 10e-12)
+    assert prewarped(3.1e9, steps) < prewarped(3.3e9, steps)
+
+
+@pytest.mark.parametrize("frequency, steps", [
+    (3.2e9, []),
+    (3.2e9, [10e-12, 0.0]),
+    (3.2e9, [10e-12, np.nan]),
+    (np.nan, [10e-12]),
+    (-3.2e9, [10e-12]),
+    (60e9, [10e-12]),
+])
+def test_prewarping_refuses_garbled_input(frequency, steps):
+    with pytest.raises(ValueError):
+        prewarped(frequency, steps)
 
 
 def test_amplitude_is_half_peak_to_peak():
