@@ -60,8 +60,8 @@ LOGIC_MAX_STEP = 0.5e-9
 # Checked on a 12 ns run from reset: 0.8 % on the mean power against reltol=1e-3.
 LOGIC_RELTOL = 0.005
 # Most of the logic's devices sit still in a given step, so their evaluation is bypassed
-# while their terminals hold. With the looser absolute tolerances this takes a third
-# off the run and moves the power by under 0.1 %.
+# while their terminals hold. With the looser absolute tolerances this takes a fifth off
+# the run and lowers the logic's power by 0.5 %.
 LOGIC_OPTIONS = "bypass=1 abstol=1e-9 vntol=1e-4"
 SUPPLIES = {"VPWR": "vdl", "VPB": "vdl", "VGND": "0", "VNB": "0"}
 # ref through 50 ohm as in the loop's deck; div, divq and the static pins through 1 kohm
