@@ -297,6 +297,9 @@ run on a clean clone. These findings and their covers:
      - medium
      - The sourcing pair's balance followed its wiring through cmlbuf_n's
        slow edges, so cmlbuf_n runs at 360 uA with half its loads and sits
-       beside the pump's sourcing inputs; the skew is 0.1 to 2 ps.
+       beside the pump's sourcing inputs (skew 0.1 to 2 ps). The detector's
+       reset stacks were sized up against their drawn wiring, and the
+       complementary outputs' routes spread apart. Nominal, the extracted
+       cell's spe is within 8.4 ps of the schematic's at tt, ss and ff.
      - pfdcp bench on the extraction against the schematic at tt, ss and
        ff, with each pair's on-time printed (``on_snk_*``, ``on_src_*``).

@@ -667,6 +667,31 @@ Spacing slip in cmlbuf_n
    A met1 spacing error between the vdd via and the new pair's strip was
    fixed by moving the via 0.2 um toward the level shift.
 
+Reset wiring stretched the drawn on-time
+   About 33 fF of drawn wiring on the detector's reset nets, driven by
+   unit-size stacks, kept the extracted pairs on 95 ps longer than the
+   schematic's at ss and 60 ps at ff. With the outputs' coupling below, it
+   put the static phase error 16 ps over the schematic's at the top of the
+   lock range at ss and 12 ps under at ff. The reset stacks went from 1.68
+   to 2.52 um (nfet) and 2.1 to 4.2 um (pfet), and the delay chain's first
+   and last stages were widened, which cut the added on-time to 54 ps at ss
+   and 39 ps at ff within the same rows of the layout.
+
+Complementary outputs coupled
+   up and upb (3.25 fF) and dn and dnb (2.95 fF) ran on adjacent lanes and,
+   inside cmlbuf_p, on input lines 0.35 um apart. They switch against each
+   other, so each fF between them moved the balance by about 3.5 ps. The
+   lanes are now three pitches apart and cmlbuf_p's inputs 1.35 um apart.
+   Spreading cmlbuf_n's inputs the same way shorted one of them to vss in
+   LVS, so it keeps its old spacing.
+
+Faster reset gave runt pulses
+   A netlist trial with the chain's first pfet at 8.4 um gave 20 to 40 ps
+   runt pulses on both the schematic and the extraction, a dead zone, so
+   the reset is not made faster. The schematic's on-time at ff is now 72 ps,
+   and the cell bench's charge slope there reads 190 uA against 50 uA
+   because pulses near zero offset do not fully form.
+
 Noise budget
 ------------
 
