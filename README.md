@@ -124,34 +124,48 @@ vctrl is each cycle's pump pulse on C2.
 ![pfdcp layout](doc/img/pfdcp_layout.png)
 
 pfdcp is drawn by `layout/pfdcp.py` with gdstk, and `make layout` writes
-`build/gds/pfdcp.gds`, extracts it through `signoff extract` and merges its
-fingers. The detector sits on the left, the two CML buffers (cmlbuf_p above
-cmlbuf_n) next to it, then the pump and, mirrored, its op amp, so vctrl and
-dump stay in a short gap beside the pump and away from the detector's and the
-buffers' nets. The pump's mirrors and the op amp's native input pair are
-interdigitated with dummies inside their own guard rings, and the sinking and
-sourcing switch pairs sit side by side about the output. The plot is drawn
-from the GDS by KLayout in batch (`make doc/img/pfdcp_layout.png`, which runs
-`tools/plot_layout.py`).
+`build/gds/pfdcp.gds`, extracts it through `signoff extract` and merges each
+group of parallel fingers into one instance of their summed width with nf,
+so that every merged device draws its own mismatch at its drawn area. The
+detector sits on the left with its down half on top, the two CML buffers
+(cmlbuf_n above cmlbuf_p, beside the pump's sourcing inputs) next to it, then
+the pump and, mirrored, its op amp, so vctrl and dump stay in a short gap
+beside the pump and away from the detector's and the buffers' nets. The
+true and complementary outputs of the detector run three lanes apart,
+because they switch against each other and their coupling moved the static
+phase error by about 3.5 ps per fF. The pump's mirrors and the op amp's
+native input pair are interdigitated with dummies inside their own guard
+rings, and the sinking and sourcing switch pairs sit side by side about the
+output. The plot is drawn from the GDS by KLayout in batch
+(`make doc/img/pfdcp_layout.png`, which runs `tools/plot_layout.py`).
 
 | Cell | Width x height (um) | Area (um2) | Wiring (fF) |
 |---|---|---|---|
-| pfdcp | 184.24 x 73.20 | 13486 | 1047 |
-| pfd | 35.40 x 29.48 | 1044 | 186 |
-| cmlbuf_p | 21.62 x 37.60 | 813 | 144 |
-| cmlbuf_n | 21.62 x 23.52 | 508 | 46 |
-| cp | 47.30 x 64.20 | 3037 | 348 |
+| pfdcp | 184.24 x 77.09 | 14202 | 1067 |
+| pfd | 35.40 x 29.48 | 1044 | 190 |
+| cmlbuf_p | 21.62 x 38.30 | 828 | 146 |
+| cmlbuf_n | 21.62 x 26.79 | 579 | 54 |
+| cp | 47.30 x 64.20 | 3037 | 349 |
 | opamp | 58.92 x 39.96 | 2354 | 250 |
 
 `signoff run signoff/pfdcp.toml` checks the cell and each of its blocks: zero
 DRC errors in Magic's full rules and in the kit's KLayout deck, an LVS match
 by netgen, the capacitance-only extraction, the cell's own row (the offset of
 zero net charge with vctrl held at each end of the lock range, at most
-80 ps: 39.3 ps at ff, 29.5 ps at tt and 26.3 ps at ss on the extracted cell),
-and a planted layout slip (`tests/faults/pfdcp_layout_open_finger.patch`,
-fingers of the detector left open), which LVS catches. The figures in this
-section are from its run in the CI run of commit c467aa7, whose verdict was
-SIGNOFF PASS.
+80 ps), and a planted layout slip (`tests/faults/pfdcp_layout_open_finger.patch`,
+fingers of the detector left open), which LVS catches.
+
+The drawn cell must move the static phase error by at most 10 ps from the
+schematic's. The pfdcp bench, nominal, on the extraction of commit 63b30d3
+and on the schematic (`signoff sim signoff/pll.toml pfdcp --corner C
+--samples 0`, the schematic run from a copy of the configuration without
+the cell's layout key) gave, at the low and high ends of the lock range:
+
+| Corner | Extracted (ps) | Schematic (ps) | Difference (ps) |
+|---|---|---|---|
+| tt | 9.66 / 12.83 | 17.84 / 19.07 | -8.2 / -6.2 |
+| ss | 21.60 / 33.95 | 21.69 / 26.96 | -0.1 / +7.0 |
+| ff | 11.15 / 7.65 | 18.41 / 16.08 | -7.3 / -8.4 |
 
 ## Noise budget
 
