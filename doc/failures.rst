@@ -112,6 +112,21 @@ Drift bench repeated the raised-bias operating point
    Ten to twelve operating-point runs a corner computed the same varactor
    bias. It is now taken once per supply and temperature.
 
+Stored DC values did not stop gmin stepping
+   At ff 42 of 48 sweep points of the oscillator bench fail dynamic gmin
+   stepping and fall back to true gmin stepping, about 1.2 s each. The
+   start kick puts 1.2 V across the coil, a DC short, so the operating
+   point carries about 0.3 A in the coil's branch, which a .nodeset can't
+   set, and stored DC values made both methods fail. The sweep instead runs
+   at a 10 ps step with its frequencies corrected to a 5 ps run's reading
+   (within -0.013 to +0.002 %), which cut the bench's CPU by a third at tt.
+
+Prewarping to the true tank frequency moved the band table
+   Correcting the 10 ps sweep to the tank's true frequency moved every
+   reading by +0.07 to +0.11 % against the other oscillator decks, which
+   pushed band 12 across the range's low end at tt and moved the nominal
+   code at ff. The sweep is corrected to the 5 ps reading instead.
+
 Drift row met on the easiest target
    The drift bench searched and held 3.2 GHz alone, whose search residual
    is small, and read 0.066 V of margin at ss. It now holds the band that
@@ -813,6 +828,15 @@ Follower gain fitted at 1.1 to 1.5
    drift. Gain and offset now come from two operating points, the step is
    differenced against an unstepped copy, and the two fitted poles are
    reported as one equivalent pole.
+
+Start-up settling counted twice in the model
+   The model's lock run first carried the whole frequency error that the
+   start-up run measures over the search. Most of that error is vtune
+   still settling through the hold path, which the model's own hold source
+   and filter already reproduce: at the first count the model's vctrl sat
+   2.68, 6.39 and 0.78 mV from its settled value at tt, ss and ff, against
+   2.62, 6.33 and 0.74 mV for the transistor vtune. The model now carries
+   only the part from the varactor gates' common mode and the tail gate.
 
 Co-simulation triples the cost of a step
    d_cosim switches to Icarus on every time step. The lock run uses 40 ps
