@@ -23,9 +23,13 @@ HELD = ("outp", "outn", "tail")
 GROUPS = {
     "core_nmos": r"xvco\.x(n1|n2)",
     "core_pmos": r"xvco\.x(p1|p2)",
-    "tail": r"xvco\.x(tail|tref|rtail2?|rtgate)",
+    "tail": r"xvco\.x(tail|tref|rtail2?|rtgate|stail)",
     "tank": r"xcoil\.\w+|xvco\.x(s\d|r\d[pn]|inv\d[pn]|c\d[pn]|cfix)",
-    "varactor": r"xbias\.\w+|xvco\.x(vb\d|rgb\d|ccb\d|bias|bn|bp\d|ra|rep|ry|cdec)",
+    # The pre-charge's buffers and switches sit on the gate bias and count with it.
+    # In lock only the gate taps and the switch in series with the gate resistors
+    # carry any noise.
+    "varactor": (r"xbias\.\w+|xvco\.x(vb\d|rgb\d|ccb\d|bias|bn|bp\d|ra|rep|ry|cdec"
+                 r"|pinv[pn]|sva|svg|svd|rgt[pn]|cgt[pn]|sgt[pn]|pb[nsp]|gt|g\d|gcc|at|as|a\d)"),
 }
 
 # Kicks are placed on a 3.2 GHz grid with a fixed scatter inside the cycle. Their real

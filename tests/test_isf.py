@@ -246,6 +246,11 @@ def test_noise_vectors_fall_in_their_sources():
     # the tail gate's filter and the second reference unit count in the tail
     assert isf.source_group("onoise_r.xvco.xrtgate.x0.rbody") == "tail"
     assert isf.source_group("onoise_r.xvco.xrtail2.x0.rbody") == "tail"
+    # the pre-charge: its tail switch in the tail, the rest with the gate bias
+    assert isf.source_group("onoise.m.xvco.xstail.msky130_fd_pr__nfet_01v8") == "tail"
+    assert isf.source_group("onoise.m.xvco.xa1.msky130_fd_pr__nfet_01v8") == "varactor"
+    assert isf.source_group("onoise_r.xvco.xrgtp.x0.rbody") == "varactor"
+    assert isf.source_group("onoise.m.xvco.xsvg.msky130_fd_pr__nfet_01v8") == "varactor"
     assert groups["onoise.m.xdiv1.xmcm1.msky130_fd_pr__nfet_01v8"] is None
     assert "onoise.m.xvco.xn1.msky130_fd_pr__nfet_01v8_lvt.id" not in totals
     assert "onoise_r.xcoil.r1_thermal" not in totals
