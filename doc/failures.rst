@@ -729,6 +729,14 @@ Latch at the operating point
    the operating point, and the pump was off. Its outputs are now held by
    sources, and each state is checked from the pairs' voltages.
 
+Pre-charge devices outside every noise source
+   The noise budget stops when a device of the oscillator falls in none of
+   its sources, so the jitter bench failed at ss in the first CI run after
+   the pre-charge went in (xvco.xa1). The tail switch now counts in the
+   tail and the other pre-charge devices with the gate bias, where only the
+   gate taps and the switch in series with the gate resistors carry noise in
+   lock. The estimate at ss is 0.678 ps.
+
 Pump noise counted twice
    With one pair on at a time, the reference diode's noise, which the
    sinking and sourcing tails carry with opposite signs, added instead of
