@@ -40,22 +40,26 @@ Figures below come from one sign-off run (`make`), which writes this table.
 The detector-pump cell pfdcp is drawn and extracted (see Layout below), and
 every bench that holds it (pfdcp, loop, model, power and jitter) simulates
 its extraction: capacitance only, with the parallel fingers that Magic writes
-one by one merged into instances with m (`tools/merge_fingers.py`). The other
-blocks are schematics with estimated wire loads. The block benches simulate
-transistors. The four rows on bandwidth, margin and lock time come from the
-behavioural model (`benches/model.py`), fitted at each corner to transistor
-runs of the blocks. The two rows on the settled loop and the model's
-agreement come from the loop bench's settling run, which closes the
-transistor detector-pump cell, filter and follower on the behavioural
-oscillator and dividers, because the whole transistor loop would need 35 to
-50 CPU minutes a corner to settle. Its ten cycles on the whole transistor
-deck give the two rows on the count and the correction's sign. The jitter row
-is an estimate from simulated sensitivities and device noise (the noise
-budget below), never a noiseless run's jitter. signoff's table says "met on
-the schematic" wherever any cell of a bench is a schematic, so it says so for
-the static phase error rows too, which come from the extracted pfdcp. Rows
-that it shows as not met or not measured are listed, with their reasons, in
-`signoff/pending`.
+one by one merged into one instance of their summed width
+(`tools/merge_fingers.py`). The other blocks are schematics with estimated
+wire loads. The block benches simulate transistors. The four rows on
+bandwidth, margin and lock time come from the behavioural model
+(`benches/model.py`), fitted at each corner to transistor runs of the blocks,
+with the varactor gates' doublet in its oscillator and loop gain and the
+oscillator's start-up settling in its lock run. The two rows on the settled
+loop and the model's agreement come from the loop bench's settling run,
+which closes the transistor detector-pump cell, filter and follower on the
+behavioural oscillator and dividers, because the whole transistor loop would
+need tens of CPU minutes a corner to settle. Its ten cycles on the whole
+transistor deck give the two rows on the count and the correction's sign.
+The jitter row is an estimate from simulated sensitivities and device noise
+(the noise budget below), never a noiseless run's jitter. The power row adds
+the routed logic of kit cells, simulated on transistors, to the analog IP
+locked. The flow rows come from the stock OpenROAD-flow-scripts run that
+`make build` makes. signoff's table says "met on the schematic" wherever any
+cell of a bench is a schematic, so it says so for the static phase error
+rows too, which come from the extracted pfdcp. Rows that it shows as not met
+or not measured are listed, with their reasons, in `signoff/pending`.
 
 The table below is from the CI run (`bash .ci/run`) on a clean clone of
 commit e2ceaa3, which ended with exit 0 (a run on c467aa7 gave the same
