@@ -62,55 +62,58 @@ rows too, which come from the extracted pfdcp. Rows that it shows as not met
 or not measured are listed, with their reasons, in `signoff/pending`.
 
 The table below is from the CI run (`bash .ci/run`) on a clean clone of
-commit e2ceaa3, which ended with exit 0 (a run on c467aa7 gave the same
-figures). `signoff/pfdcp.toml` gave SIGNOFF PASS and `signoff/pll.toml`
-SIGNOFF OPEN, with 26 of 32 rows met and the six others (the monitors, power
-with the logic and the logic's flow) not built yet. All three planted faults
-and the layout's were caught. The sign-off took 36 minutes of wall time on 8
-cores, and the benches 157.2 CPU minutes over 105 runs (153.2 in
-`signoff/pll.toml`, 4.0 in `signoff/pfdcp.toml`). The same benches measured
-137.2 and 174.4 CPU minutes in the two CI runs before it, so the sum moves
-with the machine's load by about a quarter, around the 150-minute aim.
+commit 1fedd96, which ended with exit 0 after 673 tests passed (and 2 listed
+misses). `signoff/pfdcp.toml` gave SIGNOFF PASS and `signoff/pll.toml`
+SIGNOFF OPEN, with 30 of 33 rows met. The three open rows are listed in
+`signoff/pending`: the two monitor rows (the duty-cycle monitor is not built
+yet) and drift_window, which misses by 0.043 V at ss now that the drift bench
+holds the search's worst targets and waits for the window comparator and the
+re-trim. All three planted faults of `signoff/pll.toml` and the layout's
+were caught. The sign-off of `signoff/pll.toml` took 33 minutes of wall time
+on 8 cores, and the benches 159.2 CPU minutes over 109 runs (154.8 in
+`signoff/pll.toml`, 4.4 in `signoff/pfdcp.toml`), over the 150-minute aim
+(listed as cpu_budget).
 
 <!-- results: begin -->
 From `signoff run signoff/pll.toml` (signoff 1.6c, verdict OPEN); signoff says 'schematic' wherever a bench has any schematic cell, and the benches with the drawn pfdcp (pfdcp, loop, model, power and jitter) simulate its extraction.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest output frequency reached over all bands | at most 3.136 | 3.0122 | GHz | ff | 2.8227 | 3.0122 | met on the schematic |
-| Highest output frequency reached over all bands | at least 3.264 | 3.6409 | GHz | ss | 3.6409 | 3.7779 | met on the schematic |
-| Least overlap of adjacent bands, as a share of the band step | at least 0.25 | 1.5816 | step | ss | 1.5816 | 2.3407 | met on the schematic |
+| Lowest output frequency reached over all bands | at most 3.136 | 3.0122 | GHz | ff | 2.8229 | 3.0122 | met on the schematic |
+| Highest output frequency reached over all bands | at least 3.264 | 3.6425 | GHz | ss | 3.6425 | 3.7785 | met on the schematic |
+| Least overlap of adjacent bands, as a share of the band step | at least 0.25 | 1.5928 | step | ss | 1.5928 | 2.3688 | met on the schematic |
 | Points of the band sweep where the divider chain's output is not the tank frequency over 32 | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
-| Static phase error, magnitude, before any trim | at most 80 | 35.53 | ps | ss | 30.31 | 35.53 | met on the schematic |
-| Static phase error under mismatch, every sample at every corner | at most 80 | 73.99 | ps | ff sample 7 | 4.91 | 73.99 | met on the schematic |
-| Static phase error (stretch) | at most 40 | 35.53 | ps | ss | 30.31 | 35.53 | met on the schematic (stretch) |
-| Reference spur at the output (stretch) | at most -45 | -73.44 | dBc | ff | -75.4 | -73.44 | met on the schematic (stretch) |
+| Static phase error, magnitude, before any trim | at most 80 | 33.95 | ps | ss | 11.15 | 33.95 | met on the schematic |
+| Static phase error under mismatch, every sample at every corner | at most 80 | 43.99 | ps | ss sample 2 | 2.1 | 43.99 | met on the schematic |
+| Static phase error (stretch) | at most 40 | 33.95 | ps | ss | 11.15 | 33.95 | met on the schematic (stretch) |
+| Reference spur at the output (stretch) | at most -45 | -78.05 | dBc | ff | -79.91 | -78.05 | met on the schematic (stretch) |
 | Output duty cycle | at least 45, at most 55 | 50.586 | % | ss | 50.482 | 50.586 | met on the schematic |
-| Output duty cycle under mismatch, every sample at every corner | at least 45, at most 55 | 51.105 | % | ss sample 1 | 50.041 | 51.105 | met on the schematic |
+| Output duty cycle under mismatch, every sample at every corner | at least 45, at most 55 | 51.375 | % | ss sample 3 | 50.336 | 51.375 | met on the schematic |
 | Monitor's lower trip point under mismatch | at least 40.5, at most 43.5 |  | % |  |  |  | not measured |
 | Monitor's upper trip point under mismatch | at least 56.5, at most 59.5 |  | % |  |  |  | not measured |
-| Integrated random jitter, 10 kHz to 50 MHz, reference excluded (estimate) | at most 1.5 | 0.7441 | ps | ss | 0.7441 | 0.7441 | met on the schematic |
-| Least loop bandwidth over every band | at least 1.2 | 1.2597 | MHz | ff fref=98000000.0 | 1.2597 | 1.3757 | met on the schematic |
-| Greatest loop bandwidth over every band | at most 3 | 2.3909 | MHz | tt fref=102000000.0 | 2.3233 | 2.3909 | met on the schematic |
-| Least phase margin over every band | at least 50 | 56.331 | deg | ss fref=98000000.0 | 56.331 | 58.72 | met on the schematic |
-| Lock from reset release, band search included | at most 20 | 13.176 | us | tt fref=98000000.0 | 12.586 | 13.176 | met on the schematic |
-| Transistor loop settled at typical: peak-to-peak reference-to-feedback offset over the last 32 reference cycles | at most 25 | 0.702 | ps | tt | 0.702 | 0.702 | met on the schematic |
-| Transistor loop settled: peak-to-peak reference-to-feedback offset over the last 32 reference cycles | at most 25 | 2.395 | ps | ss | 0.685 | 2.395 | met on the schematic |
-| Behavioural loop against the transistors: largest gap in the phase-error response, as a share of its peak | at most 20 | 4.41 | % | tt | 2.2 | 4.41 | met on the schematic |
-| Power of the whole IP, logic included, locked | at most 36 |  | mW |  |  |  | not measured |
+| Integrated random jitter, 10 kHz to 50 MHz, reference excluded (estimate) | at most 1.5 | 0.6784 | ps | ss | 0.6784 | 0.6784 | met on the schematic |
+| Least loop bandwidth over every band | at least 1.2 | 1.3098 | MHz | ff fref=98000000.0 | 1.3098 | 1.5334 | met on the schematic |
+| Greatest loop bandwidth over every band | at most 3 | 2.5837 | MHz | ss fref=98000000.0 | 2.3954 | 2.5837 | met on the schematic |
+| Least phase margin over every band | at least 50 | 54.065 | deg | ss fref=98000000.0 | 54.065 | 60.623 | met on the schematic |
+| Lock from reset release, band search included | at most 20 | 14.186 | us | tt fref=98000000.0 | 13.527 | 14.186 | met on the schematic |
+| Transistor loop settled at typical: peak-to-peak reference-to-feedback offset over the last 32 reference cycles | at most 25 | 1.156 | ps | tt | 1.156 | 1.156 | met on the schematic |
+| Transistor loop settled: peak-to-peak reference-to-feedback offset over the last 32 reference cycles | at most 25 | 1.312 | ps | ss | 0.231 | 1.312 | met on the schematic |
+| Behavioural loop against the transistors: largest gap in the phase-error response, as a share of its peak | at most 20 | 12.34 | % | ss | 5.78 | 12.34 | met on the schematic |
+| Power of the whole IP, logic included, locked | at most 36 | 20.425 | mW | tt | 20.425 | 20.425 | met on the schematic |
 | Failed checks of the logic's own bench | at most 0 | 0 | count | tt | 0 | 0 | met |
-| Worst setup slack after routing, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack after routing, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Routing and DRC violations of the routed logic | at most 0 |  | count |  |  |  | not measured |
+| Worst setup slack after routing, slow and fast corners | at least 0 | 0.7348 | ns | tt | 0.7348 | 0.7348 | met |
+| Worst hold slack after routing, slow and fast corners | at least 0 | 0.1071 | ns | tt | 0.1071 | 0.1071 | met |
+| Routing and DRC violations of the routed logic | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Ten reference cycles on transistors from lock: div gives ten falling edges one reference period apart within 50 ps (1 when right) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Ten reference cycles on transistors from lock, ref 50 ps ahead: vctrl falls, as the negative Kvco needs (1 when right) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Band code frozen at one temperature and supply limit, loop at the other: least margin of the vctrl that holds 3.2 GHz to the control window | at least 0 | 0.0661 | V | ss | 0.0661 | 0.2585 | met on the schematic |
-| Op amp follower: largest tracking error over 0.5 V to vdd - 0.45 V | at most 5 | 0.896 | mV | ss | 0.687 | 0.896 | met on the schematic |
-| vctrl follower: -3 dB frequency into a MIM stand-in for the varactor (1.3 pF at tt) on vtune, worst of 0.5 V, vdd/2 and vdd - 0.45 V | at least 30 | 36.45 | MHz | ss | 36.45 | 68.17 | met on the schematic |
-| vctrl follower: input capacitance at 1 MHz, worst of the three input levels | at most 20 | 13.78 | fF | ff | 13.51 | 13.78 | met on the schematic |
-| vctrl follower: lowest input followed within 10 mV of the offset at vdd/2 | at most 0.5 | 0.2546 | V | ss | 0.1726 | 0.2546 | met on the schematic |
-| vctrl follower: vdd less the highest input followed within 10 mV of the offset at vdd/2 | at most 0.45 | 0.2914 | V | ss | 0.182 | 0.2914 | met on the schematic |
-| vctrl follower: offset magnitude at vdd/2, without mismatch | at most 10 | 0.304 | mV | ss | 0.01 | 0.304 | met on the schematic |
+| Band code frozen at one temperature and supply limit, loop at the other: least margin to the control window of the vctrl that holds the output range's ends and each searched code's worst targets (S/2 + q from its centre) | at least 0 | -0.0429 | V | ss | -0.0429 | 0.0445 | missed on the schematic |
+| Op amp follower: largest tracking error over 0.5 V to vdd - 0.45 V | at most 5 | 0.865 | mV | ss | 0.714 | 0.865 | met on the schematic |
+| vctrl follower: -3 dB frequency into a MIM stand-in for the varactor (1.3 pF at tt) on vtune, worst of 0.5 V, vdd/2 and vdd - 0.45 V | at least 30 | 36.56 | MHz | ss | 36.56 | 67.55 | met on the schematic |
+| vctrl follower: input capacitance at 1 MHz, worst of the three input levels | at most 20 | 13.76 | fF | ff | 13.53 | 13.76 | met on the schematic |
+| vctrl follower: lowest input followed within 10 mV of the offset at vdd/2 | at most 0.5 | 0.2516 | V | ss | 0.1738 | 0.2516 | met on the schematic |
+| vctrl follower: vdd less the highest input followed within 10 mV of the offset at vdd/2 | at most 0.45 | 0.2926 | V | ss | 0.1819 | 0.2926 | met on the schematic |
+| vctrl follower: offset magnitude at vdd/2, without mismatch | at most 10 | 0.272 | mV | ss | 0.01 | 0.272 | met on the schematic |
+| Band search from a vdd ramp, sequenced by the logic's BIAS, SETTLE and WINDOW at 102 MHz: tank frequency error averaged over each count window against its settled value, worst of the four windows | at most 0.25 | 0.027933 | count | ss | 0.02297 | 0.027933 | met on the schematic |
 <!-- results: end -->
 
 ![Lock transient at tt](doc/img/lock_tt.png)
