@@ -193,7 +193,11 @@ the reference excluded. The plot and the table are from the jitter bench's
 runs on commit 31f1b5d (`signoff sim signoff/pll.toml jitter --corner ss`,
 and tt and ff), with the extracted pfdcp; the row is judged at ss, where the
 CI run of c467aa7 gave the same 0.744 ps. The plot is redrawn by
-`make doc/img/phase_noise_ss.png`.
+`make doc/img/phase_noise_ss.png`. Since then the filter resistor went to
+56.9 kohm and the cell was redrawn, and the CI run of 1fedd96 gave 0.678 ps
+at ss (oscillator 0.42, pump and op amp 0.29, filter resistor 0.35,
+detector, buffers and dividers 0.20, follower 0.19, bias 0.08). The table
+and the plot below are from the earlier runs and have not been redrawn.
 
 | ps rms, estimate | ss | tt | ff | share at ss |
 |---|---|---|---|---|
