@@ -82,7 +82,7 @@ def test_node_names_are_spice_safe_and_unique_without_case():
 
 
 def test_extracted_capacitance_on_each_net():
-    caps = power.spef_caps((CASES / "power_final.spef").read_text())
+    caps = power.spef_caps((CASES / "power_net_caps.txt").read_text())
     assert caps == {"ref_clk": pytest.approx(2.1e-15), "edge_counter.gray[0]": pytest.approx(3.5e-15),
                     "_01_": pytest.approx(0.4e-15), "net7": pytest.approx(1.1e-15)}
     ports, instances, aliases = netlist()
@@ -94,7 +94,7 @@ def test_extracted_capacitance_on_each_net():
 
 
 def test_spef_in_femtofarads():
-    text = (CASES / "power_final.spef").read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    text = (CASES / "power_net_caps.txt").read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
     assert power.spef_caps(text)["ref_clk"] == pytest.approx(2.1e-18)
 
 
@@ -107,7 +107,7 @@ def test_spef_in_femtofarads():
     ("*D_NET *4 0.0035", "*D_NET *4"),
 ])
 def test_garbled_spef_fails(change):
-    text = (CASES / "power_final.spef").read_text().replace(*change)
+    text = (CASES / "power_net_caps.txt").read_text().replace(*change)
     with pytest.raises(ValueError):
         power.spef_caps(text)
 
