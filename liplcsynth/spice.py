@@ -84,6 +84,38 @@ def levels(*names):
     return "".join(f".include {ROOT / 'blocks' / (name + '.sp')}\n" for name in names)
 
 
+def setup_text(ctx, params=None, csparams=None, includes=()):
+    """A deck's setup file: the corner's header, the cells, any further includes, and its parameters.
+
+    Values are written as given, so a caller that needs a number's exact text passes a string.
+    """
+    lines = [f".include {Path(path).resolve()}" for path in (ctx["header"], ctx["netlist"], *includes)]
+    for kind, values in ((".param", params), (".csparam", csparams)):
+        for name, value in (values or {}).items():
+            if not re.fullmatch(r"[A-Za-z_]\w*", name):
+                raise ValueError(f"{name!r} is not a parameter name")
+            text = "" if value is None else str(value).strip()
+            if not text or any(char.isspace() for char in text):
+                raise ValueError(f"{name}: the value {value!r} is empty or holds a space")
+            lines.append(f"{kind} {name}={text}")
+    return "\n".join(lines) + "\n"
+
+
+def write_setup(ctx, name, params=None, csparams=None, includes=()):
+    """Write name_setup.spice into the bench's folder for a deck of benches/decks/ and return its path."""
+    workdir = Path(ctx["dir"])
+    workdir.mkdir(parents=True, exist_ok=True)
+    path = workdir / f"{name}_setup.spice"
+    path.write_text(setup_text(ctx, params, csparams, includes))
+    return path
+
+
+def run_deck(ctx, deck, params=None, csparams=None, includes=(), name=None):
+    """Write the setup of benches/decks/<deck>.sp and run the deck in the bench's folder as name (deck by default)."""
+    write_setup(ctx, deck, params, csparams, includes)
+    return run((ROOT / "benches" / "decks" / f"{deck}.sp").read_text(), ctx["dir"], name or deck)
+
+
 def _netlist_text(path, seen=()):
     path = Path(path)
     if not path.exists():
