@@ -1,8 +1,10 @@
 # liplcsynth: sign-off, tests and plots
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
+# sign-off reports that make datasheet reads; the tree that ran them is two folders up
+REPORTS ?= build/signoff
 
-.PHONY: all build model signoff readme test plots crossings clean layout flow whole-loop
+.PHONY: all build model signoff readme datasheet test plots crossings clean layout flow whole-loop
 
 all: signoff readme
 
@@ -24,13 +26,21 @@ signoff:
 readme:
 	$(PYTHON) tools/results_table.py build/signoff/pll/report.json README.md
 
+datasheet:
+	$(PYTHON) tools/datasheet_table.py --reports $(REPORTS) doc/datasheet.rst
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-plots: doc/img/lock_tt.png doc/img/phase_noise_ss.png
+plots: doc/img/tuning.png doc/img/lock_tt.png doc/img/phase_noise_ss.png doc/img/pfdcp_layout.png
 
-doc/img/lock_tt.png: tools/plot_lock.py
-	$(PYTHON) tools/plot_lock.py --corner tt --out $@
+doc/img/tuning.png: tools/plot_tuning.py liplcsynth/oscillator.py
+	$(PYTHON) tools/plot_tuning.py --out $@
+
+doc/img/lock_tt.png: tools/plot_lock.py model/loop.sp model/vco.va $(wildcard rtl/*.sv)
+	rm -rf build/sim/model-tt
+	-signoff sim $(CONFIG) model --corner tt --samples 0 --at fref=98000000.0 --out build/sim/model-tt
+	$(PYTHON) tools/plot_lock.py --run build/sim/model-tt/spec/model/tt_fref_98000000.0 --out $@
 
 doc/img/phase_noise_ss.png: tools/plot_noise.py benches/jitter.py liplcsynth/noise.py liplcsynth/isf.py
 	rm -f build/sim/jitter-ss/spec/jitter/ss/phase_noise.csv

@@ -66,7 +66,7 @@ def plot(columns, corner, out):
     axes.legend(fontsize=8, loc="lower left")
     figure.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out, dpi=100)
+    figure.savefig(out, dpi=85)
 
 
 def main():
