@@ -63,7 +63,7 @@ def test_missing_row_fails(tmp_path):
 
 def test_row_the_configuration_lacks_fails(tmp_path):
     run = copy_run(tmp_path)
-    limits = run / "signoff" / "pll.limits.toml"
+    limits = run / "signoff" / "locked_rows.toml"
     text = limits.read_text()
     limits.write_text(text[:text.index('[[spec]]\nname = "duty"\n')])
     with pytest.raises(ValueError, match="rows its configuration lacks"):

@@ -1,4 +1,4 @@
-include = "signoff/pll.limits.toml"
+include = "signoff/locked_rows.toml"
 
 [library]
 cells = ["pfd", "pfdcp", "outbuf", "vco"]
