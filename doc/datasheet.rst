@@ -11,8 +11,8 @@ The loop is built around a precise charge pump. Its 50 uA current-steering
 pairs stay saturated, its mirrors are wide-swing cascodes at five times the
 minimum length, and a two-stage Miller op amp holds the pump's dump node at
 the filter voltage. A NAND-latch phase-frequency detector with an inverter
-reset delay drives the pump through two level-shifting CML buffers, and the
-four of them form one drawn cell (pfdcp). The filter is passive and second
+reset delay drives the pump through two level-shifting CML buffers. The
+detector, the buffers, the pump and its op amp form one drawn cell (pfdcp). The filter is passive and second
 order. A unity-gain follower (vbuf) copies vctrl to vtune, so the varactor's
 capacitance stays off the filter. The oscillator is a complementary
 cross-coupled LC core with a pfet varactor and a 4-bit MIM bank, and its coil
@@ -55,7 +55,8 @@ Pins
 ----
 
 The IP is the analog top (``blocks/pll.sp``) and the logic (``rtl/``), joined
-by the nets of the second table. Every pin is in the vdd domain.
+by the nets of the second table. Every pin is in the vdd domain. The logic's
+ref_clk is ref, and its band[3:0] drives b3 to b0.
 
 .. list-table::
    :header-rows: 1
@@ -237,11 +238,10 @@ Operating conditions
      -
      -
      - us
-   * - reset release to the first count of the search (BIAS and one
-       settling step)
-     - 1.75
+   * - reset release to the search's first count (178 to 179 ref cycles)
+     - 1.74
      -
-     - 1.82
+     - 1.83
      - us
 
 The corners are tt (1.8 V, 27 C), ss with high resistors and capacitors
@@ -265,9 +265,9 @@ after the ramp gave the same figure at ss.
 
 The search then takes four steps of 16 settling and 256 counting cycles
 (11.1 us at 98 MHz), the pump acquires, and lock is declared after 128 cycles
-with the sampled phase steady. The model locks 13.5 to 14.2 us after reset
-release over the three corners at 98 and 102 MHz, against the
-specification's 20 us.
+with the sampled phase steady. In the CI run of 1fedd96 the model locked
+13.5 to 14.2 us after reset release over the three corners at 98 and 102 MHz,
+against the specification's 20 us.
 
 Performance
 -----------
@@ -634,7 +634,8 @@ to vdd/2 + 0.4 V, at tt, ss and ff, with the first divider and the output
 buffer as its loads (schematic). The output range is shaded across and the
 lock range (vdd/2 +- 0.3 V) down, and the bold band is the one the search
 ends on for 3.2 GHz at vdd/2. Frequencies are read as the oscillator bench
-reads them, from a 10 ps run corrected to a 5 ps one.
+reads them, from a 10 ps run corrected to a 5 ps one. The sweep of the three
+corners took 804 CPU seconds.
 
 Lock from reset release
 -----------------------
@@ -660,7 +661,7 @@ Phase noise
 Locked phase noise at ss by source, estimated from the oscillator's impulse
 sensitivity and .noise of each block at its bias (``benches/jitter.py``). The
 shaded band is the 10 kHz to 50 MHz integration range. Integrated, it gives
-0.678 ps rms at ss: oscillator 0.42, pump and op amp 0.29, filter resistor
+0.678 ps rms at ss in the CI run of 1fedd96: oscillator 0.42, pump and op amp 0.29, filter resistor
 0.35, detector, buffers and dividers 0.20, follower 0.19 and bias 0.08.
 
 Layout of pfdcp

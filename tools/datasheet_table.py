@@ -44,8 +44,8 @@ STATUS = {"met": "met", "missed": "missed", "not measured": "no figure"}
 
 
 def load_config(root, name):
-    """Rows of signoff/NAME.toml in order, the included (locked) files' first, and the
-    benches, the drawn cells' extractions and the spec rows' sources."""
+    """Rows of signoff/NAME.toml in order, the included (locked) files' first, with its
+    benches and the extracted netlists of its drawn cells."""
     path = root / "signoff" / f"{name}.toml"
     config = tomllib.loads(path.read_text())
     includes = config.get("include", [])
