@@ -34,7 +34,7 @@ test:
 
 plots: doc/img/tuning.png doc/img/lock_tt.png doc/img/phase_noise_ss.png doc/img/pfdcp_layout.png
 
-doc/img/tuning.png: tools/plot_tuning.py liplcsynth/oscillator.py
+doc/img/tuning.png: tools/plot_tuning.py liplcsynth/oscillator.py blocks/vco.sp blocks/coil.sp blocks/cmldiv2.sp blocks/outbuf.sp blocks/bias.sp
 	$(PYTHON) tools/plot_tuning.py --out $@
 
 doc/img/lock_tt.png: tools/plot_lock.py model/loop.sp model/vco.va $(wildcard rtl/*.sv)
