@@ -260,8 +260,8 @@ fourth ref edge after release, and the logic stays in BIAS for 160 ref cycles
 oscillator's tail gate, va and varactor gates are pre-charged, so the search's
 first count, 16 cycles later, already sees the settled tank. The bench holds
 the tank's frequency error over each count window to at most a quarter count,
-and it read 0.028 count at ss in the CI run of 1fedd96. Releasing reset 20 us
-after the ramp gave the same figure at ss.
+and it read 0.028 count at ss on the schematic in the CI run of 1fedd96.
+Releasing reset 20 us after the ramp gave the same figure at ss.
 
 The search then takes four steps of 16 settling and 256 counting cycles
 (11.1 us at 98 MHz), the pump acquires, and lock is declared after 128 cycles
@@ -642,16 +642,17 @@ Lock from reset release
 
 .. image:: img/lock_tt.png
 
-The model at tt and 98 MHz from reset release, as the model bench runs it
-for the lock_time row, with the logic co-simulated. The output frequency is
-averaged over 16 div periods. The search tries codes 8, 12, 10 and 11, ends
-on 11, and the loop locks 14.19 us after release. Two parts of this transient are the model's own. During the first count the
-frequency is still falling by about 0.2 %, because the model's oscillator has
-no pre pin and applies the varactor gates' doublet to vtune's rise from 0 V,
-which the transistor oscillator's pre-charge removes. When the pump starts,
-vctrl falls to -1.5 V and stays below ground for about 130 ns, because the
-model's pump is a current source with no output limit, and the transistor
-pump can't drive vctrl below ground.
+The model at tt and 98 MHz from reset release, as the model bench runs it for
+the lock_time row, with the logic co-simulated. The output frequency is
+averaged over 16 div periods. The search tries codes 8, 12, 10 and 11, ends on
+11, and the loop locks 14.19 us after release. Two parts of this transient are
+the model's own. During the first count the frequency is still falling by
+about 0.2 %, because the model's oscillator has no pre pin and applies the
+varactor gates' doublet to vtune's rise from 0 V, which the transistor
+oscillator's pre-charge removes. When the pump starts, vctrl falls to -1.5 V
+and stays below ground for about 130 ns, because the model's pump is a current
+source with no output limit, and the transistor pump can't drive vctrl below
+ground.
 
 Phase noise
 -----------
@@ -661,8 +662,10 @@ Phase noise
 Locked phase noise at ss by source, estimated from the oscillator's impulse
 sensitivity and .noise of each block at its bias (``benches/jitter.py``). The
 shaded band is the 10 kHz to 50 MHz integration range. Integrated, it gives
-0.678 ps rms at ss in the CI run of 1fedd96: oscillator 0.42, pump and op amp 0.29, filter resistor
-0.35, detector, buffers and dividers 0.20, follower 0.19 and bias 0.08.
+0.678 ps rms at ss in the CI run of 1fedd96, with the extracted pfdcp and the
+other blocks' schematics: oscillator 0.42, pump and op amp 0.29, filter
+resistor 0.35, detector, buffers and dividers 0.20, follower 0.19 and bias
+0.08.
 
 Layout of pfdcp
 ---------------
