@@ -5,9 +5,9 @@ from pathlib import Path
 import numpy as np
 
 from liplcsynth.measure import crossings
-from liplcsynth.pump import cell, clock, testbench
-from liplcsynth.spice import SimulationError, read_wrdata, run
+from liplcsynth.spice import SimulationError, deck_text, read_wrdata, run_deck
 
+DECK = "model_detector"
 # ref and div fall together at both times; the second pair is measured
 FALLS = (1e-9, 6e-9)
 RISE = 3.5e-9
@@ -18,16 +18,23 @@ PAIRS = {"snk": ("snkp", "snkn"), "src": ("srcp", "srcn")}
 INPUTS = {"snk": "ref", "src": "div"}
 
 
-def on_time_deck(ctx, vctrl):
-    vdd = ctx["vdd"]
-    body = cell("", vdd)
-    body += clock("ref", "ref", vdd, FALLS, [RISE])
-    body += clock("div", "div", vdd, FALLS, [RISE])
-    body += [f"vout vctrl 0 {vctrl:.4f}"]
-    nodes = "v(ref) v(div) i(vout) " + " ".join(f"v(xpfdcp.{node})" for pair in PAIRS.values() for node in pair)
-    control = [".control", "set wr_singlescale", "set wr_vecnames", f"save {nodes}",
-               f"tran {STEP / 10} {STOP} 0 {STEP}", f"wrdata ontime.dat {nodes}", ".endc", ".end"]
-    return testbench(ctx, body) + "\n".join(control) + "\n"
+def edge_run(ctx, vctrl, falls, rise, stop, step, nodes, output, name):
+    """Run the cell's deck in ctx's folder with vctrl held (its text), the clocks' edges, and
+    the run's stop and step, writing nodes (a vector list) to output."""
+    params = {"vctrl": vctrl, "fall1": f"{falls[0] * 1e12:.1f}p", "rise": f"{rise * 1e12:.1f}p",
+              "fall2": f"{falls[1] * 1e12:.1f}p"}
+    steps = {"tstep": f"{step / 10:g}", "tstop": f"{stop:g}", "tmax": f"{step:g}"}
+    return run_deck(ctx, DECK, params, steps, name=name,
+                    lines={"save ": f"save {nodes}", "wrdata ": f"wrdata {output} {nodes}"})
+
+
+def circuit():
+    """The cell's circuit without its clocks or analysis, for decks that hold ref and div themselves."""
+    text = deck_text(DECK)
+    end = text.find("\n* clocks")
+    if end < 0:
+        raise SimulationError("the detector deck no longer starts its clocks with a '* clocks' line")
+    return text[:end] + "\n"
 
 
 def first_pulse(t, v, start):
@@ -46,7 +53,8 @@ def first_pulse(t, v, start):
 def on_times(ctx, vctrl):
     """On-times in s of the sinking (UP) and sourcing (DN) steering pairs for coincident edges,
     and each pair's delay from its input's falling edge."""
-    run(on_time_deck(ctx, vctrl), ctx["dir"], "ontime")
+    nodes = "v(ref) v(div) i(vout) " + " ".join(f"v(xpfdcp.{node})" for pair in PAIRS.values() for node in pair)
+    edge_run(ctx, f"{vctrl:.4f}", FALLS, RISE, STOP, STEP, nodes, "ontime.dat", "ontime")
     data = read_wrdata(Path(ctx["dir"]) / "ontime.dat")
     t = data["time"]
     found = {}

@@ -7,61 +7,14 @@ import numpy as np
 from scipy.optimize import curve_fit
 
 from liplcsynth.measure import frequency
-from liplcsynth.oscillator import KICK_GATE, divider_kick
-from liplcsynth.spice import SimulationError, read_wrdata, run
+from liplcsynth.oscillator import KICK_GATE
+from liplcsynth.spice import SimulationError, read_wrdata, run_deck
 
+# The deck steps the first copy's vctrl by DELTA at STEP_AT.
 STEP_AT = 4e-9
-STOP = 18e-9
 DELTA = 0.02
-STEP = 20e-12
 # the tank's ripple on vtune is averaged over this many of its periods
 AVERAGED = 2
-RECEIVERS = [("cp", 2), ("op", 2), ("cml", 4), ("mon", 2), ("div", 4)]
-
-
-def copy(suffix, vdd, code, raised):
-    """Bias, follower and oscillator with its first divider and output buffer, as in pll.sp."""
-    x = suffix
-    bits = " ".join(f"b{bit}" for bit in range(4))
-    lines = [f"xbias{x} vdd ib_cp{x} ib_op{x} ib_cml{x} ib_div{x} ib_vco{x} ib_ob{x} ib_mon{x} ib_buf{x} vdd 0 bias"]
-    for k, (pin, width) in enumerate(RECEIVERS):
-        area, perimeter = round(0.29 * width, 3), round(2 * (width + 0.29), 3)
-        lines.append(f"xd{pin}{k}{x} ib_{pin}{x} ib_{pin}{x} 0 0 sky130_fd_pr__nfet_01v8 w={width} l=1 nf=1 "
-                     f"ad={area} as={area} pd={perimeter} ps={perimeter}")
-    lines += [
-        f"xbuf{x} vctrl{x} vtune{x} ib_buf{x} vdd 0 vbuf",
-        f"xvco{x} vtune{x} {bits} 0 outp{x} outn{x} ib_vco{x} vdd 0 vco",
-        f"xcoil{x} outp{x} outn{x} 0 coil",
-        f"xdiv1{x} outp{x} outn{x} d2p{x} d2n{x} ib_div{x} vdd 0 cmldiv2",
-        f"xob{x} outp{x} outn{x} clk_out{x} ib_ob{x} vdd 0 outbuf",
-        "* wire, about 40 um", f"cwd2p{x} d2p{x} 0 4f", "* wire, about 40 um", f"cwd2n{x} d2n{x} 0 4f",
-        "* second cmldiv2's clock inputs", f"cind2p{x} d2p{x} 0 25f", f"cind2n{x} d2n{x} 0 25f",
-        "* the link's clock input", f"cclk{x} clk_out{x} 0 100f",
-        "* wire, about 100 um from the follower to the varactor", f"cwtune{x} vtune{x} 0 10f",
-        divider_kick(vdd, x, ["xdiv1"]),
-        f".ic v(outp{x})={vdd / 2 + 0.5:.3f} v(outn{x})={vdd / 2 - 0.5:.3f}",
-        f".ic v(xvco{x}.gbp)={raised + KICK_GATE:.4f} v(xvco{x}.gbn)={raised - KICK_GATE:.4f}",
-    ]
-    return lines
-
-
-def deck(ctx, code, raised, vctrl):
-    """Two equal copies on one time grid; one sees a step of DELTA on vctrl, through 1 kohm."""
-    vdd = ctx["vdd"]
-    lines = ["* follower into the oscillator", f".include {ctx['header']}", f".include {ctx['netlist']}",
-             f"vdd vdd 0 {vdd}"]
-    lines += [f"vb{bit} b{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(4)]
-    lines += [f"vin vin 0 pwl(0 {vctrl:.4f} {STEP_AT:.4g} {vctrl:.4f} {STEP_AT + 50e-12:.4g} {vctrl + DELTA:.4f})",
-              "rin vin vctrl 1k", f"vin_flat vin_flat 0 {vctrl:.4f}", "rin_flat vin_flat vctrl_flat 1k"]
-    for suffix in ("", "_flat"):
-        lines += copy(suffix, vdd, code, raised)
-    lines += [".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
-              "op", "print v(vtune_flat)", f"alter vin_flat dc = {vctrl + DELTA:.4f}", "op", "print v(vtune_flat)",
-              f"alter vin_flat dc = {vctrl:.4f}",
-              "save v(vtune) v(vtune_flat) v(outp) v(outn) v(outp_flat) v(outn_flat)",
-              f"tran {STEP} {STOP} 0 {STEP}",
-              "wrdata follower.dat v(vtune) v(vtune_flat) v(outp) v(outn) v(outp_flat) v(outn_flat)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
 
 
 def smooth(t, v, period, grid):
@@ -104,7 +57,11 @@ def step_response(t, stepped, flat, step_at, delta, periods, gain):
 
 def measure(ctx, code, raised, vctrl):
     """Offset of vtune over vctrl in V at vctrl and the follower's gain, both at DC, and its pole in Hz."""
-    log = run(deck(ctx, code, raised, vctrl), ctx["dir"], "follower")
+    vdd = ctx["vdd"]
+    params = {**{f"b{bit}": vdd if code >> bit & 1 else 0 for bit in range(4)},
+              "vctrl": f"{vctrl:.4f}", "vstep": f"{vctrl + DELTA:.4f}",
+              "gate_p": f"{raised + KICK_GATE:.4f}", "gate_n": f"{raised - KICK_GATE:.4f}"}
+    log = run_deck(ctx, "model_follower", params=params, name="follower")
     data = read_wrdata(Path(ctx["dir"]) / "follower.dat")
     t = data["time"]
     periods = []

@@ -6,45 +6,10 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from liplcsynth.pump import RECEIVERS
-from liplcsynth.spice import SimulationError, read_wrdata, run
+from liplcsynth.spice import SimulationError, read_wrdata, run_deck
 
-# Above 10 MHz the resistor strips act as a distributed line, so the fit stops there,
-# well above the crossover.
-F_START, F_STOP = 1e4, 1e7
 # starting guess of the fit
 NOMINAL = {"r": 47.4e3, "c1": 7.7e-12, "c2": 0.3e-12, "g": 1e-9, "cb": 0.03e-12, "fb": 20e6}
-
-
-def impedance_deck(ctx, code):
-    """vctrl with everything on it: pfdcp idle with its pump enabled, lpf, vhold off, follower and oscillator."""
-    vdd = ctx["vdd"]
-    lines = ["* the filter node", f".include {ctx['header']}", f".include {ctx['netlist']}",
-             f"vdd vdd 0 {vdd}",
-             "xbias vdd ib_cp ib_op ib_cml ib_div ib_vco ib_ob ib_mon ib_buf vdd 0 bias"]
-    for k, (pin, width) in enumerate(RECEIVERS):
-        if pin in ("vco", "buf"):
-            continue
-        area, perimeter = round(0.29 * width, 3), round(2 * (width + 0.29), 3)
-        lines.append(f"xd{pin}{k} ib_{pin} ib_{pin} 0 0 sky130_fd_pr__nfet_01v8 w={width} l=1 nf=1 "
-                     f"ad={area} as={area} pd={perimeter} ps={perimeter}")
-    lines += [
-        f"vref refs 0 {vdd}", "rref refs ref 50", f"vdiv divs 0 {vdd}", "rdiv divs div 50",
-        f"ven ens 0 {vdd}", "ren ens en 1k", "vhold holds 0 0", "rhold holds hold 1k",
-        "xpfdcp ref div en vctrl ib_cp ib_op ib_cml vdd 0 pfdcp",
-        "xlpf vctrl 0 lpf",
-        "xhold vctrl hold vdd 0 vhold",
-        "xbuf vctrl vtune ib_buf vdd 0 vbuf",
-        "xvco vtune " + " ".join(f"b{bit}" for bit in range(4)) + " 0 outp outn ib_vco vdd 0 vco",
-        "xcoil outp outn 0 coil",
-        "* the probe: a unit current, and 1 Gohm to mid-supply for the operating point",
-        "iprobe 0 vctrl dc 0 ac 1", f"vmid mid 0 {vdd / 2}", "rmid mid vctrl 1e9",
-    ]
-    lines += [f"vb{bit} b{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(4)]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"ac dec 10 {F_START:g} {F_STOP:g}", "let zr = real(v(vctrl))", "let zi = imag(v(vctrl))",
-              "wrdata filter.dat zr zi", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
 
 
 def admittance(freq, r, c1, c2, g, cb=0.0, fb=1e9):
@@ -84,7 +49,8 @@ def fit_filter(freq, z):
 
 
 def measure(ctx, code):
-    run(impedance_deck(ctx, code), ctx["dir"], "filter")
+    bits = {f"b{bit}": ctx["vdd"] if code >> bit & 1 else 0 for bit in range(4)}
+    run_deck(ctx, "model_filter", params=bits, name="filter")
     data = read_wrdata(Path(ctx["dir"]) / "filter.dat")
     if "frequency" not in data:
         raise SimulationError("the filter's impedance run wrote no frequencies")
@@ -94,20 +60,11 @@ def measure(ctx, code):
     return fit
 
 
-def hold_deck(ctx, points):
-    vdd = ctx["vdd"]
-    lines = ["* hold divider", f".include {ctx['header']}", f".include {ctx['netlist']}",
-             f"vdd vdd 0 {vdd}", f"vhold hold 0 {vdd}", f"vforce vctrl 0 {points[0]:.4f}",
-             "xhold vctrl hold vdd 0 vhold", ".control"]
-    for level in points:
-        lines += [f"alter vforce dc = {level:.4f}", "op", "print i(vforce)"]
-    return "\n".join(lines + [".endc", ".end"]) + "\n"
-
-
 def hold(ctx):
     """Thevenin voltage and resistance of vhold with hold asserted."""
     points = (ctx["vdd"] / 2 - 0.1, ctx["vdd"] / 2 + 0.1)
-    log = run(hold_deck(ctx, points), ctx["dir"], "hold")
+    levels = {"vlow": f"{points[0]:.4f}", "vhigh": f"{points[1]:.4f}"}
+    log = run_deck(ctx, "model_hold", params=levels, csparams=levels, name="hold")
     currents = [float(x) for x in re.findall(r"^i\(vforce\)\s*=\s*(\S+)", log, re.MULTILINE)]
     if len(currents) != 2 or currents[0] == currents[1]:
         raise SimulationError("no operating point of the hold divider")

@@ -12,14 +12,11 @@ from pathlib import Path
 
 import numpy as np
 
-from liplcsynth import divider, loopgain
-from liplcsynth.pump import cell, clock, testbench
-from liplcsynth.spice import ROOT, SimulationError, inner, is_flat, read_wrdata, run
+from liplcsynth import detector, divider, loopgain
+from liplcsynth.spice import SimulationError, deck_text, inner, is_flat, read_wrdata, run, run_deck
 
 BAND = (1e4, 50e6)
 GROUPS = ("pump", "filter", "follower", "detector", "bias")
-
-LOOP_DECK = ROOT / "benches" / "decks" / "loop_noise.sp"
 
 # Sources on vctrl by instance. The hold divider is off in lock and sits on vctrl with the
 # filter. Whatever is left (the oscillator, the coil, the bench's diodes) belongs elsewhere.
@@ -483,39 +480,20 @@ def _path_nodes(paths, always):
     return list(dict.fromkeys(nodes))
 
 
-def detector_deck(ctx, vlock):
-    """The detector-pump cell with both inputs falling together, vctrl held at the lock point."""
-    vdd = ctx["vdd"]
-    body = cell("", vdd)
-    body += clock("ref", "ref", vdd, DETECTOR_FALLS, [DETECTOR_RISE])
-    body += clock("div", "div", vdd, DETECTOR_FALLS, [DETECTOR_RISE])
-    body.append(f"vout vctrl 0 {vlock:.5f}")
-    nodes = _save(_path_nodes(detector_paths(ctx["netlist"]).values(), _PORTS))
-    control = [".control", "set wr_singlescale", "set wr_vecnames", f"save {nodes}",
-               f"tran {DETECTOR_STEP / 10:g} {DETECTOR_STOP:g} 0 {DETECTOR_STEP:g}",
-               f"wrdata edges.dat {nodes}", ".endc", ".end"]
-    return testbench(ctx, body) + "\n".join(control) + "\n"
-
-
-def _replace_line(text, start, new):
-    pattern = re.compile(rf"(?m)^{re.escape(start)}.*$")
-    if len(pattern.findall(text)) != 1:
-        raise SimulationError(f"the divider deck no longer has one line starting {start!r}")
-    return pattern.sub(lambda _: new, text)
-
-
-def divider_deck(ctx, f_tank):
-    """The divider bench's deck at f_tank, in finer steps and writing the path's nodes."""
+def divider_deck(ctx, f_tank, workdir):
+    """The divider bench's deck at f_tank, in finer steps and writing the path's nodes, with its setup in workdir."""
     nodes = _save(_path_nodes([DIVIDER_PATH], ("inp", "inn")))
-    text = divider.deck(ctx, f_tank, DIVIDER_STOP)
-    text = _replace_line(text, "set wr_vecnames", f"set wr_vecnames\nsave {nodes}")
-    text = _replace_line(text, "tran ", f"tran {DIVIDER_STEP / 10:g} {DIVIDER_STOP:g} 0 {DIVIDER_STEP:g}")
-    return _replace_line(text, "wrdata chain.dat", f"wrdata edges.dat {nodes}")
+    divider.setup({**ctx, "dir": Path(workdir)}, f_tank, DIVIDER_STOP)
+    return deck_text(divider.DECK, {
+        "set wr_vecnames": f"set wr_vecnames\nsave {nodes}",
+        "tran ": f"tran {DIVIDER_STEP / 10:g} {DIVIDER_STOP:g} 0 {DIVIDER_STEP:g}",
+        "wrdata chain.dat": f"wrdata edges.dat {nodes}",
+    })
 
 
-def divider_netlist(ctx, f_tank):
-    """The divider deck's circuit without its analysis."""
-    text = divider.deck(ctx, f_tank, DIVIDER_STOP)
+def divider_netlist():
+    """The divider deck's circuit without its analysis, which reads the setup that divider_deck wrote."""
+    text = deck_text(divider.DECK)
     end = text.find("\n.options method=trap")
     if end < 0:
         raise SimulationError("the divider deck no longer ends its circuit at .options")
@@ -601,7 +579,9 @@ def detector_edges(ctx, vlock, workdir):
     Returns the frozen crossings and the sinking and sourcing pairs' on-times.
     """
     workdir = Path(workdir)
-    run(detector_deck(ctx, vlock), workdir, "edges")
+    nodes = _save(_path_nodes(detector_paths(ctx["netlist"]).values(), _PORTS))
+    detector.edge_run({**ctx, "dir": workdir}, f"{vlock:.5f}", DETECTOR_FALLS, DETECTOR_RISE, DETECTOR_STOP,
+                      DETECTOR_STEP, nodes, "edges.dat", "edges")
     data = read_wrdata(workdir / "edges.dat")
     start = DETECTOR_FALLS[1]
     vdd = ctx["vdd"]
@@ -621,8 +601,7 @@ def detector_edges(ctx, vlock, workdir):
         on[side] = float(times[1] - times[0])
         for edge, event in (("set", times[0]), ("reset", times[1])):
             crossings += trace(data, paths[f"{side} {edge}"], level, event, DETECTOR_GAP)
-    netlist = testbench(ctx, cell("", ctx["vdd"]) + [f"vout vctrl 0 {vlock:.5f}"])
-    frozen = freeze(netlist, data, crossings, _PORTS, DETECTOR_GROUPS, workdir)
+    frozen = freeze(detector.circuit(), data, crossings, _PORTS, DETECTOR_GROUPS, workdir)
     for item in frozen:
         item["swing"] = swing_of(data, item["node"], start)
     return frozen, on
@@ -631,7 +610,7 @@ def detector_edges(ctx, vlock, workdir):
 def divider_edges(ctx, f_tank, workdir):
     """The divider chain's crossings on the way to div's last falling edge, frozen."""
     workdir = Path(workdir)
-    run(divider_deck(ctx, f_tank), workdir, "edges")
+    run(divider_deck(ctx, f_tank, workdir), workdir, "edges")
     data = read_wrdata(workdir / "edges.dat")
     vdd = ctx["vdd"]
 
@@ -643,7 +622,7 @@ def divider_edges(ctx, f_tank, workdir):
     if falls.size == 0:
         raise SimulationError("div does not fall after the divider chain has settled")
     crossings = trace(data, DIVIDER_PATH, level, float(falls[-1]), DIVIDER_GAP)
-    frozen = freeze(divider_netlist(ctx, f_tank), data, crossings, ("inp", "inn"), DIVIDER_GROUPS, workdir)
+    frozen = freeze(divider_netlist(), data, crossings, ("inp", "inn"), DIVIDER_GROUPS, workdir)
     for item in frozen:
         item["swing"] = swing_of(data, item["node"], divider.SETTLE)
     return frozen
@@ -663,15 +642,6 @@ def edge_groups(frozen, f_edge, at):
 
 # The loop deck
 
-def loop_setup(ctx, code, vlock):
-    vdd = ctx["vdd"]
-    bits = " ".join(f"b{bit}={vdd if code >> bit & 1 else 0}" for bit in range(4))
-    start, stop, points = LOOP_SWEEP
-    return (f".include {Path(ctx['header']).resolve()}\n.include {Path(ctx['netlist']).resolve()}\n"
-            f".param vlock={vlock:.5f} {bits}\n"
-            f".csparam fstart={start:g}\n.csparam fstop={stop:g}\n.csparam points={points}\n")
-
-
 def loop_runs(ctx, code, vlock):
     """The loop deck's runs at the lock point: the current into vctrl with the pump steered into
     dump and with both its pairs on, and the voltage on vtune with the pump idle.
@@ -682,8 +652,11 @@ def loop_runs(ctx, code, vlock):
     work.mkdir(parents=True, exist_ok=True)
     for name in names:
         (work / f"noise_{name}.dat").unlink(missing_ok=True)
-    (work / "loop_noise_setup.spice").write_text(loop_setup(ctx, code, vlock))
-    log = run(LOOP_DECK.read_text(), work, "loop_noise")
+    vdd = ctx["vdd"]
+    start, stop, points = LOOP_SWEEP
+    params = {"vlock": f"{vlock:.5f}", **{f"b{bit}": vdd if code >> bit & 1 else 0 for bit in range(4)}}
+    log = run_deck({**ctx, "dir": work}, "loop_noise", params, {"fstart": f"{start:g}", "fstop": f"{stop:g}",
+                                                               "points": points})
     pump_states(log)
     return {name: read_wrdata(work / f"noise_{name}.dat") for name in names}, pump_currents(log)
 

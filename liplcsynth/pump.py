@@ -1,18 +1,14 @@
-"""The detector-pump cell on its own: pump currents with UP or DN held, and the deck they share."""
+"""The detector-pump cell on its own: pump currents with UP or DN held, and the cell and clocks other decks share."""
 
 from pathlib import Path
 
 import numpy as np
 
-from liplcsynth.spice import SimulationError, read_wrdata, run
+from liplcsynth.spice import SimulationError, read_wrdata, run_deck
 
 EDGE = 50e-12
-# the held input falls at 1 and 4 ns; the average is taken once its pulse has settled
-FALLS = (1e-9, 4e-9)
-RISE = 2.5e-9
+# The deck's held input falls at 1 and 4 ns, and the average is taken once its pulse has settled.
 WINDOW = (8e-9, 10e-9)
-STOP = 10e-9
-STEP = 50e-12
 
 # the bias block's other outputs, each into a diode of its receiving block
 RECEIVERS = [("div", 4), ("div", 4), ("vco", 4), ("ob", 4), ("mon", 2), ("buf", 2)]
@@ -42,34 +38,6 @@ def cell(suffix, vdd):
     return lines
 
 
-def testbench(ctx, body):
-    vdd = ctx["vdd"]
-    lines = ["* detector-pump cell", f".include {ctx['header']}", f".include {ctx['netlist']}",
-             f"vdd vdd 0 {vdd}", f"ven en_s 0 {vdd}", "ren en_s en 1k"]
-    return "\n".join(lines + body + [".options method=trap"]) + "\n"
-
-
-def held_deck(ctx, vctrl_levels):
-    """Two cells, one with UP held and one with DN held, vctrl held by a source at each level.
-
-    The held input falls twice, so the second edge sets its latch whatever state the
-    first found it in; the other input stays high.
-    """
-    vdd = ctx["vdd"]
-    body = []
-    for held, other in (("up", "dn"), ("dn", "up")):
-        early, late = ("ref", "div") if held == "up" else ("div", "ref")
-        body += cell(f"_{held}", vdd)
-        body += clock(f"{early}_{held}", f"{early}_{held}", vdd, FALLS, [RISE])
-        body += [f"v{late}_{held} {late}_{held} 0 {vdd}", f"vout_{held} vctrl_{held} 0 {vctrl_levels[0]:.4f}"]
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "save i(vout_up) i(vout_dn)"]
-    for index, level in enumerate(vctrl_levels):
-        control += [f"alter vout_up dc = {level:.4f}", f"alter vout_dn dc = {level:.4f}",
-                    f"tran {STEP / 10} {STOP} 0 {STEP}",
-                    f"wrdata held{index}.dat i(vout_up) i(vout_dn)", "destroy all"]
-    return testbench(ctx, body) + "\n".join(control + [".endc", ".end"]) + "\n"
-
-
 def mean_current(t, current, window=WINDOW):
     """Time average of a current over window, in A."""
     t = np.asarray(t, dtype=float)
@@ -88,7 +56,10 @@ def currents(ctx, vctrl_levels):
     The current into vctrl must be negative with UP held (UP sinks, since the
     oscillator's gain is negative) and positive with DN held.
     """
-    run(held_deck(ctx, vctrl_levels), ctx["dir"], "pump")
+    if len(vctrl_levels) != 2:
+        raise ValueError(f"the pump deck holds vctrl at two levels, not {len(vctrl_levels)}")
+    levels = {"vlow": f"{vctrl_levels[0]:.4f}", "vhigh": f"{vctrl_levels[1]:.4f}"}
+    run_deck(ctx, "model_pump", params=levels, csparams=levels, name="pump")
     found = []
     for index, level in enumerate(vctrl_levels):
         data = read_wrdata(Path(ctx["dir"]) / f"held{index}.dat")

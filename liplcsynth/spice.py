@@ -110,10 +110,23 @@ def write_setup(ctx, name, params=None, csparams=None, includes=()):
     return path
 
 
-def run_deck(ctx, deck, params=None, csparams=None, includes=(), name=None):
-    """Write the setup of benches/decks/<deck>.sp and run the deck in the bench's folder as name (deck by default)."""
+def deck_text(deck, lines=None):
+    """Text of benches/decks/<deck>.sp, with every line that starts with a key of lines replaced
+    by its value. Each key must start exactly one line of the deck."""
+    text = (ROOT / "benches" / "decks" / f"{deck}.sp").read_text().split("\n")
+    for start, line in (lines or {}).items():
+        found = [k for k, old in enumerate(text) if old.startswith(start)]
+        if len(found) != 1:
+            raise SimulationError(f"the deck {deck}.sp has {len(found)} lines starting {start!r}, one expected")
+        text[found[0]] = line
+    return "\n".join(text)
+
+
+def run_deck(ctx, deck, params=None, csparams=None, includes=(), name=None, lines=None):
+    """Write the setup of benches/decks/<deck>.sp and run the deck, its lines replaced as deck_text
+    does, in the bench's folder as name (deck by default)."""
     write_setup(ctx, deck, params, csparams, includes)
-    return run((ROOT / "benches" / "decks" / f"{deck}.sp").read_text(), ctx["dir"], name or deck)
+    return run(deck_text(deck, lines), ctx["dir"], name or deck)
 
 
 def _netlist_text(path, seen=()):

@@ -6,6 +6,8 @@ import numpy as np
 import pytest
 
 from liplcsynth import bandtable, detector, divider, follower, loopfilter, pump
+from liplcsynth import spice
+from liplcsynth.spice import ROOT, deck_text
 
 V0 = 0.9
 
@@ -245,3 +247,46 @@ def test_bootstrapped_input_gives_a_negative_conductance_below_its_pole():
 def test_filter_fit_garbled(freq, z):
     with pytest.raises(ValueError):
         loopfilter.fit_filter(freq, z)
+
+
+# the blocks' decks under benches/decks
+
+def test_pump_deck_takes_two_levels_only(tmp_path):
+    ctx = {"dir": tmp_path, "header": "header.spice", "netlist": "cells.spice", "vdd": 1.8}
+    for levels in ([0.9], [0.6, 0.9, 1.2]):
+        with pytest.raises(ValueError):
+            pump.currents(ctx, levels)
+    assert not list(tmp_path.iterdir())
+
+
+def test_divider_setup_gives_the_tank_and_its_steps(tmp_path):
+    ctx = {"dir": tmp_path, "header": "header.spice", "netlist": "cells.spice", "vdd": 1.8}
+    lines = divider.setup(ctx, 3.2e9, 31e-9).read_text().splitlines()
+    assert lines[2:] == [".param f_tank=3.2e+09", ".csparam tstep=1.25e-11", ".csparam tstop=3.1e-08"]
+    text = deck_text(divider.DECK)
+    assert "tran $&tstep $&tstop 0 $&tstep" in text and "{f_tank}" in text
+
+
+def test_detector_run_sets_the_edges_and_the_written_nodes(tmp_path, monkeypatch):
+    ctx = {"dir": tmp_path, "header": "header.spice", "netlist": "cells.spice", "vdd": 1.8}
+    decks = []
+    monkeypatch.setattr(spice, "run", lambda text, workdir, name: decks.append(text) or "")
+    detector.edge_run(ctx, "0.9000", detector.FALLS, detector.RISE, detector.STOP, detector.STEP,
+                      "v(ref) v(xpfdcp.snkp)", "ontime.dat", "ontime")
+    setup = (tmp_path / "model_detector_setup.spice").read_text().splitlines()
+    assert setup[2:] == [".param vctrl=0.9000", ".param fall1=1000.0p", ".param rise=3500.0p", ".param fall2=6000.0p",
+                         ".csparam tstep=1e-12", ".csparam tstop=7.5e-09", ".csparam tmax=1e-11"]
+    lines = decks[0].splitlines()
+    assert "save v(ref) v(xpfdcp.snkp)" in lines and "wrdata ontime.dat v(ref) v(xpfdcp.snkp)" in lines
+    assert ".include model_detector_setup.spice" in lines
+
+
+def test_detector_circuit_leaves_the_clocks_out():
+    text = detector.circuit()
+    assert "vout vctrl 0 {vctrl}" in text and "xpfdcp ref div en vctrl" in text
+    assert not any(line.split()[:1] in (["vref"], ["vdiv"], ["tran"]) for line in text.splitlines())
+
+
+def test_follower_step_matches_its_deck():
+    deck = (ROOT / "benches" / "decks" / "model_follower.sp").read_text()
+    assert f"pwl(0 {{vctrl}} {follower.STEP_AT:g} {{vctrl}}" in deck

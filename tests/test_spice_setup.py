@@ -2,7 +2,7 @@
 
 import pytest
 
-from liplcsynth.spice import ROOT, run_deck, setup_text, write_setup
+from liplcsynth.spice import ROOT, SimulationError, deck_text, run_deck, setup_text, write_setup
 
 
 @pytest.fixture
@@ -59,3 +59,17 @@ def test_every_deck_includes_its_own_setup():
         text = deck.read_text()
         if "_setup.spice" in text:
             assert f".include {deck.stem}_setup.spice" in text, deck.name
+
+
+def test_deck_text_replaces_one_line_each():
+    plain = deck_text("opamp")
+    text = deck_text("opamp", {"dc vin ": "dc vin 0.5 1.3 0.01", "wrdata loop.dat": "wrdata gain.dat real(gain)"})
+    assert text.count("\n") == plain.count("\n")
+    assert "dc vin 0.5 1.3 0.01\n" in text and "wrdata gain.dat real(gain)\n" in text
+    assert "$&vstart" not in text and "wrdata track.dat v(vctrl) v(dump)" in text
+
+
+@pytest.mark.parametrize("start", ["x", "nosuchline", "* "])
+def test_deck_text_fails_unless_the_line_is_one(start):
+    with pytest.raises(SimulationError):
+        deck_text("opamp", {start: "* gone"})
