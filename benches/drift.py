@@ -29,6 +29,14 @@ TOP_DROP = 0.25
 KVCO_GUESS = -170e6
 ROUNDS = 8
 
+# Hold points run at a 10 ps step and are read as a 5 ps run would show them, as in the
+# oscillator bench.
+SWEEP_STEP = 10e-12
+# The bias block's start-up node leaves gmin stepping to fail at most points before source
+# stepping converges, which took about half of each run, so the operating point goes
+# straight to source stepping.
+OPERATING_POINT = "\n.option gminsteps=0\n"
+
 
 class Unmeasured(LookupError):
     """The search or the target list needs a code that has not been measured."""
@@ -254,7 +262,7 @@ def context_at(ctx, vdd, temp):
     workdir = Path(ctx["dir"]) / f"{supply_name(vdd)}_{temp:g}"
     workdir.mkdir(parents=True, exist_ok=True)
     header = workdir / "header.spice"
-    header.write_text(moved_header(Path(ctx["header"]).read_text(), vdd, temp))
+    header.write_text(moved_header(Path(ctx["header"]).read_text(), vdd, temp) + OPERATING_POINT)
     return dict(ctx, dir=workdir, header=str(header), vdd=vdd, temp=temp)
 
 
@@ -287,7 +295,8 @@ class Place:
 
     def measure(self, points):
         """Runs (code, grid index) points in one deck."""
-        results, _, _ = run_points(self.ctx, [(code, self.volts[i]) for code, i in points], "drift", self.raised)
+        results, _, _ = run_points(self.ctx, [(code, self.volts[i]) for code, i in points], "drift", self.raised,
+                                   step=SWEEP_STEP)
         for (code, index), result in zip(points, results):
             self.hold(code)[index] = result["f"]
             if index == self.mid:

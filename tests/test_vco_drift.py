@@ -236,11 +236,13 @@ class Oscillator:
     def __init__(self, hot_shift):
         self.hot_shift = hot_shift
         self.runs = []
+        self.steps = []
 
     def frequency(self, code, vctrl, vdd, temp):
         return 3.5e9 - 40e6 * code + (self.hot_shift if temp == 125 else 0.0) + KVCO * (vctrl - vdd / 2)
 
-    def __call__(self, ctx, points, name="sweep", raised=None):
+    def __call__(self, ctx, points, name="sweep", raised=None, stop=None, step=None):
+        self.steps.append(step)
         self.runs.append([(ctx["vdd"], ctx["temp"], code, round(v, 4)) for code, v in points])
         return [{"f": self.frequency(code, v, ctx["vdd"], ctx["temp"])} for code, v in points], True, raised
 
@@ -291,6 +293,12 @@ def test_no_hold_point_runs_twice(made_up):
     bench.drift(ctx)
     points = [point for run in oscillator.runs for point in run]
     assert len(points) == len(set(points))
+
+
+def test_the_hold_points_run_at_the_coarse_step(made_up):
+    ctx, oscillator = made_up(-20e6)
+    bench.drift(ctx)
+    assert set(oscillator.steps) == {bench.SWEEP_STEP}
 
 
 def test_a_garbled_run_fails_the_bench(made_up, monkeypatch, capsys):
