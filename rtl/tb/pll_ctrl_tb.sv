@@ -444,7 +444,7 @@ module pll_ctrl_tb;
   // slow drift of the bands with temperature; the loop follows with vtune until the window flag
   task automatic drift_case(input real rate, input bit retrim_on);
     real at_us;
-    int from, unlocked;
+    int from, unlocked, held;
     logic [7:0] status, monitor, retrims;
     string where;
     if (rate < 0.0) where = "drift down";
@@ -459,9 +459,23 @@ module pll_ctrl_tb;
     model.drift_per_us = rate;
 
     if (retrim_on) begin
-      for (int i = 0; i < 8000 && band == from; i++) @(posedge ref_clk);
+      held = 0;
+      unlocked = 0;
+      for (int i = 0; i < 8000 && band == from; i++) begin
+        @(posedge ref_clk);
+        if (band == from && !lock) unlocked++;
+        if (rate < 0.0 ? vc_lo && !vc_hi : vc_hi && !vc_lo) held++;
+        else                                               held = 0;
+      end
       check(band == (rate < 0.0 ? from - 1 : from + 1),
             $sformatf("%s: band steps from %0d to %0d", where, from, band));
+      // 64 cycles of the synchronised flag, two of the synchroniser, one each of the code and band registers
+      check(unlocked == 0 && held == 64 + 4,
+            $sformatf("%s: the step follows %0d cycles of %s in LOCKED (%0d cycles unlocked)", where, held,
+                      rate < 0.0 ? "vc_lo" : "vc_hi", unlocked));
+      cycles(2);
+      check(!lock && cp_en && !hold && bias_en,
+            $sformatf("%s: ACQUIRE follows the step (lock %b, cp_en %b, hold %b)", where, lock, cp_en, hold));
       cycles(500);
       model.drift_per_us = 0.0;
       t_release = $realtime;
@@ -490,6 +504,38 @@ module pll_ctrl_tb;
       check(band == from && retrims == 8'd0 && unlocked == 0,
             $sformatf("%s: band stays %0d, no re-trim (%0d)", where, band, retrims));
     end
+  endtask
+
+  // vc_lo forced in LOCKED: 63 cycles leave the band alone, 64 step it one lower and ACQUIRE follows
+  task automatic retrim_hold_case;
+    real at_us;
+    int from;
+    start("vc_lo held", "tt", 100.0);
+    wait_lock(2.0 * LOCK_BUDGET_US, at_us);
+    from = band;
+    cycles(200);
+
+    @(negedge ref_clk);
+    force dut.vc_lo = 1'b1;
+    cycles(63);
+    @(negedge ref_clk);
+    release dut.vc_lo;
+    cycles(20);
+    check(band == from && lock, $sformatf("vc_lo held 63 cycles: band stays %0d (now %0d), lock %b", from, band, lock));
+
+    @(negedge ref_clk);
+    force dut.vc_lo = 1'b1;
+    cycles(64);
+    @(negedge ref_clk);
+    release dut.vc_lo;
+    for (int i = 0; i < 10 && band == from; i++) @(posedge ref_clk);
+    check(band == from - 1, $sformatf("vc_lo held 64 cycles: band steps from %0d to %0d", from, band));
+    cycles(2);
+    check(!lock && cp_en && !hold && bias_en,
+          $sformatf("vc_lo held 64 cycles: ACQUIRE follows the step (lock %b, cp_en %b, hold %b)", lock, cp_en, hold));
+    t_release = $realtime;
+    wait_lock(LOCK_BUDGET_US, at_us);
+    check(at_us > 0.0, $sformatf("vc_lo held 64 cycles: locks again on band %0d (%.2f us)", band, at_us));
   endtask
 
   // manual band: no search, lock if reachable, retries in place if not
@@ -645,6 +691,7 @@ module pll_ctrl_tb;
     drift_case(-1.0e-3, 1);
     drift_case(1.0e-3, 1);
     drift_case(-1.0e-3, 0);
+    retrim_hold_case();
 
     register_case();
     manual_case();
