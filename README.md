@@ -34,6 +34,9 @@ a TSPC divide-by-8 close the loop.
       bias_en, pre, hold, cp_en, band[3:0] back to the analog top; ref clocks it
 ```
 
+The datasheet, `doc/datasheet.rst`, gives the pins, registers, operating
+conditions and every row of the specification with its figure and basis.
+
 ## Results
 
 Figures below come from one sign-off run (`make`), which writes this table.
@@ -118,13 +121,10 @@ From `signoff run signoff/pll.toml` (signoff 1.6c, verdict OPEN); signoff says '
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
-The plot is the loop bench's settling run at tt: the schematic detector-pump
-cell, filter, hold divider, follower and bias closed on the behavioural
-oscillator and dividers fitted at tt, from a 1 ns lead of ref. It is drawn by
-`tools/plot_lock.py` from the `settling.dat` of a loop bench run at tt on the
-tree of commit 24f2e8b (`signoff sim signoff/pll.toml loop --corner tt`);
-`make plots` runs the loop bench at tt afresh and redraws it. The ripple on
-vctrl is each cycle's pump pulse on C2.
+The plot is the model's lock from reset release at tt and 98 MHz, search
+included, from the lock deck of the model bench in the CI run of 1fedd96
+(`tools/plot_lock.py`); `make doc/img/lock_tt.png` reruns it. The search tries
+codes 8, 12, 10 and 11 and ends on 11, and lock is flagged at 14.19 us.
 
 ## Layout of the detector-pump cell
 
@@ -189,15 +189,13 @@ filter resistor, the follower, the bias and the detector's, buffers' and
 dividers' edges are read by .noise at their locked bias, and each reaches the
 output through the loop's transfer from the model's fit at the corner
 (`liplcsynth/noise.py`). The jitter is integrated from 10 kHz to 50 MHz with
-the reference excluded. The plot and the table are from the jitter bench's
-runs on commit 31f1b5d (`signoff sim signoff/pll.toml jitter --corner ss`,
-and tt and ff), with the extracted pfdcp; the row is judged at ss, where the
-CI run of c467aa7 gave the same 0.744 ps. The plot is redrawn by
-`make doc/img/phase_noise_ss.png`. Since then the filter resistor went to
-56.9 kohm and the cell was redrawn, and the CI run of 1fedd96 gave 0.678 ps
-at ss (oscillator 0.42, pump and op amp 0.29, filter resistor 0.35,
-detector, buffers and dividers 0.20, follower 0.19, bias 0.08). The table
-and the plot below are from the earlier runs and have not been redrawn.
+the reference excluded. The plot is from the jitter bench's run at ss in the CI run of 1fedd96
+(0.678 ps, oscillator 0.42, pump and op amp 0.29, filter resistor 0.35,
+detector, buffers and dividers 0.20, follower 0.19, bias 0.08), and
+`make doc/img/phase_noise_ss.png` redraws it. The table below is from the
+earlier runs on commit 31f1b5d (`signoff sim signoff/pll.toml jitter --corner ss`,
+and tt and ff, 0.744 ps at ss), before the filter resistor went to 56.9 kohm
+and the cell was redrawn.
 
 | ps rms, estimate | ss | tt | ff | share at ss |
 |---|---|---|---|---|
@@ -266,8 +264,10 @@ OpenROAD-flow-scripts flow on sky130hd into `build/flow/`, whose reports the
 flow bench reads and whose routed netlist the power bench simulates).
 `make whole-loop` runs the whole transistor loop at tt for 3 us after a 1 ns
 step and compares it with the model (`doc/whole_loop.rst`), `make crossings` runs each block's shortest bench at the
-crossings and writes `doc/crossings.rst`, and `make plots` redraws the lock
-transient.
+crossings and writes `doc/crossings.rst`, `make plots` redraws the tuning
+curves, the lock from reset release, the phase noise and the layout, and
+`make datasheet REPORTS=DIR` refills the rows of `doc/datasheet.rst` from the
+sign-off reports under DIR.
 
 ## Layout of the repository
 
@@ -282,5 +282,5 @@ transient.
 | `liplcsynth/` | measurements and the ngspice runner |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tools/` | gm/ID and delay sweeps, design scripts, plots, the results table |
-| `doc/` | design review, design failures, plots |
+| `doc/` | the datasheet (`datasheet.rst`), design review, design failures, plots |
 | `tests/` | pytest tests; `tests/cases/` holds inputs the project made |
