@@ -372,3 +372,100 @@ def model_step(ctx, fit, code, vctrl, error, stop, start=None, fref=None):
     if ref.size < 2 or div.size < 2:
         raise SimulationError("too few edges in the model's step response")
     return ref - ref[0], np.array(measure.phase_offset(ref, div))
+
+
+# Re-trim under a slow drift of the tank
+
+# The drift starts after the first lock and ramps over DRIFT_TIME, 25 times the loop's
+# time constant, so vctrl moves only a few mV past the trip point in the 64 cycles that
+# the window flag is held. DRIFT_AFTER leaves the loop time to lock again.
+DRIFT_START = 20e-6
+DRIFT_TIME = 20e-6
+DRIFT_AFTER = 8e-6
+RETRIM_SAMPLE = 2e-9
+RETRIM_NODES = ("v(lock)", "v(hold)", "v(b0)", "v(b1)", "v(b2)", "v(b3)", "v(xpll.vctrl)")
+
+
+def drift_error(table, code, vtune, target):
+    """Fractional frequency offset of the tank that moves band code's lock point on target to vtune."""
+    f = float(bandtable.frequency(table, code, vtune))
+    if not (np.isfinite(target) and target > 0):
+        raise ValueError(f"no target {target}")
+    return target / f - 1
+
+
+def retrim_deck(fit, fref, paths, trips, error, start=DRIFT_START, ramp=DRIFT_TIME, after=DRIFT_AFTER):
+    """The lock deck with the tank drifting by error from start over ramp, vcwin's trip points
+    (low, high) on vtune, and its nodes written every RETRIM_SAMPLE."""
+    low, high = trips
+    if not 0 < low < high < fit["vdd"]:
+        raise ValueError(f"trip points {low} and {high} V do not make a window")
+    values = parameters(fit, fref, LOCK_STEP, LOCK_EDGE)
+    values.update(t_release=RELEASE, t_stop=start + ramp + after, win_lo=low, win_hi=fit["vdd"] - high)
+    deck = set_parameters(DECK.read_text(), values)
+    deck = set_instance(deck, {"osc_drift_error": error, "osc_drift_start": start, "osc_drift_time": ramp})
+    deck = set_paths(deck, paths)
+    transient = re.compile(r"^\.tran\s+\{osc_tstep\}\s+\{t_stop\}\s+0\s+\{osc_tstep\}\s*$", re.MULTILINE)
+    deck, count = transient.subn(f".tran {RETRIM_SAMPLE:g} {{t_stop}} 0 {{osc_tstep}}", deck)
+    if count != 1 or deck.count(".control") != 1:
+        raise ValueError("the lock deck's .tran or .control line has moved")
+    nodes = " ".join(RETRIM_NODES)
+    control = [".control", f"pre_osdi {paths['osdi']}", "set wr_singlescale", "set wr_vecnames",
+               f"save {nodes}", "run", f"linearize {nodes}", f"wrdata retrim.dat {nodes}", ".endc", ".end"]
+    return deck[:deck.index(".control")] + "\n".join(control) + "\n"
+
+
+def retrim_figures(t, waves, vdd, window, start=DRIFT_START):
+    """The re-trim run's figures from its waveforms.
+
+    waves holds RETRIM_NODES by name. window is the control window's (bottom, drop from
+    vdd) in V, and margins are vctrl's distance to its nearer edge. Every band change
+    after the first lock counts as a re-trim, and the loop has locked again when lock
+    fell after the last one and is high at the end.
+    """
+    t = np.asarray(t, dtype=float)
+    arrays = {name: np.asarray(waves[name], dtype=float) for name in RETRIM_NODES}
+    if t.size < 2 or any(a.size != t.size for a in arrays.values()):
+        raise ValueError("garbled re-trim waveforms")
+    if not (np.all(np.isfinite(t)) and all(np.all(np.isfinite(a)) for a in arrays.values())):
+        raise ValueError("the re-trim waveforms hold NaN or infinity")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time must rise")
+    if not t[0] < start < t[-1]:
+        raise ValueError("the drift starts outside the run")
+    high = {name: a > vdd / 2 for name, a in arrays.items()}
+    code = sum(high[f"v(b{bit})"].astype(int) << bit for bit in range(4))
+    locked = high["v(lock)"]
+    if not locked[t < start].any():
+        raise SimulationError(f"no lock before the drift starts at {start * 1e6:.0f} us")
+    first = int(np.argmax(locked))
+    changes = first + 1 + np.flatnonzero(np.diff(code[first:]) != 0)
+    last = int(changes[-1]) if changes.size else first
+    vctrl = arrays["v(xpll.vctrl)"]
+    bottom, drop = window
+    margin = np.minimum(vctrl - bottom, vdd - drop - vctrl)
+    before = int(np.searchsorted(t, start))
+    return {
+        "lock_us": float(t[first] - RELEASE) * 1e6,
+        "code_locked": int(code[first]),
+        "vctrl_locked_v": float(vctrl[before]),
+        "retrim_events": int(changes.size),
+        "retrim_us": float(t[changes[0]]) * 1e6 if changes.size else float("nan"),
+        "vctrl_at_retrim_v": float(vctrl[changes[0] - 1]) if changes.size else float("nan"),
+        "searches": int(np.sum(np.diff(high["v(hold)"][first:].astype(int)) > 0)),
+        "relocked": int(bool(changes.size) and bool(locked[-1]) and not locked[last:].all()),
+        "code_final": int(code[-1]),
+        "vctrl_final_v": float(vctrl[-1]),
+        "margin_final_v": float(margin[-1]),
+        "margin_least_v": float(margin[first:].min()),
+    }
+
+
+def retrim(ctx, fit, fref, trips, error, window, name="retrim"):
+    """Runs the re-trim deck from reset release with the logic through d_cosim; its figures."""
+    ctx = resolved(ctx)
+    workdir = Path(ctx["dir"]) / name
+    deck = retrim_deck(fit, fref, compile_model(workdir, logic=True), trips, error)
+    run(deck, workdir, "retrim", timeout=7200)
+    data = read_wrdata(workdir / "retrim.dat")
+    return retrim_figures(data["time"], data, fit["vdd"], window)

@@ -1,10 +1,10 @@
 * liplcsynth behavioural loop on the analog top's pins, its values from the including deck's .param
 
 * The deck that includes this file sets every parameter below but the oscillator's
-* start-up settling, which the instance sets, and loads the oscillator's OSDI
-* (pre_osdi) before the circuit is read.
+* start-up settling and slow drift, which the instance sets, and loads the oscillator's
+* OSDI (pre_osdi) before the circuit is read.
 .subckt pll_model ref bias_en hold cp_en b0 b1 b2 b3 div divq vc_lo vc_hi vdd vss
-+ params: osc_start_error=0 osc_start_time=0 osc_start_tau=1e-6
++ params: osc_start_error=0 osc_start_time=0 osc_start_tau=1e-6 osc_drift_error=0 osc_drift_start=0 osc_drift_time=1e-6
 
 * digital views of the clock and control pins
 aref [ref] [dref] to_digital
@@ -57,7 +57,7 @@ rfollow follow vtune 1k
 cfollow vtune vss {1 / (6.2831853 * 1e3 * fol_pole)}
 
 * oscillator: quadrature states turning at the tank frequency over osc_prescale, with
-* the varactor gates' doublet and the start-up settling of its bias
+* the varactor gates' doublet, the start-up settling of its bias and a slow drift
 nosc vtune b0 b1 b2 b3 x y band_table
 .model band_table vco_model vdd={vdd} v0={osc_v0} code0={osc_code0} prescale={osc_prescale}
 + tstep={osc_tstep} tedge={osc_tedge}
@@ -66,6 +66,7 @@ nosc vtune b0 b1 b2 b3 x y band_table
 + c1={osc_c1} c2={osc_c2} c3={osc_c3} e1={osc_e1} e2={osc_e2} e3={osc_e3} dlow={osc_dlow} dhigh={osc_dhigh}
 + share={osc_share} share_slope={osc_share_slope} tau={osc_tau}
 + start_error={osc_start_error} start_time={osc_start_time} start_tau={osc_start_tau}
++ drift_error={osc_drift_error} drift_start={osc_drift_start} drift_time={osc_drift_time}
 
 * dividers: the two CML stages are the states' own quarter rate, so x's rising
 * zero crossing is cml2cmos's output after the CML and converter delays

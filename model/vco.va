@@ -52,13 +52,19 @@ module vco_model(vtune, b0, b1, b2, b3, x, y);
   parameter real start_time = 0.0 from [0:inf);
   parameter real start_tau = 1e-6 from (0:inf);
 
+  // slow drift of the tank, as from temperature: a fractional frequency offset ramped
+  // from 0 at drift_start to drift_error over drift_time
+  parameter real drift_error = 0.0;
+  parameter real drift_start = 0.0 from [0:inf);
+  parameter real drift_time = 1e-6 from (0:inf);
+
   parameter real vdd = 1.8;
   parameter real prescale = 4.0 from [1:inf);
   parameter real restore = 0.05 from (0:inf);
   parameter real tstep = 0.0 from [0:inf);
   parameter real tedge = 0.0 from [0:inf);
 
-  real bit0, bit1, bit2, bit3, code, base, k1, k2, k3, d, dclip, shape, w, r2, coupled, settling;
+  real bit0, bit1, bit2, bit3, code, base, k1, k2, k3, d, dclip, shape, w, r2, coupled, settling, drifted;
 
   analog begin
     bit0 = min(max(V(b0) / vdd, 0.0), 1.0);
@@ -88,7 +94,8 @@ module vco_model(vtune, b0, b1, b2, b3, x, y);
     dclip = min(max(d, dlow), dhigh);
     shape = dclip * (k1 + dclip * (k2 + dclip * k3)) + (d - dclip) * (k1 + dclip * (2 * k2 + 3 * dclip * k3));
     settling = start_error * exp(-max($abstime - start_time, 0.0) / start_tau);
-    w = `M_TWO_PI / sqrt(max(base + shape, 1e-4)) * 1e9 / prescale * (1 + settling);
+    drifted = drift_error * min(max(($abstime - drift_start) / drift_time, 0.0), 1.0);
+    w = `M_TWO_PI / sqrt(max(base + shape, 1e-4)) * 1e9 / prescale * (1 + settling) * (1 + drifted);
 
     // The trapezoidal rule slows a sampled rotation by about (w h)^2 / 12, so the
     // rate is prewarped for the largest step the deck allows.

@@ -287,3 +287,119 @@ def test_oscillator_start_settling_is_held_then_decays(tmp_path):
         frequency, expected = mean_error(start, end)
         assert frequency / settled - 1 == pytest.approx(expected - late, abs=2e-5)
     assert mean_error(50e-9, 290e-9)[0] / settled - 1 == pytest.approx(1e-3, abs=3e-5)
+
+
+# Re-trim under a slow drift
+
+def retrim_waves(low=0.63, high=1.0, relock=True, retrim=True):
+    """A made-up re-trim run at 1.71 V: search, lock on code 7 at 14 us, vctrl ramping to low
+    with a visit to high on the way, a step to code 6 at 30 us and lock again from 33 us."""
+    vdd = 1.71
+    t = np.arange(0, 48e-6, 2e-9)
+    hold = np.where((t > 0.2e-6) & (t < 11e-6), vdd, 0.0)
+    lock = np.where(t >= 14e-6, vdd, 0.0)
+    vctrl = np.where(t < 14e-6, 0.5, 0.70)
+    vctrl = np.where((t > 16e-6) & (t < 17e-6), high, vctrl)
+    vctrl = np.where(t >= 20e-6, 0.70 + (low - 0.70) * np.clip((t - 20e-6) / 10e-6, 0, 1), vctrl)
+    code = np.where(t > 0.2e-6, 7, 8)
+    if retrim:
+        code = np.where(t >= 30e-6, 6, code)
+        lock = np.where((t >= 30e-6) & (t < 33e-6), 0.0, lock)
+        vctrl = np.where(t >= 30e-6, 0.85, vctrl)
+        if not relock:
+            lock = np.where(t >= 30e-6, 0.0, lock)
+    waves = {"v(lock)": lock, "v(hold)": hold, "v(xpll.vctrl)": vctrl}
+    for bit in range(4):
+        waves[f"v(b{bit})"] = np.where((code >> bit) & 1, vdd, 0.0)
+    return t, waves
+
+
+def test_retrim_figures_of_a_known_run():
+    t, waves = retrim_waves()
+    found = model.retrim_figures(t, waves, 1.71, (0.55, 0.5))
+    assert found["lock_us"] == pytest.approx(13.9, abs=0.01)
+    assert found["code_locked"] == 7 and found["code_final"] == 6
+    assert found["vctrl_locked_v"] == pytest.approx(0.70)
+    assert found["retrim_events"] == 1 and found["relocked"] == 1 and found["searches"] == 0
+    assert found["retrim_us"] == pytest.approx(30.0, abs=0.01)
+    assert found["vctrl_at_retrim_v"] == pytest.approx(0.63, abs=1e-4)
+    assert found["vctrl_final_v"] == pytest.approx(0.85)
+    assert found["margin_final_v"] == pytest.approx(0.30)
+    # the search's 0.5 V before the first lock does not count
+    assert found["margin_least_v"] == pytest.approx(0.08, abs=1e-4)
+
+
+def test_retrim_figures_take_the_nearer_edge_either_way():
+    t, waves = retrim_waves(low=0.60, high=1.15)
+    assert model.retrim_figures(t, waves, 1.71, (0.55, 0.5))["margin_least_v"] == pytest.approx(0.05, abs=1e-4)
+    t, waves = retrim_waves(low=0.65, high=1.19)
+    assert model.retrim_figures(t, waves, 1.71, (0.55, 0.5))["margin_least_v"] == pytest.approx(0.02, abs=1e-4)
+
+
+def test_retrim_figures_without_a_second_lock_or_a_step():
+    t, waves = retrim_waves(relock=False)
+    found = model.retrim_figures(t, waves, 1.71, (0.55, 0.5))
+    assert found["retrim_events"] == 1 and found["relocked"] == 0
+    t, waves = retrim_waves(retrim=False)
+    found = model.retrim_figures(t, waves, 1.71, (0.55, 0.5))
+    assert found["retrim_events"] == 0 and found["relocked"] == 0 and found["code_final"] == 7
+
+
+def test_retrim_figures_of_garbled_runs_fail():
+    t, waves = retrim_waves()
+    with pytest.raises(SimulationError):
+        model.retrim_figures(t, dict(waves, **{"v(lock)": np.zeros(t.size)}), 1.71, (0.55, 0.5))
+    with pytest.raises(ValueError):
+        model.retrim_figures(t, dict(waves, **{"v(xpll.vctrl)": np.full(t.size, np.nan)}), 1.71, (0.55, 0.5))
+    with pytest.raises(ValueError):
+        model.retrim_figures(t[:-1], waves, 1.71, (0.55, 0.5))
+    with pytest.raises(ValueError):
+        model.retrim_figures(t, waves, 1.71, (0.55, 0.5), start=60e-6)
+    with pytest.raises(KeyError):
+        model.retrim_figures(t, {k: v for k, v in waves.items() if k != "v(hold)"}, 1.71, (0.55, 0.5))
+
+
+def test_retrim_deck_sets_the_drift_the_trip_points_and_the_written_nodes():
+    fit = dict(typical_fit(), vdd=1.71)
+    paths = {"loop": "/tmp/loop.sp", "osdi": "/tmp/vco.osdi", "logic": "/tmp/pll_ctrl.vvp"}
+    deck = model.retrim_deck(fit, 101e6, paths, (0.6213, 1.1388), -0.0123)
+    assert "pll_model osc_drift_error=-0.0123 osc_drift_start=2e-05 osc_drift_time=2e-05" in deck
+    assert " win_lo=0.6213 " in deck and " win_hi=0.5712" in deck and "t_stop=4.8e-05" in deck
+    assert ".tran 2e-09 {t_stop} 0 {osc_tstep}" in deck and "stop when" not in deck
+    assert "pre_osdi /tmp/vco.osdi" in deck and "sim_args=[\"/tmp/pll_ctrl.vvp\"]" in deck
+    assert "wrdata retrim.dat " + " ".join(model.RETRIM_NODES) in deck
+    with pytest.raises(ValueError):
+        model.retrim_deck(fit, 101e6, paths, (1.1388, 0.6213), -0.0123)
+
+
+def test_drift_error_moves_the_lock_point():
+    table = typical_fit()["table"]
+    target = float(bandtable.frequency(table, 9, 0.80))
+    error = model.drift_error(table, 9, 0.62, target)
+    # the tank runs slower, so vtune must fall to hold the target
+    assert error < 0
+    assert float(bandtable.frequency(table, 9, 0.62)) * (1 + error) == pytest.approx(target, rel=1e-12)
+    with pytest.raises(ValueError):
+        model.drift_error(table, 9, 0.62, np.nan)
+
+
+def test_oscillator_drift_ramps_its_frequency(tmp_path):
+    # -1e-3 ramped in from 300 ns over 300 ns: flat before, half way by 450 ns, whole after
+    fit = typical_fit()
+    fit["doublet"] = dict(fit["doublet"], share=0.0, slope=0.0)
+    paths = model.compile_model(tmp_path, logic=False)
+    deck = model.step_deck(fit, 100e6, paths, 9, 1.0, [], 1.0, 1.0e-6)
+    deck = model.set_instance(deck, {"osc_drift_error": -1e-3, "osc_drift_start": 300e-9, "osc_drift_time": 300e-9})
+    deck = deck.replace("save v(ref) v(div) v(xpll.vctrl)", "save v(div)")
+    deck = deck.replace("wrdata step.dat v(ref) v(div) v(xpll.vctrl)", "wrdata step.dat v(div)")
+    run(deck, tmp_path, "drift")
+    data = read_wrdata(tmp_path / "step.dat")
+    edges = measure.edges(data["time"], data["v(div)"], VDD, rising=False)
+
+    def rate(start, end):
+        inside = edges[(edges > start) & (edges < end)]
+        return (inside.size - 1) / (inside[-1] - inside[0])
+
+    before = rate(50e-9, 290e-9)
+    assert rate(400e-9, 500e-9) / before - 1 == pytest.approx(-0.5e-3, abs=0.1e-3)
+    assert rate(650e-9, 1.0e-6) / before - 1 == pytest.approx(-1e-3, abs=2e-5)
