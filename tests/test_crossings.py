@@ -163,3 +163,52 @@ def test_markup_in_a_figure_is_escaped_and_read_back():
     results = [{"bench": "jitter", "crossing": "slow_cold", "cpu": 1.0, "failure": None, "commit": "084a660",
                 "rows": [("jitter", "not measured", detail)]}]
     assert crossings.from_document(crossings.document(results))["jitter", "slow_cold"]["rows"][0][2] == detail
+
+
+# Benches without rows
+
+def test_the_window_and_duty_monitor_benches_run_at_the_crossings():
+    assert "vcwin" in crossings.BENCHES and "dutymon" in crossings.BENCHES
+    assert set(crossings.PRINTED) <= set(crossings.BENCHES)
+
+
+def test_a_benchs_printed_figures_become_rows_and_a_garbled_one_is_left_out():
+    rows = crossings.printed(CASES / "crossings_runs", "vcwin")
+    assert rows == [("trip_lo_v", "printed", "0.5893"), ("trip_hi_v", "printed", "1.1702"),
+                    ("power_uw", "printed", "63.34")]
+    assert crossings.bench_cpu(CASES / "crossings_runs", "vcwin") == 18
+    assert crossings.printed(CASES / "nowhere", "vcwin") == []
+    assert crossings.printed(CASES / "crossings_runs", "vbuf") == []
+
+
+def test_printed_rows_are_not_bad_but_a_bench_that_printed_nothing_is():
+    rows = [("trip_lo_v", "printed", "0.5893"), ("trip_hi_v", "printed", "1.1702")]
+    assert crossings.verdict("printed") == "printed"
+    assert not crossings.bad({"crossing": "slow_cold", "failure": None, "rows": rows})
+    assert crossings.bad({"crossing": "slow_cold", "failure": "no row judged (exit 1): cpu_s = 3", "rows": []})
+
+
+def test_printed_rows_read_back_from_the_document():
+    results = [{"bench": "vcwin", "crossing": "fast_hot", "cpu": 17.0, "failure": None, "commit": "01eca43",
+                "rows": [("trip_lo_v", "printed", "0.5898"), ("trip_hi_v", "printed", "1.1691")]}]
+    text = crossings.document(results)
+    assert "Every binding row held" in text
+    assert crossings.from_document(text)["vcwin", "fast_hot"] == results[0]
+
+
+def test_a_printed_bench_that_exits_non_zero_fails_even_with_figures(monkeypatch, tmp_path):
+    class Done:
+        def __init__(self, returncode):
+            self.stdout, self.stderr, self.returncode = "vcwin bench failed: no ref edges\n", "", returncode
+
+    log = tmp_path / "vcwin" / "slow_cold" / "spec" / "vcwin" / "ss_temp_-40.0_vdd_1.71" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("trip_lo_v = 0.5893\ncpu_s = 4\n")
+    monkeypatch.setattr(crossings, "WORK", tmp_path)
+    monkeypatch.setattr(crossings.subprocess, "run", lambda words, **kwargs: Done(1))
+    failed = crossings.run("vcwin", "slow_cold", Path("c.toml"))
+    assert failed["rows"] == [] and failed["failure"].startswith("no row judged (exit 1)")
+    monkeypatch.setattr(crossings.subprocess, "run", lambda words, **kwargs: Done(0))
+    passed = crossings.run("vcwin", "slow_cold", Path("c.toml"))
+    assert passed["rows"] == [("trip_lo_v", "printed", "0.5893")] and passed["failure"] is None
+    assert passed["cpu"] == 4

@@ -23,7 +23,10 @@ CONFIG = "signoff/pll.toml"
 WORK = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "crossings.rst"
 
-BENCHES = ["vbuf", "opamp", "outbuf", "drift", "vco", "pfdcp", "model", "jitter"]
+BENCHES = ["vbuf", "opamp", "outbuf", "dutymon", "vcwin", "drift", "vco", "pfdcp", "model", "jitter"]
+
+# Benches without rows, whose figures are listed as printed
+PRINTED = {"vcwin": ["trip_lo_v", "trip_hi_v", "kick_spur_dbc", "power_uw"]}
 
 # name: (process, vdd, temp, res and cap, what it crosses)
 CROSSINGS = {
@@ -120,6 +123,25 @@ def bench_cpu(out, bench):
     return sum(found) if found else None
 
 
+def printed(out, bench):
+    """Rows (name, "printed", value) of the figures PRINTED lists for bench, from its runs' own logs.
+
+    A figure that no log prints is left out, and a value that is not a number too.
+    """
+    rows = []
+    logs = [log.read_text() for log in sorted(Path(out).glob(f"spec/{bench}/*/command.log"))]
+    for name in PRINTED.get(bench, []):
+        for text in logs:
+            values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+            try:
+                value = float(values[-1]) if values else None
+            except ValueError:
+                value = None
+            if value is not None:
+                rows.append((name, "printed", f"{value:g}"))
+    return rows
+
+
 def explained(result, out):
     """The result with each unmeasured row's detail ending in its bench's own reason, from the runs' logs.
 
@@ -145,6 +167,8 @@ def run(bench, crossing, config):
     (out / "sim.log").write_text(proc.stdout + proc.stderr)
     rows, cpu = parse(bench, proc.stdout)
     cpu = bench_cpu(out, bench) if bench_cpu(out, bench) is not None else cpu
+    if bench in PRINTED:
+        rows = printed(out, bench) if proc.returncode == 0 else []
     failure = None
     if not rows:
         tail = [line for line in (proc.stdout + proc.stderr).splitlines() if line.strip()][-1:]
@@ -230,9 +254,11 @@ UNBOUND = ("missed (stretch)", "missed (not judged at this process)")
 
 
 def verdict(status, row=None, crossing=None):
-    """met, missed, or a miss that binds nothing: a stretch row, or a row judged at other processes."""
+    """met, missed, printed, or a miss that binds nothing: a stretch row, or a row judged at other processes."""
     if status.startswith("met"):
         return "met"
+    if status == "printed":
+        return "printed"
     if status.startswith("missed"):
         if row in STRETCH:
             return UNBOUND[0]
@@ -244,7 +270,7 @@ def verdict(status, row=None, crossing=None):
 
 def bad(result):
     """A run that failed or left a binding row unmet."""
-    return bool(result["failure"]) or any(verdict(status, name, result.get("crossing")) not in ("met", *UNBOUND)
+    return bool(result["failure"]) or any(verdict(status, name, result.get("crossing")) not in ("met", "printed", *UNBOUND)
                                           for name, status, _ in result["rows"])
 
 
@@ -297,7 +323,9 @@ def document(results):
 The specification's corners pair slow transistors with high resistors and
 capacitors, a hot and low supply, and fast transistors with the opposite. The
 crossings pair them the other way. Each block's shortest bench runs once at
-each of them, and so do the model and jitter benches. The figures come without
+each of them, and so do the model and jitter benches. The window comparator's
+bench has no rows, so its trip points, kickback spur and power are listed as
+printed. The figures come without
 mismatch samples and were written by ``tools/crossings.py`` from runs at the
 commits listed, where a + marks a tree with uncommitted changes to its
 circuits or benches. The benches that hold the drawn pfdcp (pfdcp, model and
