@@ -1,29 +1,30 @@
 * liplcsynth window comparator on vtune
 .subckt vcwin vtune ref vc_lo vc_hi ib vdd vss
 
-* vtune is filtered, then divided to upper = 0.8 filtered and lower = 0.8 filtered + 0.2 vdd,
-* so that both comparators decide near 0.51 vdd, inside their input range at every supply.
-* With the filter resistor in the dividers' Thevenin path the trips are 0.345 vdd and
-* 0.683 vdd (0.62 V and vdd - 0.57 V at 1.8 V). The dividers' currents cancel at vdd/2 and
-* reach 0.35 uA at the trips, 1 mV of the follower's offset.
-* res_xhigh_po throughout, at about 3.15 kohm/um
+* Both comparators decide near 0.51 vdd, inside their input range at every supply:
+* upper is 0.8 of the filtered vtune and lower is 0.8 of it plus 0.2 vdd. With the filter
+* resistor in the dividers' path the trips fall at 0.345 vdd and 0.683 vdd (0.62 V and
+* vdd - 0.57 V at 1.8 V). The dividers' currents cancel at vdd/2 and reach 0.4 uA at the
+* trips, which moves the follower's offset by about 1 mV.
+* res_xhigh_po throughout, about 3.15 kohm/um at 0.69 um wide
 
 * input filter
-* Each decision kicks about 40 fC into both inputs of a comparator. The shared pole passes
-* about 1/25 of what reaches it on to vtune at the ref rate.
+* Each decision kicks 30 to 55 fC into each input of a comparator. The shared pole passes
+* about 1/50 of what reaches it on to vtune at the ref rate.
+* 215 kohm, which with the dividers sets the window's width
 xrf vtune filtered vss sky130_fd_pr__res_xhigh_po_0p69 l=68
-xcf filtered vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcf filtered vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
-* upper divider, to vss
+* upper divider to vss, 240 kohm over 960 kohm
 xru1 filtered upper vss sky130_fd_pr__res_xhigh_po_0p69 l=76
 xru2 upper vss vss sky130_fd_pr__res_xhigh_po_0p69 l=304
 
-* lower divider, to vdd
+* lower divider to vdd, the same
 xrl1 vdd lower vss sky130_fd_pr__res_xhigh_po_0p69 l=304
 xrl2 lower filtered vss sky130_fd_pr__res_xhigh_po_0p69 l=76
 
-* tap ladders at 0.508 vdd, one for each comparator
-* Each tap sees about the resistance and exactly the capacitance of the input it is
+* tap ladders at 0.508 vdd, one for each comparator, 1 MOhm each
+* Each tap sees about the resistance and the same capacitance as the input it is
 * compared with, so the two inputs take the same kick and it cancels.
 xrh1 vdd tap_hi vss sky130_fd_pr__res_xhigh_po_0p69 l=150
 xrh2 tap_hi vss vss sky130_fd_pr__res_xhigh_po_0p69 l=155
@@ -44,6 +45,8 @@ xlo tap_lo lower ref vc_lo ib vdd vss cmp
 * wire, about 60 um from vtune's pin and along ref
 cwvtune vtune vss 6f
 cwref ref vss 6f
+* wire, about 40 um joining the filter to both dividers
+cwfiltered filtered vss 4f
 * wire, about 30 um to each comparator input
 cwupper upper vss 3f
 cwtaphi tap_hi vss 3f

@@ -18,7 +18,7 @@ UPPER_SHARE = 0.683
 
 # Each ramp starts AHEAD of the expected trip on the side the flag is off and runs
 # BEYOND it past the other side. The comparators' inputs lag vtune through the kickback
-# filters, by about 40 mV at RATE, so the ramp runs on further than it starts ahead.
+# filters by about 50 mV at RATE, so the ramp runs on further than it starts ahead.
 AHEAD = 0.035
 BEYOND = 0.085
 RATE = 250e3
