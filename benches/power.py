@@ -22,7 +22,7 @@ import numpy as np
 
 from liplcsynth import measure
 from liplcsynth.loopdeck import FREF, deck, detector_reset, first_edges, lock_point, locked_start
-from liplcsynth.spice import ROOT, SimulationError, cpu_seconds, read_wrdata, run, signoff_context
+from liplcsynth.spice import ROOT, SimulationError, cpu_seconds, read_wrdata, run, run_deck, signoff_context
 from liplcsynth.stimulus import EDGE
 
 # The locked analog part draws the same power each cycle to 0.05 %, so two cycles do.
@@ -43,12 +43,11 @@ FLOW_RESULTS = ROOT / "build" / "flow" / "results" / "sky130hd" / "pll_ctrl" / "
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" \
     / "sky130_fd_sc_hd.spice"
 LOGIC_CYCLES = 10
-# Power-up and reset run on a quick clock to save simulated time. The supply ramps over
-# 1 ns from every node at 0 V and rst_n rises at 2 ns. ref then rises every 2 ns from
+# Power-up and reset run on a quick clock to save simulated time. The deck's supply ramps
+# over 1 ns from every node at 0 V and rst_n rises at 2 ns. ref then rises every 2 ns from
 # 3 ns, so the register reset is released at 5 ns, BIAS begins at 7 ns and bias_en rises
 # at 9 ns. div falls at 10 ns and again with ref at 12 ns, which releases its side, and
 # from there ref and div run at lock with divq a quarter period behind.
-SUPPLY_RAMP = 1e-9
 RELEASE = 2e-9
 LEAD_TOGGLES = {
     "ref_clk": (False, [3e-9, 4e-9, 5e-9, 6e-9, 7e-9, 8e-9, 9e-9, 10e-9, 11e-9]),
@@ -56,13 +55,6 @@ LEAD_TOGGLES = {
     "divq": (True, [10.5e-9, 11.5e-9]),
 }
 LOCK_START = 12e-9
-LOGIC_MAX_STEP = 0.5e-9
-# Checked on a 12 ns run from reset: 0.8 % on the mean power against reltol=1e-3.
-LOGIC_RELTOL = 0.005
-# Most of the logic's devices sit still in a given step, so their evaluation is bypassed
-# while their terminals hold. With the looser absolute tolerances this takes a fifth off
-# the run and lowers the logic's power by 0.5 %.
-LOGIC_OPTIONS = "bypass=1 abstol=1e-9 vntol=1e-4"
 SUPPLIES = {"VPWR": "vdl", "VPB": "vdl", "VGND": "0", "VNB": "0"}
 # ref through 50 ohm as in the loop's deck; div, divq and the static pins through 1 kohm
 SOURCE_OHMS = {"ref_clk": 50}
@@ -496,9 +488,9 @@ def clock_toggles(port, stop, fref=FREF):
     return high_first, lead + steady
 
 
-def logic_deck(ctx, circuit, ports, stop, cells, fref=FREF):
-    """The logic alone from power-up and reset: ref and div then at lock, divq a quarter period
-    behind, bus idle."""
+def logic_circuit_text(ctx, circuit, ports, stop, fref=FREF):
+    """The logic's cells, its nets' capacitors and the pins' sources: ref and div at lock after
+    power-up and reset, divq a quarter period behind, bus idle."""
     vdd = ctx["vdd"]
     lines, loads, port_nodes = circuit
     sources = []
@@ -516,22 +508,7 @@ def logic_deck(ctx, circuit, ports, stop, cells, fref=FREF):
         else:
             sources.append(f"v_{node} {source} 0 {vdd if bit_value(port, STATIC) else 0}")
         sources.append(f"r_{node} {source} {node} {SOURCE_OHMS.get(name, DEFAULT_OHMS)}")
-    body = "\n".join(lines + loads + sources)
-    return f"""* routed pll_ctrl on kit cells
-.include {ctx['header']}
-.include {cells}
-vlogic vdl 0 pwl(0 0 {SUPPLY_RAMP:.4e} {vdd})
-{body}
-.options method=trap klu reltol={LOGIC_RELTOL} {LOGIC_OPTIONS}
-.control
-set wr_singlescale
-set wr_vecnames
-save i(vlogic)
-tran {LOGIC_MAX_STEP:.4g} {stop:.6e} 0 {LOGIC_MAX_STEP:.4g} uic
-wrdata logic.dat i(vlogic)
-.endc
-.end
-"""
+    return "\n".join(lines + loads + sources) + "\n"
 
 
 def average_power(t, current, vdd, start, stop):
@@ -555,7 +532,8 @@ def logic_power(ctx, results=FLOW_RESULTS):
     cells.write_text(flat_cells(library, sorted({cell for cell, _, _ in instances}),
                                      included_files(ctx["header"])))
     stop = LOCK_START + LOGIC_CYCLES / FREF
-    run(logic_deck(ctx, circuit, ports, stop, cells), ctx["dir"], "logic")
+    (Path(ctx["dir"]) / "power_logic_circuit.spice").write_text(logic_circuit_text(ctx, circuit, ports, stop))
+    run_deck(dict(ctx, netlist=cells), "power_logic", csparams={"tstop": f"{stop:.6e}"}, name="logic")
     data = read_wrdata(Path(ctx["dir"]) / "logic.dat")
     return average_power(data["time"], data["i(vlogic)"], ctx["vdd"], LOCK_START, stop)
 

@@ -169,27 +169,36 @@ def pwl_falls(deck, source):
     return [t0 for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 > 0.9 and v1 < 0.9]
 
 
-def test_logic_deck_drives_ref_div_and_divq_at_lock():
+def test_logic_circuit_drives_ref_div_and_divq_at_lock():
     ports, instances, aliases = netlist()
     ports = dict(ports, div="input", divq="input", addr="input")
     circuit = power.logic_circuit(ports, instances, aliases, library())
-    deck = power.logic_deck(CTX, circuit, ports, 60e-9, "cells.spice")
+    text = power.logic_circuit_text(CTX, circuit, ports, 60e-9)
     nodes = circuit[2]
-    ref, div, divq = ([t for t in pwl_falls(deck, f"v_{nodes[name]}") if t >= power.LOCK_START]
+    ref, div, divq = ([t for t in pwl_falls(text, f"v_{nodes[name]}") if t >= power.LOCK_START]
                       for name in ("ref_clk", "div", "divq"))
     assert ref[:3] == pytest.approx([12e-9, 22e-9, 32e-9])
     assert div[:3] == pytest.approx(ref[:3])
     assert divq[:3] == pytest.approx([t + 2.5e-9 for t in ref[:3]])
-    assert f"r_{nodes['ref_clk']} {nodes['ref_clk']}_s {nodes['ref_clk']} 50" in deck
-    assert f"r_{nodes['rst_n']} {nodes['rst_n']}_s {nodes['rst_n']} 1000" in deck
-    assert f"v_{nodes['addr']} {nodes['addr']}_s 0 0" in deck
-    assert f"cl_{nodes['lock']} {nodes['lock']} 0 1e-14" in deck
-    assert "vlogic vdl 0 pwl(0 0 1.0000e-09 1.8)" in deck
-    options = next(line.split() for line in deck.splitlines() if line.startswith(".options"))
+    assert f"r_{nodes['ref_clk']} {nodes['ref_clk']}_s {nodes['ref_clk']} 50" in text
+    assert f"r_{nodes['rst_n']} {nodes['rst_n']}_s {nodes['rst_n']} 1000" in text
+    assert f"v_{nodes['addr']} {nodes['addr']}_s 0 0" in text
+    assert f"cl_{nodes['lock']} {nodes['lock']} 0 1e-14" in text
+    assert text.splitlines()[0].startswith("xl0 ")
+
+
+def test_logic_deck_ramps_the_supply_and_runs_to_the_setup_stop():
+    deck = (power.ROOT / "benches" / "decks" / "power_logic.sp").read_text()
+    lines = deck.splitlines()
+    order = [next(i for i, line in enumerate(lines) if line.startswith(start))
+             for start in (".include power_logic_setup.spice", "vlogic ", ".include power_logic_circuit.spice")]
+    assert order == sorted(order)
+    assert "vlogic vdl 0 pwl(0 0 1.0000e-09 {vdd})" in lines
+    options = next(line.split() for line in lines if line.startswith(".options"))
     assert {"method=trap", "klu", "reltol=0.005", "bypass=1", "abstol=1e-9", "vntol=1e-4"} == set(options[1:])
-    run = next(line.split() for line in deck.splitlines() if line.startswith("tran"))
+    run = next(line.split() for line in lines if line.startswith("tran"))
     assert float(run[1]) == float(run[4]) == pytest.approx(0.5e-9)
-    assert float(run[2]) == pytest.approx(60e-9) and run[5] == "uic"
+    assert run[2] == "$&tstop" and run[5] == "uic"
 
 
 def test_reset_is_released_on_quick_ref_edges_before_lock():
