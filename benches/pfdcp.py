@@ -8,8 +8,8 @@ import numpy as np
 from liplcsynth import measure, oscillator
 from liplcsynth.measure import record, window_mean
 from liplcsynth.oscillator import CHARGE_STEP, CHARGE_WINDOW, band_bits, has_subckt, nearest_code, raised_bias
-from liplcsynth.pfdcpdeck import (FREF, N, PERIOD, RESUME, balance_deck, div_fall, loop_deck, ref_falls,
-                                  testbench)
+from liplcsynth.pfdcpdeck import (FREF, N, PERIOD, RESUME, balance_deck, detector_nets, div_fall, loop_deck,
+                                  ref_falls, testbench)
 from liplcsynth.spice import SimulationError, cpu_seconds, measures, read_wrdata, run, signoff_context
 
 SPAN = 0.3
@@ -47,14 +47,18 @@ FINE = (-10e-12, 0.0, 10e-12)
 FINE_CYCLES = 3
 # quiet part of each cycle, from div's fall, in which C2 discharges into C1 alone
 QUIET = (-3.5e-9, -1e-9)
+# the detector's inner nets are read this long before div's last fall, with ref and div high
+WAIT = 1e-9
 # Lock run: cycles at the balance offset, then one ref edge ERROR early for the sign.
 # A lock that still moves is run again from where it stopped, for RETRY_CYCLES.
-LOCK_CYCLES = 28
+LOCK_CYCLES = 24
 RETRY_CYCLES = 40
 # cycles over which a lock's last vtune is averaged
 TAIL = 5
 # steering pairs, each on while its first input sits above its second
 PAIRS = {"snk": ("snkp", "snkn"), "src": ("srcp", "srcn")}
+# the pump deck's first operating point, from which the balance and lock decks start
+OPERATING = "pump_op.raw"
 
 
 # Measurements
@@ -122,6 +126,38 @@ def settled_error(ref_falls, div_falls, last=LAST):
     """Mean offset of div on ref over the last cycles, its drift over them and the final offset (s)."""
     offsets = measure.phase_offset(ref_falls, div_falls)
     return float(np.mean(offsets[-last:])), measure.drift(offsets, last), float(offsets[-1])
+
+
+def operating_point(path):
+    """Node voltages at the first point of an ngspice ASCII raw file, by node name.
+
+    Nodes inside a device (a # in the name) are left out.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path}: no such output")
+    with path.open() as handle:
+        lines = iter(handle)
+        header = {}
+        for line in lines:
+            if line.startswith("Variables:"):
+                break
+            key, _, value = line.partition(":")
+            header[key.strip()] = value.strip()
+        else:
+            raise ValueError(f"{path.name} has no variables")
+        count = int(header.get("No. Variables", 0))
+        if count < 1:
+            raise ValueError(f"{path.name} holds no vectors")
+        try:
+            names = [next(lines).split()[1] for _ in range(count)]
+            if next(lines).strip() != "Values:":
+                raise ValueError(f"{path.name} is not an ASCII raw file")
+            values = [float(next(lines).split()[1])] + [float(next(lines)) for _ in range(count - 1)]
+        except (StopIteration, IndexError) as exc:
+            raise ValueError(f"{path.name} ends inside its first point") from exc
+    return {name[2:-1]: value for name, value in zip(names, values)
+            if name.startswith("v(") and name.endswith(")") and "#" not in name}
 
 
 def pulse_widths(t, v, start, stop):
@@ -245,14 +281,18 @@ def current_deck(ctx, levels):
     ref falls twice with div high, so UP is set whatever state the first edge found.
     div's first fall then resets the detector and its second sets DN. The deck keeps
     the instance order of the lock decks, so a mismatch sample draws the same cell.
-    Between the edges the currents are flat, so the step may grow to 0.5 ns.
+    Between the edges the currents are flat, so the step may grow to 0.5 ns. The first
+    run's operating point is written to OPERATING for the later decks to start from.
     """
     vdd = ctx["vdd"]
     control = []
     for index, level in enumerate(levels):
         control += [f"alter vout dc = {level:.4f}", "tran 50p 32n 0 0.5n",
                     f"meas tran iup{index} avg i(vout) from=12n to=16n",
-                    f"meas tran idn{index} avg i(vout) from=28n to=32n", "destroy all"]
+                    f"meas tran idn{index} avg i(vout) from=28n to=32n"]
+        if index == 0:
+            control.append(f"write {OPERATING}")
+        control.append("destroy all")
     stimulus = "\n".join([
         f"vref refs 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 5n 0 5.05n {vdd} 8n {vdd} 8.05n 0 11n 0 11.05n {vdd})",
         "rref refs ref 50",
@@ -261,14 +301,15 @@ def current_deck(ctx, levels):
         f"vcpen cpen_s 0 {vdd}",
         "rcpen cpen_s cpen 1k",
         f"vout vctrl 0 {levels[0]:.4f}",
-        ".control", "save i(vout)", *control, ".endc", ".end", ""])
+        ".control", "set filetype=ascii", "save all", *control, ".endc", ".end", ""])
     return testbench(ctx, stimulus)
 
 
 # Runs
 
 def pump_currents(ctx, levels):
-    """Current into vctrl at each level with UP held and with DN held.
+    """Current into vctrl at each level with UP held and with DN held, and the deck's first
+    operating point.
 
     Taken here rather than with liplcsynth.pump, which holds UP and DN on two cells in
     one deck: under mismatch those cells draw other samples than the one that is locked.
@@ -278,28 +319,42 @@ def pump_currents(ctx, levels):
     missing = [name for name in names if name not in found]
     if missing:
         raise SimulationError(f"pump current ({', '.join(missing)}) was not measured")
-    return [(found[f"iup{index}"], found[f"idn{index}"]) for index in range(len(levels))]
+    currents = [(found[f"iup{index}"], found[f"idn{index}"]) for index in range(len(levels))]
+    return currents, operating_point(Path(ctx["dir"]) / OPERATING)
 
 
-def balances(ctx, cvt, plans, tag, cycles, skip):
+def balances(ctx, cvt, plans, tag, cycles, skip, start, nets=()):
     """Offset at which the pump's average current is zero with C1 held, and vtune there, for each
     (vlock, steps) in plans, all in one deck.
 
     ref leads div by each offset in steps for cycles cycles, of which the first skip
     are left out. Returns, for each plan, the offset as scheduled, the measured offset
-    less the scheduled one, and vtune.
+    less the scheduled one, vtune, and the level of each node in nets WAIT before div's
+    last fall. start is an operating point near the deck's own.
     """
     runs = []
     for vlock, steps in plans:
         offsets = [steps[k // cycles] for k in range(len(steps) * cycles)]
         runs.append((vlock, ref_falls(offsets), div_fall(len(offsets)) - PERIOD / 2 + 0.5e-9))
-    run(balance_deck(ctx, cvt, runs), ctx["dir"], f"balance_{tag}")
+    run(balance_deck(ctx, cvt, runs, nets, start), ctx["dir"], f"balance_{tag}")
     found = []
     for index, (vlock, steps) in enumerate(plans):
         offsets = [steps[k // cycles] for k in range(len(steps) * cycles)]
         data = read_wrdata(Path(ctx["dir"]) / f"balance{index}.dat")
-        found.append(balance(data, ctx["vdd"], vlock, offsets, cycles, skip))
+        found.append((*balance(data, ctx["vdd"], vlock, offsets, cycles, skip), waiting(data, nets, len(offsets))))
     return found
+
+
+def waiting(data, nets, count):
+    """Level of each node in nets WAIT before div's last regular fall (of count), with ref and div high."""
+    t = data["time"]
+    moment = div_fall(count - 1) - WAIT
+    if not t[0] <= moment <= t[-1]:
+        raise ValueError(f"the record ends before {moment * 1e9:.1f} ns")
+    missing = [node for node in nets if f"v({node})" not in data]
+    if missing:
+        raise SimulationError(f"{', '.join(missing)} not saved")
+    return {node: float(np.interp(moment, t, data[f"v({node})"])) for node in nets}
 
 
 def balance(data, vdd, vlock, offsets, cycles, skip):
@@ -331,7 +386,7 @@ def balance(data, vdd, vlock, offsets, cycles, skip):
     return guess, shift, vlock + float(np.mean(vtune))
 
 
-def lock(ctx, vlock, v0, kvco, cvt, doublet, guess, tag, cycles, filter_start=None):
+def lock(ctx, vlock, v0, kvco, cvt, doublet, guess, tag, cycles, preset, start, filter_start=None):
     """Static phase error, its drift, the spur and the sign of the first correction, from guess.
 
     Also returns vtune's mean over the last cycles and C1's voltage at the end, from
@@ -340,8 +395,8 @@ def lock(ctx, vlock, v0, kvco, cvt, doublet, guess, tag, cycles, filter_start=No
     falls = ref_falls([guess] * cycles + [guess + ERROR])
     stop = div_fall(cycles) + 6e-9
     share, tau = doublet
-    run(loop_deck(ctx, vlock, v0, kvco, cvt, falls, stop, filter_start=filter_start, pairs=True, share=share, tau=tau),
-        ctx["dir"], f"lock_{tag}")
+    run(loop_deck(ctx, vlock, v0, kvco, cvt, falls, stop, filter_start=filter_start, pairs=True, share=share, tau=tau,
+                  preset=preset, start=start), ctx["dir"], f"lock_{tag}")
     data = read_wrdata(Path(ctx["dir"]) / "loop.dat")
     t = data["time"]
     vdd = ctx["vdd"]
@@ -370,32 +425,34 @@ def lock(ctx, vlock, v0, kvco, cvt, doublet, guess, tag, cycles, filter_start=No
     return result
 
 
-def lock_end(ctx, vlock, kvco, cvt, doublet, tag, start):
-    """Lock at one end of the lock range from its fine balance (guess, shift, vtune).
+def lock_end(ctx, vlock, kvco, cvt, doublet, tag, start, operating):
+    """Lock at one end of the lock range from its fine balance (guess, shift, vtune, detector nets),
+    its operating point found from operating.
 
     Any start away from the balance costs a tail with R C1 = 365 ns, so a lock that
     still moves is run once more from where it stopped: its last offset, C1's voltage
     and vtune's last mean as the oscillator's centre.
     """
-    guess, shift, vtune = start
+    guess, shift, vtune, preset = start
     result = {"tag": tag, "start": guess + shift}
-    result.update(lock(ctx, vlock, vtune, kvco, cvt, doublet, guess, tag, LOCK_CYCLES), attempts=1)
+    result.update(lock(ctx, vlock, vtune, kvco, cvt, doublet, guess, tag, LOCK_CYCLES, preset, operating),
+                  attempts=1)
     if abs(result["drift"]) * 1e12 > DRIFT_PS:
         restart = result["final"] - shift, result["vtune"], result["zero"]
-        result.update(lock(ctx, vlock, restart[1], kvco, cvt, doublet, restart[0], tag, RETRY_CYCLES, restart[2]),
-                      attempts=2)
+        result.update(lock(ctx, vlock, restart[1], kvco, cvt, doublet, restart[0], tag, RETRY_CYCLES, preset,
+                           operating, restart[2]), attempts=2)
     return result
 
 
-def starts(ctx, ends, cvt):
+def starts(ctx, ends, cvt, operating):
     """Fine balance at each end of the lock range, centred on a coarse one; both ends share each deck."""
-    coarse = [guess for guess, _, _ in balances(ctx, cvt, [(end, COARSE) for end in ends], "coarse",
-                                                 COARSE_CYCLES, 0)]
+    coarse = [found[0] for found in balances(ctx, cvt, [(end, COARSE) for end in ends], "coarse", COARSE_CYCLES, 0,
+                                             operating)]
     for end, guess in zip(ends, coarse):
         if not abs(guess) < ERROR:
             raise SimulationError(f"the coarse balance at {end:.3f} V came out {guess * 1e12:.0f} ps")
     plans = [(end, [guess + step for step in FINE]) for end, guess in zip(ends, coarse)]
-    return balances(ctx, cvt, plans, "fine", FINE_CYCLES, 1)
+    return balances(ctx, cvt, plans, "fine", FINE_CYCLES, 1, operating, detector_nets(ctx["netlist"]))
 
 
 def main():
@@ -408,12 +465,13 @@ def main():
         print(f"cvtune_pf = {cvt * 1e12:.4f}")
         print(f"doublet_share = {doublet[0]:.4f}")
         print(f"doublet_tau_us = {doublet[1] * 1e6:.3f}")
-        currents = pump_currents(ctx, list(gains))
-        fine = starts(ctx, list(gains), cvt)
+        currents, operating = pump_currents(ctx, list(gains))
+        fine = starts(ctx, list(gains), cvt, operating)
         for (vlock, kvco), (i_up, i_dn), start in zip(gains.items(), currents, fine):
             tag = "lo" if vlock < mid else "hi"
             print(f"kvco_{tag}_mhz_per_v = {kvco / 1e6:.2f}")
-            results.append(dict(lock_end(ctx, vlock, kvco, cvt, doublet, tag, start), i_up=i_up, i_dn=i_dn))
+            results.append(dict(lock_end(ctx, vlock, kvco, cvt, doublet, tag, start, operating), i_up=i_up,
+                                i_dn=i_dn))
     except (SimulationError, ValueError) as exc:
         print(f"pfdcp bench failed: {exc}", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds():.0f}")

@@ -1,8 +1,8 @@
 """The transistor detector-pump cell, filter, hold and follower closed on the behavioural oscillator."""
 
 from liplcsynth import loopdeck
-from liplcsynth.spice import ROOT
-from liplcsynth.stimulus import EDGE, mark_times, reference, reference_points, step_marks
+from liplcsynth.spice import ROOT, inner, is_flat, subckt
+from liplcsynth.stimulus import EDGE, MARKS, reference, reference_points
 
 FREF = 100e6
 PERIOD = 1 / FREF
@@ -19,6 +19,12 @@ PAUSE = 10e-12
 RESUME = 10e-9
 # the steering pairs' inputs, whose pulses give each pair's on-time
 PAIR_NODES = ("snkp", "snkn", "srcp", "srcn")
+# The loop and balance decks hold no XSPICE device, which would cut trtol to 1
+# (bvco.sp keeps its phase on a capacitor). At 1.5 they take 15 % fewer iterations
+# than at 1 and the static phase error moves by under 0.6 ps, against 1.1 ps from 1 to 0.5.
+TRTOL = 1.5
+# the detector's latches, which detector_reset presets
+LATCHES = ("ubar", "gu1", "gu2", "gu3", "dbar", "gd1", "gd2", "gd3")
 
 
 def testbench(ctx, stimulus):
@@ -61,10 +67,65 @@ def ref_falls(offsets):
     return [div_fall(k) - offset - EDGE / 2 for k, offset in enumerate(offsets)]
 
 
+def fall_marks(falls, stop):
+    """Times of the step marks (liplcsynth.stimulus.MARKS) around each of ref's falling edges,
+    then once a period to stop.
+
+    div's rising edges only arm the detector and need no marks, which saves 7 % of
+    the iterations.
+    """
+    edges = list(falls)
+    while edges[-1] + PERIOD < stop:
+        edges.append(edges[-1] + PERIOD)
+    return sorted({round(edge + mark, 15) for edge in edges for mark in MARKS if 0 < edge + mark < stop})
+
+
+def mark_source(times):
+    """A source on a node of its own, loaded by 1 kohm, whose corners are the step marks."""
+    points = " ".join(f"{t:.6e} 0" for t in times)
+    return f"vmark mark 0 pwl(0 0 {points})\nrvmark mark 0 1k"
+
+
 def detector_reset(vdd, netlist):
     """.ic line for the detector's latches with UP and DN off and both inputs high."""
     levels = loopdeck.detector_reset(vdd, True, netlist, "xpfdcp")
     return ".ic " + " ".join(f"v({node})={level:g}" for node, level in levels.items())
+
+
+def nodeset(levels, fixed):
+    """.nodeset line from an operating point (node: V), leaving out the nodes in fixed.
+
+    Every deck's operating point otherwise takes about 400 iterations of gmin
+    stepping, 1.2 CPU s, where a nearby operating point as a start takes ten.
+    """
+    kept = [f"v({node})={level:.6g}" for node, level in levels.items() if node not in fixed]
+    return ".nodeset " + " ".join(kept) if kept else ""
+
+
+def detector_nets(netlist):
+    """The detector's inner nets other than its latches, as nodes of the bench.
+
+    The operating point leaves the nodes inside the detector's gate stacks near ground,
+    where a running detector leaves them at 0.6 to 1.1 V. The first reset then comes
+    early and swallows the first DN pulse, and a lock started there spent 15 to 20
+    cycles settling from the missing charge. The lock decks start these nets where a
+    balance run leaves them between edges.
+    """
+    if is_flat(netlist, "pfdcp"):
+        words = subckt(netlist, "pfdcp")[1].split()
+        names = {word[len("xpfd_"):] for word in words if word.startswith("xpfd_")}
+    else:
+        ports, body = subckt(netlist, "pfd")
+        names = set()
+        for line in body.split("\n"):
+            words = [word for word in line.split() if "=" not in word]
+            if len(words) > 2 and words[0][0] in "xXmM":
+                names.update(words[1:-1])
+            elif len(words) > 2 and words[0][0] in "rRcC":
+                names.update(words[1:3])
+        names -= set(ports)
+    names -= set(LATCHES) | {"0"}
+    return [inner(netlist, "pfdcp", "xpfdcp", f"xpfd.{name}") for name in sorted(names)]
 
 
 def pair_probes():
@@ -72,21 +133,25 @@ def pair_probes():
 
 
 def loop_deck(ctx, vlock, v0, kvco, cvt, falls, stop, held=False, filter_start=None, pairs=False,
-              share=0.0, tau=1e-6):
+              share=0.0, tau=1e-6, preset=None, start=None):
     """The cell, filter and follower on the behavioural oscillator, ref falling at falls and then once a period.
 
     With held, C1 is held at vlock. Otherwise the filter starts at filter_start, or at vlock.
     With pairs, the steering pairs' inputs are saved too. share and
     tau are the oscillator's doublet (liplcsynth.oscillator.doublet at the lock point).
+    preset gives the detector's other inner nets their start (detector_nets), and start
+    is an operating point from which the deck's own is found (nodeset).
     """
     vdd = ctx["vdd"]
+    preset = preset or {}
+    fixed = {"vctrl", "xlpf.zero", *loopdeck.detector_reset(vdd, True, ctx["netlist"], "xpfdcp"), *preset}
     probes = "v(ref) v(div) v(vctrl) v(vtune) " + ("i(vheld)" if held else "v(xlpf.zero)")
     if pairs:
         probes += " " + pair_probes()
     filter_start = vlock if filter_start is None else filter_start
     stimulus = f"""{reference(vdd, falls, stop)}
 rref refs ref 50
-{step_marks(falls, stop)}
+{mark_source(fall_marks(falls, stop))}
 vcpen cpen_s 0 {vdd}
 rcpen cpen_s cpen 1k
 xosc vtune divs vdd 0 bvco f0={N * FREF} kvco={kvco} v0={v0:.6f} cvc={cvt:.4e} phi0=0.25
@@ -96,6 +161,9 @@ cdiv div 0 10f
 {f"vheld xlpf.zero 0 {vlock:.4f}" if held else ""}
 .ic v(vctrl)={filter_start:.6f} v(xlpf.zero)={filter_start:.6f}
 {detector_reset(vdd, ctx['netlist'])}
+{".ic " + " ".join(f"v({node})={level:.4f}" for node, level in preset.items()) if preset else ""}
+{nodeset(start or {}, fixed)}
+.options trtol={TRTOL}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -108,26 +176,29 @@ wrdata loop.dat {probes}
     return testbench(ctx, stimulus)
 
 
-def balance_deck(ctx, cvt, runs):
+def balance_deck(ctx, cvt, runs, nets=(), start=None):
     """The cell with C1 held, one run for each (vlock, falls, stop), written to balance0.dat and on.
 
     C1 is held at vlock, ref falls at falls and then once a period, and the oscillator
     runs at its centre frequency. vctrl gets no .ic, which would hold for every run, so
     each run starts from its own operating point, where vctrl sits within a mV of C1.
+    The nodes in nets are saved too, and start is an operating point from which each
+    run's own is found (nodeset).
     """
     vdd = ctx["vdd"]
-    probes = "v(ref) v(div) v(vctrl) v(vtune) i(vheld)"
+    fixed = {"vctrl", "xlpf.zero", *loopdeck.detector_reset(vdd, True, ctx["netlist"], "xpfdcp")}
+    probes = " ".join(["v(ref) v(div) v(vctrl) v(vtune) i(vheld)"] + [f"v({node})" for node in nets])
     control = []
     for index, (level, edges, end) in enumerate(runs):
         ref = " ".join(f"{t:.6e} {v:g}" for t, v in reference_points(vdd, edges, end))
-        marks = " ".join(f"{t:.6e} 0" for t in [0.0] + mark_times(edges, end))
+        marks = " ".join(f"{t:.6e} 0" for t in [0.0] + fall_marks(edges, end))
         control += [f"alter vheld dc = {level:.4f}", f"alter @vref[pwl] = [ {ref} ]",
                     f"alter @vmark[pwl] = [ {marks} ]", f"tran 10p {end:.6e} 0 {TMAX}",
                     f"wrdata balance{index}.dat {probes}", "destroy all"]
     vlock, falls, stop = runs[0]
     stimulus = f"""{reference(vdd, falls, stop)}
 rref refs ref 50
-{step_marks(falls, stop)}
+{mark_source(fall_marks(falls, stop))}
 vcpen cpen_s 0 {vdd}
 rcpen cpen_s cpen 1k
 xosc vtune divs vdd 0 bvco f0={N * FREF} kvco=0 v0={vlock:.6f} cvc={cvt:.4e} phi0=0.25
@@ -136,6 +207,8 @@ rdiv divs div 50
 cdiv div 0 10f
 vheld xlpf.zero 0 {vlock:.4f}
 {detector_reset(vdd, ctx['netlist'])}
+{nodeset(start or {}, fixed)}
+.options trtol={TRTOL}
 .control
 set wr_singlescale
 set wr_vecnames

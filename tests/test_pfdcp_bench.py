@@ -3,11 +3,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.pfdcp import (LAST, OSC_STEP, fitted_balance, gain_deck, prewarped, pulse_widths, quiet_capacitance,
-                           settled_error, spur_dbc, window_mean)
+from benches.pfdcp import (LAST, OSC_STEP, WAIT, fitted_balance, gain_deck, operating_point, prewarped, pulse_widths,
+                           quiet_capacitance, settled_error, spur_dbc, waiting, window_mean)
 from liplcsynth import measure
-from liplcsynth.pfdcpdeck import FREF, RESUME, detector_reset, div_fall, loop_deck, ref_falls
-from liplcsynth.stimulus import EDGE
+from liplcsynth.pfdcpdeck import (FREF, PERIOD, RESUME, balance_deck, detector_nets, detector_reset, div_fall,
+                                  fall_marks, loop_deck, nodeset, ref_falls)
+from liplcsynth.spice import ROOT, SimulationError
+from liplcsynth.stimulus import EDGE, MARKS
 
 
 # Balance point
@@ -244,8 +246,6 @@ def test_flat_cell_is_told_from_its_schematic(tmp_path):
 
 
 def test_detector_reset_names_the_latches_of_the_drawn_detector():
-    from liplcsynth.spice import ROOT
-
     text = (ROOT / "blocks" / "pfd.sp").read_text().split()
     for name in ("ubar", "gu1", "gu2", "gu3", "dbar", "gd1", "gd2", "gd3"):
         assert name in text, name
@@ -358,8 +358,6 @@ def test_gain_deck_runs_each_pair_and_then_the_step(tmp_path):
 
 
 def test_balance_deck_holds_each_end_in_turn(tmp_path):
-    from liplcsynth.pfdcpdeck import balance_deck
-
     runs = [(0.6, ref_falls([0.0, 50e-12]), 40e-9), (1.2, ref_falls([-10e-12, 10e-12]), 40e-9)]
     deck = balance_deck(context(tmp_path), 1e-12, runs)
     lines = deck.splitlines()
@@ -371,3 +369,105 @@ def test_balance_deck_holds_each_end_in_turn(tmp_path):
     # an .ic on vctrl would hold for both runs
     assert not any(line.startswith(".ic") and "v(vctrl)" in line for line in lines)
     assert "kvco=0 " in deck
+
+
+# Start of the lock decks
+
+def test_detector_nets_are_its_stack_nodes_in_either_netlist():
+    # the latches have their own .ic, and nets outside the detector are left alone
+    assert detector_nets(CASES / "pfdcp_hier.spice") == ["xpfdcp.xpfd.rstd", "xpfdcp.xpfd.u4_s1"]
+    assert detector_nets(CASES / "pfdcp_flat.spice") == ["xpfdcp.xpfd_rstd", "xpfdcp.xpfd_u4_s1"]
+
+
+def test_detector_nets_of_the_drawn_detector(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".include {ROOT / 'blocks' / name}.sp\n" for name in ("pfdcp", "pfd")))
+    nets = detector_nets(netlist)
+    for name in ("r0_s1", "u4_s1", "d4_s2", "rstd"):
+        assert f"xpfdcp.xpfd.{name}" in nets
+    assert not any(node.endswith((".ubar", ".gd1", ".vdd", ".vss", ".ref", ".up")) for node in nets)
+
+
+def test_operating_point_reads_the_first_point_of_node_voltages():
+    found = operating_point(CASES / "pfdcp_op.raw")
+    assert found == {"vctrl": pytest.approx(0.6, abs=1e-12), "xpfdcp.xpfd_u4_s1": pytest.approx(1.117, abs=1e-12)}
+
+
+def test_operating_point_rejects_garbled_files(tmp_path):
+    with pytest.raises(SimulationError):
+        operating_point(tmp_path / "missing.raw")
+    text = (CASES / "pfdcp_op.raw").read_text()
+    cut = tmp_path / "cut.raw"
+    cut.write_text(text[:text.index("\t6.000")])
+    with pytest.raises(ValueError):
+        operating_point(cut)
+    binary = tmp_path / "binary.raw"
+    binary.write_text(text.replace("Values:", "Binary:"))
+    with pytest.raises(ValueError):
+        operating_point(binary)
+    empty = tmp_path / "empty.raw"
+    empty.write_text("Title: nothing\n")
+    with pytest.raises(ValueError):
+        operating_point(empty)
+
+
+def test_nodeset_leaves_out_the_fixed_nodes():
+    line = nodeset({"vctrl": 0.6, "xbias.n1": 0.71, "xpfdcp.xpfd_u4_s1": 1.117}, {"vctrl"})
+    assert line == ".nodeset v(xbias.n1)=0.71 v(xpfdcp.xpfd_u4_s1)=1.117"
+    assert nodeset({"vctrl": 0.6}, {"vctrl"}) == ""
+    assert nodeset({}, set()) == ""
+
+
+def test_fall_marks_sit_around_falling_edges_only():
+    falls = ref_falls([10e-12, 20e-12])
+    stop = falls[-1] + 2.5 * PERIOD
+    marks = np.array(fall_marks(falls, stop))
+    edges = np.array(falls + [falls[-1] + PERIOD, falls[-1] + 2 * PERIOD])
+    assert marks.size == len(MARKS) * edges.size
+    nearest = np.array([np.min(np.abs(edges - mark)) for mark in marks])
+    assert np.all(nearest <= max(abs(m) for m in MARKS) + 1e-15)
+    # nothing near a rising edge, half a period on
+    assert np.all(np.min(np.abs(marks[:, None] - (edges + PERIOD / 2)[None, :]), axis=1) > 3e-9)
+    assert np.all(np.diff(marks) > 0) and marks[-1] < stop
+
+
+def test_waiting_levels_are_read_before_the_last_fall():
+    t = np.linspace(0, div_fall(3), 4001)
+    data = {"time": t, "v(a)": t * 1e9, "v(b)": np.full_like(t, 0.6)}
+    found = waiting(data, ["a", "b"], 3)
+    assert found["a"] == pytest.approx((div_fall(2) - WAIT) * 1e9, abs=1e-9)
+    assert found["b"] == pytest.approx(0.6)
+    assert waiting(data, [], 3) == {}
+    with pytest.raises(SimulationError):
+        waiting(data, ["a", "c"], 3)
+    with pytest.raises(ValueError):
+        waiting(data, ["a"], 5)
+
+
+def test_lock_deck_starts_from_the_balance(tmp_path):
+    falls = ref_falls([10e-12] * 3)
+    preset = {"xpfdcp.xpfd.u4_s1": 1.117}
+    start = {"vctrl": 0.6, "xlpf.zero": 0.6, "xpfdcp.xpfd.u4_s1": 0.02, "xpfdcp.xpfd.ubar": 0.1, "xbias.n1": 0.71}
+    deck = loop_deck(context(tmp_path), 1.2, 1.2, -170e6, 1e-12, falls, 60e-9, preset=preset, start=start)
+    lines = deck.splitlines()
+    assert ".ic v(xpfdcp.xpfd.u4_s1)=1.1170" in lines
+    # nodes with an .ic keep it, so only the others are started from the operating point
+    assert ".nodeset v(xbias.n1)=0.71" in lines
+    assert any(line.startswith(".options trtol=") for line in lines)
+    plain = loop_deck(context(tmp_path), 1.2, 1.2, -170e6, 1e-12, falls, 60e-9)
+    assert ".nodeset" not in plain and "xpfd.u4_s1" not in plain
+
+
+def test_balance_deck_saves_the_detector_nets(tmp_path):
+    runs = [(0.6, ref_falls([0.0, 50e-12]), 40e-9)]
+    deck = balance_deck(context(tmp_path), 1e-12, runs, ["xpfdcp.xpfd.u4_s1"], {"xbias.n1": 0.71, "vctrl": 0.6})
+    saved = [line for line in deck.splitlines() if line.startswith("save ")][0]
+    assert saved.endswith("i(vheld) v(xpfdcp.xpfd.u4_s1)")
+    assert ".nodeset v(xbias.n1)=0.71" in deck.splitlines()
+
+
+def test_behavioural_oscillator_holds_no_xspice_device():
+    # one XSPICE device would cut the decks' trtol to 1
+    lines = (ROOT / "benches" / "decks" / "bvco.sp").read_text().lower().splitlines()
+    assert not any(line.startswith("a") for line in lines)
+    assert any(line.startswith(".subckt bvco ") for line in lines)
