@@ -13,18 +13,20 @@ DECK = ROOT / "benches" / "decks" / "dutymon.sp"
 FCLK = 3.2e9
 FREF = 100e6
 REF_START = 2e-9
-CYCLES = 20
+CYCLES = 18
 
 # Decisions before this are left out: the comparators' mean gate charge, which they only
 # reach once clocked, still moves both inputs, and the servo is still travelling.
 DECIDED_FROM = 50e-9
 
 # Each run starts at the nominal trip. The servo's first step, 0.3 % of duty a cycle
-# decaying by 0.9, reaches 3 % either side before it has to turn.
+# decaying by 0.88, reaches 2.5 % either side before it has to turn. The lead is most
+# of the filters' lag, which is 30 to 45 ns over the corners.
 START = {"lo": 0.42, "hi": 0.58}
 STEP = 0.003
-DECAY = 0.9
+DECAY = 0.88
 STEP_MIN = 1e-4
+LEAD = 30e-9
 
 # tanh width in clock periods: about 30 ps 10-90 % before the source's own RC
 EDGE = 0.045
@@ -151,7 +153,8 @@ def setup(ctx):
     servo_start = REF_START + READ_AT / FREF
     return (f".include {Path(ctx['header']).resolve()}\n.include {Path(ctx['netlist']).resolve()}\n"
             f".param fclk={FCLK} fref={FREF} edge={EDGE} ref_start={REF_START} servo_start={servo_start}\n"
-            f".param step={STEP} decay={DECAY} step_min={STEP_MIN} start_lo={START['lo']} start_hi={START['hi']}\n"
+            f".param step={STEP} decay={DECAY} step_min={STEP_MIN} lead={LEAD}\n"
+            f".param start_lo={START['lo']} start_hi={START['hi']}\n"
             f".csparam tstop={stop:.4e}\n.csparam tmax={TMAX:.4e}\n")
 
 

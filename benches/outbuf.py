@@ -6,9 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from liplcsynth.measure import duty, worst
+from liplcsynth.measure import crossings, duty, worst
 from liplcsynth.oscillator import CROSSING_KICK
-from liplcsynth.spice import SimulationError, cpu_seconds, read_wrdata, run, signoff_context
+from liplcsynth.spice import SimulationError, cpu_seconds, read_wrdata, run, signoff_context, subckt
 
 FREQUENCY = 3.2e9
 COMMON_MODE = 0.9
@@ -33,6 +33,14 @@ TANK_STEP = 3e-12
 TANK_COMMON_MODE = 0.95
 DIVIDER_LOAD = 30e-15
 
+# The duty monitor hangs on clk_out beside the 100 fF. Its comparators sit behind 50 kohm
+# and more, so they do not reach out at 3.2 GHz, and the deck takes its networks alone:
+# the whole monitor doubled the run's time.
+MONITOR = """* duty monitor's networks on clk_out
+xmon out 0 dc_hi dc_lo ib_mon vdd 0 dutymon_input
+rmon ib_mon 0 1g
+"""
+
 
 def window_duty(t, v, level, start, stop, settled=None):
     """Duty in percent from the level crossings of v between start and stop.
@@ -54,6 +62,26 @@ def window_duty(t, v, level, start, stop, settled=None):
         if abs(half - whole) > settled:
             raise ValueError(f"duty still moving: {whole:.3f} % over the window, {half:.3f} % over its second half")
     return whole
+
+
+def average_error(t, v, vdd, start, stop):
+    """Average of v over the whole periods between start and stop, as a fraction of vdd,
+    less its duty at vdd/2, in percent. The duty monitor reads the average, so this is
+    what the edges' shape adds to its reading."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape:
+        raise ValueError(f"t has shape {t.shape}, v has shape {v.shape}")
+    inside = (t >= start) & (t <= stop)
+    t, v = t[inside], v[inside]
+    rises = crossings(t, v, vdd / 2, rising=True)
+    if rises.size < 3:
+        raise ValueError(f"{max(rises.size - 1, 0)} whole periods in the window, at least 2 needed")
+    within = (t > rises[0]) & (t < rises[-1])
+    x = np.concatenate(([rises[0]], t[within], [rises[-1]]))
+    y = np.concatenate(([vdd / 2], v[within], [vdd / 2]))
+    mean = np.trapezoid(y, x) / (rises[-1] - rises[0])
+    return 100 * mean / vdd - duty(t, v, vdd / 2)
 
 
 def mean_power(t, current, vdd, start, stop):
@@ -112,6 +140,20 @@ def defines_subckt(netlist, name):
     return False
 
 
+def monitor_input(netlist):
+    """The duty monitor's subcircuit without its comparators, as dutymon_input."""
+    ports, body = subckt(netlist, "dutymon")
+    kept = []
+    for line in body.split("\n"):
+        names = [word for word in line.split() if "=" not in word]
+        if names and names[0][0] in "xX" and names[-1].lower() == "cmp":
+            continue
+        kept.append(line)
+    if len(kept) == len(body.split("\n")):
+        raise ValueError("the duty monitor holds no comparator: is it the right cell?")
+    return f".subckt dutymon_input {' '.join(ports)}\n" + "\n".join(kept) + "\n.ends dutymon_input\n"
+
+
 def segments():
     """Start and end of the measurement at each amplitude, in s."""
     period = 1 / FREQUENCY
@@ -124,7 +166,7 @@ def segments():
     return found
 
 
-def deck(ctx):
+def deck(ctx, monitor):
     period = 1 / FREQUENCY
     windows = segments()
     stop = windows[-1][1]
@@ -139,7 +181,7 @@ def deck(ctx):
     return f"""* outbuf testbench, {ctx['corner']}
 .include {ctx['header']}
 .include {ctx['netlist']}
-
+{monitor}
 * supply
 vsup vdd 0 {ctx['vdd']}
 
@@ -156,7 +198,7 @@ rsn sn inn {SOURCE_RESISTANCE}
 
 xdut inp inn out ib vdd 0 outbuf
 cload out 0 {LOAD}
-
+{MONITOR}
 .options method=trap
 .control
 set wr_singlescale
@@ -169,7 +211,7 @@ wrdata outbuf.dat v(out) v(sp) v(inp) v(sn) v(inn) i(vsup)
 """
 
 
-def tank_deck(ctx, bias):
+def tank_deck(ctx, bias, monitor):
     vdd = ctx["vdd"]
     bits = "\n".join(f"vb{bit} b{bit} 0 {vdd if BAND_CODE >> bit & 1 else 0}" for bit in range(4))
     if bias:
@@ -188,7 +230,7 @@ xribo vosc ib_ob 0 sky130_fd_pr__res_high_po_0p35 l=55"""
     return f"""* outbuf driven by the oscillator, {ctx['corner']}
 .include {ctx['header']}
 .include {ctx['netlist']}
-
+{monitor}
 * supplies, the buffer's own apart
 vsup vdd 0 {vdd}
 vsosc vosc 0 {vdd}
@@ -208,7 +250,7 @@ cdivn outn 0 {DIVIDER_LOAD}
 
 xdut outp outn out ib_ob vdd 0 outbuf
 cload out 0 {LOAD}
-
+{MONITOR}
 * tank started on its orbit, at a zero crossing with the coil at its peak current
 .ic v(outp)={TANK_COMMON_MODE + CROSSING_KICK:.4f} v(outn)={TANK_COMMON_MODE - CROSSING_KICK:.4f}
 .options method=trap
@@ -226,13 +268,15 @@ wrdata tank.dat v(out) v(outp) v(outn)
 def main():
     ctx = signoff_context()
     try:
-        # The oscillator and its coil must be in the netlist; the bias block may stand in.
-        for cell in ("vco", "coil"):
+        # The oscillator, its coil and the monitor must be in the netlist; the bias block
+        # may stand in.
+        for cell in ("vco", "coil", "dutymon"):
             if not defines_subckt(ctx["netlist"], cell):
                 raise ValueError(f"{ctx['netlist']} has no {cell}, which the tank run needs")
         bias = defines_subckt(ctx["netlist"], "bias")
+        monitor = monitor_input(ctx["netlist"])
 
-        run(deck(ctx), ctx["dir"], "outbuf")
+        run(deck(ctx, monitor), ctx["dir"], "outbuf")
         data = read_wrdata(ctx["dir"] / "outbuf.dat")
         t, out, supply = data["time"], data["v(out)"], -data["i(vsup)"]
         duties = {}
@@ -240,12 +284,14 @@ def main():
             duties[amplitude] = window_duty(t, out, ctx["vdd"] / 2, start, stop, SETTLED)
         start, stop = segments()[AMPLITUDES.index(NOMINAL_AMPLITUDE)]
         power = mean_power(t, supply, ctx["vdd"], start, stop)
+        errors = [average_error(t, out, ctx["vdd"], start, stop)]
         capacitance = max(input_capacitance(t, data[f"v(s{side})"], data[f"v(in{side})"], SOURCE_RESISTANCE, FREQUENCY,
                                             start, stop) for side in "pn")
 
-        run(tank_deck(ctx, bias), ctx["dir"], "tank")
+        run(tank_deck(ctx, bias, monitor), ctx["dir"], "tank")
         data = read_wrdata(ctx["dir"] / "tank.dat")
         duty_tank = window_duty(data["time"], data["v(out)"], ctx["vdd"] / 2, TANK_SETTLE, TANK_STOP, SETTLED)
+        errors.append(average_error(data["time"], data["v(out)"], ctx["vdd"], TANK_SETTLE, TANK_STOP))
     except (SimulationError, ValueError, KeyError, OSError) as exc:
         print(f"outbuf: {exc}", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds():.0f}")
@@ -255,6 +301,7 @@ def main():
         print(f"duty_{round(amplitude * 1000)}mv_pct = {duties[amplitude]:.3f}")
     print(f"duty_tank_pct = {duty_tank:.3f}")
     print(f"duty_pct = {worst(list(duties.values()) + [duty_tank], 50.0):.3f}")
+    print(f"average_error_pct = {max(errors, key=abs):.3f}")
     print(f"p_outbuf_mw = {power * 1e3:.3f}")
     print(f"c_in_ff = {capacitance * 1e15:.2f}")
     print(f"cpu_s = {cpu_seconds():.0f}")

@@ -2,7 +2,9 @@ import numpy as np
 import pytest
 
 from benches import outbuf
-from benches.outbuf import defines_subckt, input_capacitance, mean_power, segments, window_duty
+from benches.outbuf import (average_error, defines_subckt, input_capacitance, mean_power, monitor_input, segments,
+                            window_duty)
+from liplcsynth.spice import SimulationError
 
 PERIOD = 312.5e-12
 
@@ -59,6 +61,84 @@ def test_duty_bad_input_fails():
     bad[3000] = np.nan
     with pytest.raises(ValueError):
         window_duty(t, bad, 0.9, 5 * PERIOD, 35 * PERIOD)
+
+
+# Average against duty, as the monitor sees it
+
+def bent_clock(rise, fall, stop=40 * PERIOD, step=0.125e-12, vdd=1.8):
+    """A clock of 45 % duty whose edges pass vdd/2 at known times; rise and fall are the
+    times, in s, from the rail to vdd/2 and from vdd/2 to the other rail."""
+    t = np.arange(0, stop, step)
+    starts = np.arange(-1, stop / PERIOD + 1) * PERIOD + 0.1 * PERIOD
+    ends = starts + 0.45 * PERIOD
+    corners = np.column_stack([starts - rise[0], starts, starts + rise[1], ends - fall[0], ends, ends + fall[1]])
+    levels = np.tile([0.0, vdd / 2, vdd, vdd, vdd / 2, 0.0], starts.size)
+    return t, np.interp(t, corners.ravel(), levels)
+
+
+def test_average_of_odd_edges_is_the_duty():
+    t, v = clock(0.45)
+    assert average_error(t, v, 1.8, 5 * PERIOD, 35 * PERIOD) == pytest.approx(0.0, abs=0.01)
+    t, v = bent_clock((20e-12, 20e-12), (15e-12, 15e-12))
+    assert average_error(t, v, 1.8, 5 * PERIOD, 35 * PERIOD) == pytest.approx(0.0, abs=0.01)
+
+
+def test_average_of_bent_edges_both_signs():
+    # a slow tail below vdd/2 on the fall adds (50 - 10) ps * vdd / 4 a period: +3.2 %
+    t, v = bent_clock((20e-12, 20e-12), (10e-12, 50e-12))
+    assert average_error(t, v, 1.8, 5 * PERIOD, 35 * PERIOD) == pytest.approx(3.2, abs=0.01)
+    # a slow top on the rise takes as much away
+    t, v = bent_clock((10e-12, 50e-12), (20e-12, 20e-12))
+    assert average_error(t, v, 1.8, 5 * PERIOD, 35 * PERIOD) == pytest.approx(-3.2, abs=0.01)
+
+
+def test_average_bad_input_fails():
+    t, v = clock(0.45)
+    with pytest.raises(ValueError):
+        average_error(t, v[:-1], 1.8, 5 * PERIOD, 35 * PERIOD)
+    with pytest.raises(ValueError):
+        average_error(t, v, 1.8, 5 * PERIOD, 6 * PERIOD)
+    with pytest.raises(ValueError):
+        average_error(t, np.zeros_like(v), 1.8, 5 * PERIOD, 35 * PERIOD)
+
+
+MONITOR_CELL = """* a monitor
+.subckt dutymon clk ref dc_hi dc_lo ib vdd vss
+xr1 clk avg vss sky130_fd_pr__res_high_po_0p35 l=40
+xc1 avg vss sky130_fd_pr__cap_mim_m3_1 w=10
++ l=10
+xu1 vss tap vss sky130_fd_pr__res_high_po_1p41 l=13
+xhi avg tap ref dc_hi ib vdd vss cmp
+xlo tap avg ref dc_lo ib vdd
++ vss cmp
+.ends dutymon
+"""
+
+
+def test_monitor_input_keeps_the_networks_and_drops_the_comparators(tmp_path):
+    (tmp_path / "cells.spice").write_text(MONITOR_CELL)
+    text = monitor_input(tmp_path / "cells.spice")
+    assert text.startswith(".subckt dutymon_input clk ref dc_hi dc_lo ib vdd vss\n")
+    assert text.rstrip().endswith(".ends dutymon_input")
+    assert "xr1 clk avg" in text and "xu1 " in text
+    assert "xc1 avg vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10" in " ".join(text.split())
+    assert " cmp" not in text
+
+
+def test_monitor_input_missing_or_without_comparators_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text(MONITOR_CELL.replace("dutymon", "other"))
+    with pytest.raises(SimulationError):
+        monitor_input(tmp_path / "cells.spice")
+    (tmp_path / "cells.spice").write_text(MONITOR_CELL.replace(" cmp", " cmp2"))
+    with pytest.raises(ValueError):
+        monitor_input(tmp_path / "cells.spice")
+
+
+def test_deck_hangs_the_monitor_on_the_output():
+    ctx = {"corner": "tt", "header": "h.spice", "netlist": "n.spice", "vdd": 1.8}
+    for text in (outbuf.deck(ctx, "* MONITOR CELL"), outbuf.tank_deck(ctx, False, "* MONITOR CELL")):
+        assert "* MONITOR CELL" in text
+        assert "xmon out 0 dc_hi dc_lo ib_mon vdd 0 dutymon_input" in text
 
 
 # Supply power
@@ -157,7 +237,7 @@ def test_segments_follow_each_other_and_the_first_settles_longest():
 
 def test_deck_ramps_to_each_amplitude_before_its_segment():
     ctx = {"corner": "tt", "header": "h.spice", "netlist": "n.spice", "vdd": 1.8}
-    text = outbuf.deck(ctx)
+    text = outbuf.deck(ctx, "")
     ramp = text[text.index("pwl(") + 4:text.index(")", text.index("pwl("))].split()
     times, levels = np.array(ramp[0::2], dtype=float), np.array(ramp[1::2], dtype=float)
     for amplitude, (start, stop) in zip(outbuf.AMPLITUDES, segments()):
