@@ -383,7 +383,7 @@ DRIFT_START = 20e-6
 DRIFT_TIME = 20e-6
 DRIFT_AFTER = 8e-6
 RETRIM_SAMPLE = 2e-9
-RETRIM_NODES = ("v(lock)", "v(hold)", "v(b0)", "v(b1)", "v(b2)", "v(b3)", "v(xpll.vctrl)")
+RETRIM_NODES = ("v(lock)", "v(hold)", "v(b0)", "v(b1)", "v(b2)", "v(b3)", "v(vc_lo)", "v(vc_hi)", "v(xpll.vctrl)")
 
 
 def drift_error(table, code, vtune, target):
@@ -415,13 +415,14 @@ def retrim_deck(fit, fref, paths, trips, error, start=DRIFT_START, ramp=DRIFT_TI
     return deck[:deck.index(".control")] + "\n".join(control) + "\n"
 
 
-def retrim_figures(t, waves, vdd, window, start=DRIFT_START):
+def retrim_figures(t, waves, vdd, window, fref, start=DRIFT_START):
     """The re-trim run's figures from its waveforms.
 
     waves holds RETRIM_NODES by name. window is the control window's (bottom, drop from
     vdd) in V, and margins are vctrl's distance to its nearer edge. Every band change
-    after the first lock counts as a re-trim, and the loop has locked again when lock
-    fell after the last one and is high at the end.
+    after the first lock counts as a re-trim. The loop is locked again when lock is high
+    at the end, and fell after the last re-trim where there was one. The first re-trim
+    is timed from the last rise of either window flag before it, in cycles of fref.
     """
     t = np.asarray(t, dtype=float)
     arrays = {name: np.asarray(waves[name], dtype=float) for name in RETRIM_NODES}
@@ -445,6 +446,11 @@ def retrim_figures(t, waves, vdd, window, start=DRIFT_START):
     bottom, drop = window
     margin = np.minimum(vctrl - bottom, vdd - drop - vctrl)
     before = int(np.searchsorted(t, start))
+    flagged = high["v(vc_lo)"] | high["v(vc_hi)"]
+    rises = 1 + np.flatnonzero(~flagged[:-1] & flagged[1:])
+    if changes.size:
+        rises = rises[(rises > first) & (rises < changes[0])]
+    flag = int(rises[-1]) if changes.size and rises.size else None
     return {
         "lock_us": float(t[first] - RELEASE) * 1e6,
         "code_locked": int(code[first]),
@@ -452,8 +458,10 @@ def retrim_figures(t, waves, vdd, window, start=DRIFT_START):
         "retrim_events": int(changes.size),
         "retrim_us": float(t[changes[0]]) * 1e6 if changes.size else float("nan"),
         "vctrl_at_retrim_v": float(vctrl[changes[0] - 1]) if changes.size else float("nan"),
+        "vctrl_at_flag_v": float(vctrl[flag]) if flag is not None else float("nan"),
+        "flag_cycles": float((t[changes[0]] - t[flag]) * fref) if flag is not None else float("nan"),
         "searches": int(np.sum(np.diff(high["v(hold)"][first:].astype(int)) > 0)),
-        "relocked": int(bool(changes.size) and bool(locked[-1]) and not locked[last:].all()),
+        "relocked": int(bool(locked[-1]) and (not changes.size or not locked[last:].all())),
         "code_final": int(code[-1]),
         "vctrl_final_v": float(vctrl[-1]),
         "margin_final_v": float(margin[-1]),
@@ -468,4 +476,4 @@ def retrim(ctx, fit, fref, trips, error, window, name="retrim"):
     deck = retrim_deck(fit, fref, compile_model(workdir, logic=True), trips, error)
     run(deck, workdir, "retrim", timeout=7200)
     data = read_wrdata(workdir / "retrim.dat")
-    return retrim_figures(data["time"], data, fit["vdd"], window)
+    return retrim_figures(data["time"], data, fit["vdd"], window, fref)

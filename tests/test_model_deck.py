@@ -308,7 +308,10 @@ def retrim_waves(low=0.63, high=1.0, relock=True, retrim=True):
         vctrl = np.where(t >= 30e-6, 0.85, vctrl)
         if not relock:
             lock = np.where(t >= 30e-6, 0.0, lock)
-    waves = {"v(lock)": lock, "v(hold)": hold, "v(xpll.vctrl)": vctrl}
+    # vc_lo from 29.3 us, 70 cycles of 100 MHz before the step, and a short blip before it
+    vc_lo = np.where(((t >= 29.3e-6) & (t < 30.02e-6)) | ((t >= 28e-6) & (t < 28.1e-6)), vdd, 0.0)
+    vc_hi = np.where((t > 16e-6) & (t < 17e-6), vdd, 0.0)
+    waves = {"v(lock)": lock, "v(hold)": hold, "v(xpll.vctrl)": vctrl, "v(vc_lo)": vc_lo, "v(vc_hi)": vc_hi}
     for bit in range(4):
         waves[f"v(b{bit})"] = np.where((code >> bit) & 1, vdd, 0.0)
     return t, waves
@@ -316,13 +319,15 @@ def retrim_waves(low=0.63, high=1.0, relock=True, retrim=True):
 
 def test_retrim_figures_of_a_known_run():
     t, waves = retrim_waves()
-    found = model.retrim_figures(t, waves, 1.71, (0.55, 0.5))
+    found = model.retrim_figures(t, waves, 1.71, (0.55, 0.5), 100e6)
     assert found["lock_us"] == pytest.approx(13.9, abs=0.01)
     assert found["code_locked"] == 7 and found["code_final"] == 6
     assert found["vctrl_locked_v"] == pytest.approx(0.70)
     assert found["retrim_events"] == 1 and found["relocked"] == 1 and found["searches"] == 0
     assert found["retrim_us"] == pytest.approx(30.0, abs=0.01)
     assert found["vctrl_at_retrim_v"] == pytest.approx(0.63, abs=1e-4)
+    assert found["flag_cycles"] == pytest.approx(70, abs=0.3)
+    assert found["vctrl_at_flag_v"] == pytest.approx(0.70 - 0.07 * 9.3 / 10, abs=1e-4)
     assert found["vctrl_final_v"] == pytest.approx(0.85)
     assert found["margin_final_v"] == pytest.approx(0.30)
     # the search's 0.5 V before the first lock does not count
@@ -331,32 +336,37 @@ def test_retrim_figures_of_a_known_run():
 
 def test_retrim_figures_take_the_nearer_edge_either_way():
     t, waves = retrim_waves(low=0.60, high=1.15)
-    assert model.retrim_figures(t, waves, 1.71, (0.55, 0.5))["margin_least_v"] == pytest.approx(0.05, abs=1e-4)
+    assert model.retrim_figures(t, waves, 1.71, (0.55, 0.5), 100e6)["margin_least_v"] == pytest.approx(0.05, abs=1e-4)
     t, waves = retrim_waves(low=0.65, high=1.19)
-    assert model.retrim_figures(t, waves, 1.71, (0.55, 0.5))["margin_least_v"] == pytest.approx(0.02, abs=1e-4)
+    assert model.retrim_figures(t, waves, 1.71, (0.55, 0.5), 100e6)["margin_least_v"] == pytest.approx(0.02, abs=1e-4)
 
 
 def test_retrim_figures_without_a_second_lock_or_a_step():
     t, waves = retrim_waves(relock=False)
-    found = model.retrim_figures(t, waves, 1.71, (0.55, 0.5))
+    found = model.retrim_figures(t, waves, 1.71, (0.55, 0.5), 100e6)
     assert found["retrim_events"] == 1 and found["relocked"] == 0
     t, waves = retrim_waves(retrim=False)
-    found = model.retrim_figures(t, waves, 1.71, (0.55, 0.5))
-    assert found["retrim_events"] == 0 and found["relocked"] == 0 and found["code_final"] == 7
+    found = model.retrim_figures(t, waves, 1.71, (0.55, 0.5), 100e6)
+    assert found["retrim_events"] == 0 and found["relocked"] == 1 and found["code_final"] == 7
+    assert np.isnan(found["flag_cycles"])
+    # lock lost at the end without a re-trim
+    waves["v(lock)"] = np.where(t > 40e-6, 0.0, waves["v(lock)"])
+    assert model.retrim_figures(t, waves, 1.71, (0.55, 0.5), 100e6)["relocked"] == 0
 
 
 def test_retrim_figures_of_garbled_runs_fail():
     t, waves = retrim_waves()
     with pytest.raises(SimulationError):
-        model.retrim_figures(t, dict(waves, **{"v(lock)": np.zeros(t.size)}), 1.71, (0.55, 0.5))
+        model.retrim_figures(t, dict(waves, **{"v(lock)": np.zeros(t.size)}), 1.71, (0.55, 0.5), 100e6)
     with pytest.raises(ValueError):
-        model.retrim_figures(t, dict(waves, **{"v(xpll.vctrl)": np.full(t.size, np.nan)}), 1.71, (0.55, 0.5))
+        model.retrim_figures(t, dict(waves, **{"v(xpll.vctrl)": np.full(t.size, np.nan)}), 1.71, (0.55, 0.5),
+                             100e6)
     with pytest.raises(ValueError):
-        model.retrim_figures(t[:-1], waves, 1.71, (0.55, 0.5))
+        model.retrim_figures(t[:-1], waves, 1.71, (0.55, 0.5), 100e6)
     with pytest.raises(ValueError):
-        model.retrim_figures(t, waves, 1.71, (0.55, 0.5), start=60e-6)
+        model.retrim_figures(t, waves, 1.71, (0.55, 0.5), 100e6, start=60e-6)
     with pytest.raises(KeyError):
-        model.retrim_figures(t, {k: v for k, v in waves.items() if k != "v(hold)"}, 1.71, (0.55, 0.5))
+        model.retrim_figures(t, {k: v for k, v in waves.items() if k != "v(hold)"}, 1.71, (0.55, 0.5), 100e6)
 
 
 def test_retrim_deck_sets_the_drift_the_trip_points_and_the_written_nodes():
