@@ -12,6 +12,7 @@ xdiv2 d2p d2n d4p d4n ib_div vdd vss cmldiv2
 xc2c d4p d4n clk8 vdd vss cml2cmos
 xtspc clk8 div divq vdd vss tspc8
 xob outp outn clk_out ib_ob vdd vss outbuf
+xmon clk_out ref dc_hi dc_lo ib_mon vdd vss dutymon
 * The window's comparators draw no bias, so its ib has no source in bias.
 xwin vtune ref vc_lo vc_hi ib_win vdd vss vcwin
 .ends pll
