@@ -51,7 +51,7 @@ QUIET = (-3.5e-9, -1e-9)
 WAIT = 1e-9
 # Lock run: cycles at the balance offset, then one ref edge ERROR early for the sign.
 # A lock that still moves is run again from where it stopped, for RETRY_CYCLES.
-LOCK_CYCLES = 24
+LOCK_CYCLES = 28
 RETRY_CYCLES = 40
 # cycles over which a lock's last vtune is averaged
 TAIL = 5
