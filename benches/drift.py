@@ -1,4 +1,4 @@
-"""Temperature drift with the band code frozen, over the output range's ends and worst search residuals."""
+"""Temperature drift of the held band code, frozen and with the re-trim, over the output range's ends and worst search residuals."""
 
 import re
 import sys
@@ -337,75 +337,185 @@ class Place:
 
 
 def mid_guess(place, other, code):
-    """A code's frequency at vdd/2 here, from this place's table or the other's scaled by the codes both hold."""
+    """A code's frequency at vdd/2 here, from this place's table or the other's scaled by the
+    codes both hold, or else carried on from this place's two nearest codes."""
     if code in place.table:
         return place.table[code]
     common = sorted(set(place.table) & set(other.table))
-    if code not in other.table or not common:
+    if code in other.table and common:
+        return other.table[code] * float(np.median([place.table[c] / other.table[c] for c in common]))
+    if len(place.table) < 2:
         raise SimulationError(f"no frequency to start code {code}'s hold points from")
-    return other.table[code] * float(np.median([place.table[c] / other.table[c] for c in common]))
+    first, second = sorted(place.table, key=lambda c: (abs(c - code), c))[:2]
+    slope = (place.table[second] - place.table[first]) / (second - first)
+    return place.table[first] + slope * (code - first)
 
 
-def drift(ctx):
-    """Figures of every case, and a line naming the least margin's target and case."""
-    figures, worst = {}, None
+# The re-trim
+
+class Unheld(LookupError):
+    """The vctrl of a code at one end is not measured yet."""
+
+    def __init__(self, code, temp):
+        super().__init__(f"code {code} is not held at {temp} C")
+        self.code = code
+        self.temp = temp
+
+
+def window_trips(ctx):
+    """vcwin's trip points (low, high) in V at the context's corner, supply and temperature."""
+    try:
+        from liplcsynth.window import trip_points
+    except ImportError as exc:
+        raise SimulationError(f"vcwin's trip points can't be measured: {exc}") from exc
+    trips = trip_points(ctx)
+    try:
+        low, high = (float(v) for v in trips)
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"garbled trip points {trips!r}") from exc
+    if not (np.isfinite(low) and np.isfinite(high) and 0 < low < high < ctx["vdd"]):
+        raise ValueError(f"trip points {low} and {high} V do not make a window under {ctx['vdd']} V")
+    return low, high
+
+
+def held(code, start, end, vctrl, trips, vdd):
+    """Least window margin of the vctrl that the loop holds from start to end, with the re-trim.
+
+    vctrl(code, temp) is the vctrl holding the target on code at temp, and trips[temp] the
+    window comparator's (low, high) there. A vctrl under the low trip point steps the code
+    one lower (the next higher band), one over the high trip point one higher, and the loop
+    locks again on it. At the start the loop first locks where the search left it. On the
+    way to the end the drift is slow against the 64 cycles the flag is held, so vctrl goes
+    only as far as the trip point. Returns the margin, the code at the end and the steps.
+    """
+    margins, steps = [], 0
+    for temp, drifted in ((start, False), (end, True)):
+        low, high = trips[temp]
+        left = set()
+        while True:
+            v = vctrl(code, temp)
+            if v < low and code > 0:
+                move, trip = -1, low
+            elif v > high and code < CODES - 1:
+                move, trip = 1, high
+            else:
+                margins.append(window_margin(v, vdd))
+                break
+            margins.append(window_margin(trip if drifted else v, vdd))
+            left.add(code)
+            if code + move in left:
+                break  # the neighbour would step straight back
+            code, steps, drifted = code + move, steps + 1, False
+    return min(margins), code, steps
+
+
+def drift(ctx, supplies=SUPPLIES):
+    """Figures of every case, comment lines, and each case's frozen worst target with its re-trim."""
+    figures, notes, cases, retrims = {}, [], [], 0
     low, high = OUTPUT_RANGE
-    for vdd in SUPPLIES:
+    for vdd in supplies:
         places = {temp: Place(ctx, vdd, temp) for temp in sorted({case[0] for case in CASES})}
         targets = {start: places[start].search(low, high) for start, _, _ in CASES}
         if not all(targets.values()):
             raise ValueError(f"no target of the output range is reached at {supply_name(vdd)}")
         requests = sorted({pair for pairs in targets.values() for pair in pairs})
-        found = {}
+        found, guesses = {}, {}
         for temp, place in places.items():
             other = places[next(t for t in places if t != temp)]
 
             def guess(code, target, place=place, other=other):
                 return vdd / 2 + (target - mid_guess(place, other, code)) / KVCO_GUESS
 
+            guesses[temp] = guess
             found[temp] = place.vctrl(requests, guess)
+
+        trips = {temp: window_trips(place.ctx) for temp, place in places.items()}
+        for temp, (trip_low, trip_high) in trips.items():
+            notes.append(f"vcwin at {supply_name(vdd)} and {temp:g} C trips at {trip_low:.4f} and {trip_high:.4f} V")
+        for _ in range(ROUNDS):
+            wanted, outcome = {temp: set() for temp in places}, {}
+            for start, end, _ in CASES:
+                for target, code in targets[start]:
+                    used = []
+
+                    def vctrl(code, temp, target=target, used=used):
+                        if (target, code) not in found[temp]:
+                            raise Unheld(code, temp)
+                        used.append(found[temp][target, code][1])
+                        return found[temp][target, code][0]
+                    try:
+                        outcome[start, target, code] = (*held(code, start, end, vctrl, trips, vdd), all(used))
+                    except Unheld as missing:
+                        wanted[missing.temp].add((target, missing.code))
+            if not any(wanted.values()):
+                break
+            for temp, pairs in wanted.items():
+                if pairs:
+                    found[temp].update(places[temp].vctrl(sorted(pairs), guesses[temp]))
+        else:
+            raise SimulationError("the re-trimmed codes' hold points did not close")
+
         for start, end, case in CASES:
             name = f"{supply_name(vdd)}_{case}"
             table = places[start].table
             figures[f"code_high_{name}"] = searched_code(table, high)
             figures[f"code_low_{name}"] = searched_code(table, low)
-            least, move = None, 0.0
+            least, frozen, move = None, None, 0.0
             for target, code in targets[start]:
                 v_start, reached_start = found[start][target, code]
                 v_end, reached_end = found[end][target, code]
                 margin = min(window_margin(v_start, vdd), window_margin(v_end, vdd))
                 if not (reached_start and reached_end):
-                    print(f"# {name}: {target / 1e9:.4f} GHz on code {code} is out of reach within "
-                          f"{places[start].volts[0]:.3f} to {places[start].volts[-1]:.3f} V; its margin is a bound")
+                    notes.append(f"{name}: {target / 1e9:.4f} GHz on code {code} is out of reach within "
+                                 f"{places[start].volts[0]:.3f} to {places[start].volts[-1]:.3f} V; its margin is a bound")
                 elif abs(v_end - v_start) > abs(move):
                     move = v_end - v_start
-                if least is None or margin < least[0]:
-                    least = (margin, target, code, v_start, v_end)
+                retrimmed, last, steps, reached = outcome[start, target, code]
+                if steps:
+                    retrims += 1
+                    notes.append(f"{name}: {target / 1e9:.4f} GHz re-trims from code {code} to {last} "
+                                 f"in {steps} step{'s' if steps > 1 else ''}, least margin {retrimmed:.4f} V"
+                                 + ("" if reached else ", a bound, since a code is out of reach"))
+                record = dict(supply=vdd, case=name, start=start, end=end, target=target, code=code,
+                              v_start=v_start, v_end=v_end, frozen=margin, margin=retrimmed, last=last,
+                              steps=steps, trips=trips)
+                if least is None or retrimmed < least["margin"]:
+                    least = record
+                if frozen is None or margin < frozen["frozen"]:
+                    frozen = record
             figures[f"vctrl_move_{name}_v"] = move
-            figures[f"window_margin_{name}_v"] = least[0]
-            figures[f"worst_target_{name}_ghz"] = least[1] / 1e9
-            figures[f"worst_code_{name}"] = least[2]
-            if worst is None or least[0] < worst[0]:
-                worst = (*least, name, start, end)
-    margin, target, code, v_start, v_end, name, start, end = worst
-    note = (f"least margin {margin:.4f} V at {name}: {target / 1e9:.4f} GHz on code {code}, "
-            f"vctrl {v_start:.3f} V at {start} C and {v_end:.3f} V at {end} C")
+            figures[f"window_margin_{name}_v"] = least["margin"]
+            figures[f"worst_target_{name}_ghz"] = least["target"] / 1e9
+            figures[f"worst_code_{name}"] = least["code"]
+            cases.append(dict(least=least, frozen=frozen))
+
+    least = min((case["least"] for case in cases), key=lambda r: r["margin"])
+    frozen = min((case["frozen"] for case in cases), key=lambda r: r["frozen"])
+    notes.append(f"least margin {least['margin']:.4f} V at {least['case']}: {least['target'] / 1e9:.4f} GHz on "
+                 f"code {least['code']}, vctrl {least['v_start']:.3f} V at {least['start']} C and "
+                 f"{least['v_end']:.3f} V at {least['end']} C on that code, ending on code {least['last']}")
+    notes.append(f"frozen, least margin {frozen['frozen']:.4f} V at {frozen['case']}: {frozen['target'] / 1e9:.4f} GHz "
+                 f"on code {frozen['code']}, vctrl {frozen['v_start']:.3f} V at {frozen['start']} C and "
+                 f"{frozen['v_end']:.3f} V at {frozen['end']} C")
     figures["vctrl_move_max_v"] = max(abs(v) for k, v in figures.items() if k.startswith("vctrl_move_"))
-    figures["window_margin_min_v"] = margin
-    figures["worst_target_ghz"] = target / 1e9
-    figures["worst_code"] = code
-    return figures, note
+    figures["window_margin_min_v"] = least["margin"]
+    figures["window_margin_frozen_v"] = frozen["frozen"]
+    figures["retrim_cases"] = retrims
+    figures["worst_target_ghz"] = least["target"] / 1e9
+    figures["worst_code"] = least["code"]
+    return figures, notes, cases
 
 
 def main():
     ctx = signoff_context()
     try:
-        figures, note = drift(ctx)
+        figures, notes, _ = drift(ctx)
     except (SimulationError, ValueError) as exc:
         print(f"drift bench failed: {exc}", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds():.0f}")
         return 1
-    print(f"# {note}")
+    for note in notes:
+        print(f"# {note}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_s = {cpu_seconds():.0f}")
