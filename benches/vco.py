@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from liplcsynth.measure import RATIO, crossings, worst_max, worst_min
-from liplcsynth.oscillator import (band_bits, doublet, has_subckt, raised_bias, real_loads, run_points,
+from liplcsynth.oscillator import (SWEEP_STEP, band_bits, doublet, has_subckt, raised_bias, real_loads, run_points,
                                    tank_frequency, testbench, vtune_capacitance)
 from liplcsynth.spice import SimulationError, cpu_seconds, read_wrdata, run, signoff_context
 
@@ -25,10 +25,6 @@ F_NOMINAL = 3.2e9
 # Sweep points stop early: the tank is still creeping up by about 0.05 % a ns,
 # which moves the range and overlap rows by a few MHz and Kvco by under 1 %.
 SWEEP_STOP = 4.5e-9
-# Sweep points run at a 10 ps step, which takes 40 % fewer iterations than 5 ps. Their
-# frequencies are read as at 5 ps, within 0.01 %, and so stay 0.07 to 0.11 % below the
-# tank's own, like those of the other oscillator decks.
-SWEEP_STEP = 10e-12
 # A rail point's frequency is not swept, so its run is sized for one 5 % below
 # the nearer window end of its band (at vdd it is about 1 % below the window end).
 RAIL_MARGIN = 0.95

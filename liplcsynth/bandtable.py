@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
-from liplcsynth.oscillator import run_points
+from liplcsynth.oscillator import SWEEP_STEP, run_points
 
 F_LOW, F_HIGH = 3.136e9, 3.264e9
 # vtune offsets from vdd/2 swept on two bands, spanning the lock range
@@ -137,9 +137,9 @@ def measure(ctx):
     oscillator decks found, for the follower's deck.
     """
     v0 = ctx["vdd"] / 2
-    centre_points, _, raised = run_points(ctx, [(code, v0) for code in range(CODES)], "bands")
+    centre_points, _, raised = run_points(ctx, [(code, v0) for code in range(CODES)], "bands", step=SWEEP_STEP)
     centre = {p["code"]: p["f"] for p in centre_points}
     sweep = [(code, v0 + dv) for code in swept_bands(centre) for dv in CURVE]
-    curve_points, _, _ = run_points(ctx, sweep, "varactor")
+    curve_points, _, _ = run_points(ctx, sweep, "varactor", raised, step=SWEEP_STEP)
     points = centre_points + curve_points
     return fit(points, v0), points, raised

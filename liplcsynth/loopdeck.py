@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from liplcsynth import measure
-from liplcsynth.oscillator import band_bits, has_subckt, nearest_band, raised_bias, run_points
+from liplcsynth.oscillator import (OPERATING_POINT, SWEEP_STEP, band_bits, has_subckt, nearest_band, prewarped,
+                                   raised_bias, run_points, warped, window_steps)
 from liplcsynth.spice import SimulationError, inner, levels, read_wrdata, run
 from liplcsynth.stimulus import EDGE, reference
 
@@ -13,6 +14,8 @@ FREF = 100e6
 N = 32
 # 50 steps a cycle of the tank
 STEP = 6.25e-12
+# The settling run's tank frequency is read as a run at STEP would show it.
+SETTLE_STEP = 10e-12
 # ref falls with div for this many cycles, pump on, before the compared edge
 LEAD_CYCLES = 10
 # Half the coil's voltage at its peak current (33 mA through 3.9 ohm at tt). The
@@ -59,23 +62,24 @@ def settle_deck(ctx, code, vctrl, common_mode, raised, stop):
         f".ic v(xvco.gbp)={raised:.4f} v(xvco.gbn)={raised:.4f} v(xvco.vgb)={raised:.4f}",
         f".ic v(xdiv1.masterp)={vdd} v(xdiv1.mastern)={vdd - 0.4:.2f}",
         f".ic v(xdiv2.masterp)={vdd} v(xdiv2.mastern)={vdd - 0.4:.2f}",
-        ".options method=trap",
+        ".options method=trap", OPERATING_POINT,
         ".control", "set wr_singlescale", "set wr_vecnames",
         "save outp outn vtune xvco.gbp xvco.gbn xvco.vgb",
     ]
     lines += band_bits(code, vdd)
-    lines += [f"tran {STEP} {stop:.4g} 0 {STEP}",
+    lines += [f"tran {SETTLE_STEP} {stop:.4g} 0 {SETTLE_STEP}",
               "wrdata settle.dat v(outp) v(outn) v(vtune) v(xvco.gbp) v(xvco.gbn) v(xvco.vgb)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def snapshot(data, stop):
+def snapshot(data, stop, step=None):
     """Node voltages at the last falling zero crossing of the tank, their means and the
     tank's frequency over the last half of the run.
 
     At that crossing the coil carries its peak current, which the kick of the loop's
     deck gives it back. vtune carries the varactor's ripple, so its value there is not its mean.
+    With step, the frequency is read as a trapezoidal run at that fixed step would show it.
     """
     t = data["time"]
     vdiff = data["v(outp)"] - data["v(outn)"]
@@ -89,6 +93,8 @@ def snapshot(data, stop):
     half = (t >= falls[falls >= stop / 2][0]) & (t <= at)
     means = {node: float(np.mean(data[f"v({node})"][half])) for node in values}
     frequency = measure.frequency(t, vdiff, 0.0, start=stop / 2)
+    if step is not None:
+        frequency = float(warped(prewarped(frequency, window_steps(t, stop / 2)), step))
     return values, means, frequency
 
 
@@ -104,10 +110,11 @@ def lock_point(ctx, fref=FREF):
     mid = ctx["vdd"] / 2
     bias = has_subckt(ctx["netlist"], "bias")
     raised = raised_bias(ctx, bias)
-    code, known = nearest_band(ctx, target, mid, raised)
+    code, known = nearest_band(ctx, target, mid, raised, step=SWEEP_STEP)
 
     # vtune in the band
-    around, _, _ = run_points(ctx, [(code, mid + dv) for dv in (-0.3, -0.15, 0.15, 0.3)], "lockpoint", raised)
+    around, _, _ = run_points(ctx, [(code, mid + dv) for dv in (-0.3, -0.15, 0.15, 0.3)], "lockpoint", raised,
+                              step=SWEEP_STEP)
     table = sorted([(r["vctrl"], r["f"]) for r in around] + [(mid, known[code])])
     vtune = np.array([v for v, _ in table])
     freq = np.array([f for _, f in table])
@@ -121,7 +128,7 @@ def lock_point(ctx, fref=FREF):
 
     # settled oscillator behind the follower
     run(settle_deck(ctx, code, guess, common_mode, raised, SETTLE_RUN), ctx["dir"], "settle")
-    values, means, frequency = snapshot(read_wrdata(Path(ctx["dir"]) / "settle.dat"), SETTLE_RUN)
+    values, means, frequency = snapshot(read_wrdata(Path(ctx["dir"]) / "settle.dat"), SETTLE_RUN, STEP)
     vctrl = guess + (target - frequency) / gain
     presets = {
         "xpll.vctrl": vctrl,
@@ -155,7 +162,7 @@ def deck(ctx, point, falls, enable, stop, save, step=STEP):
 .include {ctx['netlist']}
 {levels('pll')}
 vdd vdd 0 {vdd}
-xpll ref bias_en 0 hold cp_en b0 b1 b2 b3 clk_out div divq dc_hi dc_lo vdd 0 pll
+xpll ref bias_en 0 hold cp_en b0 b1 b2 b3 clk_out div divq dc_hi dc_lo vc_lo vc_hi vdd 0 pll
 
 * reference through 50 ohm with 50 ps edges
 {ref}

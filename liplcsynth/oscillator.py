@@ -22,6 +22,14 @@ CROSSING_KICK = 0.065
 # at 1.5 ns reads within 1 % of one at 3 ns.
 CHARGE_STEP = 1.5e-9
 CHARGE_WINDOW = (2e-9, 4e-9)
+# Sweeps may run at a 10 ps step, which takes 40 % fewer iterations than 5 ps. Their
+# frequencies are read as at 5 ps, within 0.013 %, and so stay 0.07 to 0.11 % below the
+# tank's own, like those of the other oscillator decks.
+SWEEP_STEP = 10e-12
+# At ff the dynamic gmin stepping of the operating point fails at most points, and true
+# gmin stepping then takes most of a second a point, where source stepping reaches the
+# same operating point in a quarter of that. The decks go straight to source stepping.
+OPERATING_POINT = ".options gminsteps=0"
 
 
 def tank_frequency(t, vdiff, start):
@@ -203,7 +211,7 @@ def testbench(ctx, bias, vctrl_sources, suffixes=("",), raised=0.0, chain=False)
     lines += vctrl_sources
     for suffix in suffixes:
         lines += oscillator(bias, raised, suffix, loads, ctx["vdd"], chain)
-    lines.append(".options method=trap")
+    lines += [".options method=trap", OPERATING_POINT]
     return "\n".join(lines) + "\n"
 
 
@@ -311,14 +319,14 @@ def nearest_code(frequencies, target, codes=16, first=(8, 9)):
     return code, dict(sorted(known.items()))
 
 
-def nearest_band(ctx, target, vtune, raised=None, name="bands", stop=STOP, first=(8, 9)):
+def nearest_band(ctx, target, vtune, raised=None, name="bands", stop=STOP, first=(8, 9), step=STEP):
     """Code nearest target at vtune, as the band search ends, and the frequencies measured.
 
     first is the pair of codes measured first; a pair near the answer saves runs but does
     not change it.
     """
     def frequencies(codes):
-        results, _, _ = run_points(ctx, [(code, vtune) for code in codes], name, raised, stop)
+        results, _, _ = run_points(ctx, [(code, vtune) for code in codes], name, raised, stop, step)
         return [r["f"] for r in results]
 
     return nearest_code(frequencies, target, first=first)
@@ -469,7 +477,7 @@ def doublet_deck(ctx, current, raised, points):
             f".ic v(xvco{x}.gbp)={raised + KICK_GATE:.4f} v(xvco{x}.gbn)={raised - KICK_GATE:.4f}",
         ]
         lines += servo_lines(x, "servo")
-    lines.append(".options method=trap")
+    lines += [".options method=trap", OPERATING_POINT]
 
     control = [".control", "set wr_singlescale", "set wr_vecnames", "save outp outn outp_b outn_b"]
     for index, (code, vtune, inside) in enumerate(points):
@@ -537,7 +545,7 @@ def network_deck(ctx, bias, vtunes):
     else:
         lines.append("xrib vdd ib_vco 0 sky130_fd_pr__res_high_po_0p35 l=50")
     lines += ["xvco vctrl b0 b1 b2 b3 0 outp outn ib_vco vddosc 0 vco", "xcoil outp outn 0 coil",
-              f"cloadp outp 0 {DOUBLET_LOAD}", f"cloadn outn 0 {DOUBLET_LOAD}",
+              f"cloadp outp 0 {DOUBLET_LOAD}", f"cloadn outn 0 {DOUBLET_LOAD}", OPERATING_POINT,
               ".control", "set wr_singlescale", "set wr_vecnames", "op"]
     if bias:
         lines.append("print i(vsense)")

@@ -3,9 +3,11 @@ import pytest
 
 from benches.vco import (band_overlap, band_table, check_points, divides_right, doublet_points, kvco_range, rail_points,
                          reaches_output)
-from liplcsynth.oscillator import (DOUBLET_FAST, DOUBLET_STEP, DOUBLET_WINDOWS, doublet_gains, fitted_share,
-                                   has_subckt, nearest_code, prewarped, relaxation, running_tau, step_capacitance,
-                                   tank_amplitude, tank_frequency, warped, window_frequency, window_steps)
+from liplcsynth.loopdeck import settle_deck
+from liplcsynth.oscillator import (DOUBLET_FAST, DOUBLET_STEP, DOUBLET_WINDOWS, OPERATING_POINT, capacitance_deck,
+                                   doublet_deck, doublet_gains, fitted_share, has_subckt, nearest_code, network_deck,
+                                   prewarped, relaxation, running_tau, step_capacitance, sweep_deck, tank_amplitude,
+                                   tank_frequency, warped, window_frequency, window_steps)
 
 
 def sine(freq, amplitude=0.6, offset=0.0, stop=6e-9, step=5e-12):
@@ -293,6 +295,18 @@ def test_has_subckt_follows_includes(tmp_path):
     assert has_subckt(tmp_path / "cells.spice", "bias")
     assert not has_subckt(tmp_path / "cells.spice", "vco")
     assert not has_subckt(tmp_path / "missing.spice", "bias")
+
+
+def test_oscillator_decks_go_straight_to_source_stepping(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt bias en ib vdd vss\n.ends bias\n")
+    ctx = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "vdd": 1.8}
+    decks = [sweep_deck(ctx, True, [(8, 0.9)], 0.2), capacitance_deck(ctx, True, 0.2, 8, [0.9], 0.02),
+             doublet_deck(ctx, 2e-5, 0.2, [(8, 0.6, 0.04)]), network_deck(ctx, True, [0.9]),
+             settle_deck(ctx, 8, 0.9, 0.95, 0.2, 40e-9)]
+    for deck in decks:
+        options, control = deck.split(".control", 1)
+        assert OPERATING_POINT in options.splitlines()
+        assert "gminsteps" not in control
 
 
 def test_kvco_counts_only_output_frequencies():
