@@ -10,37 +10,23 @@ import sys
 import numpy as np
 
 from liplcsynth import measure
-from liplcsynth.spice import ROOT, SimulationError, corner_header, read_wrdata, run
+from liplcsynth.spice import ROOT, SimulationError, corner_header, read_wrdata, run_deck
 
 DECKS = ROOT / "benches" / "decks"
 
 
-def deck(corner, error_ns, stop_us, fref=100e6, kvco=-170e6, icp=50e-6, vlock=0.9):
+def simulate(corner, error_ns, stop_us, workdir, fref=100e6, kvco=-170e6, icp=50e-6, vlock=0.9):
+    """Run the loop from vlock with ref's first falling edge error_ns ahead of div's."""
     period = 1 / fref
-    # ref's first falling edge leads div's by error_ns
     tfall = period / 2 - error_ns * 1e-9
-    return f"""behavioural loop
-{corner_header(corner)}
-.include {ROOT / 'blocks' / 'lpf.sp'}
-.include {DECKS / 'bvco.sp'}
-.include {DECKS / 'bpfdcp.sp'}
-vdd vdd 0 {{vdd}}
-vref refs 0 pulse({{vdd}} 0 {tfall} 50p 50p {period / 2 - 50e-12} {period})
-rref refs ref 50
-cref ref 0 5f
-xpd ref div vctrl vdd 0 bpfdcp icp={icp}
-xlpf vctrl 0 lpf
-xosc vctrl div vdd 0 bvco f0={32 * fref} kvco={kvco} v0={vlock} cvc=0.08p phi0=0
-.ic v(vctrl)={vlock} v(xlpf.zero)={vlock}
-.tran 10p {stop_us}u
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata loop.dat v(ref) v(div) v(vctrl)
-.endc
-.end
-"""
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = workdir / "header.spice"
+    header.write_text(corner_header(corner))
+    ctx = {"dir": workdir, "header": header, "netlist": ROOT / "blocks" / "lpf.sp"}
+    params = {"tfall": tfall, "period": period, "high": period / 2 - 50e-12, "icp": icp, "f0": 32 * fref,
+              "kvco": kvco, "vlock": vlock}
+    run_deck(ctx, "behav_loop", params, {"tstop": f"{stop_us}u"}, includes=[DECKS / "bvco.sp", DECKS / "bpfdcp.sp"],
+             name="loop")
 
 
 def main():
@@ -51,7 +37,7 @@ def main():
     args = parser.parse_args()
     workdir = ROOT / "build" / "behav_loop" / args.corner
     try:
-        run(deck(args.corner, args.error_ns, args.stop_us), workdir, "loop")
+        simulate(args.corner, args.error_ns, args.stop_us, workdir)
         data = read_wrdata(workdir / "loop.dat")
     except SimulationError as exc:
         print(exc, file=sys.stderr)

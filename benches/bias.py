@@ -6,37 +6,23 @@ from pathlib import Path
 import numpy as np
 
 from liplcsynth.measure import crossings, worst_max, worst_min
-from liplcsynth.spice import CORNERS, corner_header, measures, read_wrdata, run, signoff_context
+from liplcsynth.spice import corner_header, measures, read_wrdata, run_deck, signoff_context
 
-# pin: (diode width, diode length, number of diodes), as each receiving block takes it
-# cp, op, vco, ob and mon diodes are estimates until those blocks fix theirs.
-LOADS = {
-    "cp": (4, 1, 1),
-    "op": (2, 1, 1),
-    "cml": (2, 1, 2),
-    "div": (4, 1, 2),
-    "vco": (4, 1, 1),
-    "ob": (4, 1, 1),
-    "mon": (2, 1, 1),
-}
+# outputs loaded by their receiving blocks' diodes in the decks
+LOADS = ("cp", "op", "cml", "div", "vco", "ob", "mon")
 
 # A core stuck near zero is at 90 % of its own final value at once, so every
 # current must also reach half its design value before start-up counts.
 NOMINAL = {"cp": 25e-6, "op": 10e-6, "cml": 20e-6, "div": 40e-6, "vco": 20e-6, "ob": 20e-6, "mon": 10e-6}
 FLOOR = 0.5
 
-# loop filter resistor, 47.4 kohm of res_high_po_1p41 at tt
-R_LPF = "sky130_fd_pr__res_high_po_1p41 l=204.6"
-
-RAMP = 10e-6
+# en's steps and the end of the transient deck
 EN_ON = 12e-6
 EN_OFF = 22e-6
 STOP = 24e-6
-SLOW_RAMP = 20e-6
 WINDOW = 0.5e-6
 START_LIMIT = 2e-6
 START_FRACTION = 0.9
-PORTS = "ib_cp ib_op ib_cml ib_div ib_vco ib_ob ib_mon ib_buf"
 
 
 # Measurements
@@ -108,111 +94,13 @@ def below_floor(currents, nominal, fraction=FLOOR):
     return low
 
 
-# Decks
-
-def loads(prefix, wire=True):
-    lines = []
-    for pin, (width, length, count) in LOADS.items():
-        node = f"{prefix}ib_{pin}"
-        lines.append(f"vm{prefix}{pin} {node} {prefix}d{pin} 0")
-        if wire:
-            lines.append("* wire, about 500 um")
-            lines.append(f"cw{prefix}{pin} {node} 0 50f")
-        for k in range(count):
-            lines.append(f"xd{prefix}{pin}{k} {prefix}d{pin} {prefix}d{pin} 0 0 sky130_fd_pr__nfet_01v8 "
-                         f"w={width} l={length} ad={0.29 * width:.4g} as={0.29 * width:.4g} "
-                         f"pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g}")
-    return "\n".join(lines) + "\n"
-
-
-def instance(prefix):
-    pins = " ".join(f"{prefix}{port}" for port in PORTS.split())
-    return f"x{prefix}bias {prefix}en {pins} {prefix}vdd 0 bias\n"
-
-
-def transient_deck(ctx):
-    vdd = ctx["vdd"]
-    saves = " ".join(f"i(vma{pin}) i(vmb{pin})" for pin in LOADS)
-    return f"""bias start-up and currents
-.include {ctx['header']}
-.include {ctx['netlist']}
-
-* supply ramps with en low, then en steps
-vsupa avdd 0 pwl(0 0 {RAMP} {vdd})
-ven aen_src 0 pwl(0 0 {EN_ON} 0 {EN_ON + 40e-12} {vdd} {EN_OFF} {vdd} {EN_OFF + 40e-12} 0)
-rena aen_src aen 50
-{instance('a')}{loads('a')}
-* slow power-up with en tied high
-vsupb bvdd 0 pwl(0 0 {SLOW_RAMP} {vdd})
-renb bvdd ben 50
-{instance('b')}{loads('b')}
-* loop filter resistor
-vrlpf rlpf 0 1
-xrlpf rlpf 0 0 {R_LPF}
-
-.control
-set wr_singlescale
-set wr_vecnames
-option method=trap
-tran 2n {STOP} 0 10n
-wrdata bias_tran.dat i(vsupa) {saves} i(vrlpf)
-.endc
-.end
-"""
-
-
-def compliance_deck(ctx):
-    vdd = ctx["vdd"]
-    meters = "\n".join(f"vm{pin} ib_{pin} pin 0" for pin in LOADS)
-    saves = " ".join(f"i(vm{pin})" for pin in LOADS)
-    return f"""bias output compliance
-.include {ctx['header']}
-.include {ctx['netlist']}
-vsup vdd 0 {vdd}
-ven en 0 {vdd}
-x1 en {PORTS} vdd 0 bias
-{meters}
-vpin pin 0 0.75
-
-.control
-set wr_singlescale
-set wr_vecnames
-dc vpin 0.5 1.0 0.025
-wrdata bias_dc.dat {saves}
-.endc
-.end
-"""
-
-
-def reference_deck(header, netlist):
-    vdd = CORNERS["tt"][3]
-    return f"""bias pump reference at tt nominal
-.include {header}
-.include {netlist}
-vsup avdd 0 {vdd}
-ven aen 0 {vdd}
-{instance('a')}{loads('a', wire=False)}
-vrlpf rlpf 0 1
-xrlpf rlpf 0 0 {R_LPF}
-
-.control
-op
-let icp = i(vmacp)
-let ilpf = i(vrlpf)
-print icp ilpf
-.endc
-.end
-"""
-
-
 def main():
     ctx = signoff_context()
     workdir = Path(ctx["dir"]).resolve()
-    ctx["header"] = Path(ctx["header"]).resolve()
-    ctx["netlist"] = Path(ctx["netlist"]).resolve()
+    ctx["dir"] = workdir
 
     # start-up and currents
-    run(transient_deck(ctx), workdir, "bias_tran")
+    run_deck(ctx, "bias", name="bias_tran")
     wave = read_wrdata(workdir / "bias_tran.dat")
     t = wave["time"]
     final_start, final_stop = EN_OFF - WINDOW, EN_OFF
@@ -237,7 +125,7 @@ def main():
     startup_ok = int(start_delay is not None and start_delay <= START_LIMIT and slow_worst >= START_FRACTION)
 
     # compliance over 0.5 to 1.0 V
-    run(compliance_deck(ctx), workdir, "bias_dc")
+    run_deck(ctx, "bias_dc")
     sweep = read_wrdata(workdir / "bias_dc.dat")
     spreads = {pin: spread_percent(sweep[f"i(vm{pin})"]) for pin in LOADS}
     _, compliance = worst_pin(spreads)
@@ -246,7 +134,7 @@ def main():
     reference = workdir / "reference"
     reference.mkdir(exist_ok=True)
     (reference / "header.spice").write_text(corner_header("tt"))
-    log = run(reference_deck(reference / "header.spice", ctx["netlist"]), reference, "bias_ref")
+    log = run_deck(dict(ctx, dir=reference, header=reference / "header.spice"), "bias_ref")
     found = measures(log)
     if "icp" not in found or "ilpf" not in found:
         raise ValueError("reference run gave no pump current")

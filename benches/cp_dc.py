@@ -4,13 +4,7 @@ import sys
 
 import numpy as np
 
-from liplcsynth.spice import SimulationError, read_wrdata, run, signoff_context
-
-# Edges of the detector's outputs, and the pulses of the transient
-EDGE = 40e-12
-PULSE = 1e-9
-OVERLAP = 200e-12
-
+from liplcsynth.spice import SimulationError, read_wrdata, run_deck, signoff_context
 
 def mismatch_pct(v, i_up, i_dn, low, high):
     """Worst |i_up - i_dn| over their mean, in %, over the points with low <= v <= high."""
@@ -42,107 +36,39 @@ def charge(t, i, start, stop):
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
 
 
-def _bias(vdd):
-    return f"""vdd vdd 0 {vdd}
-* stand-ins for the bias block: ib_cp copies vdd over a res_high_po (25 uA at tt),
-* the constant-gm currents are 10 uA
-xrcp vdd rcp 0 sky130_fd_pr__res_high_po_0p35 l=71.4
-vrcp rcp 0 0
-fcp vdd ib_cp vrcp 1
-iop vdd ib_op 10u
-icml_p vdd ib_cml_p 10u
-icml_n vdd ib_cml_n 10u
-"""
-
-
-def _cell(ctx):
-    return f"""xbufp up upb snkp snkn ib_cml_p vdd 0 cmlbuf_p
-xbufn dn dnb srcp srcn ib_cml_n vdd 0 cmlbuf_n
-xcp snkp snkn srcp srcn out dump en ib_cp vdd 0 cp
-xop vctrl dump dump ib_op vdd 0 opamp
-* wire, about 30 um each
-cw_snkp snkp 0 3f
-cw_snkn snkn 0 3f
-cw_srcp srcp 0 3f
-cw_srcn srcn 0 3f
-* wire, about 60 um
-cw_dump dump 0 6f
-cw_out out 0 6f
-* ammeter between the pump and the held control voltage
-vmeter out vctrl 0
-"""
-
-
-def dc_deck(ctx, up, dn):
-    vdd = ctx["vdd"]
-    return f"""pump currents over the control window
-.include {ctx["header"]}
-.include {ctx["netlist"]}
-{_bias(vdd)}
-ven en 0 {vdd}
-vup up 0 {up * vdd}
-vupb upb 0 {(1 - up) * vdd}
-vdn dn 0 {dn * vdd}
-vdnb dnb 0 {(1 - dn) * vdd}
-{_cell(ctx)}
-vctrl vctrl 0 0.9
-.control
-set wr_singlescale
-set wr_vecnames
-dc vctrl 0.3 {vdd - 0.2:.3f} 0.01
-let iout = i(vmeter)
-wrdata dc_{up}{dn}.dat iout v(dump)
-.endc
-.end
-"""
-
-
-def _pwl(name, vdd, pulses, invert):
-    """A detector output through 50 ohm, high over each (start, width) in pulses."""
-    low, high = (vdd, 0) if invert else (0, vdd)
-    points = [(0, low)]
-    for start, width in pulses:
-        points += [(start, low), (start + EDGE, high), (start + width, high), (start + width + EDGE, low)]
-    text = " ".join(f"{t:.4g} {v:g}" for t, v in points)
-    return f"v{name} {name}_src 0 pwl({text})\nr{name} {name}_src {name} 50\n"
-
-
-# up alone, dn alone, then both together as at lock
-UP_PULSES = [(1e-9, PULSE), (21e-9, OVERLAP)]
-DN_PULSES = [(11e-9, PULSE), (21e-9, OVERLAP)]
+# around the transient deck's pulses: UP alone at 1 ns, DN alone at 11 ns, both at 21 ns
 WINDOWS = {"up": (0.5e-9, 10.5e-9), "dn": (10.5e-9, 20.5e-9), "both": (20.5e-9, 30e-9)}
 
 
-def tran_deck(ctx, level, name):
+def dc_run(ctx, up, dn):
+    """Pump current over the sweep of vctrl with the detector's outputs held, into dc_<up><dn>.dat."""
     vdd = ctx["vdd"]
-    return f"""pump switching charge
-.include {ctx["header"]}
-.include {ctx["netlist"]}
-{_bias(vdd)}
-ven en 0 {vdd}
-{_pwl("up", vdd, UP_PULSES, False)}{_pwl("upb", vdd, UP_PULSES, True)}{_pwl("dn", vdd, DN_PULSES, False)}{_pwl("dnb", vdd, DN_PULSES, True)}
-{_cell(ctx)}
-vctrl vctrl 0 {level:.4f}
-.options method=trap
-.control
-set wr_singlescale
-set wr_vecnames
-tran 2p 30n 0 5p
-let iout = i(vmeter)
-wrdata tran_{name}.dat iout v(dump) v(snkp) v(snkn) v(srcp) v(srcn) v(xcp.sn) v(xcp.sp)
-.endc
-.end
-"""
+    levels = {"vup": up * vdd, "vupb": (1 - up) * vdd, "vdn": dn * vdd, "vdnb": (1 - dn) * vdd}
+    run_deck(ctx, "cp_dc", params=levels, csparams={"vstop": f"{vdd - 0.2:.3f}"}, name=f"cp_{'up' if up else 'dn'}")
+    keep(ctx["dir"] / "dc.dat", f"dc_{up}{dn}.dat")
+
+
+def tran_run(ctx, level, name):
+    """The detector's pulses with vctrl held at level, into tran_<name>.dat."""
+    run_deck(ctx, "cp_dc_tran", params={"vctrl": f"{level:.4f}"}, name=f"cp_tran_{name}")
+    keep(ctx["dir"] / "tran.dat", f"tran_{name}.dat")
+
+
+def keep(output, name):
+    """Rename a run's output, which the next run of the same deck would overwrite."""
+    if not output.exists():
+        raise SimulationError(f"{output}: no such output")
+    output.replace(output.with_name(name))
 
 
 def main():
     ctx = signoff_context()
     vdd = ctx["vdd"]
     try:
-        for name in ("dc_10", "dc_01", "tran_low", "tran_mid", "tran_high"):
+        for name in ("dc", "tran", "dc_10", "dc_01", "tran_low", "tran_mid", "tran_high"):
             (ctx["dir"] / f"{name}.dat").unlink(missing_ok=True)
-        run(dc_deck(ctx, 1, 0), ctx["dir"], "cp_up")
-        run(dc_deck(ctx, 0, 1), ctx["dir"], "cp_dn")
+        dc_run(ctx, 1, 0)
+        dc_run(ctx, 0, 1)
         up = read_wrdata(ctx["dir"] / "dc_10.dat")
         dn = read_wrdata(ctx["dir"] / "dc_01.dat")
     except SimulationError as exc:
@@ -158,7 +84,7 @@ def main():
 
     for name, level in (("low", vdd / 2 - 0.3), ("mid", vdd / 2), ("high", vdd / 2 + 0.3)):
         try:
-            run(tran_deck(ctx, level, name), ctx["dir"], f"cp_tran_{name}")
+            tran_run(ctx, level, name)
             wave = read_wrdata(ctx["dir"] / f"tran_{name}.dat")
         except SimulationError as exc:
             print(exc, file=sys.stderr)

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from liplcsynth.measure import RATIO, count_ok, crossings  # noqa: F401
-from liplcsynth.spice import SimulationError, read_wrdata, run, signoff_context
+from liplcsynth.spice import SimulationError, read_wrdata, run_deck, signoff_context
 
 FREQUENCIES = (2.8e9, 3.0e9, 3.136e9, 3.2e9, 3.264e9, 3.4e9, 3.6e9)
 DELAY_FREQUENCY = 3.2e9
@@ -13,10 +13,6 @@ SETTLE = 30e-9
 WINDOW_PERIODS = 4
 STEPS_PER_CYCLE = 50
 
-# tank stand-in: lowest swing of the oscillator, mid common mode
-TANK_COMMON = 0.9
-TANK_PEAK = 0.4
-KICK = True
 SUPPLIES = {"div1": "vdiv1", "div2": "vdiv2", "conv": "vconv", "tspc": "vtspc"}
 
 
@@ -38,71 +34,13 @@ def stage_delay(input_edges, output_edges, period):
     return float(np.mean(delays))
 
 
-def deck(ctx, f_in, stop):
-    vdd = ctx["vdd"]
-    step = 1 / f_in / STEPS_PER_CYCLE
-    kick = ""
-    if KICK:
-        kick = ("* Start both CML dividers off their balanced state, which a noiseless run never leaves.\n"
-                f".ic v(xdiv1.masterp)={vdd} v(xdiv1.mastern)={vdd - 0.4:g} "
-                f"v(xdiv2.masterp)={vdd} v(xdiv2.mastern)={vdd - 0.4:g}")
-    return f"""divider chain at {f_in / 1e9:g} GHz
-.include {ctx['header']}
-.include {ctx['netlist']}
-.option method=trap
-
-* one supply a block, for the power split
-vdiv1 vdd1 0 {vdd}
-vdiv2 vdd2 0 {vdd}
-vconv vdd3 0 {vdd}
-vtspc vdd4 0 {vdd}
-vbias vbias 0 {vdd}
-
-* tank stand-in, a differential sinusoid through 50 ohm a side
-vtankp tankp 0 sin({TANK_COMMON} {TANK_PEAK} {f_in:g} 0 0 0)
-vtankn tankn 0 sin({TANK_COMMON} {TANK_PEAK} {f_in:g} 0 0 180)
-rtankp tankp inp 50
-rtankn tankn inn 50
-
-* bias block on a supply of its own, so p_div leaves out its 40 uA; unused outputs to ground
-xbias vbias 0 0 0 ib 0 0 0 0 vbias 0 bias
-
-xdiv1 inp inn d1p d1n ib vdd1 0 cmldiv2
-xdiv2 d1p d1n d2p d2n ib vdd2 0 cmldiv2
-xconv d2p d2n clk vdd3 0 cml2cmos
-xtspc clk div divq vdd4 0 tspc8
-cdivq divq 0 10f
-
-* wire, about 40 um
-cwd1p d1p 0 4f
-* wire, about 40 um
-cwd1n d1n 0 4f
-* wire, about 20 um
-cwd2p d2p 0 2f
-* wire, about 20 um
-cwd2n d2n 0 2f
-* wire, about 20 um
-cwclk clk 0 2f
-* detector input, logic and route
-cload div 0 15f
-
-{kick}
-
-.control
-set wr_singlescale
-set wr_vecnames
-tran {step:g} {stop:g} 0 {step:g}
-wrdata chain.dat v(inp) v(inn) v(d1p) v(d1n) v(d2p) v(d2n) v(clk) v(div) i(vdiv1) i(vdiv2) i(vconv) i(vtspc)
-.endc
-.end
-"""
-
-
 def simulate(ctx, f_in):
     stop = SETTLE + (WINDOW_PERIODS + 0.5) * RATIO / f_in
     name = f"chain_{f_in / 1e6:.0f}mhz"
     workdir = ctx["dir"] / name
-    run(deck(ctx, f_in, stop), workdir, name)
+    step = 1 / f_in / STEPS_PER_CYCLE
+    run_deck({**ctx, "dir": workdir}, "divider", params={"f_in": f"{f_in:g}"},
+             csparams={"tstep": f"{step:g}", "tstop": f"{stop:g}"}, name=name)
     return read_wrdata(workdir / "chain.dat"), stop
 
 

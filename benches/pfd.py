@@ -5,15 +5,13 @@ import sys
 import numpy as np
 
 from liplcsynth.measure import crossings, edges
-from liplcsynth.spice import SimulationError, read_wrdata, run, signoff_context
+from liplcsynth.spice import SimulationError, read_wrdata, run_deck, signoff_context
 
+# clocks and offsets of div on ref of benches/decks/pfd.sp, one offset a copy
 PERIOD = 10e-9
-EDGE = 50e-12
 CYCLES = 3
 FIRST = 2e-9
 OFFSETS = (-1e-9, -100e-12, 0.0, 100e-12, 1e-9)
-WIRE = "3f"        # each route inside pfdcp, about 30 um
-PAIR_GATE = "6f"   # the pump's steering-pair gate, W 5 L 0.15
 
 
 def pulse_widths(t, v, level=0.0):
@@ -33,52 +31,6 @@ def overlap(first, second):
     """Time two pulses, each (start, width), are both high; 0 when apart."""
     end = min(first[0] + first[1], second[0] + second[1])
     return max(0.0, end - max(first[0], second[0]))
-
-
-def driver(name, node, vdd, falls):
-    """Clock through 50 ohm and a two-inverter kit driver, falling at the given times."""
-    points = [(0.0, vdd)]
-    for fall in falls:
-        points += [(fall, vdd), (fall + EDGE, 0.0), (fall + PERIOD / 2, 0.0), (fall + PERIOD / 2 + EDGE, vdd)]
-    wave = " ".join(f"{time * 1e12:.1f}p {volts}" for time, volts in points)
-    lines = [f"v{name} s{name} 0 pwl({wave})", f"r{name} s{name} a{name} 50"]
-    for stage, (a, y, wn) in enumerate(((f"a{name}", f"b{name}", 0.84), (f"b{name}", node, 1.68))):
-        wp = round(2.5 * wn, 2)
-        for kind, w, rail in (("pfet_01v8", wp, "vdd"), ("nfet_01v8", wn, "0")):
-            lines.append(f"xd{name}{stage}{kind[0]} {y} {a} {rail} {rail} sky130_fd_pr__{kind} w={w} l=0.15 "
-                         f"ad={0.29 * w:.4g} as={0.29 * w:.4g} pd={2 * (w + 0.29):.4g} ps={2 * (w + 0.29):.4g}")
-    # tspc8 output and the logic also hang on div, so ref gets the same load
-    lines.append(f"cl{name} {node} 0 10f")
-    return lines
-
-
-def deck(ctx):
-    vdd = ctx["vdd"]
-    lines = ["* pfd bench", f".include {ctx['header']}", f".include {ctx['netlist']}",
-             f"vdd vdd 0 {vdd}"]
-    for k, offset in enumerate(OFFSETS):
-        # The first falling edges coincide, so every instance leaves its power-up state
-        # the same way and an offset of 1 ns is not taken for one of 9 ns.
-        falls = [FIRST + n * PERIOD for n in range(CYCLES)]
-        lines += driver(f"r{k}", f"ref{k}", vdd, falls)
-        lines += driver(f"d{k}", f"div{k}", vdd, falls[:1] + [fall + offset for fall in falls[1:]])
-        lines.append(f"xpfd{k} ref{k} div{k} up{k} upb{k} dn{k} dnb{k} vdd 0 pfd")
-        lines.append(f"xbufp{k} up{k} upb{k} snkp{k} snkn{k} ibp{k} vdd 0 cmlbuf_p")
-        lines.append(f"xbufn{k} dn{k} dnb{k} srcp{k} srcn{k} ibn{k} vdd 0 cmlbuf_n")
-        # stand-in for the bias block: about 10 uA into each buffer's diode
-        for ib in (f"ibp{k}", f"ibn{k}"):
-            lines.append(f"xr{ib} vdd {ib} 0 sky130_fd_pr__res_xhigh_po w=0.69 l=38")
-        for pin in ("up", "upb", "dn", "dnb", "snkp", "snkn", "srcp", "srcn"):
-            lines.append(f"cw{pin}{k} {pin}{k} 0 {WIRE}")
-        for pin in ("snkp", "snkn", "srcp", "srcn"):
-            lines.append(f"cg{pin}{k} {pin}{k} 0 {PAIR_GATE}")
-    vectors = " ".join(f"ref{k} div{k} up{k} upb{k} dn{k} dnb{k} snkp{k} snkn{k} srcp{k} srcn{k}"
-                       for k in range(len(OFFSETS)))
-    lines += [".option method=trap",
-              ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {FIRST + (CYCLES - 0.5) * PERIOD} 0 2p",
-              f"wrdata pfd.dat {vectors}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
 
 
 def pulse_in(t, v, start, stop):
@@ -130,7 +82,7 @@ def measure(data, vdd):
 def main():
     ctx = signoff_context()
     try:
-        run(deck(ctx), ctx["dir"], "pfd")
+        run_deck(ctx, "pfd")
         figures = measure(read_wrdata(ctx["dir"] / "pfd.dat"), ctx["vdd"])
     except (SimulationError, ValueError) as exc:
         print(f"pfd bench failed: {exc}", file=sys.stderr)

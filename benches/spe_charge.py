@@ -5,18 +5,20 @@ import sys
 
 import numpy as np
 
-from liplcsynth.spice import SimulationError, read_wrdata, run, signoff_context
+from liplcsynth.spice import SimulationError, read_wrdata, run_deck, signoff_context
 
+# clocks of benches/decks/spe_charge.sp, and the offset of div on ref of each copy
 PERIOD = 10e-9
-EDGE = 50e-12
 CYCLES = 8
-# cycles left out while dump and the op amp settle into their periodic state
-SETTLE = 5
 FIRST = 2e-9
 OFFSETS = (-20e-12, 0.0, 20e-12)
+# cycles left out while dump and the op amp settle into their periodic state
+SETTLE = 5
 SPAN = 0.3
 # window after the edges that holds the pump pulses; the rest of the cycle is leakage
 PULSE_WINDOW = 1.5e-9
+# the cells' nodes written for --probes
+PROBES = ("up", "upb", "dn", "dnb", "snkp", "snkn", "srcp", "srcn", "dump", "xcp.sn", "xcp.sp")
 
 
 def cycle_charges(t, i, starts, period):
@@ -61,56 +63,24 @@ def lock_offset(offsets, charges):
     return float(-intercept / slope), float(slope)
 
 
-def clock(name, vdd, falls, stop):
-    """CMOS clock through 50 ohm with 50 ps edges, falling at the given times."""
-    points = [(0.0, vdd)]
-    for fall in falls:
-        points += [(fall, vdd), (fall + EDGE, 0.0), (fall + PERIOD / 2, 0.0), (fall + PERIOD / 2 + EDGE, vdd)]
-    wave = " ".join(f"{t * 1e12:.2f}p {v:g}" for t, v in points if t < stop)
-    # tspc8 output and the logic on div, the same load on ref
-    return f"v{name} {name}s 0 pwl({wave})\nr{name} {name}s {name} 50\nc{name} {name} 0 10f\n"
-
-
-def deck(ctx, vlock, offsets, probes=False):
-    vdd = ctx["vdd"]
-    stop = FIRST + CYCLES * PERIOD
-    falls = [FIRST + n * PERIOD for n in range(CYCLES)]
-    lines = ["* detector-pump net charge, vctrl held", f".include {ctx['header']}",
-             f".include {ctx['netlist']}", f"vdd vdd 0 {vdd}"]
-    vectors = []
-    for k, offset in enumerate(offsets):
-        # the first edges coincide, so each detector leaves its power-up state the same way
-        lines.append(clock(f"ref{k}", vdd, falls, stop))
-        lines.append(clock(f"div{k}", vdd, falls[:1] + [f + offset for f in falls[1:]], stop))
-        lines += [f"xbias{k} en ib_cp{k} ib_op{k} ib_cml{k} ib_div{k} ib_vco{k} ib_ob{k} ib_mon{k} ib_buf{k} vdd 0 bias",
-                  "* the other blocks' bias inputs"]
-        for pin, w in (("div", 4), ("div", 4), ("vco", 4), ("ob", 4), ("mon", 2), ("buf", 2)):
-            lines.append(f"xd{pin}{k}{len(lines)} ib_{pin}{k} ib_{pin}{k} 0 0 sky130_fd_pr__nfet_01v8 w={w} l=1 "
-                         f"ad={0.29 * w:.4g} as={0.29 * w:.4g} pd={2 * (w + 0.29):.4g} ps={2 * (w + 0.29):.4g}")
-        lines += [f"xpfdcp{k} ref{k} div{k} en vctrl{k} ib_cp{k} ib_op{k} ib_cml{k} vdd 0 pfdcp",
-                  f"vhold{k} vctrl{k} 0 {vlock:.4f}"]
-        vectors.append(f"i(vhold{k})")
-        if probes:
-            cell = f"xpfdcp{k}"
-            vectors += [f"v({cell}.{n})" for n in ("up", "upb", "dn", "dnb", "snkp", "snkn", "srcp", "srcn",
-                                                   "dump", "xcp.sn", "xcp.sp")]
-    lines += [f"ven ens 0 {vdd}", "ren ens en 1k", ".options method=trap", ".control",
-              "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {stop} 0 5p", f"wrdata spe.dat {' '.join(vectors)}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
 def measure_level(ctx, vlock, offsets, name, probes=False):
+    """Charges per cycle at each of offsets, which the deck's copies must hold."""
+    if not offsets or any(offset not in OFFSETS for offset in offsets):
+        raise ValueError(f"the deck's copies are offset by {OFFSETS} s, not {offsets}")
+    vectors = [f"i(vhold{k})" for k in range(len(OFFSETS))]
+    if probes:
+        vectors += [f"v(xpfdcp{k}.{node})" for k in range(len(OFFSETS)) for node in PROBES]
     (ctx["dir"] / "spe.dat").unlink(missing_ok=True)
-    run(deck(ctx, vlock, offsets, probes), ctx["dir"], name)
+    run_deck(ctx, "spe_charge", params={"vlock": f"{vlock:.4f}"}, name=name,
+             lines={"wrdata spe.dat": f"wrdata spe.dat {' '.join(vectors)}"})
     data = read_wrdata(ctx["dir"] / "spe.dat")
     t = data["time"]
     # cycles start half a pulse window ahead of the edges
     starts = FIRST + np.arange(SETTLE, CYCLES - 1) * PERIOD - 0.25e-9
     result = []
-    for k, offset in enumerate(offsets):
+    for offset in offsets:
         # i(vhold) flows into the holding source, which is the pump's current into vctrl
-        current = data[f"i(vhold{k})"]
+        current = data[f"i(vhold{OFFSETS.index(offset)})"]
         charge = cycle_charges(t, current, starts, PERIOD)
         pulse = cycle_charges(t, current, starts, PULSE_WINDOW)
         result.append({"offset": offset, "charge": float(np.mean(charge)),
@@ -120,7 +90,7 @@ def measure_level(ctx, vlock, offsets, name, probes=False):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--zero", action="store_true", help="zero offset only, pump current from --icp")
+    parser.add_argument("--zero", action="store_true", help="read the copy at zero offset only, with the pump current from --icp")
     parser.add_argument("--icp", type=float, default=50e-6)
     parser.add_argument("--probes", action="store_true")
     args = parser.parse_args(argv)

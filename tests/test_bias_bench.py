@@ -5,7 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from benches.bias import below_floor, settled_value, spread_percent, time_to_fraction, worst_pin
+from benches.bias import LOADS, NOMINAL, below_floor, settled_value, spread_percent, time_to_fraction, worst_pin
+from liplcsynth.spice import deck_text
 
 
 def uneven_times(stop, mean_step, seed=3):
@@ -120,3 +121,12 @@ def test_below_floor_refuses_garbled():
         below_floor({"cp": math.nan}, {"cp": 25e-6})
     with pytest.raises(ValueError):
         below_floor({"cp": 25e-6}, {"cp": 0.0})
+
+
+def test_decks_meter_every_loaded_output():
+    assert set(LOADS) == set(NOMINAL)
+    transient, compliance = deck_text("bias"), deck_text("bias_dc")
+    for pin in LOADS:
+        assert f"vma{pin} aib_{pin} ad{pin} 0" in transient and f"vmb{pin} bib_{pin} bd{pin} 0" in transient
+        assert f"vm{pin} ib_{pin} pin 0" in compliance
+    assert "vmacp aib_cp adcp 0" in deck_text("bias_ref")

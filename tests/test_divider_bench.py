@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from benches.divider import count_ok, stage_delay
+from benches.divider import SUPPLIES, count_ok, stage_delay
+from liplcsynth.spice import deck_text
 
 VDD = 1.8
 F_IN = 3.2e9
@@ -83,3 +84,11 @@ def test_stage_delay_refuses_inconsistent_or_missing_edges():
         stage_delay([], inputs, period)
     with pytest.raises(ValueError):
         stage_delay(inputs, [], period)
+
+
+def test_deck_writes_every_supply_the_bench_splits():
+    lines = deck_text("divider").splitlines()
+    written = next(line for line in lines if line.startswith("wrdata chain.dat")).split()
+    for source in SUPPLIES.values():
+        assert any(line.startswith(f"{source} ") for line in lines)
+        assert f"i({source})" in written

@@ -3,8 +3,9 @@
 import numpy as np
 import pytest
 
-from benches.cp_dc import charge, mismatch_pct
+from benches.cp_dc import charge, keep, mismatch_pct
 from benches.opamp import largest_error
+from liplcsynth.spice import SimulationError
 
 
 # largest_error
@@ -101,3 +102,13 @@ def test_charge_rejects_bad_input():
         charge(t, i[:-1], 0, 1e-9)
     with pytest.raises(ValueError):
         charge(t, np.full_like(t, np.nan), 0, 1e-9)
+
+
+# keep
+
+def test_keep_renames_a_run_output(tmp_path):
+    (tmp_path / "dc.dat").write_text("time iout\n0 1\n")
+    keep(tmp_path / "dc.dat", "dc_10.dat")
+    assert (tmp_path / "dc_10.dat").read_text() == "time iout\n0 1\n" and not (tmp_path / "dc.dat").exists()
+    with pytest.raises(SimulationError):
+        keep(tmp_path / "dc.dat", "dc_01.dat")

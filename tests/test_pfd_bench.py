@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
+from benches import pfd
 from benches.pfd import overlap, pulse_widths
+from liplcsynth.spice import ROOT
 
 
 def square(t, start, width, period, high=1.8):
@@ -52,3 +54,20 @@ def test_overlap_either_order():
 def test_garbled_input_raises(t, v):
     with pytest.raises(ValueError):
         pulse_widths(t, v)
+
+
+def pwl_falls(line):
+    """Times where a one-line PWL source starts to fall, from its points in ps."""
+    words = line.split("pwl(")[1].rstrip(")").split()
+    points = [(float(t.rstrip("p")) * 1e-12, v) for t, v in zip(words[::2], words[1::2])]
+    return [t0 for (t0, v0), (_, v1) in zip(points, points[1:]) if v0 == "{vdd}" and v1 != "{vdd}"]
+
+
+def test_deck_offsets_div_as_the_bench_reads_it():
+    lines = (ROOT / "benches" / "decks" / "pfd.sp").read_text().splitlines()
+    for k, offset in enumerate(pfd.OFFSETS):
+        ref = pwl_falls(next(line for line in lines if line.startswith(f"vr{k} ")))
+        div = pwl_falls(next(line for line in lines if line.startswith(f"vd{k} ")))
+        assert ref == pytest.approx([pfd.FIRST + n * pfd.PERIOD for n in range(pfd.CYCLES)])
+        assert div == pytest.approx([ref[0]] + [t + offset for t in ref[1:]])
+        assert f"xpfd{k} ref{k} div{k} up{k} upb{k} dn{k} dnb{k} vdd 0 pfd" in lines

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches.spe_charge import cycle_charges, lock_offset
+from benches.spe_charge import OFFSETS, cycle_charges, lock_offset, measure_level
 
 PERIOD = 10e-9
 
@@ -80,3 +80,11 @@ def test_lock_offset_rejects_garbled_input():
         lock_offset([0.0, 1e-12], [np.nan, 0.0])
     with pytest.raises(ValueError):
         lock_offset([0.0, 1e-12, 2e-12], [0.0, 1e-15])
+
+
+def test_only_the_decks_offsets_can_be_read(tmp_path):
+    ctx = {"dir": tmp_path, "header": "header.spice", "netlist": "cells.spice", "vdd": 1.8}
+    for offsets in ((10e-12,), (), OFFSETS + (40e-12,)):
+        with pytest.raises(ValueError):
+            measure_level(ctx, 0.6, offsets, "spe_lo")
+    assert not list(tmp_path.iterdir())
