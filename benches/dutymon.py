@@ -1,28 +1,29 @@
-"""Duty-cycle monitor: trip points in duty of the 3.2 GHz source, and power."""
+"""Duty-cycle monitor: trip points in duty of a 3.2 GHz clock with the output buffer's edges, and power."""
 
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from liplcsynth.measure import crossings
+from liplcsynth.measure import crossings, duty
 from liplcsynth.spice import ROOT, SimulationError, cpu_seconds, read_wrdata, run, signoff_context
 
 DECK = ROOT / "benches" / "decks" / "dutymon.sp"
+EDGES_DECK = ROOT / "benches" / "decks" / "dutymon_edges.sp"
 
 FCLK = 3.2e9
 FREF = 100e6
 REF_START = 2e-9
-CYCLES = 18
+CYCLES = 16
 
 # Decisions before this are left out: the comparators' mean gate charge, which they only
 # reach once clocked, still moves both inputs, and the servo is still travelling.
 DECIDED_FROM = 50e-9
 
-# Each run starts at the nominal trip. The servo's first step, 0.3 % of duty a cycle
+# Each run starts at its tap's level. The servo's first step, 0.3 % of duty a cycle
 # decaying by 0.88, reaches 2.5 % either side before it has to turn. The lead is most
 # of the filters' lag, which is 30 to 45 ns over the corners.
-START = {"lo": 0.42, "hi": 0.58}
+START = {"lo": 0.4118, "hi": 0.575}
 STEP = 0.003
 DECAY = 0.88
 STEP_MIN = 1e-4
@@ -34,6 +35,12 @@ EDGE = 0.045
 # Ten points and a half to a clock period. The trip is read on the filter's output, so
 # the few tenths of a percent that such steps add to the clock's average do not enter it.
 TMAX = 1 / (10.5 * FCLK)
+
+# The edges' run: fifty steps a clock period, within 0.015 % of a hundred, and six periods
+# to settle before twelve are read
+EDGES_STEP = 1 / (50 * FCLK)
+EDGES_SETTLE = 6 / FCLK
+EDGES_PERIODS = 12
 
 # flag read this far into each reference cycle, and how clean it must be
 READ_AT = 0.8
@@ -139,6 +146,22 @@ def trip(data, flag, average, tap, vdd, upper):
     return data[tap][0] / vdd + level, width
 
 
+def edge_error(t, clk, vdd, start):
+    """Average of clk over its whole periods after start, as a fraction of vdd, less its
+    duty at vdd/2 as a fraction: what the edges' shape adds to the monitor's reading."""
+    t, clk = _waveform(t, clk, "clk")
+    inside = t >= start
+    t, clk = t[inside], clk[inside]
+    rises = crossings(t, clk, vdd / 2, rising=True)
+    if rises.size < 3:
+        raise ValueError(f"{max(rises.size - 1, 0)} whole clock periods after the start, at least 2 needed")
+    within = (t > rises[0]) & (t < rises[-1])
+    x = np.concatenate(([rises[0]], t[within], [rises[-1]]))
+    y = np.concatenate(([vdd / 2], clk[within], [vdd / 2]))
+    mean = np.trapezoid(y, x) / (rises[-1] - rises[0])
+    return float(mean / vdd - duty(t, clk, vdd / 2) / 100)
+
+
 def mean_power(t, current, vdd, start):
     """Mean power in W drawn from the supply after start; the current flows out of it."""
     t, current = _waveform(t, current, "current")
@@ -158,12 +181,19 @@ def setup(ctx):
             f".csparam tstop={stop:.4e}\n.csparam tmax={TMAX:.4e}\n")
 
 
+def edges_setup(ctx, duty_lo, duty_hi):
+    stop = EDGES_SETTLE + (EDGES_PERIODS + 1) / FCLK
+    return (f".include {Path(ctx['header']).resolve()}\n.include {Path(ctx['netlist']).resolve()}\n"
+            f".param fclk={FCLK} edge={EDGE} duty_lo={duty_lo:.5f} duty_hi={duty_hi:.5f}\n"
+            f".csparam duty_hi={duty_hi:.5f}\n.csparam tstop={stop:.4e}\n.csparam step={EDGES_STEP:.4e}\n")
+
+
 def main():
     ctx = signoff_context()
     vdd = ctx["vdd"]
     work = Path(ctx["dir"])
     try:
-        for name in ("dutymon_lo.dat", "dutymon_hi.dat"):
+        for name in ("dutymon_lo.dat", "dutymon_hi.dat", "dutymon_edges_lo.dat", "dutymon_edges_hi.dat"):
             (work / name).unlink(missing_ok=True)
         work.mkdir(parents=True, exist_ok=True)
         (work / "dutymon_setup.spice").write_text(setup(ctx))
@@ -173,13 +203,26 @@ def main():
         trip_lo, width_lo = trip(lower, "v(dc_lo)", "v(xdut.avglo)", "v(xdut.reflo)", vdd, False)
         trip_hi, width_hi = trip(upper, "v(dc_hi)", "v(xdut.avghi)", "v(xdut.refhi)", vdd, True)
         power = mean_power(lower["time"], lower["i(vsup)"], vdd, REF_START)
+
+        # The servo's source has odd edges, so its trips are levels of the average. The
+        # buffer's edges, at the same duty, turn them into duty of clk.
+        (work / "dutymon_edges_setup.spice").write_text(edges_setup(ctx, trip_lo, trip_hi))
+        run(EDGES_DECK.read_text(), work, "dutymon_edges")
+        errors = {}
+        for name in ("lo", "hi"):
+            edges = read_wrdata(work / f"dutymon_edges_{name}.dat")
+            errors[name] = edge_error(edges["time"], edges["v(clk)"], vdd, EDGES_SETTLE)
     except (SimulationError, ValueError, KeyError, OSError) as exc:
         print(f"dutymon: {exc}", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds():.1f}")
         return 1
 
-    print(f"trip_lo_pct = {100 * trip_lo:.3f}")
-    print(f"trip_hi_pct = {100 * trip_hi:.3f}")
+    print(f"trip_lo_pct = {100 * (trip_lo - errors['lo']):.3f}")
+    print(f"trip_hi_pct = {100 * (trip_hi - errors['hi']):.3f}")
+    print(f"average_lo_pct = {100 * trip_lo:.3f}")
+    print(f"average_hi_pct = {100 * trip_hi:.3f}")
+    print(f"edge_error_lo_pct = {100 * errors['lo']:.3f}")
+    print(f"edge_error_hi_pct = {100 * errors['hi']:.3f}")
     print(f"bracket_lo_pct = {100 * width_lo:.4f}")
     print(f"bracket_hi_pct = {100 * width_hi:.4f}")
     print(f"power_mw = {1e3 * power:.4f}")

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.dutymon import bracket, centred_means, decisions, mean_power, setup, trip
+from benches.dutymon import bracket, centred_means, decisions, edge_error, edges_setup, mean_power, setup, trip
 from liplcsynth.spice import SimulationError, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -141,6 +141,48 @@ def test_missing_or_truncated_output_fails():
         trip(data, "v(dc_hi)", "v(xdut.avghi)", "v(xdut.refhi)", VDD, upper=True)
 
 
+# the edges' share
+
+CLOCK = 312.5e-12
+
+
+def bent_clock(rise, fall, stop=30 * CLOCK, step=0.125e-12):
+    """A 3.2 GHz clock of 42 % duty whose edges pass vdd/2 at known times; rise and fall
+    are the times, in s, from the rail to vdd/2 and from vdd/2 to the other rail."""
+    t = np.arange(0, stop, step)
+    starts = np.arange(-1, stop / CLOCK + 1) * CLOCK + 0.1 * CLOCK
+    ends = starts + 0.42 * CLOCK
+    corners = np.column_stack([starts - rise[0], starts, starts + rise[1], ends - fall[0], ends, ends + fall[1]])
+    levels = np.tile([0.0, VDD / 2, VDD, VDD, VDD / 2, 0.0], starts.size)
+    return t, np.interp(t, corners.ravel(), levels)
+
+
+def test_odd_edges_add_nothing():
+    t, v = bent_clock((20e-12, 20e-12), (15e-12, 15e-12))
+    assert edge_error(t, v, VDD, 2 * CLOCK) == pytest.approx(0.0, abs=1e-4)
+
+
+def test_bent_edges_both_signs():
+    # a slow tail below vdd/2 on the fall adds (50 - 10) ps * vdd / 4 a period: +3.2 %
+    t, v = bent_clock((20e-12, 20e-12), (10e-12, 50e-12))
+    assert edge_error(t, v, VDD, 2 * CLOCK) == pytest.approx(0.032, abs=1e-4)
+    # a slow top on the rise takes as much away
+    t, v = bent_clock((10e-12, 50e-12), (20e-12, 20e-12))
+    assert edge_error(t, v, VDD, 2 * CLOCK) == pytest.approx(-0.032, abs=1e-4)
+
+
+def test_edge_error_needs_whole_periods_of_a_clean_clock():
+    t, v = bent_clock((20e-12, 20e-12), (15e-12, 15e-12))
+    with pytest.raises(ValueError):
+        edge_error(t, v, VDD, 29 * CLOCK)
+    with pytest.raises(ValueError):
+        edge_error(t, np.zeros_like(v), VDD, 0)
+    bad = v.copy()
+    bad[100] = np.nan
+    with pytest.raises(ValueError):
+        edge_error(t, bad, VDD, 0)
+
+
 # power and set-up
 
 def test_mean_power_after_the_start():
@@ -154,5 +196,12 @@ def test_mean_power_after_the_start():
 def test_setup_includes_the_corner_and_cells():
     text = setup({"header": "/tmp/h.spice", "netlist": "/tmp/cells.spice"})
     assert ".include /tmp/h.spice" in text and ".include /tmp/cells.spice" in text
-    assert "start_lo=0.42" in text and "start_hi=0.58" in text
+    assert "start_lo=0.4118" in text and "start_hi=0.575" in text
     assert ".csparam tstop=" in text and ".csparam tmax=" in text
+
+
+def test_edges_setup_carries_both_duties():
+    text = edges_setup({"header": "/tmp/h.spice", "netlist": "/tmp/cells.spice"}, 0.41978, 0.57987)
+    assert ".include /tmp/h.spice" in text and ".include /tmp/cells.spice" in text
+    assert "duty_lo=0.41978" in text and "duty_hi=0.57987" in text
+    assert ".csparam duty_hi=0.57987" in text and ".csparam step=" in text
