@@ -1,5 +1,6 @@
 """Detector-pump bench: the transistor pfdcp cell locked through the follower onto a behavioural oscillator."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -9,7 +10,7 @@ from liplcsynth import measure, oscillator
 from liplcsynth.measure import record, window_mean
 from liplcsynth.oscillator import CHARGE_STEP, CHARGE_WINDOW, band_bits, has_subckt, nearest_code, raised_bias
 from liplcsynth.pfdcpdeck import (FREF, N, PERIOD, RESUME, balance_deck, detector_nets, div_fall, loop_deck,
-                                  ref_falls, testbench)
+                                  nodeset, ref_falls, testbench)
 from liplcsynth.spice import SimulationError, cpu_seconds, measures, read_wrdata, run, signoff_context
 
 SPAN = 0.3
@@ -59,6 +60,8 @@ TAIL = 5
 PAIRS = {"snk": ("snkp", "snkn"), "src": ("srcp", "srcn")}
 # the pump deck's first operating point, from which the balance and lock decks start
 OPERATING = "pump_op.raw"
+# the band deck's first operating point, from which the gain deck's start
+BAND_OPERATING = "band_op.raw"
 
 
 # Measurements
@@ -209,22 +212,50 @@ def tank_frequencies(ctx, files, pairs):
 
 
 def band_deck(ctx, bias, raised, codes, vtune):
-    """One oscillator at vtune, one run per code."""
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "save outp outn"]
+    """One oscillator at vtune, one run per code. The first run's operating point is written
+    to BAND_OPERATING, so the runs are recorded from 0."""
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "set filetype=ascii", "save all"]
     for index, code in enumerate(codes):
         control += band_bits(code, ctx["vdd"])
-        control += [f"tran {OSC_STEP} {BAND_STOP:.4g} {SETTLE - 0.5e-9:.4g} {OSC_STEP}",
-                    f"wrdata band{index}.dat v(outp) v(outn)", "destroy all"]
+        control += [f"tran {OSC_STEP} {BAND_STOP:.4g} 0 {OSC_STEP}", f"wrdata band{index}.dat v(outp) v(outn)"]
+        if index == 0:
+            control.append(f"write {BAND_OPERATING}")
+        control.append("destroy all")
     deck = oscillator.testbench(ctx, bias, [f"vctrl vctrl 0 {vtune:.4f}"], raised=raised)
     return deck + "\n".join(control + [".endc", ".end"]) + "\n"
 
 
-def gain_deck(ctx, bias, raised, code, ends, mid, delta):
+def copies(levels, suffixes):
+    """One oscillator's operating point (suffix "") for each copy, named as oscillator.testbench names them."""
+    found = {}
+    for suffix in suffixes:
+        for node, level in levels.items():
+            head, dot, rest = node.partition(".")
+            found[f"{head}{suffix}{dot}{rest}"] = level
+    return found
+
+
+def fixed_nodes(deck):
+    """Nodes that a deck sets itself: those of its .ic lines and of its voltage sources."""
+    lines = deck.splitlines()
+    fixed = set(re.findall(r"v\(([^)]+)\)", " ".join(line for line in lines if line.lower().startswith(".ic"))))
+    for line in lines:
+        words = line.split()
+        if len(words) > 2 and words[0][0] in "vV":
+            fixed.update(words[1:3])
+    return fixed
+
+
+def gain_deck(ctx, bias, raised, code, ends, mid, delta, start=None):
     """Two oscillators at one code: a pair of Kvco points a run at each end, then a step of delta
-    on one of them at mid for the charge it draws."""
+    on one of them at mid for the charge it draws.
+
+    start is one oscillator's operating point, from which each run's own is found.
+    """
     def vector(corners):
         return "[ " + " ".join(f"{t:.4g} {v:.4f}" for t, v in corners) + " ]"
 
+    suffixes = ("", "_flat")
     sources = [f"vctrl vctrl 0 pwl(0 {mid:.4f} {CHARGE_STEP:.4g} {mid:.4f})", f"vctrl_flat vctrl_flat 0 {mid:.4f}"]
     control = [".control", "set wr_singlescale", "set wr_vecnames", "save outp outn outp_flat outn_flat"]
     control += band_bits(code, ctx["vdd"])
@@ -237,7 +268,9 @@ def gain_deck(ctx, bias, raised, code, ends, mid, delta):
     control += ["save i(vctrl) i(vctrl_flat)", f"alter @vctrl[pwl] = {vector(step)}", f"alter vctrl_flat dc = {mid:.4f}",
                 f"tran {OSC_STEP} {CHARGE_WINDOW[1] + 0.1e-9:.4g} 0 {OSC_STEP}",
                 "let istep = -i(vctrl)", "let iflat = -i(vctrl_flat)", "wrdata charge.dat istep iflat"]
-    deck = oscillator.testbench(ctx, bias, sources, ("", "_flat"), raised)
+    deck = oscillator.testbench(ctx, bias, sources, suffixes, raised)
+    if start:
+        deck += nodeset(copies(start, suffixes), fixed_nodes(deck)) + "\n"
     return deck + "\n".join(control + [".endc", ".end"]) + "\n"
 
 
@@ -256,7 +289,8 @@ def oscillator_gain(ctx, delta=0.02):
 
     code, _ = nearest_code(frequencies, N * FREF, first=FIRST_CODES.get(ctx["corner"], (8, 9)))
     ends = (mid - SPAN, mid + SPAN)
-    run(gain_deck(ctx, bias, raised, code, ends, mid, delta), ctx["dir"], "gain")
+    start = operating_point(Path(ctx["dir"]) / BAND_OPERATING)
+    run(gain_deck(ctx, bias, raised, code, ends, mid, delta, start), ctx["dir"], "gain")
     pairs = tank_frequencies(ctx, [f"kvco{k}.dat" for k in range(len(ends))],
                              [("v(outp)", "v(outn)"), ("v(outp_flat)", "v(outn_flat)")])
     gains = {end: (high - low) / KVCO_STEP for end, (low, high) in zip(ends, pairs)}

@@ -3,8 +3,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.pfdcp import (LAST, OSC_STEP, WAIT, fitted_balance, gain_deck, operating_point, prewarped, pulse_widths,
-                           quiet_capacitance, settled_error, spur_dbc, waiting, window_mean)
+from benches.pfdcp import (LAST, OSC_STEP, WAIT, band_deck, copies, fitted_balance, fixed_nodes, gain_deck,
+                           operating_point, prewarped, pulse_widths, quiet_capacitance, settled_error, spur_dbc, waiting,
+                           window_mean)
 from liplcsynth import measure
 from liplcsynth.pfdcpdeck import (FREF, PERIOD, RESUME, balance_deck, detector_nets, detector_reset, div_fall,
                                   fall_marks, loop_deck, nodeset, ref_falls)
@@ -471,3 +472,32 @@ def test_behavioural_oscillator_holds_no_xspice_device():
     lines = (ROOT / "benches" / "decks" / "bvco.sp").read_text().lower().splitlines()
     assert not any(line.startswith("a") for line in lines)
     assert any(line.startswith(".subckt bvco ") for line in lines)
+
+
+def test_copies_name_each_oscillator_as_the_testbench_does():
+    levels = {"xvco.gbp": 0.9, "ib_vco": 0.6, "outp": 1.2}
+    found = copies(levels, ("", "_flat"))
+    assert found == {"xvco.gbp": 0.9, "ib_vco": 0.6, "outp": 1.2,
+                     "xvco_flat.gbp": 0.9, "ib_vco_flat": 0.6, "outp_flat": 1.2}
+
+
+def test_gain_deck_starts_from_the_band_deck(tmp_path):
+    start = {"xvco.gbp": 0.9, "ib_vco": 0.6, "outp": 1.2, "vctrl": 0.9, "xcoil.n1": 1.1}
+    deck = gain_deck(context(tmp_path), False, 0.4, 9, (0.6, 1.2), 0.9, 0.02, start)
+    fixed = fixed_nodes(deck)
+    # the kick's .ic nodes and the sources' nodes are the deck's own
+    assert {"outp", "outn_flat", "xvco.gbp", "xvco_flat.gbn", "vctrl", "vctrl_flat", "vdd", "b0"} <= fixed
+    line = [line for line in deck.splitlines() if line.startswith(".nodeset")][0]
+    assert "v(ib_vco)=0.6" in line and "v(ib_vco_flat)=0.6" in line and "v(xcoil_flat.n1)=1.1" in line
+    assert "v(outp)" not in line and "v(xvco.gbp)" not in line and "v(vctrl" not in line
+    assert ".nodeset" not in gain_deck(context(tmp_path), False, 0.4, 9, (0.6, 1.2), 0.9, 0.02)
+
+
+def test_band_deck_writes_its_first_operating_point(tmp_path):
+    deck = band_deck(context(tmp_path), False, 0.4, (9, 10), 0.9)
+    lines = deck.splitlines()
+    writes = [index for index, line in enumerate(lines) if line.startswith("write ")]
+    trans = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(writes) == 1 and trans[0] < writes[0] < trans[1]
+    # recorded from 0, where the operating point is
+    assert all(lines[index].split()[3] == "0" for index in trans)
