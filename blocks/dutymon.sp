@@ -1,7 +1,7 @@
-* dutymon: duty-cycle flags from an RC average of clk against a resistor ladder
+* dutymon: duty-cycle flags from RC averages of clk against resistor ladders
 .subckt dutymon clk ref dc_hi dc_lo ib vdd vss
 
-* ib is not used. The comparators are dynamic and the ladder runs from vdd.
+* ib is not used. The comparators are dynamic and the ladders run from vdd.
 
 * Every comparator input sits behind the same two-pole network: 40 kohm from a stiff
 * source into 250 fF, then 10 kohm into 500 fF. Each comparator pulls about 40 fC into
