@@ -483,6 +483,16 @@ def test_surely_searched_tries_each_count_both_ways():
     assert surely_searched(centre, 7, 256 * centre[6] / 258.6)
 
 
+def test_ramped_drift_is_the_measured_one_or_larger_the_same_way():
+    from tools.vco_drift import ramped_drift
+    assert ramped_drift(-0.009, -0.018) == -0.018
+    assert ramped_drift(-0.018, -0.009) == -0.018
+    assert ramped_drift(0.005, -0.001) == 0.005
+    assert ramped_drift(0.005, 0.011) == 0.011
+    with pytest.raises(ValueError):
+        ramped_drift(np.nan, 0.01)
+
+
 def test_document_keeps_other_corners_and_replaces_its_own():
     from tools.vco_drift import COLUMNS, document, recorded
     row = {key: 1.0 for key, _, _ in COLUMNS}

@@ -77,6 +77,15 @@ def model_target(centre, code, target):
     return target + (centre[code] - target) * high, high
 
 
+def ramped_drift(measured, reaching):
+    """The drift that the run ramps in: the measured one, or reaching where that is larger
+    in the same direction, reaching being the drift that takes the frozen code's lock point
+    from the model's target to the drift bench's vctrl at the end."""
+    if not (np.isfinite(measured) and np.isfinite(reaching)):
+        raise ValueError("garbled drift")
+    return reaching if reaching * measured > 0 and abs(reaching) > abs(measured) else measured
+
+
 def retrim_case(ctx, record):
     """The model's re-trim run for one frozen worst case of the drift bench."""
     place = context_at(ctx, record["supply"], record["start"])
@@ -88,10 +97,8 @@ def retrim_case(ctx, record):
     hold = model.vtune_of(fit, fit["hold"]["voltage"])
     centre = {c: float(bandtable.frequency(table, c, hold)) for c in range(bandtable.CODES)}
     target, share = model_target(centre, code, record["target"])
-    # the frozen code's lock point at the end is the drift bench's, which takes the
-    # bound's residual on top of the drift measured at the bench's target
     measured = model.drift_error(table, code, record["v_end"], record["target"])
-    error = model.drift_error(table, code, record["v_end"], target)
+    error = ramped_drift(measured, model.drift_error(table, code, record["v_end"], target))
     trips = record["trips"][record["end"]]
     found = model.retrim(place, fit, target / model.N, trips, error, (WINDOW_LOW, WINDOW_TOP_DROP))
     if found["code_locked"] != code:
@@ -177,9 +184,10 @@ the bound the search of the drift bench's own table can end on the
 neighbouring code. The model's target is therefore moved toward the code's
 centre until the search over the model's own table ends on the code however
 each count falls (a count holds one edge more or not as div's phase falls).
-The ramp is then sized so that the frozen code's lock point at the end is the
-drift bench's, so the run covers the bound's residual on top of the drift
-measured at the bench's target. Both drifts are listed. The ramp is
+The ramp is the drift measured at the bench's target, made larger where
+needed, in the same direction, so that the frozen code's lock point at the end
+is as far out as the drift bench's. The run then covers the bound's residual
+on top of the measured drift. Both drifts are listed. The ramp is
 compressed in time, but it is still about 25 times slower than the loop, so
 vctrl runs on past the trip point only for the 67 cycles from the flag to the
 step (64 held, two of the synchroniser, one of the code register).
