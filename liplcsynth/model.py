@@ -415,11 +415,21 @@ def retrim_deck(fit, fref, paths, trips, error, start=DRIFT_START, ramp=DRIFT_TI
     return deck[:deck.index(".control")] + "\n".join(control) + "\n"
 
 
+def cycle_mean(t, v, period):
+    """v averaged over the period centred on each sample, the window held inside the record at its ends."""
+    if not t[-1] - t[0] > period:
+        raise ValueError("the record is shorter than one period")
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)])
+    centre = np.clip(t, t[0] + period / 2, t[-1] - period / 2)
+    return (np.interp(centre + period / 2, t, charge) - np.interp(centre - period / 2, t, charge)) / period
+
+
 def retrim_figures(t, waves, vdd, window, fref, start=DRIFT_START):
     """The re-trim run's figures from its waveforms.
 
     waves holds RETRIM_NODES by name. window is the control window's (bottom, drop from
-    vdd) in V, and margins are vctrl's distance to its nearer edge. Every band change
+    vdd) in V, and margins are the distance of vctrl, averaged over each reference
+    cycle to take out the pump's ripple, to its nearer edge. Every band change
     after the first lock counts as a re-trim. The loop is locked again when lock is high
     at the end, and fell after the last re-trim where there was one. The first re-trim
     is timed from the last rise of either window flag before it, in cycles of fref.
@@ -442,7 +452,7 @@ def retrim_figures(t, waves, vdd, window, fref, start=DRIFT_START):
     first = int(np.argmax(locked))
     changes = first + 1 + np.flatnonzero(np.diff(code[first:]) != 0)
     last = int(changes[-1]) if changes.size else first
-    vctrl = arrays["v(xpll.vctrl)"]
+    vctrl = cycle_mean(t, arrays["v(xpll.vctrl)"], 1 / fref)
     bottom, drop = window
     margin = np.minimum(vctrl - bottom, vdd - drop - vctrl)
     before = int(np.searchsorted(t, start))

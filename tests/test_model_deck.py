@@ -298,14 +298,14 @@ def retrim_waves(low=0.63, high=1.0, relock=True, retrim=True):
     t = np.arange(0, 48e-6, 2e-9)
     hold = np.where((t > 0.2e-6) & (t < 11e-6), vdd, 0.0)
     lock = np.where(t >= 14e-6, vdd, 0.0)
-    vctrl = np.where(t < 14e-6, 0.5, 0.70)
+    vctrl = np.where(t < 13e-6, 0.5, 0.70)
     vctrl = np.where((t > 16e-6) & (t < 17e-6), high, vctrl)
     vctrl = np.where(t >= 20e-6, 0.70 + (low - 0.70) * np.clip((t - 20e-6) / 10e-6, 0, 1), vctrl)
     code = np.where(t > 0.2e-6, 7, 8)
     if retrim:
         code = np.where(t >= 30e-6, 6, code)
         lock = np.where((t >= 30e-6) & (t < 33e-6), 0.0, lock)
-        vctrl = np.where(t >= 30e-6, 0.85, vctrl)
+        vctrl = np.where(t >= 30e-6, low + (0.85 - low) * np.clip((t - 30e-6) / 2e-6, 0, 1), vctrl)
         if not relock:
             lock = np.where(t >= 30e-6, 0.0, lock)
     # vc_lo from 29.3 us, 70 cycles of 100 MHz before the step, and a short blip before it
@@ -322,7 +322,7 @@ def test_retrim_figures_of_a_known_run():
     found = model.retrim_figures(t, waves, 1.71, (0.55, 0.5), 100e6)
     assert found["lock_us"] == pytest.approx(13.9, abs=0.01)
     assert found["code_locked"] == 7 and found["code_final"] == 6
-    assert found["vctrl_locked_v"] == pytest.approx(0.70)
+    assert found["vctrl_locked_v"] == pytest.approx(0.70, abs=1e-4)
     assert found["retrim_events"] == 1 and found["relocked"] == 1 and found["searches"] == 0
     assert found["retrim_us"] == pytest.approx(30.0, abs=0.01)
     assert found["vctrl_at_retrim_v"] == pytest.approx(0.63, abs=1e-4)
@@ -332,6 +332,26 @@ def test_retrim_figures_of_a_known_run():
     assert found["margin_final_v"] == pytest.approx(0.30)
     # the search's 0.5 V before the first lock does not count
     assert found["margin_least_v"] == pytest.approx(0.08, abs=1e-4)
+
+
+def test_retrim_figures_average_the_ripple_over_a_cycle():
+    t, waves = retrim_waves()
+    # a 20 mV spike in the first 2 ns of every 10 ns cycle, all through the run
+    spikes = np.where(np.round(t / 2e-9) % 5 == 0, -0.02, 0.0)
+    waves["v(xpll.vctrl)"] = waves["v(xpll.vctrl)"] + spikes
+    found = model.retrim_figures(t, waves, 1.71, (0.55, 0.5), 100e6)
+    # the spikes' cycle mean, 4 mV, is all that is left
+    assert found["margin_least_v"] == pytest.approx(0.08 - 0.004, abs=0.0015)
+    assert found["vctrl_final_v"] == pytest.approx(0.85 - 0.004, abs=0.0015)
+
+
+def test_cycle_mean_of_a_ramp_and_a_square():
+    t = np.linspace(0, 1e-6, 5001)
+    assert np.allclose(model.cycle_mean(t, 2e6 * t, 1e-8)[100:-100], 2e6 * t[100:-100], atol=1e-9)
+    square = np.where(np.floor(t / 5e-9) % 2 == 0, 1.0, 0.0)
+    assert np.allclose(model.cycle_mean(t, square, 1e-8)[100:-100], 0.5, atol=0.02)
+    with pytest.raises(ValueError):
+        model.cycle_mean(t[:10], square[:10], 1e-8)
 
 
 def test_retrim_figures_take_the_nearer_edge_either_way():
