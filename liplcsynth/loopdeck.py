@@ -5,8 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from liplcsynth import measure
-from liplcsynth.oscillator import (OPERATING_POINT, SWEEP_STEP, band_bits, has_subckt, nearest_band, prewarped,
-                                   raised_bias, run_points, warped, window_steps)
+from liplcsynth.oscillator import OPERATING_POINT, band_bits, has_subckt, nearest_band, raised_bias, run_points
 from liplcsynth.spice import SimulationError, inner, levels, read_wrdata, run
 from liplcsynth.stimulus import EDGE, reference
 
@@ -14,8 +13,6 @@ FREF = 100e6
 N = 32
 # 50 steps a cycle of the tank
 STEP = 6.25e-12
-# The settling run's tank frequency is read as a run at STEP would show it.
-SETTLE_STEP = 10e-12
 # ref falls with div for this many cycles, pump on, before the compared edge
 LEAD_CYCLES = 10
 # Half the coil's voltage at its peak current (33 mA through 3.9 ohm at tt). The
@@ -67,19 +64,18 @@ def settle_deck(ctx, code, vctrl, common_mode, raised, stop):
         "save outp outn vtune xvco.gbp xvco.gbn xvco.vgb",
     ]
     lines += band_bits(code, vdd)
-    lines += [f"tran {SETTLE_STEP} {stop:.4g} 0 {SETTLE_STEP}",
+    lines += [f"tran {STEP} {stop:.4g} 0 {STEP}",
               "wrdata settle.dat v(outp) v(outn) v(vtune) v(xvco.gbp) v(xvco.gbn) v(xvco.vgb)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def snapshot(data, stop, step=None):
+def snapshot(data, stop):
     """Node voltages at the last falling zero crossing of the tank, their means and the
     tank's frequency over the last half of the run.
 
     At that crossing the coil carries its peak current, which the kick of the loop's
     deck gives it back. vtune carries the varactor's ripple, so its value there is not its mean.
-    With step, the frequency is read as a trapezoidal run at that fixed step would show it.
     """
     t = data["time"]
     vdiff = data["v(outp)"] - data["v(outn)"]
@@ -93,8 +89,6 @@ def snapshot(data, stop, step=None):
     half = (t >= falls[falls >= stop / 2][0]) & (t <= at)
     means = {node: float(np.mean(data[f"v({node})"][half])) for node in values}
     frequency = measure.frequency(t, vdiff, 0.0, start=stop / 2)
-    if step is not None:
-        frequency = float(warped(prewarped(frequency, window_steps(t, stop / 2)), step))
     return values, means, frequency
 
 
@@ -110,11 +104,14 @@ def lock_point(ctx, fref=FREF):
     mid = ctx["vdd"] / 2
     bias = has_subckt(ctx["netlist"], "bias")
     raised = raised_bias(ctx, bias)
-    code, known = nearest_band(ctx, target, mid, raised, step=SWEEP_STEP)
+    # The band, vtune in it and the settled frequency stay at 5 and 6.25 ps. At ff codes 11
+    # and 12 lie within 0.3 MHz of the same distance from 3.2 GHz, and the 10 ps reading,
+    # 0.015 % higher there, took the other band. Read at 10 ps, the settled oscillator put
+    # the preset 3.7 mV off at ff.
+    code, known = nearest_band(ctx, target, mid, raised)
 
     # vtune in the band
-    around, _, _ = run_points(ctx, [(code, mid + dv) for dv in (-0.3, -0.15, 0.15, 0.3)], "lockpoint", raised,
-                              step=SWEEP_STEP)
+    around, _, _ = run_points(ctx, [(code, mid + dv) for dv in (-0.3, -0.15, 0.15, 0.3)], "lockpoint", raised)
     table = sorted([(r["vctrl"], r["f"]) for r in around] + [(mid, known[code])])
     vtune = np.array([v for v, _ in table])
     freq = np.array([f for _, f in table])
@@ -128,7 +125,7 @@ def lock_point(ctx, fref=FREF):
 
     # settled oscillator behind the follower
     run(settle_deck(ctx, code, guess, common_mode, raised, SETTLE_RUN), ctx["dir"], "settle")
-    values, means, frequency = snapshot(read_wrdata(Path(ctx["dir"]) / "settle.dat"), SETTLE_RUN, STEP)
+    values, means, frequency = snapshot(read_wrdata(Path(ctx["dir"]) / "settle.dat"), SETTLE_RUN)
     vctrl = guess + (target - frequency) / gain
     presets = {
         "xpll.vctrl": vctrl,

@@ -4,7 +4,6 @@ import pytest
 from liplcsynth import measure
 from liplcsynth.loopdeck import FREF, LEAD_CYCLES, locked_start, snapshot, start
 from liplcsynth.stimulus import EDGE
-from liplcsynth.oscillator import warped
 from liplcsynth.spice import SimulationError
 
 PERIOD = 1 / FREF
@@ -274,8 +273,8 @@ def test_change_refuses_garbled_input(t, v, start, stop):
 
 # settled oscillator's snapshot
 
-def settled_tank(stop=40e-9, frequency=3.2e9, sample=6.25e-12):
-    t = np.arange(0, stop, sample)
+def settled_tank(stop=40e-9, frequency=3.2e9):
+    t = np.arange(0, stop, 6.25e-12)
     phase = 2 * np.pi * frequency * t
     return {
         "time": t,
@@ -302,16 +301,6 @@ def test_snapshot_at_a_falling_zero_crossing():
 def test_snapshot_tells_frequencies_apart():
     _, _, frequency = snapshot(settled_tank(frequency=1.6e9), 40e-9)
     assert frequency == pytest.approx(1.6e9, rel=1e-5)
-
-
-def test_snapshot_reads_a_coarse_run_as_a_fine_one():
-    shown = float(warped(3.2e9, 10e-12))
-    _, _, frequency = snapshot(settled_tank(frequency=shown, sample=10e-12), 40e-9, 6.25e-12)
-    assert frequency == pytest.approx(float(warped(3.2e9, 6.25e-12)), rel=2e-6)
-    # the coarse run shows the tank 0.2 % slower than a run at 6.25 ps would
-    assert frequency / shown - 1 == pytest.approx(0.0021, abs=2e-4)
-    _, _, same = snapshot(settled_tank(frequency=shown, sample=10e-12), 40e-9, 10e-12)
-    assert same == pytest.approx(shown, rel=2e-6)
 
 
 def test_snapshot_of_a_dead_tank_fails():
