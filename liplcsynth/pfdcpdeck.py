@@ -49,6 +49,10 @@ vhold hold_s 0 0
 rhold hold_s hold 1k
 xhold vctrl hold vdd 0 vhold
 xbuf vctrl vtune ib_buf vdd 0 vbuf
+* the window comparator on vtune, as in pll, its flags into the logic's synchroniser
+xwin vtune ref vc_lo vc_hi ib_win vdd 0 vcwin
+cvclo vc_lo 0 4f
+cvchi vc_hi 0 4f
 {stimulus}
 .options method=trap
 """
