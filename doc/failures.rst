@@ -330,9 +330,12 @@ Capacitance on vtune read -0.51 pF and 2.48 pF
 
 Phase integrator on a capacitor moved the phase error
    A capacitor in place of the XSPICE integrator in the behavioural
-   oscillator saved 44 % of the solver iterations but moved the static phase
-   error by 5 to 14 ps, because div's edges fell between time steps. The
-   XSPICE integrator, whose step control resolves the edges, stays.
+   oscillator moved the static phase error by 5 to 14 ps. The cause was not
+   the integrator: ngspice forces trtol to 1 for a deck with XSPICE devices,
+   and the capacitor deck ran at the default 7, where the per-cycle offsets
+   jitter by 0.5 ps and wander by 4 ps. At the same trtol the two integrators
+   agree within 0.07 ps, so the bench now keeps the phase on a capacitor and
+   runs its loop and balance decks at trtol 1.5.
 
 Static phase error followed the wait after pump enable
    At ss the phase error was 31.9 ps after a 100 ns wait and 30.0 ps after
@@ -585,6 +588,27 @@ Model started off its own lock point
    (0.8316 V against 0.8905 V at ss), so its div drifted before the step.
    The bench starts the model at its own lock vctrl from its band table.
 
+First edge swallowed after the operating point
+   The operating point leaves the detector's NAND stacks near 0 V, where a
+   running detector holds them at 0.6 to 1.1 V. The first reset then fired
+   about 10 ps early and swallowed the first DN pulse at ss, each lock began
+   with an 8 mV kick on vctrl, and a quarter of the ss lock ends needed the
+   40-cycle retry. The lock decks now start those nodes where the fine
+   balance run leaves them 1 ns before its last div edge, and no lock end
+   of nine runs retried (pfdcp bench, tt, ss and ff, nominal and two samples).
+
+Every deck's operating point in gmin stepping
+   Each of the pfdcp bench's eleven operating points took about 400
+   iterations and 1.2 to 1.5 CPU s. The pump deck now writes its operating
+   point and the balance and lock decks take it as .nodeset, and the gain
+   deck starts from the band deck's. With the fix above a run fell from about
+   93 to 63 CPU s.
+
+A 24-cycle lock is too short
+   With 24 lock cycles, a tt sample's low end started 1.0 ps off and still
+   moved 0.96 ps over its last 20 cycles, on the slow tail of C1. The lock
+   stays at 28 cycles.
+
 Drawn detector-pump cell
 ------------------------
 
@@ -706,6 +730,71 @@ Faster reset gave runt pulses
    the reset is not made faster. The schematic's on-time at ff is now 72 ps,
    and the cell bench's charge slope there reads 190 uA against 50 uA
    because pulses near zero offset do not fully form.
+
+Monitors
+--------
+
+Offset of a latch fed straight from the StrongARM
+   An SR latch on the StrongARM's outputs loaded them unequally with its
+   state and gave the comparator 13 to 20 mV of offset. Inverters now buffer
+   both outputs into a NOR latch.
+
+Standard-Vt comparator pair at 0.58 V
+   With nfet_01v8 inputs the comparator made no decision at a common mode of
+   0.58 V at ss and ff, -40 C. The pair is nfet_01v8_lvt, W 20 L 0.5 with a
+   4 um latch, which gives a 3-sigma offset of 9.3 mV at ss and 0.99 V (40
+   samples) and 48.8 uW at ff. At 1.25 V of common mode the offset is 11.65
+   mV, but neither monitor decides there: the duty monitor's inputs sit near
+   0.41 and 0.58 vdd and the window's near 0.51 vdd.
+
+Comparator tail biased from ib
+   A tail current mirrored from ib left no decision at 0.58 V, ss, -40 C.
+   The comparator is fully dynamic and its ib is unused.
+
+One average shared by both comparators
+   A common average node took both comparators' kicks of about 40 fC, and
+   the lower trip landed at 0.804 V against a 0.756 V tap, 2.7 % of duty
+   high at tt. Each comparator input now has its own network (40 kohm into
+   250 fF, then 10 kohm into 500 fF), and each tap a ladder of its own with
+   the same Thevenin resistance and load, so the kicks cancel. A shared
+   ladder also left the lower tap 0.3 % off for 300 ns after start-up.
+
+Average of real edges below duty times vdd
+   The output buffer's edges put the average of clk_out under duty times vdd
+   by 0.65 to 0.88 % at 42 % and 0.35 to 0.67 % at 58 % over ss, tt and ff,
+   against the 0.3 % budgeted. The taps sit at 0.4118 and 0.575 vdd to match,
+   which leaves the trips within about 0.2 % of 42 and 58 % at the corners.
+   They follow the buffer's edges and must move with them.
+
+Monitor bench on a ramp
+   A plain duty ramp cost 70 CPU s a run with the bias block in the deck,
+   and a ramp stepped coarsely enough to be cheap added 0.2 to 0.3 % to the
+   clock's average. The bench servoes the duty onto each trip and reads the
+   trip on the filters' outputs, averaged over a ref cycle, then maps that
+   level to duty of clk in a short fine-step run of the buffer's last stages.
+   Without lead the servo overshot by 0.77 % at an ss sample and never came
+   back; a 30 ns lead fixed it.
+
+Window's lower divider reversed
+   The lower divider's resistors were swapped, so vc_lo never set. They are
+   now three units on the vtune side, as drawn in the header.
+
+Window's kicks moved its trips
+   One tap with 400 fF against 200 fF on the signal inputs took unequal
+   kicks from the comparators, which moved the trips by tens of millivolts.
+   Each comparator now has a tap of its own with the same capacitance as its
+   partner input, and the thresholds sit within 1.2 mV.
+
+Window's kickback spur at ff
+   With a 0.2 pF filter capacitor the comparators' kicks left -81.5 dBc of
+   spur on vtune at ff. At 0.4 pF it is -88.4 dBc (vcwin bench, ff).
+
+Window bench at 49 CPU s
+   Slow ramps across the filter's lag, a DC sweep that fell to gmin stepping
+   at every point and 23 unit resistors made the first bench take 49 CPU s.
+   Each ramp now starts from its own operating point, the trip is read at
+   the comparator inputs and mapped to vtune through two operating points,
+   and nine long resistors replace the units: 16 to 21 CPU s a corner.
 
 Noise budget
 ------------
@@ -864,3 +953,22 @@ Review's margin figures taken at 50 uA
    57.8 deg). The measured loop meets the rows because the ff Kvco is 103 to
    189 MHz/V and C2 0.22 to 0.28 pF. Both review figures stay in the tests
    as listed misses.
+
+Model's pump drives vctrl below ground
+   At the start of ACQUIRE in the model's lock run (tt, 98 MHz, CI run of
+   1fedd96) vctrl falls to -1.54 V and stays under 0 V for 130 ns, because
+   the model's pump is a current linear in vctrl with no limit near the
+   rails. The transistor pump can't do that. Lock time keeps 5.8 us of
+   margin; the pump's limit near the rails is not in the model yet.
+
+Model's oscillator without pre-charge
+   The model's doublet state relaxes from vtune's rise from 0 V at power-up,
+   so the output falls about 0.22 % during the first count, some 0.3 count
+   on that window. The transistor oscillator's pre-charge removes this; the
+   model does not carry pre yet.
+
+Follower pole moved by the deck's number format
+   Moving the follower's deck into a file with its values as .param moved
+   the fitted pole from 27.84 to 27.82 MHz at tt and the least margin by
+   0.004 deg. The literal text gives the old result exactly. The pole is read
+   as good to about 0.1 %.
