@@ -221,12 +221,12 @@ def recorded(text):
     rows, row = [], None
     for line in text.splitlines():
         first = re.match(r"^   \* - (.*)$", line)
-        more = re.match(r"^     - (.*)$", line)
+        more = re.match(r"^     -(?: (.*))?$", line)
         if first:
             row = [first.group(1)]
             rows.append(row)
         elif more and row is not None:
-            row.append(more.group(1))
+            row.append(more.group(1) or "")
     if not rows:
         return []
     keys = {title: key for key, title, _ in COLUMNS}
@@ -263,7 +263,7 @@ def document(rows, earlier=""):
              "   * - Figure"] + [f"     - {run['corner']} {run['case']}" for run in runs]
     for key, title, _ in COLUMNS:
         lines.append(f"   * - {title}")
-        lines += [f"     - {run[key]}" for run in runs]
+        lines += [f"     - {run[key]}".rstrip() for run in runs]
     return "\n".join(lines) + "\n"
 
 

@@ -15,13 +15,14 @@ bandwidth and margin and its lock time from reset release.
 | oscillator | vco.va | two states x, y turning at f/4, pulled back to the unit circle | `liplcsynth.bandtable`: 16 bands at vdd/2, two bands over the lock range |
 | varactor gates' doublet | vco.va | a state that follows vtune with tau; the table reads vtune less share of the difference | `liplcsynth.oscillator.doublet`: a 40 mV step at both ends of the lock range |
 | start-up settling | vco.va | a fractional frequency error held until the first count, then decaying with one time constant | `liplcsynth.startup`: the start-up bench's slow run and sensitivities at the bench's corner and fref |
+| slow drift | vco.va | a fractional frequency offset ramped in over a set time | the drift bench's hold points at both ends of the temperature range (`make retrim` only) |
 | dividers | loop.sp | x's rising zero crossing after the CML and cml2cmos delays, then three toggling flip-flops (tspc8) | `liplcsynth.divider`: the chain from a 3.2 GHz tank stand-in |
 | detector | loop.sp | two latches on the falling edges, cleared together | `liplcsynth.detector`: delays, on-times and net charge for coincident edges |
 | pump | loop.sp | UP sinks, DN sources, each current linear in vctrl | `liplcsynth.pump`: UP or DN held, vctrl held at vdd/2 +- 0.3 V |
 | filter | loop.sp | R, C1 and C2, C2 holding everything else on vctrl | `liplcsynth.loopfilter`: impedance of vctrl from 10 kHz to 10 MHz |
 | hold | loop.sp | Thevenin source of vhold, switched by hold | `liplcsynth.loopfilter`: two operating points |
 | follower | loop.sp | vdd/2 + offset + gain (vctrl - vdd/2) through one pole | `liplcsynth.follower`: a 20 mV step into the running oscillator |
-| vtune window | loop.sp | two comparators on vtune, sampled on ref | taps of the architecture, 0.62 V and vdd - 0.57 V |
+| vtune window | loop.sp | two comparators on vtune, sampled on ref | taps of the architecture, 0.62 V and vdd - 0.57 V; `make retrim` sets vcwin's measured trip points (`liplcsynth.window`) |
 | logic | pll_ctrl_cosim.sv | pll_ctrl with its ports packed into one input and one output vector | |
 
 The tank's 1/f^2 is 4 pi^2 L times its capacitance, so the bank and the
@@ -119,6 +120,17 @@ therefore taken with the weaker current. The detector's on-times are measured
 at the steering pairs' inputs, but what the pump delivers also depends on its
 own switching, so the model keeps their sum and splits it to give the net
 charge that the transistor pump leaves for coincident edges.
+
+## Re-trim under a slow drift
+
+`make retrim` runs `tools/vco_drift.py --retrim` at one corner. It takes the
+drift bench's worst target of each direction at 1.71 V, measures the model's
+blocks at the start's temperature, and runs the lock deck on from the first
+lock while the tank's frequency ramps by `osc_drift_error` from
+`osc_drift_start` over `osc_drift_time` (instance parameters of pll_model,
+none by default). The window comparators switch at vcwin's trip points at the
+end's temperature, so the logic sees vc_lo or vc_hi as the transistor window
+would give them. doc/retrim.rst holds the runs and their figures.
 
 ## Running it by hand
 
