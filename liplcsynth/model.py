@@ -376,9 +376,10 @@ def model_step(ctx, fit, code, vctrl, error, stop, start=None, fref=None):
 
 # Re-trim under a slow drift of the tank
 
-# The drift starts after the first lock and ramps over DRIFT_TIME, 25 times the loop's
-# time constant, so vctrl moves only a few mV past the trip point in the 64 cycles that
-# the window flag is held. DRIFT_AFTER leaves the loop time to lock again.
+# The drift starts after the first lock and ramps over DRIFT_TIME, some 160 times the
+# loop's time constant. vctrl still runs on about 10 mV past the trip point in the 67
+# cycles from the window flag to the step, which a real temperature drift would not.
+# DRIFT_AFTER leaves the loop time to lock again.
 DRIFT_START = 20e-6
 DRIFT_TIME = 20e-6
 DRIFT_AFTER = 8e-6

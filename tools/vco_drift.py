@@ -188,9 +188,10 @@ The ramp is the drift measured at the bench's target, made larger where
 needed, in the same direction, so that the frozen code's lock point at the end
 is as far out as the drift bench's. The run then covers the bound's residual
 on top of the measured drift. Both drifts are listed. The ramp is
-compressed in time, but it is still about 25 times slower than the loop, so
-vctrl runs on past the trip point only for the 67 cycles from the flag to the
-step (64 held, two of the synchroniser, one of the code register).
+compressed in time, but it still lasts some 160 times the loop's time
+constant. vctrl does run on past the trip point for the 67 cycles from the
+flag to the step (64 held, two of the synchroniser, one of the code
+register), about 10 mV at ss, which a real temperature drift would not.
 
 Margins are vctrl's distance to the nearer edge of the control window (0.55 V
 to vdd - 0.5 V), the least one taken from the first lock to the end of the
