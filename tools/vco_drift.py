@@ -193,13 +193,15 @@ constant. vctrl does run on past the trip point for the 67 cycles from the
 flag to the step (64 held, two of the synchroniser, one of the code
 register), about 10 mV at ss, which a real temperature drift would not.
 
-Margins are vctrl's distance to the nearer edge of the control window (0.55 V
-to vdd - 0.5 V), the least one taken from the first lock to the end of the
-run, pump ripple included, so it holds the overshoot past the trip point and
-the second acquisition. "Locked again" is 1 when lock fell after the last
-band change and is high at the end. Every figure is from the model, but for
-the drift bench's and the trip points, which come from transistor runs of the
-schematic at the same corner.
+Margins are the distance of vctrl, averaged over each reference cycle to take
+out the pump's ripple, to the nearer edge of the control window (0.55 V to
+vdd - 0.5 V). The least one is taken from the first lock to the end of the
+run, so it holds the overshoot past the trip point and the second
+acquisition. "Locked again" is 1 when lock is high at the end and, where the
+band changed, fell after the change. The CPU time is the corner's whole run:
+the drift measurement, both fits and both runs. Every figure is from the
+model, but for the drift bench's and the trip points, which come from
+transistor runs of the schematic at the same corner.
 
 """
 
