@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from liplcsynth.measure import RATIO, crossings, worst_max, worst_min
-from liplcsynth.oscillator import (SWEEP_STEP, band_bits, doublet, has_subckt, raised_bias, real_loads, run_points,
-                                   tank_frequency, testbench, vtune_capacitance)
+from liplcsynth.oscillator import (DOUBLET_FAST, SWEEP_STEP, band_bits, doublet, has_subckt, raised_bias, real_loads,
+                                   run_points, tank_frequency, testbench, vtune_capacitance)
 from liplcsynth.spice import SimulationError, cpu_seconds, read_wrdata, run, signoff_context
 
 F_LOW, F_HIGH = 3.136e9, 3.264e9
@@ -265,7 +265,8 @@ def main():
     }
     for g in gates:
         print(f"# code {g['code']}, vtune {g['vtune']:.3f} V: settled {g['settled'] / 1e6:.1f} MHz/V, "
-              f"50 to 100 ns after the step {g['fast'] / 1e6:.1f} MHz/V, share {g['share']:.4f}, "
+              f"{DOUBLET_FAST[0] * 1e9:.0f} to {DOUBLET_FAST[1] * 1e9:.0f} ns after the step {g['fast'] / 1e6:.1f} MHz/V, "
+              f"share {g['share']:.4f}, "
               f"tau {g['tau'] * 1e6:.2f} us")
     least = min(gates, key=lambda g: g["ratio"])
     figures.update({

@@ -403,8 +403,12 @@ SERVO_LOWPASS = 1e-9
 DOUBLET_DELTA = 0.04
 DOUBLET_STEP = 25e-9
 DOUBLET_SETTLED = (15e-9, 25e-9)
-DOUBLET_WINDOWS = ((2e-9, 10e-9), (10e-9, 30e-9), (30e-9, 50e-9), (50e-9, 75e-9), (75e-9, 100e-9))
-DOUBLET_FAST = (50e-9, 100e-9)
+# The windows end 30 ns after the step. Later on the two copies drift apart by an amount
+# that follows the time step: over 50 to 100 ns the lower end's ratio at tt read 0.94,
+# 0.95, 0.87, 0.90 and 0.91 at 5, 7.5, 10, 12.5 and 15 ps, where over 10 to 30 ns it
+# reads 0.90 to 0.92. The shorter run also halves the doublet's CPU time.
+DOUBLET_WINDOWS = ((2e-9, 10e-9), (10e-9, 20e-9), (20e-9, 30e-9))
+DOUBLET_FAST = (10e-9, 30e-9)
 # Ten steps a ns: at 20 ps the frequency wanders by MHz.
 DOUBLET_TSTEP = 10e-12
 # stand-in for the first cmldiv2 and outbuf inputs, which take most of the run's steps
@@ -514,6 +518,10 @@ def doublet_gains(settled_run, step_run, inside, step=DOUBLET_STEP):
     """
     if not inside:
         raise ValueError("a zero step")
+    for record, end in ((settled_run, DOUBLET_SETTLED[1]), (step_run, step + DOUBLET_WINDOWS[-1][1])):
+        t = np.asarray(record[0], dtype=float)
+        if t.size == 0 or t[-1] < end:
+            raise ValueError(f"a run ends before {end * 1e9:.1f} ns")
 
     def gain(record, start, end):
         t, held, moved = record
@@ -627,7 +635,7 @@ def doublet(ctx, bias, raised, points, name="doublet"):
     DOUBLET_DELTA towards vdd/2.
 
     The share is fitted to the fast gain's windows, with the time constant that the
-    gates' network has at the operating point scaled to the running share. About 15
+    gates' network has at the operating point scaled to the running share. About 10
     CPU s a point. Benches that close the loop on a behavioural oscillator take share
     and tau from here at their lock point.
     """

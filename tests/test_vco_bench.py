@@ -463,7 +463,7 @@ def tank(phase_rate, stop, step=10e-12):
 
 def doublet_runs(kvco, share, tau, inside):
     """A settled run and a step run of the two copies, the stepped one's gain kvco (1 - share exp(-t / tau))."""
-    settled_stop = DOUBLET_STEP
+    settled_stop = DOUBLET_STEP + 0.2e-9
     t, held = tank(lambda t: np.full_like(t, F0), settled_stop)
     _, moved = tank(lambda t: np.full_like(t, F0 + kvco * inside), settled_stop)
     settled = (t, held, moved)
@@ -512,7 +512,7 @@ def test_doublet_gains_refuse_a_fast_gain_beyond_the_settled_one():
 
 def test_doublet_gains_need_whole_records():
     settled, (t, held, moved) = doublet_runs(-150e6, 0.1, 2e-6, 0.04)
-    short = t < DOUBLET_STEP + 60e-9
+    short = t < DOUBLET_STEP + DOUBLET_WINDOWS[-1][1] - 5e-9
     with pytest.raises(ValueError):
         doublet_gains(settled, (t[short], held[short], moved[short]), 0.04)
     with pytest.raises(ValueError):
