@@ -4,7 +4,9 @@ Crossings
 The specification's corners pair slow transistors with high resistors and
 capacitors, a hot and low supply, and fast transistors with the opposite. The
 crossings pair them the other way. Each block's shortest bench runs once at
-each of them, and so do the model and jitter benches. The figures come without
+each of them, and so do the model and jitter benches. The window comparator's
+bench has no rows, so its trip points, kickback spur and power are listed as
+printed. The figures come without
 mismatch samples and were written by ``tools/crossings.py`` from runs at the
 commits listed, where a + marks a tree with uncommitted changes to its
 circuits or benches. The benches that hold the drawn pfdcp (pfdcp, model and
@@ -61,7 +63,7 @@ corner.
 Results
 -------
 
-Runs that failed or missed a binding row: drift at slow_cold, drift at fast_rc_high, model at slow_cold, model at fast_hot, model at fast_rc_high, jitter at slow_cold, jitter at fast_hot. A stretch row was missed by pfdcp at fast_hot.
+Runs that failed or missed a binding row: model at fast_hot, model at fast_rc_high, jitter at slow_cold.
 
 .. list-table::
    :header-rows: 1
@@ -270,34 +272,230 @@ Runs that failed or missed a binding row: drift at slow_cold, drift at fast_rc_h
      - 50.495 % (at least 45, at most 55) at fast_rc_high
      - 16
      - cf6e587
+   * - dutymon
+     - slow_cold
+     - trip_lo_pct
+     - printed
+     - 42.473
+     - 10
+     - df3c122+
+   * - dutymon
+     - slow_cold
+     - trip_hi_pct
+     - printed
+     - 58.406
+     - 10
+     - df3c122+
+   * - dutymon
+     - slow_cold
+     - power_mw
+     - printed
+     - 0.0851
+     - 10
+     - df3c122+
+   * - dutymon
+     - fast_hot
+     - trip_lo_pct
+     - printed
+     - 41.673
+     - 9
+     - df3c122+
+   * - dutymon
+     - fast_hot
+     - trip_hi_pct
+     - printed
+     - 57.746
+     - 9
+     - df3c122+
+   * - dutymon
+     - fast_hot
+     - power_mw
+     - printed
+     - 0.1094
+     - 9
+     - df3c122+
+   * - dutymon
+     - slow_rc_low
+     - trip_lo_pct
+     - printed
+     - 41.806
+     - 9
+     - df3c122+
+   * - dutymon
+     - slow_rc_low
+     - trip_hi_pct
+     - printed
+     - 57.755
+     - 9
+     - df3c122+
+   * - dutymon
+     - slow_rc_low
+     - power_mw
+     - printed
+     - 0.105
+     - 9
+     - df3c122+
+   * - dutymon
+     - fast_rc_high
+     - trip_lo_pct
+     - printed
+     - 42.016
+     - 12
+     - df3c122+
+   * - dutymon
+     - fast_rc_high
+     - trip_hi_pct
+     - printed
+     - 58.151
+     - 12
+     - df3c122+
+   * - dutymon
+     - fast_rc_high
+     - power_mw
+     - printed
+     - 0.1107
+     - 12
+     - df3c122+
+   * - vcwin
+     - slow_cold
+     - trip_lo_v
+     - printed
+     - 0.5894
+     - 17
+     - 7fa20a7+
+   * - vcwin
+     - slow_cold
+     - trip_hi_v
+     - printed
+     - 1.1704
+     - 17
+     - 7fa20a7+
+   * - vcwin
+     - slow_cold
+     - kick_spur_dbc
+     - printed
+     - -104.04
+     - 17
+     - 7fa20a7+
+   * - vcwin
+     - slow_cold
+     - power_uw
+     - printed
+     - 60.28
+     - 17
+     - 7fa20a7+
+   * - vcwin
+     - fast_hot
+     - trip_lo_v
+     - printed
+     - 0.59
+     - 16
+     - 7fa20a7+
+   * - vcwin
+     - fast_hot
+     - trip_hi_v
+     - printed
+     - 1.1711
+     - 16
+     - 7fa20a7+
+   * - vcwin
+     - fast_hot
+     - kick_spur_dbc
+     - printed
+     - -88.78
+     - 16
+     - 7fa20a7+
+   * - vcwin
+     - fast_hot
+     - power_uw
+     - printed
+     - 74.25
+     - 16
+     - 7fa20a7+
+   * - vcwin
+     - slow_rc_low
+     - trip_lo_v
+     - printed
+     - 0.5905
+     - 17
+     - 7fa20a7+
+   * - vcwin
+     - slow_rc_low
+     - trip_hi_v
+     - printed
+     - 1.1686
+     - 17
+     - 7fa20a7+
+   * - vcwin
+     - slow_rc_low
+     - kick_spur_dbc
+     - printed
+     - -89.6
+     - 17
+     - 7fa20a7+
+   * - vcwin
+     - slow_rc_low
+     - power_uw
+     - printed
+     - 71.74
+     - 17
+     - 7fa20a7+
+   * - vcwin
+     - fast_rc_high
+     - trip_lo_v
+     - printed
+     - 0.6516
+     - 21
+     - 7fa20a7+
+   * - vcwin
+     - fast_rc_high
+     - trip_hi_v
+     - printed
+     - 1.2936
+     - 21
+     - 7fa20a7+
+   * - vcwin
+     - fast_rc_high
+     - kick_spur_dbc
+     - printed
+     - -100.93
+     - 21
+     - 7fa20a7+
+   * - vcwin
+     - fast_rc_high
+     - power_uw
+     - printed
+     - 77.28
+     - 21
+     - 7fa20a7+
    * - drift
      - slow_cold
      - drift_window
-     - missed
-     - -0.0432 V (at least 0) at ss temp=-40.0 vdd=1.71
-     - 243
-     - 084a660
+     - met
+     - 0.0399 V (at least 0) at ss temp=-40.0 vdd=1.71
+     - 204
+     - df3c122+
    * - drift
      - fast_hot
      - drift_window
      - met
-     - 0.0439 V (at least 0) at ff temp=125.0 vdd=1.71
-     - 265
-     - 084a660
+     - 0.0442 V (at least 0) at ff temp=125.0 vdd=1.71
+     - 214
+     - df3c122+
    * - drift
      - slow_rc_low
      - drift_window
      - met
-     - 0.0147 V (at least 0) at slow_rc_low
-     - 214
-     - 084a660
+     - 0.0405 V (at least 0) at slow_rc_low
+     - 197
+     - df3c122+
    * - drift
      - fast_rc_high
      - drift_window
-     - missed
-     - -0.0474 V (at least 0) at fast_rc_high
-     - 226
-     - 084a660
+     - met
+     - 0.039 V (at least 0) at fast_rc_high
+     - 219
+     - df3c122+
    * - vco
      - slow_cold
      - range_low
@@ -414,223 +612,223 @@ Runs that failed or missed a binding row: drift at slow_cold, drift at fast_rc_h
      - slow_cold
      - spe
      - met
-     - 23.26 ps (at most 80) at ss temp=-40.0 vdd=1.71
-     - 127
-     - cf6e587
+     - 39.94 ps (at most 80) at ss temp=-40.0 vdd=1.71
+     - 107
+     - 0a62305+
    * - pfdcp
      - slow_cold
      - spe_tight
      - met
-     - 23.26 ps (at most 40) at ss temp=-40.0 vdd=1.71
-     - 127
-     - cf6e587
+     - 39.94 ps (at most 40) at ss temp=-40.0 vdd=1.71
+     - 107
+     - 0a62305+
    * - pfdcp
      - slow_cold
      - ref_spur
      - met
-     - -88.45 dBc (at most -45) at ss temp=-40.0 vdd=1.71
-     - 127
-     - cf6e587
+     - -83.08 dBc (at most -45) at ss temp=-40.0 vdd=1.71
+     - 107
+     - 0a62305+
    * - pfdcp
      - fast_hot
      - spe
      - met
-     - 45.6 ps (at most 80) at ff temp=125.0 vdd=1.71
-     - 68
-     - cf6e587
+     - 32.84 ps (at most 80) at ff temp=125.0 vdd=1.71
+     - 103
+     - 0a62305+
    * - pfdcp
      - fast_hot
      - spe_tight
-     - missed (stretch)
-     - 45.6 ps (at most 40) at ff temp=125.0 vdd=1.71
-     - 68
-     - cf6e587
+     - met
+     - 32.84 ps (at most 40) at ff temp=125.0 vdd=1.71
+     - 103
+     - 0a62305+
    * - pfdcp
      - fast_hot
      - ref_spur
      - met
-     - -72.9 dBc (at most -45) at ff temp=125.0 vdd=1.71
-     - 68
-     - cf6e587
+     - -76.59 dBc (at most -45) at ff temp=125.0 vdd=1.71
+     - 103
+     - 0a62305+
    * - pfdcp
      - slow_rc_low
      - spe
      - met
-     - 34.77 ps (at most 80) at slow_rc_low
-     - 181
-     - cf6e587
+     - 39.55 ps (at most 80) at slow_rc_low
+     - 107
+     - 0a62305+
    * - pfdcp
      - slow_rc_low
      - spe_tight
      - met
-     - 34.77 ps (at most 40) at slow_rc_low
-     - 181
-     - cf6e587
+     - 39.55 ps (at most 40) at slow_rc_low
+     - 107
+     - 0a62305+
    * - pfdcp
      - slow_rc_low
      - ref_spur
      - met
-     - -70.29 dBc (at most -45) at slow_rc_low
-     - 181
-     - cf6e587
+     - -71.26 dBc (at most -45) at slow_rc_low
+     - 107
+     - 0a62305+
    * - pfdcp
      - fast_rc_high
      - spe
      - met
-     - 24.44 ps (at most 80) at fast_rc_high
-     - 113
-     - cf6e587
+     - 16.27 ps (at most 80) at fast_rc_high
+     - 118
+     - 0a62305+
    * - pfdcp
      - fast_rc_high
      - spe_tight
      - met
-     - 24.44 ps (at most 40) at fast_rc_high
-     - 113
-     - cf6e587
+     - 16.27 ps (at most 40) at fast_rc_high
+     - 118
+     - 0a62305+
    * - pfdcp
      - fast_rc_high
      - ref_spur
      - met
-     - -90.95 dBc (at most -45) at fast_rc_high
-     - 113
-     - cf6e587
+     - -80.51 dBc (at most -45) at fast_rc_high
+     - 118
+     - 0a62305+
    * - model
      - slow_cold
+     - bw_low
+     - met
+     - 1.49088 MHz (at least 1.2) at ss fref=98000000.0 temp=-40.0 vdd=1.71; 2 values from 1.4909 to 1.5544
+     - 394
+     - 0a62305+
+   * - model
+     - slow_cold
+     - bw_high
+     - met
+     - 2.63418 MHz (at most 3) at ss fref=102000000.0 temp=-40.0 vdd=1.71; 2 values from 2.6023 to 2.6342
+     - 394
+     - 0a62305+
+   * - model
+     - slow_cold
+     - phase_margin
+     - met
+     - 53.3667 deg (at least 50) at ss fref=98000000.0 temp=-40.0 vdd=1.71; 2 values from 53.367 to 54.775
+     - 394
+     - 0a62305+
+   * - model
+     - slow_cold
+     - lock_time
+     - met
+     - 14.196 us (at most 20) at ss fref=98000000.0 temp=-40.0 vdd=1.71; 2 values from 13.527 to 14.196
+     - 394
+     - 0a62305+
+   * - model
+     - fast_hot
      - bw_low
      - missed
-     - 1.14694 MHz (at least 1.2) at ss fref=98000000.0 temp=-40.0 vdd=1.71; 2 values from 1.1469 to 1.1935, 2 outside
-     - 287
-     - 084a660
-   * - model
-     - slow_cold
-     - bw_high
-     - met
-     - 1.89646 MHz (at most 3) at ss fref=102000000.0 temp=-40.0 vdd=1.71; 2 values from 1.8755 to 1.8965
-     - 287
-     - 084a660
-   * - model
-     - slow_cold
-     - phase_margin
-     - met
-     - 57.8429 deg (at least 50) at ss fref=98000000.0 temp=-40.0 vdd=1.71; 2 values from 57.843 to 58.698
-     - 287
-     - 084a660
-   * - model
-     - slow_cold
-     - lock_time
-     - met
-     - 13.094 us (at most 20) at ss fref=98000000.0 temp=-40.0 vdd=1.71; 2 values from 12.586 to 13.094
-     - 287
-     - 084a660
-   * - model
-     - fast_hot
-     - bw_low
-     - not measured
-     - 2 of 2 runs gave no value: at ff fref=98000000.0 temp=125.0 vdd=1.71, the command of bench model exited with 1: model bench failed: the filter node does not fit R, C1, C2 and the op amp's input (worst error 0.029); see build/crossings/model/fast_hot/spec/model/ff_fref_98000000.0_temp_125.0_vdd_1.71/command.log
-     - 162
-     - 084a660
+     - 1.1327 MHz (at least 1.2) at ff fref=98000000.0 temp=125.0 vdd=1.71; 2 values from 1.1327 to 1.1503, 2 outside
+     - 375
+     - 0a62305+
    * - model
      - fast_hot
      - bw_high
-     - not measured
-     - 2 of 2 runs gave no value: at ff fref=98000000.0 temp=125.0 vdd=1.71, the command of bench model exited with 1: model bench failed: the filter node does not fit R, C1, C2 and the op amp's input (worst error 0.029); see build/crossings/model/fast_hot/spec/model/ff_fref_98000000.0_temp_125.0_vdd_1.71/command.log
-     - 162
-     - 084a660
+     - met
+     - 2.20776 MHz (at most 3) at ff fref=102000000.0 temp=125.0 vdd=1.71; 2 values from 2.1972 to 2.2078
+     - 375
+     - 0a62305+
    * - model
      - fast_hot
      - phase_margin
-     - not measured
-     - 2 of 2 runs gave no value: at ff fref=98000000.0 temp=125.0 vdd=1.71, the command of bench model exited with 1: model bench failed: the filter node does not fit R, C1, C2 and the op amp's input (worst error 0.029); see build/crossings/model/fast_hot/spec/model/ff_fref_98000000.0_temp_125.0_vdd_1.71/command.log
-     - 162
-     - 084a660
+     - met
+     - 56.5042 deg (at least 50) at ff fref=98000000.0 temp=125.0 vdd=1.71; 2 values from 56.504 to 57.004
+     - 375
+     - 0a62305+
    * - model
      - fast_hot
      - lock_time
-     - not measured
-     - 2 of 2 runs gave no value: at ff fref=98000000.0 temp=125.0 vdd=1.71, the command of bench model exited with 1: model bench failed: the filter node does not fit R, C1, C2 and the op amp's input (worst error 0.029); see build/crossings/model/fast_hot/spec/model/ff_fref_98000000.0_temp_125.0_vdd_1.71/command.log
-     - 162
-     - 084a660
+     - met
+     - 14.1552 us (at most 20) at ff fref=98000000.0 temp=125.0 vdd=1.71; 2 values from 13.596 to 14.155
+     - 375
+     - 0a62305+
    * - model
      - slow_rc_low
      - bw_low
      - met
-     - 1.30867 MHz (at least 1.2) at slow_rc_low fref=102000000.0; 2 values from 1.3087 to 1.3118
-     - 213
-     - 084a660
+     - 1.51016 MHz (at least 1.2) at slow_rc_low fref=98000000.0; 2 values from 1.5102 to 1.5123
+     - 378
+     - 0a62305+
    * - model
      - slow_rc_low
      - bw_high
      - met
-     - 2.03023 MHz (at most 3) at slow_rc_low fref=102000000.0; 2 values from 2.0159 to 2.0302
-     - 213
-     - 084a660
+     - 2.39907 MHz (at most 3) at slow_rc_low fref=102000000.0; 2 values from 2.3932 to 2.3991
+     - 378
+     - 0a62305+
    * - model
      - slow_rc_low
      - phase_margin
      - met
-     - 57.3456 deg (at least 50) at slow_rc_low fref=98000000.0; 2 values from 57.346 to 57.39
-     - 213
-     - 084a660
+     - 60.9148 deg (at least 50) at slow_rc_low fref=98000000.0; 2 values from 60.915 to 61.107
+     - 378
+     - 0a62305+
    * - model
      - slow_rc_low
      - lock_time
      - met
-     - 13.094 us (at most 20) at slow_rc_low fref=98000000.0; 2 values from 12.586 to 13.094
-     - 213
-     - 084a660
+     - 14.0735 us (at most 20) at slow_rc_low fref=98000000.0; 2 values from 13.616 to 14.073
+     - 378
+     - 0a62305+
    * - model
      - fast_rc_high
      - bw_low
      - missed
-     - 0.949971 MHz (at least 1.2) at fast_rc_high fref=98000000.0; 2 values from 0.94997 to 0.95318, 2 outside
-     - 308
-     - 084a660
+     - 1.13713 MHz (at least 1.2) at fast_rc_high fref=98000000.0; 2 values from 1.1371 to 1.1401, 2 outside
+     - 429
+     - 0a62305+
    * - model
      - fast_rc_high
      - bw_high
      - met
-     - 2.10904 MHz (at most 3) at fast_rc_high fref=102000000.0; 2 values from 2.0813 to 2.109
-     - 308
-     - 084a660
+     - 2.58952 MHz (at most 3) at fast_rc_high fref=102000000.0; 2 values from 2.5521 to 2.5895
+     - 429
+     - 0a62305+
    * - model
      - fast_rc_high
      - phase_margin
      - missed
-     - 41.6533 deg (at least 50) at fast_rc_high fref=98000000.0; 2 values from 41.653 to 43.801, 2 outside
-     - 308
-     - 084a660
+     - 42.3816 deg (at least 50) at fast_rc_high fref=98000000.0; 2 values from 42.382 to 44.279, 2 outside
+     - 429
+     - 0a62305+
    * - model
      - fast_rc_high
      - lock_time
      - met
-     - 13.094 us (at most 20) at fast_rc_high fref=98000000.0; 2 values from 12.665 to 13.094
-     - 308
-     - 084a660
+     - 14.0736 us (at most 20) at fast_rc_high fref=98000000.0; 2 values from 13.527 to 14.074
+     - 429
+     - 0a62305+
    * - jitter
      - slow_cold
      - jitter
      - not measured
-     - 1 of 1 runs gave no value: at ss temp=-40.0 vdd=1.71, the command of bench jitter exited with 1: cpu_s = 125; see build/crossings/jitter/slow_cold/spec/jitter/ss_temp\_-40.0_vdd_1.71/command.log (jitter bench failed: the kicks leave too much of the cycle unvisited)
-     - 125
-     - 084a660
+     - 1 of 1 runs gave no value: at ss temp=-40.0 vdd=1.71, the command of bench jitter exited with 1: cpu_s = 193; see build/crossings/jitter/slow_cold/spec/jitter/ss_temp\_-40.0_vdd_1.71/command.log (jitter bench failed: the kicks leave too much of the cycle unvisited)
+     - 193
+     - 0a62305+
    * - jitter
      - fast_hot
      - jitter
-     - not measured
-     - 1 of 1 runs gave no value: at ff temp=125.0 vdd=1.71, the command of bench jitter exited with 1: jitter bench failed: the filter node does not fit R, C1, C2 and the op amp's input (worst error 0.029); see build/crossings/jitter/fast_hot/spec/jitter/ff_temp_125.0_vdd_1.71/command.log
-     - 28
-     - 084a660
+     - met
+     - 0.627 ps (at most 1.5) at ff temp=125.0 vdd=1.71
+     - 228
+     - 0a62305+
    * - jitter
      - slow_rc_low
      - jitter
      - met
-     - 0.6275 ps (at most 1.5) at slow_rc_low
-     - 170
-     - 084a660
+     - 0.5751 ps (at most 1.5) at slow_rc_low
+     - 222
+     - 0a62305+
    * - jitter
      - fast_rc_high
      - jitter
      - met
-     - 0.6753 ps (at most 1.5) at fast_rc_high
-     - 261
-     - 084a660
+     - 0.5912 ps (at most 1.5) at fast_rc_high
+     - 296
+     - 0a62305+

@@ -26,7 +26,10 @@ DOC = ROOT / "doc" / "crossings.rst"
 BENCHES = ["vbuf", "opamp", "outbuf", "dutymon", "vcwin", "drift", "vco", "pfdcp", "model", "jitter"]
 
 # Benches without rows, whose figures are listed as printed
-PRINTED = {"vcwin": ["trip_lo_v", "trip_hi_v", "kick_spur_dbc", "power_uw"]}
+# The monitor rows hold mismatch samples, which a crossing leaves out, so their
+# nominal figures are printed here.
+PRINTED = {"vcwin": ["trip_lo_v", "trip_hi_v", "kick_spur_dbc", "power_uw"],
+           "dutymon": ["trip_lo_pct", "trip_hi_pct", "power_mw"]}
 
 # name: (process, vdd, temp, res and cap, what it crosses)
 CROSSINGS = {
