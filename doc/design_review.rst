@@ -103,7 +103,11 @@ with a part not yet built is listed in ``signoff/pending`` until it exists.
      - medium
      - Comparator 3-sigma offset at most 10 mV; every term budgeted at
        1.71 V (1.2 %).
-     - Monitor rows with twelve samples (with the monitor; pending).
+     - dutymon bench, rows ``monitor_low`` and ``monitor_high`` at every
+       corner with twelve samples, and the monitor at the crossings
+       (``doc/crossings.rst``). The average of the buffer's real edges came
+       out 0.35 to 0.88 % under duty times vdd, not 0.3 %, so the taps sit
+       at 0.4118 and 0.575 vdd to match it.
 
 A second review of the plan added the case below. It was confirmed by
 simulation before the fix (``tools/vco_drift.py``, schematic, 1.71 V).
@@ -211,8 +215,10 @@ and the runs that cover them:
      - ``vcwin`` flags vtune near either edge of the window; in LOCKED with
        ``retrim_en`` a flag held 64 cycles steps the band one code toward
        the centre and re-acquires.
-     - logic bench case of a slow vctrl drift; the window comparator and
-       the drift bench's worst case come with the monitors (pending).
+     - logic bench case of a flag held 63 and 64 cycles in LOCKED; vcwin
+       bench (trip points at every corner and crossing); the drift bench's
+       worst cases re-trimmed in the model (``make retrim``,
+       ``doc/retrim.rst``).
    * - R18
      - The pfdcp and jitter benches had no follower, so pfdcp would close on
        the varactor's capacitance on vctrl again.
@@ -263,8 +269,11 @@ run on a clean clone. These findings and their covers:
      - The drift bench searches as the logic does and holds the output
        range's ends and every searched code's worst targets. The window
        comparator and the re-trim answer the miss.
-     - drift bench (row ``drift_window``, now missed at ss and listed until
-       the re-trim is shown in the model).
+     - drift bench (row ``drift_window``): a held code whose vctrl passes
+       vcwin's measured trip point steps one code toward the centre, as
+       the logic does, and the row takes the least margin of the vctrl
+       actually held; the frozen margin is printed beside it. The model
+       shows the step and the second lock (``doc/retrim.rst``).
    * - R22
      - A vtune step couples 10 to 15 % onto the AC-coupled varactor gates,
        which leak back over 1.4 to 2.3 us, so the loop sees 0.84 to 0.87 of

@@ -211,6 +211,38 @@ Summed-width oscillator stalled the band deck
    one mismatch draw per instance. The bias block and the follower keep
    their summed-width devices.
 
+Doublet's fast gain not converged in the time step
+   Read 50 to 100 ns after the step, the lower end's fast-to-settled ratio
+   at tt was 0.94, 0.95, 0.87, 0.90 and 0.91 at steps of 5, 7.5, 10, 12.5 and
+   15 ps, because the two copies drift apart by an amount that follows the
+   step. Over 10 to 30 ns it reads 0.90 to 0.92. The bench now reads the fast
+   gain there and ends the run at 30 ns, which also halves the doublet's CPU
+   time. The gates relax over 1.4 to 2.3 us, so the earlier window reads the
+   same physics: kvco_fast_ratio went from 0.838 to 0.860 at ss and from
+   0.865 to 0.866 at tt.
+
+Oscillator at a 10 ps step flipped the loop's band
+   At ff codes 11 and 12 sit within 0.3 MHz of a tie for 3.2 GHz, and the
+   10 ps reading, 0.015 % higher, chose code 12 and moved every loop figure.
+   The loop's lock point stays at 5 ps and its settling oscillator at
+   6.25 ps; the band table and the oscillator bench run at 10 ps.
+
+Summed-width oscillator devices and the start kick
+   The sweep decks start the tank with 1.2 V across the coil, which flings
+   the outputs to -0.3 and +2.7 V within 17 ps at tt. The pfet pair's drain
+   junctions then conduct into the well, and in one summed instance the
+   kit's fixed 50 ohm body resistors, not scaled by nf, carry all 16
+   fingers' current: the time step collapses. Three attempts failed: every
+   matched device as one summed instance (stalls; the pfets alone, as
+   nf = 16, nf = 1 or two instances of nf = 8, all stall); pfets as four
+   instances of four fingers with the rest summed (runs, but the varactor's
+   charge through one body network moves the tank +2000 ppm and the
+   amplitude -3.3 % at tt); the varactor halves split into N instances
+   (+1000 ppm at 2, +100 ppm at 16 for 1.6 times the device load, +18 ppm at
+   61 for twice the analysis time). With a start kick of 0.065 V the summed
+   version runs at the same iteration count, so the decks must start on the
+   tank's orbit before the fingers can change.
+
 Divider chain
 -------------
 

@@ -41,13 +41,13 @@ follows it with tau, which gives the loop Kvco (1 + s tau (1 - share)) /
 does, so it is a line in vtune through the lock range's two ends (`osc_share`,
 `osc_share_slope`).
 
-| Corner | Gain 50 to 100 ns after a step, share of the settled gain | share | tau (us) |
+| Corner | Fast gain after a step, share of the settled gain | share | tau (us) |
 |---|---|---|---|
 | ss | 0.87 to 0.94 | 0.06 to 0.12 | 2.1 to 2.3 |
 | tt | 0.86 to 0.90 | 0.10 to 0.14 | 1.7 to 1.8 |
 | ff | 0.84 to 0.91 | 0.10 to 0.15 | 1.4 to 1.5 |
 
-The figures are from the oscillator bench's runs (`liplcsynth.oscillator.doublet`
+The gains were read 50 to 100 ns after the step; the bench now reads them 10 to 30 ns after it, where they converge in the time step (`doc/failures.rst`), and gives 0.86 to 0.87 at the three corners. The figures are from the oscillator bench's runs (`liplcsynth.oscillator.doublet`
 at both ends of the lock range of the highest and lowest bands that reach the
 output range), on the schematic. Two copies of the oscillator run side by side,
 and a bench servo holds each gate's cycle mean at vgb, where it settles, until
