@@ -4,7 +4,7 @@ CONFIG := signoff/pll.toml
 # sign-off reports that make datasheet reads; the tree that ran them is two folders up
 REPORTS ?= build/signoff
 
-.PHONY: all build model signoff readme datasheet test plots crossings clean layout flow whole-loop
+.PHONY: all build model signoff readme datasheet test plots crossings clean layout flow whole-loop retrim
 
 all: signoff readme
 
@@ -67,6 +67,11 @@ whole-loop:
 
 doc/img/pfdcp_layout.png: layout tools/plot_layout.py
 	$(PYTHON) tools/plot_layout.py build/gds/pfdcp.gds $@
+
+# The drift bench's worst cases at 1.71 V re-trimming in the model, into doc/retrim.rst.
+RETRIM_CORNERS ?= ss tt ff
+retrim:
+	$(PYTHON) tools/vco_drift.py --retrim --process $(RETRIM_CORNERS) --dir build/retrim
 
 clean:
 	rm -rf build
