@@ -224,7 +224,8 @@ total at ss was 1.9 ps (`doc/failures.rst`).
 | clk_out | out | vdd | 3.2 GHz CMOS output, 100 fF load |
 | div | out | vdd | divided clock (output / 32) to the logic |
 | divq | out | vdd | the TSPC divider's second stage, falling a quarter div period after div; the logic samples ref on it |
-| dc_hi, dc_lo | out | vdd | duty-cycle monitor flags (the monitor is not built yet) |
+| dc_hi, dc_lo | out | vdd | duty-cycle monitor flags, clocked by ref: dc_hi above 58 %, dc_lo below 42 % of clk_out's period |
+| vc_lo, vc_hi | out | vdd | window flags on vtune, clocked by ref: vc_lo under 0.345 vdd (0.62 V at 1.8 V), vc_hi over 0.683 vdd (vdd - 0.57 V) |
 | vdd, vss | supply | | 1.8 V +-5 % |
 
 Reset can be released as soon as vdd is within its range. The logic then
@@ -237,6 +238,37 @@ The start-up bench (`benches/startup.py`) runs this from a vdd ramp and holds
 the frequency error over the search's count windows to at most a quarter
 count; releasing reset 20 us after the ramp instead gave the same figure at
 ss.
+
+## Monitors
+
+Both monitors use one clocked comparator (`blocks/cmp.sp`): a StrongARM
+latch with an nfet_01v8_lvt input pair, buffered into a NOR set-reset latch
+that holds the decision for the whole ref cycle. It draws no static current,
+so the ib pins of the two monitors are unused. Its 3-sigma offset is 9.3 mV
+at ss and 0.99 V of common mode (40 samples, design run), and it resolves
+2 mV within 3.7 ns at 0.58 V, ss, -40 C and 1.71 V.
+
+The duty-cycle monitor (`blocks/dutymon.sp`) averages clk_out through
+40 kohm and 250 fF, then 10 kohm and 500 fF, one network for each
+comparator, and compares each average with a res_high_po ladder tap of its
+own with the same Thevenin resistance and load, so the comparators' kicks
+cancel. The buffer's real edges put the average of clk_out 0.35 to 0.88 %
+of vdd under duty times vdd, so the taps sit at 0.4118 and 0.575 vdd, which
+puts the trips at 42 and 58 % of duty. The dutymon bench servoes a 3.2 GHz
+clock's duty onto each trip and reads it in duty of clk through the
+buffer's last stages.
+
+The window on vtune (`blocks/vcwin.sp`) filters vtune through 215 kohm and
+0.4 pF and divides it so that both comparators decide near 0.51 vdd, in the
+middle of their input range. Its trips are 0.345 and 0.683 vdd: 0.590 and
+1.169 V at 1.71 V, 0.620 and 1.230 V at 1.8 V. The kicks reach vtune as
+0.04 to 0.20 fC a cycle, a spur of -88 dBc at worst (vcwin bench, ff), and
+the pfdcp bench takes its static phase error and spur with the window on
+vtune. In LOCKED a flag held for 64 ref cycles steps the band one code
+toward the centre. The drift bench holds that re-trim at every corner, and
+`make retrim` shows it in the model (`doc/retrim.rst`): heating from -40 to
+125 C at 1.71 V at ss, code 7 steps to 6 67 cycles after vc_lo rises and
+locks again, never closer than 0.024 V to the control window.
 
 ## Getting started
 
