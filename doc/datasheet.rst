@@ -47,9 +47,9 @@ Block diagram
                 +--------------------------------------------------------------------------------------------------------------+
                   bias_en, pre, hold, cp_en and band[3:0] to the analog top; rst_n, addr, wdata, we, rdata and lock outside
 
-The duty-cycle monitor (dutymon) and the window comparator on vtune (vcwin)
-are shown as planned. The performance table shows whether their rows have
-figures yet.
+The duty-cycle monitor (dutymon) averages clk_out and flags its duty
+outside 42 to 58 %. The window comparator (vcwin) flags vtune near either
+edge of the control window, and the logic re-trims the band from its flags.
 
 Pins
 ----
