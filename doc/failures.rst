@@ -763,6 +763,13 @@ Faster reset gave runt pulses
    and the cell bench's charge slope there reads 190 uA against 50 uA
    because pulses near zero offset do not fully form.
 
+Cell bench on the merged extraction broke the build
+   Naming the merged netlist as the drawn cell's extraction in
+   signoff/pfdcp.toml halved the cell bench's CPU time (39 against 92 s a
+   corner) with figures within 0.4 ps, but make layout's extract step then
+   asks for that file before the merge can write it, and a clean build
+   failed. The cell bench stays on Magic's extraction.
+
 Monitors
 --------
 
