@@ -289,7 +289,7 @@ bench do not exist yet, and as no figure where its bench ran without one.
 
 .. <!-- results: begin -->
 
-The specification's rows, from ``signoff run signoff/pll.toml`` on commit 1fedd96 (signoff 1.6c, verdict OPEN):
+The specification's rows, from ``signoff run signoff/pll.toml`` on commit 1340ac4 (signoff 1.6c, verdict PASS):
 
 .. list-table::
    :header-rows: 1
@@ -337,68 +337,68 @@ The specification's rows, from ``signoff run signoff/pll.toml`` on commit 1fedd9
      - schematic
    * - Static phase error, magnitude, before any trim
      - at most 80
-     - 33.95
+     - 33.96
      - ps
-     - 46.05
+     - 46.04
      - ss
      - met
      - extracted pfdcp and schematic blocks
    * - Static phase error under mismatch, every sample at every corner
      - at most 80
-     - 43.99
+     - 43.45
      - ps
-     - 36.01
+     - 36.55
      - ss, sample 2
      - met
      - extracted pfdcp and schematic blocks
    * - Static phase error (stretch)
      - at most 40
-     - 33.95
+     - 33.96
      - ps
-     - 6.05
+     - 6.04
      - ss
      - met (stretch)
      - extracted pfdcp and schematic blocks
    * - Reference spur at the output (stretch)
      - at most -45
-     - -78.05
+     - -76.26
      - dBc
-     - 33.05
+     - 31.26
      - ff
      - met (stretch)
      - extracted pfdcp and schematic blocks
    * - Output duty cycle
      - at least 45, at most 55
-     - 50.586
+     - 50.782
      - %
-     - 4.414
+     - 4.218
      - ss
      - met
      - schematic
    * - Output duty cycle under mismatch, every sample at every corner
      - at least 45, at most 55
-     - 51.375
+     - 51.688
      - %
-     - 3.625
+     - 3.312
      - ss, sample 3
      - met
      - schematic
    * - Monitor's lower trip point under mismatch
      - at least 40.5, at most 43.5
-     -
+     - 41.75
      - %
-     -
-     -
-     - not built
-     -
+     - 1.25
+     - ss, sample 7
+     - met
+     - schematic
    * - Monitor's upper trip point under mismatch
      - at least 56.5, at most 59.5
-     -
+     - 58.471
      - %
-     -
-     -
-     - not built
-     -
+     - 1.029
+     - ff, sample 8
+     - met
+     - schematic
    * - Integrated random jitter, 10 kHz to 50 MHz, reference excluded (estimate)
      - at most 1.5
      - 0.6784
@@ -409,65 +409,65 @@ The specification's rows, from ``signoff run signoff/pll.toml`` on commit 1fedd9
      - estimate from extracted pfdcp and schematic blocks
    * - Least loop bandwidth over every band
      - at least 1.2
-     - 1.3098
+     - 1.3103
      - MHz
-     - 0.1098
-     - ff, 98 MHz
+     - 0.1103
+     - ff, 102 MHz
      - met
      - model fitted to extracted pfdcp and schematic blocks
    * - Greatest loop bandwidth over every band
      - at most 3
-     - 2.5837
+     - 2.5617
      - MHz
-     - 0.4163
+     - 0.4383
      - ss, 98 MHz
      - met
      - model fitted to extracted pfdcp and schematic blocks
    * - Least phase margin over every band
      - at least 50
-     - 54.065
+     - 54.245
      - deg
-     - 4.065
+     - 4.245
      - ss, 98 MHz
      - met
      - model fitted to extracted pfdcp and schematic blocks
    * - Lock from reset release, band search included
      - at most 20
-     - 14.186
+     - 14.104
      - us
-     - 5.814
-     - tt, 98 MHz
+     - 5.896
+     - ss, 98 MHz
      - met
      - model fitted to extracted pfdcp and schematic blocks
    * - Transistor loop settled at typical: peak-to-peak reference-to-feedback offset over the last 32 reference cycles
      - at most 25
-     - 1.156
+     - 1.25
      - ps
-     - 23.844
+     - 23.75
      - tt
      - met
      - extracted pfdcp and schematic blocks, closed on the model's oscillator and dividers
    * - Transistor loop settled: peak-to-peak reference-to-feedback offset over the last 32 reference cycles
      - at most 25
-     - 1.312
+     - 1.25
      - ps
-     - 23.688
-     - ss
+     - 23.75
+     - tt
      - met
      - extracted pfdcp and schematic blocks, closed on the model's oscillator and dividers
    * - Behavioural loop against the transistors: largest gap in the phase-error response, as a share of its peak
      - at most 20
-     - 12.34
+     - 11.95
      - %
-     - 7.66
+     - 8.05
      - ss
      - met
      - extracted pfdcp and schematic blocks, closed on the model's oscillator and dividers
    * - Power of the whole IP, logic included, locked
      - at most 36
-     - 20.425
+     - 20.671
      - mW
-     - 15.575
+     - 15.329
      - tt
      - met
      - extracted pfdcp and schematic blocks, with the routed logic
@@ -504,7 +504,7 @@ The specification's rows, from ``signoff run signoff/pll.toml`` on commit 1fedd9
      - met
      - routed logic
 
-The project's own rows, from ``signoff run signoff/pll.toml`` on commit 1fedd96 (signoff 1.6c, verdict OPEN):
+The project's own rows, from ``signoff run signoff/pll.toml`` on commit 1340ac4 (signoff 1.6c, verdict PASS):
 
 .. list-table::
    :header-rows: 1
@@ -534,13 +534,13 @@ The project's own rows, from ``signoff run signoff/pll.toml`` on commit 1fedd96 
      - tt
      - met
      - extracted pfdcp and schematic blocks, whole loop for ten cycles
-   * - Band code frozen at one temperature and supply limit, loop at the other: least margin to the control window of the vctrl that holds the output range's ends and each searched code's worst targets (S/2 + q from its centre)
+   * - Band code searched at one temperature and supply limit, loop at the other: least margin to the control window of the vctrl held for the output range's ends and each searched code's worst targets (S/2 + q from its centre), with the re-trim: past vcwin's trip point measured at that end, the code steps one toward the centre, and the margin is the trip point's or the stepped code's, whichever is less (window_margin_frozen_v without it)
      - at least 0
-     - -0.0429
+     - 0.0395
      - V
-     - -0.0429
-     - ss
-     - missed
+     - 0.0395
+     - tt
+     - met
      - schematic
    * - Op amp follower: largest tracking error over 0.5 V to vdd - 0.45 V
      - at most 5
@@ -599,7 +599,7 @@ The project's own rows, from ``signoff run signoff/pll.toml`` on commit 1fedd96 
      - met
      - schematic
 
-The project's own rows, from ``signoff run signoff/pfdcp.toml`` on commit 1fedd96 (signoff 1.6c, verdict PASS):
+The project's own rows, from ``signoff run signoff/pfdcp.toml`` on commit 1340ac4 (signoff 1.6c, verdict PASS):
 
 .. list-table::
    :header-rows: 1

@@ -65,51 +65,51 @@ rows too, which come from the extracted pfdcp. Rows that it shows as not met
 or not measured are listed, with their reasons, in `signoff/pending`.
 
 The table below is from the CI run (`bash .ci/run`) on a clean clone of
-commit 1fedd96, which ended with exit 0 after 673 tests passed (and 2 listed
-misses). `signoff/pfdcp.toml` gave SIGNOFF PASS and `signoff/pll.toml`
-SIGNOFF OPEN, with 30 of 33 rows met. The three open rows are listed in
-`signoff/pending`: the two monitor rows (the duty-cycle monitor is not built
-yet) and drift_window, which misses by 0.043 V at ss now that the drift bench
-holds the search's worst targets and waits for the window comparator and the
-re-trim. All three planted faults of `signoff/pll.toml` and the layout's
-were caught. The sign-off of `signoff/pll.toml` took 33 minutes of wall time
-on 8 cores, and the benches 159.2 CPU minutes over 109 runs (154.8 in
-`signoff/pll.toml`, 4.4 in `signoff/pfdcp.toml`), over the 150-minute aim
-(listed as cpu_budget).
+commit 1340ac4, which ended with exit 0 after 823 tests passed (and 2 listed
+misses). `signoff/pfdcp.toml` and `signoff/pll.toml` both gave SIGNOFF PASS:
+all 33 rows of the specification and the project are met, and all three
+planted faults of `signoff/pll.toml` and the layout's were caught. The
+sign-off of `signoff/pll.toml` took 39 minutes of wall time on 8 cores. The
+benches took 201.2 CPU minutes over 145 runs (194.7 in `signoff/pll.toml`,
+6.5 in `signoff/pfdcp.toml`), over the 150-minute aim and listed as
+cpu_budget in `signoff/pending`. The pfdcp bench took 81.5 and the loop
+bench 38.4 (13.2 at tt and ff, over its 12 a corner). The window comparator
+on vtune costs the pfdcp bench 72 against 43 CPU s at tt on an idle machine,
+and the same run took 149 CPU s under CI's load.
 
 <!-- results: begin -->
-From `signoff run signoff/pll.toml` (signoff 1.6c, verdict OPEN); signoff says 'schematic' wherever a bench has any schematic cell, and the benches with the drawn pfdcp (pfdcp, loop, model, power and jitter) simulate its extraction.
+From `signoff run signoff/pll.toml` (signoff 1.6c, verdict PASS); signoff says 'schematic' wherever a bench has any schematic cell, and the benches with the drawn pfdcp (pfdcp, loop, model, power and jitter) simulate its extraction.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Lowest output frequency reached over all bands | at most 3.136 | 3.0122 | GHz | ff | 2.8229 | 3.0122 | met on the schematic |
 | Highest output frequency reached over all bands | at least 3.264 | 3.6425 | GHz | ss | 3.6425 | 3.7785 | met on the schematic |
-| Least overlap of adjacent bands, as a share of the band step | at least 0.25 | 1.5928 | step | ss | 1.5928 | 2.3688 | met on the schematic |
+| Least overlap of adjacent bands, as a share of the band step | at least 0.25 | 1.5928 | step | ss | 1.5928 | 2.3687 | met on the schematic |
 | Points of the band sweep where the divider chain's output is not the tank frequency over 32 | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
-| Static phase error, magnitude, before any trim | at most 80 | 33.95 | ps | ss | 11.15 | 33.95 | met on the schematic |
-| Static phase error under mismatch, every sample at every corner | at most 80 | 43.99 | ps | ss sample 2 | 2.1 | 43.99 | met on the schematic |
-| Static phase error (stretch) | at most 40 | 33.95 | ps | ss | 11.15 | 33.95 | met on the schematic (stretch) |
-| Reference spur at the output (stretch) | at most -45 | -78.05 | dBc | ff | -79.91 | -78.05 | met on the schematic (stretch) |
-| Output duty cycle | at least 45, at most 55 | 50.586 | % | ss | 50.482 | 50.586 | met on the schematic |
-| Output duty cycle under mismatch, every sample at every corner | at least 45, at most 55 | 51.375 | % | ss sample 3 | 50.336 | 51.375 | met on the schematic |
-| Monitor's lower trip point under mismatch | at least 40.5, at most 43.5 |  | % |  |  |  | not measured |
-| Monitor's upper trip point under mismatch | at least 56.5, at most 59.5 |  | % |  |  |  | not measured |
+| Static phase error, magnitude, before any trim | at most 80 | 33.96 | ps | ss | 11.34 | 33.96 | met on the schematic |
+| Static phase error under mismatch, every sample at every corner | at most 80 | 43.45 | ps | ss sample 2 | 1.91 | 43.45 | met on the schematic |
+| Static phase error (stretch) | at most 40 | 33.96 | ps | ss | 11.34 | 33.96 | met on the schematic (stretch) |
+| Reference spur at the output (stretch) | at most -45 | -76.26 | dBc | ff | -78.96 | -76.26 | met on the schematic (stretch) |
+| Output duty cycle | at least 45, at most 55 | 50.782 | % | ss | 50.45 | 50.782 | met on the schematic |
+| Output duty cycle under mismatch, every sample at every corner | at least 45, at most 55 | 51.688 | % | ss sample 3 | 49.735 | 51.688 | met on the schematic |
+| Monitor's lower trip point under mismatch | at least 40.5, at most 43.5 | 41.75 | % | ss sample 7 | 41.75 | 42.225 | met on the schematic |
+| Monitor's upper trip point under mismatch | at least 56.5, at most 59.5 | 58.471 | % | ff sample 8 | 57.59 | 58.471 | met on the schematic |
 | Integrated random jitter, 10 kHz to 50 MHz, reference excluded (estimate) | at most 1.5 | 0.6784 | ps | ss | 0.6784 | 0.6784 | met on the schematic |
-| Least loop bandwidth over every band | at least 1.2 | 1.3098 | MHz | ff fref=98000000.0 | 1.3098 | 1.5334 | met on the schematic |
-| Greatest loop bandwidth over every band | at most 3 | 2.5837 | MHz | ss fref=98000000.0 | 2.3954 | 2.5837 | met on the schematic |
-| Least phase margin over every band | at least 50 | 54.065 | deg | ss fref=98000000.0 | 54.065 | 60.623 | met on the schematic |
-| Lock from reset release, band search included | at most 20 | 14.186 | us | tt fref=98000000.0 | 13.527 | 14.186 | met on the schematic |
-| Transistor loop settled at typical: peak-to-peak reference-to-feedback offset over the last 32 reference cycles | at most 25 | 1.156 | ps | tt | 1.156 | 1.156 | met on the schematic |
-| Transistor loop settled: peak-to-peak reference-to-feedback offset over the last 32 reference cycles | at most 25 | 1.312 | ps | ss | 0.231 | 1.312 | met on the schematic |
-| Behavioural loop against the transistors: largest gap in the phase-error response, as a share of its peak | at most 20 | 12.34 | % | ss | 5.78 | 12.34 | met on the schematic |
-| Power of the whole IP, logic included, locked | at most 36 | 20.425 | mW | tt | 20.425 | 20.425 | met on the schematic |
+| Least loop bandwidth over every band | at least 1.2 | 1.3103 | MHz | ff fref=102000000.0 | 1.3103 | 1.4976 | met on the schematic |
+| Greatest loop bandwidth over every band | at most 3 | 2.5617 | MHz | ss fref=98000000.0 | 2.4205 | 2.5617 | met on the schematic |
+| Least phase margin over every band | at least 50 | 54.245 | deg | ss fref=98000000.0 | 54.245 | 60.472 | met on the schematic |
+| Lock from reset release, band search included | at most 20 | 14.104 | us | ss fref=98000000.0 | 13.527 | 14.104 | met on the schematic |
+| Transistor loop settled at typical: peak-to-peak reference-to-feedback offset over the last 32 reference cycles | at most 25 | 1.25 | ps | tt | 1.25 | 1.25 | met on the schematic |
+| Transistor loop settled: peak-to-peak reference-to-feedback offset over the last 32 reference cycles | at most 25 | 1.25 | ps | tt | 0.209 | 1.25 | met on the schematic |
+| Behavioural loop against the transistors: largest gap in the phase-error response, as a share of its peak | at most 20 | 11.95 | % | ss | 5.76 | 11.95 | met on the schematic |
+| Power of the whole IP, logic included, locked | at most 36 | 20.671 | mW | tt | 20.671 | 20.671 | met on the schematic |
 | Failed checks of the logic's own bench | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Worst setup slack after routing, slow and fast corners | at least 0 | 0.7348 | ns | tt | 0.7348 | 0.7348 | met |
 | Worst hold slack after routing, slow and fast corners | at least 0 | 0.1071 | ns | tt | 0.1071 | 0.1071 | met |
 | Routing and DRC violations of the routed logic | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Ten reference cycles on transistors from lock: div gives ten falling edges one reference period apart within 50 ps (1 when right) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Ten reference cycles on transistors from lock, ref 50 ps ahead: vctrl falls, as the negative Kvco needs (1 when right) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Band code frozen at one temperature and supply limit, loop at the other: least margin to the control window of the vctrl that holds the output range's ends and each searched code's worst targets (S/2 + q from its centre) | at least 0 | -0.0429 | V | ss | -0.0429 | 0.0445 | missed on the schematic |
+| Band code searched at one temperature and supply limit, loop at the other: least margin to the control window of the vctrl held for the output range's ends and each searched code's worst targets (S/2 + q from its centre), with the re-trim: past vcwin's trip point measured at that end, the code steps one toward the centre, and the margin is the trip point's or the stepped code's, whichever is less (window_margin_frozen_v without it) | at least 0 | 0.0395 | V | tt | 0.0395 | 0.0442 | met on the schematic |
 | Op amp follower: largest tracking error over 0.5 V to vdd - 0.45 V | at most 5 | 0.865 | mV | ss | 0.714 | 0.865 | met on the schematic |
 | vctrl follower: -3 dB frequency into a MIM stand-in for the varactor (1.3 pF at tt) on vtune, worst of 0.5 V, vdd/2 and vdd - 0.45 V | at least 30 | 36.56 | MHz | ss | 36.56 | 67.55 | met on the schematic |
 | vctrl follower: input capacitance at 1 MHz, worst of the three input levels | at most 20 | 13.76 | fF | ff | 13.53 | 13.76 | met on the schematic |
