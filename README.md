@@ -295,7 +295,9 @@ fingers under `build/`) and the logic's layout (`make flow`: the stock
 OpenROAD-flow-scripts flow on sky130hd into `build/flow/`, whose reports the
 flow bench reads and whose routed netlist the power bench simulates).
 `make whole-loop` runs the whole transistor loop at tt for 3 us after a 1 ns
-step and compares it with the model (`doc/whole_loop.rst`), `make crossings` runs each block's shortest bench at the
+step and compares it with the model (`doc/whole_loop.rst`), `make retrim` runs
+the drift bench's worst cases through the re-trim in the model
+(`doc/retrim.rst`), `make crossings` runs each block's shortest bench at the
 crossings and writes `doc/crossings.rst`, `make plots` redraws the tuning
 curves, the lock from reset release, the phase noise and the layout, and
 `make datasheet REPORTS=DIR` refills the rows of `doc/datasheet.rst` from the
