@@ -77,6 +77,13 @@ bench 38.4 (13.2 at tt and ff, over its 12 a corner). The window comparator
 on vtune costs the pfdcp bench 72 against 43 CPU s at tt on an idle machine,
 and the same run took 149 CPU s under CI's load.
 
+`signoff run --release` was run on the same tree after CI, on each
+configuration: `signoff/pfdcp.toml` gave SIGNOFF PASS, and
+`signoff/pll.toml` SIGNOFF PASS with 33 of 33 rows and 3 of 3 faults. The
+release bars see only signoff's own items, none of which is open. The
+project's pending list still holds the CPU budget and open design items,
+so no release is cut from this tree.
+
 <!-- results: begin -->
 From `signoff run signoff/pll.toml` (signoff 1.6c, verdict PASS); signoff says 'schematic' wherever a bench has any schematic cell, and the benches with the drawn pfdcp (pfdcp, loop, model, power and jitter) simulate its extraction.
 
