@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from liplcsynth.measure import crossings, duty
+from liplcsynth.measure import crossings, duty, series
 from liplcsynth.spice import ROOT, SimulationError, cpu_seconds, read_wrdata, run, signoff_context
 
 DECK = ROOT / "benches" / "decks" / "dutymon.sp"
@@ -21,13 +21,13 @@ CYCLES = 16
 DECIDED_FROM = 50e-9
 
 # Each run starts at its tap's level. The servo's first step, 0.3 % of duty a cycle
-# decaying by 0.88, reaches 2.5 % either side before it has to turn. The lead is most
+# decaying by 0.88, reaches 2.5 % either side before it has to turn. The phase advance is most
 # of the filters' lag, which is 30 to 45 ns over the corners.
 START = {"lo": 0.4118, "hi": 0.575}
 STEP = 0.003
 DECAY = 0.88
 STEP_MIN = 1e-4
-LEAD = 30e-9
+ADVANCE = 30e-9
 
 # tanh width in clock periods: about 30 ps 10-90 % before the source's own RC
 EDGE = 0.045
@@ -52,18 +52,9 @@ WIDEST = 0.003
 OVERLAP = 0.001
 
 
-def _series(name, values):
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or values.size < 2:
-        raise ValueError(f"{name}: expected a 1-D sequence of at least 2 points")
-    if not np.all(np.isfinite(values)):
-        raise ValueError(f"{name}: contains NaN or infinity")
-    return values
-
-
 def _waveform(t, v, name):
-    t = _series("time", t)
-    v = _series(name, v)
+    t = series("time", t)
+    v = series(name, v)
     if t.size != v.size:
         raise ValueError(f"{name} has {v.size} points against {t.size} times")
     if np.any(np.diff(t) <= 0):
@@ -110,7 +101,7 @@ def bracket(levels, above):
     Returns (trip, width). The width is negative where decisions overlap; both sides
     must have been decided at least once.
     """
-    levels = _series("levels", levels)
+    levels = series("levels", levels)
     above = np.asarray(above, dtype=bool)
     if above.shape != levels.shape:
         raise ValueError(f"{above.size} decisions against {levels.size} levels")
@@ -176,7 +167,7 @@ def setup(ctx):
     servo_start = REF_START + READ_AT / FREF
     return (f".include {Path(ctx['header']).resolve()}\n.include {Path(ctx['netlist']).resolve()}\n"
             f".param fclk={FCLK} fref={FREF} edge={EDGE} ref_start={REF_START} servo_start={servo_start}\n"
-            f".param step={STEP} decay={DECAY} step_min={STEP_MIN} lead={LEAD}\n"
+            f".param step={STEP} decay={DECAY} step_min={STEP_MIN} advance={ADVANCE}\n"
             f".param start_lo={START['lo']} start_hi={START['hi']}\n"
             f".csparam tstop={stop:.4e}\n.csparam tmax={TMAX:.4e}\n")
 

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from liplcsynth.measure import series
 from liplcsynth.spice import ROOT, SimulationError, cpu_seconds, read_wrdata, run, signoff_context
 
 DECK = ROOT / "benches" / "decks" / "vbuf.sp"
@@ -24,15 +25,6 @@ CIN_FREQUENCY = 1e6
 NOISE_BAND = (1e6, 50e6)
 
 
-def _series(name, values):
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or values.size < 2:
-        raise ValueError(f"{name}: expected a 1-D sequence of at least 2 points")
-    if not np.all(np.isfinite(values)):
-        raise ValueError(f"{name}: contains NaN or infinity")
-    return values
-
-
 def follow_range(vin, vout, center, tolerance):
     """Offset at center and the lowest and highest inputs followed within tolerance of it.
 
@@ -40,8 +32,8 @@ def follow_range(vin, vout, center, tolerance):
     tolerance, interpolated between points. A side that never leaves the tolerance
     ends at the sweep's end. Returns (low, high, offset) in volts.
     """
-    vin = _series("vin", vin)
-    vout = _series("vout", vout)
+    vin = series("vin", vin)
+    vout = series("vout", vout)
     if vin.size != vout.size:
         raise ValueError(f"vin has {vin.size} points, vout has {vout.size}")
     if np.any(np.diff(vin) <= 0):
@@ -80,8 +72,8 @@ def bandwidth(freq, gain):
 
     Interpolated on log frequency; fails when the sweep never falls 3 dB.
     """
-    freq = _series("freq", freq)
-    gain = _series("gain", gain)
+    freq = series("freq", freq)
+    gain = series("gain", gain)
     if freq.size != gain.size:
         raise ValueError(f"freq has {freq.size} points, gain has {gain.size}")
     if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
@@ -113,8 +105,8 @@ def largest_capacitance(sweeps, target):
 
 def at_frequency(freq, values, target):
     """values interpolated on log frequency at target, which must lie inside the sweep."""
-    freq = _series("freq", freq)
-    values = _series("values", values)
+    freq = series("freq", freq)
+    values = series("values", values)
     if freq.size != values.size:
         raise ValueError(f"freq has {freq.size} points, values has {values.size}")
     if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
@@ -133,7 +125,7 @@ def own_noise(columns, instance):
     """
     if "onoise_spectrum" not in columns:
         raise ValueError("no onoise_spectrum column")
-    total = _series("onoise_spectrum", columns["onoise_spectrum"])
+    total = series("onoise_spectrum", columns["onoise_spectrum"])
     power = np.zeros_like(total)
     found = 0
     for name, values in columns.items():
@@ -141,7 +133,7 @@ def own_noise(columns, instance):
         mos = name.startswith(f"onoise.m.{instance}.") and parts[-1].startswith("msky130_")
         res = name.startswith(f"onoise_r.{instance}.") and parts[-1] in ("rbody", "rhead")
         if mos or res:
-            values = _series(name, values)
+            values = series(name, values)
             if values.size != total.size:
                 raise ValueError(f"{name}: {values.size} points against {total.size}")
             power += values ** 2
@@ -155,8 +147,8 @@ def own_noise(columns, instance):
 
 def integrated(freq, density, low, high):
     """RMS of a density over low to high, trapezoidal in frequency."""
-    freq = _series("freq", freq)
-    density = _series("density", density)
+    freq = series("freq", freq)
+    density = series("density", density)
     if freq.size != density.size:
         raise ValueError(f"freq has {freq.size} points, density has {density.size}")
     if not freq[0] <= low < high <= freq[-1]:

@@ -14,6 +14,15 @@ def _finite(name, values):
     return values
 
 
+def series(name, values):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise ValueError(f"{name}: expected a 1-D sequence of at least 2 points")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name}: contains NaN or infinity")
+    return values
+
+
 def _increasing(name, values):
     values = _finite(name, values)
     if np.any(np.diff(values) <= 0):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from liplcsynth.measure import crossings
+from liplcsynth.measure import crossings, series
 from liplcsynth.spice import ROOT, read_wrdata, run, subckt
 
 DECK = ROOT / "benches" / "decks" / "vcwin.sp"
@@ -34,22 +34,13 @@ KVCO = 240e6
 MAX_STEP = 0.5e-9
 
 
-def _series(name, values):
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or values.size < 2:
-        raise ValueError(f"{name}: expected a 1-D sequence of at least 2 points")
-    if not np.all(np.isfinite(values)):
-        raise ValueError(f"{name}: contains NaN or infinity")
-    return values
-
-
 def _waveforms(t, *values):
-    t = _series("t", t)
+    t = series("t", t)
     if np.any(np.diff(t) <= 0):
         raise ValueError("t must be strictly increasing")
     found = []
     for index, v in enumerate(values):
-        v = _series(f"waveform {index}", v)
+        v = series(f"waveform {index}", v)
         if v.size != t.size:
             raise ValueError(f"waveform {index} has {v.size} points against {t.size}")
         found.append(v)

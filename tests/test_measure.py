@@ -337,3 +337,10 @@ def test_crossover_of_integrator():
 def test_crossover_rejects_no_crossing_or_garbled(freq, gain):
     with pytest.raises(ValueError):
         measure.crossover(freq, gain)
+
+
+def test_series_takes_finite_one_dimensional_sequences():
+    assert list(measure.series("v", [0.1, 0.2])) == [0.1, 0.2]
+    for bad in ([0.1], [[0.1, 0.2]], [0.1, float("nan")], []):
+        with pytest.raises(ValueError):
+            measure.series("v", bad)

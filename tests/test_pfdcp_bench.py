@@ -389,15 +389,49 @@ def test_detector_nets_of_the_drawn_detector(tmp_path):
     assert not any(node.endswith((".ubar", ".gd1", ".vdd", ".vss", ".ref", ".up")) for node in nets)
 
 
-def test_operating_point_reads_the_first_point_of_node_voltages():
-    found = operating_point(CASES / "pfdcp_op.raw")
+# an ASCII raw file as ngspice writes an operating point, two points of four vectors
+OPERATING_POINT = """Title: * pfdcp bench
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\ti(vout)\tcurrent
+\t2\tv(m.xbias.xa1.msky130_fd_pr__nfet_01v8_lvt#body)\tvoltage
+\t3\tv(vctrl)\tvoltage
+\t4\tv(xpfdcp.xpfd_u4_s1)\tvoltage
+Values:
+ 0\t0.000000000000000e+00
+\t-5.070000000000000e-05
+\t1.000000000000000e-02
+\t6.000000000000000e-01
+\t1.117000000000000e+00
+
+ 1\t5.000000000000000e-12
+\t-5.071000000000000e-05
+\t1.100000000000000e-02
+\t6.010000000000000e-01
+\t1.118000000000000e+00
+
+"""
+
+
+def operating_point_case(folder):
+    path = folder / "op.raw"
+    path.write_text(OPERATING_POINT)
+    return path
+
+
+def test_operating_point_reads_the_first_point_of_node_voltages(tmp_path):
+    found = operating_point(operating_point_case(tmp_path))
     assert found == {"vctrl": pytest.approx(0.6, abs=1e-12), "xpfdcp.xpfd_u4_s1": pytest.approx(1.117, abs=1e-12)}
 
 
 def test_operating_point_rejects_garbled_files(tmp_path):
     with pytest.raises(SimulationError):
         operating_point(tmp_path / "missing.raw")
-    text = (CASES / "pfdcp_op.raw").read_text()
+    text = OPERATING_POINT
     cut = tmp_path / "cut.raw"
     cut.write_text(text[:text.index("\t6.000")])
     with pytest.raises(ValueError):

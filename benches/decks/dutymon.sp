@@ -12,7 +12,7 @@ rref refs ref 200
 * servo
 * vphase selects the trip: 0 for the lower, 1 for the upper. Once the first flag is out,
 * the duty moves by a step per reference cycle toward the trip, and the step shrinks by
-* decay every cycle down to step_min. The duty leads its integral by lead times its rate,
+* decay every cycle down to step_min. The duty runs ahead of its integral by advance times its rate,
 * which makes up for most of the filters' lag, so that it turns at the trip rather than
 * far past it.
 vphase phase 0 0
@@ -21,7 +21,7 @@ brate rate 0 v = u(time - {servo_start}) * max({step} * pow({decay}, (time - {se
 bstep 0 integ i = {1e-12 * fref} * v(rate)
 cinteg integ 0 1p
 rinteg integ 0 1e12
-bduty duty 0 v = (1 - v(phase)) * {start_lo} + v(phase) * {start_hi} + v(integ) + {lead * fref} * v(rate)
+bduty duty 0 v = (1 - v(phase)) * {start_lo} + v(phase) * {start_hi} + v(integ) + {advance * fref} * v(rate)
 
 * clock source
 * Held at the duty's average for the operating point, so that the filters start settled.
