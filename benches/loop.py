@@ -31,11 +31,18 @@ LEAD = 50e-12
 TOLERANCE = 50e-12
 # vctrl is read at the same phase of the first and the last cycle, clear of the pump's pulses
 SAMPLE = 1e-9
+FIRST_STOP = 12e-9
 
 
 def settling_run(ctx, point):
     """The transistor detector-pump cell, filter, hold and follower on the behavioural
-    oscillator fitted to the lock point, from lock through a step of ERROR."""
+    oscillator fitted to the lock point, from lock through a step of ERROR.
+
+    vtune carries the window comparator's network without its comparators, which would
+    add about a third to the run's CPU time. Their kicks reach vtune through the
+    network's filter, which passes about 1/50 of their charge at the ref rate, and give
+    at most -88 dBc of spur (vcwin bench, ff). The pfdcp bench's locks carry the whole window.
+    """
     vtune = point["vctrl"] + point["follower_offset"]
     capacitance = vtune_capacitance(ctx, point["bias"], point["raised"], point["code"], [vtune])[0]
     if not capacitance > 0:
@@ -44,7 +51,7 @@ def settling_run(ctx, point):
     falls = ref_falls([0.0] * LEAD_CYCLES + [ERROR])
     stop = falls[-1] + (SETTLE_CYCLES + LAST - 0.5) * PERIOD
     run(loop_deck(ctx, point["vctrl"], vtune, point["kvco"], capacitance, falls, stop, share=gates[0]["share"],
-                  tau=gates[0]["tau"]), ctx["dir"], "settling")
+                  tau=gates[0]["tau"], window=False), ctx["dir"], "settling")
     kept = (Path(ctx["dir"]) / "loop.dat").replace(Path(ctx["dir"]) / "settling.dat")
     data = read_wrdata(kept)
     vdd = ctx["vdd"]
@@ -63,6 +70,19 @@ def settling_run(ctx, point):
     }
 
 
+def first_edge(ctx, point):
+    """div's first falling edge in a free run with the pump off and ref still, and whether div starts high.
+
+    The run stops at FIRST_STOP, after div's first edge (about 8 ns at tt); the edges
+    after it are a period apart, since the run starts at the lock point. Where the
+    edge has not come by then, the longer run looks for it.
+    """
+    try:
+        return first_edges(ctx, point, count=1, stop=FIRST_STOP)
+    except SimulationError:
+        return first_edges(ctx, point, count=1)
+
+
 def transistor_run(ctx, point):
     """Ten reference cycles of the whole transistor deck from its lock point, ref LEAD ahead.
 
@@ -70,7 +90,7 @@ def transistor_run(ctx, point):
     since enabling it later pulls vctrl down by 30 mV for some 30 ns while its mirrors
     come up, which would hide the correction.
     """
-    edges, div_high = first_edges(ctx, point)
+    edges, div_high = first_edge(ctx, point)
     falls, anchor = locked_start(edges, RUN_LEAD_CYCLES, LEAD)
     first = anchor - LEAD
     stop = first + CYCLES * PERIOD - SAMPLE / 2

@@ -31,8 +31,12 @@ FIRST_CODES = {"tt": (9, 10), "ss": (7, 8), "ff": (11, 12)}
 # fifth of the steps come out shorter, where the correction is up to 0.07 % too large.
 OSC_STEP = 10e-12
 ERROR = 1e-9
-LAST = 20
-DRIFT_PS = 1.0
+# A lock's figures are read over its last LAST cycles. The drift check allows 0.58 ps
+# over them, the slope of 1 ps over 20 cycles that the runs were first held to. Locks of
+# 28 cycles read over their last 20 drifted by at most 0.57 ps at the three corners with
+# twelve samples each (CI run of 1340ac4).
+LAST = 12
+DRIFT_PS = 0.58
 
 # Balance runs: div's offset on ref is stepped with C1 held, so that vctrl keeps its
 # ripple and vtune its mean as in lock. Each cycle gives the pump's average current
@@ -51,8 +55,9 @@ QUIET = (-3.5e-9, -1e-9)
 # the detector's inner nets are read this long before div's last fall, with ref and div high
 WAIT = 1e-9
 # Lock run: cycles at the balance offset, then one ref edge ERROR early for the sign.
-# A lock that still moves is run again from where it stopped, for RETRY_CYCLES.
-LOCK_CYCLES = 28
+# The first eight settle from the balance's start, the last LAST are read. A lock that
+# still moves is run again from where it stopped, for RETRY_CYCLES.
+LOCK_CYCLES = LAST + 8
 RETRY_CYCLES = 40
 # cycles over which a lock's last vtune is averaged
 TAIL = 5
@@ -185,9 +190,12 @@ def without_mismatch(ctx):
     The oscillator's gain and load are taken at the corner without mismatch: a
     sample's mismatch is meant for the detector-pump cell, and the capacitance
     step compares two copies of the oscillator, which mismatch would make unequal.
+    The seed, which draws nothing with mismatch off, is set to 1, so that every sample
+    of a corner runs the same decks and the sign-off's store simulates them once.
     """
     header = Path(ctx["dir"]) / "header_nominal.spice"
-    header.write_text(Path(ctx["header"]).read_text().replace(".param MC_MM_SWITCH=1", ".param MC_MM_SWITCH=0"))
+    text = Path(ctx["header"]).read_text().replace(".param MC_MM_SWITCH=1", ".param MC_MM_SWITCH=0")
+    header.write_text(re.sub(r"(?im)^\.option\s+seed\s*=\s*\d+", ".option seed=1", text))
     return dict(ctx, header=str(header))
 
 
@@ -317,6 +325,7 @@ def current_deck(ctx, levels):
     the instance order of the lock decks, so a mismatch sample draws the same cell.
     Between the edges the currents are flat, so the step may grow to 0.5 ns. The first
     run's operating point is written to OPERATING for the later decks to start from.
+    vctrl is held, so vtune carries the window's network alone.
     """
     vdd = ctx["vdd"]
     control = []
@@ -336,7 +345,7 @@ def current_deck(ctx, levels):
         "rcpen cpen_s cpen 1k",
         f"vout vctrl 0 {levels[0]:.4f}",
         ".control", "set filetype=ascii", "save all", *control, ".endc", ".end", ""])
-    return testbench(ctx, stimulus)
+    return testbench(ctx, stimulus, window=False)
 
 
 # Runs

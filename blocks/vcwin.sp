@@ -1,5 +1,18 @@
 * liplcsynth window comparator on vtune
+* vcwin_net is its filter, dividers and tap ladders; vcwin adds the two comparators.
 .subckt vcwin vtune ref vc_lo vc_hi ib vdd vss
+xnet vtune upper lower tap_hi tap_lo vdd vss vcwin_net
+
+* comparators; vc_lo is high while lower is under its tap
+* The comparators draw no bias, so ib ends here.
+xhi upper tap_hi ref vc_hi ib vdd vss cmp
+xlo tap_lo lower ref vc_lo ib vdd vss cmp
+
+* wire, about 60 um along ref
+cwref ref vss 6f
+.ends vcwin
+
+.subckt vcwin_net vtune upper lower tap_hi tap_lo vdd vss
 
 * Both comparators decide near 0.51 vdd, inside their input range at every supply:
 * upper is 0.8 of the filtered vtune and lower is 0.8 of it plus 0.2 vdd. With the filter
@@ -37,14 +50,8 @@ xcth tap_hi vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xctl tap_lo vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcl lower vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
-* comparators; vc_lo is high while lower is under its tap
-* The comparators draw no bias, so ib ends here.
-xhi upper tap_hi ref vc_hi ib vdd vss cmp
-xlo tap_lo lower ref vc_lo ib vdd vss cmp
-
-* wire, about 60 um from vtune's pin and along ref
+* wire, about 60 um from vtune's pin
 cwvtune vtune vss 6f
-cwref ref vss 6f
 * wire, about 40 um joining the filter to both dividers
 cwfiltered filtered vss 4f
 * wire, about 30 um to each comparator input
@@ -52,4 +59,4 @@ cwupper upper vss 3f
 cwtaphi tap_hi vss 3f
 cwtaplo tap_lo vss 3f
 cwlower lower vss 3f
-.ends vcwin
+.ends vcwin_net

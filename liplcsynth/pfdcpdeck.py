@@ -27,7 +27,21 @@ TRTOL = 1.5
 LATCHES = ("ubar", "gu1", "gu2", "gu3", "dbar", "gd1", "gd2", "gd3")
 
 
-def testbench(ctx, stimulus):
+# The window comparator's share of a lock deck's CPU time (22.5 against 15.6 CPU s at tt
+# with its network alone at 17.0). Decks that hold vctrl or the oscillator's frequency,
+# where vtune drives nothing, load vtune with the window's network and leave its
+# comparators out, whose kicks reach vtune through the network's filter.
+WINDOW = """* the window comparator on vtune, as in pll, its flags into the logic's synchroniser
+xwin vtune ref vc_lo vc_hi ib_win vdd 0 vcwin
+cvclo vc_lo 0 4f
+cvchi vc_hi 0 4f"""
+WINDOW_LOAD = """* the window comparator's network on vtune, its comparators left out
+xwinnet vtune win_upper win_lower win_tap_hi win_tap_lo vdd 0 vcwin_net"""
+
+
+def testbench(ctx, stimulus, window=True):
+    """The bench around the stimulus, with the window comparator on vtune, or only its network
+    where window is False."""
     vdd = ctx["vdd"]
     return f"""* pfdcp bench
 .include {ctx['header']}
@@ -49,10 +63,7 @@ vhold hold_s 0 0
 rhold hold_s hold 1k
 xhold vctrl hold vdd 0 vhold
 xbuf vctrl vtune ib_buf vdd 0 vbuf
-* the window comparator on vtune, as in pll, its flags into the logic's synchroniser
-xwin vtune ref vc_lo vc_hi ib_win vdd 0 vcwin
-cvclo vc_lo 0 4f
-cvchi vc_hi 0 4f
+{WINDOW if window else WINDOW_LOAD}
 {stimulus}
 .options method=trap
 """
@@ -137,14 +148,15 @@ def pair_probes():
 
 
 def loop_deck(ctx, vlock, v0, kvco, cvt, falls, stop, held=False, filter_start=None, pairs=False,
-              share=0.0, tau=1e-6, preset=None, start=None):
+              share=0.0, tau=1e-6, preset=None, start=None, window=True):
     """The cell, filter and follower on the behavioural oscillator, ref falling at falls and then once a period.
 
     With held, C1 is held at vlock. Otherwise the filter starts at filter_start, or at vlock.
     With pairs, the steering pairs' inputs are saved too. share and
     tau are the oscillator's doublet (liplcsynth.oscillator.doublet at the lock point).
     preset gives the detector's other inner nets their start (detector_nets), and start
-    is an operating point from which the deck's own is found (nodeset).
+    is an operating point from which the deck's own is found (nodeset). Without window,
+    vtune carries the window's network alone (testbench).
     """
     vdd = ctx["vdd"]
     preset = preset or {}
@@ -177,7 +189,7 @@ wrdata loop.dat {probes}
 .endc
 .end
 """
-    return testbench(ctx, stimulus)
+    return testbench(ctx, stimulus, window)
 
 
 def balance_deck(ctx, cvt, runs, nets=(), start=None):
@@ -187,7 +199,8 @@ def balance_deck(ctx, cvt, runs, nets=(), start=None):
     runs at its centre frequency. vctrl gets no .ic, which would hold for every run, so
     each run starts from its own operating point, where vctrl sits within a mV of C1.
     The nodes in nets are saved too, and start is an operating point from which each
-    run's own is found (nodeset).
+    run's own is found (nodeset). The oscillator's frequency is fixed, so vtune carries
+    the window's network alone.
     """
     vdd = ctx["vdd"]
     fixed = {"vctrl", "xlpf.zero", *loopdeck.detector_reset(vdd, True, ctx["netlist"], "xpfdcp")}
@@ -218,4 +231,4 @@ set wr_singlescale
 set wr_vecnames
 save {probes}
 """ + "\n".join(control) + "\n.endc\n.end\n"
-    return testbench(ctx, stimulus)
+    return testbench(ctx, stimulus, window=False)

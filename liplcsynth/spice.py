@@ -2,10 +2,13 @@
 
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
 import numpy as np
+
+from liplcsynth import simcache
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
@@ -179,18 +182,62 @@ def run(deck, workdir, name="run", timeout=3600):
     """Write deck to workdir/name.sp, run ngspice in batch and return its log.
 
     Raises SimulationError when ngspice exits non-zero, reports an error,
-    or runs out of time.
+    or runs out of time. Within a sign-off run, a deck that an earlier run of the
+    same sign-off simulated on the same files is not simulated again: the files it
+    wrote are copied in from liplcsynth.simcache's store.
+    Each run's CPU seconds are added as a line "name seconds" to workdir/cpu.log,
+    with "stored" after it for a deck copied from the store.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT)
     path = workdir / f"{name}.sp"
     path.write_text(deck)
+    root = simcache.store_root()
+    if root is None:
+        return _simulate(path, timeout)
+    key = simcache.deck_key(deck, workdir, _context(), _MEMO)
+    with simcache.Lock(root, key):
+        log = simcache.fetch(root / key, workdir)
+        if log is not None:
+            (workdir / f"{name}.log").write_text(log)
+            with (workdir / "cpu.log").open("a") as handle:
+                handle.write(f"{name} 0.0 stored\n")
+            return log
+        before = simcache.snapshot(workdir)
+        log = _simulate(path, timeout)
+        skip = {path.name, f"{name}.log", "cpu.log", ".spiceinit"}
+        simcache.keep(root / key, workdir, simcache.written(workdir, before, skip), log)
+        return log
+
+
+# file identities already hashed by this process
+_MEMO = {}
+
+
+def _context():
+    """What else a run's result depends on: the .spiceinit and the ngspice binary."""
+    binary = shutil.which("ngspice")
+    if binary is None:
+        raise SimulationError("ngspice is not on PATH")
+    stat = Path(binary).resolve().stat()
+    return f"{SPICEINIT}\n{Path(binary).resolve()} {stat.st_size} {stat.st_mtime_ns}".encode()
+
+
+def _simulate(path, timeout):
+    """Run the deck at path in its folder and return its log."""
+    workdir, name = path.parent, path.stem
+    before = cpu_seconds()
     try:
         proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True,
                               text=True, timeout=timeout)
     except subprocess.TimeoutExpired as exc:
         raise SimulationError(f"{path}: ngspice ran out of time ({timeout} s)") from exc
+    except FileNotFoundError as exc:
+        raise SimulationError("ngspice is not on PATH") from exc
+    # each deck's CPU seconds, one line a run, so that a bench's cost can be read deck by deck
+    with (workdir / "cpu.log").open("a") as handle:
+        handle.write(f"{name} {cpu_seconds() - before:.1f}\n")
     log = proc.stdout + proc.stderr
     (workdir / f"{name}.log").write_text(log)
     if proc.returncode != 0:
