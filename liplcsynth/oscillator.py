@@ -17,6 +17,14 @@ KICK_GATE = 0.5
 # operating point with the tank sides this far apart starts it at a zero crossing, on its
 # orbit, and leaves the coupling capacitors of the next stages near their running charge.
 CROSSING_KICK = 0.065
+# Tank start of the oscillator decks: CROSSING_KICK either side of TANK_COMMON_MODE, and
+# the varactor gates GATE_SHARE of that either side of their bias. The gates follow the
+# tank by about GATE_SHARE (0.87 to 0.91 at tt) and keep the charge that a start gives
+# their coupling capacitors for a microsecond, so a start off the running common mode
+# (0.93 V at ss to 1.01 V at ff) leaves the gates' mean about as far off vgb for the whole
+# run. The band tables were read with the start at 0.95 V.
+TANK_COMMON_MODE = 0.95
+GATE_SHARE = 0.9
 # vtune steps at CHARGE_STEP; the charge it draws is averaged over CHARGE_WINDOW.
 # Both copies start alike, so the step need not wait for the tank to settle: a step
 # at 1.5 ns reads within 1 % of one at 3 ns.
@@ -119,6 +127,14 @@ def divider_kick(vdd, suffix, stages):
                              for stage in stages)
 
 
+def start_lines(suffix, raised):
+    """.ic lines that start xvco{suffix}'s tank CROSSING_KICK either side of its common mode."""
+    x = suffix
+    gate = GATE_SHARE * CROSSING_KICK
+    return [f".ic v(outp{x})={TANK_COMMON_MODE + CROSSING_KICK:.4f} v(outn{x})={TANK_COMMON_MODE - CROSSING_KICK:.4f}",
+            f".ic v(xvco{x}.gbp)={raised + gate:.4f} v(xvco{x}.gbn)={raised - gate:.4f}"]
+
+
 def oscillator(bias, raised, suffix="", loads=False, vdd=1.8, chain=False):
     """One oscillator with its bias, coil and loads; nodes and instances get suffix.
 
@@ -193,11 +209,7 @@ def oscillator(bias, raised, suffix="", loads=False, vdd=1.8, chain=False):
             f"cloadp{x} outp{x} 0 55f",
             f"cloadn{x} outn{x} 0 55f",
         ]
-    lines += [
-        "* kick, with the varactor gates where an oscillating tank leaves them",
-        f".ic v(outp{x})=1.55 v(outn{x})=0.35",
-        f".ic v(xvco{x}.gbp)={raised + KICK_GATE:.4f} v(xvco{x}.gbn)={raised - KICK_GATE:.4f}",
-    ]
+    lines += ["* start at a zero crossing on the orbit"] + start_lines(x, raised)
     return lines
 
 
@@ -477,9 +489,7 @@ def doublet_deck(ctx, current, raised, points):
             "* stand-in loads: first cmldiv2 input 30 fF and outbuf input 25 fF a side",
             f"cloadp{x} outp{x} 0 {DOUBLET_LOAD}",
             f"cloadn{x} outn{x} 0 {DOUBLET_LOAD}",
-            f".ic v(outp{x})=1.55 v(outn{x})=0.35",
-            f".ic v(xvco{x}.gbp)={raised + KICK_GATE:.4f} v(xvco{x}.gbn)={raised - KICK_GATE:.4f}",
-        ]
+        ] + start_lines(x, raised)
         lines += servo_lines(x, "servo")
     lines += [".options method=trap", OPERATING_POINT]
 
