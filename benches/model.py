@@ -5,7 +5,8 @@ The lock run carries the oscillator's start-up settling. The start-up bench's me
 oscillator's own slow nodes (gate common mode and tail gate) over the search is fitted as an
 error at the first count decaying with one time constant, which the model's oscillator adds
 to its frequency. vtune's settling through the hold path is left out of it, since the model's
-hold source and filter already give it.
+hold source and filter already give it, and so is the gates' share of that settling after
+pre falls, which the model's doublet gives.
 """
 
 import os
@@ -56,7 +57,7 @@ def main():
         fit = model.measure_blocks(without_fref(ctx), fref)
         points = model.operating_points(fit, fref)
         low, high, margin = loopgain.worst(points)
-        settling = model.start_settling(ctx, fref)
+        settling = model.start_settling(ctx, fit, fref)
         lock = model.lock_time(ctx, fit, fref, settling)
     except (SimulationError, ValueError, OSError) as exc:
         print(f"model bench failed: {exc}", file=sys.stderr)
@@ -78,6 +79,8 @@ def main():
         "lock_us": lock["lock"] * 1e6,
         "lock_code": lock["code"],
         "lock_vctrl_v": lock["vctrl"],
+        "acquire_vctrl_min_v": lock["vctrl_least"],
+        "acquire_vctrl_max_v": lock["vctrl_most"],
         "startup_error_mhz": settling["error"] / 1e6,
         "startup_tau_us": settling["tau"] * 1e6,
         "startup_window_counts": startup.worst(settling["counts"]),
@@ -88,6 +91,10 @@ def main():
         "kvco_max_mhz_per_v": max(abs(p["kvco"]) for p in points) / 1e6,
         "i_up_ua": up * 1e6,
         "i_dn_ua": dn * 1e6,
+        "i_up_zero_v": fit["rails"]["up"][0],
+        "i_up_width_v": fit["rails"]["up"][1],
+        "i_dn_zero_v": fit["rails"]["dn"][0],
+        "i_dn_width_v": fit["rails"]["dn"][1],
         "on_snk_ps": fit["detector"]["snk"] * 1e12,
         "on_src_ps": fit["detector"]["src"] * 1e12,
         "on_charge_fc": fit["detector"]["charge"] * 1e15,

@@ -60,12 +60,14 @@ def measure_blocks(ctx, fref, gates=None):
     ends = [mid - LOCK_RANGE, mid + LOCK_RANGE]
     if gates is None:
         gates = doublet(ctx, has_subckt(ctx["netlist"], "bias"), raised, [(code, v) for v in ends])
+    line, rails = pump.currents(ctx, ends)
     return {
         "corner": ctx["corner"], "vdd": ctx["vdd"], "fref": fref, "code": code,
         "table": table, "points": points,
         "fit_error": bandtable.fit_error(table, points),
         "doublet": doublet_line(gates, table.v0),
-        "pump": pump.currents(ctx, ends),
+        "pump": line,
+        "rails": pump_rails(line, rails, mid),
         "detector": detector.on_times(ctx, mid),
         "divider": divider.chain_delays(ctx),
         "follower": follower.measure(ctx, code, raised, mid),
@@ -93,17 +95,32 @@ def share_at(fit, vtune):
     return float(np.clip(line["share"] + line["slope"] * (vtune - fit["table"].v0), 0.0, 0.5))
 
 
+def line_through(points, direction, mid):
+    """Current in A at mid and its slope in A/V, through the first and last of points."""
+    low, high = points[0], points[-1]
+    slope = (high[direction] - low[direction]) / (high["vctrl"] - low["vctrl"])
+    return low[direction] + slope * (mid - low["vctrl"]), slope
+
+
 def pump_line(fit, direction):
     """Current in A at vdd/2 and its slope in A/V, through the two measured levels."""
-    low, high = fit["pump"][0], fit["pump"][-1]
-    slope = (high[direction] - low[direction]) / (high["vctrl"] - low["vctrl"])
-    middle = low[direction] + slope * (fit["vdd"] / 2 - low["vctrl"])
-    return middle, slope
+    return line_through(fit["pump"], direction, fit["vdd"] / 2)
+
+
+def pump_rails(line, rails, mid):
+    """UP's limit near vss and DN's near vdd, each (zero, width) in V (liplcsynth.pump.rail_limit)."""
+    found = {}
+    for direction, toward in (("up", "vss"), ("dn", "vdd")):
+        middle, slope = line_through(line, direction, mid)
+        found[direction] = pump.rail_limit(rails[direction], lambda v: middle + slope * (v - mid), toward)
+    return found
 
 
 def pump_current(fit, direction, vctrl):
     middle, slope = pump_line(fit, direction)
-    return middle + slope * (vctrl - fit["vdd"] / 2)
+    zero, width = fit["rails"][direction]
+    share = pump.limit(vctrl, zero, width, "vss" if direction == "up" else "vdd")
+    return (middle + slope * (vctrl - fit["vdd"] / 2)) * float(share)
 
 
 def vtune_of(fit, vctrl):
@@ -174,6 +191,8 @@ def parameters(fit, fref, step, edge):
         "t_up_reset": det["snk_delay"] + up_on - both,
         "t_dn_reset": det["src_delay"] + dn_on - both,
         "i_up": i_up, "i_dn": i_dn, "i_up_slope": i_up_slope, "i_dn_slope": i_dn_slope,
+        "up_zero": fit["rails"]["up"][0], "up_width": fit["rails"]["up"][1],
+        "dn_zero": fit["rails"]["dn"][0], "dn_width": fit["rails"]["dn"][1],
         "r_lpf": fit["filter"]["r"], "c1_lpf": fit["filter"]["c1"], "c2_lpf": fit["filter"]["c2"],
         "cb_lpf": max(fit["filter"]["cb"], 1e-18), "fb_lpf": fit["filter"]["fb"],
         "v_hold": fit["hold"]["voltage"], "r_hold": fit["hold"]["resistance"],
@@ -245,11 +264,17 @@ def first_edge_phase(release, fref):
     return float(-release * fref % 1.0)
 
 
-def start_settling(ctx, fref):
+def start_settling(ctx, fit, fref):
     """The oscillator's start-up frequency error at the context's corner, timed as the lock run's
-    logic times it, fitted over the search (liplcsynth.startup.settling)."""
+    logic times it, fitted over the search (liplcsynth.startup.settling).
+
+    The model's doublet already gives the gates' move from vtune's settling after pre
+    falls, so it is taken off the carried error, with the share at the hold level.
+    """
     ctx = resolved(ctx)
-    return startup.settling(dict(ctx, dir=ctx["dir"] / "startup"), fref, first_edge_phase(RELEASE, fref))
+    share = share_at(fit, vtune_of(fit, fit["hold"]["voltage"]))
+    return startup.settling(dict(ctx, dir=ctx["dir"] / "startup"), fref, first_edge_phase(RELEASE, fref),
+                            doublet=(share, fit["doublet"]["tau"]))
 
 
 def start_parameters(settling):
@@ -273,7 +298,8 @@ def set_instance(text, values):
 # Lock from reset release
 
 def lock_time(ctx, fit, fref, settling=None):
-    """Reset release to lock in s with the logic through d_cosim, and the band and vctrl at lock.
+    """Reset release to lock in s with the logic through d_cosim, the band and vctrl at lock, and
+    vctrl's least and greatest value once the pump is on.
 
     settling is the oscillator's start-up settling (start_settling); without it the
     oscillator starts settled.
@@ -288,15 +314,19 @@ def lock_time(ctx, fit, fref, settling=None):
     deck = set_paths(deck, compile_model(workdir, logic=True))
     log = run(deck, workdir, "lock", timeout=3600)
     found = {}
-    for name in ("time", "v(lock)", "v(b0)", "v(b1)", "v(b2)", "v(b3)", "v(xpll.vctrl)"):
-        match = re.search(rf"^{re.escape(name)}\[last\]\s*=\s*(\S+)", log, re.MULTILINE)
+    names = [f"{name}[last]" for name in ("time", "v(lock)", "v(b0)", "v(b1)", "v(b2)", "v(b3)", "v(xpll.vctrl)")]
+    for name in names + ["vctrl_least", "vctrl_most"]:
+        match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.MULTILINE)
         if not match:
             raise SimulationError(f"the lock run printed no {name}")
-        found[name] = float(match.group(1))
+        found[name.removesuffix("[last]")] = float(match.group(1))
     if not (found["v(lock)"] > LOCK_LEVEL and found["time"] < LOCK_STOP):
         raise SimulationError(f"no lock within {LOCK_STOP * 1e6:.0f} us of the start")
+    if not -fit["vdd"] < found["vctrl_least"] <= found["vctrl_most"] < 2 * fit["vdd"]:
+        raise SimulationError("the lock run gives no vctrl with the pump on")
     code = sum(1 << bit for bit in range(4) if found[f"v(b{bit})"] > fit["vdd"] / 2)
-    return {"lock": found["time"] - RELEASE, "code": code, "vctrl": found["v(xpll.vctrl)"]}
+    return {"lock": found["time"] - RELEASE, "code": code, "vctrl": found["v(xpll.vctrl)"],
+            "vctrl_least": found["vctrl_least"], "vctrl_most": found["vctrl_most"]}
 
 
 # Step response from a preset lock point
@@ -309,10 +339,10 @@ def step_deck(fit, fref, paths, code, vctrl, falls, enable, stop):
     lines += [f".include {paths['loop']}", f"vdd vdd 0 {vdd}"]
     lines.append(reference(vdd, falls, stop, fref) if falls else f"vref refs 0 {vdd}")
     lines += ["rref refs ref 50",
-              f"vbias bias_en 0 {vdd}", "vhold hold 0 0",
+              f"vbias bias_en 0 {vdd}", "vpre pre 0 0", "vhold hold 0 0",
               f"vcp cp_en 0 pwl(0 0 {enable:.6e} 0 {enable + 100e-12:.6e} {vdd})"]
     lines += [f"vb{bit} b{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(4)]
-    lines += ["xpll ref bias_en hold cp_en b0 b1 b2 b3 div divq vc_lo vc_hi vdd 0 pll_model",
+    lines += ["xpll ref bias_en pre hold cp_en b0 b1 b2 b3 div divq vc_lo vc_hi vdd 0 pll_model",
               "rlo vc_lo 0 1meg", "rhi vc_hi 0 1meg",
               f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.zero)={vctrl:.5f} v(xpll.vtune)={vtune_of(fit, vctrl):.5f}",
               ".ic v(xpll.x)=1 v(xpll.y)=0",

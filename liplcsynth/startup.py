@@ -276,6 +276,27 @@ def measure(ctx, f_ref=F_REF, phase=EDGE_PHASE):
 
 # Settling for the model
 
+def gate_coupling(t, vtune, start, share, tau):
+    """The gates' move from vtune's change after start: share of vtune less a state that
+    follows it with tau from start on, and nothing before start."""
+    t = np.asarray(t, dtype=float)
+    vtune = np.asarray(vtune, dtype=float)
+    if t.size != vtune.size or t.size < 2 or np.any(np.diff(t) <= 0) or not np.all(np.isfinite(vtune)):
+        raise ValueError("garbled vtune waveform")
+    if not (0 <= share < 1 and tau > 0 and t[0] <= start <= t[-1]):
+        raise ValueError("garbled doublet or start")
+    moved = np.zeros_like(vtune)
+    first = int(np.searchsorted(t, start))
+    state = float(np.interp(start, t, vtune))
+    previous = (start, state)
+    for k in range(first, t.size):
+        kept = np.exp(-(t[k] - previous[0]) / tau)
+        state = kept * state + (1 - kept) * (vtune[k] + previous[1]) / 2
+        previous = (t[k], vtune[k])
+        moved[k] = share * (vtune[k] - state)
+    return moved
+
+
 def settling_curve(t, error, start, tau):
     """error held until start, then decaying with tau."""
     t = np.asarray(t, dtype=float)
@@ -305,19 +326,25 @@ def fit_settling(t, error, start, end, points=2001, taus=FIT_TAUS):
     return {"error": float(amplitudes[best]), "tau": float(taus[best]), "rms": float(np.sqrt(residuals[best]))}
 
 
-def settling(ctx, f_ref, phase=EDGE_PHASE, nodes=CARRIED_NODES):
+def settling(ctx, f_ref, phase=EDGE_PHASE, nodes=CARRIED_NODES, doublet=None):
     """The start-up frequency error from the nodes at f_ref, fitted over the search, with its
     start since reset release.
 
     The fraction is of the settled tank frequency. Beside the fit's error over the
     windows (fit_counts) are that of the nodes (carried_counts) and of every slow
-    node (counts, as the start-up bench gives them).
+    node (counts, as the start-up bench gives them). doublet is the model's (share,
+    tau): the model's oscillator moves with vtune's change after pre falls as the
+    gates do, so that move (gate_coupling) is taken off the gates here.
     """
     found = measure(ctx, f_ref, phase)
-    t = found["slow"]["time"]
+    slow = found["slow"]
+    t = slow["time"]
     windows = found["times"]["windows"]
     cycles = found["timing"]["WINDOW"]
-    error = frequency_error(found["slow"], found["final"], found["slopes"], nodes)
+    if doublet is not None:
+        moved = gate_coupling(t, slow["vtune"], found["times"]["off"], *doublet)
+        slow = dict(slow, gate=np.asarray(slow["gate"], dtype=float) - moved)
+    error = frequency_error(slow, found["final"], found["slopes"], nodes)
     fit = fit_settling(t, error, found["start"], windows[-1][1])
     curve = settling_curve(t, fit["error"], found["start"], fit["tau"])
     return {"error": fit["error"], "fraction": fit["error"] / found["f0"], "tau": fit["tau"], "rms": fit["rms"],

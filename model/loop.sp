@@ -3,7 +3,7 @@
 * The deck that includes this file sets every parameter below but the oscillator's
 * start-up settling and slow drift, which the instance sets, and loads the oscillator's
 * OSDI (pre_osdi) before the circuit is read.
-.subckt pll_model ref bias_en hold cp_en b0 b1 b2 b3 div divq vc_lo vc_hi vdd vss
+.subckt pll_model ref bias_en pre hold cp_en b0 b1 b2 b3 div divq vc_lo vc_hi vdd vss
 + params: osc_start_error=0 osc_start_time=0 osc_start_tau=1e-6 osc_drift_error=0 osc_drift_start=0 osc_drift_time=1e-6
 
 * digital views of the clock and control pins
@@ -32,9 +32,10 @@ apulse [up dn] [upa dna] pulse
 .model pulse dac_bridge(out_low=0 out_high=1 t_rise=20e-12 t_fall=20e-12)
 
 * pump: UP sinks and DN sources their measured currents, each moving linearly with vctrl
+* and falling to zero near the rail it drives toward, as the held transistor pump's does
 bpump vctrl vss i = min(max(v(cp_en) / {vdd}, 0), 1) *
-+ (v(upa) * ({i_up} + {i_up_slope} * (v(vctrl) - {vdd / 2}))
-+ - v(dna) * ({i_dn} + {i_dn_slope} * (v(vctrl) - {vdd / 2})))
++ (v(upa) * ({i_up} + {i_up_slope} * (v(vctrl) - {vdd / 2})) * tanh((v(vctrl) - {up_zero}) / {up_width})
++ - v(dna) * ({i_dn} + {i_dn_slope} * (v(vctrl) - {vdd / 2})) * tanh(({dn_zero} - v(vctrl)) / {dn_width}))
 
 * filter, C2 holding everything else on vctrl but the op amp's input pair
 rlpf vctrl zero {r_lpf}
@@ -57,8 +58,9 @@ rfollow follow vtune 1k
 cfollow vtune vss {1 / (6.2831853 * 1e3 * fol_pole)}
 
 * oscillator: quadrature states turning at the tank frequency over osc_prescale, with
-* the varactor gates' doublet, the start-up settling of its bias and a slow drift
-nosc vtune b0 b1 b2 b3 x y band_table
+* the varactor gates' doublet, pre-charged while pre is high, the start-up settling of
+* its bias and a slow drift
+nosc vtune b0 b1 b2 b3 pre x y band_table
 .model band_table vco_model vdd={vdd} v0={osc_v0} code0={osc_code0} prescale={osc_prescale}
 + tstep={osc_tstep} tedge={osc_tedge}
 + a0={osc_a0} a1={osc_a1} a2={osc_a2} a3={osc_a3} a4={osc_a4} a5={osc_a5} a6={osc_a6} a7={osc_a7}

@@ -3,10 +3,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module vco_model(vtune, b0, b1, b2, b3, x, y);
-  input vtune, b0, b1, b2, b3;
+module vco_model(vtune, b0, b1, b2, b3, pre, x, y);
+  input vtune, b0, b1, b2, b3, pre;
   inout x, y;
-  electrical vtune, b0, b1, b2, b3, x, y;
+  electrical vtune, b0, b1, b2, b3, pre, x, y;
   electrical gate;
 
   // band table: 1/f^2 in ns^2 at vtune = v0, one entry a code
@@ -45,6 +45,9 @@ module vco_model(vtune, b0, b1, b2, b3, x, y);
   parameter real share = 0.0 from [0:1);
   parameter real share_slope = 0.0;
   parameter real tau = 1e-6 from (0:inf);
+  // With pre high the gates are driven to their bias, so the state follows vtune within
+  // pre_tau, about the taps' 20 kohm on the gates' 5 pF.
+  parameter real pre_tau = 0.1e-6 from (0:inf);
 
   // start-up settling of the oscillator's slow bias nodes: a fractional frequency error
   // start_error, held until start_time and decaying with start_tau after it
@@ -64,7 +67,7 @@ module vco_model(vtune, b0, b1, b2, b3, x, y);
   parameter real tstep = 0.0 from [0:inf);
   parameter real tedge = 0.0 from [0:inf);
 
-  real bit0, bit1, bit2, bit3, code, base, k1, k2, k3, d, dclip, shape, w, r2, coupled, settling, drifted;
+  real bit0, bit1, bit2, bit3, code, base, k1, k2, k3, d, dclip, shape, w, r2, coupled, settling, drifted, charging;
 
   analog begin
     bit0 = min(max(V(b0) / vdd, 0.0), 1.0);
@@ -88,7 +91,8 @@ module vco_model(vtune, b0, b1, b2, b3, x, y);
     k3 = c3 + e3 * (code - code0);
     // gate stands for vtune as the gates' bias has followed it, so the varactor sees
     // vtune less the coupled share of its recent change
-    I(gate) <+ 1e-3 * (tau * ddt(V(gate)) + V(gate) - V(vtune));
+    charging = min(max(V(pre) / vdd, 0.0), 1.0);
+    I(gate) <+ 1e-3 * (tau * ddt(V(gate)) + (1 + charging * (tau / pre_tau - 1)) * (V(gate) - V(vtune)));
     coupled = min(max(share + share_slope * (V(vtune) - v0), 0.0), 0.9);
     d = V(vtune) - coupled * (V(vtune) - V(gate)) - v0;
     dclip = min(max(d, dlow), dhigh);

@@ -256,7 +256,93 @@ def test_pump_deck_takes_two_levels_only(tmp_path):
     for levels in ([0.9], [0.6, 0.9, 1.2]):
         with pytest.raises(ValueError):
             pump.currents(ctx, levels)
+    with pytest.raises(ValueError):
+        pump.currents(ctx, [0.6, 1.2], rails=((0.12, 0.95), (0.22, 0.04)))
     assert not list(tmp_path.iterdir())
+
+
+def test_pump_levels_put_up_near_vss_and_dn_near_vdd():
+    runs = pump.held_levels([0.6, 1.2], 1.71, ((0.12, 0.16), (0.22, 0.04)))
+    assert runs == [(0.6, 0.6), (1.2, 1.2), (0.12, 1.55), (0.22, 1.67)]
+
+
+def write_held(folder, currents):
+    """held0.dat to held3.dat with constant currents into the UP and DN cells' vctrl."""
+    t = np.linspace(0, 10e-9, 201)
+    for index, (into_up, into_dn) in enumerate(currents):
+        rows = np.column_stack([t, np.full_like(t, into_up), np.full_like(t, into_dn)])
+        np.savetxt(folder / f"held{index}.dat", rows, header="time i(vout_up) i(vout_dn)", comments="")
+
+
+def test_pump_currents_of_the_range_and_the_rails(tmp_path, monkeypatch):
+    # near the rails UP may source and DN sink, as the transistor pump does at the rail
+    held = [(-50e-6, 51e-6), (-49e-6, 52e-6), (3e-6, -1e-6), (-35e-6, 20e-6)]
+    passed = {}
+
+    def fake_run(ctx, deck, params=None, csparams=None, name=None):
+        passed.update(csparams)
+        write_held(tmp_path, held)
+
+    monkeypatch.setattr(pump, "run_deck", fake_run)
+    ctx = {"dir": tmp_path, "vdd": 1.8}
+    line, rails = pump.currents(ctx, [0.6, 1.2])
+    assert passed == {"up0": "0.6000", "dn0": "0.6000", "up1": "1.2000", "dn1": "1.2000",
+                      "up2": "0.1200", "dn2": "1.6400", "up3": "0.2200", "dn3": "1.7600"}
+    assert line == [{"vctrl": 0.6, "up": pytest.approx(50e-6), "dn": pytest.approx(51e-6)},
+                    {"vctrl": 1.2, "up": pytest.approx(49e-6), "dn": pytest.approx(52e-6)}]
+    assert rails["up"] == [(0.12, pytest.approx(-3e-6)), (0.22, pytest.approx(35e-6))]
+    assert rails["dn"] == [(1.64, pytest.approx(-1e-6)), (1.76, pytest.approx(20e-6))]
+
+
+def test_pump_currents_of_the_wrong_sign_or_missing_fail(tmp_path, monkeypatch):
+    ctx = {"dir": tmp_path, "vdd": 1.8}
+    monkeypatch.setattr(pump, "run_deck", lambda *args, **kwargs: write_held(
+        tmp_path, [(50e-6, 51e-6), (-49e-6, 52e-6), (3e-6, -1e-6), (-35e-6, 20e-6)]))
+    with pytest.raises(spice.SimulationError):
+        pump.currents(ctx, [0.6, 1.2])
+    monkeypatch.setattr(pump, "run_deck", lambda *args, **kwargs: write_held(
+        tmp_path, [(-50e-6, 51e-6), (-49e-6, 52e-6), (3e-6, -1e-6)]))
+    (tmp_path / "held3.dat").unlink()
+    with pytest.raises(spice.SimulationError):
+        pump.currents(ctx, [0.6, 1.2])
+
+
+def tanh_points(levels, zero, width, toward, line):
+    side = 1 if toward == "vss" else -1
+    return [(v, line(v) * math.tanh(side * (v - zero) / width)) for v in levels]
+
+
+def test_rail_limit_recovers_the_fall_in_either_order():
+    def line(v):
+        return 50e-6 + 1e-6 * (v - 0.9)
+
+    up = tanh_points([0.12, 0.22], 0.11, 0.105, "vss", line)
+    dn = tanh_points([1.64, 1.76], 1.797, 0.15, "vdd", line)
+    for points in (up, up[::-1]):
+        assert pump.rail_limit(points, line, "vss") == pytest.approx((0.11, 0.105), rel=1e-9)
+    for points in (dn, dn[::-1]):
+        assert pump.rail_limit(points, line, "vdd") == pytest.approx((1.797, 0.15), rel=1e-9)
+    # a level under the zero, where the pump runs the other way, fits as well
+    below = tanh_points([0.08, 0.2], 0.11, 0.105, "vss", line)
+    assert pump.rail_limit(below, line, "vss") == pytest.approx((0.11, 0.105), rel=1e-9)
+    assert pump.limit(0.11 + 0.105, 0.11, 0.105, "vss") == pytest.approx(math.tanh(1.0))
+    assert pump.limit(1.797 - 0.15, 1.797, 0.15, "vdd") == pytest.approx(math.tanh(1.0))
+
+
+def test_rail_limit_of_the_wrong_rail_or_no_fall_fails():
+    def line(v):
+        return 50e-6
+
+    dn = tanh_points([1.64, 1.76], 1.797, 0.15, "vdd", line)
+    with pytest.raises(ValueError):
+        pump.rail_limit(dn, line, "vss")
+    garbled = ([(0.12, 50e-6), (0.22, 50e-6)], [(0.12, 10e-6), (0.12, 30e-6)], [(0.12, math.nan), (0.22, 30e-6)],
+               [(0.12, 10e-6), (0.22, 30e-6), (0.3, 45e-6)], [(0.12, 60e-6), (0.22, 30e-6)])
+    for points in garbled:
+        with pytest.raises(ValueError):
+            pump.rail_limit(points, line, "vss")
+    with pytest.raises(ValueError):
+        pump.rail_limit(dn, line, "vcc")
 
 
 def test_divider_setup_gives_the_tank_and_its_steps(tmp_path):

@@ -1,11 +1,14 @@
 """Tests of the behavioural loop's parameters, its deck and two short runs of it."""
 
+import re
+
 import numpy as np
 import pytest
 
 from benches import model as bench
-from liplcsynth import bandtable, loopgain, measure, model
-from liplcsynth.spice import SimulationError, read_wrdata, run
+from liplcsynth import bandtable, loopgain, measure, model, startup
+from liplcsynth.spice import ROOT, SimulationError, read_wrdata, run
+from liplcsynth.stimulus import reference
 
 VDD = 1.8
 
@@ -18,6 +21,7 @@ def typical_fit():
     return {
         "corner": "tt", "vdd": VDD, "fref": 100e6, "code": 9, "table": table, "points": [], "fit_error": 0.0,
         "pump": [{"vctrl": 0.6, "up": 50.50e-6, "dn": 50.42e-6}, {"vctrl": 1.2, "up": 50.52e-6, "dn": 50.39e-6}],
+        "rails": {"up": (0.112, 0.107), "dn": (1.798, 0.153)},
         "detector": {"snk": 185.5e-12, "snk_delay": 285e-12, "src": 195e-12, "src_delay": 288e-12,
                      "charge": -0.08e-15},
         "divider": {"cml": 83e-12, "conv": 160e-12, "tspc": 362e-12, "divq": 0.2415},
@@ -69,6 +73,55 @@ def test_negative_reset_delay_fails():
     fit["detector"] = dict(fit["detector"], snk=1e-12, src=1e-12)
     with pytest.raises(ValueError):
         model.parameters(fit, 100e6, 40e-12, 0.0)
+
+
+def subckt_ports(text, name):
+    line = next(line for line in text.splitlines() if line.startswith(f".subckt {name} "))
+    return line.split()[2:]
+
+
+def test_model_pins_follow_the_analog_top():
+    top = subckt_ports((ROOT / "blocks" / "pll.sp").read_text(), "pll")
+    ports = subckt_ports(model.LOOP.read_text(), "pll_model")
+    assert ports == [pin for pin in top if pin not in ("clk_out", "dc_hi", "dc_lo")]
+    instance = next(line for line in model.DECK.read_text().splitlines() if line.startswith("xpll "))
+    assert instance.split()[1:-1] == [pin if pin != "vss" else "0" for pin in ports]
+    # the oscillator takes vtune, the band and pre in the transistor oscillator's order
+    oscillator = subckt_ports((ROOT / "blocks" / "vco.sp").read_text(), "vco")
+    line = next(line for line in model.LOOP.read_text().splitlines() if line.startswith("nosc "))
+    assert line.split()[1:7] == oscillator[:6] == ["vtune", "b0", "b1", "b2", "b3", "pre"]
+
+
+def test_logic_drives_pre_through_its_output_vector():
+    wrapper = model.WRAPPER.read_text()
+    width = int(re.search(r"output\s+logic\s+\[(\d+):0\]\s+out", wrapper).group(1)) + 1
+    order = re.search(r"assign out = \{([^}]*)\}", wrapper).group(1).replace(" ", "").split(",")
+    assert order[:5] == ["bias_en", "hold", "cp_en", "pre", "band"]
+    deck = model.DECK.read_text().replace("\n+", " ")
+    outputs = re.search(r"^alogic \[[^]]*\]\s*\[([^]]*)\] pll_ctrl", deck, re.MULTILINE).group(1).split()
+    assert len(outputs) == width == 17
+    assert outputs[:8] == ["dbias", "dhold", "dcp", "dpre", "db3", "db2", "db1", "db0"]
+    bridge = re.search(r"^aout \[([^]]*)\] \[([^]]*)\]", deck, re.MULTILINE)
+    assert dict(zip(bridge.group(1).split(), bridge.group(2).split()))["dpre"] == "pre"
+
+
+def test_parameters_carry_the_pumps_rail_limits():
+    values = model.parameters(typical_fit(), 98e6, 40e-12, 0.0)
+    assert (values["up_zero"], values["up_width"], values["dn_zero"], values["dn_width"]) == (0.112, 0.107, 1.798, 0.153)
+    text = model.set_parameters(model.DECK.read_text(), values)
+    assert ".param up_zero=0.112 up_width=0.107 dn_zero=1.798 dn_width=0.153" in text
+
+
+def test_pump_current_falls_to_zero_at_each_rail():
+    fit = typical_fit()
+    assert model.pump_current(fit, "up", 0.9) == pytest.approx(50.51e-6, rel=1e-4)
+    assert model.pump_current(fit, "up", 0.112) == pytest.approx(0.0, abs=1e-12)
+    assert model.pump_current(fit, "up", 0.112 + 0.107) == pytest.approx(np.tanh(1) * 50.51e-6, rel=1e-3)
+    assert model.pump_current(fit, "dn", 1.798) == pytest.approx(0.0, abs=1e-12)
+    assert model.pump_current(fit, "dn", 1.798 - 0.153) == pytest.approx(np.tanh(1) * 50.40e-6, rel=1e-3)
+    # each current keeps its full value near the other rail
+    assert model.pump_current(fit, "up", 1.7) == pytest.approx(50.53e-6, rel=1e-3)
+    assert model.pump_current(fit, "dn", 0.2) == pytest.approx(50.43e-6, rel=1e-3)
 
 
 # Loop gain over the bands
@@ -184,6 +237,56 @@ def test_oscillator_doublet_gives_the_fast_gain_and_leaks_off(tmp_path):
     assert 0.80 < (early - before) / settled < 0.87
 
 
+def test_pre_charge_lets_the_doublet_follow_vtune(tmp_path):
+    # with pre high the state follows a 20 mV vtune step within 0.1 us, though tau is 10 us,
+    # so 0.5 us on the frequency has moved by all of its settled change, not 0.8 of it
+    fit = typical_fit()
+    fit["doublet"] = {"share": 0.2, "slope": 0.0, "tau": 10e-6, "ends": []}
+    paths = model.compile_model(tmp_path, logic=False)
+    deck = model.step_deck(fit, 100e6, paths, 9, 1.0, [], 1.0, 1.0e-6)
+    step = ".global follow_step\nvfollow_step follow_step 0 pwl(0 0 200n 0 201n 0.02)"
+    deck = deck.replace("vdd vdd 0", step + "\nvdd vdd 0", 1).replace("vpre pre 0 0", f"vpre pre 0 {VDD}")
+    deck = deck.replace("save v(ref) v(div) v(xpll.vctrl)", "save v(div)")
+    deck = deck.replace("wrdata step.dat v(ref) v(div) v(xpll.vctrl)", "wrdata step.dat v(div)")
+    loop = tmp_path / "loop.sp"
+    loop.write_text(model.LOOP.read_text().replace("bfollow follow vss v = {vdd / 2 + fol_offset}",
+                                                   "bfollow follow vss v = v(follow_step) + {vdd / 2 + fol_offset}"))
+    deck = deck.replace(f".include {paths['loop']}", f".include {loop}")
+    run(deck, tmp_path, "precharge")
+    data = read_wrdata(tmp_path / "step.dat")
+    t, div = data["time"], VDD - data["v(div)"]
+    before = measure.frequency(t[t < 195e-9], div[t < 195e-9], VDD / 2, start=50e-9)
+    late = measure.frequency(t[t > 700e-9], div[t > 700e-9], VDD / 2)
+    settled = 32 ** -1 * 0.02 * 0.996 * float(bandtable.kvco(fit["table"], 9, 1.0))
+    assert (late - before) / settled == pytest.approx(1.0, abs=0.03)
+
+
+def rail_run(tmp_path, code, vctrl, stop):
+    """The loop from vctrl on band code with a 100 MHz reference it can't reach, the pump on
+    from the start; vctrl's waveform."""
+    fit = typical_fit()
+    paths = model.compile_model(tmp_path, logic=False)
+    deck = model.step_deck(fit, 100e6, paths, code, vctrl, [20e-9], 1e-9, stop)
+    deck = deck.replace("save v(ref) v(div) v(xpll.vctrl)", "save v(xpll.vctrl)")
+    deck = deck.replace("wrdata step.dat v(ref) v(div) v(xpll.vctrl)", "wrdata step.dat v(xpll.vctrl)")
+    assert reference(VDD, [20e-9], stop, 100e6) in deck
+    run(deck, tmp_path, "rail")
+    data = read_wrdata(tmp_path / "step.dat")
+    return data["time"], data["v(xpll.vctrl)"]
+
+
+def test_vctrl_stops_at_the_pumps_zero_near_vss(tmp_path):
+    # band 15 runs under 3.2 GHz at any vtune, so UP wins and pumps vctrl down to where its
+    # current reaches zero; the pulses ride vctrl up from there by up to R Icp
+    t, vctrl = rail_run(tmp_path, 15, 0.4, 500e-9)
+    assert 0.112 - 0.005 < vctrl[t > 100e-9].min() < 0.112 + 0.02
+
+
+def test_vctrl_stops_at_the_pumps_zero_near_vdd(tmp_path):
+    t, vctrl = rail_run(tmp_path, 0, 1.5, 400e-9)
+    assert 1.798 - 0.02 < vctrl[t > 100e-9].max() < 1.798 + 0.005
+
+
 def test_step_is_corrected_with_the_right_sign(tmp_path):
     fit = typical_fit()
     ctx = {"corner": "tt", "dir": tmp_path, "header": tmp_path / "none", "netlist": tmp_path / "none"}
@@ -209,7 +312,8 @@ def test_lock_check_uses_the_decks_stop_level():
 def test_lock_at_ff_is_read_from_the_stop_level(tmp_path, monkeypatch):
     # at ff lock's first step above the stop level can still be under vdd/2
     log = "\n".join(["time[last] = 1.268636e-05", "v(lock)[last] = 9.160035e-01", "v(b0)[last] = 1.89",
-                     "v(b1)[last] = 0", "v(b2)[last] = 1.89", "v(b3)[last] = 0", "v(xpll.vctrl)[last] = 1.02"])
+                     "v(b1)[last] = 0", "v(b2)[last] = 1.89", "v(b3)[last] = 0", "v(xpll.vctrl)[last] = 1.02",
+                     "vctrl_least = 8.1e-01", "vctrl_most = 1.21e+00"])
     monkeypatch.setattr(model, "run", lambda deck, workdir, name, timeout=0: log)
     monkeypatch.setattr(model, "compile_model", lambda workdir, logic=True: {"osdi": "vco.osdi", "vvp": "x.vvp"})
     monkeypatch.setattr(model, "set_paths", lambda deck, paths: deck)
@@ -219,6 +323,12 @@ def test_lock_at_ff_is_read_from_the_stop_level(tmp_path, monkeypatch):
     found = model.lock_time(ctx, fit, 102e6)
     assert found["code"] == 5
     assert found["lock"] == pytest.approx(1.268636e-05 - model.RELEASE)
+    assert (found["vctrl_least"], found["vctrl_most"]) == (0.81, 1.21)
+    # without the pump's extremes, or with none found, the run is no measurement
+    for garbled in (log.replace("vctrl_most", "vctrl_mist"), log.replace("vctrl_least = 8.1e-01", "vctrl_least = 10.8")):
+        monkeypatch.setattr(model, "run", lambda deck, workdir, name, timeout=0, text=garbled: text)
+        with pytest.raises(SimulationError):
+            model.lock_time(ctx, fit, 102e6)
 
 
 def test_no_lock_when_the_run_reaches_its_end(tmp_path, monkeypatch):
@@ -287,6 +397,49 @@ def test_oscillator_start_settling_is_held_then_decays(tmp_path):
         frequency, expected = mean_error(start, end)
         assert frequency / settled - 1 == pytest.approx(expected - late, abs=2e-5)
     assert mean_error(50e-9, 290e-9)[0] / settled - 1 == pytest.approx(1e-3, abs=3e-5)
+
+
+def test_gate_coupling_of_a_vtune_step():
+    # a 10 mV step 1 us after start moves the gates by share of it, which leaks off with tau;
+    # what vtune did before start is left out
+    t = np.linspace(0, 10e-6, 10001)
+    vtune = np.where(t >= 3e-6, 0.91, 0.9) + np.where(t < 1e-6, -0.5 * (1e-6 - t) / 1e-6, 0.0)
+    moved = startup.gate_coupling(t, vtune, 2e-6, 0.12, 1.5e-6)
+    assert np.all(moved[t < 3e-6] == pytest.approx(0.0, abs=1e-12))
+    after = t > 3.01e-6
+    assert moved[after] == pytest.approx(0.12 * 0.01 * np.exp(-(t[after] - 3e-6) / 1.5e-6), rel=2e-3)
+    for garbled in ((t, vtune[:-1], 2e-6, 0.12, 1.5e-6), (t, vtune, 2e-6, 1.2, 1.5e-6), (t, vtune, 2e-6, 0.12, 0.0),
+                    (t, vtune, 11e-6, 0.12, 1.5e-6), (t[::-1], vtune, 2e-6, 0.12, 1.5e-6)):
+        with pytest.raises(ValueError):
+            startup.gate_coupling(*garbled)
+
+
+def test_settling_takes_the_doublets_move_off_the_gates(monkeypatch):
+    # the gates carry -0.9 MHz of their own decaying with 1.2 us, and the doublet's move
+    # from vtune settling by 6 mV with 3 us after pre falls, which the model's oscillator gives itself
+    final = {"tgate": 0.9, "gate": 0.2, "vtune": 0.9}
+    slopes = {"tgate": -970e6, "gate": 203e6, "vtune": -205e6}
+    t = np.linspace(0, 14e-6, 7001)
+    windows = [(3e-6, 5.5e-6), (5.7e-6, 8.2e-6), (8.4e-6, 10.9e-6), (11.1e-6, 13.6e-6)]
+    vtune = final["vtune"] - 6e-3 * np.exp(-t / 3e-6)
+    moved = startup.gate_coupling(t, vtune, 2.8e-6, 0.11, 1.8e-6)
+    own = -0.9e6 * np.exp(-(t - 3e-6) / 1.2e-6)
+    slow = {"time": t, "gate": final["gate"] + own / slopes["gate"] + moved, "tgate": np.full_like(t, 0.9),
+            "vtune": vtune}
+    error = startup.frequency_error(slow, final, slopes)
+    found = {"slow": slow, "final": final, "slopes": slopes, "times": {"windows": windows, "off": 2.8e-6},
+             "timing": {"WINDOW": 256}, "error": error, "start": 3e-6, "f0": 3.2e9,
+             "counts": startup.window_errors(t, error, windows, 3.2e9, 256)}
+    monkeypatch.setattr(startup, "measure", lambda ctx, f_ref, phase: found)
+    expected = startup.window_errors(t, own, windows, 3.2e9, 256)
+    settled = startup.settling({}, 98e6, doublet=(0.11, 1.8e-6))
+    assert settled["carried_counts"] == pytest.approx(expected, abs=1e-6)
+    assert settled["fraction"] == pytest.approx(-0.9e6 / 3.2e9, rel=3e-3)
+    # left in, the doublet's move shows on the first window
+    counted = startup.settling({}, 98e6)["carried_counts"]
+    assert counted[0] - expected[0] == pytest.approx(
+        startup.window_errors(t, slopes["gate"] * moved, windows, 3.2e9, 256)[0], abs=1e-6)
+    assert abs(counted[0] - expected[0]) > 5e-4
 
 
 # Re-trim under a slow drift

@@ -6,9 +6,11 @@
 .param vdd=1.8 fref=100e6 t_release=100e-9 t_stop=30e-6
 
 * detector and pump: delays from ref and div to the steering pairs, reset delays
-* for their on-times, currents at vdd/2 and their slopes in A/V
+* for their on-times, currents at vdd/2 and their slopes in A/V, and where each
+* current reaches zero near the rail it drives toward, with the width of its fall
 .param t_up=285e-12 t_dn=288e-12 t_up_reset=181e-12 t_dn_reset=194e-12
 .param i_up=50.5e-6 i_dn=50.4e-6 i_up_slope=0.02e-6 i_dn_slope=-0.05e-6
+.param up_zero=0.112 up_width=0.107 dn_zero=1.798 dn_width=0.153
 
 * filter with everything on vctrl, the op amp's bootstrapped input, and the hold divider's Thevenin source
 .param r_lpf=47.5e3 c1_lpf=7.72e-12 c2_lpf=0.25e-12 v_hold=0.902 r_hold=6.8e3
@@ -53,12 +55,12 @@ aclocks [ref rst_n div divq vc_lo vc_hi] [dref drst ddiv ddivq dvclo dvchi] logi
 alow low logic_low
 .model logic_low d_pulldown
 alogic [dref drst ddiv ddivq low low dvclo dvchi low low low low low low low low low low low low low]
-+ [dbias dhold dcp db3 db2 db1 db0 dlock r7 r6 r5 r4 r3 r2 r1 r0] pll_ctrl
++ [dbias dhold dcp dpre db3 db2 db1 db0 dlock r7 r6 r5 r4 r3 r2 r1 r0] pll_ctrl
 .model pll_ctrl d_cosim simulation="ivlng" sim_args=["build/model/pll_ctrl.vvp"] delay=1e-12
-aout [dbias dhold dcp db3 db2 db1 db0 dlock] [bias_en hold cp_en b3 b2 b1 b0 lock] logic_out
+aout [dbias dhold dcp dpre db3 db2 db1 db0 dlock] [bias_en hold cp_en pre b3 b2 b1 b0 lock] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=100e-12 t_fall=100e-12)
 
-xpll ref bias_en hold cp_en b0 b1 b2 b3 div divq vc_lo vc_hi vdd 0 pll_model
+xpll ref bias_en pre hold cp_en b0 b1 b2 b3 div divq vc_lo vc_hi vdd 0 pll_model
 
 * the oscillator's states start on the unit circle
 .ic v(xpll.x)=1 v(xpll.y)=0
@@ -73,5 +75,10 @@ stop when v(lock) > 0.9
 run
 let last = length(time) - 1
 print time[last] v(lock)[last] v(b0)[last] v(b1)[last] v(b2)[last] v(b3)[last] v(xpll.vctrl)[last]
+* vctrl's extremes once the pump is on
+let pumping = v(cp_en) gt 0.9
+let vctrl_least = vecmin(v(xpll.vctrl) + 10 * (1 - pumping))
+let vctrl_most = vecmax(v(xpll.vctrl) - 10 * (1 - pumping))
+print vctrl_least vctrl_most
 .endc
 .end

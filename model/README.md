@@ -13,17 +13,17 @@ bandwidth and margin and its lock time from reset release.
 | Part | File | What it is | Measured by |
 |---|---|---|---|
 | oscillator | vco.va | two states x, y turning at f/4, pulled back to the unit circle | `liplcsynth.bandtable`: 16 bands at vdd/2, two bands over the lock range |
-| varactor gates' doublet | vco.va | a state that follows vtune with tau; the table reads vtune less share of the difference | `liplcsynth.oscillator.doublet`: a 40 mV step at both ends of the lock range |
+| varactor gates' doublet | vco.va | a state that follows vtune with tau, or within pre_tau while pre is high; the table reads vtune less share of the difference | `liplcsynth.oscillator.doublet`: a 40 mV step at both ends of the lock range |
 | start-up settling | vco.va | a fractional frequency error held until the first count, then decaying with one time constant | `liplcsynth.startup`: the start-up bench's slow run and sensitivities at the bench's corner and fref |
 | slow drift | vco.va | a fractional frequency offset ramped in over a set time | the drift bench's hold points at both ends of the temperature range (`make retrim` only) |
 | dividers | loop.sp | x's rising zero crossing after the CML and cml2cmos delays, then three toggling flip-flops (tspc8) | `liplcsynth.divider`: the chain from a 3.2 GHz tank stand-in |
 | detector | loop.sp | two latches on the falling edges, cleared together | `liplcsynth.detector`: delays, on-times and net charge for coincident edges |
-| pump | loop.sp | UP sinks, DN sources, each current linear in vctrl | `liplcsynth.pump`: UP or DN held, vctrl held at vdd/2 +- 0.3 V |
+| pump | loop.sp | UP sinks, DN sources, each current linear in vctrl and falling to zero near the rail it drives toward | `liplcsynth.pump`: UP or DN held, vctrl held at vdd/2 +- 0.3 V, UP also at 0.12 and 0.22 V, DN at vdd - 0.16 and vdd - 0.04 V |
 | filter | loop.sp | R, C1 and C2, C2 holding everything else on vctrl | `liplcsynth.loopfilter`: impedance of vctrl from 10 kHz to 10 MHz |
 | hold | loop.sp | Thevenin source of vhold, switched by hold | `liplcsynth.loopfilter`: two operating points |
 | follower | loop.sp | vdd/2 + offset + gain (vctrl - vdd/2) through one pole | `liplcsynth.follower`: a 20 mV step into the running oscillator |
 | vtune window | loop.sp | two comparators on vtune, sampled on ref | taps of the architecture, 0.62 V and vdd - 0.57 V; `make retrim` sets vcwin's measured trip points (`liplcsynth.window`) |
-| logic | pll_ctrl_cosim.sv | pll_ctrl with its ports packed into one input and one output vector | |
+| logic | pll_ctrl_cosim.sv | pll_ctrl with its ports packed into one input and one output vector, pre included | |
 
 The tank's 1/f^2 is 4 pi^2 L times its capacitance, so the bank and the
 varactor add in 1/f^2. The band table is therefore 1/f^2 for each code at
@@ -56,6 +56,15 @@ apart by the servo. The window ratios scatter by about 2 % from the tank's own
 slow settling, and tau is the gate network's time constant from an AC run at
 the operating point, scaled to the running share.
 
+The transistor oscillator pre-charges its slow bias nodes while the logic holds
+pre high in BIAS, and drives the varactor gates to their bias through the taps.
+The module takes pre on its own pin, wired as in pll.sp, and while pre is high
+its state follows vtune within pre_tau (0.1 us, about the taps' 20 kohm on the
+gates' 5 pF). vtune's rise from 0 V at power-up therefore leaves nothing on the
+gates when the search starts. Without the pin the state relaxed from that rise
+through the first count, and the output read about 0.3 count low there. The
+step response and the loop bench's model runs hold pre low.
+
 The lock run also carries the oscillator's start-up settling. When the search
 starts counting, the varactor gates' common mode and the tail's filtered gate
 are still moving, so the tank runs a little off its settled frequency. The
@@ -81,7 +90,11 @@ filter already settle vctrl the same way. Against the start-up run at 98 MHz,
 the model's vctrl was within 0.06 mV of the transistor vtune's distance from
 its settled value at the first count at every corner (tt -2.68 against
 -2.62 mV, ss -6.39 against -6.33 mV, ff -0.78 against -0.74 mV), so adding it
-again would count it twice.
+again would count it twice. For the same reason the gates' share of vtune's
+settling after pre falls is taken off the gates' error before the fit, since
+the model's doublet gives it as well. The bench computes it as share times
+vtune less a state that follows the start-up run's vtune with tau from pre's
+fall, with the share at the hold level (`liplcsynth.startup.gate_coupling`).
 
 | Corner | fref (MHz) | A (MHz) | tau (us) | Carried, worst window (counts) | Every slow node (counts) | lock_us settled | lock_us with settling |
 |---|---|---|---|---|---|---|---|
@@ -120,6 +133,20 @@ therefore taken with the weaker current. The detector's on-times are measured
 at the steering pairs' inputs, but what the pump delivers also depends on its
 own switching, so the model keeps their sum and splits it to give the net
 charge that the transistor pump leaves for coincident edges.
+
+Near the rails the pump runs out of headroom. With UP held, the sink's current
+falls from its full value about 0.4 V above vss to zero some 0.11 V above it,
+and below that level the cell sources current. With DN held, the source's
+current falls to zero a few mV under vdd. The model multiplies each current by
+
+    tanh((vctrl - up_zero) / up_width)    for UP
+    tanh((dn_zero - vctrl) / dn_width)    for DN
+
+fitted through the two levels held near that rail. A long first pulse at
+ACQUIRE's start can then take vctrl only as far as the zero level. Without the
+limit the model's vctrl fell to -1.54 V in one run. Against the held cell at
+21 levels (tt, pfdcp extracted) the fit is within 1.7 uA from 0.1 V to vdd, and
+below up_zero it gives less of the reversed current than the cell does.
 
 ## Re-trim under a slow drift
 
