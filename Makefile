@@ -52,7 +52,7 @@ crossings:
 
 layout:
 	$(PYTHON) layout/pfdcp.py build/gds/pfdcp.gds
-	signoff extract signoff/pfdcp.toml pfdcp
+	signoff extract -D cell_netlist= signoff/pfdcp.toml pfdcp
 	$(PYTHON) tools/merge_fingers.py build/extracted/pfdcp.spice build/extracted/pfdcp_merged.spice
 
 flow:

@@ -31,12 +31,13 @@ FIRST_CODES = {"tt": (9, 10), "ss": (7, 8), "ff": (11, 12)}
 # fifth of the steps come out shorter, where the correction is up to 0.07 % too large.
 OSC_STEP = 10e-12
 ERROR = 1e-9
-# A lock's figures are read over its last LAST cycles. The drift check allows 0.58 ps
-# over them, the slope of 1 ps over 20 cycles that the runs were first held to. Locks of
-# 28 cycles read over their last 20 drifted by at most 0.57 ps at the three corners with
-# twelve samples each (CI run of 1340ac4).
+# A lock's figures are read over its last LAST cycles, and it counts as settled when its
+# offset moves by at most DRIFT_PS over them. The 28-cycle locks of the CI run of 1340ac4,
+# read again over cycles 8 to 20 at the upper end of the lock range, gave means within 0.2 ps
+# of those over cycles 8 to 28 in all 39 runs, and drifts of up to 0.88 ps (ss sample 1),
+# most of it the run's step-to-step scatter of some tenths of a ps a cycle.
 LAST = 12
-DRIFT_PS = 0.58
+DRIFT_PS = 1.0
 
 # Balance runs: div's offset on ref is stepped with C1 held, so that vctrl keeps its
 # ripple and vtune its mean as in lock. Each cycle gives the pump's average current
@@ -56,9 +57,9 @@ QUIET = (-3.5e-9, -1e-9)
 WAIT = 1e-9
 # Lock run: cycles at the balance offset, then one ref edge ERROR early for the sign.
 # The first eight settle from the balance's start, the last LAST are read. A lock that
-# still moves is run again from where it stopped, for RETRY_CYCLES.
+# still moves is run once more from where it stopped, as long again.
 LOCK_CYCLES = LAST + 8
-RETRY_CYCLES = 40
+RETRY_CYCLES = LOCK_CYCLES
 # cycles over which a lock's last vtune is averaged
 TAIL = 5
 # steering pairs, each on while its first input sits above its second

@@ -768,7 +768,10 @@ Cell bench on the merged extraction broke the build
    signoff/pfdcp.toml halved the cell bench's CPU time (39 against 92 s a
    corner) with figures within 0.4 ps, but make layout's extract step then
    asks for that file before the merge can write it, and a clean build
-   failed. The cell bench stays on Magic's extraction.
+   failed. The netlist is now a variable of signoff/pfdcp.toml, which make
+   layout empties for the extract step (Magic's netlist, then the merge),
+   and the sign-off run takes the merged one: 45 against 97 CPU s at tt,
+   balance within 0.2 ps.
 
 Monitors
 --------
