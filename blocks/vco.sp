@@ -11,7 +11,7 @@
 xrtail vdd tref vss sky130_fd_pr__res_high_po_0p35 l=46
 xrtail2 vdd tref vss sky130_fd_pr__res_high_po_0p35 l=46
 * gm/ID 10 at 22 uA a unit, L 0.5 so the 150x mirror tracks
-xtref tref tref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtref tref tref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 * tail gate filter
 * Without it the reference's flicker, copied 150 times, set the phase noise near
 * 1 MHz. 1.5 Mohm and 3.2 pF plus the tail's gate put the pole near 25 kHz, far
@@ -20,7 +20,7 @@ xtref tref tref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 m=2 ad=0.58 as=0.
 xrtgate tref tgate vss sky130_fd_pr__res_high_po_0p35 l=1500
 xctgate tgate vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * 300 um, about 3.3 mA with the tail near 0.3 V
-xtail tail tgate vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 m=60 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtail tail tgate vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=60 ad=87 as=87 pd=634.8 ps=634.8
 * wire, about 60 um
 cwtref tref vss 6f
 * wire, about 60 um
@@ -29,9 +29,12 @@ cwtail tail vss 6f
 * cross-coupled pairs
 * lvt NMOS leave the tail 0.3 V, lvt PMOS set the tank common mode near 0.95 V
 * gm/ID 12, 1.65 mA, 20 mS each
-xn1 outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn2 outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xn1 outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
+xn2 outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
 * gm/ID 4, 1.65 mA, 6.4 mS each, L 0.35 is the lvt minimum
+* These stay 16 copies of one finger, which share one mismatch draw. As one summed
+* instance each they stall a transient that starts with 1 V across the coil, since
+* their drain junctions then conduct through the kit's fixed 50 ohm body network.
 xp1 outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xp2 outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
@@ -72,6 +75,10 @@ cwvgb vgb vss 6f
 * varactor
 * Gates swing with the tank through 5 pF, which spreads the C-V step over the lock
 * range. 122 fingers a side set Kvco between -135 and -235 MHz/V over corners.
+* Each side is four instances of 31, 31, 30 and 30 fingers, since the kit gives every
+* instance a fixed 50 ohm body network in series with its well. Against single fingers
+* one instance a side raised the tank by 0.9 % and cut the amplitude by 6 % at code 0
+* and vtune 0.55 V, and four instances leave 0.18 % and 1.6 %.
 xccb1 outp gbp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xccb2 outn gbn sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * 150 kohm into each side's 5.8 pF puts the gates' pole near 180 kHz, which takes
@@ -79,8 +86,14 @@ xccb2 outn gbn sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * gates then take over 10 us to settle after bias_en at ss.
 xrgb1 gbp vgbg vss sky130_fd_pr__res_high_po_0p35 l=150
 xrgb2 gbn vgbg vss sky130_fd_pr__res_high_po_0p35 l=150
-xvb1 vtune gbp vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=122 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xvb2 vtune gbn vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=122 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xvb1 vtune gbp vtune vtune sky130_fd_pr__pfet_01v8 w=155 l=0.15 nf=31 ad=44.95 as=44.95 pd=327.98 ps=327.98
+xvb2 vtune gbp vtune vtune sky130_fd_pr__pfet_01v8 w=155 l=0.15 nf=31 ad=44.95 as=44.95 pd=327.98 ps=327.98
+xvb3 vtune gbp vtune vtune sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=43.5 as=43.5 pd=317.4 ps=317.4
+xvb4 vtune gbp vtune vtune sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=43.5 as=43.5 pd=317.4 ps=317.4
+xvb5 vtune gbn vtune vtune sky130_fd_pr__pfet_01v8 w=155 l=0.15 nf=31 ad=44.95 as=44.95 pd=327.98 ps=327.98
+xvb6 vtune gbn vtune vtune sky130_fd_pr__pfet_01v8 w=155 l=0.15 nf=31 ad=44.95 as=44.95 pd=327.98 ps=327.98
+xvb7 vtune gbn vtune vtune sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=43.5 as=43.5 pd=317.4 ps=317.4
+xvb8 vtune gbn vtune vtune sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=43.5 as=43.5 pd=317.4 ps=317.4
 
 * fixed tank capacitance
 * placed across the tank, so it counts twice on each side
@@ -94,7 +107,7 @@ xinv0p b0n b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 xinv0n b0n b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc0p outp a0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=1
 xc0n outn c0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=1
-xs0 a0 b0 c0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs0 a0 b0 c0 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 xr0p a0 b0n vss sky130_fd_pr__res_high_po_0p35 l=40
 xr0n c0 b0n vss sky130_fd_pr__res_high_po_0p35 l=40
 
@@ -102,7 +115,7 @@ xinv1p b1n b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 xinv1n b1n b1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc1p outp a1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=2
 xc1n outn c1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=2
-xs1 a1 b1 c1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs1 a1 b1 c1 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
 xr1p a1 b1n vss sky130_fd_pr__res_high_po_0p35 l=40
 xr1n c1 b1n vss sky130_fd_pr__res_high_po_0p35 l=40
 
@@ -110,7 +123,7 @@ xinv2p b2n b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 xinv2n b2n b2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc2p outp a2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=4
 xc2n outn c2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=4
-xs2 a2 b2 c2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs2 a2 b2 c2 vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
 xr2p a2 b2n vss sky130_fd_pr__res_high_po_0p35 l=40
 xr2n c2 b2n vss sky130_fd_pr__res_high_po_0p35 l=40
 
@@ -118,7 +131,7 @@ xinv3p b3n b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 xinv3n b3n b3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc3p outp a3 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=8
 xc3n outn c3 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=8
-xs3 a3 b3 c3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=32 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs3 a3 b3 c3 vss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=32 ad=37.12 as=37.12 pd=274.56 ps=274.56
 xr3p a3 b3n vss sky130_fd_pr__res_high_po_0p35 l=40
 xr3n c3 b3n vss sky130_fd_pr__res_high_po_0p35 l=40
 

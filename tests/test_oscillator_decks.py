@@ -1,12 +1,15 @@
 import re
+from pathlib import Path
 
 import pytest
 
 from benches.vco import check_deck
+from liplcsynth.isf import source_group
 from liplcsynth.oscillator import (CROSSING_KICK, GATE_SHARE, TANK_COMMON_MODE, capacitance_deck, doublet_deck,
                                    oscillator, start_lines, sweep_deck)
 from liplcsynth.oscillator import testbench as oscillator_bench
 
+VCO = Path(__file__).resolve().parents[1] / "blocks" / "vco.sp"
 RAISED = 0.2
 
 
@@ -67,3 +70,75 @@ def test_each_copy_has_exactly_one_start():
     lines = oscillator(True, RAISED, "_q", loads=False)
     assert sum(line.startswith(".ic v(outp_q)") for line in lines) == 1
     assert sum(line.startswith(".ic v(xvco_q.gbp)") for line in lines) == 1
+
+
+# The cell's transistors
+
+def instances(text):
+    """Kit transistors of the netlist text: name, nodes and parameters."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 5 and re.fullmatch(r"sky130_fd_pr__[np]fet\w*", words[5]):
+            params = dict(word.split("=", 1) for word in words[6:])
+            found.append((words[0], words[1:5], words[5], params))
+    return found
+
+
+def test_vco_has_transistors():
+    assert len(instances(VCO.read_text())) > 40
+
+
+def test_no_transistor_of_the_vco_is_an_m_copy():
+    for name, _, _, params in instances(VCO.read_text()):
+        if name not in ("xp1", "xp2"):
+            assert "m" not in params, name
+
+
+@pytest.mark.xfail(reason="the model bench's follower deck starts the tank with 1 V across the coil, and the pmos "
+                          "pair as one summed instance each stalls it", strict=True)
+def test_cross_coupled_pmos_are_not_m_copies():
+    devices = {name: params for name, _, _, params in instances(VCO.read_text())}
+    assert "m" not in devices["xp1"] and "m" not in devices["xp2"]
+
+
+def test_instances_finds_an_m_copy():
+    line = "xn1 outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58"
+    ((name, nodes, model, params),) = instances(line)
+    assert (name, nodes[3], model, params["m"]) == ("xn1", "vss", "sky130_fd_pr__nfet_01v8_lvt", "16")
+
+
+def test_junctions_cover_every_finger():
+    for name, _, _, params in instances(VCO.read_text()):
+        w, nf = float(params["w"]), int(params["nf"])
+        for key in ("ad", "as"):
+            assert float(params[key]) == pytest.approx(0.29 * w, abs=1e-3), name
+        for key in ("pd", "ps"):
+            assert float(params[key]) == pytest.approx(2 * (w + 0.29 * nf), abs=1e-3), name
+
+
+def test_cross_coupled_pairs_match():
+    devices = {name: (nodes, model, params) for name, nodes, model, params in instances(VCO.read_text())}
+    for one, other in (("xn1", "xn2"), ("xp1", "xp2")):
+        assert devices[one][1:] == devices[other][1:]
+        assert devices[one][0][:2] == devices[other][0][1::-1]
+    assert float(devices["xn1"][2]["w"]) == 80 and int(devices["xn1"][2]["nf"]) == 16
+    assert float(devices["xtail"][2]["w"]) == 300
+
+
+def test_varactor_halves_match():
+    sides = {"gbp": [], "gbn": []}
+    for name, nodes, model, params in instances(VCO.read_text()):
+        if nodes[1] in sides:
+            assert nodes[0] == nodes[2] == nodes[3] == "vtune", name
+            sides[nodes[1]].append((model, params["w"], params["l"], params["nf"]))
+    assert sorted(sides["gbp"]) == sorted(sides["gbn"])
+    assert sum(int(nf) for *_, nf in sides["gbp"]) == 122
+    assert sum(float(w) for _, w, _, _ in sides["gbp"]) == pytest.approx(610)
+
+
+def test_every_noisy_device_of_the_vco_counts_in_a_noise_source():
+    for line in VCO.read_text().splitlines():
+        words = line.split()
+        if len(words) > 3 and words[0].startswith("x") and re.search(r"sky130_fd_pr__(nfet|pfet|res)", line):
+            assert source_group(f"onoise.m.xvco.{words[0]}.msky130") is not None, words[0]
