@@ -98,22 +98,23 @@ fall, with the share at the hold level (`liplcsynth.startup.gate_coupling`).
 
 | Corner | fref (MHz) | A (MHz) | tau (us) | Carried, worst window (counts) | Every slow node (counts) | lock_us settled | lock_us with settling |
 |---|---|---|---|---|---|---|---|
-| tt | 98 | +0.205 | 5.20 | +0.013 | +0.021 | 14.186 | 14.186 |
-| tt | 102 | +0.213 | 5.08 | +0.014 | +0.023 | 13.527 | 13.527 |
-| ss | 98 | -0.068 | 2.94 | -0.003 | +0.023 | 14.074 | 14.074 |
-| ss | 102 | -0.209 | 0.24 | -0.002 | +0.028 | 13.596 | 13.635 |
-| ff | 98 | +0.391 | 3.19 | +0.021 | +0.022 | 14.074 | 14.074 |
-| ff | 102 | +0.395 | 3.18 | +0.021 | +0.023 | 13.616 | 13.528 |
+| tt | 98 | +0.152 | 6.34 | +0.010 | +0.021 | 14.074 | 14.074 |
+| tt | 102 | +0.152 | 6.34 | +0.010 | +0.023 | 13.528 | 13.528 |
+| ss | 98 | -0.168 | 3.45 | -0.010 | +0.023 | 14.074 | 14.074 |
+| ss | 102 | -0.187 | 3.55 | -0.011 | +0.028 | 13.528 | 13.528 |
+| ff | 98 | +0.372 | 3.27 | +0.020 | +0.022 | 14.074 | 14.074 |
+| ff | 102 | +0.372 | 3.27 | +0.020 | +0.023 | 13.694 | 13.528 |
 
-These are from the model bench on the schematic (`signoff sim signoff/pll.toml
-model --corner C --at fref=F --schematic`). The settled column is the same
-lock deck run again with the instance's settling taken out. At ss the gates
-pull the tank slightly low while the tail gate pulls it high, so what is
-carried there is small and changes sign over the search. The fit stays within
-0.002 counts of the carried error in every window. The settling is far from
-moving a search decision, so the band at lock is the same with and without it,
-and only the acquisition's start phase moves lock_us by a few reference cycles.
-The measurement adds about 17 CPU s to each model bench run, as much as the
+These are from the model bench (`signoff sim signoff/pll.toml model --corner
+C`), with the blocks on the schematic but for the drawn pfdcp's extraction. The
+settled column is the same lock deck run again with the instance's settling
+taken out. Taking the doublet's share off lowered the carried error by 0.003
+counts at tt and made it 0.006 counts more negative at ss, where vtune is still
+6 mV from settled at the first count. The fit stays within 0.001 counts of the
+carried error in every window. The settling is far from moving a search
+decision, so the band at lock is the same with and without it, and only the
+acquisition's start phase moves lock_us (by 0.17 us at ff and 102 MHz). The
+measurement adds about 17 CPU s to each model bench run, as much as the
 start-up bench itself.
 
 The states turn at a quarter of the tank frequency, which is exactly what the
@@ -135,18 +136,42 @@ own switching, so the model keeps their sum and splits it to give the net
 charge that the transistor pump leaves for coincident edges.
 
 Near the rails the pump runs out of headroom. With UP held, the sink's current
-falls from its full value about 0.4 V above vss to zero some 0.11 V above it,
+falls from its full value about 0.4 V above vss to zero some 0.1 V above it,
 and below that level the cell sources current. With DN held, the source's
-current falls to zero a few mV under vdd. The model multiplies each current by
+current falls to zero within 10 mV of vdd. The model multiplies each current by
 
     tanh((vctrl - up_zero) / up_width)    for UP
     tanh((dn_zero - vctrl) / dn_width)    for DN
 
 fitted through the two levels held near that rail. A long first pulse at
-ACQUIRE's start can then take vctrl only as far as the zero level. Without the
-limit the model's vctrl fell to -1.54 V in one run. Against the held cell at
-21 levels (tt, pfdcp extracted) the fit is within 1.7 uA from 0.1 V to vdd, and
+ACQUIRE's start can then take vctrl only as far as the zero level. Against the
+held cell at 21 levels (tt) the fit is within 1.7 uA from 0.1 V to vdd, and
 below up_zero it gives less of the reversed current than the cell does.
+
+| Corner | up_zero (V) | up_width (V) | dn_zero (V) | dn_width (V) |
+|---|---|---|---|---|
+| tt | 0.110 | 0.105 | vdd - 0.002 | 0.151 |
+| ss | 0.113 | 0.114 | vdd - 0.010 | 0.153 |
+| ff | 0.083 | 0.120 | vdd + 0.000 | 0.165 |
+
+The limit matters wherever the detector's state at ACQUIRE's start gives one
+pulse most of a reference period long, since the filter's R keeps C1 out of
+the first tens of ns and the whole charge lands on C2. The table below gives
+vctrl's range from cp_en's rise to lock in the model bench's lock runs, the
+first column from the same decks before the limit and the pre pin, rerun to
+write vctrl. Without them vctrl ran up to 1.1 V over vdd at ff and 102 MHz.
+Both changes move the phase at ACQUIRE's start, so the two columns are not the
+same pulse. Run with the limit taken out, the decks of the last column gave
+-0.41 V at ff and 102 MHz (33 ns under vss) and 2.31 V at ff and 98 MHz.
+
+| Corner | fref (MHz) | vctrl, linear pump, no pre (V) | vctrl, with both (V) |
+|---|---|---|---|
+| tt | 98 | 0.79 to 1.02 | 0.79 to 0.90 |
+| tt | 102 | 0.90 to 1.60 | 0.71 to 1.30 |
+| ss | 98 | 0.21 to 1.03 | 0.17 to 1.04 |
+| ss | 102 | 0.66 to 2.16 | 0.71 to 1.33 |
+| ff | 98 | 0.95 to 1.87 | 0.94 to 1.84 |
+| ff | 102 | 0.67 to 3.00 | 0.11 to 0.99 |
 
 ## Re-trim under a slow drift
 
@@ -178,6 +203,8 @@ afresh in its run folder, and runs the same deck.
 | f3db_at_bw_min_mhz, f3db_at_bw_max_mhz | closed-loop -3 dB frequency at those two points |
 | pm_min_deg | least phase margin over the same points |
 | lock_us | reset release to lock, band search included, with the logic through d_cosim and the start-up settling |
+| acquire_vctrl_min_v, acquire_vctrl_max_v | vctrl's least and greatest value in the lock run from cp_en's rise to lock |
+| i_up_zero_v, i_up_width_v, i_dn_zero_v, i_dn_width_v | the pump's limit near the rails, up_zero, up_width, dn_zero and dn_width |
 | startup_error_mhz, startup_tau_us | the fitted start-up settling that the lock run carries, A and tau |
 | startup_window_counts | the start-up error of every slow node, worst count window, as the start-up bench gives it at this fref |
 | startup_carried_counts | the same from the carried nodes alone |
