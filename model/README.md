@@ -98,12 +98,12 @@ fall, with the share at the hold level (`liplcsynth.startup.gate_coupling`).
 
 | Corner | fref (MHz) | A (MHz) | tau (us) | Carried, worst window (counts) | Every slow node (counts) | lock_us settled | lock_us with settling |
 |---|---|---|---|---|---|---|---|
-| tt | 98 | +0.152 | 6.34 | +0.010 | +0.021 | 14.074 | 14.074 |
-| tt | 102 | +0.152 | 6.34 | +0.010 | +0.023 | 13.528 | 13.528 |
-| ss | 98 | -0.168 | 3.45 | -0.010 | +0.023 | 14.074 | 14.074 |
-| ss | 102 | -0.187 | 3.55 | -0.011 | +0.028 | 13.528 | 13.528 |
-| ff | 98 | +0.372 | 3.27 | +0.020 | +0.022 | 14.074 | 14.074 |
-| ff | 102 | +0.372 | 3.27 | +0.020 | +0.023 | 13.694 | 13.528 |
+| tt | 98 | +0.154 | 6.26 | +0.010 | +0.021 | 14.074 | 14.074 |
+| tt | 102 | +0.154 | 6.26 | +0.010 | +0.023 | 13.606 | 13.665 |
+| ss | 98 | -0.176 | 3.52 | -0.010 | +0.024 | 14.247 | 14.074 |
+| ss | 102 | -0.173 | 3.53 | -0.010 | +0.028 | 13.596 | 13.586 |
+| ff | 98 | +0.379 | 3.41 | +0.021 | +0.023 | 14.267 | 14.206 |
+| ff | 102 | +0.380 | 3.39 | +0.021 | +0.024 | 13.528 | 13.596 |
 
 These are from the model bench (`signoff sim signoff/pll.toml model --corner
 C`), with the blocks on the schematic but for the drawn pfdcp's extraction. The
@@ -113,7 +113,7 @@ counts at tt and made it 0.006 counts more negative at ss, where vtune is still
 6 mV from settled at the first count. The fit stays within 0.001 counts of the
 carried error in every window. The settling is far from moving a search
 decision, so the band at lock is the same with and without it, and only the
-acquisition's start phase moves lock_us (by 0.17 us at ff and 102 MHz). The
+acquisition's start phase moves lock_us, by up to 0.17 us. The
 measurement adds about 17 CPU s to each model bench run, as much as the
 start-up bench itself.
 
@@ -157,9 +157,9 @@ below up_zero it gives less of the reversed current than the cell does.
 The limit matters wherever the detector's state at ACQUIRE's start gives one
 pulse most of a reference period long, since the filter's R keeps C1 out of
 the first tens of ns and the whole charge lands on C2. The table below gives
-vctrl's range from cp_en's rise to lock in the model bench's lock runs, the
-first column from the same decks before the limit and the pre pin, rerun to
-write vctrl. Without them vctrl ran up to 1.1 V over vdd at ff and 102 MHz.
+vctrl's range from cp_en's rise to lock in the model bench's lock runs, both
+columns on the same block measurements, the first from the decks before the
+limit and the pre pin, rerun to write vctrl. Without them vctrl ran up to 1.1 V over vdd at ff and 102 MHz.
 Both changes move the phase at ACQUIRE's start, so the two columns are not the
 same pulse. Run with the limit taken out, the decks of the last column gave
 -0.41 V at ff and 102 MHz (33 ns under vss) and 2.31 V at ff and 98 MHz.
