@@ -61,9 +61,11 @@ pre high in BIAS, and drives the varactor gates to their bias through the taps.
 The module takes pre on its own pin, wired as in pll.sp, and while pre is high
 its state follows vtune within pre_tau (0.1 us, about the taps' 20 kohm on the
 gates' 5 pF). vtune's rise from 0 V at power-up therefore leaves nothing on the
-gates when the search starts. Without the pin the state relaxed from that rise
-through the first count, and the output read about 0.3 count low there. The
-step response and the loop bench's model runs hold pre low.
+gates when the search starts. Without the pin the state still lagged that rise
+through the first count, which read 0.31 count high at tt and 98 MHz (band 11,
+against a run started with vctrl settled). With it the first count reads 0.008
+count high, which is vtune's own settling through the hold path. The step
+response and the loop bench's model runs hold pre low.
 
 The lock run also carries the oscillator's start-up settling. When the search
 starts counting, the varactor gates' common mode and the tail's filtered gate
