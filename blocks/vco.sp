@@ -32,11 +32,8 @@ cwtail tail vss 6f
 xn1 outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
 xn2 outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
 * gm/ID 4, 1.65 mA, 6.4 mS each, L 0.35 is the lvt minimum
-* These stay 16 copies of one finger, which share one mismatch draw. As one summed
-* instance each they stall a transient that starts with 1 V across the coil, since
-* their drain junctions then conduct through the kit's fixed 50 ohm body network.
-xp1 outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xp2 outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xp1 outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
+xp2 outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
 
 
 * varactor gate bias

@@ -7,7 +7,7 @@ import numpy as np
 from scipy.optimize import curve_fit
 
 from liplcsynth.measure import frequency
-from liplcsynth.oscillator import KICK_GATE
+from liplcsynth.oscillator import CROSSING_KICK, GATE_SHARE, TANK_COMMON_MODE
 from liplcsynth.spice import SimulationError, read_wrdata, run_deck
 
 # The deck steps the first copy's vctrl by DELTA at STEP_AT.
@@ -60,7 +60,9 @@ def measure(ctx, code, raised, vctrl):
     vdd = ctx["vdd"]
     params = {**{f"b{bit}": vdd if code >> bit & 1 else 0 for bit in range(4)},
               "vctrl": f"{vctrl:.4f}", "vstep": f"{vctrl + DELTA:.4f}",
-              "gate_p": f"{raised + KICK_GATE:.4f}", "gate_n": f"{raised - KICK_GATE:.4f}"}
+              "outp_ic": f"{TANK_COMMON_MODE + CROSSING_KICK:.4f}", "outn_ic": f"{TANK_COMMON_MODE - CROSSING_KICK:.4f}",
+              "gate_p": f"{raised + GATE_SHARE * CROSSING_KICK:.4f}",
+              "gate_n": f"{raised - GATE_SHARE * CROSSING_KICK:.4f}"}
     log = run_deck(ctx, "model_follower", params=params, name="follower")
     data = read_wrdata(Path(ctx["dir"]) / "follower.dat")
     t = data["time"]

@@ -12,7 +12,6 @@ from liplcsynth.spice import SimulationError, read_wrdata, run
 SETTLE = 3e-9
 STOP = 6e-9
 STEP = 5e-12
-KICK_GATE = 0.5
 # Half the coil's voltage at its peak current (about 33 mA through 3.9 ohm at tt). An
 # operating point with the tank sides this far apart starts it at a zero crossing, on its
 # orbit, and leaves the coupling capacitors of the next stages near their running charge.

@@ -91,15 +91,7 @@ def test_vco_has_transistors():
 
 def test_no_transistor_of_the_vco_is_an_m_copy():
     for name, _, _, params in instances(VCO.read_text()):
-        if name not in ("xp1", "xp2"):
-            assert "m" not in params, name
-
-
-@pytest.mark.xfail(reason="the model bench's follower deck starts the tank with 1 V across the coil, and the pmos "
-                          "pair as one summed instance each stalls it", strict=True)
-def test_cross_coupled_pmos_are_not_m_copies():
-    devices = {name: params for name, _, _, params in instances(VCO.read_text())}
-    assert "m" not in devices["xp1"] and "m" not in devices["xp2"]
+        assert "m" not in params, name
 
 
 def test_instances_finds_an_m_copy():

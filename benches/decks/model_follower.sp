@@ -1,7 +1,8 @@
 follower into the running oscillator, stepped against a copy held still
 * Run from a folder that holds model_follower_setup.spice: the corner's models (with .param vdd),
 * the cells, and .param b0 b1 b2 b3 (the band code's bits in volts), vctrl and vstep (vctrl
-* before and after the step), gate_p and gate_n (the varactor gates' kick).
+* before and after the step), outp_ic and outn_ic (the tank's start on its orbit), gate_p and
+* gate_n (the varactor gates' start).
 * liplcsynth/follower.py writes it.
 .include model_follower_setup.spice
 
@@ -39,9 +40,9 @@ cind2n d2n 0 25f
 cclk clk_out 0 100f
 * wire, about 100 um from the follower to the varactor
 cwtune vtune 0 10f
-* kicks: the CML divider off its balanced state, the tank and the varactor gates apart
+* kicks: the CML divider off its balanced state, the tank at a zero crossing on its orbit
 .ic v(xdiv1.masterp)={vdd} v(xdiv1.mastern)={vdd - 0.4}
-.ic v(outp)={vdd / 2 + 0.5} v(outn)={vdd / 2 - 0.5}
+.ic v(outp)={outp_ic} v(outn)={outn_ic}
 .ic v(xvco.gbp)={gate_p} v(xvco.gbn)={gate_n}
 
 * the copy held still
@@ -66,9 +67,9 @@ cind2n_flat d2n_flat 0 25f
 cclk_flat clk_out_flat 0 100f
 * wire, about 100 um from the follower to the varactor
 cwtune_flat vtune_flat 0 10f
-* kicks: the CML divider off its balanced state, the tank and the varactor gates apart
+* kicks: the CML divider off its balanced state, the tank at a zero crossing on its orbit
 .ic v(xdiv1_flat.masterp)={vdd} v(xdiv1_flat.mastern)={vdd - 0.4}
-.ic v(outp_flat)={vdd / 2 + 0.5} v(outn_flat)={vdd / 2 - 0.5}
+.ic v(outp_flat)={outp_ic} v(outn_flat)={outn_ic}
 .ic v(xvco_flat.gbp)={gate_p} v(xvco_flat.gbn)={gate_n}
 
 .options method=trap
