@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from liplcsynth.measure import crossings, frequency
-from liplcsynth.oscillator import CROSSING_KICK, has_subckt, oscillator
-from liplcsynth.spice import SimulationError, read_wrdata, run, subckt
+from liplcsynth.oscillator import CROSSING_KICK, has_subckt
+from liplcsynth.spice import SimulationError, deck_text, read_wrdata, run, subckt, write_setup
 
 SOURCES = ("core_nmos", "core_pmos", "tail", "tank", "varactor")
 # inner nodes of the vco cell that are kicked, held or read
@@ -95,12 +95,12 @@ def oscillator_phase_noise(ctx, code, vtune, freq):
     # devices and gate bias
     log = run(names_deck(ctx, code, vtune), work, "isf_names")
     bias = {}
-    for node in ("vgb", "outp_free", "outn_free"):
-        match = re.search(rf"^v\({node}\)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+    for node in ("xvco.vgb", "outp_free", "outn_free"):
+        match = re.search(rf"^v\({re.escape(node)}\)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
         if not match:
             raise SimulationError(f"no operating point for {node}")
         bias[node] = float(match[1])
-    bias = {"raised": bias["vgb"], "common_mode": (bias["outp_free"] + bias["outn_free"]) / 2}
+    bias = {"raised": bias["xvco.vgb"], "common_mode": (bias["outp_free"] + bias["outn_free"]) / 2}
     names = [name for name in device_totals(listed_vectors(log)) if source_group(name)]
     for group in SOURCES:
         if not any(source_group(name) == group for name in names):
@@ -177,55 +177,29 @@ def combine(response, noise, names, freq, step, tail, taus, weights, devices=Non
 
 # Decks
 
-def ported_vco(netlist):
-    """The vco cell's own text as subcircuit vco_isf, with PORTS brought out after its own ports."""
+def check_inner_nodes(netlist):
+    """Raise SimulationError unless the vco cell has each of PORTS as an inner node.
+
+    The decks reach them as xvco.tail and so on, and a source on a node that the cell
+    lost would sit on a net of its own without a word from ngspice.
+    """
     ports, body = subckt(netlist, "vco")
     for node in PORTS:
         if node in ports or not re.search(rf"(?im)^\S+\s(.*\s)?{node}(\s|$)", body):
             raise SimulationError(f"the vco cell has no inner node {node}")
-    return f".subckt vco_isf {' '.join(ports + list(PORTS))}\n{body}.ends vco_isf\n"
 
 
-def copy(ctx, raised, suffix, level, loads=True, common_mode=None):
-    """One oscillator as the loop sees it, its follower held at level; nodes and instances get suffix.
-
-    The builder's oscillator is taken whole, with the vco swapped for vco_isf and the
-    follower's bias diode for the follower itself. Without loads the next stages are the
-    builder's stand-ins. With common_mode the tank starts CROSSING_KICK either side of
-    it with the varactor gates at raised, which puts it on its orbit at once.
-    """
-    x = suffix
-    vco = f"xvco{x} vctrl{x} b0 b1 b2 b3 0 outp{x} outn{x} ib_vco{x} vddosc 0 vco"
-    diode = f"xdbuf{x} "
-    starts = (f".ic v(outp{x})", f".ic v(xvco{x}.gbp)")
-    lines = oscillator(True, raised, x, loads=loads, vdd=ctx["vdd"])
-    if (vco not in lines or sum(line.startswith(diode) for line in lines) != 1
-            or sum(line.startswith(starts) for line in lines) != 2):
-        raise SimulationError("the oscillator builder no longer has the expected vco, follower and start lines")
-    out = []
-    if common_mode is not None:
-        lines = [line for line in lines if not line.startswith(starts)]
-        lines += [f".ic v(outp{x})={common_mode + CROSSING_KICK:.4f} v(outn{x})={common_mode - CROSSING_KICK:.4f}",
-                  f".ic v(xvco{x}.gbp)={raised:.4f} v(xvco{x}.gbn)={raised:.4f} v(xvco{x}.vgb)={raised:.4f}"]
-    for line in lines:
-        if line.startswith(diode):
-            out += [f"xbuf{x} level{x} vtune{x} ib_buf{x} vdd 0 vbuf", f"vlevel{x} level{x} 0 {level:.5f}"]
-            continue
-        if line == vco:
-            line = (f"xvco{x} vtune{x} b0 b1 b2 b3 0 outp{x} outn{x} ib_vco{x} vddosc 0 "
-                    + " ".join(f"{node}{x}" for node in PORTS) + " vco_isf")
-        for node in PORTS:
-            line = line.replace(f"v(xvco{x}.{node})", f"v({node}{x})")
-        out.append(line)
-    return out
+def write_deck_setup(ctx, name, code, params, csparams=None):
+    """Write name_setup.spice into ctx's folder with the band code's bits and the deck's own values."""
+    bits = {f"b{bit}": ctx["vdd"] if code >> bit & 1 else 0 for bit in range(4)}
+    return write_setup(ctx, name, {**bits, **params}, csparams)
 
 
-def header(ctx, code, title):
-    vdd = ctx["vdd"]
-    lines = [f"* {title}", f".include {ctx['header']}", f".include {ctx['netlist']}", ported_vco(ctx["netlist"]),
-             f"vdd vdd 0 {vdd}", f"vddosc vddosc 0 {vdd}"]
-    lines += [f"vb{bit} b{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(4)]
-    return lines
+def tank_start(bias):
+    """The tanks' and varactor gates' start, which puts each copy on its orbit at once."""
+    common_mode, raised = bias["common_mode"], bias["raised"]
+    return {"outp_ic": f"{common_mode + CROSSING_KICK:.4f}", "outn_ic": f"{common_mode - CROSSING_KICK:.4f}",
+            "gates_ic": f"{raised:.4f}"}
 
 
 def kick_times(count=KICKS, seed=SEED):
@@ -245,28 +219,25 @@ def kick_source(name, node, starts, charges):
 
 
 def kick_deck(ctx, code, vtune, bias, starts, charges, stop):
-    """Reference copy, a copy kicked on outp and one kicked on its tail node, on one time grid."""
-    lines = header(ctx, code, "impulse sensitivity of the oscillator")
-    for suffix in ("", "_p", "_t"):
-        lines += copy(ctx, bias["raised"], suffix, vtune, common_mode=bias["common_mode"])
-    lines += [kick_source("ikickp", "outp_p", starts, charges), kick_source("ikickt", "tail_t", starts, charges)]
-    nodes = ["outp", "outn", "tail", "outp_p", "outn_p", "outp_t", "outn_t"]
-    lines += [".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
-              "save " + " ".join(nodes), f"tran {STEP} {stop:.6e} 0 {STEP}",
-              "wrdata isf_kicks.dat " + " ".join(f"v({node})" for node in nodes), ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    """Text of benches/decks/isf_kicks.sp (a reference copy, a copy kicked on outp and one kicked
+    on its tail node), with its setup and kick sources written into ctx's folder."""
+    check_inner_nodes(ctx["netlist"])
+    write_deck_setup(ctx, "isf_kicks", code, {"level": f"{vtune:.5f}", **tank_start(bias)},
+                     {"tstep": f"{STEP}", "tstop": f"{stop:.6e}"})
+    sources = [kick_source("ikickp", "outp_p", starts, charges),
+               kick_source("ikickt", "xvco_t.tail", starts, charges)]
+    (Path(ctx["dir"]) / "isf_kicks_sources.spice").write_text("\n".join(sources) + "\n")
+    return deck_text("isf_kicks", {"tran ": f"tran {STEP} {stop:.6e} 0 {STEP}"})
 
 
 def gain_deck(ctx, code, vtune, bias):
-    """Two copies on one time grid at vtune -+ OFFSET."""
-    lines = header(ctx, code, "oscillator gain at the kicked point")
-    for suffix, level in (("_lo", vtune - OFFSET), ("_hi", vtune + OFFSET)):
-        lines += copy(ctx, bias["raised"], suffix, level, common_mode=bias["common_mode"])
-    nodes = ["outp_lo", "outn_lo", "outp_hi", "outn_hi"]
-    lines += [".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
-              "save " + " ".join(nodes), f"tran {STEP} {GAIN_STOP:.6e} {GAIN_STOP - GAIN_WINDOW - 0.1e-9:.6e} {STEP}",
-              "wrdata isf_gain.dat " + " ".join(f"v({node})" for node in nodes), ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    """Text of benches/decks/isf_gain.sp (two copies at vtune -+ OFFSET), its setup written into ctx's folder."""
+    check_inner_nodes(ctx["netlist"])
+    levels = {"level_lo": f"{vtune - OFFSET:.5f}", "level_hi": f"{vtune + OFFSET:.5f}"}
+    write_deck_setup(ctx, "isf_gain", code, {**levels, **tank_start(bias)},
+                     {"tstep": f"{STEP}", "tstart": f"{GAIN_STOP - GAIN_WINDOW - 0.1e-9:.6e}",
+                      "tstop": f"{GAIN_STOP:.6e}"})
+    return deck_text("isf_gain")
 
 
 def gain(data):
@@ -278,56 +249,49 @@ def gain(data):
     return (high - low) / (2 * OFFSET)
 
 
-def held_lines(ctx, code, vtune, raised):
-    """The reference oscillator with its tank and tail held, the held currents as outputs.
-
-    ip, in and it are the currents into outp, outn and tail (1 V per A); w weighs them
-    with the gains of hwp, hwn and hwt; cm is the varactor gates' common mode.
-    """
-    lines = header(ctx, code, "oscillator noise at the cycle's bias points")
-    # The tank is held, so the next stages only load the bias block, and their diodes do that
-    # as well. Their own noise belongs to the dividers' and buffers' share.
-    lines += [line for line in copy(ctx, raised, "", vtune, loads=False) if not line.startswith(".ic")]
-    mid = ctx["vdd"] / 2
-    lines += [f"vhp outp 0 dc {mid} ac 1", f"vhn outn 0 dc {mid}", "vht tail 0 dc 0.3",
-              "hip ip 0 vhp 1", "hin in 0 vhn 1", "hit it 0 vht 1",
-              "hwp w1 0 vhp 1", "hwn w2 w1 vhn 1", "hwt w w2 vht 1",
-              "bcm cm 0 v=(v(gbp)+v(gbn))/2",
-              "* the default sparse solver, since KLU gives wrong noise", ".options sparse"]
-    return lines
-
-
 def names_deck(ctx, code, vtune):
-    """Operating point of the varactor's gate bias and the tank, and the list of noise vectors.
-
-    A second copy, not held, gives the tank's common mode.
-    """
-    lines = held_lines(ctx, code, vtune, 0.0)
-    lines += [line for line in copy(ctx, 0.0, "_free", vtune, loads=False) if not line.startswith(".ic")]
-    lines += [".control", "op", "print v(vgb) v(outp_free) v(outn_free)",
-              f"noise v(w) vhp lin 1 {NOMINAL} {NOMINAL} 1", "setplot noise1", "display", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    """Text of benches/decks/isf_names.sp, which gives the operating point of the varactor's gate
+    bias and the tank, and the list of noise vectors; its setup is written into ctx's folder."""
+    check_inner_nodes(ctx["netlist"])
+    write_deck_setup(ctx, "isf_names", code, {"level": f"{vtune:.5f}"}, {"nominal": f"{NOMINAL:g}"})
+    return deck_text("isf_names")
 
 
 def noise_deck(ctx, code, vtune, held, weights, names, band):
-    """Noise of every named device at each held point; held and weights are (points, 3)."""
-    lines = held_lines(ctx, code, vtune, 0.0)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    sweep = f"dec {PER_DECADE} {band[0]:.6e} {band[1]:.6e} 1"
-    analysis = 0
-    for j, (voltages, weight) in enumerate(zip(held, weights)):
-        for source, value in zip(("vhp", "vhn", "vht"), voltages):
-            lines.append(f"alter {source} dc = {value:.6f}")
-        for source, value in zip(("hwp", "hwn", "hwt"), weight):
-            lines.append(f"alter {source} gain = {value:.6e}")
-        for output in ("ip", "in", "it", "w"):
-            analysis += 1
-            lines += [f"noise v({output}) vhp {sweep}", f"setplot noise{2 * analysis - 1}",
-                      f"wrdata isf_{output}{j}.dat {' '.join(names)}"]
+    """Text of benches/decks/isf_noise.sp, the noise of every named device at each held point,
+    with its setup and points written into ctx's folder; held and weights are (points, 3)."""
+    check_inner_nodes(ctx["netlist"])
+    held = np.asarray(held, dtype=float)
+    weights = np.asarray(weights, dtype=float)
+    if held.shape != (POINTS, 3) or weights.shape != (POINTS, 3):
+        raise ValueError(f"held levels and weights must be ({POINTS}, 3)")
+    write_deck_setup(ctx, "isf_noise", code, {"level": f"{vtune:.5f}"})
+    (Path(ctx["dir"]) / "isf_noise_points.spice").write_text(points_text(held, weights, names, band))
+    return deck_text("isf_noise")
+
+
+def points_text(held, weights, names, band):
+    """The noise deck's control block of held levels and weights at each point, devices and sweep.
+
+    compose reads its values as one expression, so each value stands in parentheses: 0.5 -0.2
+    would give 0.3. The sweep's ends are set as strings, since a number set in a variable
+    comes back with six digits.
+    """
     varactor = [name for name in names if source_group(name) == "varactor"]
-    analysis += 1
-    lines += [f"noise v(cm) vhp {sweep}", f"setplot noise{2 * analysis - 1}", f"wrdata isf_cm.dat {' '.join(varactor)}",
-              ".endc", ".end"]
+    if not names or not varactor:
+        raise ValueError("the noise deck needs devices, and the varactor's among them")
+    lines = ["* held levels and weights at each bias point, the devices written and the sweep", ".control"]
+    for k, node in enumerate(("p", "n", "t")):
+        lines.append(f"compose held_{node} values " + " ".join(f"({value:.6f})" for value in held[:, k]))
+    for k, node in enumerate(("p", "n", "t")):
+        lines.append(f"compose weight_{node} values " + " ".join(f"({value:.6e})" for value in weights[:, k]))
+    lines += [f"set points = ( {' '.join(str(j) for j in range(len(held)))} )",
+              f"set devices = ( {' '.join(names)} )",
+              f"set varactor = ( {' '.join(varactor)} )",
+              f"set per_decade = {PER_DECADE}",
+              f'set fstart = "{band[0]:.6e}"',
+              f'set fstop = "{band[1]:.6e}"',
+              ".endc"]
     return "\n".join(lines) + "\n"
 
 
@@ -526,7 +490,7 @@ def kick_response(data, starts, charges, cycles=8):
     step(x) and tail(x) give rad/C at phases x; kicks holds each kick's phase and its
     settled phase shift per unit charge in s/C.
     """
-    missing = [name for name in ("time", "v(outp)", "v(outn)", "v(tail)", "v(outp_p)", "v(outn_p)", "v(outp_t)",
+    missing = [name for name in ("time", "v(outp)", "v(outn)", "v(xvco.tail)", "v(outp_p)", "v(outn_p)", "v(outp_t)",
                                  "v(outn_t)") if name not in data]
     if missing:
         raise SimulationError(f"the kick run lacks {', '.join(missing)}")
@@ -560,7 +524,7 @@ def kick_response(data, starts, charges, cycles=8):
                      "tail": lambda x: outp["tail"](np.asarray(x) + np.pi), "tau": outp["tau"]}
     found["f0"] = f0
     x = 2 * np.pi * np.arange(POINTS) / POINTS
-    found["held"] = fold(t, [data["v(outp)"], data["v(outn)"], data["v(tail)"]], rises, x, cycles)
+    found["held"] = fold(t, [data["v(outp)"], data["v(outn)"], data["v(xvco.tail)"]], rises, x, cycles)
     found["amplitude"] = float(np.ptp(data["v(outp)"][t >= rises[-(cycles + 1)]]) / 2)
     return found
 

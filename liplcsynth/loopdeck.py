@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from liplcsynth import measure
-from liplcsynth.oscillator import OPERATING_POINT, band_bits, has_subckt, nearest_band, raised_bias, run_points
-from liplcsynth.spice import SimulationError, inner, levels, read_wrdata, run
+from liplcsynth.oscillator import has_subckt, nearest_band, raised_bias, run_points
+from liplcsynth.spice import ROOT, SimulationError, deck_text, inner, read_wrdata, run, write_setup
 from liplcsynth.stimulus import EDGE, reference
 
 FREF = 100e6
@@ -21,8 +21,6 @@ LEAD_CYCLES = 10
 KICK = 0.065
 SETTLE_RUN = 40e-9
 FIRST_RUN = 22e-9
-# bias outputs whose blocks are not in the oscillator's settling run, with diode widths
-RECEIVERS = [("cp", 2), ("op", 2), ("cml", 4), ("mon", 2)]
 
 
 def falling(data, node, vdd, start=0.0):
@@ -32,42 +30,20 @@ def falling(data, node, vdd, start=0.0):
 
 # Lock point and presets
 
+def band_levels(code, vdd):
+    """The band code's bits as the levels of their sources, b0 to b3."""
+    return {f"b{bit}": vdd if code >> bit & 1 else 0 for bit in range(4)}
+
+
 def settle_deck(ctx, code, vctrl, common_mode, raised, stop):
-    """The oscillator of pll.sp with its follower, bias and every next stage, vctrl held."""
-    vdd = ctx["vdd"]
-    lines = ["* oscillator settling at the lock point", f".include {ctx['header']}", f".include {ctx['netlist']}",
-             f"vdd vdd 0 {vdd}", f"vctrl vctrl 0 {vctrl:.5f}"]
-    lines += [f"vb{bit} b{bit} 0 0" for bit in range(4)]
-    lines.append("xbias vdd ib_cp ib_op ib_cml ib_div ib_vco ib_ob ib_mon ib_buf vdd 0 bias")
-    for pin, width in RECEIVERS:
-        area, perimeter = round(0.29 * width, 3), round(2 * (width + 0.29), 3)
-        lines.append(f"xd{pin} ib_{pin} ib_{pin} 0 0 sky130_fd_pr__nfet_01v8 w={width} l=1 nf=1 "
-                     f"ad={area} as={area} pd={perimeter} ps={perimeter}")
-    lines += [
-        "xbuf vctrl vtune ib_buf vdd 0 vbuf",
-        "xvco vtune b0 b1 b2 b3 0 outp outn ib_vco vdd 0 vco",
-        "xcoil outp outn 0 coil",
-        "xdiv1 outp outn d2p d2n ib_div vdd 0 cmldiv2",
-        "xdiv2 d2p d2n d4p d4n ib_div vdd 0 cmldiv2",
-        "xc2c d4p d4n clk8 vdd 0 cml2cmos",
-        "xtspc clk8 div divq vdd 0 tspc8",
-        "xob outp outn clk_out ib_ob vdd 0 outbuf",
-        "cdiv div 0 10f",
-        "cdivq divq 0 10f",
-        "cclk clk_out 0 100f",
-        f".ic v(outp)={common_mode + KICK:.4f} v(outn)={common_mode - KICK:.4f}",
-        f".ic v(xvco.gbp)={raised:.4f} v(xvco.gbn)={raised:.4f} v(xvco.vgb)={raised:.4f}",
-        f".ic v(xdiv1.masterp)={vdd} v(xdiv1.mastern)={vdd - 0.4:.2f}",
-        f".ic v(xdiv2.masterp)={vdd} v(xdiv2.mastern)={vdd - 0.4:.2f}",
-        ".options method=trap", OPERATING_POINT,
-        ".control", "set wr_singlescale", "set wr_vecnames",
-        "save outp outn vtune xvco.gbp xvco.gbn xvco.vgb",
-    ]
-    lines += band_bits(code, vdd)
-    lines += [f"tran {STEP} {stop:.4g} 0 {STEP}",
-              "wrdata settle.dat v(outp) v(outn) v(vtune) v(xvco.gbp) v(xvco.gbn) v(xvco.vgb)",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    """Text of benches/decks/loop_settle.sp, the oscillator of pll.sp with its follower, bias
+    and every next stage, vctrl held. Its setup is written into ctx's folder where ctx has one."""
+    if "dir" in ctx:
+        params = {"vctrl": f"{vctrl:.5f}", **band_levels(code, ctx["vdd"]),
+                  "outp_ic": f"{common_mode + KICK:.4f}", "outn_ic": f"{common_mode - KICK:.4f}",
+                  "gates_ic": f"{raised:.4f}"}
+        write_setup(ctx, "loop_settle", params, {"tstep": f"{STEP:.4g}", "tstop": f"{stop:.4g}"})
+    return deck_text("loop_settle")
 
 
 def snapshot(data, stop):
@@ -144,59 +120,33 @@ def lock_point(ctx, fref=FREF):
 # The loop's deck
 
 def deck(ctx, point, falls, enable, stop, save, step=STEP):
+    """Text of benches/decks/loop.sp for a run to stop at step, saving the vectors save.
+
+    ref falls at falls (still at vdd without them), and the pump is enabled at enable
+    (on from the start for None). Where ctx has a folder, the deck's setup, reference,
+    enable and presets are written there. The tran line gets its numbers in full.
+    """
+    if "dir" in ctx:
+        write_stimulus(ctx, point, falls, enable, stop, step)
+    return deck_text("loop", {"save ": f"save {save}", "tran ": f"tran {step:.4g} {stop:.6e} 0 {step:.4g}",
+                              "wrdata ": f"wrdata loop.dat {save}"})
+
+
+def write_stimulus(ctx, point, falls, enable, stop, step=STEP):
+    """Write the loop deck's setup, reference, enable and presets into ctx's folder."""
     vdd = ctx["vdd"]
-    code = point["code"]
-    bits = "\n".join(f"vb{b} b{b}s 0 {vdd if code >> b & 1 else 0}\nrb{b} b{b}s b{b} 1k"
-                     for b in range(4))
+    work = Path(ctx["dir"])
+    write_setup(ctx, "loop", band_levels(point["code"], vdd), {"tstep": f"{step:.4g}", "tstop": f"{stop:.6e}"},
+                [ROOT / "blocks" / "pll.sp"])
     ref = reference(vdd, falls, stop) if falls else f"vref refs 0 {vdd}"
-    presets = "\n".join(f"+ v({node})={value:.5f}" for node, value in point["presets"].items())
     if enable is None:
         enabling = f"vcp cp_s 0 {vdd}"
     else:
         enabling = f"vcp cp_s 0 pwl(0 0 {enable:.6e} 0 {enable + 100e-12:.6e} {vdd})"
-    return f"""* closed loop on transistors
-.include {ctx['header']}
-.include {ctx['netlist']}
-{levels('pll')}
-vdd vdd 0 {vdd}
-xpll ref bias_en 0 hold cp_en b0 b1 b2 b3 clk_out div divq dc_hi dc_lo vc_lo vc_hi vdd 0 pll
-
-* reference through 50 ohm with 50 ps edges
-{ref}
-rref refs ref 50
-
-* controls
-ven bias_en_s 0 {vdd}
-ren bias_en_s bias_en 1k
-vhold hold_s 0 0
-rhold hold_s hold 1k
-{enabling}
-rcp cp_s cp_en 1k
-{bits}
-
-* loads: logic on div and divq, the link's clock input on clk_out
-cdiv div 0 10f
-cdivq divq 0 10f
-cclk clk_out 0 100f
-rdchi dc_hi 0 1meg
-rdclo dc_lo 0 1meg
-
-* settled oscillator and lock point; both CML dividers kicked off their balanced
-* states, which a noiseless run never leaves
-.ic
-{presets}
-+ v(xpll.xdiv1.masterp)={vdd} v(xpll.xdiv1.mastern)={vdd - 0.4:.2f}
-+ v(xpll.xdiv2.masterp)={vdd} v(xpll.xdiv2.mastern)={vdd - 0.4:.2f}
-.options method=trap
-.control
-set wr_singlescale
-set wr_vecnames
-save {save}
-tran {step:.4g} {stop:.6e} 0 {step:.4g}
-wrdata loop.dat {save}
-.endc
-.end
-"""
+    presets = [".ic"] + [f"+ v({node})={value:.5f}" for node, value in point["presets"].items()]
+    (work / "loop_ref.spice").write_text(ref + "\n")
+    (work / "loop_enable.spice").write_text(enabling + "\n")
+    (work / "loop_presets.spice").write_text("\n".join(presets) + "\n")
 
 
 def first_edges(ctx, point, count=2, stop=FIRST_RUN, step=STEP):

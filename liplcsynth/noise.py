@@ -504,15 +504,27 @@ def at_time(data, node, time):
     return float(np.interp(time, data["time"], node_values(data, node)))
 
 
-def freeze_deck(netlist, data, crossings, always):
-    """One deck that holds each crossing still in turn.
+def _compose(name, values):
+    """A control line that sets the vector name to values.
 
-    Every node of the paths, every input of their drivers and the nodes of `always` get a
-    source. For each crossing, all of them are set to their values at its time, which puts
-    the crossing node where it crosses and its driver's inputs where they are then. The
-    probe on the crossing node gives the current its driver puts into it, and its noise by
-    source; a pair gives its first node's less its second's.
+    compose reads its values as one expression, so each stands in parentheses: 0.5 -0.2
+    would give 0.3.
     """
+    return f"compose {name} values " + " ".join(f"({value})" for value in values)
+
+
+def freeze_deck(netlist, data, crossings, always, workdir):
+    """Text of benches/decks/noise_freeze.sp, which holds each crossing still in turn, with its
+    setup, circuit and held sources written into workdir.
+
+    netlist is the text of the deck that found the crossings, cut before its clocks or analysis.
+    Every node of the paths, every input of their drivers and the nodes of `always` get a
+    source, whose level at each crossing is the node's voltage at that time.
+    """
+    workdir = Path(workdir)
+    title, _, circuit = netlist.partition("\n")
+    if not circuit.strip():
+        raise SimulationError("the frozen crossings' circuit is empty")
     held = []
     for node, inputs, _, _ in crossings:
         held += list(_names(node)) + list(inputs)
@@ -521,18 +533,21 @@ def freeze_deck(netlist, data, crossings, always):
     lines = []
     for k, name in enumerate(held):
         lines += [f"vfz{k} {name} 0 {at_time(data, name, first):.6f}", f"hfz{k} fz{k} 0 vfz{k} 1"]
-    lines += ["* the noise analysis needs an input; this one carries no signal",
-              "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k noisy=0"]
+    probes = [[held.index(name) for name in _names(node)] for node, _, _, _ in crossings]
+    lines += ["* each source's level at each crossing, and the probes on the crossing node", ".control"]
+    for index, (_, _, time, _) in enumerate(crossings):
+        lines.append(_compose(f"level{index}", [f"{at_time(data, name, time):.6f}" for name in held]))
+    lines += [_compose("probe_first", [pair[0] for pair in probes]),
+              _compose("probe_second", [pair[1] if len(pair) == 2 else -1 for pair in probes]),
+              f"set crossings = ( {' '.join(str(index) for index in range(len(crossings)))} )",
+              f"set sources = ( {' '.join(str(k) for k in range(len(held)))} )", ".endc"]
     start, stop, points = FREEZE_SWEEP
-    control = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for index, (node, _, time, _) in enumerate(crossings):
-        probes = [held.index(name) for name in _names(node)]
-        control += [f"alter vfz{k} dc = {at_time(data, name, time):.6f}" for k, name in enumerate(held)]
-        control += ["op", "print " + " ".join(f"i(vfz{k})" for k in probes)]
-        output = f"v(fz{probes[0]}, fz{probes[1]})" if len(probes) == 2 else f"v(fz{probes[0]})"
-        control += [f"noise {output} vnin dec {points} {start:g} {stop:g} 1", "setplot previous",
-                    f"wrdata freeze{index}.dat all", "destroy all"]
-    return netlist + "\n".join(lines + control + [".endc", ".end"]) + "\n"
+    (workdir / "noise_freeze_circuit.spice").write_text(f"* {title}\n{circuit}")
+    (workdir / "noise_freeze_held.spice").write_text("\n".join(lines) + "\n")
+    (workdir / "noise_freeze_setup.spice").write_text(
+        ".include noise_freeze_circuit.spice\n.include noise_freeze_held.spice\n"
+        f".csparam points={points}\n.csparam fstart={start:g}\n.csparam fstop={stop:g}\n")
+    return deck_text("noise_freeze")
 
 
 def probe_currents(log, crossings):
@@ -551,7 +566,7 @@ def probe_currents(log, crossings):
 def freeze(netlist, data, crossings, always, groups, workdir):
     """Each crossing held still: its driver's current and the noise current into it by group."""
     workdir = Path(workdir)
-    log = run(freeze_deck(netlist, data, crossings, always), workdir, "freeze")
+    log = run(freeze_deck(netlist, data, crossings, always, workdir), workdir, "freeze")
     found = []
     for index, ((node, _, time, slope), current) in enumerate(zip(crossings, probe_currents(log, crossings))):
         capacitance = current / slope

@@ -259,18 +259,80 @@ def test_noise_vectors_fall_in_their_sources():
         isf.source_group("onoise.m.xvco.xnew.msky130_fd_pr__nfet_01v8")
 
 
-def test_ported_vco_brings_out_the_inner_nodes(tmp_path):
+def test_inner_nodes_are_checked(tmp_path):
     cell = (CASES / "isf_vco.sp").read_text()
     netlist = tmp_path / "cells.spice"
     netlist.write_text(cell)
-    text = isf.ported_vco(netlist)
-    assert text.splitlines()[0] == ".subckt vco_isf vtune b0 b1 b2 b3 pre outp outn ib vdd vss tail vgb gbp gbn"
+    isf.check_inner_nodes(netlist)
     netlist.write_text(cell.replace("gbn", "gx"))
     with pytest.raises(SimulationError):
-        isf.ported_vco(netlist)
+        isf.check_inner_nodes(netlist)
     netlist.write_text("* empty\n")
     with pytest.raises(SimulationError):
-        isf.ported_vco(netlist)
+        isf.check_inner_nodes(netlist)
+
+
+# Setup files of the decks
+
+def deck_context(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "isf_vco.sp").read_text())
+    (tmp_path / "header.spice").write_text("* tt\n.param vdd=1.8\n")
+    return {"header": str(tmp_path / "header.spice"), "netlist": str(netlist), "vdd": 1.8, "dir": tmp_path}
+
+
+def setup_values(path):
+    """{name: text} of the .param and .csparam lines of a setup file."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0] in (".param", ".csparam"):
+            name, value = words[1].split("=")
+            found[name] = value
+    return found
+
+
+def test_kick_setup_holds_the_levels_and_starts(tmp_path):
+    ctx = deck_context(tmp_path)
+    starts = isf.kick_times()
+    charges = isf.KICK_CHARGE * (-1.0) ** np.arange(starts.size)
+    stop = starts[-1] + isf.SPACING / isf.NOMINAL
+    text = isf.kick_deck(ctx, 8, 0.91234, {"raised": 0.17, "common_mode": 0.98}, starts, charges, stop)
+    values = setup_values(tmp_path / "isf_kicks_setup.spice")
+    # code 8 sets b3 alone
+    assert [values[f"b{bit}"] for bit in range(4)] == ["0", "0", "0", "1.8"]
+    assert values["level"] == "0.91234"
+    assert float(values["outp_ic"]) == pytest.approx(0.98 + isf.CROSSING_KICK)
+    assert float(values["outn_ic"]) == pytest.approx(0.98 - isf.CROSSING_KICK)
+    assert values["gates_ic"] == "0.1700"
+    # the bench's tran line keeps every digit of the stop
+    runs = [line.split() for line in text.splitlines() if line.startswith("tran ")]
+    assert runs == [["tran", str(isf.STEP), f"{stop:.6e}", "0", str(isf.STEP)]]
+    sources = (tmp_path / "isf_kicks_sources.spice").read_text().splitlines()
+    assert [line.split()[:3] for line in sources] == [["ikickp", "0", "outp_p"], ["ikickt", "0", "xvco_t.tail"]]
+    # the first pulse carries KICK_CHARGE, positive
+    corners = sources[0].split("pwl(")[1].rstrip(")").split()
+    peak = float(corners[5])
+    assert peak * isf.KICK_WIDTH / 2 == pytest.approx(isf.KICK_CHARGE, rel=1e-5)
+    assert float(corners[2]) == pytest.approx(starts[0], abs=1e-15)
+
+
+def test_gain_setup_puts_low_below_high(tmp_path):
+    ctx = deck_context(tmp_path)
+    isf.gain_deck(ctx, 9, 0.9, {"raised": 0.17, "common_mode": 0.98})
+    values = setup_values(tmp_path / "isf_gain_setup.spice")
+    assert float(values["level_lo"]) == pytest.approx(0.9 - isf.OFFSET)
+    assert float(values["level_hi"]) == pytest.approx(0.9 + isf.OFFSET)
+    assert float(values["tstop"]) == pytest.approx(isf.GAIN_STOP)
+    assert float(values["tstart"]) == pytest.approx(isf.GAIN_STOP - isf.GAIN_WINDOW - 0.1e-9)
+
+
+def test_decks_refuse_a_vco_without_its_inner_nodes(tmp_path):
+    ctx = deck_context(tmp_path)
+    Path(ctx["netlist"]).write_text((CASES / "isf_vco.sp").read_text().replace("tail", "tl"))
+    with pytest.raises(SimulationError):
+        isf.names_deck(ctx, 9, 0.9)
+    assert not (tmp_path / "isf_names_setup.spice").exists()
 
 
 def test_coil_inductance_reads_the_cell(tmp_path):
@@ -287,13 +349,42 @@ def test_coil_inductance_reads_the_cell(tmp_path):
 
 def test_noise_deck_keeps_the_sparse_solver(tmp_path):
     # KLU gives wrong .noise results in this ngspice, so the noise deck must ask for sparse.
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text((CASES / "isf_vco.sp").read_text())
-    ctx = {"header": "header.spice", "netlist": str(netlist), "vdd": 1.8}
+    ctx = deck_context(tmp_path)
     held = np.full((isf.POINTS, 3), 0.9)
-    deck = isf.noise_deck(ctx, 9, 0.9, held, np.ones((isf.POINTS, 3)), ["onoise_r.xcoil.r1"], (1e3, 2e10))
+    deck = isf.noise_deck(ctx, 9, 0.9, held, np.ones((isf.POINTS, 3)), ["onoise.m.xvco.xbias.msky130"], (1e3, 2e10))
     assert ".options sparse" in deck and ".options klu" not in deck.lower()
-    assert deck.count("noise v(") == 4 * isf.POINTS + 1
+
+
+def test_noise_points_hold_each_node_in_its_own_vector(tmp_path):
+    ctx = deck_context(tmp_path)
+    held = np.column_stack([np.linspace(1.0, 1.11, isf.POINTS), np.linspace(0.2, 0.31, isf.POINTS),
+                            np.full(isf.POINTS, 0.35)])
+    weights = np.column_stack([np.ones(isf.POINTS), -np.ones(isf.POINTS), np.full(isf.POINTS, 0.25)])
+    names = ["onoise.m.xvco.xn1.msky130", "onoise.m.xvco.xbias.msky130"]
+    isf.noise_deck(ctx, 9, 0.9, held, weights, names, (666.6666666, 1.7559801e10))
+    lines = (tmp_path / "isf_noise_points.spice").read_text().splitlines()
+
+    def vector(name):
+        found = [line.split()[3:] for line in lines if line.startswith(f"compose {name} ")]
+        assert len(found) == 1
+        # each value stands in parentheses, or compose would read "1 -1" as 0
+        assert all(value[0] == "(" and value[-1] == ")" for value in found[0])
+        return [float(value[1:-1]) for value in found[0]]
+
+    assert vector("held_p") == pytest.approx(held[:, 0])
+    assert vector("held_n") == pytest.approx(held[:, 1])
+    assert vector("held_t") == pytest.approx(held[:, 2])
+    assert vector("weight_n") == pytest.approx(weights[:, 1])
+    assert vector("weight_t") == pytest.approx(weights[:, 2])
+    assert f"set points = ( {' '.join(str(j) for j in range(isf.POINTS))} )" in lines
+    assert f"set devices = ( {' '.join(names)} )" in lines
+    assert "set varactor = ( onoise.m.xvco.xbias.msky130 )" in lines
+    # the sweep's ends are strings, which keep seven digits; a number set in a variable keeps six
+    assert 'set fstart = "6.666667e+02"' in lines and 'set fstop = "1.755980e+10"' in lines
+    with pytest.raises(ValueError):
+        isf.noise_deck(ctx, 9, 0.9, held[:5], weights, names, (1e3, 2e10))
+    with pytest.raises(ValueError):
+        isf.noise_deck(ctx, 9, 0.9, held, weights, names[:1], (1e3, 2e10))
 
 
 def test_fold_reads_each_phase():
@@ -321,7 +412,7 @@ def test_kick_response_of_ideal_tanks():
     t, reference, q_max = lc_tank([], [], stop=stop, step=2e-13)
     _, kicked, _ = lc_tank(centres, charges, stop=stop, step=2e-13)
     _, softer, _ = lc_tank(centres, charges / 2, stop=stop, step=2e-13)
-    data = {"time": t, "v(outp)": 0.9 + reference / 2, "v(outn)": 0.9 - reference / 2, "v(tail)": 0.3 + 0 * t,
+    data = {"time": t, "v(outp)": 0.9 + reference / 2, "v(outn)": 0.9 - reference / 2, "v(xvco.tail)": 0.3 + 0 * t,
             "v(outp_p)": 0.9 + kicked / 2, "v(outn_p)": 0.9 - kicked / 2,
             "v(outp_t)": 0.9 + softer / 2, "v(outn_t)": 0.9 - softer / 2}
     response = isf.kick_response(data, starts, charges)

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from liplcsynth import measure
+from liplcsynth import loopdeck
 from liplcsynth.loopdeck import FREF, LEAD_CYCLES, locked_start, snapshot, start
 from liplcsynth.stimulus import EDGE
 from liplcsynth.spice import SimulationError
@@ -309,3 +310,75 @@ def test_snapshot_of_a_dead_tank_fails():
     data["v(outn)"] = np.full(data["time"].size, 0.97)
     with pytest.raises((SimulationError, ValueError)):
         snapshot(data, 40e-9)
+
+
+# Setup files of the loop's decks
+
+def setup_values(path):
+    """{name: text} of the .param and .csparam lines of a setup file."""
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0] in (".param", ".csparam"):
+            name, value = words[1].split("=")
+            found[name] = value
+    return found
+
+
+def context(tmp_path):
+    return {"vdd": 1.8, "header": str(tmp_path / "header.spice"), "netlist": str(tmp_path / "cells.spice"),
+            "dir": tmp_path}
+
+
+def test_loop_setup_holds_the_band_and_the_run(tmp_path):
+    point = {"code": 8, "presets": {"xpll.vctrl": 0.912346, "xpll.outp": 1.0352}}
+    text = loopdeck.deck(context(tmp_path), point, [11.3468e-9, 21.35547e-9], None, 130.83051e-9,
+                         "v(div) v(ref)", 12.5e-12)
+    values = setup_values(tmp_path / "loop_setup.spice")
+    # code 8 sets b3 alone
+    assert [values[f"b{bit}"] for bit in range(4)] == ["0", "0", "0", "1.8"]
+    assert float(values["tstep"]) == pytest.approx(12.5e-12)
+    assert float(values["tstop"]) == pytest.approx(130.8305e-9)
+    assert "blocks/pll.sp" in (tmp_path / "loop_setup.spice").read_text()
+    # the bench's own lines: every digit of the stop, and the saved vectors
+    lines = text.splitlines()
+    assert [line for line in lines if line.startswith("tran ")] == ["tran 1.25e-11 1.308305e-07 0 1.25e-11"]
+    assert [line for line in lines if line.startswith(("save ", "wrdata "))] == \
+        ["save v(div) v(ref)", "wrdata loop.dat v(div) v(ref)"]
+    presets = (tmp_path / "loop_presets.spice").read_text().splitlines()
+    assert presets == [".ic", "+ v(xpll.vctrl)=0.91235", "+ v(xpll.outp)=1.03520"]
+    assert (tmp_path / "loop_enable.spice").read_text() == "vcp cp_s 0 1.8\n"
+    ref = (tmp_path / "loop_ref.spice").read_text().splitlines()
+    assert ref[0] == "vref refs 0 pwl("
+    # ref is high until its first edge, which falls over EDGE
+    corners = [tuple(float(v) for v in line[1:].split()) for line in ref[1:-1]]
+    assert corners[:3] == [(0.0, 1.8), pytest.approx((11.3468e-9, 1.8)), pytest.approx((11.3468e-9 + EDGE, 0.0))]
+
+
+def test_loop_enable_rises_after_its_time(tmp_path):
+    point = {"code": 9, "presets": {"xpll.vctrl": 0.9}}
+    loopdeck.deck(context(tmp_path), point, [], 1.0, 22e-9, "v(div)")
+    assert (tmp_path / "loop_ref.spice").read_text() == "vref refs 0 1.8\n"
+    enable = (tmp_path / "loop_enable.spice").read_text().split("pwl(")[1].rstrip(")\n").split()
+    assert [float(v) for v in enable] == pytest.approx([0, 0, 1.0, 0, 1.0 + 100e-12, 1.8])
+    assert float(setup_values(tmp_path / "loop_setup.spice")["tstep"]) == pytest.approx(loopdeck.STEP)
+
+
+def test_settle_setup_starts_the_tank_either_side_of_its_common_mode(tmp_path):
+    text = loopdeck.settle_deck(context(tmp_path), 1, 0.912346, 0.97, 0.1706, 40e-9)
+    values = setup_values(tmp_path / "loop_settle_setup.spice")
+    assert [values[f"b{bit}"] for bit in range(4)] == ["1.8", "0", "0", "0"]
+    assert values["vctrl"] == "0.91235"
+    assert float(values["outp_ic"]) == pytest.approx(0.97 + loopdeck.KICK)
+    assert float(values["outn_ic"]) == pytest.approx(0.97 - loopdeck.KICK)
+    assert values["gates_ic"] == "0.1706"
+    assert float(values["tstop"]) == pytest.approx(40e-9)
+    assert ".include loop_settle_setup.spice" in text.splitlines()
+
+
+def test_decks_without_a_folder_write_nothing(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    ctx = {"vdd": 1.8, "header": "header.spice", "netlist": "cells.spice"}
+    loopdeck.deck(ctx, {"code": 9, "presets": {}}, [20e-9], None, 72.6e-9, "i(vdd)")
+    loopdeck.settle_deck(ctx, 9, 0.9, 0.97, 0.17, 40e-9)
+    assert list(tmp_path.iterdir()) == []

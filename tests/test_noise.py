@@ -284,6 +284,44 @@ def test_probe_currents_pair_and_single():
         noise.probe_currents("i(vfz0) = 3.0e-04\n", crossings)
 
 
+def test_freeze_setup_holds_each_crossing_in_turn(tmp_path):
+    # a crossing of a, then of the pair (p, n) while b drives it; each source takes its node's
+    # level at each crossing's time
+    data = ramps({"a": (100e-12, True), "b": (150e-12, False), "p": (200e-12, True), "n": (200e-12, False)})
+    crossings = [("a", (), 110e-12, 1.0), (("p", "n"), ("b",), 210e-12, 1.0)]
+    circuit = "detector-pump cell\n.include model_detector_setup.spice\nr1 a 0 1k\n"
+    text = noise.freeze_deck(circuit, data, crossings, (), tmp_path)
+    assert ".include noise_freeze_setup.spice" in text.splitlines()
+    setup = (tmp_path / "noise_freeze_setup.spice").read_text().splitlines()
+    assert setup[:2] == [".include noise_freeze_circuit.spice", ".include noise_freeze_held.spice"]
+    assert ".csparam points=3" in setup and ".csparam fstart=1000" in setup and ".csparam fstop=2e+10" in setup
+    # the title becomes a comment, since an included file has none
+    assert (tmp_path / "noise_freeze_circuit.spice").read_text().splitlines()[:2] == \
+        ["* detector-pump cell", ".include model_detector_setup.spice"]
+    held = (tmp_path / "noise_freeze_held.spice").read_text().splitlines()
+    sources = [line.split()[:2] for line in held if line.startswith("vfz")]
+    assert sources == [["vfz0", "a"], ["vfz1", "p"], ["vfz2", "n"], ["vfz3", "b"]]
+
+    def vector(name):
+        values = next(line for line in held if line.startswith(f"compose {name} ")).split()[3:]
+        # each value stands in parentheses, or compose would read "1 -1" as 0
+        assert all(value[0] == "(" and value[-1] == ")" for value in values)
+        return [float(value[1:-1]) for value in values]
+
+    # a is halfway at its own crossing and high at the pair's; b is low by then
+    assert vector("level0") == pytest.approx([0.9, 0.0, 1.8, 1.8], abs=1e-6)
+    assert vector("level1") == pytest.approx([1.8, 0.9, 0.9, 0.0], abs=1e-6)
+    assert vector("probe_first") == [0, 1]
+    assert vector("probe_second") == [-1, 2]
+    assert "set crossings = ( 0 1 )" in held and "set sources = ( 0 1 2 3 )" in held
+
+
+def test_freeze_refuses_an_empty_circuit(tmp_path):
+    data = ramps({"a": (100e-12, True)})
+    with pytest.raises(SimulationError):
+        noise.freeze_deck("title only\n", data, [("a", (), 110e-12, 1.0)], (), tmp_path)
+
+
 # The loop deck's pump states
 
 LOG = """v(xpfdcp.snkp) = 8.5e-01
