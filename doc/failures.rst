@@ -228,7 +228,7 @@ Oscillator at a 10 ps step flipped the loop's band
    6.25 ps; the band table and the oscillator bench run at 10 ps.
 
 Summed-width oscillator devices and the start kick
-   The sweep decks start the tank with 1.2 V across the coil, which flings
+   The sweep decks started the tank with 1.2 V across the coil, which flings
    the outputs to -0.3 and +2.7 V within 17 ps at tt. The pfet pair's drain
    junctions then conduct into the well, and in one summed instance the
    kit's fixed 50 ohm body resistors, not scaled by nf, carry all 16
@@ -239,9 +239,16 @@ Summed-width oscillator devices and the start kick
    charge through one body network moves the tank +2000 ppm and the
    amplitude -3.3 % at tt); the varactor halves split into N instances
    (+1000 ppm at 2, +100 ppm at 16 for 1.6 times the device load, +18 ppm at
-   61 for twice the analysis time). With a start kick of 0.065 V the summed
-   version runs at the same iteration count, so the decks must start on the
-   tank's orbit before the fingers can change.
+   61 for twice the analysis time). Every oscillator deck, the follower's
+   included, now starts the tank at a zero crossing on its orbit (65 mV
+   either side of 0.95 V), which moved the vco bench's figures at tt by at
+   most 250 ppm. The tail, both cross-coupled pairs, the reference and the
+   bank switches are then single instances of their summed width, and each
+   varactor half is four instances of 30 or 31 fingers. One instance a
+   varactor half moved the tank +0.9 % and the amplitude -6.3 % (code 0,
+   0.55 V, tt) through its single body network; two, four, eight and
+   sixteen gave +0.4, +0.18, +0.08 and +0.03 %. The summed devices cost
+   about 5 % more instructions in the sweep decks and 14 % in the doublet's.
 
 Divider chain
 -------------
@@ -898,6 +905,33 @@ Crossover phase not anchored
    started between -360 and 0 degrees. A type-III case was added and the
    phase is unwrapped from the first point.
 
+ngspice's compose read a value list as one expression
+   Moving the noise bench's frozen-crossing deck into a plain file, the
+   probe levels went into compose as "-1 -1", which ngspice reads as -2: the
+   deck printed 43 probe currents where 30 were expected. Every value is now
+   written in parentheses, and the tests check for them.
+
+Numbers set into control variables keep six digits
+   A sweep start of 666.6667 Hz set into a control variable came back as
+   666.667 Hz and moved the ISF noise densities by 2e-6, and a tran stop
+   given through $& of a .csparam keeps six digits (7.26345e-08). The sweep
+   ends are string variables, and the benches write the loop's and the
+   kicks' tran lines in full; run by hand, those two decks stop up to about
+   50 fs differently, as their headers say.
+
+Pump and balance decks paid for the window's comparators
+   With vcwin on vtune in every pfdcp deck, the window's comparators took
+   a third of each deck's CPU time (a lock at tt: 22.5 against 15.6 CPU s
+   without the window, 17.0 with its network alone), in the pump and
+   balance decks too, where vctrl or the oscillator's frequency is held and
+   vtune drives nothing. Those decks and the loop bench's settling run now
+   load vtune with the window's network (vcwin_net) and leave its
+   comparators out; the pfdcp bench's locks keep the whole window. Shorter
+   locks (20 cycles, 12 read) and a sign-off store that simulates a deck
+   repeated by another run once (liplcsynth/simcache.py) brought the pfdcp
+   bench to 73 CPU s at tt (signoff sim, 2d4a0f7, on a loaded machine;
+   149 CPU s in the CI run of 1340ac4), with spe 13.77 against 13.22 ps.
+
 Logic
 -----
 
@@ -998,16 +1032,24 @@ Review's margin figures taken at 50 uA
 
 Model's pump drives vctrl below ground
    At the start of ACQUIRE in the model's lock run (tt, 98 MHz, CI run of
-   1fedd96) vctrl falls to -1.54 V and stays under 0 V for 130 ns, because
-   the model's pump is a current linear in vctrl with no limit near the
-   rails. The transistor pump can't do that. Lock time keeps 5.8 us of
-   margin; the pump's limit near the rails is not in the model yet.
+   1fedd96) vctrl fell to -1.54 V, and on later trees it reached 3.00 V at
+   ff, 102 MHz, because the model's pump was a current linear in vctrl with
+   no limit near the rails. The model's currents now fall to zero near each
+   rail through a tanh whose zero and width come from the held cell at two
+   more levels near that rail (within 1.7 uA of a 21-level sweep at tt from
+   0.1 V to vdd). The highest vctrl in the lock runs is now 1.854 V (ff,
+   98 MHz), and the lowest 0.11 V (ff, 102 MHz, where the unlimited pump
+   reached -0.41 V).
 
 Model's oscillator without pre-charge
-   The model's doublet state relaxes from vtune's rise from 0 V at power-up,
-   so the output falls about 0.22 % during the first count, some 0.3 count
-   on that window. The transistor oscillator's pre-charge removes this; the
-   model does not carry pre yet.
+   The model's doublet state relaxed from vtune's rise at power-up, so the
+   first count read 0.31 count high (tt, 98 MHz) and the search at tt,
+   102 MHz picked band 7. The model's oscillator now takes pre, wired as in
+   pll.sp, and its doublet state follows vtune while pre is high: the first
+   count is off by 0.008 count and the search picks band 8, as the
+   transistor oscillator does. The start-up fit no longer counts the gates'
+   share of vtune's settling, which the model's doublet gives itself (0.003
+   count at tt, 0.006 at ss).
 
 Follower pole moved by the deck's number format
    Moving the follower's deck into a file with its values as .param moved
