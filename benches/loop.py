@@ -6,11 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from liplcsynth import bandtable, loopdeck, measure
+from liplcsynth import bandtable, measure
 from liplcsynth.loopdeck import (FREF, LEAD_CYCLES, N, deck, detector_reset, falling, first_edges, lock_point,
                                  locked_start, start)
 from liplcsynth.model import LOCK_RANGE, measure_blocks, model_step, vtune_of
-from liplcsynth.oscillator import doublet, prewarped, vtune_capacitance
+from liplcsynth.oscillator import doublet, vtune_capacitance
 from liplcsynth.pfdcpdeck import RESUME, loop_deck, ref_falls
 from liplcsynth.spice import SimulationError, cpu_seconds, read_wrdata, run, signoff_context
 
@@ -32,11 +32,6 @@ TOLERANCE = 50e-12
 # vctrl is read at the same phase of the first and the last cycle, clear of the pump's pulses
 SAMPLE = 1e-9
 FIRST_STOP = 12e-9
-# The ten cycles run at a fixed 10 ps step, where the lock point is found at 6.25 ps
-# (liplcsynth.loopdeck). The trapezoidal rule runs the tank slow by about (pi f h)^2 / 3,
-# 0.34 % at 10 ps against 0.13 % at 6.25 ps, so the run's presets move along the band by
-# the frequency that the coarser step takes off, over the measured Kvco (about -22 mV at tt).
-RUN_STEP = 10e-12
 
 
 def settling_run(ctx, point):
@@ -75,17 +70,7 @@ def settling_run(ctx, point):
     }
 
 
-def at_step(point, step, target=N * FREF):
-    """The lock point with vctrl, C1 and vtune moved so that a run at step holds the tank at target."""
-    lost = prewarped(target, [step]) - prewarped(target, [loopdeck.STEP])
-    shift = lost / point["kvco"]
-    presets = dict(point["presets"])
-    for node in ("xpll.vctrl", "xpll.xlpf.zero", "xpll.vtune"):
-        presets[node] += shift
-    return dict(point, vctrl=point["vctrl"] + shift, presets=presets)
-
-
-def first_edge(ctx, point, step=RUN_STEP):
+def first_edge(ctx, point):
     """div's first falling edge in a free run with the pump off and ref still, and whether div starts high.
 
     The run stops at FIRST_STOP, after div's first edge (about 8 ns at tt); the edges
@@ -93,25 +78,24 @@ def first_edge(ctx, point, step=RUN_STEP):
     edge has not come by then, the longer run looks for it.
     """
     try:
-        return first_edges(ctx, point, count=1, stop=FIRST_STOP, step=step)
+        return first_edges(ctx, point, count=1, stop=FIRST_STOP)
     except SimulationError:
-        return first_edges(ctx, point, count=1, step=step)
+        return first_edges(ctx, point, count=1)
 
 
 def transistor_run(ctx, point):
-    """Ten reference cycles of the whole transistor deck from its lock point, ref LEAD ahead, at RUN_STEP.
+    """Ten reference cycles of the whole transistor deck from its lock point, ref LEAD ahead.
 
     The pump is on from the operating point, with the detector preset to its reset state,
     since enabling it later pulls vctrl down by 30 mV for some 30 ns while its mirrors
     come up, which would hide the correction.
     """
-    point = at_step(point, RUN_STEP)
     edges, div_high = first_edge(ctx, point)
     falls, anchor = locked_start(edges, RUN_LEAD_CYCLES, LEAD)
     first = anchor - LEAD
     stop = first + CYCLES * PERIOD - SAMPLE / 2
     locked = dict(point, presets={**point["presets"], **detector_reset(ctx["vdd"], div_high, ctx["netlist"])})
-    run(deck(ctx, locked, falls, None, stop, "v(div) v(divq) v(ref) v(xpll.vctrl)", RUN_STEP), ctx["dir"], "cycles")
+    run(deck(ctx, locked, falls, None, stop, "v(div) v(divq) v(ref) v(xpll.vctrl)"), ctx["dir"], "cycles")
     data = read_wrdata(Path(ctx["dir"]) / "loop.dat")
     vdd = ctx["vdd"]
     ref = falling(data, "ref", vdd)

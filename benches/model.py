@@ -10,7 +10,6 @@ pre falls, which the model's doublet gives.
 """
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -29,19 +28,6 @@ def reference_frequency():
     return fref
 
 
-def without_fref(ctx):
-    """The context with the header's fref parameter left out, for the block measurements.
-
-    No block deck reads fref, so both fref runs of a corner then run the same decks,
-    and the sign-off's store (liplcsynth.simcache) simulates them once. A deck that
-    did read it would stop on an unknown parameter.
-    """
-    header = Path(ctx["dir"]) / "header_blocks.spice"
-    text = Path(ctx["header"]).read_text()
-    header.write_text(re.sub(r"(?im)^\.param\s+fref\s*=.*\n", "", text))
-    return dict(ctx, header=str(header))
-
-
 def write_points(path, points):
     with open(path, "w") as table:
         table.write("code,place,vctrl_v,icp_ua,kvco_mhz_per_v,share,bw_mhz,pm_deg,f3db_mhz\n")
@@ -54,7 +40,7 @@ def main():
     try:
         fref = reference_frequency()
         ctx = signoff_context()
-        fit = model.measure_blocks(without_fref(ctx), fref)
+        fit = model.measure_blocks(ctx, fref)
         points = model.operating_points(fit, fref)
         low, high, margin = loopgain.worst(points)
         settling = model.start_settling(ctx, fit, fref)

@@ -294,11 +294,15 @@ run on a clean clone. These findings and their covers:
      - medium
      - The merge writes one instance of the summed width with nf; the
        drawn cell's blocks, the bias block and the follower use single
-       instances of their summed width. The oscillator keeps m= fingers
-       (listed), since its summed-width version stalled the band deck.
+       instances of their summed width. The oscillator's decks now start
+       the tank on its orbit, so its pairs, tail, reference and bank
+       switches are single summed-width instances too, and each varactor
+       half is four instances of 30 or 31 fingers.
      - ``tests/test_merge_fingers.py``; up and down current sigma of the
        merged and unmerged extraction over 120 seeds within 13 and 15 %;
-       pfdcp bench row ``spe_mismatch`` on the corrected merge.
+       pfdcp bench row ``spe_mismatch`` on the corrected merge;
+       ``tests/test_oscillator_decks.py`` (no m= on the oscillator's
+       transistors, every deck's start on the orbit).
    * - R24
      - In the drawn cell the sourcing pair turned on about 19 ps after the
        sinking pair, and the static phase error moved 21 to 44 ps from the
@@ -312,3 +316,26 @@ run on a clean clone. These findings and their covers:
        cell's spe is within 8.4 ps of the schematic's at tt, ss and ff.
      - pfdcp bench on the extraction against the schematic at tt, ss and
        ff, with each pair's on-time printed (``on_snk_*``, ``on_src_*``).
+
+Cases answered without a change to the row's design
+---------------------------------------------------
+
+Two items that stood on the pending list are answered by the fixes that the
+review itself chose, and are kept here with their figures.
+
+The pump's low clamp does not hold vctrl inside the window when UP sticks:
+vctrl falls to 0.09 V, and a clamp strong enough to hold it leaks about 1 uA
+at ss inside the lock range, which the static phase error can't afford. This
+is R14's case. Its fix does not rely on the clamp: the dividers count right
+with vtune at either rail for codes 0 and 15 at every corner (vco bench,
+``div_miscount_rails``), and the logic raises loss of lock from its count
+and searches again (logic bench).
+
+The whole transistor loop can't settle to 1 mV/us within a corner's 30 CPU
+minutes, so the loop bench uses the specification's two runs in its place:
+the settling run on the behavioural oscillator and dividers, and ten
+reference cycles on transistors started in lock. ``make whole-loop`` runs
+the whole transistor loop at tt for 3 us after a 1 ns step (4047 CPU s,
+``doc/whole_loop.rst``). It follows the model within 3.9 %, but ends with
+vctrl still falling 16.7 mV/us, because its 40 ns preset leaves the varactor
+gates and the tail gate unsettled.

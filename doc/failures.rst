@@ -557,6 +557,16 @@ Oscillator kicked too hard in the loop bench
    settled run behind the real follower, and corrects vctrl once from that
    run's frequency. At tt the loop then ends 1.7 ps from ref.
 
+Ten transistor cycles at a 10 ps step corrected the wrong way at ss
+   To save CPU time the loop bench's ten cycles ran at 10 ps, with vctrl,
+   C1 and vtune moved along the band by the frequency that the coarser
+   step takes off (0.34 % at 10 ps against 0.13 % at 6.25 ps, over the
+   measured Kvco: -33 mV at tt). The first div period still came out 0.33 %
+   long at tt and ss, the phase ran 22 to 27 ps a cycle before the loop
+   caught it, and at ss vctrl ended 3.7 mV higher although ref led by
+   50 ps, so loop_correction read 0 (CI run of 6b94e2c). The cycles went
+   back to 6.25 ps from the unmoved lock point.
+
 Varactor gate common mode settles over a microsecond
    At tt the phase was flat to under 1 ps peak to peak 1.1 us after the
    step, yet vctrl kept falling by about 6 mV/us. The gates' common mode

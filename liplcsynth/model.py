@@ -46,6 +46,20 @@ def nearest_band(table, target):
                                                           - target))
 
 
+def block_context(ctx):
+    """The context with the header's fref parameter left out, for the block measurements.
+
+    No block deck reads fref, so the model bench's runs at both reference frequencies and
+    the loop and jitter benches at the corner run the same decks, under the same header
+    name, and the sign-off's store (liplcsynth.simcache) simulates them once. A deck that
+    did read fref would stop on an unknown parameter.
+    """
+    header = Path(ctx["dir"]) / "header_blocks.spice"
+    text = Path(ctx["header"]).read_text()
+    header.write_text(re.sub(r"(?im)^\.param\s+fref\s*=.*\n", "", text))
+    return dict(ctx, header=str(header))
+
+
 def measure_blocks(ctx, fref, gates=None):
     """Every block of the loop at the context's corner, as the model's parameters take them.
 
@@ -53,7 +67,7 @@ def measure_blocks(ctx, fref, gates=None):
     measured it; otherwise it is measured at both ends of the lock range of the band
     nearest N fref.
     """
-    ctx = resolved(ctx)
+    ctx = block_context(resolved(ctx))
     mid = ctx["vdd"] / 2
     table, points, raised = bandtable.measure(ctx)
     code = nearest_band(table, N * fref)

@@ -383,20 +383,3 @@ def test_decks_without_a_folder_write_nothing(tmp_path, monkeypatch):
     loopdeck.settle_deck(ctx, 9, 0.9, 0.97, 0.17, 40e-9)
     assert list(tmp_path.iterdir()) == []
 
-
-def test_at_step_moves_the_presets_up_the_band():
-    from benches.loop import at_step
-
-    presets = {"xpll.vctrl": 0.9, "xpll.xlpf.zero": 0.9, "xpll.vtune": 0.95, "xpll.outp": 1.0}
-    point = {"vctrl": 0.9, "kvco": -300e6, "presets": presets}
-    moved = at_step(point, 10e-12)
-    # 0.34 % against 0.13 % of 3.2 GHz, over -300 MHz/V
-    shift = moved["vctrl"] - 0.9
-    assert -0.024 < shift < -0.020
-    for node in ("xpll.vctrl", "xpll.xlpf.zero", "xpll.vtune"):
-        assert moved["presets"][node] == pytest.approx(presets[node] + shift, abs=1e-12)
-    assert moved["presets"]["xpll.outp"] == 1.0
-    assert point["presets"]["xpll.vctrl"] == 0.9
-    # a positive gain moves the other way, and the lock point's own step moves nothing
-    assert at_step(dict(point, kvco=300e6), 10e-12)["vctrl"] - 0.9 == pytest.approx(-shift)
-    assert at_step(point, 6.25e-12)["vctrl"] == pytest.approx(0.9, abs=1e-12)

@@ -41,15 +41,15 @@ conditions and every row of the specification with its figure and basis.
 
 Figures below come from one sign-off run (`make`), which writes this table.
 The detector-pump cell pfdcp is drawn and extracted (see Layout below), and
-every bench that holds it (pfdcp, loop, model, power and jitter) simulates
-its extraction: capacitance only, with the parallel fingers that Magic writes
-one by one merged into one instance of their summed width
-(`tools/merge_fingers.py`). The other blocks are schematics with estimated
-wire loads. The block benches simulate transistors. The four rows on
-bandwidth, margin and lock time come from the behavioural model
-(`benches/model.py`), fitted at each corner to transistor runs of the blocks,
-with the varactor gates' doublet in its oscillator and loop gain and the
-oscillator's start-up settling in its lock run. The two rows on the settled
+every bench that holds it (pfdcp, loop, model, power and jitter, and the cell
+bench of `signoff/pfdcp.toml`) simulates its extraction: capacitance only,
+with the parallel fingers that Magic writes one by one merged into one
+instance of their summed width (`tools/merge_fingers.py`). The other blocks
+are schematics with estimated wire loads. The block benches simulate
+transistors. The four rows on bandwidth, margin and lock time come from the
+behavioural model (`benches/model.py`), fitted at each corner to transistor
+runs of the blocks, with the varactor gates' doublet in its oscillator and
+loop gain and the oscillator's start-up settling in its lock run. The two rows on the settled
 loop and the model's agreement come from the loop bench's settling run,
 which closes the transistor detector-pump cell, filter and follower on the
 behavioural oscillator and dividers, because the whole transistor loop would
@@ -141,6 +141,9 @@ pfdcp is drawn by `layout/pfdcp.py` with gdstk, and `make layout` writes
 `build/gds/pfdcp.gds`, extracts it through `signoff extract` and merges each
 group of parallel fingers into one instance of their summed width with nf,
 so that every merged device draws its own mismatch at its drawn area. The
+merged netlist is the variable cell_netlist of `signoff/pfdcp.toml`, which
+`make layout` sets empty for the extract step, so that signoff writes
+Magic's own netlist for the merge. The
 detector sits on the left with its down half on top, the two CML buffers
 (cmlbuf_n above cmlbuf_p, beside the pump's sourcing inputs) next to it, then
 the pump and, mirrored, its op amp, so vctrl and dump stay in a short gap
@@ -271,7 +274,10 @@ middle of their input range. Its trips are 0.345 and 0.683 vdd: 0.590 and
 1.169 V at 1.71 V, 0.620 and 1.230 V at 1.8 V. The kicks reach vtune as
 0.04 to 0.20 fC a cycle, a spur of -88 dBc at worst (vcwin bench, ff), and
 the pfdcp bench takes its static phase error and spur with the window on
-vtune. In LOCKED a flag held for 64 ref cycles steps the band one code
+vtune. Its pump and balance decks, where vctrl or the oscillator's frequency
+is held, and the loop bench's settling run load vtune with the window's
+network alone (vcwin_net), which costs a third less CPU time than the
+window with its comparators. In LOCKED a flag held for 64 ref cycles steps the band one code
 toward the centre. The drift bench holds that re-trim at every corner, and
 `make retrim` shows it in the model (`doc/retrim.rst`): heating from -40 to
 125 C at 1.71 V at ss, code 7 steps to 6 67 cycles after vc_lo rises and
@@ -295,6 +301,15 @@ checks the drawn cell. Only a last line of `SIGNOFF PASS` means
 the design is signed off; `SIGNOFF OPEN` means that everything that failed is
 listed in `signoff/pending`. While designing, one bench runs at one corner
 with `signoff sim signoff/pll.toml BENCH --corner tt`.
+
+Every bench's ngspice decks are plain files under `benches/decks/`, each run
+from a folder that holds the setup and stimulus files its bench writes
+there. Within one sign-off run, a deck that another run already simulated
+on the same files (the oscillator's gain for every mismatch sample of a
+corner, the blocks that the model, loop and jitter benches all measure, the
+lock point of the loop and power benches) is copied from a store in the
+run's own folder (`liplcsynth/simcache.py`) rather than simulated again.
+Each run folder's `cpu.log` gives every deck's CPU seconds.
 
 `make build` builds the model's oscillator (OpenVAF) and logic (Icarus) under
 `build/model/`, the drawn cell (`make layout`: GDS, extraction and merged
