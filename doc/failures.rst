@@ -567,6 +567,15 @@ Ten transistor cycles at a 10 ps step corrected the wrong way at ss
    50 ps, so loop_correction read 0 (CI run of 6b94e2c). The cycles went
    back to 6.25 ps from the unmoved lock point.
 
+Bypass stalled the oscillator's decks at ss and ff
+   With ngspice's bypass on every deck (signoff/pll.toml's [spice]
+   options), the oscillator's sweep at tt took 17 % less CPU time within
+   22 ppm, but at ss and ff the vco bench's sweep and divider check and the
+   pfdcp bench's band deck ran for 12 to 16 CPU minutes in place of one or
+   two (CI run of ed79eac, stopped). Bypass now stays in the pfdcp bench's
+   decks, which hold no LC tank: a lock there took 28 % less CPU time at ss
+   and ff, and its static phase error moved by 0.15 and 0.5 ps.
+
 Varactor gate common mode settles over a microsecond
    At tt the phase was flat to under 1 ps peak to peak 1.1 us after the
    step, yet vctrl kept falling by about 6 mV/us. The gates' common mode

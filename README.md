@@ -309,7 +309,10 @@ on the same files (the oscillator's gain for every mismatch sample of a
 corner, the blocks that the model, loop and jitter benches all measure, the
 lock point of the loop and power benches) is copied from a store in the
 run's own folder (`liplcsynth/simcache.py`) rather than simulated again.
-Each run folder's `cpu.log` gives every deck's CPU seconds.
+Each run folder's `cpu.log` gives every deck's CPU seconds. The pfdcp
+bench's decks and the loop's settling run use ngspice's bypass, which skips
+a device's evaluation while its terminals hold still; the LC oscillator's
+decks run without it, since their sweeps at ss and ff then stall.
 
 `make build` builds the model's oscillator (OpenVAF) and logic (Icarus) under
 `build/model/`, the drawn cell (`make layout`: GDS, extraction and merged
