@@ -31,7 +31,6 @@ LEAD = 50e-12
 TOLERANCE = 50e-12
 # vctrl is read at the same phase of the first and the last cycle, clear of the pump's pulses
 SAMPLE = 1e-9
-FIRST_STOP = 12e-9
 
 
 def settling_run(ctx, point):
@@ -70,19 +69,6 @@ def settling_run(ctx, point):
     }
 
 
-def first_edge(ctx, point):
-    """div's first falling edge in a free run with the pump off and ref still, and whether div starts high.
-
-    The run stops at FIRST_STOP, after div's first edge (about 8 ns at tt); the edges
-    after it are a period apart, since the run starts at the lock point. Where the
-    edge has not come by then, the longer run looks for it.
-    """
-    try:
-        return first_edges(ctx, point, count=1, stop=FIRST_STOP)
-    except SimulationError:
-        return first_edges(ctx, point, count=1)
-
-
 def transistor_run(ctx, point):
     """Ten reference cycles of the whole transistor deck from its lock point, ref LEAD ahead.
 
@@ -90,7 +76,7 @@ def transistor_run(ctx, point):
     since enabling it later pulls vctrl down by 30 mV for some 30 ns while its mirrors
     come up, which would hide the correction.
     """
-    edges, div_high = first_edge(ctx, point)
+    edges, div_high = first_edges(ctx, point)
     falls, anchor = locked_start(edges, RUN_LEAD_CYCLES, LEAD)
     first = anchor - LEAD
     stop = first + CYCLES * PERIOD - SAMPLE / 2

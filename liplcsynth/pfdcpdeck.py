@@ -39,12 +39,6 @@ WINDOW_LOAD = """* the window comparator's network on vtune, its comparators lef
 xwinnet vtune win_upper win_lower win_tap_hi win_tap_lo vdd 0 vcwin_net"""
 
 
-# Devices whose terminals hold still between edges are not evaluated again (ngspice's
-# bypass): a lock at ss and at ff took 28 % less CPU time and its static phase error moved
-# by 0.15 and 0.5 ps. The LC oscillator's decks run without it, since at ss and ff their
-# sweeps then ran for many minutes in place of one.
-
-
 def testbench(ctx, stimulus, window=True):
     """The bench around the stimulus, with the window comparator on vtune, or only its network
     where window is False."""
@@ -71,7 +65,7 @@ xhold vctrl hold vdd 0 vhold
 xbuf vctrl vtune ib_buf vdd 0 vbuf
 {WINDOW if window else WINDOW_LOAD}
 {stimulus}
-.options method=trap bypass=1
+.options method=trap
 """
 
 
