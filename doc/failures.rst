@@ -557,24 +557,26 @@ Oscillator kicked too hard in the loop bench
    settled run behind the real follower, and corrects vctrl once from that
    run's frequency. At tt the loop then ends 1.7 ps from ref.
 
-Ten transistor cycles at a 10 ps step corrected the wrong way at ss
-   To save CPU time the loop bench's ten cycles ran at 10 ps, with vctrl,
-   C1 and vtune moved along the band by the frequency that the coarser
-   step takes off (0.34 % at 10 ps against 0.13 % at 6.25 ps, over the
-   measured Kvco: -33 mV at tt). The first div period still came out 0.33 %
-   long at tt and ss, the phase ran 22 to 27 ps a cycle before the loop
-   caught it, and at ss vctrl ended 3.7 mV higher although ref led by
-   50 ps, so loop_correction read 0 (CI run of 6b94e2c). The cycles went
-   back to 6.25 ps from the unmoved lock point.
+Loop's free run cut to one div edge
+   To save CPU time the loop bench's free run stopped at 12 ns, after div's
+   first falling edge, and ref's lead cycles followed that edge a nominal
+   period apart. The first div period after the start is 0.33 % long at tt
+   and ss, so the phase ran 30 ps off before the compared edge, and at ss
+   vctrl ended 1.9 to 3.7 mV higher although ref led by 50 ps:
+   loop_correction read 0 in the CI runs of 6b94e2c (ten cycles at 10 ps,
+   presets moved by the step's frequency loss) and 4ec94af (6.25 ps). The
+   free run finds two div edges again, and the cycles stay at 6.25 ps; the
+   10 ps step was not tried again with two edges.
 
-Bypass stalled the oscillator's decks at ss and ff
+Bypass stalled the oscillator's decks and moved the pfdcp locks
    With ngspice's bypass on every deck (signoff/pll.toml's [spice]
    options), the oscillator's sweep at tt took 17 % less CPU time within
    22 ppm, but at ss and ff the vco bench's sweep and divider check and the
    pfdcp bench's band deck ran for 12 to 16 CPU minutes in place of one or
-   two (CI run of ed79eac, stopped). Bypass now stays in the pfdcp bench's
-   decks, which hold no LC tank: a lock there took 28 % less CPU time at ss
-   and ff, and its static phase error moved by 0.15 and 0.5 ps.
+   two (CI run of ed79eac, stopped). Kept in the pfdcp decks alone, which
+   hold no LC tank, it took 28 % off a lock at ss and ff by hand, but in the
+   CI run of 4ec94af eight of 39 pfdcp runs still drifted by more than 1 ps
+   over their 12 read cycles after a retry. Bypass is off again.
 
 Varactor gate common mode settles over a microsecond
    At tt the phase was flat to under 1 ps peak to peak 1.1 us after the

@@ -69,16 +69,19 @@ commit 1340ac4, which ended with exit 0 after 823 tests passed (and 2 listed
 misses). `signoff/pfdcp.toml` and `signoff/pll.toml` both gave SIGNOFF PASS:
 all 33 rows of the specification and the project are met, and all three
 planted faults of `signoff/pll.toml` and the layout's were caught. The
-sign-off of `signoff/pll.toml` took 39 minutes of wall time on 8 cores. The
-benches took 201.2 CPU minutes over 145 runs (194.7 in `signoff/pll.toml`,
-6.5 in `signoff/pfdcp.toml`), over the 150-minute aim and listed as
-cpu_budget in `signoff/pending`. The pfdcp bench took 81.5 and the loop
-bench 38.4 (13.2 at tt and ff, over its 12 a corner). The window comparator
-on vtune costs the pfdcp bench 72 against 43 CPU s at tt on an idle machine,
-and the same run took 149 CPU s under CI's load.
+sign-off of `signoff/pll.toml` took 39 minutes of wall time on 8 cores, and
+the benches 201.2 CPU minutes over 145 runs, over the 150-minute aim.
 
-`signoff run --release` was run on the same tree after CI, on each
-configuration: `signoff/pfdcp.toml` gave SIGNOFF PASS, and
+Since then the benches' CPU time has been cut (cpu_budget in
+`signoff/pending` lists how). The CI run of 4ec94af took 151.2 CPU minutes
+in `signoff/pll.toml` and 1.8 in `signoff/pfdcp.toml`, but it ended with
+exit 1: with ngspice's bypass in the pfdcp decks, eight of 39 pfdcp runs
+failed their drift check, and with the loop's free run cut to one div
+edge, loop_correction read 0 at ss (doc/failures.rst). Commit e19624f takes
+both back. CI_E19624F
+
+`signoff run --release` was run on 1340ac4 after its CI run, on each
+configuration, and not again since: `signoff/pfdcp.toml` gave SIGNOFF PASS, and
 `signoff/pll.toml` SIGNOFF PASS with 33 of 33 rows and 3 of 3 faults. The
 release bars see only signoff's own items, none of which is open. The
 project's pending list still holds the CPU budget and open design items,
@@ -309,10 +312,7 @@ on the same files (the oscillator's gain for every mismatch sample of a
 corner, the blocks that the model, loop and jitter benches all measure, the
 lock point of the loop and power benches) is copied from a store in the
 run's own folder (`liplcsynth/simcache.py`) rather than simulated again.
-Each run folder's `cpu.log` gives every deck's CPU seconds. The pfdcp
-bench's decks and the loop's settling run use ngspice's bypass, which skips
-a device's evaluation while its terminals hold still; the LC oscillator's
-decks run without it, since their sweeps at ss and ff then stall.
+Each run folder's `cpu.log` gives every deck's CPU seconds.
 
 `make build` builds the model's oscillator (OpenVAF) and logic (Icarus) under
 `build/model/`, the drawn cell (`make layout`: GDS, extraction and merged
