@@ -79,8 +79,8 @@ exit 1: with ngspice's bypass in the pfdcp decks, eight of 39 pfdcp runs
 failed their drift check, and with the loop's free run cut to one div
 edge, loop_correction read 0 at ss (doc/failures.rst). Commit e19624f takes
 both back. The CI run of 95b663f (e19624f and documents) met all 33 rows
-of `signoff/pll.toml` (its planted faults were still running when this was
-written) and `signoff/pfdcp.toml` gave SIGNOFF PASS. Its benches took 154.1
+of `signoff/pll.toml` and caught its three planted faults, both
+configurations gave SIGNOFF PASS, and the run ended with exit 0. Its benches took 154.1
 CPU minutes (152.1 in `signoff/pll.toml`: pfdcp 44.7, loop 36.0 with 12.3
 at tt and 12.6 at ff, vco 13.8, model 15.1, drift 13.0, power 7.5, outbuf
 7.4, dutymon 6.9, jitter 4.6, the rest 3.2; 2.0 in `signoff/pfdcp.toml`),
