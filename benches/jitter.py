@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from liplcsynth import follower, isf, loopfilter, loopgain, model, noise
+from liplcsynth import detector, follower, isf, loopfilter, loopgain, model, noise
 from liplcsynth.oscillator import has_subckt, nearest_band, raised_bias, run_points
 from liplcsynth.spice import SimulationError, cpu_seconds, is_flat, signoff_context
 
@@ -46,16 +46,17 @@ def lock_point(ctx):
 
 
 def measure_loop(ctx, code, vtune, kvco, raised):
-    """The loop at the lock point, as loopgain.Loop, the vctrl that holds it and the loop deck's
-    noise runs there, which also give the pump's currents."""
+    """The loop at the lock point, as loopgain.Loop with the cell's charge slope near lock as its
+    current, the vctrl that holds it, the loop deck's noise runs there and the pump's currents."""
     mid = ctx["vdd"] / 2
     buffer = follower.measure(ctx, code, raised, vtune)
     vctrl = mid + (vtune - mid - buffer["offset"]) / buffer["gain"]
     runs, currents = noise.loop_runs(dict(ctx, dir=Path(ctx["dir"]) / "loop"), code, vctrl)
+    curve = detector.charge_slope(dict(ctx, dir=Path(ctx["dir"]) / "slope"), vctrl)
     filt = loopfilter.measure(ctx, code)
-    loop = loopgain.Loop(noise.loop_current(currents["up"], currents["dn"]), kvco * buffer["gain"], filt["r"],
+    loop = loopgain.Loop(curve["slope"], kvco * buffer["gain"], filt["r"],
                          filt["c1"], filt["c2"], N, FREF, buffer["pole"], None, filt["cb"], filt["fb"])
-    return loop, vctrl, runs
+    return loop, vctrl, runs, currents
 
 
 def spectra_at_lock(ctx, kvco, loop, vctrl, runs, oscillator):
@@ -102,7 +103,7 @@ def main():
         print(f"# pfdcp from its {'extracted layout' if is_flat(ctx['netlist'], 'pfdcp') else 'schematic'},"
               " every other cell from its schematic")
         code, vtune, kvco, raised = lock_point(ctx)
-        loop, vctrl, runs = measure_loop(ctx, code, vtune, kvco, raised)
+        loop, vctrl, runs, currents = measure_loop(ctx, code, vtune, kvco, raised)
         spent = [cpu_seconds()]
         oscillator = isf.oscillator_phase_noise(dict(ctx, dir=Path(ctx["dir"]) / "oscillator"), code, vtune, FREQ)
         spent.append(cpu_seconds())
@@ -122,7 +123,9 @@ def main():
     print(f"band_code = {code}")
     print(f"vtune_v = {vtune:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    print(f"icp_ua = {loop.icp * 1e6:.3f}")
+    print(f"cell_slope_ua = {loop.icp * 1e6:.3f}")
+    print(f"i_up_ua = {currents['up'] * 1e6:.3f}")
+    print(f"i_dn_ua = {currents['dn'] * 1e6:.3f}")
     print(f"bw_mhz = {shape['bw'] / 1e6:.4f}")
     print(f"pm_deg = {shape['pm']:.2f}")
     print(f"on_snk_ps = {on['up'] * 1e12:.1f}")

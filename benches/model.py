@@ -56,6 +56,9 @@ def main():
               f"Kvco {p['kvco'] / 1e6:.1f} MHz/V settled, doublet share {p['share']:.4f}")
     low_end, high_end = fit["doublet"]["ends"]
     up, dn = model.pump_line(fit, "up")[0], model.pump_line(fit, "dn")[0]
+    curve, gain = fit["slope"], model.detector_gain(fit)
+    for offset, charge in zip(curve["offsets"], curve["charges"]):
+        print(f"# cell's charge per cycle with div {offset * 1e12:+.0f} ps on ref: {charge * 1e15:.3f} fC")
     figures = {
         "bw_min_mhz": low["bw"] / 1e6,
         "f3db_at_bw_min_mhz": low["f3db"] / 1e6,
@@ -81,6 +84,14 @@ def main():
         "i_up_width_v": fit["rails"]["up"][1],
         "i_dn_zero_v": fit["rails"]["dn"][0],
         "i_dn_width_v": fit["rails"]["dn"][1],
+        "cell_slope_ua": curve["slope"] * 1e6,
+        "loop_current_ua": model.loop_current(fit, fit["vdd"] / 2) * 1e6,
+        "gain_error_pct": (model.loop_current(fit, fit["vdd"] / 2) / curve["slope"] - 1) * 100,
+        "cell_gain_ratio": gain["ratio"],
+        "cell_raised_ps": gain["t_excess"] * 1e12,
+        "cell_sink_excess_fc": gain["sink_excess"] * 1e15,
+        "cell_source_excess_fc": gain["source_excess"] * 1e15,
+        "cell_balance_ps": curve["balance"] * 1e12,
         "on_snk_ps": fit["detector"]["snk"] * 1e12,
         "on_src_ps": fit["detector"]["src"] * 1e12,
         "on_charge_fc": fit["detector"]["charge"] * 1e15,

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from liplcsynth import measure, pump
-from liplcsynth.detector import first_pulse
+from liplcsynth.detector import cycle_charges, first_pulse, zero_charge_offset
 from liplcsynth.pfdcpdeck import detector_reset
 from liplcsynth.spice import ROOT, SimulationError, cpu_seconds, read_wrdata, run, signoff_context
 from liplcsynth.stimulus import EDGE, FREF, reference
@@ -110,41 +110,6 @@ def pair_times(data, vdd):
         found[name] = width
         found[f"{name}_delay"] = float(start - edge[0])
     return found
-
-
-def cycle_charges(t, current, divs, count):
-    """Charge the source delivers into vctrl in each cycle, from half a period before each div edge."""
-    t, current = measure.record(t, current)
-    if divs.size < count:
-        raise ValueError(f"{divs.size} div edges, {count} expected")
-    charges = []
-    for k in range(count):
-        start = divs[k] - PERIOD / 2
-        end = divs[k + 1] - PERIOD / 2 if k + 1 < divs.size else divs[k] + PERIOD / 2
-        if start < t[0] or end > t[-1]:
-            raise ValueError(f"cycle {k} runs outside the record")
-        charges.append(measure.window_mean(t, current, start, end) * (end - start))
-    return np.asarray(charges)
-
-
-def zero_charge_offset(offsets, charges):
-    """Offset (div less ref) at which a straight line through the cycles' charges crosses zero.
-
-    More lead of ref sinks more from vctrl, so the pump must give less charge as the
-    offset grows; the other sense is an error.
-    """
-    offsets = np.asarray(offsets, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size < 3:
-        raise ValueError("need as many offsets as charges, at least 3")
-    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
-        raise ValueError("offsets or charges contain NaN or infinity")
-    if np.ptp(offsets) < 5e-12:
-        raise ValueError("the offsets span under 5 ps, so the charge's slope is unknown")
-    gain, intercept = np.polyfit(offsets, charges, 1)
-    if not gain < 0:
-        raise ValueError(f"the charge rises with ref's lead ({gain * 1e6:.2f} uA): the pump's sense is wrong")
-    return float(-intercept / gain), float(-gain)
 
 
 def balance(path, count, vdd):

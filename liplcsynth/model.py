@@ -75,6 +75,7 @@ def measure_blocks(ctx, fref, gates=None):
     if gates is None:
         gates = doublet(ctx, has_subckt(ctx["netlist"], "bias"), raised, [(code, v) for v in ends])
     line, rails = pump.currents(ctx, ends)
+    curve = detector.charge_slope(dict(ctx, dir=Path(ctx["dir"]) / "slope"), mid)
     return {
         "corner": ctx["corner"], "vdd": ctx["vdd"], "fref": fref, "code": code,
         "table": table, "points": points,
@@ -82,6 +83,7 @@ def measure_blocks(ctx, fref, gates=None):
         "doublet": doublet_line(gates, table.v0),
         "pump": line,
         "rails": pump_rails(line, rails, mid),
+        "slope": curve,
         "detector": detector.on_times(ctx, mid),
         "divider": divider.chain_delays(ctx),
         "follower": follower.measure(ctx, code, raised, mid),
@@ -130,6 +132,19 @@ def pump_rails(line, rails, mid):
     return found
 
 
+def detector_gain(fit):
+    """The cell's gain near lock over its pumps' mean current at vdd/2, and the raised part's
+    length (liplcsynth.detector.excess)."""
+    return detector.excess(fit["slope"], pump_line(fit, "up")[0], pump_line(fit, "dn")[0])
+
+
+def loop_current(fit, vctrl):
+    """The current that sets the loop's gain at vctrl: the pumps' mean there, raised by the
+    cell's gain near lock over that mean at vdd/2."""
+    mean = (pump_current(fit, "up", vctrl) + pump_current(fit, "dn", vctrl)) / 2
+    return mean * detector_gain(fit)["ratio"]
+
+
 def pump_current(fit, direction, vctrl):
     middle, slope = pump_line(fit, direction)
     zero, width = fit["rails"][direction]
@@ -148,9 +163,8 @@ def operating_points(fit, fref, steps=13):
     """The loop over the lock range, and at its lock point, of every band that reaches the output.
 
     The lock range is swept in steps, since the varactor's gain peaks inside it.
-    At lock the weaker current's pulse is the longer one, and a small phase change
-    only moves that pulse, so the weaker current sets the loop's gain. Every point
-    carries the oscillator's doublet at its vtune.
+    The loop's gain is the cell's charge slope near lock (loop_current), and every
+    point carries the oscillator's doublet at its vtune.
     """
     mid = fit["vdd"] / 2
     sweep = np.linspace(mid - LOCK_RANGE, mid + LOCK_RANGE, steps)
@@ -167,7 +181,7 @@ def operating_points(fit, fref, steps=13):
         if vtune is not None:
             places.append(("lock point", mid + (vtune - mid - fit["follower"]["offset"]) / fit["follower"]["gain"]))
         for place, vctrl in places:
-            icp = min(pump_current(fit, "up", vctrl), pump_current(fit, "dn", vctrl))
+            icp = loop_current(fit, vctrl)
             kvco = float(bandtable.kvco(table, code, vtune_of(fit, vctrl))) * fit["follower"]["gain"]
             share = share_at(fit, vtune_of(fit, vctrl))
             loop = loopgain.Loop(icp, kvco, filt["r"], filt["c1"], filt["c2"], N, fref,
@@ -199,6 +213,7 @@ def parameters(fit, fref, step, edge):
     i_up, i_up_slope = pump_line(fit, "up")
     i_dn, i_dn_slope = pump_line(fit, "dn")
     up_on, dn_on = pulse_widths(det, i_up, i_dn)
+    gain = detector_gain(fit)
     values = {
         "vdd": fit["vdd"], "fref": fref,
         "t_up": det["snk_delay"], "t_dn": det["src_delay"],
@@ -207,6 +222,7 @@ def parameters(fit, fref, step, edge):
         "i_up": i_up, "i_dn": i_dn, "i_up_slope": i_up_slope, "i_dn_slope": i_dn_slope,
         "up_zero": fit["rails"]["up"][0], "up_width": fit["rails"]["up"][1],
         "dn_zero": fit["rails"]["dn"][0], "dn_width": fit["rails"]["dn"][1],
+        "i_raise": gain["ratio"] - 1, "t_raise": gain["t_excess"],
         "r_lpf": fit["filter"]["r"], "c1_lpf": fit["filter"]["c1"], "c2_lpf": fit["filter"]["c2"],
         "cb_lpf": max(fit["filter"]["cb"], 1e-18), "fb_lpf": fit["filter"]["fb"],
         "v_hold": fit["hold"]["voltage"], "r_hold": fit["hold"]["resistance"],

@@ -330,15 +330,6 @@ def group_power(columns, groups, at):
 
 # The pump over a locked cycle
 
-def loop_current(up, dn):
-    """The pump current that sets the loop's gain: at lock the weaker current's pulse is the
-    longer one, and a small phase change moves only that pulse."""
-    currents = [float(up), float(dn)]
-    if not all(math.isfinite(c) and c > 0 for c in currents):
-        raise ValueError(f"pump currents must be positive, got {currents}")
-    return min(currents)
-
-
 def _pulse(k, duty):
     """Fourier coefficient k of a unit pulse of the given duty that starts the period."""
     return (1 - np.exp(-2j * np.pi * k * duty)) / (2j * np.pi * k)

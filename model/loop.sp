@@ -31,9 +31,17 @@ aclear [up dn] clear both
 apulse [up dn] [upa dna] pulse
 .model pulse dac_bridge(out_low=0 out_high=1 t_rise=20e-12 t_fall=20e-12)
 
+* one-sided part of each pulse, timed at 1 V a ns on the timer, which empties between pulses
+bside side vss v = abs(v(upa) - v(dna))
+btimer vss timer i = 1e-3 * v(side) - 1e-2 * (1 - v(side)) * v(timer)
+ctimer timer vss 1p
+bfirst first vss v = v(side) * 0.5 * (1 - tanh((v(timer) - {t_raise * 1e9}) / 0.002))
+
 * pump: UP sinks and DN sources their measured currents, each moving linearly with vctrl
-* and falling to zero near the rail it drives toward, as the held transistor pump's does
-bpump vctrl vss i = min(max(v(cp_en) / {vdd}, 0), 1) *
+* and falling to zero near the rail it drives toward, as the held transistor pump's does.
+* For the first t_raise of a pulse's one-sided part both are raised by i_raise, since the
+* cell's charge grows that much faster than its current near lock.
+bpump vctrl vss i = min(max(v(cp_en) / {vdd}, 0), 1) * (1 + {i_raise} * v(first)) *
 + (v(upa) * ({i_up} + {i_up_slope} * (v(vctrl) - {vdd / 2})) * tanh((v(vctrl) - {up_zero}) / {up_width})
 + - v(dna) * ({i_dn} + {i_dn_slope} * (v(vctrl) - {vdd / 2})) * tanh(({dn_zero} - v(vctrl)) / {dn_width}))
 

@@ -14,7 +14,8 @@ VDD = 1.8
 
 
 def typical_fit():
-    """Block figures of the typical corner, typed in from one model bench run (schematic)."""
+    """Block figures of the typical corner, typed in from one model bench run (schematic), with the
+    extracted cell's charge slope."""
     a = tuple(0.075492 + 0.0024915 * code for code in range(16))
     table = bandtable.Table(0.9, a, (0.011892, 0.003269, -0.008555), (0.000167, 0.000032, -0.000412),
                             8.0, -0.3, 0.3)
@@ -29,6 +30,9 @@ def typical_fit():
         "filter": {"r": 47.5e3, "c1": 7.72e-12, "c2": 0.25e-12, "g": 0.0, "cb": 35e-15, "fb": 19e6, "fit_error": 0.0},
         "hold": {"voltage": 0.902, "resistance": 6.8e3},
         "doublet": {"share": 0.12, "slope": 0.05, "tau": 2e-6, "ends": []},
+        # the extracted cell's charge against offset at vdd/2, from one design run
+        "slope": {"slope": 89.5e-6, "balance": 9.54e-12, "charge_zero": 0.854e-15, "far": 400e-12,
+                  "sink": -22.67e-15, "source": 25.92e-15},
     }
 
 
@@ -136,8 +140,10 @@ def test_operating_points_against_the_loop_gain():
     loop = loopgain.Loop(one["icp"], one["kvco"], 47.5e3, 7.72e-12, 0.25e-12, 32, 100e6, 33e6, cb=35e-15, fb=19e6,
                          share=share, tau=2e-6)
     assert one["bw"] == pytest.approx(loopgain.crossover_frequency(loop))
-    # the weaker current sets the gain
-    assert one["icp"] == pytest.approx(model.pump_current(fit, "dn", one["vctrl"]))
+    # the cell's charge slope near lock sets the gain, scaled with the pumps' mean current
+    mean = (model.pump_current(fit, "up", one["vctrl"]) + model.pump_current(fit, "dn", one["vctrl"])) / 2
+    assert one["icp"] == pytest.approx(mean * 89.5e-6 / ((50.51e-6 + 50.405e-6) / 2), rel=1e-4)
+    assert model.loop_current(fit, 0.9) == pytest.approx(89.5e-6, rel=1e-4)
     low, high, margin = loopgain.worst(points)
     assert 1.2e6 < low["bw"] < high["bw"] < 3e6 and margin["pm"] > 55
     # the doublet lowers every crossover

@@ -120,19 +120,6 @@ def test_budget_adds_sources_in_power():
     assert found["total"] ** 2 == pytest.approx(sum(found[k] ** 2 for k in ("osc",) + noise.GROUPS), rel=1e-9)
 
 
-# The pump's current
-
-@pytest.mark.parametrize("up, dn", [(40e-6, 50e-6), (50e-6, 40e-6)])
-def test_the_weaker_pump_current_sets_the_loop(up, dn):
-    assert noise.loop_current(up, dn) == 40e-6
-
-
-@pytest.mark.parametrize("up, dn", [(0.0, 50e-6), (float("nan"), 50e-6), (-40e-6, 50e-6)])
-def test_garbled_pump_currents_fail(up, dn):
-    with pytest.raises(ValueError):
-        noise.loop_current(up, dn)
-
-
 def test_white_source_gated_by_the_pulse_keeps_its_duty():
     # white noise on for 2 % of each period: d^2 S stays slow and d (1 - d) S folds down
     grid = np.geomspace(1e3, 1e12, 91)

@@ -7,10 +7,12 @@
 
 * detector and pump: delays from ref and div to the steering pairs, reset delays
 * for their on-times, currents at vdd/2 and their slopes in A/V, and where each
-* current reaches zero near the rail it drives toward, with the width of its fall
+* current reaches zero near the rail it drives toward, with the width of its fall, and the
+* share and length by which the cell's gain near lock raises a pulse's one-sided part
 .param t_up=285e-12 t_dn=288e-12 t_up_reset=181e-12 t_dn_reset=194e-12
 .param i_up=50.5e-6 i_dn=50.4e-6 i_up_slope=0.02e-6 i_dn_slope=-0.05e-6
 .param up_zero=0.110 up_width=0.105 dn_zero=1.798 dn_width=0.151
+.param i_raise=0.79 t_raise=108e-12
 
 * filter with everything on vctrl, the op amp's bootstrapped input, and the hold divider's Thevenin source
 .param r_lpf=47.5e3 c1_lpf=7.72e-12 c2_lpf=0.25e-12 v_hold=0.902 r_hold=6.8e3
