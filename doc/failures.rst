@@ -953,6 +953,15 @@ Pump and balance decks paid for the window's comparators
    bench to 73 CPU s at tt (signoff sim, 2d4a0f7, on a loaded machine;
    149 CPU s in the CI run of 1340ac4), with spe 13.77 against 13.22 ps.
 
+Two runs in one folder read a truncated .spiceinit
+   The ISF measurement starts its kick and gain decks together in one
+   folder, and each run rewrote .spiceinit there. In one jitter run at ss
+   the kick deck's ngspice read the file while the other run had emptied
+   it, so it started without ng_nomodcheck and stopped on the kit's
+   parameter check of a bias transistor (Pclm negative). The same deck
+   passed when run again. The runner now renames a full copy over
+   .spiceinit, so a reader sees the whole file.
+
 Logic
 -----
 

@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -190,7 +191,7 @@ def run(deck, workdir, name="run", timeout=3600):
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(workdir)
     path = workdir / f"{name}.sp"
     path.write_text(deck)
     root = simcache.store_root()
@@ -209,6 +210,21 @@ def run(deck, workdir, name="run", timeout=3600):
         skip = {path.name, f"{name}.log", "cpu.log", ".spiceinit"}
         simcache.keep(root / key, workdir, simcache.written(workdir, before, skip), log)
         return log
+
+
+def write_spiceinit(workdir):
+    """Put .spiceinit in workdir by renaming a full copy over it.
+
+    Two runs can share a folder (the ISF bench starts two at once), and a plain
+    rewrite lets the second ngspice read a truncated file: it then starts without
+    ng_nomodcheck and stops on the kit's parameter checks.
+    """
+    target = Path(workdir) / ".spiceinit"
+    if target.exists() and target.read_text() == SPICEINIT:
+        return
+    spare = target.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    spare.write_text(SPICEINIT)
+    os.replace(spare, target)
 
 
 # file identities already hashed by this process

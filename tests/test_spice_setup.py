@@ -2,7 +2,8 @@
 
 import pytest
 
-from liplcsynth.spice import ROOT, SimulationError, deck_text, run_deck, setup_text, write_setup
+from liplcsynth.spice import (ROOT, SPICEINIT, SimulationError, deck_text, run_deck, setup_text,
+                              write_setup, write_spiceinit)
 
 
 @pytest.fixture
@@ -73,3 +74,11 @@ def test_deck_text_replaces_one_line_each():
 def test_deck_text_fails_unless_the_line_is_one(start):
     with pytest.raises(SimulationError):
         deck_text("opamp", {start: "* gone"})
+
+
+def test_spiceinit_is_replaced_whole_and_leaves_no_spare(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    write_spiceinit(tmp_path)
+    assert (tmp_path / ".spiceinit").read_text() == SPICEINIT
+    write_spiceinit(tmp_path)
+    assert sorted(p.name for p in tmp_path.iterdir()) == [".spiceinit"]
