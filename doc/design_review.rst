@@ -281,9 +281,8 @@ run on a clean clone. These findings and their covers:
      - high
      - The oscillator bench measures the fast and the settled gain; the
        Verilog-A oscillator, the behavioural oscillator of the pfdcp and
-       settling runs and the loop gain carry the doublet. R rose to
-       56.9 kohm and C2 as drawn fell to 0.13 pF to keep bw_low and the
-       margin.
+       settling runs and the loop gain carry the doublet, and the filter
+       is set with it in the loop gain.
      - vco bench (``kvco_fast_ratio``); model bench rows ``bw_low``,
        ``bw_high``, ``phase_margin``; ``make whole-loop``
        (``doc/whole_loop.rst``).
@@ -316,6 +315,12 @@ run on a clean clone. These findings and their covers:
        cell's spe is within 8.4 ps of the schematic's at tt, ss and ff.
      - pfdcp bench on the extraction against the schematic at tt, ss and
        ff, with each pair's on-time printed (``on_snk_*``, ``on_src_*``).
+   * - R25
+     - Near lock the cell's charge grows 1.8 to 2 times its pump current,
+       so the locked loop crossed over at up to 4.85 MHz.
+     - high
+     - Loop gain taken from the measured slope; filter 28.4 kohm, 13.5 pF.
+     - model bench rows ``model_gain``, ``bw_high``, ``phase_margin``.
 
 Cases answered without a change to the row's design
 ---------------------------------------------------

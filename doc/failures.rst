@@ -480,6 +480,24 @@ Shortcuts that moved the static phase error
    balances share decks, and the search starts from the codes that hold
    3.2 GHz, which leaves every figure within 0.2 ps on the runs compared.
 
+Loop gain taken from the pump current
+   The model set the loop's gain with the weaker of the two pump currents,
+   as if the detector's lagging pulse moved exactly with the offset. The
+   extracted cell's charge per cycle falls 1.77 to 2.0 times as fast as its
+   pump current within about 100 ps of lock (89.5 uA at tt, 79.4 at ss,
+   125.9 at ff), because a 20 ps move of div lengthens UP by about 14 ps and
+   shortens DN by about 13 ps, and the CML buffers' pulses are not fully
+   formed at the locked on-time. Beyond that the charge follows the
+   current again. With the slope in the model the 56.9 kohm, 7.7 pF filter
+   gave 2.52 to 4.85 MHz and 38.9 deg at ss. The model bench now measures
+   the slope at each corner, the loop gain and the behavioural pump carry
+   it, and the filter went to 28.4 kohm and 13.5 pF: 1.36 to 2.78 MHz and
+   at least 60.7 deg. The model's gap to the transistors on the 1 ns step
+   fell from 5.8 to 12 % to 2.1 to 5.2 %, since the end of that response
+   lies inside the raised zone. The larger C1 leaves vtune 14 mV short when
+   pre falls at ss, and the start-up bench's worst count window went from
+   0.028 to 0.053 count, against 0.25.
+
 Follower
 --------
 

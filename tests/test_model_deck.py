@@ -15,7 +15,7 @@ VDD = 1.8
 
 def typical_fit():
     """Block figures of the typical corner, typed in from one model bench run (schematic), with the
-    extracted cell's charge slope."""
+    present filter and the extracted cell's charge slope."""
     a = tuple(0.075492 + 0.0024915 * code for code in range(16))
     table = bandtable.Table(0.9, a, (0.011892, 0.003269, -0.008555), (0.000167, 0.000032, -0.000412),
                             8.0, -0.3, 0.3)
@@ -27,7 +27,7 @@ def typical_fit():
                      "charge": -0.08e-15},
         "divider": {"cml": 83e-12, "conv": 160e-12, "tspc": 362e-12, "divq": 0.2415},
         "follower": {"offset": 0.0, "gain": 0.996, "pole": 33e6},
-        "filter": {"r": 47.5e3, "c1": 7.72e-12, "c2": 0.25e-12, "g": 0.0, "cb": 35e-15, "fb": 19e6, "fit_error": 0.0},
+        "filter": {"r": 28.5e3, "c1": 13.5e-12, "c2": 0.25e-12, "g": 0.0, "cb": 35e-15, "fb": 19e6, "fit_error": 0.0},
         "hold": {"voltage": 0.902, "resistance": 6.8e3},
         "doublet": {"share": 0.12, "slope": 0.05, "tau": 2e-6, "ends": []},
         # the extracted cell's charge against offset at vdd/2, from one design run
@@ -137,7 +137,7 @@ def test_operating_points_against_the_loop_gain():
     one = points[0]
     share = 0.12 + 0.05 * (model.vtune_of(fit, one["vctrl"]) - 0.9)
     assert one["share"] == pytest.approx(share)
-    loop = loopgain.Loop(one["icp"], one["kvco"], 47.5e3, 7.72e-12, 0.25e-12, 32, 100e6, 33e6, cb=35e-15, fb=19e6,
+    loop = loopgain.Loop(one["icp"], one["kvco"], 28.5e3, 13.5e-12, 0.25e-12, 32, 100e6, 33e6, cb=35e-15, fb=19e6,
                          share=share, tau=2e-6)
     assert one["bw"] == pytest.approx(loopgain.crossover_frequency(loop))
     # the cell's charge slope near lock sets the gain, scaled with the pumps' mean current

@@ -75,7 +75,7 @@ vmbmon bib_mon bdmon 0
 cwbmon bib_mon 0 50f
 xdbmon0 bdmon bdmon 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* loop filter resistor, 47.4 kohm of res_high_po_1p41 at tt
+* a resistor of the loop filter's kind, 47.4 kohm of res_high_po_1p41 at tt, for the Icp R ratio
 vrlpf rlpf 0 1
 xrlpf rlpf 0 0 sky130_fd_pr__res_high_po_1p41 l=204.6
 

@@ -19,6 +19,7 @@ bandwidth and margin and its lock time from reset release.
 | dividers | loop.sp | x's rising zero crossing after the CML and cml2cmos delays, then three toggling flip-flops (tspc8) | `liplcsynth.divider`: the chain from a 3.2 GHz tank stand-in |
 | detector | loop.sp | two latches on the falling edges, cleared together | `liplcsynth.detector`: delays, on-times and net charge for coincident edges |
 | pump | loop.sp | UP sinks, DN sources, each current linear in vctrl and falling to zero near the rail it drives toward | `liplcsynth.pump`: UP or DN held, vctrl held at vdd/2 +- 0.3 V, UP also at 0.12 and 0.22 V, DN at vdd - 0.16 and vdd - 0.04 V |
+| pump's gain near lock | loop.sp | the first t_raise of a pulse's one-sided part raised by i_raise | `liplcsynth.detector.charge_slope`: charge per cycle with div 0, +-20 and +-400 ps on ref, vctrl held at vdd/2 |
 | filter | loop.sp | R, C1 and C2, C2 holding everything else on vctrl | `liplcsynth.loopfilter`: impedance of vctrl from 10 kHz to 10 MHz |
 | hold | loop.sp | Thevenin source of vhold, switched by hold | `liplcsynth.loopfilter`: two operating points |
 | follower | loop.sp | vdd/2 + offset + gain (vctrl - vdd/2) through one pole | `liplcsynth.follower`: a 20 mV step into the running oscillator |
@@ -130,12 +131,30 @@ also sets `osc_tedge`: with it the module bounds the step near x's rising zero
 crossing, which times the edges to about 1 ps. The lock run leaves it at 0,
 since the lock detector samples 2.5 ns from the edges.
 
-Where up and down differ, the pulse of the weaker current is the longer one at
-lock, and a small phase change only moves that pulse. The loop gain is
-therefore taken with the weaker current. The detector's on-times are measured
-at the steering pairs' inputs, but what the pump delivers also depends on its
-own switching, so the model keeps their sum and splits it to give the net
-charge that the transistor pump leaves for coincident edges.
+The loop's gain near lock is not the pump current. A 20 ps move of div
+lengthens one pulse and shortens the other by some 14 ps each, and the CML
+buffers' pulses are not yet fully formed at the locked on-time, so the drawn
+cell's charge per cycle falls 1.77 to 2.0 times as fast as its current within
+about 100 ps of zero offset, and at the current's own rate beyond. The model
+bench holds vctrl at vdd/2 and steps div's fall against ref's by 0, +-20 and
++-400 ps (`liplcsynth.detector.charge_slope`). The line through the cycles
+within 20 ps gives the slope, and its ratio to the pumps' mean current scales
+the current at every point of the loop gain (`model.loop_current`). In the
+deck, the first `t_raise` of a pulse's one-sided part, timed on a node that
+empties between pulses, carries the current raised by `i_raise`, the ratio
+less one. `t_raise` gives the charge at +-400 ps beyond the current's share.
+
+| Corner | Slope (uA) | Pumps' mean (uA) | i_raise | t_raise (ps) |
+|---|---|---|---|---|
+| tt | 89.5 | 50.5 | 0.772 | 105 |
+| ss | 79.4 | 39.8 | 0.999 | 124 |
+| ff | 125.9 | 63.4 | 0.986 | 76 |
+
+These are from the model bench at 98 MHz (`signoff sim signoff/pll.toml model
+--corner C --samples 0`) on the extracted cell. The detector's on-times are
+measured at the steering pairs' inputs, but what the pump delivers also
+depends on its own switching, so the model keeps their sum and splits it to
+give the net charge that the transistor pump leaves for coincident edges.
 
 Near the rails the pump runs out of headroom. With UP held, the sink's current
 falls from its full value about 0.4 V above vss to zero some 0.1 V above it,
