@@ -49,7 +49,8 @@ are schematics with estimated wire loads. The block benches simulate
 transistors. The four rows on bandwidth, margin and lock time come from the
 behavioural model (`benches/model.py`), fitted at each corner to transistor
 runs of the blocks, with the varactor gates' doublet in its oscillator and
-loop gain and the oscillator's start-up settling in its lock run. The two rows on the settled
+loop gain, the drawn cell's charge slope near lock as its detector gain, and
+the oscillator's start-up settling in its lock run. The two rows on the settled
 loop and the model's agreement come from the loop bench's settling run,
 which closes the transistor detector-pump cell, filter and follower on the
 behavioural oscillator and dividers, because the whole transistor loop would
@@ -138,9 +139,9 @@ From `signoff run signoff/pll.toml` (signoff 1.6c, verdict PASS); signoff says '
 ![Lock transient at tt](doc/img/lock_tt.png)
 
 The plot is the model's lock from reset release at tt and 98 MHz, search
-included, from the lock deck of the model bench in the CI run of 1fedd96
+included, from the lock deck of the model bench on commit 6247b17
 (`tools/plot_lock.py`); `make doc/img/lock_tt.png` reruns it. The search tries
-codes 8, 12, 10 and 11 and ends on 11, and lock is flagged at 14.19 us.
+codes 8, 12, 10 and 11 and ends on 11, and lock is flagged at 14.18 us.
 
 ## Layout of the detector-pump cell
 
@@ -208,25 +209,23 @@ filter resistor, the follower, the bias and the detector's, buffers' and
 dividers' edges are read by .noise at their locked bias, and each reaches the
 output through the loop's transfer from the model's fit at the corner
 (`liplcsynth/noise.py`). The jitter is integrated from 10 kHz to 50 MHz with
-the reference excluded. The plot is from the jitter bench's run at ss in the CI run of 1fedd96
-(0.678 ps, oscillator 0.42, pump and op amp 0.29, filter resistor 0.35,
-detector, buffers and dividers 0.20, follower 0.19, bias 0.08), and
-`make doc/img/phase_noise_ss.png` redraws it. The table below is from the
-earlier runs on commit 31f1b5d (`signoff sim signoff/pll.toml jitter --corner ss`,
-and tt and ff, 0.744 ps at ss), before the filter resistor went to 56.9 kohm
-and the cell was redrawn.
+the reference excluded. The loop's detector gain is the drawn cell's charge
+slope near lock, which is 1.77 to 2.0 times its pump current (see
+`model/README.md`). The plot and the table are from the jitter bench's runs
+on commit 6247b17 (`signoff sim signoff/pll.toml jitter --corner C
+--samples 0`), and `make doc/img/phase_noise_ss.png` redraws the plot.
 
-| ps rms, estimate | ss | tt | ff | share at ss |
+| ps rms, estimate | ss | tt | ff | budget at ss |
 |---|---|---|---|---|
-| oscillator | 0.46 | 0.43 | 0.41 | 0.6 |
-| pump and op amp | 0.36 | 0.28 | 0.24 | 0.5 |
-| filter resistor | 0.34 | 0.25 | 0.18 | 0.4 |
-| detector, buffers and dividers | 0.20 | 0.17 | 0.17 | 0.4 |
-| vctrl follower | 0.20 | 0.15 | 0.10 | 0.3 |
-| bias | 0.10 | 0.10 | 0.10 | 0.2 |
-| total (the row, at most 1.5 at ss) | 0.74 | 0.62 | 0.56 | 1.0 |
+| oscillator | 0.37 | 0.39 | 0.35 | 0.6 |
+| pump and op amp | 0.14 | 0.12 | 0.08 | 0.5 |
+| filter resistor | 0.24 | 0.19 | 0.12 | 0.4 |
+| detector, buffers and dividers | 0.20 | 0.15 | 0.16 | 0.4 |
+| vctrl follower | 0.17 | 0.13 | 0.08 | 0.3 |
+| bias | 0.07 | 0.07 | 0.07 | 0.2 |
+| total (the row, at most 1.5 at ss) | 0.54 | 0.50 | 0.42 | 1.0 |
 
-The free-running oscillator is at -106.8 dBc/Hz at 1 MHz at ss. Before its
+The free-running oscillator is at -107.1 dBc/Hz at 1 MHz at ss. Before its
 tail gate and varactor bias were filtered it was at -91 dBc/Hz, and the
 total at ss was 1.9 ps (`doc/failures.rst`).
 
