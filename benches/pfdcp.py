@@ -56,9 +56,12 @@ QUIET = (-3.5e-9, -1e-9)
 # the detector's inner nets are read this long before div's last fall, with ref and div high
 WAIT = 1e-9
 # Lock run: cycles at the balance offset, then one ref edge ERROR early for the sign.
-# The first eight settle from the balance's start, the last LAST are read. A lock that
-# still moves is run once more from where it stopped, as long again.
-LOCK_CYCLES = LAST + 8
+# The first sixteen settle from the balance's start, the last LAST are read. A lock that
+# still moves is run once more from where it stopped, as long again. Eight settling
+# cycles were enough while the loop's gain near lock ran at 4 to 5 MHz; at its 1.4 to
+# 2.8 MHz the start's 1 to 2 ps off the lock still moved up to 1.05 ps over the read
+# cycles after a retry (tt sample 8).
+LOCK_CYCLES = LAST + 16
 RETRY_CYCLES = LOCK_CYCLES
 # cycles over which a lock's last vtune is averaged
 TAIL = 5
@@ -345,6 +348,9 @@ def current_deck(ctx, levels):
         f"vcpen cpen_s 0 {vdd}",
         "rcpen cpen_s cpen 1k",
         f"vout vctrl 0 {levels[0]:.4f}",
+        "* the first operating point starts from gmin stepping: a plain Newton start threw the",
+        "* window resistors' body sources out of range at ff (sample 8), which ngspice reports as an error",
+        ".options noopiter",
         ".control", "set filetype=ascii", "save all", *control, ".endc", ".end", ""])
     return testbench(ctx, stimulus, window=False)
 

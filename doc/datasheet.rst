@@ -645,14 +645,9 @@ Lock from reset release
 The model at tt and 98 MHz from reset release, as the model bench runs it for
 the lock_time row, with the logic co-simulated. The output frequency is
 averaged over 16 div periods. The search tries codes 8, 12, 10 and 11, ends on
-11, and the loop locks 14.19 us after release. Two parts of this transient are
-the model's own. During the first count the frequency is still falling by
-about 0.2 %, because the model's oscillator has no pre pin and applies the
-varactor gates' doublet to vtune's rise from 0 V, which the transistor
-oscillator's pre-charge removes. When the pump starts, vctrl falls to -1.5 V
-and stays below ground for about 130 ns, because the model's pump is a current
-source with no output limit, and the transistor pump can't drive vctrl below
-ground.
+11, and the loop locks 14.18 us after release. When the pump starts, its first
+pulse is most of a reference period long, so vctrl falls to 0.16 V before the
+loop pulls in.
 
 Phase noise
 -----------
@@ -662,10 +657,10 @@ Phase noise
 Locked phase noise at ss by source, estimated from the oscillator's impulse
 sensitivity and .noise of each block at its bias (``benches/jitter.py``). The
 shaded band is the 10 kHz to 50 MHz integration range. Integrated, it gives
-0.678 ps rms at ss in the CI run of 1fedd96, with the extracted pfdcp and the
-other blocks' schematics: oscillator 0.42, pump and op amp 0.29, filter
-resistor 0.35, detector, buffers and dividers 0.20, follower 0.19 and bias
-0.08.
+0.542 ps rms at ss (``signoff sim`` on commit 6247b17), with the extracted
+pfdcp and the other blocks' schematics: oscillator 0.37, pump and op amp 0.14,
+filter resistor 0.24, detector, buffers and dividers 0.20, follower 0.17 and
+bias 0.07.
 
 Layout of pfdcp
 ---------------
@@ -691,12 +686,12 @@ Runs behind the plots
      - ``tools/plot_tuning.py`` on the tree of commit 523fdf7, schematic
      - ``make doc/img/tuning.png``
    * - lock
-     - the lock deck of the model bench at tt and 98 MHz in the CI run of
-       1fedd96, run again with its waveforms written
+     - the lock deck of the model bench at tt and 98 MHz, ``signoff sim``
+       on commit 6247b17, with its waveforms written
      - ``make doc/img/lock_tt.png``
    * - phase noise
-     - the jitter bench at ss in the CI run of 1fedd96, with the extracted
-       pfdcp
+     - the jitter bench at ss, ``signoff sim`` on commit 6247b17, with the
+       extracted pfdcp
      - ``make doc/img/phase_noise_ss.png``
    * - layout
      - the GDS of ``layout/pfdcp.py`` at commit 63b30d3

@@ -498,6 +498,22 @@ Loop gain taken from the pump current
    pre falls at ss, and the start-up bench's worst count window went from
    0.028 to 0.053 count, against 0.25.
 
+pfdcp locks unsettled on the slower loop
+   With the filter set on the cell's slope, the CI run of 8e8edcd sent 24
+   of 78 pfdcp locks into their retry, and tt sample 8 still moved 1.045 ps
+   over its last 12 cycles at the low end. The locks start 1 to 2 ps off
+   their settled offset, and the loop now settles with a time constant of
+   6 to 10 reference cycles, where eight settling cycles had sufficed at 4
+   to 5 MHz. The locks now run 28 cycles and read the last 12.
+
+A recovered Newton start read as a failed deck
+   In the same run the pump deck of ff sample 8 stopped the bench: its first
+   operating point's plain Newton start threw a window resistor's body
+   source out of range, and ngspice printed an error before it converged
+   by gmin stepping to the same point. The deck now starts its operating
+   point with gmin stepping (noopiter), which gives the same currents to
+   all printed digits without the error.
+
 Follower
 --------
 
