@@ -289,7 +289,7 @@ bench do not exist yet, and as no figure where its bench ran without one.
 
 .. <!-- results: begin -->
 
-The specification's rows, from ``signoff run signoff/pll.toml`` on commit 1340ac4 (signoff 1.6c, verdict PASS):
+The specification's rows, from ``signoff run signoff/pll.toml`` on commit ec150d0 (signoff 1.6c, verdict PASS):
 
 .. list-table::
    :header-rows: 1
@@ -305,25 +305,25 @@ The specification's rows, from ``signoff run signoff/pll.toml`` on commit 1340ac
      - Basis
    * - Lowest output frequency reached over all bands
      - at most 3.136
-     - 3.0122
+     - 3.0108
      - GHz
-     - 0.1238
+     - 0.1252
      - ff
      - met
      - schematic
    * - Highest output frequency reached over all bands
      - at least 3.264
-     - 3.6425
+     - 3.6507
      - GHz
-     - 0.3785
+     - 0.3867
      - ss
      - met
      - schematic
    * - Least overlap of adjacent bands, as a share of the band step
      - at least 0.25
-     - 1.5928
+     - 1.6698
      - step
-     - 1.3428
+     - 1.4198
      - ss
      - met
      - schematic
@@ -337,50 +337,50 @@ The specification's rows, from ``signoff run signoff/pll.toml`` on commit 1340ac
      - schematic
    * - Static phase error, magnitude, before any trim
      - at most 80
-     - 33.96
+     - 35.66
      - ps
-     - 46.04
+     - 44.34
      - ss
      - met
      - extracted pfdcp and schematic blocks
    * - Static phase error under mismatch, every sample at every corner
      - at most 80
-     - 43.45
+     - 44.43
      - ps
-     - 36.55
+     - 35.57
      - ss, sample 2
      - met
      - extracted pfdcp and schematic blocks
    * - Static phase error (stretch)
      - at most 40
-     - 33.96
+     - 35.66
      - ps
-     - 6.04
+     - 4.34
      - ss
      - met (stretch)
      - extracted pfdcp and schematic blocks
    * - Reference spur at the output (stretch)
      - at most -45
-     - -76.26
+     - -76.56
      - dBc
-     - 31.26
+     - 31.56
      - ff
      - met (stretch)
      - extracted pfdcp and schematic blocks
    * - Output duty cycle
      - at least 45, at most 55
-     - 50.782
+     - 50.798
      - %
-     - 4.218
+     - 4.202
      - ss
      - met
      - schematic
    * - Output duty cycle under mismatch, every sample at every corner
      - at least 45, at most 55
-     - 51.688
+     - 51.468
      - %
-     - 3.312
-     - ss, sample 3
+     - 3.532
+     - ss, sample 6
      - met
      - schematic
    * - Monitor's lower trip point under mismatch
@@ -401,73 +401,73 @@ The specification's rows, from ``signoff run signoff/pll.toml`` on commit 1340ac
      - schematic
    * - Integrated random jitter, 10 kHz to 50 MHz, reference excluded (estimate)
      - at most 1.5
-     - 0.6784
+     - 0.5419
      - ps
-     - 0.8216
+     - 0.9581
      - ss
      - met
      - estimate from extracted pfdcp and schematic blocks
    * - Least loop bandwidth over every band
      - at least 1.2
-     - 1.3103
+     - 1.3565
      - MHz
-     - 0.1103
+     - 0.1565
      - ff, 102 MHz
      - met
      - model fitted to extracted pfdcp and schematic blocks
    * - Greatest loop bandwidth over every band
      - at most 3
-     - 2.5617
+     - 2.7784
      - MHz
-     - 0.4383
-     - ss, 98 MHz
+     - 0.2216
+     - ss, 102 MHz
      - met
      - model fitted to extracted pfdcp and schematic blocks
    * - Least phase margin over every band
      - at least 50
-     - 54.245
+     - 60.705
      - deg
-     - 4.245
-     - ss, 98 MHz
+     - 10.705
+     - ff, 102 MHz
      - met
      - model fitted to extracted pfdcp and schematic blocks
    * - Lock from reset release, band search included
      - at most 20
-     - 14.104
+     - 14.176
      - us
-     - 5.896
-     - ss, 98 MHz
+     - 5.824
+     - tt, 98 MHz
      - met
      - model fitted to extracted pfdcp and schematic blocks
    * - Transistor loop settled at typical: peak-to-peak reference-to-feedback offset over the last 32 reference cycles
      - at most 25
-     - 1.25
+     - 1.597
      - ps
-     - 23.75
+     - 23.403
      - tt
      - met
      - extracted pfdcp and schematic blocks, closed on the model's oscillator and dividers
    * - Transistor loop settled: peak-to-peak reference-to-feedback offset over the last 32 reference cycles
      - at most 25
-     - 1.25
+     - 2.525
      - ps
-     - 23.75
-     - tt
+     - 22.475
+     - ss
      - met
      - extracted pfdcp and schematic blocks, closed on the model's oscillator and dividers
    * - Behavioural loop against the transistors: largest gap in the phase-error response, as a share of its peak
      - at most 20
-     - 11.95
+     - 5.16
      - %
-     - 8.05
-     - ss
+     - 14.84
+     - tt
      - met
      - extracted pfdcp and schematic blocks, closed on the model's oscillator and dividers
    * - Power of the whole IP, logic included, locked
      - at most 36
-     - 20.671
+     - 20.685
      - mW
-     - 15.329
+     - 15.315
      - tt
      - met
      - extracted pfdcp and schematic blocks, with the routed logic
@@ -504,7 +504,7 @@ The specification's rows, from ``signoff run signoff/pll.toml`` on commit 1340ac
      - met
      - routed logic
 
-The project's own rows, from ``signoff run signoff/pll.toml`` on commit 1340ac4 (signoff 1.6c, verdict PASS):
+The project's own rows, from ``signoff run signoff/pll.toml`` on commit ec150d0 (signoff 1.6c, verdict PASS):
 
 .. list-table::
    :header-rows: 1
@@ -534,6 +534,14 @@ The project's own rows, from ``signoff run signoff/pll.toml`` on commit 1340ac4 
      - tt
      - met
      - extracted pfdcp and schematic blocks, whole loop for ten cycles
+   * - Model's loop-gain current at vdd/2 against the extracted pfdcp's charge slope within 20 ps of zero offset (vctrl held at vdd/2), as a share of that slope
+     - at least -10, at most 10
+     - -0.0018606
+     - %
+     - 9.9981394
+     - ss, 98 MHz
+     - met
+     - model fitted to extracted pfdcp and schematic blocks
    * - Band code searched at one temperature and supply limit, loop at the other: least margin to the control window of the vctrl held for the output range's ends and each searched code's worst targets (S/2 + q from its centre), with the re-trim: past vcwin's trip point measured at that end, the code steps one toward the centre, and the margin is the trip point's or the stepped code's, whichever is less (window_margin_frozen_v without it)
      - at least 0
      - 0.0395
@@ -592,14 +600,14 @@ The project's own rows, from ``signoff run signoff/pll.toml`` on commit 1340ac4 
      - schematic
    * - Band search from a vdd ramp, sequenced by the logic's BIAS, SETTLE and WINDOW at 102 MHz: tank frequency error averaged over each count window against its settled value, worst of the four windows
      - at most 0.25
-     - 0.027933
+     - 0.053275
      - count
-     - 0.222067
+     - 0.196725
      - ss
      - met
      - schematic
 
-The project's own rows, from ``signoff run signoff/pfdcp.toml`` on commit 1340ac4 (signoff 1.6c, verdict PASS):
+The project's own rows, from ``signoff run signoff/pfdcp.toml`` on commit ec150d0 (signoff 1.6c, verdict PASS):
 
 .. list-table::
    :header-rows: 1
@@ -615,9 +623,9 @@ The project's own rows, from ``signoff run signoff/pfdcp.toml`` on commit 1340ac
      - Basis
    * - Cell alone with vctrl held at each end of the lock range: offset of div on ref at which the pump's net charge per cycle is zero, magnitude
      - at most 80
-     - 32.08
+     - 31.73
      - ps
-     - 47.92
+     - 48.27
      - ss
      - met
      - extracted layout

@@ -66,74 +66,64 @@ rows too, which come from the extracted pfdcp. Rows that it shows as not met
 or not measured are listed, with their reasons, in `signoff/pending`.
 
 The table below is from the CI run (`bash .ci/run`) on a clean clone of
-commit 1340ac4, which ended with exit 0 after 823 tests passed (and 2 listed
+commit ec150d0, which ended with exit 0 after 883 tests passed (and 2 listed
 misses). `signoff/pfdcp.toml` and `signoff/pll.toml` both gave SIGNOFF PASS:
-all 33 rows of the specification and the project are met, and all three
+all 34 rows of the specification and the project are met, and all three
 planted faults of `signoff/pll.toml` and the layout's were caught. The
-sign-off of `signoff/pll.toml` took 39 minutes of wall time on 8 cores, and
-the benches 201.2 CPU minutes over 145 runs, over the 150-minute aim.
+sign-off of `signoff/pll.toml` took 19 minutes of wall time on 8 cores, and
+the benches 81.0 CPU minutes (79.9 in `signoff/pll.toml` over 142 runs:
+pfdcp 26.8, loop 14.3, model 10.3, vco 8.0, drift 6.1, outbuf 3.9, dutymon
+3.7, power 3.4, jitter 2.1, the rest 1.4; 1.1 in `signoff/pfdcp.toml`).
+The CI run of 95b663f took 154.1 CPU minutes on an earlier session's
+machine. The benches have changed little since (the filter, the slope deck
+and the pfdcp bench's longer locks), and the two trees have not been timed
+on one machine.
 
-Since then the benches' CPU time has been cut (cpu_budget in
-`signoff/pending` lists how). The CI run of 4ec94af took 151.2 CPU minutes
-in `signoff/pll.toml` and 1.8 in `signoff/pfdcp.toml`, but it ended with
-exit 1: with ngspice's bypass in the pfdcp decks, eight of 39 pfdcp runs
-failed their drift check, and with the loop's free run cut to one div
-edge, loop_correction read 0 at ss (doc/failures.rst). Commit e19624f takes
-both back. The CI run of 95b663f (e19624f and documents) met all 33 rows
-of `signoff/pll.toml` and caught its three planted faults, both
-configurations gave SIGNOFF PASS, and the run ended with exit 0. Its benches took 154.1
-CPU minutes (152.1 in `signoff/pll.toml`: pfdcp 44.7, loop 36.0 with 12.3
-at tt and 12.6 at ff, vco 13.8, model 15.1, drift 13.0, power 7.5, outbuf
-7.4, dutymon 6.9, jitter 4.6, the rest 3.2; 2.0 in `signoff/pfdcp.toml`),
-still over the 150-minute aim and the loop's 12 a corner.
-
-`signoff run --release` was run on 1340ac4 after its CI run, on each
-configuration, and not again since: `signoff/pfdcp.toml` gave SIGNOFF PASS, and
-`signoff/pll.toml` SIGNOFF PASS with 33 of 33 rows and 3 of 3 faults. The
-release bars see only signoff's own items, none of which is open. The
-project's pending list still holds the CPU budget and open design items,
-so no release is cut from this tree.
+`signoff run --release` was last run on 1340ac4, and not on this tree. The
+project's pending list still holds open design items, so no release is cut
+from this tree.
 
 <!-- results: begin -->
 From `signoff run signoff/pll.toml` (signoff 1.6c, verdict PASS); signoff says 'schematic' wherever a bench has any schematic cell, and the benches with the drawn pfdcp (pfdcp, loop, model, power and jitter) simulate its extraction.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest output frequency reached over all bands | at most 3.136 | 3.0122 | GHz | ff | 2.8229 | 3.0122 | met on the schematic |
-| Highest output frequency reached over all bands | at least 3.264 | 3.6425 | GHz | ss | 3.6425 | 3.7785 | met on the schematic |
-| Least overlap of adjacent bands, as a share of the band step | at least 0.25 | 1.5928 | step | ss | 1.5928 | 2.3687 | met on the schematic |
+| Lowest output frequency reached over all bands | at most 3.136 | 3.0108 | GHz | ff | 2.8207 | 3.0108 | met on the schematic |
+| Highest output frequency reached over all bands | at least 3.264 | 3.6507 | GHz | ss | 3.6507 | 3.7864 | met on the schematic |
+| Least overlap of adjacent bands, as a share of the band step | at least 0.25 | 1.6698 | step | ss | 1.6698 | 2.4741 | met on the schematic |
 | Points of the band sweep where the divider chain's output is not the tank frequency over 32 | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
-| Static phase error, magnitude, before any trim | at most 80 | 33.96 | ps | ss | 11.34 | 33.96 | met on the schematic |
-| Static phase error under mismatch, every sample at every corner | at most 80 | 43.45 | ps | ss sample 2 | 1.91 | 43.45 | met on the schematic |
-| Static phase error (stretch) | at most 40 | 33.96 | ps | ss | 11.34 | 33.96 | met on the schematic (stretch) |
-| Reference spur at the output (stretch) | at most -45 | -76.26 | dBc | ff | -78.96 | -76.26 | met on the schematic (stretch) |
-| Output duty cycle | at least 45, at most 55 | 50.782 | % | ss | 50.45 | 50.782 | met on the schematic |
-| Output duty cycle under mismatch, every sample at every corner | at least 45, at most 55 | 51.688 | % | ss sample 3 | 49.735 | 51.688 | met on the schematic |
+| Static phase error, magnitude, before any trim | at most 80 | 35.66 | ps | ss | 11.52 | 35.66 | met on the schematic |
+| Static phase error under mismatch, every sample at every corner | at most 80 | 44.43 | ps | ss sample 2 | 2.61 | 44.43 | met on the schematic |
+| Static phase error (stretch) | at most 40 | 35.66 | ps | ss | 11.52 | 35.66 | met on the schematic (stretch) |
+| Reference spur at the output (stretch) | at most -45 | -76.56 | dBc | ff | -80.08 | -76.56 | met on the schematic (stretch) |
+| Output duty cycle | at least 45, at most 55 | 50.798 | % | ss | 50.45 | 50.798 | met on the schematic |
+| Output duty cycle under mismatch, every sample at every corner | at least 45, at most 55 | 51.468 | % | ss sample 6 | 49.864 | 51.468 | met on the schematic |
 | Monitor's lower trip point under mismatch | at least 40.5, at most 43.5 | 41.75 | % | ss sample 7 | 41.75 | 42.225 | met on the schematic |
 | Monitor's upper trip point under mismatch | at least 56.5, at most 59.5 | 58.471 | % | ff sample 8 | 57.59 | 58.471 | met on the schematic |
-| Integrated random jitter, 10 kHz to 50 MHz, reference excluded (estimate) | at most 1.5 | 0.6784 | ps | ss | 0.6784 | 0.6784 | met on the schematic |
-| Least loop bandwidth over every band | at least 1.2 | 1.3103 | MHz | ff fref=102000000.0 | 1.3103 | 1.4976 | met on the schematic |
-| Greatest loop bandwidth over every band | at most 3 | 2.5617 | MHz | ss fref=98000000.0 | 2.4205 | 2.5617 | met on the schematic |
-| Least phase margin over every band | at least 50 | 54.245 | deg | ss fref=98000000.0 | 54.245 | 60.472 | met on the schematic |
-| Lock from reset release, band search included | at most 20 | 14.104 | us | ss fref=98000000.0 | 13.527 | 14.104 | met on the schematic |
-| Transistor loop settled at typical: peak-to-peak reference-to-feedback offset over the last 32 reference cycles | at most 25 | 1.25 | ps | tt | 1.25 | 1.25 | met on the schematic |
-| Transistor loop settled: peak-to-peak reference-to-feedback offset over the last 32 reference cycles | at most 25 | 1.25 | ps | tt | 0.209 | 1.25 | met on the schematic |
-| Behavioural loop against the transistors: largest gap in the phase-error response, as a share of its peak | at most 20 | 11.95 | % | ss | 5.76 | 11.95 | met on the schematic |
-| Power of the whole IP, logic included, locked | at most 36 | 20.671 | mW | tt | 20.671 | 20.671 | met on the schematic |
+| Integrated random jitter, 10 kHz to 50 MHz, reference excluded (estimate) | at most 1.5 | 0.5419 | ps | ss | 0.5419 | 0.5419 | met on the schematic |
+| Least loop bandwidth over every band | at least 1.2 | 1.3565 | MHz | ff fref=102000000.0 | 1.3565 | 1.5749 | met on the schematic |
+| Greatest loop bandwidth over every band | at most 3 | 2.7784 | MHz | ss fref=102000000.0 | 2.4342 | 2.7784 | met on the schematic |
+| Least phase margin over every band | at least 50 | 60.705 | deg | ff fref=102000000.0 | 60.705 | 64.706 | met on the schematic |
+| Lock from reset release, band search included | at most 20 | 14.176 | us | tt fref=98000000.0 | 13.527 | 14.176 | met on the schematic |
+| Transistor loop settled at typical: peak-to-peak reference-to-feedback offset over the last 32 reference cycles | at most 25 | 1.597 | ps | tt | 1.597 | 1.597 | met on the schematic |
+| Transistor loop settled: peak-to-peak reference-to-feedback offset over the last 32 reference cycles | at most 25 | 2.525 | ps | ss | 1.413 | 2.525 | met on the schematic |
+| Behavioural loop against the transistors: largest gap in the phase-error response, as a share of its peak | at most 20 | 5.16 | % | tt | 2.09 | 5.16 | met on the schematic |
+| Power of the whole IP, logic included, locked | at most 36 | 20.685 | mW | tt | 20.685 | 20.685 | met on the schematic |
 | Failed checks of the logic's own bench | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Worst setup slack after routing, slow and fast corners | at least 0 | 0.7348 | ns | tt | 0.7348 | 0.7348 | met |
 | Worst hold slack after routing, slow and fast corners | at least 0 | 0.1071 | ns | tt | 0.1071 | 0.1071 | met |
 | Routing and DRC violations of the routed logic | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Ten reference cycles on transistors from lock: div gives ten falling edges one reference period apart within 50 ps (1 when right) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Ten reference cycles on transistors from lock, ref 50 ps ahead: vctrl falls, as the negative Kvco needs (1 when right) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Band code searched at one temperature and supply limit, loop at the other: least margin to the control window of the vctrl held for the output range's ends and each searched code's worst targets (S/2 + q from its centre), with the re-trim: past vcwin's trip point measured at that end, the code steps one toward the centre, and the margin is the trip point's or the stepped code's, whichever is less (window_margin_frozen_v without it) | at least 0 | 0.0395 | V | tt | 0.0395 | 0.0442 | met on the schematic |
+| Model's loop-gain current at vdd/2 against the extracted pfdcp's charge slope within 20 ps of zero offset (vctrl held at vdd/2), as a share of that slope | at least -10, at most 10 | -0.0018606 | % | ss fref=98000000.0 | -0.0018606 | -0.00073235 | met on the schematic |
+| Band code searched at one temperature and supply limit, loop at the other: least margin to the control window of the vctrl held for the output range's ends and each searched code's worst targets (S/2 + q from its centre), with the re-trim: past vcwin's trip point measured at that end, the code steps one toward the centre, and the margin is the trip point's or the stepped code's, whichever is less (window_margin_frozen_v without it) | at least 0 | 0.0395 | V | tt | 0.0395 | 0.0689 | met on the schematic |
 | Op amp follower: largest tracking error over 0.5 V to vdd - 0.45 V | at most 5 | 0.865 | mV | ss | 0.714 | 0.865 | met on the schematic |
 | vctrl follower: -3 dB frequency into a MIM stand-in for the varactor (1.3 pF at tt) on vtune, worst of 0.5 V, vdd/2 and vdd - 0.45 V | at least 30 | 36.56 | MHz | ss | 36.56 | 67.55 | met on the schematic |
 | vctrl follower: input capacitance at 1 MHz, worst of the three input levels | at most 20 | 13.76 | fF | ff | 13.53 | 13.76 | met on the schematic |
 | vctrl follower: lowest input followed within 10 mV of the offset at vdd/2 | at most 0.5 | 0.2516 | V | ss | 0.1738 | 0.2516 | met on the schematic |
 | vctrl follower: vdd less the highest input followed within 10 mV of the offset at vdd/2 | at most 0.45 | 0.2926 | V | ss | 0.1819 | 0.2926 | met on the schematic |
 | vctrl follower: offset magnitude at vdd/2, without mismatch | at most 10 | 0.272 | mV | ss | 0.01 | 0.272 | met on the schematic |
-| Band search from a vdd ramp, sequenced by the logic's BIAS, SETTLE and WINDOW at 102 MHz: tank frequency error averaged over each count window against its settled value, worst of the four windows | at most 0.25 | 0.027933 | count | ss | 0.02297 | 0.027933 | met on the schematic |
+| Band search from a vdd ramp, sequenced by the logic's BIAS, SETTLE and WINDOW at 102 MHz: tank frequency error averaged over each count window against its settled value, worst of the four windows | at most 0.25 | 0.053275 | count | ss | 0.025462 | 0.053275 | met on the schematic |
 <!-- results: end -->
 
 ![Lock transient at tt](doc/img/lock_tt.png)
