@@ -479,7 +479,7 @@ def lock_end(ctx, vlock, kvco, cvt, doublet, tag, start, operating):
     """Lock at one end of the lock range from its fine balance (guess, shift, vtune, detector nets),
     its operating point found from operating.
 
-    Any start away from the balance costs a tail with R C1 = 365 ns, so a lock that
+    Any start away from the balance costs a tail with R C1 = 384 ns, so a lock that
     still moves is run once more from where it stopped: its last offset, C1's voltage
     and vtune's last mean as the oscillator's centre.
     """

@@ -500,7 +500,7 @@ Loop gain taken from the pump current
 
 pfdcp locks unsettled on the slower loop
    With the filter set on the cell's slope, the CI run of 8e8edcd sent 24
-   of 78 pfdcp locks into their retry, and tt sample 8 still moved 1.045 ps
+   of 76 pfdcp locks into their retry, and tt sample 8 still moved 1.045 ps
    over its last 12 cycles at the low end. The locks start 1 to 2 ps off
    their settled offset, and the loop now settles with a time constant of
    6 to 10 reference cycles, where eight settling cycles had sufficed at 4

@@ -207,7 +207,7 @@ def slope_falls(offsets=SLOPE_OFFSETS, group=SLOPE_GROUP, first=SLOPE_FIRST, per
 
 def charge_slope(ctx, vctrl):
     """The cell's charge per cycle against offset with vctrl held (charge_curve), the cycles'
-    offsets and charges as read, and their groups' order."""
+    offsets and charges as read."""
     vdd = ctx["vdd"]
     refs, divs, planned = slope_falls()
     stop = divs[-1] + SLOPE_PERIOD / 2 + EDGE
