@@ -16,6 +16,8 @@ RUNS = {
     "reset": (["rtl/tb/pll_ctrl_reset_tb.sv"], "pll_ctrl_reset_tb"),
 }
 TIMEOUT = 900
+# losses of lock the bench counts in its slip and off-frequency cases, each a row
+LOSS_FIGURES = ("slip_late_lol", "slip_early_lol", "offset_lol")
 
 
 class BenchError(RuntimeError):
@@ -30,14 +32,7 @@ def parse_summary(text):
     """
     if not text or not text.strip():
         raise ValueError("no output")
-    found = {}
-    for name in ("checks", "failures"):
-        lines = re.findall(rf"^{name}\s*=\s*(.*?)\s*$", text, re.MULTILINE)
-        if len(lines) != 1:
-            raise ValueError(f"expected one '{name} = N' line, found {len(lines)}")
-        if not re.fullmatch(r"\d+", lines[0]):
-            raise ValueError(f"'{name} = {lines[0]}' is not a whole number")
-        found[name] = int(lines[0])
+    found = parse_figures(text, ("checks", "failures"))
     checks, failures = found["checks"], found["failures"]
     if checks == 0:
         raise ValueError("the testbench ran no check")
@@ -47,6 +42,22 @@ def parse_summary(text):
     if listed != failures:
         raise ValueError(f"{listed} FAIL lines against failures = {failures}")
     return checks, failures
+
+
+def parse_figures(text, names):
+    """The named "name = N" lines of a testbench's output, as a dict of whole numbers.
+
+    Each name must appear on exactly one line, with a whole number of zero or more.
+    """
+    found = {}
+    for name in names:
+        lines = re.findall(rf"^{name}\s*=\s*(.*?)\s*$", text, re.MULTILINE)
+        if len(lines) != 1:
+            raise ValueError(f"expected one '{name} = N' line, found {len(lines)}")
+        if not re.fullmatch(r"\d+", lines[0]):
+            raise ValueError(f"'{name} = {lines[0]}' is not a whole number")
+        found[name] = int(lines[0])
+    return found
 
 
 def simulate(name, workdir):
@@ -76,6 +87,7 @@ def main():
     ctx = signoff_context()
     workdir = ctx["dir"]
     results = {}
+    figures = {}
     try:
         for tool in ("iverilog", "vvp"):
             if shutil.which(tool) is None:
@@ -84,6 +96,8 @@ def main():
             output = simulate(name, workdir)
             try:
                 results[name] = parse_summary(output)
+                if name == "bench":
+                    figures = parse_figures(output, LOSS_FIGURES)
             except ValueError as exc:
                 raise BenchError(f"{name}: {exc}; see {name}.log") from exc
             for line in output.splitlines():
@@ -97,6 +111,8 @@ def main():
     for name, (checks, failures) in results.items():
         print(f"{name}_checks = {checks}")
         print(f"{name}_failures = {failures}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
     print(f"checks = {sum(checks for checks, _ in results.values())}")
     print(f"failures = {sum(failures for _, failures in results.values())}")
     print(f"cpu_s = {cpu_seconds():.1f}")

@@ -1029,6 +1029,18 @@ Search decision missed setup at the slow corner
    window starts from the previous edge count so that it still spans 256
    cycles. The routed flow then gave 0.735 ns of setup slack.
 
+Lock sampled ref low at every phase
+   On the transistors divq is the TSPC chain's second stage, at twice div's
+   rate, falling a quarter div period after each edge of div. The phase
+   sample took ref on every fall of divq, so the last sample before ref's
+   rise always lay in ref's low half, and lock and its loss rested on the
+   edge count alone. The logic bench drove divq at div's rate and passed.
+   With its divq made as the chain makes it, the unmended logic kept lock
+   through a whole-cycle early slip and through 20 us of an open loop with
+   the oscillator 0.2 % fast, and declared lock on a point half a band step
+   off (rows ``logic_slip_early``, ``logic_off_frequency``; three failed
+   checks of ``logic_bench``).
+
 Power deck of the logic too large to start
    Each kit transistor is a subcircuit that carries all 48 model bins, so
    the routed logic's deck reached 8 GB and over ten minutes before its first

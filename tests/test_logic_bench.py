@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 import benches.logic as logic
-from benches.logic import parse_summary
+from benches.logic import LOSS_FIGURES, parse_figures, parse_summary
 
 CASES = Path(__file__).parent / "cases"
 
@@ -59,3 +59,38 @@ def test_compile_error_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(logic, "DESIGN", logic.DESIGN + ["rtl/missing.sv"])
     assert logic.main() != 0
     assert "failures =" not in capsys.readouterr().out
+
+
+# the run on the unmended logic with divq at twice div's rate: the early slip and the
+# off-frequency oscillator keep lock, the late slip drops it
+def test_losses_of_lock_on_the_unmended_logic():
+    text = (CASES / "logic_bench_true_divq.txt").read_text()
+    assert parse_figures(text, LOSS_FIGURES) == {"slip_late_lol": 1, "slip_early_lol": 0, "offset_lol": 0}
+    assert parse_summary(text) == (181, 4)
+
+
+def test_figures_by_name_not_by_order():
+    text = "offset_lol = 3\nslip_early_lol = 0\nslip_late_lol = 1\n"
+    assert parse_figures(text, LOSS_FIGURES) == {"slip_late_lol": 1, "slip_early_lol": 0, "offset_lol": 3}
+
+
+def test_a_figure_is_not_read_from_a_longer_name():
+    with pytest.raises(ValueError):
+        parse_figures("xoffset_lol = 3\n", ("offset_lol",))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "slip_late_lol = 1\nslip_early_lol = 1\n",
+    "slip_late_lol = 1\nslip_early_lol = 1\noffset_lol = many\n",
+    "slip_late_lol = 1\nslip_early_lol = -1\noffset_lol = 2\n",
+    "slip_late_lol = 1\nslip_early_lol = 1\noffset_lol = 2\noffset_lol = 2\n",
+])
+def test_garbled_figures_fail(text):
+    with pytest.raises(ValueError):
+        parse_figures(text, LOSS_FIGURES)
+
+
+def test_run_before_the_figures_fails():
+    with pytest.raises(ValueError):
+        parse_figures((CASES / "logic_bench_pass.txt").read_text(), LOSS_FIGURES)

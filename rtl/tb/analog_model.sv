@@ -23,14 +23,17 @@ module analog_model (
   localparam real LOW_TAP      = 0.62;
   localparam real HIGH_TAP     = 0.57;
   localparam real START_PS     = 2000.0;
+  // divq's rise ahead of div's edges: the transistor loop's divq falls 0.239 to 0.243 of a
+  // div period after div (loop bench, divq_lag_share), a quarter less the last stage's delay
+  localparam real DIVQ_LEAD_PS = 90.0;
 
   // corner
   real vdd, kvco;
   real band_hz [16];
 
   // knobs the bench turns
-  real offset_ps, jitter_ps, drift_per_us, kvco_scale;
-  bit  stuck_up, miscount_at_rail, dead;
+  real offset_ps, jitter_ps, drift_per_us, kvco_scale, slip_step;
+  bit  stuck_up, miscount_at_rail, dead, open_loop;
   int  slip_left;
   int  seed;
 
@@ -73,9 +76,11 @@ module analog_model (
     jitter_ps        = 0.0;
     drift_per_us     = 0.0;
     kvco_scale       = 1.0;
+    slip_step        = 0.125;
     stuck_up         = 0;
     miscount_at_rail = 0;
     dead             = 0;
+    open_loop        = 0;
     slip_left        = 0;
     drift            = 0.0;
     v_int            = 0.0;
@@ -119,19 +124,25 @@ module analog_model (
       end
     end
 
-  // pins for the div falling edge that lies `ahead` ps from now
+  // pins for the div period that starts now and ends `ahead` ps later, every edge placed on
+  // that one period. divq is the TSPC chain's second stage at twice div's rate: it rises
+  // DIVQ_LEAD_PS before each edge of div (the third stage toggles on it) and falls half its
+  // own period, a quarter of div's, later.
   task automatic schedule(input real ahead);
     real base;
-    base = ahead + offset_ps;
-    div  <= #(base + jitter()) 1'b0;
-    divq <= #(base + period / 4.0 + jitter()) 1'b0;
-    div  <= #(base + period / 2.0 + jitter()) 1'b1;
-    divq <= #(base + 3.0 * period / 4.0 + jitter()) 1'b1;
+    base = offset_ps - DIVQ_LEAD_PS;
+    divq <= #(base + ahead / 4.0 + jitter()) 1'b0;
+    divq <= #(base + ahead / 2.0 + jitter()) 1'b1;
+    div  <= #(offset_ps + ahead / 2.0 + jitter()) 1'b1;
+    divq <= #(base + 3.0 * ahead / 4.0 + jitter()) 1'b0;
+    divq <= #(base + ahead + jitter()) 1'b1;
+    div  <= #(offset_ps + ahead + jitter()) 1'b0;
   endtask
 
   // one div period: pump charge into the filter, hold, drift, next period
   task automatic step;
-    if (cp_en) begin
+    // an opened loop leaves vtune where it is, whatever the pump and hold do
+    if (cp_en && !open_loop) begin
       pfd_advance();
       dn = 1;
       if (up) begin
@@ -149,7 +160,7 @@ module analog_model (
     end
     pump_s = 0.0;
 
-    if (hold) begin
+    if (hold && !open_loop) begin
       v_int = v_int + (vdd / 2.0 - v_int) * (1.0 - $exp(-period / HOLD_TAU_PS));
       v_eff = v_int;
     end
@@ -163,7 +174,7 @@ module analog_model (
     if (miscount_at_rail && v_eff < 0.1) period = 2.0 * period;
 
     if (slip_left > 0) begin
-      period    = period * 1.125;
+      period    = period * (1.0 + slip_step);
       slip_left = slip_left - 1;
     end
   endtask

@@ -28,14 +28,17 @@ module pll_ctrl_reset_tb;
     .addr, .wdata, .we, .rdata, .bias_en, .hold, .cp_en, .pre, .band, .lock
   );
 
-  // ref at 100 MHz, div slightly slow with divq a quarter period behind
+  // ref at 100 MHz, div slightly slow; divq at twice div's rate, rising with each edge of
+  // div and falling a quarter div period later, as the TSPC chain's second stage does
   always #5.0 if (clocks) ref_clk = ~ref_clk;
 
   initial forever begin
     wait (dividers);
     #5.1 div = 1'b1;
-    #2.55 divq = 1'b1;
+    divq = 1'b1;
+    #2.55 divq = 1'b0;
     #2.55 div = 1'b0;
+    divq = 1'b1;
     #2.55 divq = 1'b0;
     #2.55;
   end

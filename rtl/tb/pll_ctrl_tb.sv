@@ -379,25 +379,73 @@ module pll_ctrl_tb;
     check(status[ACQ_FAIL_BIT], $sformatf("%s: acq_fail stays until cleared (%02h)", where, status));
   endtask
 
-  // ref and div slip by one cycle while locked
-  task automatic slip_case;
+  // div slips one whole cycle against ref in about 80 ns while locked, late (eight periods an
+  // eighth long) or early (eight an eighth short), with vtune held through the slip so that
+  // only the detector, not the loop's answer to it, can flag it: lol must flag either
+  int slip_late_lol  = 0;
+  int slip_early_lol = 0;
+  int offset_lol     = 0;
+
+  task automatic slip_case(input bit late);
     bit seen;
     real at_us;
     logic [7:0] status;
-    start("one-cycle slip while locked", "tt", 100.0);
+    string where;
+    if (late) where = "slip late";
+    else      where = "slip early";
+    start($sformatf("one-cycle slip while locked, %s", where), "tt", 100.0);
     model.jitter_ps = 2.0;
     wait_lock(2.0 * LOCK_BUDGET_US, at_us);
     cycles(500);
+    model.slip_step = late ? 0.125 : -0.125;
     model.slip_left = 8;
+    model.open_loop = 1;
+    wait (model.slip_left == 0);
+    model.open_loop = 0;
     wait_level(0, 1'b0, 100, seen);
-    check(seen, "slip: lock drops");
     read_reg(STATUS, status);
-    check(status[LOL_BIT], $sformatf("slip: lol set (STATUS %02h)", status));
+    if (late) slip_late_lol = seen && status[LOL_BIT];
+    else      slip_early_lol = seen && status[LOL_BIT];
+    if (seen) $display("  %s: lock dropped, STATUS %02h", where, status);
+    else      $display("  %s: lock held, STATUS %02h", where, status);
     wait_level(1, 1'b1, 10, seen);
-    check(seen, "slip: the search runs again");
+    check(seen, $sformatf("%s: the search runs again", where));
     t_release = $realtime;
     wait_lock(LOCK_BUDGET_US, at_us);
-    check(at_us > 0.0, $sformatf("slip: locks again (%.2f us)", at_us));
+    check(at_us > 0.0, $sformatf("%s: locks again (%.2f us)", where, at_us));
+  endtask
+
+  // the loop opened while locked with the oscillator held 0.2 % fast for 20 us: ref and div
+  // then slip a whole cycle every 500 ref cycles, and every drop of lock is counted
+  task automatic offset_case;
+    real at_us;
+    int drops, locked;
+    bit was_locked;
+    logic [7:0] status;
+    start("oscillator held 0.2 % off, loop open", "tt", 100.0);
+    model.jitter_ps = 2.0;
+    wait_lock(2.0 * LOCK_BUDGET_US, at_us);
+    cycles(500);
+    model.open_loop = 1;
+    model.drift     = 2.0e-3;
+    drops      = 0;
+    locked     = 0;
+    was_locked = lock;
+    repeat (2000) begin
+      @(posedge ref_clk);
+      if (was_locked && !lock) drops++;
+      if (lock) locked++;
+      was_locked = lock;
+    end
+    read_reg(STATUS, status);
+    offset_lol = status[LOL_BIT] ? drops : 0;
+    $display("  offset: %0d drops of lock, locked %.0f %% of 2000 cycles, STATUS %02h", drops,
+             100.0 * locked / 2000.0, status);
+    model.open_loop = 0;
+    model.drift     = 0.0;
+    t_release = $realtime;
+    wait_lock(2.0 * LOCK_BUDGET_US, at_us);
+    check(at_us > 0.0, $sformatf("offset: locks again once the loop closes (%.2f us)", at_us));
   endtask
 
   // vctrl driven to the rail while locked, where the first divider miscounts
@@ -676,7 +724,9 @@ module pll_ctrl_tb;
     lock_case("ss", 102.0, 0.0, 1000);
     lock_case("ff", 98.0, 0.0, 1000);
     lock_case("ff", 102.0, 0.0, 1000);
-    slip_case();
+    slip_case(1);
+    slip_case(0);
+    offset_case();
 
     // R7
     code_zero_case();
@@ -700,6 +750,10 @@ module pll_ctrl_tb;
           $sformatf("pre high exactly while the state is BIAS (%0d cycles wrong, %0d outside BIAS's outputs)",
                     pre_wrong, pre_overlap));
 
+    // losses of lock flagged in the slip and off-frequency cases, each a row of its own
+    $display("slip_late_lol = %0d", slip_late_lol);
+    $display("slip_early_lol = %0d", slip_early_lol);
+    $display("offset_lol = %0d", offset_lol);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;
