@@ -8,7 +8,8 @@ It powers up, leaves reset on a quick clock, and is averaged over the next
 LOGIC_CYCLES reference cycles. From reset the logic sits in BIAS, where the
 timer, the div edge counter with its Gray crossing, the registered count and
 the phase sample switch as they do in LOCKED, so ref and div run at lock
-(falling together, divq a quarter period later) and the bus is idle. The
+(falling together) with divq at twice div's rate, falling a quarter div period
+after each edge of div, and the bus is idle. The
 logic's deck runs at tt alone, where the specification's row is, and the other
 corners print the analog part only.
 """
@@ -47,12 +48,13 @@ LOGIC_CYCLES = 10
 # over 1 ns from every node at 0 V and rst_n rises at 2 ns. ref then rises every 2 ns from
 # 3 ns, so the register reset is released at 5 ns, BIAS begins at 7 ns and bias_en rises
 # at 9 ns. div falls at 10 ns and again with ref at 12 ns, which releases its side, and
-# from there ref and div run at lock with divq a quarter period behind.
+# from there ref and div run at lock. divq, the divider's second stage, rises with each
+# edge of div and falls half way to the next.
 RELEASE = 2e-9
 LEAD_TOGGLES = {
     "ref_clk": (False, [3e-9, 4e-9, 5e-9, 6e-9, 7e-9, 8e-9, 9e-9, 10e-9, 11e-9]),
     "div": (True, [10e-9, 11e-9]),
-    "divq": (True, [10.5e-9, 11.5e-9]),
+    "divq": (True, [10.5e-9, 11e-9, 11.5e-9, 12e-9]),
 }
 LOCK_START = 12e-9
 SUPPLIES = {"VPWR": "vdl", "VPB": "vdl", "VGND": "0", "VNB": "0"}
@@ -480,17 +482,19 @@ def clock(name, node, vdd, high_first, toggles):
 
 
 def clock_toggles(port, stop, fref=FREF):
-    """Level changes of ref_clk, div or divq: the quick lead, then lock from LOCK_START."""
+    """Level changes of ref_clk, div or divq: the quick lead, then lock from LOCK_START, where
+    ref and div change level every half period and divq every quarter."""
     period = 1 / fref
     high_first, lead = LEAD_TOGGLES[port]
-    first = LOCK_START + (period / 4 if port == "divq" else 0.0)
-    steady = [first + k * period / 2 for k in range(int((stop - first) / (period / 2)) + 1)]
+    step = period / 4 if port == "divq" else period / 2
+    first = LOCK_START + (step if port == "divq" else 0.0)
+    steady = [first + k * step for k in range(int((stop - first) / step) + 1)]
     return high_first, lead + steady
 
 
 def logic_circuit_text(ctx, circuit, ports, stop, fref=FREF):
     """The logic's cells, its nets' capacitors and the pins' sources: ref and div at lock after
-    power-up and reset, divq a quarter period behind, bus idle."""
+    power-up and reset, divq at twice div's rate, bus idle."""
     vdd = ctx["vdd"]
     lines, loads, port_nodes = circuit
     sources = []

@@ -46,8 +46,9 @@ xmnb2 div qb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3
 xmpb2 div qb vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 
 * divq, the second stage buffered into the logic's 10 fF
-* Stage 3 toggles on q2's rising edges, so q2 falls half a q2 period, a quarter of
-* div's, after each edge of div. The logic samples ref there.
+* Stage 3 toggles on q2's rising edges, so q2 runs at twice div's rate and falls half a
+* q2 period, a quarter of div's, after each edge of div. The logic samples ref on the
+* fall while div is low.
 xmnq1 qb2 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpq1 qb2 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xmnq2 divq qb2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58

@@ -125,8 +125,9 @@ ref_clk is ref, and its band[3:0] drives b3 to b0.
        counter
    * - divq
      - pll
-     - second TSPC stage, falling a quarter div period after div; the logic
-       samples ref on it
+     - second TSPC stage, at twice div's rate: rises with each edge of div
+       and falls a quarter div period later; the logic samples ref on the
+       fall while div is low, a quarter period after div falls
    * - dc_hi, dc_lo
      - pll (dutymon)
      - output duty cycle above 58 % or below 42 % of vdd in its RC average

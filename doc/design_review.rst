@@ -25,8 +25,9 @@ with a part not yet built is listed in ``signoff/pending`` until it exists.
        ``divq``, see R16), counts div's falling edges, and needs 128 stable
        samples.
      - Logic bench (``rtl/tb/``) with falling-edge offsets of -80, 0 and
-       +80 ps and a few ps of jitter over 10,000 cycles, and a one-cycle
-       slip (row ``logic_bench``).
+       +80 ps and a few ps of jitter over 10,000 cycles (row
+       ``logic_bench``), and one-cycle slips (rows ``logic_slip_late``,
+       ``logic_slip_early``).
    * - R2
      - With Kvco negative, sending UP to the sourcing pair made the loop
        positive feedback, and the top level could not reach the nets inside
@@ -203,10 +204,14 @@ and the runs that cover them:
        times between the Liberty corners, so the lock sample could land on
        div's edge.
      - high
-     - ref is sampled on ``divq``, the TSPC divider's second stage, whose
-       falling edge comes a quarter div period after div's.
-     - logic bench cases at -80, 0 and +80 ps; the loop bench prints
-       ``divq_lag`` as a share of div's period.
+     - ``divq``, the TSPC divider's second stage, runs at twice div's rate
+       and falls a quarter div period after each edge of div. ref is sampled
+       on its fall while div is low, a quarter period after div falls, once
+       per div period.
+     - logic bench cases at -80, 0 and +80 ps, a whole-cycle slip late and
+       early, and an oscillator 0.2 % off (rows ``logic_bench``,
+       ``logic_slip_late``, ``logic_slip_early``, ``logic_off_frequency``);
+       the loop bench prints ``divq_lag`` as a share of div's period.
    * - R17
      - At 1.71 V a search that ends 0.22 V from vdd/2 plus 0.15 V of
        temperature drift takes a frozen band under the 0.5 V floor, and
@@ -321,6 +326,12 @@ run on a clean clone. These findings and their covers:
      - high
      - Loop gain taken from the measured slope; filter 28.4 kohm, 13.5 pF.
      - model bench rows ``model_gain``, ``bw_high``, ``phase_margin``.
+   * - R26
+     - divq runs at twice div's rate; ref, sampled on every fall, read low
+       at any phase, so slips and a 0.2 % offset kept lock.
+     - high
+     - The sample loads only while div is low.
+     - logic bench rows ``logic_slip_early``, ``logic_off_frequency``.
 
 Cases answered without a change to the row's design
 ---------------------------------------------------

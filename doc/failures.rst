@@ -1039,7 +1039,19 @@ Lock sampled ref low at every phase
    through a whole-cycle early slip and through 20 us of an open loop with
    the oscillator 0.2 % fast, and declared lock on a point half a band step
    off (rows ``logic_slip_early``, ``logic_off_frequency``; three failed
-   checks of ``logic_bench``).
+   checks of ``logic_bench``). The sample flop now loads only while div is
+   low, so it takes ref once per div period, on divq's fall a quarter period
+   after div falls. The flow times div into that enable against divq's fall
+   2 ns later (0.421 ns of setup slack at slow). Both slips and the
+   off-frequency case then flag lol, and the bench's lock times match the
+   unmended run's but for ss at 98 MHz (14.09 to 14.21 us); the model's lock run at
+   tt and 98 MHz went from 14.18 to 14.28 us.
+
+Slip caught through the loop's answer
+   The first slip case let the bench's loop pump through the slip. The
+   integrator took about 0.2 V, and the following phase transient moved the
+   sample past ref's edge, so even the unmended logic flagged both slips.
+   vtune is now held through the slip, so only the detector can flag it.
 
 Power deck of the logic too large to start
    Each kit transistor is a subcircuit that carries all 48 model bins, so

@@ -4,7 +4,8 @@ Control logic
 ``pll_ctrl`` brings the PLL up from reset, picks the oscillator's band, tells
 when the loop is locked and keeps it there. Everything runs on the reference
 clock except two small pieces: a counter of div's falling edges, and one flop
-that samples ref on divq's falling edge. The sources are in ``rtl/`` and are
+that samples ref on the fall of divq that comes a quarter div period after div
+falls. The sources are in ``rtl/`` and are
 listed in compile order in ``rtl/pll_ctrl.f``.
 
 Ports
@@ -34,8 +35,10 @@ Ports
    * - divq
      - in
      - 1
-     - second stage of the TSPC divider, falling a quarter div period after
-       div
+     - second stage of the TSPC divider, at twice div's rate: it rises with
+       each edge of div and falls a quarter div period later. ref is
+       sampled on the fall while div is low, a quarter period after div
+       falls
    * - dc_hi, dc_lo
      - in
      - 1 each
@@ -147,11 +150,15 @@ Lock detection
 --------------
 
 At lock the falling edges of ref and div coincide, so neither edge can sample
-the other. We sample ref on divq's falling edge instead, a quarter div period
-(2.5 ns) after div falls, and at lock that sample reads low with 2.5 ns of
-margin on either side. The timing comes from the oscillator, not from delay
-cells, so it holds at every process corner. The sample is passed to ref_clk
-through two flops.
+the other. We sample ref a quarter div period (2.5 ns) after div falls
+instead, and at lock that sample reads low with 2.5 ns of margin on either
+side. divq, the TSPC divider's second stage, runs at twice div's rate and
+falls a quarter div period after each edge of div. The sample flop is clocked
+on divq's fall and loads only while div is low, so it takes ref once per div
+period, on the fall after div's fall, and keeps its value over the fall after
+div's rise. div has 2.5 ns to settle before either fall. The timing comes from
+the oscillator, not from delay cells, so it holds at every process corner.
+The sample is passed to ref_clk through two flops.
 
 Lock is declared after 128 consecutive ref cycles in which the sample stays
 low and div has advanced by exactly one edge. The second condition is ours: a
@@ -160,9 +167,9 @@ lock.
 
 In LOCKED the edge count runs over back-to-back windows of 256 ref cycles.
 Lock is lost on one flip of the sample, or on a window count off 256 by more
-than one. The ±1 allows for the synchroniser. A slip of a whole cycle passes
-the sample through both levels, and a stuck or stopped divider shows in the
-count.
+than one. The ±1 allows for the synchroniser. A slip of a whole cycle moves
+the sample through both levels of ref, and so does an oscillator off
+frequency, once every 1/Δf. A stuck or stopped divider shows in the count.
 
 After lock is lost, or after an acquisition timeout, the search runs again
 when ``auto_restart`` is set. Otherwise the loss is only flagged: the
@@ -327,7 +334,7 @@ Clocks and reset
      - div, falling
      - 10-bit Gray code into two ref_clk flops
    * - phase sample
-     - divq, falling
+     - divq, falling, loaded while div is low
      - one bit into two ref_clk flops
    * - flags dc_hi, dc_lo, vc_lo, vc_hi
      - (inputs)
@@ -366,9 +373,12 @@ runs its own ``make drc`` in KLayout after routing.
      - Value
    * - ref_clk
      - 9.8 ns, the fastest reference (102 MHz)
-   * - div, divq
-     - 8.0 ns, with divq's edges 2 ns later; about 120 MHz is what the
-       search reaches on code 0 at ff
+   * - div
+     - 8.0 ns; about 120 MHz is what the search reaches on code 0 at ff
+   * - divq
+     - 4.0 ns, rising with each edge of div and falling 2 ns later, so div,
+       as the sample's load enable, is timed to divq's fall with a quarter
+       div period
    * - uncertainty
      - 0.1 ns on every clock, with a hold margin of 0.1 ns in repair
    * - derate
@@ -403,14 +413,17 @@ violations of detailed routing, of the antenna check and of KLayout's DRC.
      - slow
      - fast
    * - setup slack (ns)
-     - 0.735
-     - 2.389
+     - 0.421
+     - 1.461
    * - hold slack (ns)
-     - 0.119
+     - 0.239
      - 0.107
    * - routing, antenna and DRC violations
      - 0
      -
+
+The least setup slack is on div, through its clock buffers into the sample
+flop's load enable, against divq's fall 2 ns later (``6_finish.rpt``).
 
 The flow took 12.3 CPU minutes on one core (``NUM_CORES=1``), about half of it
 in pin access before global and detailed routing. Its ``make lvs`` does not
@@ -432,19 +445,20 @@ before the first step. Both forms gave the same current to eight digits on a
 
 From reset the logic spends 160 cycles in BIAS, so the deck does not wait for
 LOCKED. It powers up, leaves reset on a quick 2 ns ref, and then runs ref and
-div at lock (falling together, divq a quarter period later) with the bus idle.
+div at lock (falling together) with the bus idle. divq runs at twice div's
+rate, rising with each edge of div and falling a quarter div period later.
 In BIAS the timer, the div edge counter and its Gray crossing, the registered
 count and the phase sample all switch as they do in LOCKED, and the supply
 current is averaged over the next 10 ref cycles. Every input is driven
 through a resistor (50 ohm on ref, 1 kohm elsewhere) with 50 ps edges, and
 every output is loaded by 10 fF.
 
-At tt the logic draws 1.15 mW, 1.08 to 1.21 mW from one cycle to the next as
-more or fewer counter bits toggle. With the analog part locked (19.28 mW,
-schematic with the extracted pfdcp) the IP takes 20.43 mW against the
-specification's 36 mW (``signoff sim signoff/pll.toml power --corner tt``).
-The logic's deck takes about 7 CPU minutes of the bench's 8.7, so it runs at
-tt alone, where the row is. Loosening reltol to 0.01 saved no time and moved
+At tt the logic draws 1.218 mW averaged over the 10 cycles. With the analog
+part locked (19.543 mW, schematic with the extracted pfdcp) the IP takes
+20.761 mW against the specification's 36 mW (``signoff sim signoff/pll.toml
+power --corner tt`` on the tree with the divq-rate sample enable). The logic's
+deck took 2.4 of that run's 3.5 CPU minutes, so it runs at tt alone, where
+the row is. Loosening reltol to 0.01 saved no time and moved
 the logic's figure by 1.7 %.
 
 Verification
@@ -452,7 +466,10 @@ Verification
 
 ``python3 -m benches.logic`` compiles and runs two Icarus testbenches and
 prints ``checks`` and ``failures`` summed over both. The specification's row
-holds the failures at 0.
+holds the failures at 0. It also prints the losses of lock of three cases,
+each a row of ``signoff/pll.toml`` that asks for at least one:
+``slip_late_lol`` and ``slip_early_lol`` (rows ``logic_slip_late`` and
+``logic_slip_early``) and ``offset_lol`` (row ``logic_off_frequency``).
 
 The self-checking testbench (``rtl/tb/pll_ctrl_tb.sv``) closes the search and
 lock loops around a behavioural analog part (``rtl/tb/analog_model.sv``). Its
@@ -460,8 +477,12 @@ oscillator follows a band table typed from the transistor oscillator bench
 (``rtl/tb/band_table.txt``), with Kvco from -135 to -240 MHz/V, a varactor that
 flattens outside the control window, and a phase-frequency detector and
 type-II loop tuned to about 1.5 MHz of bandwidth. vhold pulls vctrl to vdd/2
-with an 80 ns time constant. The div and divq edges carry the case's static
-offset and, in most cases, 2 ps rms of jitter.
+with an 80 ns time constant. divq is made as the TSPC chain's second stage
+makes it: it rises 90 ps before each edge of div and falls a quarter div
+period after that, so it runs at twice div's rate (the transistor loop's divq
+falls 0.239 to 0.243 of a period after div, loop bench ``divq_lag_share``).
+Every edge of a div period is placed on that period. The div and divq edges
+carry the case's static offset and, in most cases, 2 ps rms of jitter.
 
 .. list-table::
    :header-rows: 1
@@ -480,8 +501,14 @@ offset and, in most cases, 2 ps rms of jitter.
        vtune in the window, COUNT 255 to 257, no loss over 10,000 cycles
    * - ref 98 and 102 MHz at ss and ff
      - as above, held 1,000 cycles
-   * - one-cycle slip while locked
-     - lol, search again, lock again
+   * - div slipping a whole cycle late, and early, in 80 ns while locked,
+       vtune held through the slip
+     - lol (rows ``logic_slip_late``, ``logic_slip_early``), search again,
+       lock again
+   * - loop opened while locked, oscillator held 0.2 % fast for 2,000
+       cycles
+     - drops of lock with lol set (row ``logic_off_frequency``), lock again
+       once the loop closes
    * - target between codes 1 and 0
      - lock on code 0 with no search_fail
    * - varactor dead, band half a step off
@@ -508,7 +535,9 @@ clock edge and again between two edges, and fails on any unknown or floating
 output over 5,000 cycles after release, with div first idle and then running
 and the bus walking every address.
 
-Results from the model at tt (98 and 102 MHz, three offsets each), ss and ff:
+Results from the model at tt (98 and 102 MHz, three offsets each), ss and ff
+(``signoff sim signoff/pll.toml logic --corner tt`` with divq at twice div's
+rate and the sample loaded while div is low):
 
 .. list-table::
    :header-rows: 1
@@ -536,7 +565,7 @@ Results from the model at tt (98 and 102 MHz, three offsets each), ss and ff:
    * - ss
      - 102
      - 9
-     - 13.59
+     - 13.60
      - 0.780
    * - ff
      - 98
@@ -558,9 +587,14 @@ behavioural model or the transistors. Lock is declared about 130 cycles after
 the pump is enabled, because the search leaves the phase within a quarter
 period from the start. The model's phase error only falls under 10 ps 0.9 to
 1.6 us after that enable, so lock means a phase inside the sampling window,
-not a settled loop. The bench takes about 20 CPU seconds.
+not a settled loop. With the loop opened and the oscillator 0.2 % fast, lock
+dropped twice in 2,000 cycles and was held for 12 % of them. The bench takes
+about 10 CPU seconds.
 
 The planted fault ``tests/faults/logic_phase_on_div.patch`` clocks the phase
 sample on div instead of divq, so at lock ref is sampled on its own falling
-edge. The cases at 0 and -80 ps then never lock, and the bench reports 22
-failures.
+edge. The cases at 0 and -80 ps then never lock, and the bench reports 26
+failures. ``tests/faults/logic_sample_every_divq.patch`` loads the sample on
+every fall of divq: the last sample before ref rises then reads ref low at any
+phase, the early slip and the off-frequency oscillator keep lock (0 each), and
+lock is declared half a band step off.

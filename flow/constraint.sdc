@@ -2,10 +2,12 @@
 current_design pll_ctrl
 
 # clocks
-# ref_clk is 102 MHz at most. div and divq reach about 120 MHz when the search tries code 0 at ff.
+# ref_clk is 102 MHz at most. div reaches about 120 MHz when the search tries code 0 at ff.
+# divq is the divider's second stage, at twice div's rate: it rises with each edge of div and
+# falls a quarter div period later, where div, low or high, selects whether ref is sampled.
 create_clock -name ref_clk -period 9.8 [get_ports ref_clk]
 create_clock -name div -period 8.0 [get_ports div]
-create_clock -name divq -period 8.0 -waveform {2.0 6.0} [get_ports divq]
+create_clock -name divq -period 4.0 -waveform {0.0 2.0} [get_ports divq]
 set_clock_uncertainty 0.1 [all_clocks]
 set_input_transition 0.1 [get_ports {ref_clk div divq}]
 

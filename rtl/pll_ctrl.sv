@@ -3,8 +3,8 @@
 // Start-up sequencer, band search and lock detector of the PLL, all on ref_clk but for the div
 // edge counter and the phase sample. After reset the bias settles with vctrl held at vdd/2 and the
 // oscillator's slow bias nodes pre-charged, then a 4-bit successive approximation picks the band by counting div's falling edges over 256 ref cycles.
-// The pump then runs until ref, sampled on divq a quarter div period after div falls, has read low
-// for 128 cycles. A flipped sample or a bad count drops lock, and vtune held at the window's edge
+// The pump then runs until ref, sampled on the fall of divq a quarter div period after div falls,
+// has read low for 128 cycles. A flipped sample or a bad count drops lock, and vtune held at the window's edge
 // steps the band one code toward the centre.
 module pll_ctrl (
   input  logic       ref_clk,
@@ -68,12 +68,14 @@ module pll_ctrl (
   assign low_flag  = flags[2] && !flags[3];
   assign high_flag = flags[3] && !flags[2];
 
-  // phase sample: ref read a quarter div period after div falls, well clear of both edges
+  // phase sample: ref read a quarter div period after div falls, well clear of both edges.
+  // divq, the divider's second stage, falls a quarter div period after each edge of div; only
+  // the fall while div is low loads the sample, so it is taken once per div period.
   logic phase_raw, phase, phase_last;
 
   always_ff @(negedge divq or negedge bias_en)
-    if (!bias_en) phase_raw <= 1'b0;
-    else          phase_raw <= ref_clk;
+    if (!bias_en)  phase_raw <= 1'b0;
+    else if (!div) phase_raw <= ref_clk;
 
   pll_ctrl_sync phase_sync (
     .clk  (ref_clk),

@@ -179,7 +179,8 @@ def test_logic_circuit_drives_ref_div_and_divq_at_lock():
                       for name in ("ref_clk", "div", "divq"))
     assert ref[:3] == pytest.approx([12e-9, 22e-9, 32e-9])
     assert div[:3] == pytest.approx(ref[:3])
-    assert divq[:3] == pytest.approx([t + 2.5e-9 for t in ref[:3]])
+    # divq falls a quarter div period after each edge of div, falling and rising
+    assert divq[:4] == pytest.approx([14.5e-9, 19.5e-9, 24.5e-9, 29.5e-9])
     assert f"r_{nodes['ref_clk']} {nodes['ref_clk']}_s {nodes['ref_clk']} 50" in text
     assert f"r_{nodes['rst_n']} {nodes['rst_n']}_s {nodes['rst_n']} 1000" in text
     assert f"v_{nodes['addr']} {nodes['addr']}_s 0 0" in text
@@ -210,6 +211,13 @@ def test_reset_is_released_on_quick_ref_edges_before_lock():
     high_first, toggles = power.clock_toggles("div", 40e-9)
     falls = [t for k, t in enumerate(toggles) if (k % 2 == 0) == high_first]
     assert high_first and falls[:4] == pytest.approx([10e-9, 12e-9, 22e-9, 32e-9])
+    # divq rises with each edge of div and falls half way to the next
+    high_first, toggles = power.clock_toggles("divq", 40e-9)
+    rises = [t for k, t in enumerate(toggles) if (k % 2 == 0) != high_first]
+    falls = [t for k, t in enumerate(toggles) if (k % 2 == 0) == high_first]
+    assert high_first
+    assert rises[:5] == pytest.approx([11e-9, 12e-9, 17e-9, 22e-9, 27e-9])
+    assert falls[:5] == pytest.approx([10.5e-9, 11.5e-9, 14.5e-9, 19.5e-9, 24.5e-9])
 
 
 def test_bus_bits_follow_the_idle_values():

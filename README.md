@@ -231,7 +231,7 @@ total at ss was 1.9 ps (`doc/failures.rst`).
 | b0 to b3 | in | vdd | band code, b3 the MSB; code 0 is the highest band |
 | clk_out | out | vdd | 3.2 GHz CMOS output, 100 fF load |
 | div | out | vdd | divided clock (output / 32) to the logic |
-| divq | out | vdd | the TSPC divider's second stage, falling a quarter div period after div; the logic samples ref on it |
+| divq | out | vdd | the TSPC divider's second stage, at twice div's rate: it rises with each edge of div and falls a quarter div period later; the logic samples ref on the fall while div is low, a quarter period after div falls |
 | dc_hi, dc_lo | out | vdd | duty-cycle monitor flags, clocked by ref: dc_hi above 58 %, dc_lo below 42 % of clk_out's period |
 | vc_lo, vc_hi | out | vdd | window flags on vtune, clocked by ref: vc_lo under 0.345 vdd (0.62 V at 1.8 V), vc_hi over 0.683 vdd (vdd - 0.57 V) |
 | vdd, vss | supply | | 1.8 V +-5 % |
