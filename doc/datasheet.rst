@@ -266,9 +266,10 @@ Releasing reset 20 us after the ramp gave the same figure at ss.
 
 The search then takes four steps of 16 settling and 256 counting cycles
 (11.1 us at 98 MHz), the pump acquires, and lock is declared after 128 cycles
-with the sampled phase steady. In the CI run of 1fedd96 the model locked
-13.5 to 14.2 us after reset release over the three corners at 98 and 102 MHz,
-against the specification's 20 us.
+with the sampled phase steady: ref read low a quarter div period after each
+fall of div. In the CI run of f2e9710 the model locked 13.5 to 14.3 us after
+reset release over the three corners at 98 and 102 MHz, against the
+specification's 20 us.
 
 Performance
 -----------
@@ -290,7 +291,7 @@ bench do not exist yet, and as no figure where its bench ran without one.
 
 .. <!-- results: begin -->
 
-The specification's rows, from ``signoff run signoff/pll.toml`` on commit ec150d0 (signoff 1.6c, verdict PASS):
+The specification's rows, from ``signoff run signoff/pll.toml`` on commit f2e9710 (signoff 1.6c, verdict PASS):
 
 .. list-table::
    :header-rows: 1
@@ -434,9 +435,9 @@ The specification's rows, from ``signoff run signoff/pll.toml`` on commit ec150d
      - model fitted to extracted pfdcp and schematic blocks
    * - Lock from reset release, band search included
      - at most 20
-     - 14.176
+     - 14.278
      - us
-     - 5.824
+     - 5.722
      - tt, 98 MHz
      - met
      - model fitted to extracted pfdcp and schematic blocks
@@ -466,9 +467,9 @@ The specification's rows, from ``signoff run signoff/pll.toml`` on commit ec150d
      - extracted pfdcp and schematic blocks, closed on the model's oscillator and dividers
    * - Power of the whole IP, logic included, locked
      - at most 36
-     - 20.685
+     - 20.761
      - mW
-     - 15.315
+     - 15.239
      - tt
      - met
      - extracted pfdcp and schematic blocks, with the routed logic
@@ -482,17 +483,17 @@ The specification's rows, from ``signoff run signoff/pll.toml`` on commit ec150d
      - RTL
    * - Worst setup slack after routing, slow and fast corners
      - at least 0
-     - 0.7348
+     - 0.4206
      - ns
-     - 0.7348
+     - 0.4206
      - no corner
      - met
      - routed logic
    * - Worst hold slack after routing, slow and fast corners
      - at least 0
-     - 0.1071
+     - 0.1073
      - ns
-     - 0.1071
+     - 0.1073
      - no corner
      - met
      - routed logic
@@ -505,7 +506,7 @@ The specification's rows, from ``signoff run signoff/pll.toml`` on commit ec150d
      - met
      - routed logic
 
-The project's own rows, from ``signoff run signoff/pll.toml`` on commit ec150d0 (signoff 1.6c, verdict PASS):
+The project's own rows, from ``signoff run signoff/pll.toml`` on commit f2e9710 (signoff 1.6c, verdict PASS):
 
 .. list-table::
    :header-rows: 1
@@ -599,6 +600,30 @@ The project's own rows, from ``signoff run signoff/pll.toml`` on commit ec150d0 
      - ss
      - met
      - schematic
+   * - Logic bench, locked at 100 MHz: div slips a whole cycle late in 80 ns with vtune held through the slip; 1 when lock drops and lol is set
+     - at least 1
+     - 1
+     - count
+     - 0
+     - no corner
+     - met
+     - RTL
+   * - Logic bench, locked at 100 MHz: div slips a whole cycle early in 80 ns with vtune held through the slip; 1 when lock drops and lol is set
+     - at least 1
+     - 1
+     - count
+     - 0
+     - no corner
+     - met
+     - RTL
+   * - Logic bench, locked at 100 MHz, then the loop opened with the oscillator held 0.2 % fast for 20 us: drops of lock, counted when lol is set
+     - at least 1
+     - 2
+     - count
+     - 1
+     - no corner
+     - met
+     - RTL
    * - Band search from a vdd ramp, sequenced by the logic's BIAS, SETTLE and WINDOW at 102 MHz: tank frequency error averaged over each count window against its settled value, worst of the four windows
      - at most 0.25
      - 0.053275
@@ -608,7 +633,7 @@ The project's own rows, from ``signoff run signoff/pll.toml`` on commit ec150d0 
      - met
      - schematic
 
-The project's own rows, from ``signoff run signoff/pfdcp.toml`` on commit ec150d0 (signoff 1.6c, verdict PASS):
+The project's own rows, from ``signoff run signoff/pfdcp.toml`` on commit f2e9710 (signoff 1.6c, verdict PASS):
 
 .. list-table::
    :header-rows: 1
@@ -654,7 +679,7 @@ Lock from reset release
 The model at tt and 98 MHz from reset release, as the model bench runs it for
 the lock_time row, with the logic co-simulated. The output frequency is
 averaged over 16 div periods. The search tries codes 8, 12, 10 and 11, ends on
-11, and the loop locks 14.18 us after release. When the pump starts, its first
+11, and the loop locks 14.28 us after release (model bench on f2e9710). When the pump starts, its first
 pulse is most of a reference period long, so vctrl falls to 0.16 V before the
 loop pulls in.
 

@@ -422,8 +422,9 @@ violations of detailed routing, of the antenna check and of KLayout's DRC.
      - 0
      -
 
-The least setup slack is on div, through its clock buffers into the sample
-flop's load enable, against divq's fall 2 ns later (``6_finish.rpt``).
+These come from the flow run of the CI run of f2e9710. The least setup slack
+is on div, through its clock buffers into the sample flop's load enable,
+against divq's fall 2 ns later (``6_finish.rpt``).
 
 The flow took 12.3 CPU minutes on one core (``NUM_CORES=1``), about half of it
 in pin access before global and detailed routing. Its ``make lvs`` does not
@@ -456,7 +457,7 @@ every output is loaded by 10 fF.
 At tt the logic draws 1.218 mW averaged over the 10 cycles. With the analog
 part locked (19.543 mW, schematic with the extracted pfdcp) the IP takes
 20.761 mW against the specification's 36 mW (``signoff sim signoff/pll.toml
-power --corner tt`` on the tree with the divq-rate sample enable). The logic's
+power --corner tt`` on f2e9710; the CI run of that commit gave the same). The logic's
 deck took 2.4 of that run's 3.5 CPU minutes, so it runs at tt alone, where
 the row is. Loosening reltol to 0.01 saved no time and moved
 the logic's figure by 1.7 %.
@@ -536,8 +537,7 @@ output over 5,000 cycles after release, with div first idle and then running
 and the bus walking every address.
 
 Results from the model at tt (98 and 102 MHz, three offsets each), ss and ff
-(``signoff sim signoff/pll.toml logic --corner tt`` with divq at twice div's
-rate and the sample loaded while div is low):
+(logic bench in the CI run of f2e9710):
 
 .. list-table::
    :header-rows: 1

@@ -66,14 +66,14 @@ rows too, which come from the extracted pfdcp. Rows that it shows as not met
 or not measured are listed, with their reasons, in `signoff/pending`.
 
 The table below is from the CI run (`bash .ci/run`) on a clean clone of
-commit ec150d0, which ended with exit 0 after 883 tests passed (and 2 listed
+commit f2e9710, which ended with exit 0 after 892 tests passed (and 2 listed
 misses). `signoff/pfdcp.toml` and `signoff/pll.toml` both gave SIGNOFF PASS:
-all 34 rows of the specification and the project are met, and all three
+all 37 rows of the specification and the project are met, and all four
 planted faults of `signoff/pll.toml` and the layout's were caught. The
-sign-off of `signoff/pll.toml` took 19 minutes of wall time on 8 cores, and
-the benches 81.0 CPU minutes (79.9 in `signoff/pll.toml` over 142 runs:
-pfdcp 26.8, loop 14.3, model 10.3, vco 8.0, drift 6.1, outbuf 3.9, dutymon
-3.7, power 3.4, jitter 2.1, the rest 1.4; 1.1 in `signoff/pfdcp.toml`).
+sign-off of `signoff/pll.toml` took 16 minutes of wall time on 8 cores, and
+the benches 65.8 CPU minutes (65.0 in `signoff/pll.toml` over 142 runs:
+pfdcp 21.0, loop 12.1, model 9.1, vco 5.7, drift 5.2, outbuf 3.2, dutymon
+3.2, power 2.6, jitter 1.8, the rest 1.1; 0.8 in `signoff/pfdcp.toml`).
 The CI run of 95b663f took 154.1 CPU minutes on an earlier session's
 machine. The benches have changed little since (the filter, the slope deck
 and the pfdcp bench's longer locks), and the two trees have not been timed
@@ -104,14 +104,14 @@ From `signoff run signoff/pll.toml` (signoff 1.6c, verdict PASS); signoff says '
 | Least loop bandwidth over every band | at least 1.2 | 1.3565 | MHz | ff fref=102000000.0 | 1.3565 | 1.5749 | met on the schematic |
 | Greatest loop bandwidth over every band | at most 3 | 2.7784 | MHz | ss fref=102000000.0 | 2.4342 | 2.7784 | met on the schematic |
 | Least phase margin over every band | at least 50 | 60.705 | deg | ff fref=102000000.0 | 60.705 | 64.706 | met on the schematic |
-| Lock from reset release, band search included | at most 20 | 14.176 | us | tt fref=98000000.0 | 13.527 | 14.176 | met on the schematic |
+| Lock from reset release, band search included | at most 20 | 14.278 | us | tt fref=98000000.0 | 13.527 | 14.278 | met on the schematic |
 | Transistor loop settled at typical: peak-to-peak reference-to-feedback offset over the last 32 reference cycles | at most 25 | 1.597 | ps | tt | 1.597 | 1.597 | met on the schematic |
 | Transistor loop settled: peak-to-peak reference-to-feedback offset over the last 32 reference cycles | at most 25 | 2.525 | ps | ss | 1.413 | 2.525 | met on the schematic |
 | Behavioural loop against the transistors: largest gap in the phase-error response, as a share of its peak | at most 20 | 5.16 | % | tt | 2.09 | 5.16 | met on the schematic |
-| Power of the whole IP, logic included, locked | at most 36 | 20.685 | mW | tt | 20.685 | 20.685 | met on the schematic |
+| Power of the whole IP, logic included, locked | at most 36 | 20.761 | mW | tt | 20.761 | 20.761 | met on the schematic |
 | Failed checks of the logic's own bench | at most 0 | 0 | count | tt | 0 | 0 | met |
-| Worst setup slack after routing, slow and fast corners | at least 0 | 0.7348 | ns | tt | 0.7348 | 0.7348 | met |
-| Worst hold slack after routing, slow and fast corners | at least 0 | 0.1071 | ns | tt | 0.1071 | 0.1071 | met |
+| Worst setup slack after routing, slow and fast corners | at least 0 | 0.4206 | ns | tt | 0.4206 | 0.4206 | met |
+| Worst hold slack after routing, slow and fast corners | at least 0 | 0.1073 | ns | tt | 0.1073 | 0.1073 | met |
 | Routing and DRC violations of the routed logic | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Ten reference cycles on transistors from lock: div gives ten falling edges one reference period apart within 50 ps (1 when right) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Ten reference cycles on transistors from lock, ref 50 ps ahead: vctrl falls, as the negative Kvco needs (1 when right) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
@@ -123,15 +123,18 @@ From `signoff run signoff/pll.toml` (signoff 1.6c, verdict PASS); signoff says '
 | vctrl follower: lowest input followed within 10 mV of the offset at vdd/2 | at most 0.5 | 0.2516 | V | ss | 0.1738 | 0.2516 | met on the schematic |
 | vctrl follower: vdd less the highest input followed within 10 mV of the offset at vdd/2 | at most 0.45 | 0.2926 | V | ss | 0.1819 | 0.2926 | met on the schematic |
 | vctrl follower: offset magnitude at vdd/2, without mismatch | at most 10 | 0.272 | mV | ss | 0.01 | 0.272 | met on the schematic |
+| Logic bench, locked at 100 MHz: div slips a whole cycle late in 80 ns with vtune held through the slip; 1 when lock drops and lol is set | at least 1 | 1 | count | tt | 1 | 1 | met |
+| Logic bench, locked at 100 MHz: div slips a whole cycle early in 80 ns with vtune held through the slip; 1 when lock drops and lol is set | at least 1 | 1 | count | tt | 1 | 1 | met |
+| Logic bench, locked at 100 MHz, then the loop opened with the oscillator held 0.2 % fast for 20 us: drops of lock, counted when lol is set | at least 1 | 2 | count | tt | 2 | 2 | met |
 | Band search from a vdd ramp, sequenced by the logic's BIAS, SETTLE and WINDOW at 102 MHz: tank frequency error averaged over each count window against its settled value, worst of the four windows | at most 0.25 | 0.053275 | count | ss | 0.025462 | 0.053275 | met on the schematic |
 <!-- results: end -->
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
 The plot is the model's lock from reset release at tt and 98 MHz, search
-included, from the lock deck of the model bench on commit 6247b17
+included, from the lock deck of the model bench on commit f2e9710
 (`tools/plot_lock.py`); `make doc/img/lock_tt.png` reruns it. The search tries
-codes 8, 12, 10 and 11 and ends on 11, and lock is flagged at 14.18 us.
+codes 8, 12, 10 and 11 and ends on 11, and lock is flagged at 14.28 us.
 
 ## Layout of the detector-pump cell
 
