@@ -125,6 +125,15 @@ def cycle_charges(t, current, divs, count, period=SLOPE_PERIOD):
     return np.asarray(charges)
 
 
+def _paired(offsets, charges):
+    """offsets and charges as finite 1-D arrays of one length (measure.series)."""
+    offsets = measure.series("offsets", offsets)
+    charges = measure.series("charges", charges)
+    if offsets.size != charges.size:
+        raise ValueError(f"{offsets.size} offsets against {charges.size} charges")
+    return offsets, charges
+
+
 def zero_charge_offset(offsets, charges):
     """Offset (div less ref) at which a straight line through the cycles' charges crosses zero,
     and the line's slope as a current (the charge's fall per second of offset).
@@ -132,12 +141,9 @@ def zero_charge_offset(offsets, charges):
     More lead of ref sinks more from vctrl, so the pump must give less charge as the
     offset grows; the other sense is an error.
     """
-    offsets = np.asarray(offsets, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size < 3:
-        raise ValueError("need as many offsets as charges, at least 3")
-    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
-        raise ValueError("offsets or charges contain NaN or infinity")
+    offsets, charges = _paired(offsets, charges)
+    if offsets.size < 3:
+        raise ValueError("need at least 3 offsets")
     if np.ptp(offsets) < 5e-12:
         raise ValueError("the offsets span under 5 ps, so the charge's slope is unknown")
     gain, intercept = np.polyfit(offsets, charges, 1)
@@ -153,12 +159,7 @@ def charge_curve(offsets, charges, near=SLOPE_NEAR, far=SLOPE_FAR):
     its zero crossing and charge_zero its charge at zero offset. sink and source are the
     mean charges of the cycles at +far (div lagging, UP on longer) and at -far.
     """
-    offsets = np.asarray(offsets, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if offsets.ndim != 1 or offsets.shape != charges.shape:
-        raise ValueError("need as many offsets as charges")
-    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
-        raise ValueError("offsets or charges contain NaN or infinity")
+    offsets, charges = _paired(offsets, charges)
     tolerance = 2e-12
     close = np.abs(offsets) <= near + tolerance
     late = np.abs(offsets - far) <= tolerance
